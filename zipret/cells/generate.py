@@ -1,0 +1,153 @@
+"""Generators: recipe -> gdstk cell (and the pin geometry the LEF writer needs)."""
+from dataclasses import dataclass, field
+
+import gdstk
+
+from ..devices.mos import Rect
+from ..placement.rows import columns, expand, orderings
+from ..routing.channel import Router, RouteError, rect
+from ..tech import layers as L
+from ..tech import rules as R
+from ..tech import template as T
+from .recipes import RECIPES, cell_name, ports
+
+LAYER = {"diff_n": L.DIFF, "diff_p": L.DIFF, "poly": L.POLY, "licon": L.LICON, "li1": L.LI1,
+         "mcon": L.MCON, "met1": L.MET1, "via": L.VIA, "met2": L.MET2, "tap": L.TAP,
+         "nwell": L.NWELL, "nsdm": L.NSDM, "psdm": L.PSDM, "npc": L.NPC, "hvtp": L.HVTP}
+
+
+@dataclass
+class CellView:
+    name: str
+    width: float
+    shapes: list[Rect]
+    pins: dict = field(default_factory=dict)      # pin -> (layer name, [Rect]); use, direction in recipe
+    devices: list = field(default_factory=list)   # the placed fingers, for reports
+
+    @property
+    def area(self):
+        return round(self.width * T.ROW_H, 4)
+
+
+def _frame(w, shapes, poly_contacts=True, hvt=False):
+    hw = T.RAIL_W / 2
+    out = [rect("nwell", 0, T.NWELL_BOT, w, T.NWELL_TOP),
+           rect("met1", 0, -hw, w, hw, "VGND"), rect("met1", 0, T.ROW_H - hw, w, T.ROW_H + hw, "VPWR")]
+    if poly_contacts:
+        out.append(rect("npc", 0, T.NPC_BOT, w, T.NPC_TOP))
+    if hvt:
+        out.append(rect("hvtp", 0, T.NWELL_BOT, w, T.ROW_H))
+    return out + [s for s in shapes if not (s.layer == "met1" and s.net in ("VGND", "VPWR") and s.x0 == 0)]
+
+
+def _kagnd(w):
+    y, h = T.KAGND_Y, T.KAGND_W / 2
+    return rect("met2", 0, y - h, w, y + h, "KAGND")
+
+
+def logic(key):
+    r = RECIPES[key]
+    pairs = expand(r["units"])
+    errors = []
+    for breaks, seq in orderings(pairs):
+        cols = columns(seq)
+        w = T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W
+        try:
+            shapes = Router(cols, round(w, 3)).route()
+        except RouteError as e:
+            errors.append(str(e))
+            continue
+        hvt = all(p.hvt for p in pairs)
+        shapes = _frame(w, shapes, hvt=hvt)
+        shapes += [rect("nsdm", 0, 0, w, T.IMPLANT_Y), rect("psdm", 0, T.IMPLANT_Y, w, T.ROW_H)]
+        if r.get("always_on"):
+            shapes.append(_kagnd(w))
+        return _finish(key, w, shapes, seq)
+    raise RouteError(f"{cell_name(key)}: no placement routes ({len(errors)} orderings tried)")
+
+
+def tap(key):
+    """Well and substrate ties. The substrate (VNB) ties to KAGND, not to the footer-switched VGND,
+    so a gated row never leaves the p-substrate floating; the n-well (VPB) ties to VPWR."""
+    w = RECIPES[key]["sites"] * T.SITE_W
+    x = w / 2
+    tw = 0.17 + 2 * R.DIFF_ENC_LICON
+    py0, py1 = T.DIFF_MARGIN, R.snap(T.TAP_IMPLANT_Y - R.IMPLANT_ENC_DIFF)
+    ny0, ny1 = R.snap(T.NWELL_BOT + R.NWELL_ENC_NTAP), T.ROW_H - T.DIFF_MARGIN
+    sh = [rect("tap", x - tw / 2, py0, x + tw / 2, py1), rect("tap", x - tw / 2, ny0, x + tw / 2, ny1),
+          rect("psdm", 0, 0, w, T.TAP_IMPLANT_Y), rect("nsdm", 0, T.TAP_IMPLANT_Y, w, T.ROW_H)]
+    for (y0, y1, net) in ((py0, py1, "KAGND"), (ny0, ny1, "VPWR")):
+        from ..devices.mos import licon_stack
+        ys = licon_stack(y0, y1, R.TAP_ENC_LICON_END)
+        for yc in ys:
+            sh.append(rect("licon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085))
+        lo, hi = ys[0] - 0.085 - 0.08, ys[-1] + 0.085 + 0.08
+        if net == "VPWR":
+            hi = T.ROW_H + 0.085
+            sh.append(rect("mcon", x - 0.085, T.ROW_H - 0.085, x + 0.085, T.ROW_H + 0.085, "VPWR"))
+        sh.append(rect("li1", x - 0.085, lo, x + 0.085, hi, net))
+    sh += Router.via_pad(x, T.KAGND_Y, "KAGND") + [_kagnd(w)]
+    return _finish(key, w, _frame(w, sh, poly_contacts=False), [])
+
+
+def fill(key):
+    w = RECIPES[key]["sites"] * T.SITE_W
+    return _finish(key, w, _frame(w, [], poly_contacts=False), [])
+
+
+def _finish(key, w, shapes, seq):
+    name = cell_name(key)
+    pins = {}
+    for p in ports(key):
+        if p in ("VGND", "VPWR"):
+            pins[p] = ("met1", [s for s in shapes if s.layer == "met1" and s.net == p and s.x0 == 0])
+        elif p == "KAGND":
+            pins[p] = ("met2", [s for s in shapes if s.layer == "met2"])
+        elif p == "VPB":
+            pins[p] = ("nwell", [s for s in shapes if s.layer == "nwell"])
+        elif p == "VNB":
+            pins[p] = ("pwell", [rect("pwell", 0, 0, w, T.NWELL_BOT)])
+        else:
+            li = [s for s in shapes if s.layer == "li1" and s.net == p]
+            if not li:
+                raise RouteError(f"{name}: pin {p} has no li1 shape")
+            pins[p] = ("li1", li)
+    return CellView(name, round(w, 3), shapes, pins, seq)
+
+
+def build(key) -> CellView:
+    if key not in RECIPES:
+        raise KeyError(f"unknown cell {key!r}; known: {', '.join(RECIPES)}")
+    kind = RECIPES[key]["kind"]
+    return {"logic": logic, "tap": tap, "fill": fill}[kind](key)
+
+
+PIN_LAYER = {"li1": L.LI1_PIN, "met1": L.MET1_PIN, "met2": L.MET2_PIN, "nwell": L.NWELL_PIN, "pwell": L.PWELL_PIN}
+
+
+def to_gds(view: CellView) -> gdstk.Cell:
+    c = gdstk.Cell(view.name)
+    for s in view.shapes:
+        ld = LAYER[s.layer]
+        c.add(gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1), layer=ld[0], datatype=ld[1]))
+    box = ((0, 0), (view.width, T.ROW_H))
+    c.add(gdstk.rectangle(*box, layer=L.STDC[0], datatype=L.STDC[1]))
+    c.add(gdstk.rectangle(*box, layer=L.BOUNDARY[0], datatype=L.BOUNDARY[1]))
+    for p, (lay, rs) in view.pins.items():
+        ld = PIN_LAYER[lay]
+        best = max(rs, key=lambda s: (s.x1 - s.x0) * (s.y1 - s.y0))
+        if lay != "pwell":
+            for s in rs:
+                c.add(gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1), layer=ld[0], datatype=ld[1]))
+        else:
+            c.add(gdstk.rectangle((best.x0, best.y0), (best.x1, best.y1), layer=ld[0], datatype=ld[1]))
+        y = (best.y0 + best.y1) / 2 if lay not in ("nwell", "pwell") else (
+            (T.NWELL_BOT + T.ROW_H) / 2 if lay == "nwell" else T.NDIFF_TOP / 2)
+        c.add(gdstk.Label(p, ((best.x0 + best.x1) / 2, y), layer=ld[0], texttype=ld[1]))
+    return c
+
+
+def write_gds(view: CellView, path):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(to_gds(view))
+    lib.write_gds(str(path))

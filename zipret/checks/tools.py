@@ -1,0 +1,29 @@
+"""Tool discovery and running, with clear errors for what is missing."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = PDK_ROOT / os.environ.get("PDK", "sky130A")
+CORNERS = ("tt", "ss")
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def require(tool: str):
+    if shutil.which(tool) is None:
+        raise ToolError(f"required tool '{tool}' is not on PATH")
+    if not PDK.is_dir():
+        raise ToolError(f"process kit not found at {PDK} (set PDK_ROOT/PDK)")
+
+
+def run(cmd, cwd=None, env=None, log=None, timeout=1200):
+    p = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True, timeout=timeout)
+    if log:
+        Path(log).write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if p.returncode != 0:
+        raise ToolError(f"{cmd[0]} failed ({p.returncode}); log: {log}\n{p.stderr[-2000:]}")
+    return p

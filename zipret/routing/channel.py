@@ -1,0 +1,232 @@
+"""The in-cell channel router.
+
+Every contact column gets li1 strips over its licons: a through strip (n to p) where both rows carry
+the same signal, rail strips down/up to the met1 rails. The gate-contact channel between the rows
+carries one poly track (bridges between neighbouring gates of one net, gate pads) and one li1 track
+(pads, bars). What the channel cannot join goes on met1 at one of three levels (over the n strips,
+the channel, over the p strips), dropped through mcon.
+"""
+from itertools import product
+
+from ..devices.mos import Rect, draw_row
+from ..tech import rules as R
+from ..tech import template as T
+
+RAILS = {"VGND": "n", "KAGND": "n", "VPWR": "p"}
+SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE}
+MID = T.MID
+
+
+class RouteError(RuntimeError):
+    pass
+
+
+def rect(layer, x0, y0, x1, y1, net=None):
+    return Rect(layer, R.snap(x0), R.snap(y0), R.snap(x1), R.snap(y1), net)
+
+
+class Router:
+    def __init__(self, cols, width):
+        self.cols, self.width = cols, width
+        self.shapes: list[Rect] = []
+        self.strips = {}           # (col index, "n"/"p"/"t") -> li1 Rect
+
+    # ---- geometry bookkeeping -------------------------------------------------
+    def clash(self, new: list[Rect]) -> bool:
+        for s in new:
+            if s.layer not in SPACE:
+                continue
+            # stay half a spacing inside the cell so that any neighbour abuts cleanly
+            m = SPACE[s.layer] / 2 - 1e-9
+            if s.x0 < m or s.x1 > self.width - m:
+                return True
+            for o in self.shapes:
+                if o.layer == s.layer and o.net != s.net and s.dist(o) < SPACE[s.layer] - 1e-9:
+                    return True
+        return False
+
+    def add(self, shapes):
+        self.shapes += shapes
+
+    # ---- devices, strips, rails -----------------------------------------------
+    def base(self):
+        cols = self.cols
+        runs = sorted({c.run for c in cols})
+        for r in runs:
+            idx = [i for i, c in enumerate(cols) if c.run == r]
+            cx = [cols[i].x for i in idx if cols[i].kind == "c"]
+            cidx = [i for i in idx if cols[i].kind == "c"]
+            for row in ("n", "p"):
+                gates = [(cols[i].x, cols[i].wn if row == "n" else cols[i].wp) for i in idx if cols[i].kind == "g"]
+                for s in draw_row(row, cx, gates):
+                    if s.layer == ("diff",):
+                        self.shapes.append(Rect("diff_" + row, s.x0, s.y0, s.x1, s.y1))
+                    else:
+                        ci = cidx[int(s.net)]
+                        self.shapes.append(Rect("licon", s.x0, s.y0, s.x1, s.y1, net=None))
+                        self._grow_strip(ci, row, s)
+        for (ci, row), s in list(self.strips.items()):
+            net = self.cols[ci].n if row == "n" else self.cols[ci].p
+            s.net = net
+            if net in RAILS and RAILS[net] != row:
+                raise RouteError(f"rail {net} on the {row} row at column {ci}: not supported by the template")
+        for i, c in enumerate(cols):
+            if c.kind != "c":
+                continue
+            sn, sp = self.strips[(i, "n")], self.strips[(i, "p")]
+            if c.n == c.p and c.n not in RAILS:
+                self.strips[(i, "t")] = rect("li1", sn.x0, sn.y0, sp.x1, sp.y1, c.n)
+            if c.n == "VGND":
+                sn.y0 = -R.LICON / 2
+                self.shapes.append(rect("mcon", c.x - 0.085, -0.085, c.x + 0.085, 0.085, "VGND"))
+            if c.n == "KAGND":
+                self.shapes += self.via_pad(c.x, T.M1_LOWER, "KAGND")
+            if c.p == "VPWR":
+                sp.y1 = T.ROW_H + R.LICON / 2
+                self.shapes.append(rect("mcon", c.x - 0.085, T.ROW_H - 0.085, c.x + 0.085, T.ROW_H + 0.085, "VPWR"))
+        for key, s in self.strips.items():
+            if key[1] == "t" or (key[0], "t") not in self.strips:
+                self.shapes.append(s)
+        for i, c in enumerate(cols):
+            if c.kind == "g":
+                self.shapes.append(rect("poly", c.x - R.POLY_WIDTH / 2, T.NDIFF_TOP - c.wn - R.POLY_ENDCAP,
+                                        c.x + R.POLY_WIDTH / 2, T.PDIFF_BOT + c.wp + R.POLY_ENDCAP, c.n))
+        hw = T.RAIL_W / 2
+        self.shapes.append(rect("met1", 0, -hw, self.width, hw, "VGND"))
+        self.shapes.append(rect("met1", 0, T.ROW_H - hw, self.width, T.ROW_H + hw, "VPWR"))
+
+    def _grow_strip(self, ci, row, lic):
+        x = self.cols[ci].x
+        y0, y1 = lic.y0 - R.LI_ENC_LICON_END, lic.y1 + R.LI_ENC_LICON_END
+        s = self.strips.get((ci, row))
+        if s is None:
+            self.strips[(ci, row)] = rect("li1", x - R.LICON / 2, y0, x + R.LICON / 2, y1)
+        else:
+            s.y0, s.y1 = min(s.y0, R.snap(y0)), max(s.y1, R.snap(y1))
+
+    @staticmethod
+    def via_pad(x, y, net):
+        """mcon + via1 stacked, with a met1 pad big enough for m1.6 and both enclosures."""
+        return [rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, net),
+                rect("met1", x - 0.16, y - 0.15, x + 0.16, y + 0.15, net),
+                rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075, net)]
+
+    # ---- gates ---------------------------------------------------------------------
+    def gate_runs(self):
+        """Gates of one net that share a contact column are bridged on poly in the channel."""
+        runs, cols = [], self.cols
+        for i, c in enumerate(cols):
+            if c.kind != "g":
+                continue
+            if runs and runs[-1][-1] == i - 2 and cols[i - 2].n == c.n and cols[i - 1].run == c.run:
+                runs[-1].append(i)
+                self.shapes.append(rect("poly", cols[i - 2].x, MID - 0.075, c.x, MID + 0.075, c.n))
+            else:
+                runs.append([i])
+        return runs
+
+    def pad_options(self, run):
+        cols, net = self.cols, self.cols[run[0]].n
+        spots = set()
+        for i in run:
+            spots |= {i, i - 1, i + 1}
+        out = []
+        for j in sorted(spots):
+            if not 0 <= j < len(cols):
+                continue
+            x = cols[j].x
+            px0, px1 = x - 0.135, x + 0.135
+            if cols[j].kind == "c":    # reach the same-net gates beside it: no 5 nm poly notches
+                px0 = min(px0, cols[j - 1].x) if j - 1 in run else px0
+                px1 = max(px1, cols[j + 1].x) if j + 1 in run else px1
+            sh = [rect("poly", px0, MID - 0.165, px1, MID + 0.165, net),
+                  rect("licon", x - 0.085, MID - 0.085, x + 0.085, MID + 0.085, net),
+                  rect("li1", x - 0.17, MID - 0.085, x + 0.17, MID + 0.085, net)]
+            through = (j, "t") in self.strips and self.strips[(j, "t")].net == net
+            out.append((0 if through else 1, sh))
+        out.sort(key=lambda t: t[0])
+        return [sh for _, sh in out]
+
+    # ---- joining li1 islands -------------------------------------------------
+    def islands(self, net):
+        pieces = [s for s in self.shapes if s.layer == "li1" and s.net == net]
+        comps = []
+        for p in pieces:
+            hit = [c for c in comps if any(p.touches(q) for q in c)]
+            merged = [p] + [q for c in hit for q in c]
+            comps = [c for c in comps if c not in hit] + [merged]
+        return comps
+
+    def join(self, net) -> bool:
+        comps = self.islands(net)
+        if len(comps) <= 1:
+            return True
+        # li1 in the channel: extend strips into it and run one bar
+        xs, ext = [], []
+        for comp in comps:
+            best = None
+            for s in comp:
+                if s.y0 <= MID - 0.085 + 1e-9 and s.y1 >= MID + 0.085 - 1e-9:
+                    best = (s.x0, s.x1, [])
+                    break
+            if best is None:
+                for s in comp:
+                    if s.y1 < MID and s.x1 - s.x0 < 0.2:      # n-only strip: grow up
+                        best = (s.x0, s.x1, [rect("li1", s.x0, s.y1 - 0.01, s.x1, MID + 0.085, net)])
+                        break
+                    if s.y0 > MID and s.x1 - s.x0 < 0.2:      # p-only strip: grow down
+                        best = (s.x0, s.x1, [rect("li1", s.x0, MID - 0.085, s.x1, s.y0 + 0.01, net)])
+                        break
+            if best is None:
+                break
+            xs += [best[0], best[1]]
+            ext += best[2]
+        else:
+            bar = ext + [rect("li1", min(xs), MID - 0.085, max(xs), MID + 0.085, net)]
+            if not self.clash(bar):
+                self.add(bar)
+                return True
+        # met1 at one level reaching every island
+        for level in (T.M1_MID, T.M1_LOWER, T.M1_UPPER):
+            drops = []
+            for comp in comps:
+                cand = [s for s in comp if s.y0 <= level - 0.085 + 1e-9 and s.y1 >= level + 0.085 - 1e-9]
+                if not cand:
+                    break
+                s = min(cand, key=lambda s: s.x1 - s.x0)
+                drops.append((s.x0 + s.x1) / 2)
+            else:
+                x0, x1 = min(drops), max(drops)
+                sh = [rect("met1", x0 - 0.145, level - 0.115, x1 + 0.145, level + 0.115, net)]
+                sh += [rect("mcon", x - 0.085, level - 0.085, x + 0.085, level + 0.085, net) for x in drops]
+                if not self.clash(sh):
+                    self.add(sh)
+                    return True
+        return False
+
+    # ---- search -----------------------------------------------------------------
+    def route(self):
+        self.base()
+        runs = self.gate_runs()
+        nets = []
+        for c in self.cols:
+            for n in (c.n, c.p):
+                if n and n not in RAILS and n not in nets:
+                    nets.append(n)
+        opts = [self.pad_options(r) for r in runs]
+        snapshot = list(self.shapes)
+        tried = 0
+        for choice in product(*[range(len(o)) for o in opts]):
+            tried += 1
+            if tried > 5000:
+                break
+            self.shapes = list(snapshot)
+            ok = True
+            for r, o, k in zip(runs, opts, choice):
+                if self.clash(o[k]):
+                    ok = False
+                    break
+                self.add(o[k])
+            if ok and all(self.join(n) for n in nets):
+                return self.shapes
+        raise RouteError("no legal channel route")
