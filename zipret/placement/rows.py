@@ -67,7 +67,7 @@ def orderings(pairs: list[Pair], limit: int = 4000):
         for k in keys:
             if count[k] == 0:
                 continue
-            for o in {k, k.flipped()}:
+            for o in ([k] if k.flipped() == k else [k, k.flipped()]):
                 b = breaks + (0 if not seq or (seq[-1].n[1] == o.n[0] and seq[-1].p[1] == o.p[0]) else 1)
                 count[k] -= 1
                 seq.append(o)

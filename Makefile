@@ -1,0 +1,30 @@
+# zipret7t: `make` builds the library (GDS into build/gds, views into lib/); `make test` signs it off.
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+JOBS   ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+.PHONY: all lib drc lvs sim views test clean
+all: lib
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -c 'import sys; assert sys.version_info[:2] == (3, 11), "Python 3.11 needed, got " + sys.version'
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+
+lib: $(VENV)/.installed
+	$(PY) -m zipret.build
+
+# sign-off steps (pytest calls these); each writes build/signoff/<step>.json
+drc lvs sim views: $(VENV)/.installed
+	$(PY) -m zipret.signoff $@ -j $(JOBS)
+
+test: $(VENV)/.installed
+	$(PY) -m pytest -q -n 4 --durations=0 tests
+
+clean:
+	rm -rf build

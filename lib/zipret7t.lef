@@ -1,0 +1,746 @@
+VERSION 5.7 ;
+NOWIREEXTENSIONATPIN ON ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+PROPERTYDEFINITIONS
+  MACRO maskLayoutSubType STRING ;
+END PROPERTYDEFINITIONS
+MACRO zipret7t__inv_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__inv_1 0.000 0.000 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.090 0.950 0.430 1.120 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.330 0.775 2.085 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 1.380 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.175 -0.085 0.345 0.660 ;
+      RECT 0.175 1.415 0.345 2.465 ;
+  END
+END zipret7t__inv_1
+
+MACRO zipret7t__inv_2
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__inv_2 0.000 0.000 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.090 0.950 0.430 1.120 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.330 0.775 2.085 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 1.380 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.175 -0.085 0.345 0.660 ;
+      RECT 0.175 1.415 0.345 2.465 ;
+      RECT 1.035 -0.085 1.205 0.660 ;
+      RECT 1.035 1.415 1.205 2.465 ;
+  END
+END zipret7t__inv_2
+
+MACRO zipret7t__inv_4
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__inv_4 0.000 0.000 ;
+  SIZE 2.300 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.090 0.950 0.430 1.120 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.330 0.775 2.085 ;
+        RECT 0.605 0.950 1.635 1.120 ;
+        RECT 1.465 0.330 1.635 2.085 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 2.300 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 2.300 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.175 -0.085 0.345 0.660 ;
+      RECT 0.175 1.415 0.345 2.465 ;
+      RECT 1.035 -0.085 1.205 0.660 ;
+      RECT 1.035 1.415 1.205 2.465 ;
+      RECT 1.895 -0.085 2.065 0.660 ;
+      RECT 1.895 1.415 2.065 2.465 ;
+  END
+END zipret7t__inv_4
+
+MACRO zipret7t__buf_2
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__buf_2 0.000 0.000 ;
+  SIZE 2.760 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.090 0.950 0.430 1.120 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.555 0.330 1.725 2.085 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.760 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 2.760 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 2.760 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.175 -0.085 0.345 0.660 ;
+      RECT 0.175 1.415 0.345 2.465 ;
+      RECT 0.605 0.330 0.775 2.085 ;
+      RECT 0.605 0.950 1.380 1.120 ;
+      RECT 1.040 0.950 1.380 1.120 ;
+      RECT 1.125 -0.085 1.295 0.660 ;
+      RECT 1.125 1.415 1.295 2.465 ;
+      RECT 1.985 -0.085 2.155 0.660 ;
+      RECT 1.985 1.415 2.155 2.465 ;
+  END
+END zipret7t__buf_2
+
+MACRO zipret7t__buf_4
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__buf_4 0.000 0.000 ;
+  SIZE 3.220 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.090 0.950 0.430 1.120 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.465 0.330 1.635 2.085 ;
+        RECT 2.325 0.330 2.495 2.085 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 3.220 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 3.220 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.175 -0.085 0.345 0.660 ;
+      RECT 0.175 1.415 0.345 2.465 ;
+      RECT 0.605 0.330 0.775 2.085 ;
+      RECT 1.035 -0.085 1.205 0.660 ;
+      RECT 1.035 1.415 1.205 2.465 ;
+      RECT 1.810 0.950 2.150 1.120 ;
+      RECT 1.895 -0.085 2.065 0.660 ;
+      RECT 1.895 1.415 2.065 2.465 ;
+      RECT 2.755 -0.085 2.925 0.660 ;
+      RECT 2.755 1.415 2.925 2.465 ;
+    LAYER met1 ;
+      RECT 0.545 0.920 2.125 1.150 ;
+      RECT 1.405 0.430 2.555 0.660 ;
+  END
+END zipret7t__buf_4
+
+MACRO zipret7t__aobuf_2
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__aobuf_2 0.000 0.000 ;
+  SIZE 2.760 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.090 0.950 0.430 1.120 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.555 0.330 1.725 2.085 ;
+    END
+  END X
+  PIN KAGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.415 2.760 0.675 ;
+    END
+  END KAGND
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.760 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 2.760 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 2.760 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.175 0.330 0.345 0.660 ;
+      RECT 0.175 1.415 0.345 2.465 ;
+      RECT 0.605 0.330 0.775 2.085 ;
+      RECT 0.605 0.950 1.380 1.120 ;
+      RECT 1.040 0.950 1.380 1.120 ;
+      RECT 1.125 0.330 1.295 0.660 ;
+      RECT 1.125 1.415 1.295 2.465 ;
+      RECT 1.985 0.330 2.155 0.660 ;
+      RECT 1.985 1.415 2.155 2.465 ;
+    LAYER met1 ;
+      RECT 0.100 0.395 0.420 0.695 ;
+      RECT 1.050 0.395 1.370 0.695 ;
+      RECT 1.910 0.395 2.230 0.695 ;
+  END
+END zipret7t__aobuf_2
+
+MACRO zipret7t__tiehi_1
+  CLASS CORE TIEHIGH ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__tiehi_1 0.000 0.000 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.400 0.775 1.730 ;
+    END
+  END HI
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 1.380 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.090 0.950 0.430 1.120 ;
+      RECT 0.090 0.950 0.775 1.120 ;
+      RECT 0.175 -0.085 0.345 0.710 ;
+      RECT 0.175 1.400 0.345 2.465 ;
+      RECT 0.605 0.380 0.775 0.710 ;
+      RECT 0.605 0.700 0.775 1.120 ;
+  END
+END zipret7t__tiehi_1
+
+MACRO zipret7t__tielo_1
+  CLASS CORE TIELOW ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__tielo_1 0.000 0.000 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.380 0.775 0.710 ;
+    END
+  END LO
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 1.380 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.090 0.950 0.430 1.120 ;
+      RECT 0.090 0.950 0.775 1.120 ;
+      RECT 0.175 -0.085 0.345 0.710 ;
+      RECT 0.175 1.400 0.345 2.465 ;
+      RECT 0.605 0.950 0.775 1.410 ;
+      RECT 0.605 1.400 0.775 1.730 ;
+  END
+END zipret7t__tielo_1
+
+MACRO zipret7t__tap_1
+  CLASS CORE WELLTAP ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__tap_1 0.000 0.000 ;
+  SIZE 0.920 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN KAGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.415 0.920 0.675 ;
+    END
+  END KAGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 0.920 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 0.920 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  OBS
+    LAYER li1 ;
+      RECT 0.375 0.315 0.545 0.645 ;
+      RECT 0.375 1.395 0.545 2.465 ;
+    LAYER met1 ;
+      RECT 0.300 0.395 0.620 0.695 ;
+  END
+END zipret7t__tap_1
+
+MACRO zipret7t__fill_1
+  CLASS CORE SPACER ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__fill_1 0.000 0.000 ;
+  SIZE 0.460 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 0.460 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 0.460 2.620 ;
+    END
+  END VPWR
+END zipret7t__fill_1
+
+MACRO zipret7t__fill_2
+  CLASS CORE SPACER ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__fill_2 0.000 0.000 ;
+  SIZE 0.920 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 0.920 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 0.920 2.620 ;
+    END
+  END VPWR
+END zipret7t__fill_2
+
+MACRO zipret7t__fill_4
+  CLASS CORE SPACER ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__fill_4 0.000 0.000 ;
+  SIZE 1.840 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 1.840 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.840 2.620 ;
+    END
+  END VPWR
+END zipret7t__fill_4
+END LIBRARY

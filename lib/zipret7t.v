@@ -1,0 +1,298 @@
+// zipret7t functional models. Power pins appear with USE_POWER_PINS.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module zipret7t__inv_1 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    A,
+    Y
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+module zipret7t__inv_2 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    A,
+    Y
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+module zipret7t__inv_4 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    A,
+    Y
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+module zipret7t__buf_2 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    A,
+    X
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign X = A;
+endmodule
+
+module zipret7t__buf_4 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    A,
+    X
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign X = A;
+endmodule
+
+module zipret7t__aobuf_2 (
+`ifdef USE_POWER_PINS
+    KAGND,
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    A,
+    X
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  KAGND;
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 KAGND;
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign X = A;
+endmodule
+
+module zipret7t__tiehi_1 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    HI
+);
+    output HI;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign HI = 1'b1;
+endmodule
+
+module zipret7t__tielo_1 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    LO
+);
+    output LO;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign LO = 1'b0;
+endmodule
+
+module zipret7t__tap_1 (
+`ifdef USE_POWER_PINS
+    KAGND,
+    VNB,
+    VPB,
+    VPWR,
+    VGND
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  KAGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+    inout  VGND;
+`else
+    supply0 KAGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    supply0 VGND;
+`endif
+endmodule
+
+module zipret7t__fill_1 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+endmodule
+
+module zipret7t__fill_2 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+endmodule
+
+module zipret7t__fill_4 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+endmodule
+`default_nettype wire

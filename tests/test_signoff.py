@@ -1,0 +1,37 @@
+"""Sign-off of every cell: each test drives one Make target and checks every result in it."""
+from conftest import make
+
+from zipret.cells.recipes import RECIPES
+
+
+def test_drc_zero_between_taps_and_in_abutment_array():
+    res = make("drc")
+    assert set(res) == set(RECIPES) | {"__array__"}
+    bad = {k: r for k, r in res.items() if r["magic"] != 0 or r["klayout"] != 0}
+    assert not bad, f"DRC errors: {bad}"
+
+
+def test_lvs_clean():
+    res = make("lvs")
+    assert set(res) == set(RECIPES)
+    bad = {k: r["result"] for k, r in res.items() if not r["ok"]}
+    assert not bad, bad
+
+
+def test_extracted_netlists_match_verilog_at_tt_and_ss():
+    res = make("sim")
+    cells = {k.split("@")[0] for k in res}
+    assert cells == set(RECIPES)
+    for k, r in res.items():
+        assert r["steps"] > 0, k
+    bad = {k: r["mismatches"] for k, r in res.items() if not r["ok"]}
+    assert not bad, bad
+    # the always-on buffer is also checked with its footer-switched ground off
+    assert any(k.startswith("aobuf_2@") and k.endswith("vgnd_off") for k in res)
+
+
+def test_committed_views_equal_regenerated():
+    res = make("views")
+    assert len(res) == 5
+    bad = {k: r["result"] for k, r in res.items() if not r["ok"]}
+    assert not bad, bad

@@ -1,0 +1,41 @@
+"""`python -m zipret.build`: generate every cell (GDS into build/gds) and write the views into lib/."""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from .cells.generate import build, write_gds
+from .cells.recipes import RECIPES
+from .cells.schematics import library_spice
+from .cells.verilog import library_verilog
+from .tech.template import LIB
+from .views.lef import library_lef, tech_fragment, tracks
+
+
+def views_text(views) -> dict[str, str]:
+    return {f"{LIB}.lef": library_lef(views), f"{LIB}_site.lef": tech_fragment(),
+            f"{LIB}.tracks": tracks(), f"{LIB}.v": library_verilog(), f"{LIB}.spice": library_spice()}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--gds", default="build/gds")
+    ap.add_argument("--lib", default="lib")
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    gds, lib = Path(a.gds), Path(a.lib)
+    gds.mkdir(parents=True, exist_ok=True)
+    lib.mkdir(parents=True, exist_ok=True)
+    views = {}
+    for k in RECIPES:
+        v = build(k)
+        write_gds(v, gds / f"{v.name}.gds")
+        views[k] = v
+        print(f"{v.name:24s} {v.width:5.2f} x 2.38 um = {v.area:6.3f} um2")
+    for name, text in views_text(views).items():
+        (lib / name).write_text(text)
+    print(f"built {len(views)} cells into {gds}, views into {lib} in {time.time() - t0:.1f} s")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

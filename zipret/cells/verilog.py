@@ -1,0 +1,47 @@
+"""Verilog functional models (hand-written bodies), power pins under `ifdef USE_POWER_PINS."""
+from .recipes import RECIPES, cell_name, ports
+
+BODY = {
+    "inv": "assign Y = ~A;",
+    "buf": "assign X = A;",
+    # always-on: drives while VGND (the footer-switched ground) is off, from VPWR and KAGND
+    "aobuf": "assign X = A;",
+    "tiehi": "assign HI = 1'b1;",
+    "tielo": "assign LO = 1'b0;",
+    "tap": "",
+    "fill": "",
+}
+POWER = {"VPWR": "supply1", "VPB": "supply1", "VGND": "supply0", "VNB": "supply0", "KAGND": "supply0"}
+
+
+def module(key: str) -> str:
+    r = RECIPES[key]
+    sig = r.get("inputs", []) + r.get("outputs", [])
+    pw = [p for p in ports(key) if p in POWER]
+    lines = [f"module {cell_name(key)} ("]
+    plist = [f"    {p}" for p in sig]
+    pwl = [f"    {p}" for p in pw]
+    if pwl:
+        lines.append("`ifdef USE_POWER_PINS")
+        lines.append(",\n".join(pwl) + ("," if plist else ""))
+        lines.append("`endif")
+    lines.append(",\n".join(plist))
+    lines.append(");")
+    lines += [f"    input  {p};" for p in r.get("inputs", [])]
+    lines += [f"    output {p};" for p in r.get("outputs", [])]
+    lines.append("`ifdef USE_POWER_PINS")
+    lines += [f"    inout  {p};" for p in pw]
+    lines.append("`else")
+    lines += [f"    {POWER[p]} {p};" for p in pw]
+    lines.append("`endif")
+    body = BODY[key.rsplit("_", 1)[0]]
+    if body:
+        lines.append(f"    {body}")
+    lines.append("endmodule\n")
+    return "\n".join(l for l in lines if l != "")
+
+
+def library_verilog() -> str:
+    head = ("// zipret7t functional models. Power pins appear with USE_POWER_PINS.\n"
+            "`timescale 1ns / 1ps\n`default_nettype none\n\n")
+    return head + "\n".join(module(k) for k in RECIPES) + "`default_nettype wire\n"

@@ -1,0 +1,137 @@
+"""Sign-off steps, run in parallel per cell; each writes build/signoff/<step>.json.
+
+  python -m zipret.signoff drc|lvs|sim|views [-j N] [--cells a,b]
+"""
+import argparse
+import json
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from .cells.generate import build, write_gds
+from .cells.recipes import RECIPES, cell_name, ports
+from .cells.schematics import TIES, library_spice
+from .cells.verilog import library_verilog
+from .checks.assemble import array, between_taps
+from .checks.drc import klayout_drc, magic_drc
+from .checks.extract import extract
+from .checks.lvs import lvs
+from .sim.bench import simulate
+from .sim.corners import SIGNOFF
+
+OUT = Path("build/signoff")
+
+
+def _cell_gds(key, d: Path) -> Path:
+    d.mkdir(parents=True, exist_ok=True)
+    v = build(key)
+    g = d / f"{v.name}.gds"
+    write_gds(v, g)
+    return g
+
+
+def drc_one(key):
+    d = (OUT / "drc" / key).resolve()
+    d.mkdir(parents=True, exist_ok=True)
+    if key == "__array__":
+        keys = [k for k in RECIPES if k != "tap_1"]
+        top = array(keys, d / "array.gds")
+        g = d / "array.gds"
+    else:
+        g = d / f"between_taps.gds"
+        top = between_taps(key, g)
+    nm, tm = magic_drc(g, top, d / "magic.rpt")
+    nk, tk = klayout_drc(g, top, d / "klayout.lyrdb")
+    return key, {"magic": nm, "klayout": nk, "magic_rules": [l for l in tm.splitlines() if l.startswith("rule")],
+                 "klayout_rules": tk}
+
+
+def ext_ties(ext: Path):
+    """Net groups of a device-less cell from Magic's .ext: ports joined by 'equiv'/'substrate'."""
+    text = ext.read_text()
+    groups = {p: {p} for p in re.findall(r'^port "([^"]+)"', text, re.M)}
+    for a, b in re.findall(r'^equiv "([^"]+)" "([^"]+)"', text, re.M):
+        ga, gb = groups.setdefault(a, {a}), groups.setdefault(b, {b})
+        u = ga | gb
+        for n in u:
+            groups[n] = u
+    return sorted({tuple(sorted(g)) for g in groups.values()})
+
+
+def lvs_one(key):
+    d = (OUT / "lvs" / key).resolve()
+    g = _cell_gds(key, d)
+    name = cell_name(key)
+    ref = d / "ref.spice"
+    ref.write_text(library_spice())
+    e = extract(g, name, d / f"{name}.spice", "lvs")
+    fam = key.rsplit("_", 1)[0]
+    if fam in TIES:
+        # netgen cannot compare cells without devices: compare the port connectivity instead
+        want = sorted({tuple(sorted(set(t))) for t in TIES[fam]} |
+                      {(p,) for p in ports(key) if not any(p in t for t in TIES[fam])})
+        got = ext_ties(e.with_suffix(".ext"))
+        return key, {"ok": got == want, "result": f"ties {got} (schematic {want})"}
+    ok, final = lvs(e, ref, name, d / "lvs.rpt")
+    return key, {"ok": ok, "result": final}
+
+
+def sim_one(job):
+    key, corner, vgnd_off = job
+    d = (OUT / "sim" / key / (corner + ("_off" if vgnd_off else ""))).resolve()
+    g = _cell_gds(key, d)
+    name = cell_name(key)
+    vf = d / "zipret7t.v"
+    vf.write_text(library_verilog())
+    net = extract(g, name, d / f"{name}.rc.spice", "rc")
+    bad, rep = simulate(key, net, vf, corner, d, vgnd_off)
+    return f"{key}@{corner}" + ("/vgnd_off" if vgnd_off else ""), {"ok": not bad, "mismatches": bad,
+                                                                   "steps": len(rep), "report": rep}
+
+
+def views_check():
+    from .build import views_text
+    views = {k: build(k) for k in RECIPES}
+    res = {}
+    for name, text in views_text(views).items():
+        committed = Path("lib") / name
+        same = committed.exists() and committed.read_text() == text
+        (OUT / "views").mkdir(parents=True, exist_ok=True)
+        (OUT / "views" / name).write_text(text)
+        res[name] = {"ok": same, "result": "equal" if same else f"lib/{name} differs from the regenerated view"}
+    return res
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("step", choices=["drc", "lvs", "sim", "views"])
+    ap.add_argument("-j", type=int, default=2)
+    ap.add_argument("--cells", default="")
+    a = ap.parse_args(argv)
+    keys = [k for k in a.cells.split(",") if k] or list(RECIPES)
+    for k in keys:
+        if k not in RECIPES:
+            ap.error(f"unknown cell {k!r}")
+    t0 = time.time()
+    OUT.mkdir(parents=True, exist_ok=True)
+    if a.step == "views":
+        res = views_check()
+    else:
+        fn, jobs = {"drc": (drc_one, keys + (["__array__"] if not a.cells else [])),
+                    "lvs": (lvs_one, keys),
+                    "sim": (sim_one, [(k, c, False) for k in keys for c in SIGNOFF] +
+                            [(k, c, True) for k in keys if RECIPES[k].get("always_on") for c in SIGNOFF])}[a.step]
+        with ProcessPoolExecutor(a.j) as ex:
+            res = dict(ex.map(fn, jobs))
+    dt = time.time() - t0
+    (OUT / f"{a.step}.json").write_text(json.dumps({"seconds": round(dt, 1), "results": res}, indent=1))
+    for k, r in res.items():
+        short = {x: y for x, y in r.items() if x not in ("report", "magic_rules")}
+        print(f"{a.step:5s} {k:28s} {short}")
+    print(f"{a.step}: {len(res)} checks in {dt:.1f} s")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

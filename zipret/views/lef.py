@@ -1,0 +1,81 @@
+"""LEF views: the cell library and the tech-LEF fragment (SITE) plus an OpenROAD tracks file."""
+from ..cells.generate import CellView
+from ..cells.recipes import RECIPES
+from ..tech import template as T
+
+USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND", "KAGND": "GROUND"}
+CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+
+
+def _f(v):
+    return f"{v:.3f}"
+
+
+def _rects(rs):
+    seen, out = set(), []
+    for s in rs:
+        k = (_f(s.x0), _f(s.y0), _f(s.x1), _f(s.y1))
+        if k not in seen:
+            seen.add(k)
+            out.append(k)
+    return sorted(out)
+
+
+def macro(key: str, v: CellView) -> str:
+    r = RECIPES[key]
+    cls = CLASS.get(r["kind"], "CORE")
+    if key.startswith("tiehi"):
+        cls = "CORE TIEHIGH"
+    elif key.startswith("tielo"):
+        cls = "CORE TIELOW"
+    L = [f"MACRO {v.name}", f"  CLASS {cls} ;", "  ORIGIN 0.000 0.000 ;", f"  FOREIGN {v.name} 0.000 0.000 ;",
+         f"  SIZE {_f(v.width)} BY {_f(T.ROW_H)} ;", "  SYMMETRY X Y ;", f"  SITE {T.SITE} ;"]
+    pin_shapes = set()
+    for p, (layer, rs) in v.pins.items():
+        if p in USE:
+            d, use = "INOUT", USE[p]
+        else:
+            d = "INPUT" if p in r.get("inputs", []) else "OUTPUT"
+            use = "SIGNAL"
+        L += [f"  PIN {p}", f"    DIRECTION {d} ;", f"    USE {use} ;"]
+        if p in ("VPWR", "VGND", "KAGND"):
+            L.append("    SHAPE ABUTMENT ;")
+        L += ["    PORT", f"      LAYER {layer} ;"]
+        for k in _rects(rs):
+            L.append(f"        RECT {' '.join(k)} ;")
+            pin_shapes.add((layer, k))
+        L += ["    END", f"  END {p}"]
+    obs = {}
+    for s in v.shapes:
+        if s.layer in ("li1", "met1", "met2"):
+            k = _rects([s])[0]
+            if (s.layer, k) not in pin_shapes:
+                obs.setdefault(s.layer, []).append(k)
+    if obs:
+        L.append("  OBS")
+        for layer in ("li1", "met1", "met2"):
+            if layer in obs:
+                L.append(f"    LAYER {layer} ;")
+                L += [f"      RECT {' '.join(k)} ;" for k in sorted(set(obs[layer]))]
+        L.append("  END")
+    L.append(f"END {v.name}")
+    return "\n".join(L) + "\n"
+
+
+def library_lef(views: dict) -> str:
+    head = ['VERSION 5.7 ;', 'NOWIREEXTENSIONATPIN ON ;', 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;',
+            'PROPERTYDEFINITIONS', '  MACRO maskLayoutSubType STRING ;', 'END PROPERTYDEFINITIONS', '']
+    return "\n".join(head) + "\n".join(macro(k, v) for k, v in views.items()) + "END LIBRARY\n"
+
+
+def tech_fragment() -> str:
+    """SITE for the 2.38 um row; the kit's sky130hd tech LEF supplies the layers."""
+    return "\n".join([
+        "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+        f"SITE {T.SITE}", "  CLASS CORE ;", "  SYMMETRY Y ;", f"  SIZE {_f(T.SITE_W)} BY {_f(T.ROW_H)} ;",
+        f"END {T.SITE}", "", "END LIBRARY", ""])
+
+
+def tracks() -> str:
+    return "".join(f"make_tracks {l} -x_offset {xo} -x_pitch {xp} -y_offset {yo} -y_pitch {yp}\n"
+                   for l, (xo, xp, yo, yp) in T.TRACK_DEFS.items())
