@@ -1,5 +1,4 @@
 VERSION 5.7 ;
-NOWIREEXTENSIONATPIN ON ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 PROPERTYDEFINITIONS

@@ -63,7 +63,7 @@ def macro(key: str, v: CellView) -> str:
 
 
 def library_lef(views: dict) -> str:
-    head = ['VERSION 5.7 ;', 'NOWIREEXTENSIONATPIN ON ;', 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;',
+    head = ['VERSION 5.7 ;', 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;',
             'PROPERTYDEFINITIONS', '  MACRO maskLayoutSubType STRING ;', 'END PROPERTYDEFINITIONS', '']
     return "\n".join(head) + "\n".join(macro(k, v) for k, v in views.items()) + "END LIBRARY\n"
 
