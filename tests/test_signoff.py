@@ -30,8 +30,8 @@ def test_extracted_netlists_match_verilog_at_tt_and_ss():
     assert any(k.startswith("aobuf_2@") and k.endswith("vgnd_off") for k in res)
 
 
-def test_committed_views_equal_regenerated():
+def test_committed_views_equal_regenerated_and_lef_pins_on_shapes():
     res = make("views")
-    assert len(res) == 5
+    assert len(res) == 5 + len(RECIPES)
     bad = {k: r["result"] for k, r in res.items() if not r["ok"]}
     assert not bad, bad

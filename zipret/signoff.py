@@ -17,9 +17,11 @@ from .cells.verilog import library_verilog
 from .checks.assemble import array, between_taps
 from .checks.drc import klayout_drc, magic_drc
 from .checks.extract import extract
+from .checks.lefcheck import check as lef_check
 from .checks.lvs import lvs
 from .sim.bench import simulate
 from .sim.corners import SIGNOFF
+from .tech.template import LIB
 
 OUT = Path("build/signoff")
 
@@ -101,6 +103,12 @@ def views_check():
         (OUT / "views").mkdir(parents=True, exist_ok=True)
         (OUT / "views" / name).write_text(text)
         res[name] = {"ok": same, "result": "equal" if same else f"lib/{name} differs from the regenerated view"}
+    # the committed LEF's pins must lie on the layout's pin shapes
+    lef = (Path("lib") / f"{LIB}.lef").read_text()
+    for k, v in views.items():
+        g = _cell_gds(k, OUT / "views" / "gds")
+        bad = lef_check(lef, g, v.name)
+        res[f"lefpins:{k}"] = {"ok": not bad, "result": "; ".join(bad) or "pins on their shapes"}
     return res
 
 

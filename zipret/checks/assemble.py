@@ -22,10 +22,14 @@ def place_rows(top: gdstk.Cell, rows: list[list[gdstk.Cell]], widths: dict):
 
 
 def between_taps(key, path):
+    return between_taps_view(build(key), path, key == "tap_1")
+
+
+def between_taps_view(v, path, is_tap=False):
     lib = _lib()
-    v, t = build(key), build("tap_1")
+    t = build("tap_1")
     ct = to_gds(t)
-    cv = ct if key == "tap_1" else to_gds(v)
+    cv = ct if is_tap else to_gds(v)
     lib.add(*{id(c): c for c in (cv, ct)}.values())
     top = lib.new_cell(f"tt_{v.name}")
     place_rows(top, [[ct, cv, ct]], {v.name: v.width, t.name: t.width})

@@ -1,0 +1,94 @@
+"""CI damages copies of freshly built cells (into build/damage) and the sign-off checks must catch
+each one; the checks are the same functions that sign off the real cells."""
+from pathlib import Path
+
+import pytest
+
+from zipret.cells.generate import build, write_gds
+from zipret.cells.recipes import cell_name
+from zipret.cells.schematics import library_spice
+from zipret.cells.verilog import library_verilog
+from zipret.checks import damage
+from zipret.checks.assemble import between_taps_view
+from zipret.checks.drc import klayout_drc, magic_drc
+from zipret.checks.extract import extract
+from zipret.checks.lefcheck import check as lef_check
+from zipret.checks.lvs import lvs
+from zipret.sim.bench import simulate
+from zipret.views.lef import library_lef
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "damage"
+
+
+def _lvs_and_sim(key, view, tag):
+    d = OUT / tag
+    d.mkdir(parents=True, exist_ok=True)
+    g = d / f"{view.name}.gds"
+    write_gds(view, g)
+    ref = d / "ref.spice"
+    ref.write_text(library_spice())
+    ok, final = lvs(extract(g, view.name, d / "lvs.spice", "lvs"), ref, view.name, d / "lvs.rpt")
+    vf = d / "zipret7t.v"
+    vf.write_text(library_verilog())
+    bad, _ = simulate(key, extract(g, view.name, d / "rc.spice", "rc"), vf, "tt_025C_1v80", d / "sim")
+    return ok, final, bad
+
+
+@pytest.mark.parametrize("key,layer", [("inv_1", "li1"), ("buf_4", "li1"), ("buf_4", "poly")])
+def test_spacing_below_rule_is_caught_by_both_drcs(key, layer):
+    v, what = damage.spacing_cut(key, layer)
+    d = OUT / f"space_{key}_{layer}"
+    d.mkdir(parents=True, exist_ok=True)
+    g = d / "tt.gds"
+    top = between_taps_view(v, g)
+    nm, tm = magic_drc(g, top, d / "magic.rpt")
+    nk, tk = klayout_drc(g, top, d / "klayout.lyrdb")
+    rule = {"li1": "li.3", "poly": "poly.2"}[layer]
+    print(f"{key}: {what}: Magic {nm} ({rule} in report: {rule in tm}), KLayout {nk} ({tk})")
+    assert nm > 0 and rule in tm, f"Magic missed: {what}"
+    assert nk > 0 and rule in tk, f"KLayout missed: {what}"
+
+
+def test_only_contact_removed_is_caught_by_lvs_and_sim():
+    v, what = damage.contact_removed("inv_1", "A")
+    ok, final, bad = _lvs_and_sim("inv_1", v, "contact_inv_1")
+    print(f"inv_1: {what}: LVS {final}; sim mismatches {len(bad)}")
+    assert not ok
+    assert bad
+
+
+def test_inner_node_cut_is_caught_by_lvs_and_sim():
+    v, what = damage.node_cut("buf_2", "n1")
+    ok, final, bad = _lvs_and_sim("buf_2", v, "cut_buf_2")
+    print(f"buf_2: {what}: LVS {final}; sim mismatches {len(bad)}")
+    assert not ok
+    assert bad
+
+
+@pytest.mark.parametrize("key,pin", [("inv_1", "A"), ("buf_2", "X"), ("tap_1", "KAGND")])
+def test_lef_pin_moved_off_its_shape_is_caught(key, pin):
+    views = {key: build(key)}
+    lef = library_lef(views)
+    d = OUT / f"lef_{key}"
+    d.mkdir(parents=True, exist_ok=True)
+    g = d / f"{cell_name(key)}.gds"
+    write_gds(views[key], g)
+    assert lef_check(lef, g, cell_name(key)) == []        # the real view passes
+    bad = lef_check(damage.lef_pin_moved(lef, cell_name(key), pin), g, cell_name(key))
+    print(bad)
+    assert any(f"/{pin}:" in b for b in bad)
+
+
+def test_footer_off_breaks_a_cell_that_is_not_always_on():
+    """The VGND-off bench can fail: a plain buffer with its ground pulled up loses its low output."""
+    v = build("buf_2")
+    d = OUT / "vgnd_off_buf_2"
+    d.mkdir(parents=True, exist_ok=True)
+    g = d / f"{v.name}.gds"
+    write_gds(v, g)
+    vf = d / "zipret7t.v"
+    vf.write_text(library_verilog())
+    bad, _ = simulate("buf_2", extract(g, v.name, d / "rc.spice", "rc"), vf, "tt_025C_1v80", d / "sim",
+                      vgnd_off=True)
+    assert bad
