@@ -208,7 +208,7 @@ MACRO zipret7t__buf_2
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN zipret7t__buf_2 0.000 0.000 ;
-  SIZE 2.760 BY 2.380 ;
+  SIZE 1.840 BY 2.380 ;
   SYMMETRY X Y ;
   SITE zipret7t_site ;
   PIN A
@@ -224,7 +224,7 @@ MACRO zipret7t__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.555 0.330 1.725 2.085 ;
+        RECT 1.035 0.330 1.205 2.085 ;
     END
   END X
   PIN VGND
@@ -233,7 +233,7 @@ MACRO zipret7t__buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VNB
@@ -241,7 +241,7 @@ MACRO zipret7t__buf_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.760 1.135 ;
+        RECT 0.000 0.000 1.840 1.135 ;
     END
   END VNB
   PIN VPB
@@ -249,7 +249,7 @@ MACRO zipret7t__buf_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.135 2.760 2.570 ;
+        RECT 0.000 1.135 1.840 2.570 ;
     END
   END VPB
   PIN VPWR
@@ -258,20 +258,36 @@ MACRO zipret7t__buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 2.760 2.620 ;
+        RECT 0.000 2.140 1.840 2.620 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.175 -0.085 0.345 0.660 ;
-      RECT 0.175 1.415 0.345 2.465 ;
-      RECT 0.605 0.330 0.775 2.085 ;
-      RECT 0.605 0.950 1.380 1.120 ;
-      RECT 1.040 0.950 1.380 1.120 ;
-      RECT 1.125 -0.085 1.295 0.660 ;
-      RECT 1.125 1.415 1.295 2.465 ;
-      RECT 1.985 -0.085 2.155 0.660 ;
-      RECT 1.985 1.415 2.155 2.465 ;
+      RECT 0.175 0.330 0.345 0.660 ;
+      RECT 0.175 1.415 0.345 2.085 ;
+      RECT 0.605 -0.085 0.775 0.660 ;
+      RECT 0.605 1.415 0.775 2.465 ;
+      RECT 1.380 0.950 1.720 1.120 ;
+      RECT 1.465 -0.085 1.635 0.660 ;
+      RECT 1.465 1.415 1.635 2.465 ;
+    LAYER met1 ;
+      RECT 0.115 0.430 0.405 0.660 ;
+      RECT 0.115 0.920 0.405 1.150 ;
+      RECT 0.115 1.450 0.405 1.680 ;
+      RECT 0.190 0.545 0.330 1.035 ;
+      RECT 0.190 1.035 0.330 1.565 ;
+      RECT 0.260 0.920 0.475 1.150 ;
+      RECT 0.330 0.920 0.620 1.150 ;
+      RECT 0.475 0.920 0.690 1.150 ;
+      RECT 0.545 0.920 0.835 1.150 ;
+      RECT 0.690 0.920 0.905 1.150 ;
+      RECT 0.760 0.920 1.050 1.150 ;
+      RECT 0.905 0.920 1.120 1.150 ;
+      RECT 0.975 0.920 1.265 1.150 ;
+      RECT 1.120 0.920 1.335 1.150 ;
+      RECT 1.190 0.920 1.480 1.150 ;
+      RECT 1.335 0.920 1.550 1.150 ;
+      RECT 1.405 0.920 1.695 1.150 ;
   END
 END zipret7t__buf_2
 
@@ -346,8 +362,30 @@ MACRO zipret7t__buf_4
       RECT 2.755 -0.085 2.925 0.660 ;
       RECT 2.755 1.415 2.925 2.465 ;
     LAYER met1 ;
-      RECT 0.545 0.920 2.125 1.150 ;
-      RECT 1.405 0.430 2.555 0.660 ;
+      RECT 0.545 0.430 0.835 0.660 ;
+      RECT 0.545 0.920 0.835 1.150 ;
+      RECT 0.620 0.545 0.760 1.035 ;
+      RECT 0.690 0.920 0.905 1.150 ;
+      RECT 0.760 0.920 1.050 1.150 ;
+      RECT 0.905 0.920 1.120 1.150 ;
+      RECT 0.975 0.920 1.265 1.150 ;
+      RECT 1.120 0.920 1.335 1.150 ;
+      RECT 1.190 0.920 1.480 1.150 ;
+      RECT 1.335 0.920 1.550 1.150 ;
+      RECT 1.405 0.430 1.695 0.660 ;
+      RECT 1.405 0.920 1.695 1.150 ;
+      RECT 1.550 0.430 1.765 0.660 ;
+      RECT 1.550 0.920 1.765 1.150 ;
+      RECT 1.620 0.430 1.910 0.660 ;
+      RECT 1.620 0.920 1.910 1.150 ;
+      RECT 1.765 0.430 1.980 0.660 ;
+      RECT 1.765 0.920 1.980 1.150 ;
+      RECT 1.835 0.430 2.125 0.660 ;
+      RECT 1.835 0.920 2.125 1.150 ;
+      RECT 1.980 0.430 2.195 0.660 ;
+      RECT 2.050 0.430 2.340 0.660 ;
+      RECT 2.195 0.430 2.410 0.660 ;
+      RECT 2.265 0.430 2.555 0.660 ;
   END
 END zipret7t__buf_4
 

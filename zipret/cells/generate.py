@@ -45,23 +45,26 @@ def _kagnd(w):
     return rect("met2", 0, y - h, w, y + h, "KAGND")
 
 
+MAX_ORDERINGS = 24      # placements (fewest diffusion breaks first) offered to the router
+
+
 def logic(key):
     r = RECIPES[key]
     pairs = expand(r["units"])
     errors = []
-    for breaks, seq in orderings(pairs):
-        cols = columns(seq)
+    tries = [(b, s, wide) for wide in (False, True) for b, s in
+             list(orderings(pairs))[:MAX_ORDERINGS]]
+    for breaks, seq, wide in tries:
+        cols = columns(seq, wide)
         w = T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W
         try:
-            shapes = Router(cols, round(w, 3)).route()
+            shapes = Router(cols, round(w, 3), kagnd=bool(r.get("always_on"))).route()
         except RouteError as e:
             errors.append(str(e))
             continue
         hvt = all(p.hvt for p in pairs)
         shapes = _frame(w, shapes, hvt=hvt)
         shapes += [rect("nsdm", 0, 0, w, T.IMPLANT_Y), rect("psdm", 0, T.IMPLANT_Y, w, T.ROW_H)]
-        if r.get("always_on"):
-            shapes.append(_kagnd(w))
         return _finish(key, w, shapes, seq)
     raise RouteError(f"{cell_name(key)}: no placement routes ({len(errors)} orderings tried)")
 

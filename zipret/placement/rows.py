@@ -52,28 +52,43 @@ def expand(units) -> list[Pair]:
     return out
 
 
-def orderings(pairs: list[Pair], limit: int = 4000):
-    """Sequences of (flipped) pairs, fewest diffusion breaks first (DFS over distinct elements)."""
+def _shares(a: Pair, b: Pair) -> bool:
+    return a.n[1] == b.n[0] and a.p[1] == b.p[0]
+
+
+def orderings(pairs: list[Pair], limit: int = 64, expansions: int = 200000):
+    """Sequences of (flipped) pairs, fewest diffusion breaks first.
+
+    Depth-first over distinct pairs, continuations that share a diffusion tried first, pruned by
+    the best break count found so far (a sequence may tie it, to give the router choices)."""
     found = []
     keys = sorted(set(pairs), key=repr)
     count = {k: pairs.count(k) for k in keys}
+    best = [len(pairs)]
+    work = [expansions]
 
     def dfs(seq, breaks):
-        if len(found) >= limit:
+        work[0] -= 1
+        if len(found) >= limit or work[0] <= 0 or breaks > best[0]:
             return
         if len(seq) == len(pairs):
             found.append((breaks, list(seq)))
+            best[0] = min(best[0], breaks)
             return
+        cands = []
         for k in keys:
             if count[k] == 0:
                 continue
             for o in ([k] if k.flipped() == k else [k, k.flipped()]):
-                b = breaks + (0 if not seq or (seq[-1].n[1] == o.n[0] and seq[-1].p[1] == o.p[0]) else 1)
-                count[k] -= 1
-                seq.append(o)
-                dfs(seq, b)
-                seq.pop()
-                count[k] += 1
+                share = bool(seq) and _shares(seq[-1], o)
+                cands.append((0 if share or not seq else 1, k, o))
+        cands.sort(key=lambda c: c[0])
+        for b, k, o in cands:
+            count[k] -= 1
+            seq.append(o)
+            dfs(seq, breaks + (b if seq[:-1] else 0))
+            seq.pop()
+            count[k] += 1
 
     dfs([], 0)
     found.sort(key=lambda t: t[0])
@@ -87,19 +102,26 @@ def orderings(pairs: list[Pair], limit: int = 4000):
         yield b, seq
 
 
-def columns(seq: list[Pair]) -> list[Column]:
-    cols, x, run = [], T.EDGE_TO_CONTACT, 0
+def columns(seq: list[Pair], wide: bool = False) -> list[Column]:
+    """Columns of a sequence. wide: a shared contact between gates of different nets gets the
+    wider half pitch, so that both gates can take a pad in the channel side by side."""
+    cols, run = [], 0
     for i, pr in enumerate(seq):
-        if i == 0:
-            cols.append(Column("c", x, pr.n[0], pr.p[0], run=run))
-        elif not (seq[i - 1].n[1] == pr.n[0] and seq[i - 1].p[1] == pr.p[0]):
-            run += 1
-            x += T.BREAK_PITCH
-            cols.append(Column("c", x, pr.n[0], pr.p[0], run=run))
-        x += T.HALF_PITCH
-        cols.append(Column("g", x, pr.gate, pr.gate, pr.wn, pr.wp, pr.hvt, run=run))
-        x += T.HALF_PITCH
-        cols.append(Column("c", x, pr.n[1], pr.p[1], run=run))
-    for c in cols:
-        c.x = round(c.x, 3)
+        if i == 0 or not _shares(seq[i - 1], pr):
+            run += i > 0
+            cols.append(Column("c", 0.0, pr.n[0], pr.p[0], run=run))
+        cols.append(Column("g", 0.0, pr.gate, pr.gate, pr.wn, pr.wp, pr.hvt, run=run))
+        cols.append(Column("c", 0.0, pr.n[1], pr.p[1], run=run))
+    x = T.EDGE_TO_CONTACT
+    for i, c in enumerate(cols):
+        if i:
+            a = cols[i - 1]
+            if a.kind == c.kind == "c":
+                x += T.BREAK_PITCH
+            else:
+                con = c if c.kind == "c" else a
+                j = cols.index(con)
+                gates = [cols[k].n for k in (j - 1, j + 1) if 0 <= k < len(cols) and cols[k].kind == "g"]
+                x += T.HALF_PITCH_WIDE if wide and len(gates) == 2 and gates[0] != gates[1] else T.HALF_PITCH
+        c.x = round(x, 3)
     return cols

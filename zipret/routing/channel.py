@@ -6,15 +6,19 @@ carries one poly track (bridges between neighbouring gates of one net, gate pads
 (pads, bars). What the channel cannot join goes on met1 at one of three levels (over the n strips,
 the channel, over the p strips), dropped through mcon.
 """
-from itertools import product
 
 from ..devices.mos import Rect, draw_row
 from ..tech import rules as R
 from ..tech import template as T
+from .maze import route_net
 
 RAILS = {"VGND": "n", "KAGND": "n", "VPWR": "p"}
-SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE}
+SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE, "met2": R.M2_SPACE,
+         "via": 0.17, "mcon": R.MCON_SPACE}     # via.2
 MID = T.MID
+
+
+DEBUG = False
 
 
 class RouteError(RuntimeError):
@@ -26,13 +30,19 @@ def rect(layer, x0, y0, x1, y1, net=None):
 
 
 class Router:
-    def __init__(self, cols, width):
-        self.cols, self.width = cols, width
+    HISTORY_STEP = 1.0  # um of extra cost on a grid node another net needed
+    REROUTES = 30       # rip-up rounds per pad assignment
+    LEAVES = 8          # pad assignments whose joins are tried before the ordering is given up
+    def __init__(self, cols, width, kagnd=False):
+        self.cols, self.width, self.kagnd = cols, width, kagnd
+        self.split = set()
+        self.history = {}          # congestion history of maze grid nodes (PathFinder-like)
+        self.maze_ids = set()         # columns whose n and p strips stay apart (joined on metal)
         self.shapes: list[Rect] = []
         self.strips = {}           # (col index, "n"/"p"/"t") -> li1 Rect
 
     # ---- geometry bookkeeping -------------------------------------------------
-    def clash(self, new: list[Rect]) -> bool:
+    def clash(self, new: list[Rect], skip=None) -> bool:
         for s in new:
             if s.layer not in SPACE:
                 continue
@@ -41,6 +51,8 @@ class Router:
             if s.x0 < m or s.x1 > self.width - m:
                 return True
             for o in self.shapes:
+                if skip and id(o) in skip:
+                    continue
                 if o.layer == s.layer and o.net != s.net and s.dist(o) < SPACE[s.layer] - 1e-9:
                     return True
         return False
@@ -74,7 +86,7 @@ class Router:
             if c.kind != "c":
                 continue
             sn, sp = self.strips[(i, "n")], self.strips[(i, "p")]
-            if c.n == c.p and c.n not in RAILS:
+            if c.n == c.p and c.n not in RAILS and i not in self.split:
                 self.strips[(i, "t")] = rect("li1", sn.x0, sn.y0, sp.x1, sp.y1, c.n)
             if c.n == "VGND":
                 sn.y0 = -R.LICON / 2
@@ -92,6 +104,9 @@ class Router:
                 self.shapes.append(rect("poly", c.x - R.POLY_WIDTH / 2, T.NDIFF_TOP - c.wn - R.POLY_ENDCAP,
                                         c.x + R.POLY_WIDTH / 2, T.PDIFF_BOT + c.wp + R.POLY_ENDCAP, c.n))
         hw = T.RAIL_W / 2
+        if self.kagnd:     # the always-on ground's met2 line runs through the cell
+            self.shapes.append(rect("met2", 0, T.KAGND_Y - T.KAGND_W / 2, self.width,
+                                    T.KAGND_Y + T.KAGND_W / 2, "KAGND"))
         self.shapes.append(rect("met1", 0, -hw, self.width, hw, "VGND"))
         self.shapes.append(rect("met1", 0, T.ROW_H - hw, self.width, T.ROW_H + hw, "VPWR"))
 
@@ -158,6 +173,12 @@ class Router:
         return comps
 
     def join(self, net) -> bool:
+        mark = len(self.shapes)
+        ok = self._join(net)
+        self.maze_ids |= {id(x) for x in self.shapes[mark:]}    # what routing added, for probes
+        return ok
+
+    def _join(self, net) -> bool:
         comps = self.islands(net)
         if len(comps) <= 1:
             return True
@@ -186,47 +207,71 @@ class Router:
             if not self.clash(bar):
                 self.add(bar)
                 return True
-        # met1 at one level reaching every island
-        for level in (T.M1_MID, T.M1_LOWER, T.M1_UPPER):
-            drops = []
-            for comp in comps:
-                cand = [s for s in comp if s.y0 <= level - 0.085 + 1e-9 and s.y1 >= level + 0.085 - 1e-9]
-                if not cand:
-                    break
-                s = min(cand, key=lambda s: s.x1 - s.x0)
-                drops.append((s.x0 + s.x1) / 2)
-            else:
-                x0, x1 = min(drops), max(drops)
-                sh = [rect("met1", x0 - 0.145, level - 0.115, x1 + 0.145, level + 0.115, net)]
-                sh += [rect("mcon", x - 0.085, level - 0.085, x + 0.085, level + 0.085, net) for x in drops]
-                if not self.clash(sh):
-                    self.add(sh)
-                    return True
+        # anything else: the maze router on met1/met2 (congestion-aware)
+        snap_ = list(self.shapes)
+        if route_net(self, net, comps, rect):
+            return True
+        self.shapes = snap_
         return False
 
     # ---- search -----------------------------------------------------------------
+    def span(self, n):
+        xs = [s.x0 for s in self.shapes if s.net == n and s.layer in ("li1", "poly")]
+        return (max(xs) - min(xs)) if xs else 0.0
+
     def route(self):
-        self.base()
-        runs = self.gate_runs()
+        # a gate boxed in by through strips has no pad slot: split the strips beside it
+        while True:
+            self.shapes, self.strips = [], {}
+            self.base()
+            runs = self.gate_runs()
+            stuck = [r for r in runs if not any(not self.clash(o) for o in self.pad_options(r))]
+            more = {j for r in stuck for j in (r[0] - 1, r[-1] + 1) if (j, "t") in self.strips}
+            if not stuck or not more:
+                break
+            self.split |= more
         nets = []
         for c in self.cols:
             for n in (c.n, c.p):
                 if n and n not in RAILS and n not in nets:
                     nets.append(n)
         opts = [self.pad_options(r) for r in runs]
-        snapshot = list(self.shapes)
-        tried = 0
-        for choice in product(*[range(len(o)) for o in opts]):
-            tried += 1
-            if tried > 5000:
-                break
-            self.shapes = list(snapshot)
-            ok = True
-            for r, o, k in zip(runs, opts, choice):
-                if self.clash(o[k]):
-                    ok = False
-                    break
-                self.add(o[k])
-            if ok and all(self.join(n) for n in nets):
-                return self.shapes
+        order = sorted(range(len(runs)), key=lambda i: len(opts[i]))
+        budget = [self.LEAVES]
+
+        def place(k):
+            """Depth-first pad choice, pruned at the first clash; joins at each leaf."""
+            if budget[0] <= 0:
+                return False
+            if k == len(order):
+                budget[0] -= 1
+                mark = len(self.shapes)
+                # failed net to the front and start over: a cheap rip-up and reroute
+                net_order = sorted(nets, key=self.span)
+                for _ in range(self.REROUTES):
+                    failed = next((n for n in net_order if not self.join(n)), None)
+                    if failed is None:
+                        return True
+                    wanted = route_net(self, failed, self.islands(failed), rect, probe=True) or set()
+                    for node in wanted:
+                        self.history[node] = self.history.get(node, 0.0) + self.HISTORY_STEP
+                    if DEBUG:
+                        print("reroute:", failed, "wants", len(wanted), "nodes; history", len(self.history))
+                    del self.shapes[mark:]
+                    self.maze_ids &= {id(x) for x in self.shapes}
+                    net_order.remove(failed)
+                    net_order.insert(0, failed)
+                return False
+            for o in opts[order[k]]:
+                if self.clash(o):
+                    continue
+                mark = len(self.shapes)
+                self.add(o)
+                if place(k + 1):
+                    return True
+                del self.shapes[mark:]
+            return False
+
+        if place(0):
+            return self.shapes
         raise RouteError("no legal channel route")

@@ -43,6 +43,7 @@ KAGND_Y = M1_LOWER
 KAGND_W = 0.26
 
 HALF_PITCH = 0.215      # contact centre to gate centre: LICON/2 + licon.11 + POLY_WIDTH/2
+HALF_PITCH_WIDE = 0.255  # gate pads side by side: 2 x li1 pad half width (0.17) + li.3 (0.17)
 BREAK_PITCH = 0.52      # contact centre to contact centre across a diffusion break
 EDGE_TO_CONTACT = 0.26  # first contact centre: 0.125 diffusion + 0.135 (half of difftap.3)
 

@@ -1,0 +1,135 @@
+"""Maze router for what the channel cannot join: met1 and met2 on a grid of the cell's columns
+(x) and three levels (y: over the n strips, the channel, over the p strips). Every step's geometry
+is checked against the other nets' shapes with the same spacing rules the channel router uses."""
+import heapq
+
+from ..tech import rules as R
+from ..tech import template as T
+
+# y of the grid rows; met1 (and mcon/via) only on the three levels, met2 also on two edge tracks
+LEVELS = (0.2, T.M1_LOWER, T.M1_MID, T.M1_UPPER, 2.1)
+M1_ROWS = (1, 2, 3)
+VIA_COST, M2_COST = 0.3, 1.1
+
+
+def _pad(layer, x, y, net, rect):
+    if layer == "met1":
+        return [rect("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115, net)]
+    return [rect("met2", x - 0.07, y - 0.07, x + 0.07, y + 0.07, net)]   # wire corner; vias bring pads
+
+
+def _via(x, y, net, rect):
+    return [rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075, net),
+            rect("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13, net),
+            rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)]
+
+
+def _mcon(x, y, net, rect):
+    return [rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, net)] + _pad("met1", x, y, net, rect)
+
+
+def _seg(layer, x0, y0, x1, y1, net, rect):
+    if y0 == y1:      # horizontal
+        h = 0.115 if layer == "met1" else 0.07
+        return [rect(layer, min(x0, x1), y0 - h, max(x0, x1), y0 + h, net)]
+    return [rect(layer, x0 - 0.07, min(y0, y1), x0 + 0.07, max(y0, y1), net)]
+
+
+def access(comp):
+    """Grid points (x, level index) where an mcon lands inside one of the island's li1 shapes."""
+    pts = []
+    for s in comp:
+        for li, y in enumerate(LEVELS):
+            if li not in M1_ROWS:
+                continue
+            if s.y0 <= y - 0.085 + 1e-9 and s.y1 >= y + 0.085 - 1e-9:
+                xc = round((s.x0 + s.x1) / 2, 3)
+                if s.x1 - s.x0 >= R.MCON - 1e-9:
+                    pts.append((xc, li))
+    return pts
+
+
+def route_net(router, net, comps, rect, probe=False):
+    """Route one net as a tree over its li1 islands. probe: ignore other nets' routed metal and
+    return the grid nodes the net would like (for the congestion history), adding nothing."""
+    xs = sorted({c.x for c in router.cols})
+    xi = {x: i for i, x in enumerate(xs)}
+    ok_cache = {}
+
+    def fits(shapes):
+        key = tuple((s.layer, s.x0, s.y0, s.x1, s.y1) for s in shapes)
+        if key not in ok_cache:
+            ok_cache[key] = not router.clash(shapes, skip=router.maze_ids if probe else None)
+        return ok_cache[key]
+
+    terms = [[(xi[x], li) for (x, li) in access(c) if x in xi] for c in comps]
+    terms = [[p for p in t if fits(_mcon(xs[p[0]], LEVELS[p[1]], net, rect))] for t in terms]
+    if any(not t for t in terms):
+        return False
+    tree = {("met1",) + p for p in terms[0]}
+    shapes = [s for p in terms[0][:1] for s in _mcon(xs[p[0]], LEVELS[p[1]], net, rect)]
+    tree = {("met1",) + terms[0][0]}
+    for t in terms[1:]:
+        goal = {("met1",) + p for p in t}
+        path = _astar(tree, goal, xs, net, fits, rect, router.history)
+        if path is None:
+            return False if not probe else set()
+        for a, b in zip(path, path[1:]):
+            shapes += _step_shapes(a, b, xs, net, rect)
+        end = path[-1]
+        shapes += _mcon(xs[end[1]], LEVELS[end[2]], net, rect)
+        tree |= set(path)
+        if probe:
+            continue
+        router.maze_ids |= {id(x) for x in shapes}
+        router.add(shapes)      # later branches must respect this one's geometry of other nets only
+        shapes = []
+    return tree if probe else True
+
+
+def _step_shapes(a, b, xs, net, rect):
+    (la, xa, ya), (lb, xb, yb) = a, b
+    if la != lb:
+        return _via(xs[xa], LEVELS[ya], net, rect)
+    return _seg(la, xs[xa], LEVELS[ya], xs[xb], LEVELS[yb], net, rect) + \
+        _pad(la, xs[xa], LEVELS[ya], net, rect) + _pad(la, xs[xb], LEVELS[yb], net, rect)
+
+
+def _astar(starts, goals, xs, net, fits, rect, history):
+    def h(n):
+        return min(abs(xs[n[1]] - xs[g[1]]) + abs(LEVELS[n[2]] - LEVELS[g[2]]) for g in goals)
+
+    pq = [(h(s), 0.0, s) for s in starts]
+    heapq.heapify(pq)
+    prev = {s: None for s in starts}
+    cost = {s: 0.0 for s in starts}
+    while pq:
+        _, c, n = heapq.heappop(pq)
+        if c > cost.get(n, 1e9) + 1e-12:
+            continue
+        if n in goals:
+            path = [n]
+            while prev[path[-1]] is not None:
+                path.append(prev[path[-1]])
+            return path[::-1]
+        layer, x, y = n
+        nbrs = []
+        for dx in (-1, 1):
+            if 0 <= x + dx < len(xs):
+                nbrs.append(((layer, x + dx, y), abs(xs[x + dx] - xs[x])))
+        for dy in (-1, 1):
+            if 0 <= y + dy < len(LEVELS) and (layer == "met2" or y + dy in M1_ROWS):
+                nbrs.append(((layer, x, y + dy), abs(LEVELS[y + dy] - LEVELS[y])))
+        if y in M1_ROWS:
+            nbrs.append((("met2" if layer == "met1" else "met1", x, y), VIA_COST))
+        for m, step in nbrs:
+            if m[0] == "met2" and m[0] == layer:
+                step *= M2_COST
+            if not fits(_step_shapes(n, m, xs, net, rect)):
+                continue
+            nc = c + step + history.get(m, 0.0)
+            if nc < cost.get(m, 1e9) - 1e-12:
+                cost[m] = nc
+                prev[m] = n
+                heapq.heappush(pq, (nc + h(m), nc, m))
+    return None
