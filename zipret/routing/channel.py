@@ -7,6 +7,8 @@ carries one poly track (bridges between neighbouring gates of one net, gate pads
 the channel, over the p strips), dropped through mcon.
 """
 
+import numpy as np
+
 from ..devices.mos import Rect, draw_row
 from ..tech import rules as R
 from ..tech import template as T
@@ -35,14 +37,30 @@ class Router:
     LEAVES = 8          # pad assignments whose joins are tried before the ordering is given up
     def __init__(self, cols, width, kagnd=False):
         self.cols, self.width, self.kagnd = cols, width, kagnd
-        self.split = set()
+        self.split = set()         # columns whose n and p strips stay apart (joined on metal)
         self.history = {}          # congestion history of maze grid nodes (PathFinder-like)
-        self.maze_ids = set()         # columns whose n and p strips stay apart (joined on metal)
+        self.maze_ids = set()      # shapes the joins added (a probe looks through them)
+        self._idx_key, self._idx = None, {}
         self.shapes: list[Rect] = []
         self.strips = {}           # (col index, "n"/"p"/"t") -> li1 Rect
 
     # ---- geometry bookkeeping -------------------------------------------------
+    def _index(self, skip):
+        """Per-layer arrays of the shapes, rebuilt when the shape list changes."""
+        sh = self.shapes
+        key = (id(sh), len(sh), id(sh[-1]) if sh else 0, len(skip) if skip else -1)
+        if key != self._idx_key:
+            idx = {}
+            for o in sh:
+                if o.layer in SPACE and not (skip and id(o) in skip):
+                    idx.setdefault(o.layer, []).append(o)
+            self._idx = {l: (np.array([[o.x0, o.y0, o.x1, o.y1] for o in os]), np.array([o.net or "" for o in os]))
+                         for l, os in idx.items()}
+            self._idx_key = key
+        return self._idx
+
     def clash(self, new: list[Rect], skip=None) -> bool:
+        idx = self._index(skip)
         for s in new:
             if s.layer not in SPACE:
                 continue
@@ -50,11 +68,14 @@ class Router:
             m = SPACE[s.layer] / 2 - 1e-9
             if s.x0 < m or s.x1 > self.width - m:
                 return True
-            for o in self.shapes:
-                if skip and id(o) in skip:
-                    continue
-                if o.layer == s.layer and o.net != s.net and s.dist(o) < SPACE[s.layer] - 1e-9:
-                    return True
+            if s.layer not in idx:
+                continue
+            box, nets = idx[s.layer]
+            dx = np.maximum(np.maximum(box[:, 0] - s.x1, s.x0 - box[:, 2]), 0.0)
+            dy = np.maximum(np.maximum(box[:, 1] - s.y1, s.y0 - box[:, 3]), 0.0)
+            near = dx * dx + dy * dy < (SPACE[s.layer] - 1e-9) ** 2
+            if np.any(near & (nets != (s.net or ""))):
+                return True
         return False
 
     def add(self, shapes):
