@@ -1,0 +1,151 @@
+"""Hand-written transistor schematics of the first-release flops (pre-layout).
+
+Topology is typed here device by device; the macros below only expand one line into the two to
+four transistors of a textbook stage (inverter, transmission gate, tri-state inverter), named so
+that every device keeps its role in its instance name. See cells/flops.md for the design notes.
+"""
+N, P, PH = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+WN, WP = 0.42, 0.42          # default widths (um): the smallest continuous-model width
+L = 0.15
+
+
+def inv(name, a, y, gnd, wn=WN, wp=WP, p=P):
+    return [f"X{name}_n {y} {a} {gnd} VNB {N} w={wn} l={L}",
+            f"X{name}_p {y} {a} VPWR VPB {p} w={wp} l={L}"]
+
+
+def tg(name, a, b, gn, gp, wn=WN, wp=WP, p=P):
+    """Transmission gate a<->b: on when gn=1 / gp=0."""
+    return [f"X{name}_n {a} {gn} {b} VNB {N} w={wn} l={L}",
+            f"X{name}_p {a} {gp} {b} VPB {p} w={wp} l={L}"]
+
+
+def tinv(name, a, y, en, enb, gnd, wn=WN, wp=WP, p=P):
+    """Tri-state inverter a->y, driving when en=1 (enb=0)."""
+    return [f"X{name}_pa {name}_pm {a} VPWR VPB {p} w={wp} l={L}",
+            f"X{name}_pe {y} {enb} {name}_pm VPB {p} w={wp} l={L}",
+            f"X{name}_ne {y} {en} {name}_nm VNB {N} w={wn} l={L}",
+            f"X{name}_na {name}_nm {a} {gnd} VNB {N} w={wn} l={L}"]
+
+
+def keeper2(name, a, y, en1, en2, en1b, en2b, gnd, wn=WN, wp=WP, p=P):
+    """Tri-state inverter a->y enabled when en1 OR en2 (parallel enable pairs)."""
+    return [f"X{name}_pa {name}_pm {a} VPWR VPB {p} w={wp} l={L}",
+            f"X{name}_pe1 {y} {en1b} {name}_pm VPB {p} w={wp} l={L}",
+            f"X{name}_pe2 {y} {en2b} {name}_pm VPB {p} w={wp} l={L}",
+            f"X{name}_ne1 {y} {en1} {name}_nm VNB {N} w={wn} l={L}",
+            f"X{name}_ne2 {y} {en2} {name}_nm VNB {N} w={wn} l={L}",
+            f"X{name}_na {name}_nm {a} {gnd} VNB {N} w={wn} l={L}"]
+
+
+def nand2(name, a, b, y, gnd, wn=0.52, wp=WP, p=P):
+    return [f"X{name}_na {y} {a} {name}_m VNB {N} w={wn} l={L}",
+            f"X{name}_nb {name}_m {b} {gnd} VNB {N} w={wn} l={L}",
+            f"X{name}_pa {y} {a} VPWR VPB {p} w={wp} l={L}",
+            f"X{name}_pb {y} {b} VPWR VPB {p} w={wp} l={L}"]
+
+
+def nor2(name, a, b, y, gnd, wn=WN, wp=0.79, p=P):
+    return [f"X{name}_na {y} {a} {gnd} VNB {N} w={wn} l={L}",
+            f"X{name}_nb {y} {b} {gnd} VNB {N} w={wn} l={L}",
+            f"X{name}_pa {name}_m {a} VPWR VPB {p} w={wp} l={L}",
+            f"X{name}_pb {y} {b} {name}_m VPB {p} w={wp} l={L}"]
+
+
+def aoi22(name, a1, a2, b1, b2, y, gnd, wn=0.52, wp=0.79, p=P):
+    """y = !(a1 a2 + b1 b2)."""
+    return [f"X{name}_na1 {y} {a1} {name}_ma VNB {N} w={wn} l={L}",
+            f"X{name}_na2 {name}_ma {a2} {gnd} VNB {N} w={wn} l={L}",
+            f"X{name}_nb1 {y} {b1} {name}_mb VNB {N} w={wn} l={L}",
+            f"X{name}_nb2 {name}_mb {b2} {gnd} VNB {N} w={wn} l={L}",
+            f"X{name}_pa1 {name}_pm {a1} VPWR VPB {p} w={wp} l={L}",
+            f"X{name}_pa2 {name}_pm {a2} VPWR VPB {p} w={wp} l={L}",
+            f"X{name}_pb1 {y} {b1} {name}_pm VPB {p} w={wp} l={L}",
+            f"X{name}_pb2 {y} {b2} {name}_pm VPB {p} w={wp} l={L}"]
+
+
+def c12gen_body(gnd="KAGND"):
+    """C1 = SAVE + SE; C2 = SE*bclk + NSE*SAVE, bclk in phase with CLK (the secondary latches'
+    clock). Always-on: every pull-down to KAGND, HVT pull-ups (not on the data path)."""
+    return (inv("ise", "SE", "NSE", gnd, p=PH) + inv("ick1", "CLK", "nclk", gnd, 0.52, 0.79)
+            + inv("ick2", "nclk", "bclk", gnd, 0.52, 0.79)
+            + nor2("c1", "SAVE", "SE", "C1N", gnd, p=PH) + inv("c1i", "C1N", "C1", gnd, p=PH)
+            + aoi22("c2", "SE", "bclk", "NSE", "SAVE", "C2N", gnd, p=PH) + inv("c2i", "C2N", "C2", gnd, p=PH))
+
+
+def bpsdrff_body():
+    sw, ao = "VGND", "KAGND"     # switched ground; always-on ground
+    lines = ["* C1/C2 generator, clock and RESTORE buffers (always-on)"]
+    lines += c12gen_body(ao) + inv("irs", "RESTORE", "RN", ao, p=PH)
+    lines += ["* main latch: scan mux, T1 in, Tfb (clock) and T4 (RESTORE) in the feedback, T5 restore"]
+    lines += tg("mxd", "D", "mi", "NSE", "SE") + tg("mxs", "SI", "mi", "SE", "NSE")
+    lines += inv("iin", "mi", "dib", sw)
+    lines += tg("T1", "dib", "m", "nclk", "bclk")          # transparent while CLK = 0
+    lines += inv("im", "m", "mo", sw, 0.52, 0.79)
+    lines += inv("ifb", "mo", "fbk", sw)
+    lines += tg("Tfb", "fbk", "fb2", "bclk", "nclk")       # feedback closes while CLK = 1
+    lines += tg("T4", "fb2", "m", "RN", "RESTORE")         # RESTORE cuts the feedback ...
+    lines += tg("T5", "sb", "m", "RESTORE", "RN")          # ... and the shadow latch writes m
+    lines += ["* secondary side: T2 (clock) feeds node t; T3 (C1 = 0) selects the function latch,"]
+    lines += ["* T6 (C2 = 1) the shadow latch: both close behind T2, so neither races the main latch"]
+    lines += tg("T2", "mo", "t", "bclk", "nclk", 0.52, 0.52)
+    lines += tg("T3", "t", "f", "C1N", "C1", 0.52, 0.52)
+    lines += inv("if", "f", "fb", sw)
+    lines += keeper2("kf", "fb", "f", "nclk", "C1", "bclk", "C1N", sw)   # holds while CLK = 0 or C1 = 1
+    lines += inv("iq", "fb", "Q", sw, 0.52, 0.79)
+    lines += ["* shadow secondary latch (always-on, HVT pull-ups), keeper off while C2 = 1"]
+    lines += tg("T6", "t", "s", "C2", "C2N", p=PH)
+    lines += inv("is", "s", "sb", ao, p=PH) + tinv("ks", "sb", "s", "C2N", "C2", ao, p=PH)
+    lines += inv("isq", "sb", "SQ", ao, p=PH)
+    return lines
+
+
+def sdrff_body():
+    """Reference: D/SI mux into a master-slave flop; a balloon latch on the always-on ground takes
+    the slave's state on SAVE and writes it back into the master on RESTORE."""
+    sw, ao = "VGND", "KAGND"
+    lines = inv("ise", "SE", "NSE", sw) + inv("ick1", "CLK", "nclk", sw, 0.52, 0.79) \
+        + inv("ick2", "nclk", "bclk", sw, 0.52, 0.79)
+    lines += inv("isv", "SAVE", "SN", ao, p=PH) + inv("irs", "RESTORE", "RN", ao, p=PH)
+    lines += tg("mxd", "D", "mi", "NSE", "SE") + tg("mxs", "SI", "mi", "SE", "NSE")
+    lines += inv("iin", "mi", "dib", sw)
+    lines += tg("T1", "dib", "m", "nclk", "bclk")
+    lines += inv("im", "m", "mo", sw, 0.52, 0.79) + inv("ifb", "mo", "fbk", sw)
+    lines += tg("T2", "fbk", "fb2", "bclk", "nclk") + tg("T4", "fb2", "m", "RN", "RESTORE")
+    lines += tg("T5", "bb", "m", "RESTORE", "RN")
+    lines += tg("Ts", "mo", "f", "bclk", "nclk", 0.52, 0.52)
+    lines += inv("if", "f", "fb", sw) + tinv("kf", "fb", "f", "nclk", "bclk", sw)
+    lines += inv("iq", "fb", "Q", sw, 0.52, 0.79)
+    lines += ["* balloon latch (always-on): takes f (= state) while SAVE = 1"]
+    lines += tg("Tb", "f", "b", "SAVE", "SN", p=PH)
+    lines += inv("ib", "b", "bb", ao, p=PH) + tinv("kb", "bb", "b", "SN", "SAVE", ao, p=PH)
+    return lines
+
+
+PORTS = {
+    "bpsdrff_1": "CLK D RESTORE SAVE SE SI KAGND VGND VNB VPB VPWR Q SQ",
+    "sdrff_1": "CLK D RESTORE SAVE SE SI KAGND VGND VNB VPB VPWR Q",
+    "c12gen_1": "CLK SAVE SE KAGND VGND VNB VPB VPWR C1 C1N C2 C2N",
+}
+BODY = {"bpsdrff_1": bpsdrff_body, "sdrff_1": sdrff_body, "c12gen_1": c12gen_body}
+
+
+def schematic(key: str, variant: str = "") -> str:
+    """Variants that must fail: 'shadow_on_vgnd' (the shadow latch on the switched ground loses
+    retention), 'swap_d_si' (the scan mux wired the wrong way round)."""
+    lines = BODY[key]()
+    if variant == "shadow_on_vgnd":
+        lines = [l.replace(" KAGND VNB ", " VGND VNB ") if l.startswith(("Xis_", "Xks_", "XT6")) else l
+                 for l in lines]
+    elif variant == "swap_d_si":
+        lines = [l.replace("Xmxd_n D ", "Xmxd_n SI ").replace("Xmxd_p D ", "Xmxd_p SI ")
+                 .replace("Xmxs_n SI ", "Xmxs_n D ").replace("Xmxs_p SI ", "Xmxs_p D ") for l in lines]
+    elif variant:
+        raise ValueError(f"unknown schematic variant {variant!r}")
+    devs = [l for l in lines if l.startswith("X")]
+    return f".subckt zipret7t__{key} {PORTS[key]}\n* {len(devs)} transistors\n" + \
+        "\n".join(lines) + "\n.ends\n"
+
+
+def device_count(key: str) -> int:
+    return sum(1 for l in BODY[key]() if l.startswith("X"))
