@@ -17,3 +17,14 @@ def make(target: str) -> dict:
 @pytest.fixture(scope="session")
 def root():
     return ROOT
+
+
+def pytest_terminal_summary(terminalreporter):
+    """Each sign-off stage's wall time, from the JSON the Make targets wrote in this run."""
+    rows = []
+    for step in ("drc", "lvs", "sim", "views"):
+        f = ROOT / "build" / "signoff" / f"{step}.json"
+        if f.exists():
+            rows.append(f"{step} {json.loads(f.read_text())['seconds']} s")
+    if rows:
+        terminalreporter.write_line("stage wall times: " + ", ".join(rows))

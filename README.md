@@ -17,6 +17,16 @@ make test   # the whole sign-off under pytest (DRC, LVS, extracted simulation, v
 Needs on PATH: magic, netgen, klayout, ngspice, iverilog, and the kit in `$PDK_ROOT/$PDK`
 (default /opt/pdk, sky130A). A missing tool or kit stops with an error naming it.
 
+## Status
+
+- Row cells (issue 2): all 12 generated, DRC/LVS clean, extracted netlists match their models.
+- Flops (issue 3): `zipret/cells/flops.py` holds the hand-written BPS-DRFF (66 transistors),
+  mux-scan retention reference (46) and C1/C2 generator (22) schematics, `zipret/cells/flops.v`
+  their latch-level models; `make test` proves the schematics against the models in every mode at
+  tt and ss, and that the must-fail variants (D/SI swapped, shadow latch on VGND) fail. Their
+  layout is not generated yet (design notes and what blocks it: `zipret/cells/flops.md`).
+- CI damage catches and the XOR against the kit (issue 7) run on the row cells.
+
 ## Layout of the repository
 
 | folder | stage |
@@ -83,6 +93,10 @@ capacitance at tt_025C_1v80 and ss_100C_1v60 over every input pattern and every 
 transition, against the Verilog model run by iverilog on the same stimulus; tie cells must sit within
 5% of their rail, tap/fill cells must draw under 10 pA from every supply, and the always-on buffer is
 run a second time with VGND pulled to VPWR (footer off).
+
+Stage wall times of `make test` on this 8-core machine (printed at the end of every run):
+drc 14.5 s, lvs 1.0 s, sim 19.1 s, views 0.2 s; the whole `make test` 53 s (with the pre-layout
+flop benches and the damage tests), `make` from a fresh clone about 21 s (venv install).
 
 Areas against the kit (ratio target 0.875 = 2.38/2.72): the inverters, tie and fill cells meet it;
 buf_4, aobuf_2 and tap_1 (two sites: its implant enclosures need them) do not yet.
