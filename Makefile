@@ -6,7 +6,7 @@ JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all lib drc lvs sim views test clean
+.PHONY: all lib drc lvs sim views test clean report compare
 all: lib
 
 $(VENV)/.installed: pyproject.toml
@@ -25,6 +25,12 @@ drc lvs sim views: $(VENV)/.installed
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q -n 4 --durations=0 tests
+
+# short reports (committed): sign-off table after `make test`, delays against the kit
+report: $(VENV)/.installed
+	$(PY) -m zipret.report
+compare: $(VENV)/.installed
+	$(PY) -m zipret.report delay
 
 clean:
 	rm -rf build

@@ -44,5 +44,43 @@ def main():
     print("\n".join(L))
 
 
+DELAY_PAIRS = [("inv_1", "inv_1", "A", "Y", 1), ("inv_2", "inv_2", "A", "Y", 1),
+               ("inv_4", "inv_4", "A", "Y", 1), ("buf_2", "buf_2", "A", "X", 0),
+               ("buf_4", "buf_4", "A", "X", 0), ("aobuf_2", "lpflow_clkbufkapwr_2", "A", "X", 0)]
+
+
+def delay_report(load=4e-15):
+    """reports/rowcells_delay.md: each row cell beside its kit equivalent, both Magic-extracted (C),
+    on one bench per corner."""
+    from .cells.generate import write_gds
+    from .checks.extract import extract
+    from .sim.corners import SIGNOFF
+    from .sim.delay import delays, extract_kit_cell
+    d = Path("build/delay")
+    d.mkdir(parents=True, exist_ok=True)
+    cells = []
+    for k, hd, a, y, inv in DELAY_PAIRS:
+        v = build(k)
+        g = d / f"{v.name}.gds"
+        write_gds(v, g)
+        cells.append((k, str(extract(g, v.name, d / f"{k}.spice", "rc")), v.name, a, y, inv))
+        hn = f"sky130_fd_sc_hd__{hd}"
+        cells.append((hn, str(extract_kit_cell(hn, d / f"{hn}.spice")), hn, a, y, inv))
+    L = ["# Row-cell delay against the kit (same bench, both Magic-extracted with C)", "",
+         f"60 ps (20-80 %) input ramp, {load * 1e15:.0f} fF load, 50 %-50 %; ps (output rise / fall); "
+         "target: within 10 % of the kit cell.", "",
+         "| corner | cell | rise | fall | kit cell | rise | fall | worst vs kit |", "|---|---|---|---|---|---|---|---|"]
+    for c in SIGNOFF:
+        r = delays(cells, c, load, d / c)
+        for i in range(0, len(cells), 2):
+            (a, (ar, af)), (b, (br, bf)) = (cells[i][0], r[cells[i][0]]), (cells[i + 1][0], r[cells[i + 1][0]])
+            worst = max(ar / br, af / bf) - 1
+            L.append(f"| {c} | zipret7t__{a} | {ar * 1e12:.1f} | {af * 1e12:.1f} | {b} | {br * 1e12:.1f} | "
+                     f"{bf * 1e12:.1f} | {worst * 100:+.1f} % |")
+    Path("reports/rowcells_delay.md").write_text("\n".join(L) + "\n")
+    print("\n".join(L))
+
+
 if __name__ == "__main__":
-    main()
+    import sys
+    delay_report() if sys.argv[1:] == ["delay"] else main()

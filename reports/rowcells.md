@@ -17,4 +17,4 @@
 
 Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): Magic 0, KLayout 0 errors.
 
-Step wall times (s): drc 17.7, lvs 2.5, sim 26.1, views 0.2
+Step wall times (s): drc 14.5, lvs 1.0, sim 19.1, views 0.2
