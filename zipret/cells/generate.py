@@ -58,7 +58,8 @@ def logic(key):
         cols = columns(seq, wide)
         w = T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W
         try:
-            shapes = Router(cols, round(w, 3), kagnd=bool(r.get("always_on"))).route()
+            shapes = Router(cols, round(w, 3), kagnd=bool(r.get("always_on")),
+                            pins=r.get("inputs", []) + r.get("outputs", [])).route()
         except RouteError as e:
             errors.append(str(e))
             continue

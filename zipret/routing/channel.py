@@ -35,8 +35,8 @@ class Router:
     HISTORY_STEP = 1.0  # um of extra cost on a grid node another net needed
     REROUTES = 30       # rip-up rounds per pad assignment
     LEAVES = 8          # pad assignments whose joins are tried before the ordering is given up
-    def __init__(self, cols, width, kagnd=False):
-        self.cols, self.width, self.kagnd = cols, width, kagnd
+    def __init__(self, cols, width, kagnd=False, pins=()):
+        self.cols, self.width, self.kagnd, self.pins = cols, width, kagnd, set(pins)
         self.split = set()         # columns whose n and p strips stay apart (joined on metal)
         self.history = {}          # congestion history of maze grid nodes (PathFinder-like)
         self.maze_ids = set()      # shapes the joins added (a probe looks through them)
@@ -84,6 +84,16 @@ class Router:
     # ---- devices, strips, rails -----------------------------------------------
     def base(self):
         cols = self.cols
+        # a diffusion node with one terminal and nothing else to meet (inside a series stack)
+        # gets no contact: no licon, no li1 strip, more room for routing
+        uses = {}
+        for c in cols:
+            if c.kind == "g":
+                uses[c.n] = uses.get(c.n, 0) + 2
+            else:
+                for n in (c.n, c.p):
+                    uses[n] = uses.get(n, 0) + 1
+        lone = {n for n, k in uses.items() if k == 1 and n not in RAILS and n not in self.pins}
         runs = sorted({c.run for c in cols})
         for r in runs:
             idx = [i for i, c in enumerate(cols) if c.run == r]
@@ -96,6 +106,8 @@ class Router:
                         self.shapes.append(Rect("diff_" + row, s.x0, s.y0, s.x1, s.y1))
                     else:
                         ci = cidx[int(s.net)]
+                        if (cols[ci].n if row == "n" else cols[ci].p) in lone:
+                            continue
                         self.shapes.append(Rect("licon", s.x0, s.y0, s.x1, s.y1, net=None))
                         self._grow_strip(ci, row, s)
         for (ci, row), s in list(self.strips.items()):
@@ -106,8 +118,8 @@ class Router:
         for i, c in enumerate(cols):
             if c.kind != "c":
                 continue
-            sn, sp = self.strips[(i, "n")], self.strips[(i, "p")]
-            if c.n == c.p and c.n not in RAILS and i not in self.split:
+            sn, sp = self.strips.get((i, "n")), self.strips.get((i, "p"))
+            if sn and sp and c.n == c.p and c.n not in RAILS and i not in self.split:
                 self.strips[(i, "t")] = rect("li1", sn.x0, sn.y0, sp.x1, sp.y1, c.n)
             if c.n == "VGND":
                 sn.y0 = -R.LICON / 2
