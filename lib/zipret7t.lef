@@ -295,104 +295,6 @@ MACRO zipret7t__buf_4
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN zipret7t__buf_4 0.000 0.000 ;
-  SIZE 3.220 BY 2.380 ;
-  SYMMETRY X Y ;
-  SITE zipret7t_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 0.090 0.950 0.430 1.120 ;
-    END
-  END A
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 1.465 0.330 1.635 2.085 ;
-        RECT 2.325 0.330 2.495 2.085 ;
-    END
-  END X
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 3.220 0.240 ;
-    END
-  END VGND
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 3.220 1.135 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.000 1.135 3.220 2.570 ;
-    END
-  END VPB
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 2.140 3.220 2.620 ;
-    END
-  END VPWR
-  OBS
-    LAYER li1 ;
-      RECT 0.175 -0.085 0.345 0.660 ;
-      RECT 0.175 1.415 0.345 2.465 ;
-      RECT 0.605 0.330 0.775 2.085 ;
-      RECT 1.035 -0.085 1.205 0.660 ;
-      RECT 1.035 1.415 1.205 2.465 ;
-      RECT 1.810 0.950 2.150 1.120 ;
-      RECT 1.895 -0.085 2.065 0.660 ;
-      RECT 1.895 1.415 2.065 2.465 ;
-      RECT 2.755 -0.085 2.925 0.660 ;
-      RECT 2.755 1.415 2.925 2.465 ;
-    LAYER met1 ;
-      RECT 0.545 0.430 0.835 0.660 ;
-      RECT 0.545 0.920 0.835 1.150 ;
-      RECT 0.620 0.545 0.760 1.035 ;
-      RECT 0.690 0.920 0.905 1.150 ;
-      RECT 0.760 0.920 1.050 1.150 ;
-      RECT 0.905 0.920 1.120 1.150 ;
-      RECT 0.975 0.920 1.265 1.150 ;
-      RECT 1.120 0.920 1.335 1.150 ;
-      RECT 1.190 0.920 1.480 1.150 ;
-      RECT 1.335 0.920 1.550 1.150 ;
-      RECT 1.405 0.430 1.695 0.660 ;
-      RECT 1.405 0.920 1.695 1.150 ;
-      RECT 1.550 0.430 1.765 0.660 ;
-      RECT 1.550 0.920 1.765 1.150 ;
-      RECT 1.620 0.430 1.910 0.660 ;
-      RECT 1.620 0.920 1.910 1.150 ;
-      RECT 1.765 0.430 1.980 0.660 ;
-      RECT 1.765 0.920 1.980 1.150 ;
-      RECT 1.835 0.430 2.125 0.660 ;
-      RECT 1.835 0.920 2.125 1.150 ;
-      RECT 1.980 0.430 2.195 0.660 ;
-      RECT 2.050 0.430 2.340 0.660 ;
-      RECT 2.195 0.430 2.410 0.660 ;
-      RECT 2.265 0.430 2.555 0.660 ;
-  END
-END zipret7t__buf_4
-
-MACRO zipret7t__aobuf_2
-  CLASS CORE ;
-  ORIGIN 0.000 0.000 ;
-  FOREIGN zipret7t__aobuf_2 0.000 0.000 ;
   SIZE 2.760 BY 2.380 ;
   SYMMETRY X Y ;
   SITE zipret7t_site ;
@@ -409,18 +311,10 @@ MACRO zipret7t__aobuf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.555 0.330 1.725 2.085 ;
+        RECT 1.035 0.330 1.205 2.085 ;
+        RECT 1.895 0.330 2.065 2.085 ;
     END
   END X
-  PIN KAGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met2 ;
-        RECT 0.000 0.415 2.760 0.675 ;
-    END
-  END KAGND
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
@@ -458,18 +352,139 @@ MACRO zipret7t__aobuf_2
   OBS
     LAYER li1 ;
       RECT 0.175 0.330 0.345 0.660 ;
-      RECT 0.175 1.415 0.345 2.465 ;
-      RECT 0.605 0.330 0.775 2.085 ;
-      RECT 0.605 0.950 1.380 1.120 ;
-      RECT 1.040 0.950 1.380 1.120 ;
-      RECT 1.125 0.330 1.295 0.660 ;
-      RECT 1.125 1.415 1.295 2.465 ;
-      RECT 1.985 0.330 2.155 0.660 ;
-      RECT 1.985 1.415 2.155 2.465 ;
+      RECT 0.175 1.415 0.345 2.085 ;
+      RECT 0.605 -0.085 0.775 0.660 ;
+      RECT 0.605 1.415 0.775 2.465 ;
+      RECT 1.380 0.950 1.720 1.120 ;
+      RECT 1.465 -0.085 1.635 0.660 ;
+      RECT 1.465 1.415 1.635 2.465 ;
+      RECT 2.325 -0.085 2.495 0.660 ;
+      RECT 2.325 1.415 2.495 2.465 ;
     LAYER met1 ;
-      RECT 0.100 0.395 0.420 0.695 ;
-      RECT 1.050 0.395 1.370 0.695 ;
-      RECT 1.910 0.395 2.230 0.695 ;
+      RECT 0.115 0.430 0.405 0.660 ;
+      RECT 0.115 0.920 0.405 1.150 ;
+      RECT 0.115 1.450 0.405 1.680 ;
+      RECT 0.190 0.545 0.330 1.035 ;
+      RECT 0.190 1.035 0.330 1.565 ;
+      RECT 0.260 0.920 0.475 1.150 ;
+      RECT 0.330 0.920 0.620 1.150 ;
+      RECT 0.475 0.920 0.690 1.150 ;
+      RECT 0.545 0.920 0.835 1.150 ;
+      RECT 0.690 0.920 0.905 1.150 ;
+      RECT 0.760 0.920 1.050 1.150 ;
+      RECT 0.905 0.920 1.120 1.150 ;
+      RECT 0.975 0.430 1.265 0.660 ;
+      RECT 0.975 0.920 1.265 1.150 ;
+      RECT 1.120 0.430 1.335 0.660 ;
+      RECT 1.120 0.920 1.335 1.150 ;
+      RECT 1.190 0.430 1.480 0.660 ;
+      RECT 1.190 0.920 1.480 1.150 ;
+      RECT 1.335 0.430 1.550 0.660 ;
+      RECT 1.335 0.920 1.550 1.150 ;
+      RECT 1.405 0.430 1.695 0.660 ;
+      RECT 1.405 0.920 1.695 1.150 ;
+      RECT 1.550 0.430 1.765 0.660 ;
+      RECT 1.620 0.430 1.910 0.660 ;
+      RECT 1.765 0.430 1.980 0.660 ;
+      RECT 1.835 0.430 2.125 0.660 ;
+  END
+END zipret7t__buf_4
+
+MACRO zipret7t__aobuf_2
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN zipret7t__aobuf_2 0.000 0.000 ;
+  SIZE 2.300 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE zipret7t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.090 0.950 0.430 1.120 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.115 0.330 1.285 2.085 ;
+    END
+  END X
+  PIN KAGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.415 2.300 0.675 ;
+    END
+  END KAGND
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 1.135 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.135 2.300 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 2.300 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.175 0.330 0.345 0.660 ;
+      RECT 0.175 1.415 0.345 2.085 ;
+      RECT 0.645 0.330 0.815 0.660 ;
+      RECT 0.645 1.415 0.815 2.465 ;
+      RECT 1.460 0.950 1.800 1.120 ;
+      RECT 1.545 0.330 1.715 0.660 ;
+      RECT 1.545 1.415 1.715 2.465 ;
+    LAYER met1 ;
+      RECT 0.115 0.430 0.405 0.660 ;
+      RECT 0.115 0.920 0.405 1.150 ;
+      RECT 0.115 1.450 0.405 1.680 ;
+      RECT 0.190 0.545 0.330 1.035 ;
+      RECT 0.190 1.035 0.330 1.565 ;
+      RECT 0.260 0.920 0.475 1.150 ;
+      RECT 0.330 0.920 0.620 1.150 ;
+      RECT 0.475 0.920 0.730 1.150 ;
+      RECT 0.570 0.395 0.890 0.695 ;
+      RECT 0.585 0.920 0.875 1.150 ;
+      RECT 0.730 0.920 0.985 1.150 ;
+      RECT 0.840 0.920 1.130 1.150 ;
+      RECT 0.985 0.920 1.200 1.150 ;
+      RECT 1.055 0.920 1.345 1.150 ;
+      RECT 1.200 0.920 1.415 1.150 ;
+      RECT 1.270 0.920 1.560 1.150 ;
+      RECT 1.415 0.920 1.630 1.150 ;
+      RECT 1.470 0.395 1.790 0.695 ;
+      RECT 1.485 0.920 1.775 1.150 ;
   END
 END zipret7t__aobuf_2
 

@@ -22,8 +22,8 @@ XMP1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.58 l=0.15
 .ends
 
 .subckt zipret7t__buf_4 A X VGND VNB VPB VPWR
-XMN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1.04 l=0.15
-XMP0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.58 l=0.15
+XMN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMP0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
 XMN1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=2.08 l=0.15
 XMP1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=3.16 l=0.15
 .ends

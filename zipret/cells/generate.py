@@ -52,11 +52,15 @@ def logic(key):
     r = RECIPES[key]
     pairs = expand(r["units"])
     errors = []
-    tries = [(b, s, wide) for wide in (False, True) for b, s in
-             list(orderings(pairs))[:MAX_ORDERINGS]]
-    for breaks, seq, wide in tries:
-        cols = columns(seq, wide)
-        w = T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W
+    # every placement offered, narrowest cell first; the first that routes wins
+    tries = []
+    for k, (b, seq) in enumerate(list(orderings(pairs))[:MAX_ORDERINGS]):
+        for wide in (False, True):
+            cols = columns(seq, wide)
+            w = T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W
+            tries.append((w, wide, k, seq, cols))
+    tries.sort(key=lambda t: t[:3])
+    for w, wide, _, seq, cols in tries:
         try:
             shapes = Router(cols, round(w, 3), kagnd=bool(r.get("always_on")),
                             pins=r.get("inputs", []) + r.get("outputs", [])).route()

@@ -56,7 +56,16 @@ def _shares(a: Pair, b: Pair) -> bool:
     return a.n[1] == b.n[0] and a.p[1] == b.p[0]
 
 
-def orderings(pairs: list[Pair], limit: int = 64, expansions: int = 200000):
+def wirelength(seq: list[Pair]) -> int:
+    """Sum over signal nets of the span (in pairs) of their terminals: the router's demand."""
+    at = {}
+    for i, p in enumerate(seq):
+        for n in (p.gate,) + p.n + p.p:
+            at.setdefault(n, []).append(i)
+    return sum(max(v) - min(v) for n, v in at.items() if n not in ("VGND", "VPWR", "KAGND"))
+
+
+def orderings(pairs: list[Pair], limit: int = 400, expansions: int = 400000):
     """Sequences of (flipped) pairs, fewest diffusion breaks first.
 
     Depth-first over distinct pairs, continuations that share a diffusion tried first, pruned by
@@ -91,7 +100,7 @@ def orderings(pairs: list[Pair], limit: int = 64, expansions: int = 200000):
             count[k] += 1
 
     dfs([], 0)
-    found.sort(key=lambda t: t[0])
+    found.sort(key=lambda t: (t[0], wirelength(t[1])))
     seen = set()
     for b, seq in found:
         key = tuple((s.gate, s.n, s.p) for s in seq)

@@ -6,8 +6,8 @@
 | zipret7t__inv_2 | 1.38 | 3.284 | sky130_fd_sc_hd__inv_2 | 3.754 | 0.875 | 4 | 0 | 0 | match | 2/2 pass |
 | zipret7t__inv_4 | 2.30 | 5.474 | sky130_fd_sc_hd__inv_4 | 6.256 | 0.875 | 8 | 0 | 0 | match | 2/2 pass |
 | zipret7t__buf_2 | 1.84 | 4.379 | sky130_fd_sc_hd__buf_2 | 5.005 | 0.875 | 6 | 0 | 0 | match | 2/2 pass |
-| zipret7t__buf_4 | 3.22 | 7.664 | sky130_fd_sc_hd__buf_4 | 7.507 | 1.021 | 12 | 0 | 0 | match | 2/2 pass |
-| zipret7t__aobuf_2 | 2.76 | 6.569 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 5.005 | 1.312 | 6 | 0 | 0 | match | 4/4 pass |
+| zipret7t__buf_4 | 2.76 | 6.569 | sky130_fd_sc_hd__buf_4 | 7.507 | 0.875 | 10 | 0 | 0 | match | 2/2 pass |
+| zipret7t__aobuf_2 | 2.30 | 5.474 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 5.005 | 1.094 | 6 | 0 | 0 | match | 4/4 pass |
 | zipret7t__tiehi_1 | 1.38 | 3.284 | sky130_fd_sc_hd__conb_1 | 3.754 | 0.875 | 2 | 0 | 0 | match | 2/2 pass |
 | zipret7t__tielo_1 | 1.38 | 3.284 | sky130_fd_sc_hd__conb_1 | 3.754 | 0.875 | 2 | 0 | 0 | match | 2/2 pass |
 | zipret7t__tap_1 | 0.92 | 2.190 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.750 | 0 | 0 | 0 | match | 2/2 pass |
@@ -17,4 +17,4 @@
 
 Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): Magic 0, KLayout 0 errors.
 
-Step wall times (s): drc 14.5, lvs 1.0, sim 19.1, views 0.2
+Step wall times (s): drc 11.8, lvs 1.1, sim 16.2, views 0.1

@@ -8,11 +8,11 @@
 | tt_025C_1v80 | zipret7t__inv_2 | 46.8 | 35.3 | sky130_fd_sc_hd__inv_2 | 55.4 | 32.4 | +8.8 % |
 | tt_025C_1v80 | zipret7t__inv_4 | 38.0 | 28.2 | sky130_fd_sc_hd__inv_4 | 48.1 | 26.8 | +5.3 % |
 | tt_025C_1v80 | zipret7t__buf_2 | 83.3 | 97.7 | sky130_fd_sc_hd__buf_2 | 101.6 | 138.1 | -18.1 % |
-| tt_025C_1v80 | zipret7t__buf_4 | 71.9 | 85.7 | sky130_fd_sc_hd__buf_4 | 98.0 | 143.5 | -26.6 % |
-| tt_025C_1v80 | zipret7t__aobuf_2 | 81.2 | 94.9 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 98.1 | 113.9 | -16.7 % |
+| tt_025C_1v80 | zipret7t__buf_4 | 96.4 | 121.4 | sky130_fd_sc_hd__buf_4 | 98.0 | 143.5 | -1.6 % |
+| tt_025C_1v80 | zipret7t__aobuf_2 | 83.9 | 98.5 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 98.1 | 113.9 | -13.5 % |
 | ss_100C_1v60 | zipret7t__inv_1 | 77.5 | 65.3 | sky130_fd_sc_hd__inv_1 | 94.9 | 58.3 | +11.9 % |
 | ss_100C_1v60 | zipret7t__inv_2 | 55.9 | 49.3 | sky130_fd_sc_hd__inv_2 | 68.9 | 45.3 | +8.9 % |
 | ss_100C_1v60 | zipret7t__inv_4 | 46.2 | 41.3 | sky130_fd_sc_hd__inv_4 | 59.0 | 39.0 | +5.8 % |
 | ss_100C_1v60 | zipret7t__buf_2 | 116.2 | 132.8 | sky130_fd_sc_hd__buf_2 | 153.7 | 199.6 | -24.4 % |
-| ss_100C_1v60 | zipret7t__buf_4 | 99.7 | 114.9 | sky130_fd_sc_hd__buf_4 | 141.5 | 200.8 | -29.5 % |
-| ss_100C_1v60 | zipret7t__aobuf_2 | 113.1 | 128.8 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 148.6 | 162.4 | -20.7 % |
+| ss_100C_1v60 | zipret7t__buf_4 | 136.8 | 166.5 | sky130_fd_sc_hd__buf_4 | 141.5 | 200.8 | -3.3 % |
+| ss_100C_1v60 | zipret7t__aobuf_2 | 117.2 | 134.1 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 148.6 | 162.4 | -17.4 % |
