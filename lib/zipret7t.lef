@@ -271,23 +271,32 @@ MACRO zipret7t__buf_2
       RECT 1.465 -0.085 1.635 0.660 ;
       RECT 1.465 1.415 1.635 2.465 ;
     LAYER met1 ;
-      RECT 0.115 0.430 0.405 0.660 ;
-      RECT 0.115 0.920 0.405 1.150 ;
-      RECT 0.115 1.450 0.405 1.680 ;
-      RECT 0.190 0.545 0.330 1.035 ;
-      RECT 0.190 1.035 0.330 1.565 ;
-      RECT 0.260 0.920 0.475 1.150 ;
-      RECT 0.330 0.920 0.620 1.150 ;
-      RECT 0.475 0.920 0.690 1.150 ;
-      RECT 0.545 0.920 0.835 1.150 ;
-      RECT 0.690 0.920 0.905 1.150 ;
-      RECT 0.760 0.920 1.050 1.150 ;
-      RECT 0.905 0.920 1.120 1.150 ;
-      RECT 0.975 0.920 1.265 1.150 ;
-      RECT 1.120 0.920 1.335 1.150 ;
-      RECT 1.190 0.920 1.480 1.150 ;
-      RECT 1.335 0.920 1.550 1.150 ;
+      RECT 0.115 0.395 0.405 0.625 ;
+      RECT 0.115 1.415 0.405 1.645 ;
+      RECT 0.190 0.440 0.330 0.580 ;
+      RECT 0.190 0.510 0.330 0.850 ;
+      RECT 0.190 0.780 0.330 0.920 ;
+      RECT 0.190 0.850 0.330 1.035 ;
+      RECT 0.190 0.965 0.330 1.105 ;
+      RECT 0.190 1.035 0.330 1.190 ;
+      RECT 0.190 1.120 0.330 1.260 ;
+      RECT 0.190 1.190 0.330 1.530 ;
+      RECT 0.190 1.460 0.330 1.600 ;
+      RECT 0.260 1.120 0.475 1.260 ;
+      RECT 0.405 1.120 0.545 1.260 ;
+      RECT 0.475 1.120 0.690 1.260 ;
+      RECT 0.620 1.120 0.760 1.260 ;
+      RECT 0.690 1.120 0.905 1.260 ;
+      RECT 0.835 1.120 0.975 1.260 ;
+      RECT 0.905 1.120 1.120 1.260 ;
+      RECT 1.050 1.120 1.190 1.260 ;
+      RECT 1.120 1.120 1.335 1.260 ;
+      RECT 1.265 1.120 1.405 1.260 ;
+      RECT 1.335 1.120 1.550 1.260 ;
       RECT 1.405 0.920 1.695 1.150 ;
+      RECT 1.480 0.965 1.620 1.105 ;
+      RECT 1.480 1.035 1.620 1.190 ;
+      RECT 1.480 1.120 1.620 1.260 ;
   END
 END zipret7t__buf_2
 
@@ -361,32 +370,43 @@ MACRO zipret7t__buf_4
       RECT 2.325 -0.085 2.495 0.660 ;
       RECT 2.325 1.415 2.495 2.465 ;
     LAYER met1 ;
-      RECT 0.115 0.430 0.405 0.660 ;
-      RECT 0.115 0.920 0.405 1.150 ;
-      RECT 0.115 1.450 0.405 1.680 ;
-      RECT 0.190 0.545 0.330 1.035 ;
-      RECT 0.190 1.035 0.330 1.565 ;
-      RECT 0.260 0.920 0.475 1.150 ;
-      RECT 0.330 0.920 0.620 1.150 ;
-      RECT 0.475 0.920 0.690 1.150 ;
-      RECT 0.545 0.920 0.835 1.150 ;
-      RECT 0.690 0.920 0.905 1.150 ;
-      RECT 0.760 0.920 1.050 1.150 ;
-      RECT 0.905 0.920 1.120 1.150 ;
-      RECT 0.975 0.430 1.265 0.660 ;
-      RECT 0.975 0.920 1.265 1.150 ;
-      RECT 1.120 0.430 1.335 0.660 ;
-      RECT 1.120 0.920 1.335 1.150 ;
-      RECT 1.190 0.430 1.480 0.660 ;
-      RECT 1.190 0.920 1.480 1.150 ;
-      RECT 1.335 0.430 1.550 0.660 ;
-      RECT 1.335 0.920 1.550 1.150 ;
-      RECT 1.405 0.430 1.695 0.660 ;
+      RECT 0.115 0.395 0.405 0.625 ;
+      RECT 0.115 1.415 0.405 1.645 ;
+      RECT 0.190 0.440 0.330 0.580 ;
+      RECT 0.190 0.510 0.330 0.850 ;
+      RECT 0.190 0.780 0.330 0.920 ;
+      RECT 0.190 0.850 0.330 1.035 ;
+      RECT 0.190 0.965 0.330 1.105 ;
+      RECT 0.190 1.035 0.330 1.190 ;
+      RECT 0.190 1.120 0.330 1.260 ;
+      RECT 0.190 1.190 0.330 1.530 ;
+      RECT 0.190 1.460 0.330 1.600 ;
+      RECT 0.260 1.120 0.475 1.260 ;
+      RECT 0.405 1.120 0.545 1.260 ;
+      RECT 0.475 1.120 0.690 1.260 ;
+      RECT 0.620 1.120 0.760 1.260 ;
+      RECT 0.690 1.120 0.905 1.260 ;
+      RECT 0.835 1.120 0.975 1.260 ;
+      RECT 0.905 1.120 1.120 1.260 ;
+      RECT 0.975 0.395 1.265 0.625 ;
+      RECT 1.050 0.440 1.190 0.580 ;
+      RECT 1.050 1.120 1.190 1.260 ;
+      RECT 1.120 0.440 1.335 0.580 ;
+      RECT 1.120 1.120 1.335 1.260 ;
+      RECT 1.265 0.440 1.405 0.580 ;
+      RECT 1.265 1.120 1.405 1.260 ;
+      RECT 1.335 0.440 1.550 0.580 ;
+      RECT 1.335 1.120 1.550 1.260 ;
       RECT 1.405 0.920 1.695 1.150 ;
-      RECT 1.550 0.430 1.765 0.660 ;
-      RECT 1.620 0.430 1.910 0.660 ;
-      RECT 1.765 0.430 1.980 0.660 ;
-      RECT 1.835 0.430 2.125 0.660 ;
+      RECT 1.480 0.440 1.620 0.580 ;
+      RECT 1.480 0.965 1.620 1.105 ;
+      RECT 1.480 1.035 1.620 1.190 ;
+      RECT 1.480 1.120 1.620 1.260 ;
+      RECT 1.550 0.440 1.765 0.580 ;
+      RECT 1.695 0.440 1.835 0.580 ;
+      RECT 1.765 0.440 1.980 0.580 ;
+      RECT 1.835 0.395 2.125 0.625 ;
+      RECT 1.910 0.440 2.050 0.580 ;
   END
 END zipret7t__buf_4
 
@@ -419,7 +439,7 @@ MACRO zipret7t__aobuf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.415 2.300 0.675 ;
+        RECT 0.000 0.380 2.300 0.640 ;
     END
   END KAGND
   PIN VGND
@@ -466,25 +486,34 @@ MACRO zipret7t__aobuf_2
       RECT 1.545 0.330 1.715 0.660 ;
       RECT 1.545 1.415 1.715 2.465 ;
     LAYER met1 ;
-      RECT 0.115 0.430 0.405 0.660 ;
-      RECT 0.115 0.920 0.405 1.150 ;
-      RECT 0.115 1.450 0.405 1.680 ;
-      RECT 0.190 0.545 0.330 1.035 ;
-      RECT 0.190 1.035 0.330 1.565 ;
-      RECT 0.260 0.920 0.475 1.150 ;
-      RECT 0.330 0.920 0.620 1.150 ;
-      RECT 0.475 0.920 0.730 1.150 ;
-      RECT 0.570 0.395 0.890 0.695 ;
-      RECT 0.585 0.920 0.875 1.150 ;
-      RECT 0.730 0.920 0.985 1.150 ;
-      RECT 0.840 0.920 1.130 1.150 ;
-      RECT 0.985 0.920 1.200 1.150 ;
-      RECT 1.055 0.920 1.345 1.150 ;
-      RECT 1.200 0.920 1.415 1.150 ;
-      RECT 1.270 0.920 1.560 1.150 ;
-      RECT 1.415 0.920 1.630 1.150 ;
-      RECT 1.470 0.395 1.790 0.695 ;
+      RECT 0.115 0.395 0.405 0.625 ;
+      RECT 0.115 1.415 0.405 1.645 ;
+      RECT 0.190 0.440 0.330 0.580 ;
+      RECT 0.190 0.510 0.330 0.850 ;
+      RECT 0.190 0.780 0.330 0.920 ;
+      RECT 0.190 0.850 0.330 1.035 ;
+      RECT 0.190 0.965 0.330 1.105 ;
+      RECT 0.190 1.035 0.330 1.190 ;
+      RECT 0.190 1.120 0.330 1.260 ;
+      RECT 0.190 1.190 0.330 1.530 ;
+      RECT 0.190 1.460 0.330 1.600 ;
+      RECT 0.260 1.120 0.475 1.260 ;
+      RECT 0.405 1.120 0.545 1.260 ;
+      RECT 0.475 1.120 0.730 1.260 ;
+      RECT 0.570 0.380 0.890 0.640 ;
+      RECT 0.660 1.120 0.800 1.260 ;
+      RECT 0.730 1.120 0.985 1.260 ;
+      RECT 0.915 1.120 1.055 1.260 ;
+      RECT 0.985 1.120 1.200 1.260 ;
+      RECT 1.130 1.120 1.270 1.260 ;
+      RECT 1.200 1.120 1.415 1.260 ;
+      RECT 1.345 1.120 1.485 1.260 ;
+      RECT 1.415 1.120 1.630 1.260 ;
+      RECT 1.470 0.380 1.790 0.640 ;
       RECT 1.485 0.920 1.775 1.150 ;
+      RECT 1.560 0.965 1.700 1.105 ;
+      RECT 1.560 1.035 1.700 1.190 ;
+      RECT 1.560 1.120 1.700 1.260 ;
   END
 END zipret7t__aobuf_2
 
@@ -621,7 +650,7 @@ MACRO zipret7t__tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.415 0.920 0.675 ;
+        RECT 0.000 0.380 0.920 0.640 ;
     END
   END KAGND
   PIN VNB
@@ -663,7 +692,7 @@ MACRO zipret7t__tap_1
       RECT 0.375 0.315 0.545 0.645 ;
       RECT 0.375 1.395 0.545 2.465 ;
     LAYER met1 ;
-      RECT 0.300 0.395 0.620 0.695 ;
+      RECT 0.300 0.380 0.620 0.640 ;
   END
 END zipret7t__tap_1
 

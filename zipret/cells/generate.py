@@ -45,6 +45,7 @@ def _kagnd(w):
     return rect("met2", 0, y - h, w, y + h, "KAGND")
 
 
+SPREAD = 0.14           # last resort: room for a met1 jog between every contact and gate
 MAX_ORDERINGS = 24      # placements (fewest diffusion breaks first) offered to the router
 
 
@@ -55,8 +56,8 @@ def logic(key):
     # every placement offered, narrowest cell first; the first that routes wins
     tries = []
     for k, (b, seq) in enumerate(list(orderings(pairs))[:MAX_ORDERINGS]):
-        for wide in (False, True):
-            cols = columns(seq, wide)
+        for wide, spread in ((False, 0.0), (True, 0.0), (True, SPREAD)):
+            cols = columns(seq, wide, spread)
             w = T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W
             tries.append((w, wide, k, seq, cols))
     tries.sort(key=lambda t: t[:3])

@@ -111,9 +111,10 @@ def orderings(pairs: list[Pair], limit: int = 400, expansions: int = 400000):
         yield b, seq
 
 
-def columns(seq: list[Pair], wide: bool = False) -> list[Column]:
+def columns(seq: list[Pair], wide: bool = False, spread: float = 0.0) -> list[Column]:
     """Columns of a sequence. wide: a shared contact between gates of different nets gets the
-    wider half pitch, so that both gates can take a pad in the channel side by side."""
+    wider half pitch, so that both gates can take a pad in the channel side by side.
+    spread: extra room between every contact and gate, for metal to change level between them."""
     cols, run = [], 0
     for i, pr in enumerate(seq):
         if i == 0 or not _shares(seq[i - 1], pr):
@@ -131,6 +132,6 @@ def columns(seq: list[Pair], wide: bool = False) -> list[Column]:
                 con = c if c.kind == "c" else a
                 j = cols.index(con)
                 gates = [cols[k].n for k in (j - 1, j + 1) if 0 <= k < len(cols) and cols[k].kind == "g"]
-                x += T.HALF_PITCH_WIDE if wide and len(gates) == 2 and gates[0] != gates[1] else T.HALF_PITCH
+                x += (T.HALF_PITCH_WIDE if wide and len(gates) == 2 and gates[0] != gates[1] else T.HALF_PITCH) + spread
         c.x = round(x, 3)
     return cols

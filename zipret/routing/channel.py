@@ -156,7 +156,7 @@ class Router:
     def via_pad(x, y, net):
         """mcon + via1 stacked, with a met1 pad big enough for m1.6 and both enclosures."""
         return [rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, net),
-                rect("met1", x - 0.16, y - 0.15, x + 0.16, y + 0.15, net),
+                rect("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13, net),
                 rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075, net)]
 
     # ---- gates ---------------------------------------------------------------------

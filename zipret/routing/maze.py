@@ -1,21 +1,23 @@
 """Maze router for what the channel cannot join: met1 and met2 on a grid of the cell's columns
-(x) and three levels (y: over the n strips, the channel, over the p strips). Every step's geometry
+(x) and the met1 tracks (y). Every step's geometry
 is checked against the other nets' shapes with the same spacing rules the channel router uses."""
 import heapq
 
 from ..tech import rules as R
 from ..tech import template as T
 
-# y of the grid rows; met1 (and mcon/via) only on the three levels, met2 also on two edge tracks
-LEVELS = (0.2, T.M1_LOWER, T.M1_MID, T.M1_UPPER, 2.1)
-M1_ROWS = (1, 2, 3)
+# y of the grid rows: the template's met1 tracks (0.17 + 0.34 k) inside the rails, plus the
+# channel row where gate pads land; met2 also runs on two rows by the rails. Wires are 0.14 wide,
+# so neighbouring tracks both carry wire; landing pads (mcon, via) block their neighbours locally.
+LEVELS = (0.2, 0.51, 0.85, T.M1_MID, 1.19, 1.53, 1.87, 2.18)
+M1_ROWS = (1, 2, 3, 4, 5, 6)
 VIA_COST, M2_COST = 0.3, 1.1
+MID_ROW, MID_COST = 3, 4.0    # met1 along the channel row is where every gate pad lands: keep off it
 
 
 def _pad(layer, x, y, net, rect):
-    if layer == "met1":
-        return [rect("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115, net)]
-    return [rect("met2", x - 0.07, y - 0.07, x + 0.07, y + 0.07, net)]   # wire corner; vias bring pads
+    """A wire corner; mcon and via bring their own landing pads."""
+    return [rect(layer, x - 0.07, y - 0.07, x + 0.07, y + 0.07, net)]
 
 
 def _via(x, y, net, rect):
@@ -25,13 +27,13 @@ def _via(x, y, net, rect):
 
 
 def _mcon(x, y, net, rect):
-    return [rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, net)] + _pad("met1", x, y, net, rect)
+    return [rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, net),
+            rect("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115, net)]
 
 
 def _seg(layer, x0, y0, x1, y1, net, rect):
     if y0 == y1:      # horizontal
-        h = 0.115 if layer == "met1" else 0.07
-        return [rect(layer, min(x0, x1), y0 - h, max(x0, x1), y0 + h, net)]
+        return [rect(layer, min(x0, x1), y0 - 0.07, max(x0, x1), y0 + 0.07, net)]
     return [rect(layer, x0 - 0.07, min(y0, y1), x0 + 0.07, max(y0, y1), net)]
 
 
@@ -116,7 +118,8 @@ def _astar(starts, goals, xs, net, fits, rect, history):
         nbrs = []
         for dx in (-1, 1):
             if 0 <= x + dx < len(xs):
-                nbrs.append(((layer, x + dx, y), abs(xs[x + dx] - xs[x])))
+                k = MID_COST if (layer == "met1" and y == MID_ROW) else 1.0
+                nbrs.append(((layer, x + dx, y), k * abs(xs[x + dx] - xs[x])))
         for dy in (-1, 1):
             if 0 <= y + dy < len(LEVELS) and (layer == "met2" or y + dy in M1_ROWS):
                 nbrs.append(((layer, x, y + dy), abs(LEVELS[y + dy] - LEVELS[y])))

@@ -35,9 +35,9 @@ assert abs(DIFF_MARGIN + N_MAX + 0.6 + P_MAX + DIFF_MARGIN - ROW_H) < 1e-9
 
 RAIL_W = 0.48           # met1 VPWR/VGND, centred on the row edges
 # met1 routing levels inside a cell: over the n strips, the channel, over the p strips
-M1_LOWER = snap(NDIFF_TOP - 0.21)
+M1_LOWER = 0.51            # met1 track 1: inside every n strip (n fingers >= 0.42 um)
 M1_MID = MID
-M1_UPPER = snap(PDIFF_BOT + 0.21)
+M1_UPPER = 1.53            # met1 track 4: inside every p strip
 # KAGND (always-on ground) runs on met2 at the lower level, through the cells that need it
 KAGND_Y = M1_LOWER
 KAGND_W = 0.26

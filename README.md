@@ -58,7 +58,7 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, and the kit in `$PDK_R
   The tap's implants are swapped and their boundary sits at 0.85 um so that nsdm always shares an edge
   with its neighbours' and psdm stays 0.38 um from theirs.
 - Power gating by a footer: VGND is the switched (virtual) ground of a gated domain. The true,
-  always-on ground KAGND never touches the rails: it runs on met2 (0.26 um wide at y = 0.545 um) across
+  always-on ground KAGND never touches the rails: it runs on met2 (0.26 um wide at y = 0.51 um, met1 track 1) across
   the cells that need it (taps, always-on buffer, later the retention latches), as a `KAGND` pin.
   The substrate is tied to KAGND in the taps, so it stays grounded with the footer off; the n-well
   stays on VPWR (the header side is never switched).
