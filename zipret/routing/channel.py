@@ -12,7 +12,7 @@ import numpy as np
 from ..devices.mos import Rect, draw_row
 from ..tech import rules as R
 from ..tech import template as T
-from .maze import route_net
+from .maze import reserve, route_net
 
 RAILS = {"VGND": "n", "KAGND": "n", "VPWR": "p"}
 SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE, "met2": R.M2_SPACE,
@@ -40,6 +40,7 @@ class Router:
         self.split = set()         # columns whose n and p strips stay apart (joined on metal)
         self.history = {}          # congestion history of maze grid nodes (PathFinder-like)
         self.maze_ids = set()      # shapes the joins added (a probe looks through them)
+        self.reserved = {}         # maze nodes kept for one net's pin access
         self._idx_key, self._idx = None, {}
         self.shapes: list[Rect] = []
         self.strips = {}           # (col index, "n"/"p"/"t") -> li1 Rect
@@ -269,6 +270,7 @@ class Router:
                 if n and n not in RAILS and n not in nets:
                     nets.append(n)
         opts = [self.pad_options(r) for r in runs]
+        self.reserved = reserve(self, rect)
         order = sorted(range(len(runs)), key=lambda i: len(opts[i]))
         budget = [self.LEAVES]
 

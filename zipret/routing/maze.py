@@ -73,7 +73,7 @@ def route_net(router, net, comps, rect, probe=False):
     tree = {("met1",) + terms[0][0]}
     for t in terms[1:]:
         goal = {("met1",) + p for p in t}
-        path = _astar(tree, goal, xs, net, fits, rect, router.history)
+        path = _astar(tree, goal, xs, net, fits, rect, router.history, router.reserved)
         if path is None:
             return False if not probe else set()
         for a, b in zip(path, path[1:]):
@@ -97,7 +97,25 @@ def _step_shapes(a, b, xs, net, rect):
         _pad(la, xs[xa], LEVELS[ya], net, rect) + _pad(la, xs[xb], LEVELS[yb], net, rect)
 
 
-def _astar(starts, goals, xs, net, fits, rect, history):
+RESERVED_COST = 6.0   # entering another net's only way out of its n strip
+
+
+def reserve(router, rect):
+    """An n strip under the KAGND line or the lower rows can only leave upwards on met1: keep the
+    two nodes above it for its own net."""
+    xs = sorted({c.x for c in router.cols})
+    xi = {x: i for i, x in enumerate(xs)}
+    out = {}
+    for s in router.shapes:
+        if s.layer == "li1" and s.net and s.y1 < T.MID and s.x1 - s.x0 < 0.2:
+            x = round((s.x0 + s.x1) / 2, 3)
+            if x in xi:
+                for row in (2, 3):
+                    out[("met1", xi[x], row)] = s.net
+    return out
+
+
+def _astar(starts, goals, xs, net, fits, rect, history, reserved=None):
     def h(n):
         return min(abs(xs[n[1]] - xs[g[1]]) + abs(LEVELS[n[2]] - LEVELS[g[2]]) for g in goals)
 
@@ -131,6 +149,8 @@ def _astar(starts, goals, xs, net, fits, rect, history):
             if not fits(_step_shapes(n, m, xs, net, rect)):
                 continue
             nc = c + step + history.get(m, 0.0)
+            if reserved and reserved.get(m, net) != net:
+                nc += RESERVED_COST
             if nc < cost.get(m, 1e9) - 1e-12:
                 cost[m] = nc
                 prev[m] = n
