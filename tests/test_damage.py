@@ -50,18 +50,14 @@ def test_spacing_below_rule_is_caught_by_both_drcs(key, layer):
     assert nk > 0 and rule in tk, f"KLayout missed: {what}"
 
 
-def test_only_contact_removed_is_caught_by_lvs_and_sim():
-    v, what = damage.contact_removed("inv_1", "A")
-    ok, final, bad = _lvs_and_sim("inv_1", v, "contact_inv_1")
-    print(f"inv_1: {what}: LVS {final}; sim mismatches {len(bad)}")
-    assert not ok
-    assert bad
-
-
-def test_inner_node_cut_is_caught_by_lvs_and_sim():
-    v, what = damage.node_cut("buf_2", "n1")
-    ok, final, bad = _lvs_and_sim("buf_2", v, "cut_buf_2")
-    print(f"buf_2: {what}: LVS {final}; sim mismatches {len(bad)}")
+@pytest.mark.parametrize("key,make", [
+    ("inv_1", lambda: damage.contact_removed("inv_1", "A")),   # the only contact of a node
+    ("buf_2", lambda: damage.node_cut("buf_2", "n1")),         # an inner node cut
+])
+def test_broken_connection_is_caught_by_lvs_and_sim(key, make):
+    v, what = make()
+    ok, final, bad = _lvs_and_sim(key, v, f"conn_{key}")
+    print(f"{key}: {what}: LVS {final}; sim mismatches {len(bad)}")
     assert not ok
     assert bad
 
