@@ -3,8 +3,8 @@
 Every contact column gets li1 strips over its licons: a through strip (n to p) where both rows carry
 the same signal, rail strips down/up to the met1 rails. The gate-contact channel between the rows
 carries one poly track (bridges between neighbouring gates of one net, gate pads) and one li1 track
-(pads, bars). What the channel cannot join goes on met1 at one of three levels (over the n strips,
-the channel, over the p strips), dropped through mcon.
+(pads, bars). What the channel cannot join goes to the maze router (maze.py) on the met1 tracks
+and met2, dropped through mcon.
 """
 
 import numpy as np

@@ -34,7 +34,7 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, and the kit in `$PDK_R
 | `zipret/tech` | layers, rules (named constants with the kit's rule names), the row template |
 | `zipret/devices` | nfet_01v8 / pfet_01v8 / pfet_01v8_hvt diffusion rows, width checks and folding |
 | `zipret/placement` | complementary pairs chained into shared-diffusion rows (Euler path) |
-| `zipret/routing` | the channel router (li1 strips, poly/li1 channel, met1 at three levels) |
+| `zipret/routing` | the channel router (li1 strips, poly/li1 channel) and a maze router on met1 tracks and met2 |
 | `zipret/cells` | recipes (data), generators, hand-written schematics and Verilog models |
 | `zipret/checks` | DRC (Magic full, KLayout sky130A_mr), extraction, LVS; Tcl for Magic in `checks/tcl` |
 | `zipret/sim` | extracted-netlist benches, corners |
