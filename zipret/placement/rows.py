@@ -65,20 +65,22 @@ def wirelength(seq: list[Pair]) -> int:
     return sum(max(v) - min(v) for n, v in at.items() if n not in ("VGND", "VPWR", "KAGND"))
 
 
-def orderings(pairs: list[Pair], limit: int = 400, expansions: int = 400000):
-    """Sequences of (flipped) pairs, fewest diffusion breaks first.
+def orderings(pairs: list[Pair], limit: int = 400, expansions: int = 400000, restarts: int = 20):
+    """Sequences of (flipped) pairs, fewest diffusion breaks first, then shortest wiring.
 
     Depth-first over distinct pairs, continuations that share a diffusion tried first, pruned by
-    the best break count found so far (a sequence may tie it, to give the router choices)."""
+    the best break count found so far (a sequence may tie it, to give the router choices). A plain
+    depth-first search only varies the tail of one sequence, so it restarts from seeded shuffles of
+    the pair order (restart 0 keeps the sorted order) for sequences that differ throughout."""
+    import random
     found = []
-    keys = sorted(set(pairs), key=repr)
-    count = {k: pairs.count(k) for k in keys}
+    base = sorted(set(pairs), key=repr)
+    count = {k: pairs.count(k) for k in base}
     best = [len(pairs)]
-    work = [expansions]
 
-    def dfs(seq, breaks):
+    def dfs(seq, breaks, keys, work, quota):
         work[0] -= 1
-        if len(found) >= limit or work[0] <= 0 or breaks > best[0]:
+        if len(found) >= quota or work[0] <= 0 or breaks > best[0]:
             return
         if len(seq) == len(pairs):
             found.append((breaks, list(seq)))
@@ -95,11 +97,15 @@ def orderings(pairs: list[Pair], limit: int = 400, expansions: int = 400000):
         for b, k, o in cands:
             count[k] -= 1
             seq.append(o)
-            dfs(seq, breaks + (b if seq[:-1] else 0))
+            dfs(seq, breaks + (b if seq[:-1] else 0), keys, work, quota)
             seq.pop()
             count[k] += 1
 
-    dfs([], 0)
+    for r in range(restarts):
+        keys = list(base)
+        if r:
+            random.Random(r).shuffle(keys)
+        dfs([], 0, keys, [expansions // restarts], len(found) + limit // restarts)
     found.sort(key=lambda t: (t[0], wirelength(t[1])))
     seen = set()
     for b, seq in found:
