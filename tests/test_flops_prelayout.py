@@ -51,3 +51,18 @@ def test_device_counts():
     assert device_count("bpsdrff_1") == 66
     assert device_count("sdrff_1") == 46
     assert device_count("c12gen_1") == 22
+
+
+@pytest.mark.parametrize("corner", SIGNOFF)
+def test_c12gen_schematic_matches_equations(corner):
+    """C1 = SAVE + SE, C2 = SE*bclk + NSE*SAVE, also with the footer off (always-on)."""
+    d = ROOT / "build" / "prelayout" / f"c12gen_1_{corner}"
+    d.mkdir(parents=True, exist_ok=True)
+    net = d / "schematic.spice"
+    net.write_text(schematic("c12gen_1"))
+    steps = load_steps(ROOT / "tests" / "cases" / "c12gen_modes.stim")
+    bad, n, _ = compare("zipret7t__c12gen_1", PORTS["c12gen_1"].split(), net,
+                        ROOT / "zipret" / "cells" / "flops.v", ["CLK", "SAVE", "SE"],
+                        ["C1", "C1N", "C2", "C2N"], steps, corner, d)
+    assert n == 4 * len(steps)
+    assert not bad, bad
