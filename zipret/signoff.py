@@ -42,7 +42,7 @@ def drc_one(key):
         top = array(keys, d / "array.gds")
         g = d / "array.gds"
     else:
-        g = d / f"between_taps.gds"
+        g = d / "between_taps.gds"
         top = between_taps(key, g)
     nm, tm = magic_drc(g, top, d / "magic.rpt")
     nk, tk = klayout_drc(g, top, d / "klayout.lyrdb")

@@ -1,7 +1,6 @@
 """Magic (full style) and KLayout (sky130A_mr.drc, feol+beol+offgrid) DRC; counts read from reports."""
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from .tools import PDK, require, run

@@ -4,7 +4,6 @@ A pair is one finger: an nfet and a pfet on one gate. Two neighbours share a con
 the nets on both rows agree; otherwise the row breaks (a diffusion gap of BREAK_PITCH).
 """
 from dataclasses import dataclass, replace
-from itertools import product
 
 from ..devices.mos import DeviceError, check_width, fold
 from ..tech import template as T

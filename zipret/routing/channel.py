@@ -20,9 +20,6 @@ SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE, "met2": R.
 MID = T.MID
 
 
-DEBUG = False
-
-
 class RouteError(RuntimeError):
     pass
 
@@ -290,8 +287,6 @@ class Router:
                     wanted = route_net(self, failed, self.islands(failed), rect, probe=True) or set()
                     for node in wanted:
                         self.history[node] = self.history.get(node, 0.0) + self.HISTORY_STEP
-                    if DEBUG:
-                        print("reroute:", failed, "wants", len(wanted), "nodes; history", len(self.history))
                     del self.shapes[mark:]
                     self.maze_ids &= {id(x) for x in self.shapes}
                     net_order.remove(failed)

@@ -2,7 +2,6 @@
 on the same patterns for the expected values (the truth table is never retyped)."""
 import itertools
 import re
-import subprocess
 from pathlib import Path
 
 from ..cells.recipes import RECIPES, cell_name
