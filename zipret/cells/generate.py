@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ..devices.mos import Rect
+from ..devices.mos import Rect, licon_stack
 from ..placement.rows import columns, expand, orderings
 from ..routing.channel import Router, RouteError, rect
 from ..tech import layers as L
@@ -86,7 +86,6 @@ def tap(key):
     sh = [rect("tap", x - tw / 2, py0, x + tw / 2, py1), rect("tap", x - tw / 2, ny0, x + tw / 2, ny1),
           rect("psdm", 0, 0, w, T.TAP_IMPLANT_Y), rect("nsdm", 0, T.TAP_IMPLANT_Y, w, T.ROW_H)]
     for (y0, y1, net) in ((py0, py1, "KAGND"), (ny0, ny1, "VPWR")):
-        from ..devices.mos import licon_stack
         ys = licon_stack(y0, y1, R.TAP_ENC_LICON_END)
         for yc in ys:
             sh.append(rect("licon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085))

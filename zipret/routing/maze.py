@@ -68,7 +68,6 @@ def route_net(router, net, comps, rect, probe=False):
     terms = [[p for p in t if fits(_mcon(xs[p[0]], LEVELS[p[1]], net, rect))] for t in terms]
     if any(not t for t in terms):
         return False
-    tree = {("met1",) + p for p in terms[0]}
     shapes = [s for p in terms[0][:1] for s in _mcon(xs[p[0]], LEVELS[p[1]], net, rect)]
     tree = {("met1",) + terms[0][0]}
     for t in terms[1:]:
