@@ -31,9 +31,11 @@ def main():
         sims = {n: r for n, r in res["sim"]["results"].items() if n.split("@")[0] == k}
         ok = sum(r["ok"] for r in sims.values())
         dev = sum(2 for _ in v.devices)
-        ha = hd.get(HD[k], 0)
-        L.append(f"| zipret7t__{k} | {v.width:.2f} | {v.area:.3f} | sky130_fd_sc_hd__{HD[k]} | {ha:.3f} | "
-                 f"{v.area / ha:.3f} | {dev} | {d['magic']} | {d['klayout']} | "
+        kit = HD.get(k)  # the C1/C2 generator has no kit equivalent
+        ha = hd[kit] if kit else 0
+        L.append(f"| zipret7t__{k} | {v.width:.2f} | {v.area:.3f} | "
+                 f"{'sky130_fd_sc_hd__' + kit if kit else '-'} | {f'{ha:.3f}' if kit else '-'} | "
+                 f"{f'{v.area / ha:.3f}' if kit else '-'} | {dev} | {d['magic']} | {d['klayout']} | "
                  f"{'match' if l['ok'] else 'FAIL'} | {ok}/{len(sims)} pass |")
     a = res["drc"]["results"]["__array__"]
     L += ["", f"Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): "

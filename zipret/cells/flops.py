@@ -64,11 +64,13 @@ def aoi22(name, a1, a2, b1, b2, y, gnd, wn=0.52, wp=0.79, p=P):
             f"X{name}_pb2 {y} {b2} {name}_pm VPB {p} w={wp} l={L}"]
 
 
-def c12gen_body(gnd="KAGND"):
+def c12gen_body(gnd="KAGND", clk_p=P):
     """C1 = SAVE + SE; C2 = SE*bclk + NSE*SAVE, bclk in phase with CLK (the secondary latches'
-    clock). Always-on: every pull-down to KAGND, HVT pull-ups (not on the data path)."""
-    return (inv("ise", "SE", "NSE", gnd, p=PH) + inv("ick1", "CLK", "nclk", gnd, 0.52, 0.79)
-            + inv("ick2", "nclk", "bclk", gnd, 0.52, 0.79)
+    clock). Always-on: every pull-down to KAGND, HVT pull-ups (not on the data path). clk_p: the
+    clock inverters' pfets; regular inside the flop (nclk/bclk drive T1 and T2 on the D-to-Q path),
+    HVT in the stand-alone generator, whose clock only makes C2."""
+    return (inv("ise", "SE", "NSE", gnd, p=PH) + inv("ick1", "CLK", "nclk", gnd, 0.52, 0.79, p=clk_p)
+            + inv("ick2", "nclk", "bclk", gnd, 0.52, 0.79, p=clk_p)
             + nor2("c1", "SAVE", "SE", "C1N", gnd, p=PH) + inv("c1i", "C1N", "C1", gnd, p=PH)
             + aoi22("c2", "SE", "bclk", "NSE", "SAVE", "C2N", gnd, p=PH) + inv("c2i", "C2N", "C2", gnd, p=PH))
 
@@ -127,7 +129,7 @@ PORTS = {
     "sdrff_1": "CLK D RESTORE SAVE SE SI KAGND VGND VNB VPB VPWR Q",
     "c12gen_1": "CLK SAVE SE KAGND VGND VNB VPB VPWR C1 C1N C2 C2N",
 }
-BODY = {"bpsdrff_1": bpsdrff_body, "sdrff_1": sdrff_body, "c12gen_1": c12gen_body}
+BODY = {"bpsdrff_1": bpsdrff_body, "sdrff_1": sdrff_body, "c12gen_1": lambda: c12gen_body(clk_p=PH)}
 
 
 def schematic(key: str, variant: str = "") -> str:

@@ -4,11 +4,12 @@ from dataclasses import dataclass, field
 import gdstk
 
 from ..devices.mos import Rect, licon_stack
-from ..placement.rows import columns, expand, orderings
+from ..placement.rows import anneal, columns, expand, orderings
 from ..routing.channel import Router, RouteError, rect
 from ..tech import layers as L
 from ..tech import rules as R
 from ..tech import template as T
+from .pairing import units
 from .recipes import RECIPES, cell_name, ports
 
 LAYER = {"diff_n": L.DIFF, "diff_p": L.DIFF, "poly": L.POLY, "licon": L.LICON, "li1": L.LI1,
@@ -51,6 +52,8 @@ MAX_ORDERINGS = 24      # placements (fewest diffusion breaks first) offered to 
 
 def logic(key):
     r = RECIPES[key]
+    if "netlist" in r:
+        return _from_netlist(key, r)
     pairs = expand(r["units"])
     errors = []
     # every placement offered, narrowest cell first; the first that routes wins
@@ -68,11 +71,34 @@ def logic(key):
         except RouteError as e:
             errors.append(str(e))
             continue
-        hvt = all(p.hvt for p in pairs)
-        shapes = _frame(w, shapes, hvt=hvt)
-        shapes += [rect("nsdm", 0, 0, w, T.IMPLANT_Y), rect("psdm", 0, T.IMPLANT_Y, w, T.ROW_H)]
-        return _finish(key, w, shapes, seq)
+        return _finish(key, w, _implants(w, shapes, pairs), seq)
     raise RouteError(f"{cell_name(key)}: no placement routes ({len(errors)} orderings tried)")
+
+
+def _implants(w, shapes, pairs):
+    hvt = [p.hvt for p in pairs]
+    if any(hvt) and not all(hvt):
+        raise RouteError("mixed VT in one cell is not supported by the template yet")
+    shapes = _frame(w, shapes, hvt=all(hvt))
+    return shapes + [rect("nsdm", 0, 0, w, T.IMPLANT_Y), rect("psdm", 0, T.IMPLANT_Y, w, T.ROW_H)]
+
+
+def _from_netlist(key, r):
+    """A schematic-driven cell: devices paired by gate net, annealed sequence, routed."""
+    pairs = expand(units(r["netlist"]))
+    pins = r.get("inputs", []) + r.get("outputs", [])
+    errors = []
+    for seed, spread in r["placement"]:
+        seq = anneal(pairs, seed)
+        cols = columns(seq, True, spread)
+        w = round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3)
+        try:
+            shapes = Router(cols, w, kagnd=bool(r.get("always_on")), pins=pins).route()
+        except RouteError as e:
+            errors.append(f"seed {seed} spread {spread}: {e}")
+            continue
+        return _finish(key, w, _implants(w, shapes, pairs), seq)
+    raise RouteError(f"{cell_name(key)}: no placement routes: " + "; ".join(errors))
 
 
 def tap(key):

@@ -36,26 +36,16 @@ RECIPES = {
 }
 
 
-# Recipes whose layout the router cannot complete yet: built on request, not part of the library.
-WIP = {
+# Cells from a hand-written transistor schematic (cells/flops.py): pairing.py pairs its devices by
+# gate net, placement anneals the sequence (seeded), the router completes it. placement: the
+# (seed, spread) tries in order; the first that routes is the cell (see `python -m zipret.cells.search`).
+RECIPES["c12gen_1"] = dict(
     # C1 = SAVE + SE, C2 = SE*bclk + NSE*SAVE (bclk: the clock as the secondary latches see it,
-    # in phase with CLK; see cells/flops.md). Always-on: every pull-down goes to KAGND, so C1/C2
-    # stay low (shadow latch isolated) with the footer off. Complements come out for the TGs.
-    "c12gen_1": dict(kind="logic", inputs=["CLK", "SE", "SAVE"], outputs=["C1", "C1N", "C2", "C2N"],
-                     function="C1 = SAVE | SE; C2 = SE & CLK | !SE & SAVE", always_on=True, units=[
-                         inv("SE", "NSE", 1, "KAGND"), inv("CLK", "nclk", 1, "KAGND"),
-                         inv("nclk", "bclk", 1, "KAGND"),
-                         # NOR2(SAVE, SE) -> C1N
-                         dict(gate="SAVE", n=("KAGND", "C1N"), p=("VPWR", "c1p"), wn=0.42, wp=0.79),
-                         dict(gate="SE", n=("C1N", "KAGND"), p=("c1p", "C1N"), wn=0.42, wp=0.79),
-                         inv("C1N", "C1", 1, "KAGND"),
-                         # AOI22(SE, bclk; NSE, SAVE) -> C2N
-                         dict(gate="SE", n=("KAGND", "a1"), p=("c2p", "VPWR"), wn=0.52, wp=0.79),
-                         dict(gate="bclk", n=("a1", "C2N"), p=("VPWR", "c2p"), wn=0.52, wp=0.79),
-                         dict(gate="NSE", n=("C2N", "a2"), p=("c2p", "C2N"), wn=0.52, wp=0.79),
-                         dict(gate="SAVE", n=("a2", "KAGND"), p=("C2N", "c2p"), wn=0.52, wp=0.79),
-                         inv("C2N", "C2", 1, "KAGND")]),
-}
+    # in phase with CLK; see cells/flops.md). Always-on: every pull-down to KAGND, so C1/C2 are
+    # driven with the footer off. Complements come out for the transmission gates.
+    kind="logic", netlist="c12gen_1", inputs=["CLK", "SE", "SAVE"], outputs=["C1", "C1N", "C2", "C2N"],
+    function="C1 = SAVE | SE; C2 = SE & CLK | !SE & SAVE", always_on=True,
+    placement=[(2, 0.3), (3, 0.3)])
 
 
 def cell_name(key: str) -> str:

@@ -3,6 +3,7 @@
 Device widths come from the recipes; netgen merges parallel fingers, so each schematic device
 carries the recipe's total width.
 """
+from . import flops
 from .recipes import RECIPES, cell_name, ports
 
 N = "sky130_fd_pr__nfet_01v8"
@@ -47,6 +48,8 @@ TIES = {"tap": [("KAGND", "VNB"), ("VPB", "VPWR")], "fill": []}
 
 def schematic(key: str) -> str:
     r = RECIPES[key]
+    if "netlist" in r:
+        return flops.schematic(r["netlist"])
     fam = key.rsplit("_", 1)[0]
     body = TOPOLOGY[fam]
     w = {}

@@ -1,5 +1,5 @@
 """XOR of diff, poly and met1 of every zipret7t cell against every sky130_fd_sc_hd cell of the same
-width (kit GDS read where it lies): no cell may equal a kit cell."""
+width (or the nearest width the kit has) (kit GDS read where it lies): no cell may equal a kit cell."""
 import gdstk
 
 from ..cells.generate import build, to_gds
@@ -47,7 +47,9 @@ def compare_all():
     for k in RECIPES:
         v = build(k)
         mine = to_gds(v)
-        for kc in widths.get(round(v.width, 2), []):
+        # no kit cell of this width: compare with the nearest width (a copy padded or trimmed by a site)
+        w = min(widths, key=lambda w: abs(w - v.width))
+        for kc in widths[w]:
             x, u = xor_area(mine, kc)
             rows.append((x / u if u else 1.0, x, v.name, kc.name))
     return sorted(rows)

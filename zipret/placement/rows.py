@@ -140,3 +140,65 @@ def columns(seq: list[Pair], wide: bool = False, spread: float = 0.0) -> list[Co
                 x += (T.HALF_PITCH_WIDE if wide and len(gates) == 2 and gates[0] != gates[1] else T.HALF_PITCH) + spread
         c.x = round(x, 3)
     return cols
+
+
+RAIL_NETS = ("VGND", "VPWR", "KAGND")
+
+
+def density(seq: list[Pair]) -> tuple[int, int]:
+    """(largest number of signal nets crossing any gap between pairs, total span): how many
+    horizontal tracks the router needs at the worst place, and its overall demand."""
+    at = {}
+    for i, p in enumerate(seq):
+        for n in (p.gate,) + p.n + p.p:
+            if n not in RAIL_NETS:
+                at.setdefault(n, []).append(i)
+    cut = [0] * max(len(seq), 1)
+    span = 0
+    for v in at.values():
+        lo, hi = min(v), max(v)
+        span += hi - lo
+        for k in range(lo, hi):
+            cut[k] += 1
+    return max(cut), span
+
+
+def breaks(seq: list[Pair]) -> int:
+    return sum(1 for a, b in zip(seq, seq[1:]) if not _shares(a, b))
+
+
+def anneal(pairs: list[Pair], seed: int = 0, steps: int = 30000, w_break=1.0, w_cut=3.0, w_span=0.15):
+    """Sequence for a large cell: simulated annealing on breaks (width), the worst cut (tracks)
+    and the total span, from a seeded shuffle. Moves: swap two pairs, reverse a segment (which
+    flips every pair in it), flip one pair."""
+    import math
+    import random
+    rng = random.Random(seed)
+    seq = list(pairs)
+    rng.shuffle(seq)
+
+    def cost(s):
+        c, sp = density(s)
+        return w_break * breaks(s) + w_cut * c + w_span * sp
+
+    cur = cost(seq)
+    best, best_seq = cur, list(seq)
+    t0, t1 = 3.0, 0.05
+    n = len(seq)
+    for k in range(steps):
+        t = t0 * (t1 / t0) ** (k / steps)
+        new = list(seq)
+        m = rng.random()
+        i, j = sorted(rng.sample(range(n), 2))
+        if m < 0.4:
+            new[i], new[j] = new[j], new[i]
+        elif m < 0.8:
+            new[i:j + 1] = [p.flipped() for p in reversed(new[i:j + 1])]
+        else:
+            new[i] = new[i].flipped()
+        c = cost(new)
+        if c <= cur or rng.random() < math.exp((cur - c) / t):
+            seq, cur = new, c
+            if c < best:
+                best, best_seq = c, list(new)
+    return best_seq

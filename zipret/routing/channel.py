@@ -111,6 +111,9 @@ class Router:
         for (ci, row), s in list(self.strips.items()):
             net = self.cols[ci].n if row == "n" else self.cols[ci].p
             s.net = net
+            # every strip covers a met1 access level fully (narrow devices' strips can miss it)
+            lv = T.M1_LOWER if row == "n" else T.M1_UPPER
+            s.y0, s.y1 = min(s.y0, R.snap(lv - R.MCON / 2)), max(s.y1, R.snap(lv + R.MCON / 2))
             if net in RAILS and RAILS[net] != row:
                 raise RouteError(f"rail {net} on the {row} row at column {ci}: not supported by the template")
         for i, c in enumerate(cols):
