@@ -829,7 +829,7 @@ MACRO zipret7t__c12gen_1
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN zipret7t__c12gen_1 0.000 0.000 ;
-  SIZE 16.100 BY 2.380 ;
+  SIZE 15.180 BY 2.380 ;
   SYMMETRY X Y ;
   SITE zipret7t_site ;
   PIN CLK
@@ -837,7 +837,7 @@ MACRO zipret7t__c12gen_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.270 0.950 14.610 1.120 ;
+        RECT 0.605 0.950 0.945 1.120 ;
     END
   END CLK
   PIN SE
@@ -845,9 +845,9 @@ MACRO zipret7t__c12gen_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 10.060 0.950 10.400 1.120 ;
-        RECT 3.265 0.950 3.605 1.120 ;
-        RECT 7.915 0.950 8.255 1.120 ;
+        RECT 11.245 0.950 11.585 1.120 ;
+        RECT 4.930 0.950 5.270 1.120 ;
+        RECT 6.520 0.950 6.860 1.120 ;
     END
   END SE
   PIN SAVE
@@ -855,8 +855,8 @@ MACRO zipret7t__c12gen_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.160 0.950 1.500 1.120 ;
-        RECT 4.300 0.950 4.640 1.120 ;
+        RECT 11.800 0.950 12.140 1.120 ;
+        RECT 9.140 0.950 9.480 1.120 ;
     END
   END SAVE
   PIN C1
@@ -864,7 +864,7 @@ MACRO zipret7t__c12gen_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.380 0.345 1.730 ;
+        RECT 14.505 0.380 14.675 1.730 ;
     END
   END C1
   PIN C1N
@@ -872,9 +872,9 @@ MACRO zipret7t__c12gen_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.950 0.945 1.120 ;
-        RECT 2.315 0.380 2.485 0.710 ;
-        RECT 2.835 0.380 3.005 2.085 ;
+        RECT 10.815 0.380 10.985 2.015 ;
+        RECT 12.955 0.380 13.125 0.710 ;
+        RECT 13.390 0.950 13.730 1.120 ;
     END
   END C1N
   PIN C2
@@ -882,7 +882,7 @@ MACRO zipret7t__c12gen_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 9.625 0.380 9.795 1.730 ;
+        RECT 2.835 0.380 3.005 1.730 ;
     END
   END C2
   PIN C2N
@@ -890,10 +890,10 @@ MACRO zipret7t__c12gen_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.175 0.330 11.345 0.660 ;
-        RECT 5.415 1.415 5.585 2.085 ;
-        RECT 5.935 0.330 6.105 2.085 ;
-        RECT 8.470 0.950 8.810 1.120 ;
+        RECT 10.295 1.345 10.465 2.015 ;
+        RECT 3.265 0.950 3.605 1.120 ;
+        RECT 6.085 0.330 6.255 0.660 ;
+        RECT 8.155 0.330 8.325 2.015 ;
     END
   END C2N
   PIN KAGND
@@ -902,108 +902,118 @@ MACRO zipret7t__c12gen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.380 16.100 0.640 ;
-        RECT 1.200 0.875 1.460 1.195 ;
-        RECT 1.200 1.370 1.460 1.690 ;
-        RECT 1.260 0.965 1.400 1.105 ;
-        RECT 1.260 1.035 1.400 1.190 ;
-        RECT 1.260 1.120 1.400 1.260 ;
-        RECT 1.260 1.190 1.400 1.530 ;
-        RECT 1.260 1.460 1.400 1.600 ;
-        RECT 1.755 0.875 2.015 1.195 ;
-        RECT 1.755 1.710 2.015 2.030 ;
-        RECT 1.815 0.965 1.955 1.105 ;
-        RECT 1.815 1.035 1.955 1.190 ;
-        RECT 1.815 1.120 1.955 1.260 ;
-        RECT 1.815 1.190 1.955 1.530 ;
-        RECT 1.815 1.460 1.955 1.600 ;
-        RECT 1.815 1.530 1.955 1.870 ;
-        RECT 1.815 1.800 1.955 1.940 ;
-        RECT 10.100 1.030 10.360 1.350 ;
-        RECT 10.160 1.120 10.300 1.260 ;
-        RECT 10.160 1.800 10.300 1.940 ;
-        RECT 10.230 1.800 10.745 1.940 ;
-        RECT 10.615 0.875 10.875 1.195 ;
-        RECT 10.615 1.710 10.875 2.030 ;
-        RECT 10.675 0.780 10.815 0.920 ;
-        RECT 10.675 0.850 10.815 1.035 ;
-        RECT 10.675 0.965 10.815 1.105 ;
-        RECT 10.675 1.800 10.815 1.940 ;
-        RECT 10.745 0.780 11.260 0.920 ;
-        RECT 11.190 0.780 11.330 0.920 ;
-        RECT 11.260 0.780 11.780 0.920 ;
-        RECT 11.710 0.780 11.850 0.920 ;
-        RECT 11.780 0.780 12.295 0.920 ;
-        RECT 12.165 0.875 12.425 1.195 ;
-        RECT 12.225 0.780 12.365 0.920 ;
-        RECT 12.225 0.850 12.365 1.035 ;
-        RECT 12.225 0.965 12.365 1.105 ;
-        RECT 12.720 0.875 12.980 1.195 ;
-        RECT 12.780 0.780 12.920 0.920 ;
-        RECT 12.780 0.850 12.920 1.035 ;
-        RECT 12.780 0.965 12.920 1.105 ;
-        RECT 12.850 0.780 13.405 0.920 ;
-        RECT 13.335 0.780 13.475 0.920 ;
-        RECT 13.405 0.780 13.920 0.920 ;
-        RECT 13.850 0.780 13.990 0.920 ;
-        RECT 13.920 0.780 14.440 0.920 ;
-        RECT 14.370 0.780 14.510 0.920 ;
-        RECT 14.370 0.850 14.510 1.035 ;
-        RECT 14.370 0.965 14.510 1.105 ;
-        RECT 14.440 0.965 14.955 1.105 ;
-        RECT 14.885 0.965 15.025 1.105 ;
-        RECT 14.955 0.965 15.470 1.105 ;
-        RECT 15.340 0.875 15.600 1.195 ;
-        RECT 15.400 0.965 15.540 1.105 ;
-        RECT 3.305 1.030 3.565 1.350 ;
+        RECT 0.000 0.380 15.180 0.640 ;
+        RECT 10.310 1.460 10.450 1.600 ;
+        RECT 10.310 2.110 10.450 2.250 ;
+        RECT 10.380 1.460 10.900 1.600 ;
+        RECT 10.380 2.110 10.900 2.250 ;
+        RECT 10.770 0.875 11.030 1.195 ;
+        RECT 10.830 0.780 10.970 0.920 ;
+        RECT 10.830 0.850 10.970 1.035 ;
+        RECT 10.830 0.965 10.970 1.105 ;
+        RECT 10.830 1.460 10.970 1.600 ;
+        RECT 10.830 2.110 10.970 2.250 ;
+        RECT 10.900 0.780 11.415 0.920 ;
+        RECT 10.900 1.460 11.415 1.600 ;
+        RECT 10.900 2.110 11.415 2.250 ;
+        RECT 11.345 0.780 11.485 0.920 ;
+        RECT 11.345 1.460 11.485 1.600 ;
+        RECT 11.345 2.110 11.485 2.250 ;
+        RECT 11.415 0.780 11.970 0.920 ;
+        RECT 11.415 1.460 11.970 1.600 ;
+        RECT 11.415 2.110 11.970 2.250 ;
+        RECT 11.840 1.370 12.100 1.690 ;
+        RECT 11.900 0.780 12.040 0.920 ;
+        RECT 11.900 1.460 12.040 1.600 ;
+        RECT 11.900 2.110 12.040 2.250 ;
+        RECT 11.970 0.780 12.525 0.920 ;
+        RECT 11.970 2.110 12.525 2.250 ;
+        RECT 12.395 1.710 12.655 2.030 ;
+        RECT 12.395 2.030 12.455 2.110 ;
+        RECT 12.455 0.780 12.595 0.920 ;
+        RECT 12.455 0.850 12.595 1.035 ;
+        RECT 12.455 0.965 12.595 1.105 ;
+        RECT 12.455 1.800 12.595 1.940 ;
+        RECT 12.455 1.870 12.595 2.180 ;
+        RECT 12.455 2.110 12.595 2.250 ;
+        RECT 12.525 0.965 13.040 1.105 ;
+        RECT 12.910 0.875 13.170 1.195 ;
+        RECT 12.970 0.965 13.110 1.105 ;
+        RECT 13.040 0.965 13.560 1.105 ;
+        RECT 13.430 0.875 13.690 1.195 ;
+        RECT 13.490 0.965 13.630 1.105 ;
+        RECT 3.305 0.875 3.565 1.195 ;
+        RECT 3.305 1.370 3.565 1.690 ;
+        RECT 3.365 0.965 3.505 1.105 ;
+        RECT 3.365 1.035 3.505 1.190 ;
         RECT 3.365 1.120 3.505 1.260 ;
-        RECT 3.435 1.120 3.950 1.260 ;
-        RECT 3.880 1.120 4.020 1.260 ;
-        RECT 3.950 1.120 4.470 1.260 ;
-        RECT 4.400 1.120 4.540 1.260 ;
-        RECT 4.470 1.120 4.985 1.260 ;
-        RECT 4.855 1.710 5.115 2.030 ;
-        RECT 4.915 1.120 5.055 1.260 ;
-        RECT 4.915 1.800 5.055 1.940 ;
-        RECT 4.985 1.120 5.500 1.260 ;
-        RECT 4.985 1.800 5.500 1.940 ;
-        RECT 5.430 1.120 5.570 1.260 ;
-        RECT 5.430 1.800 5.570 1.940 ;
-        RECT 5.500 1.120 6.020 1.260 ;
-        RECT 5.500 1.800 6.020 1.940 ;
-        RECT 5.950 1.120 6.090 1.260 ;
-        RECT 5.950 1.800 6.090 1.940 ;
-        RECT 6.020 1.120 6.535 1.260 ;
-        RECT 6.020 1.800 6.535 1.940 ;
-        RECT 6.465 1.120 6.605 1.260 ;
-        RECT 6.465 1.800 6.605 1.940 ;
-        RECT 6.535 1.120 7.050 1.260 ;
-        RECT 6.535 1.800 7.050 1.940 ;
-        RECT 6.980 1.120 7.120 1.260 ;
-        RECT 6.980 1.800 7.120 1.940 ;
-        RECT 7.050 1.120 7.570 1.260 ;
-        RECT 7.050 1.800 7.570 1.940 ;
-        RECT 7.500 1.120 7.640 1.260 ;
-        RECT 7.500 1.800 7.640 1.940 ;
-        RECT 7.570 1.120 8.085 1.260 ;
-        RECT 7.570 1.800 8.085 1.940 ;
-        RECT 7.955 1.030 8.215 1.350 ;
-        RECT 8.015 1.120 8.155 1.260 ;
-        RECT 8.015 1.800 8.155 1.940 ;
-        RECT 8.085 1.120 8.640 1.260 ;
-        RECT 8.085 1.800 8.640 1.940 ;
-        RECT 8.570 1.120 8.710 1.260 ;
-        RECT 8.570 1.800 8.710 1.940 ;
-        RECT 8.640 1.120 9.195 1.260 ;
-        RECT 8.640 1.800 9.195 1.940 ;
-        RECT 9.125 1.120 9.265 1.260 ;
-        RECT 9.125 1.800 9.265 1.940 ;
-        RECT 9.195 1.120 9.710 1.260 ;
-        RECT 9.195 1.800 9.710 1.940 ;
-        RECT 9.640 1.120 9.780 1.260 ;
-        RECT 9.640 1.800 9.780 1.940 ;
-        RECT 9.710 1.120 10.230 1.260 ;
-        RECT 9.710 1.800 10.230 1.940 ;
+        RECT 3.365 1.190 3.505 1.530 ;
+        RECT 3.365 1.460 3.505 1.600 ;
+        RECT 3.860 0.875 4.120 1.195 ;
+        RECT 3.860 1.710 4.120 2.030 ;
+        RECT 3.920 0.965 4.060 1.105 ;
+        RECT 3.920 1.035 4.060 1.190 ;
+        RECT 3.920 1.120 4.060 1.260 ;
+        RECT 3.920 1.190 4.060 1.530 ;
+        RECT 3.920 1.460 4.060 1.600 ;
+        RECT 3.920 1.530 4.060 1.870 ;
+        RECT 3.920 1.800 4.060 1.940 ;
+        RECT 4.970 1.030 5.230 1.350 ;
+        RECT 5.030 1.120 5.170 1.260 ;
+        RECT 5.100 1.120 5.655 1.260 ;
+        RECT 5.585 1.120 5.725 1.260 ;
+        RECT 5.655 1.120 6.170 1.260 ;
+        RECT 6.040 1.030 6.300 1.350 ;
+        RECT 6.100 1.120 6.240 1.260 ;
+        RECT 6.100 1.190 6.240 1.530 ;
+        RECT 6.100 1.460 6.240 1.600 ;
+        RECT 6.100 1.530 6.240 1.870 ;
+        RECT 6.100 1.800 6.240 1.940 ;
+        RECT 6.100 1.870 6.240 2.180 ;
+        RECT 6.100 2.110 6.240 2.250 ;
+        RECT 6.170 2.110 6.690 2.250 ;
+        RECT 6.560 1.370 6.820 1.690 ;
+        RECT 6.620 1.460 6.760 1.600 ;
+        RECT 6.620 2.110 6.760 2.250 ;
+        RECT 6.690 1.460 7.205 1.600 ;
+        RECT 6.690 2.110 7.205 2.250 ;
+        RECT 7.135 1.460 7.275 1.600 ;
+        RECT 7.135 2.110 7.275 2.250 ;
+        RECT 7.205 1.460 7.720 1.600 ;
+        RECT 7.205 2.110 7.720 2.250 ;
+        RECT 7.590 0.875 7.850 1.195 ;
+        RECT 7.650 0.965 7.790 1.105 ;
+        RECT 7.650 1.035 7.790 1.190 ;
+        RECT 7.650 1.120 7.790 1.260 ;
+        RECT 7.650 1.190 7.790 1.530 ;
+        RECT 7.650 1.460 7.790 1.600 ;
+        RECT 7.650 2.110 7.790 2.250 ;
+        RECT 7.720 2.110 8.240 2.250 ;
+        RECT 8.110 1.370 8.370 1.690 ;
+        RECT 8.170 1.120 8.310 1.260 ;
+        RECT 8.170 1.190 8.310 1.530 ;
+        RECT 8.170 1.460 8.310 1.600 ;
+        RECT 8.170 2.110 8.310 2.250 ;
+        RECT 8.240 1.120 8.755 1.260 ;
+        RECT 8.240 2.110 8.755 2.250 ;
+        RECT 8.310 1.260 8.370 1.370 ;
+        RECT 8.625 1.030 8.885 1.350 ;
+        RECT 8.685 1.120 8.825 1.260 ;
+        RECT 8.685 2.110 8.825 2.250 ;
+        RECT 8.755 2.110 9.310 2.250 ;
+        RECT 9.180 0.875 9.440 1.195 ;
+        RECT 9.240 0.965 9.380 1.105 ;
+        RECT 9.240 1.035 9.380 1.190 ;
+        RECT 9.240 1.120 9.380 1.260 ;
+        RECT 9.240 1.190 9.380 1.530 ;
+        RECT 9.240 1.460 9.380 1.600 ;
+        RECT 9.240 2.110 9.380 2.250 ;
+        RECT 9.310 1.460 9.865 1.600 ;
+        RECT 9.310 2.110 9.865 2.250 ;
+        RECT 9.795 1.460 9.935 1.600 ;
+        RECT 9.795 2.110 9.935 2.250 ;
+        RECT 9.865 1.460 10.380 1.600 ;
+        RECT 9.865 2.110 10.380 2.250 ;
     END
   END KAGND
   PIN VGND
@@ -1012,7 +1022,7 @@ MACRO zipret7t__c12gen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 16.100 0.240 ;
+        RECT 0.000 -0.240 15.180 0.240 ;
     END
   END VGND
   PIN VNB
@@ -1020,7 +1030,7 @@ MACRO zipret7t__c12gen_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 16.100 1.135 ;
+        RECT 0.000 0.000 15.180 1.135 ;
     END
   END VNB
   PIN VPB
@@ -1028,7 +1038,7 @@ MACRO zipret7t__c12gen_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.135 16.100 2.570 ;
+        RECT 0.000 1.135 15.180 2.570 ;
     END
   END VPB
   PIN VPWR
@@ -1037,252 +1047,214 @@ MACRO zipret7t__c12gen_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 16.100 2.620 ;
+        RECT 0.000 2.140 15.180 2.620 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 1.245 0.380 1.415 0.710 ;
-      RECT 1.245 1.415 1.415 2.465 ;
-      RECT 10.145 0.330 10.315 0.660 ;
-      RECT 10.145 1.415 10.315 2.465 ;
-      RECT 11.175 1.415 11.345 2.085 ;
-      RECT 11.610 0.950 11.950 1.120 ;
-      RECT 11.695 0.330 11.865 0.660 ;
-      RECT 11.695 1.415 11.865 2.085 ;
-      RECT 12.680 0.950 13.020 1.120 ;
-      RECT 12.765 0.330 12.935 0.660 ;
-      RECT 12.765 1.415 12.935 2.465 ;
-      RECT 13.835 0.330 14.005 2.085 ;
-      RECT 14.355 0.330 14.525 0.660 ;
-      RECT 14.355 1.415 14.525 2.465 ;
-      RECT 15.385 0.330 15.555 2.085 ;
-      RECT 2.315 1.415 2.485 2.085 ;
-      RECT 3.865 0.380 4.035 0.710 ;
-      RECT 3.865 1.415 4.035 2.085 ;
-      RECT 4.385 0.330 4.555 0.660 ;
-      RECT 4.385 1.415 4.555 2.085 ;
-      RECT 5.415 0.330 5.585 0.660 ;
-      RECT 6.365 0.950 6.705 1.120 ;
-      RECT 6.365 0.950 7.655 1.120 ;
-      RECT 6.965 0.330 7.135 0.660 ;
-      RECT 6.965 1.415 7.135 2.085 ;
-      RECT 7.485 0.380 7.655 1.730 ;
-      RECT 8.555 0.380 8.725 0.710 ;
-      RECT 8.555 1.400 8.725 2.465 ;
+      RECT 0.175 0.330 0.345 2.015 ;
+      RECT 1.160 0.950 1.500 1.120 ;
+      RECT 1.245 0.330 1.415 0.660 ;
+      RECT 1.245 1.345 1.415 2.465 ;
+      RECT 10.295 0.330 10.465 0.660 ;
+      RECT 11.885 0.380 12.055 0.710 ;
+      RECT 12.955 1.345 13.125 2.465 ;
+      RECT 13.475 0.380 13.645 0.710 ;
+      RECT 2.315 0.330 2.485 2.015 ;
+      RECT 3.820 0.950 4.160 1.120 ;
+      RECT 3.905 0.330 4.075 0.660 ;
+      RECT 3.905 1.345 4.075 2.465 ;
+      RECT 5.015 1.345 5.185 2.015 ;
+      RECT 6.085 1.345 6.255 2.465 ;
+      RECT 6.605 0.380 6.775 0.710 ;
+      RECT 7.635 0.380 7.805 0.710 ;
+      RECT 7.635 1.400 7.805 1.730 ;
+      RECT 8.585 0.950 8.925 1.120 ;
+      RECT 9.225 1.345 9.395 2.015 ;
     LAYER met1 ;
-      RECT 0.630 0.920 0.920 1.150 ;
+      RECT 0.115 0.395 0.405 0.625 ;
+      RECT 0.190 0.440 0.330 0.580 ;
+      RECT 0.190 0.510 0.330 0.850 ;
+      RECT 0.190 0.780 0.330 0.920 ;
+      RECT 0.260 0.780 0.775 0.920 ;
+      RECT 0.705 0.780 0.845 0.920 ;
+      RECT 0.705 0.850 0.845 1.035 ;
       RECT 0.705 0.965 0.845 1.105 ;
       RECT 0.705 1.035 0.845 1.190 ;
       RECT 0.705 1.120 0.845 1.260 ;
-      RECT 0.705 1.190 0.845 1.530 ;
-      RECT 0.705 1.460 0.845 1.600 ;
-      RECT 0.705 1.530 0.845 1.870 ;
-      RECT 0.705 1.800 0.845 1.940 ;
-      RECT 0.775 1.800 1.330 1.940 ;
+      RECT 0.775 1.120 1.330 1.260 ;
       RECT 1.170 0.380 1.490 0.640 ;
-      RECT 1.170 0.905 1.490 1.165 ;
-      RECT 1.170 1.400 1.490 1.660 ;
       RECT 1.185 0.920 1.475 1.150 ;
-      RECT 1.260 1.460 1.400 1.600 ;
-      RECT 1.260 1.800 1.400 1.940 ;
-      RECT 1.330 1.460 1.885 1.600 ;
-      RECT 1.330 1.800 1.885 1.940 ;
-      RECT 1.725 0.905 2.045 1.165 ;
-      RECT 1.725 1.740 2.045 2.000 ;
-      RECT 1.815 0.440 1.955 0.580 ;
-      RECT 1.815 0.510 1.955 0.850 ;
-      RECT 1.815 0.780 1.955 0.920 ;
-      RECT 1.815 0.850 1.955 1.035 ;
-      RECT 1.815 0.965 1.955 1.105 ;
-      RECT 1.815 1.460 1.955 1.600 ;
-      RECT 1.815 1.800 1.955 1.940 ;
-      RECT 1.885 0.440 2.400 0.580 ;
-      RECT 1.885 1.460 2.400 1.600 ;
-      RECT 10.070 1.060 10.390 1.320 ;
-      RECT 10.085 0.395 10.375 0.625 ;
-      RECT 10.085 0.920 10.375 1.150 ;
-      RECT 10.160 0.440 10.300 0.580 ;
-      RECT 10.160 0.965 10.300 1.105 ;
-      RECT 10.160 1.035 10.300 1.190 ;
-      RECT 10.160 1.120 10.300 1.260 ;
-      RECT 10.160 1.460 10.300 1.600 ;
-      RECT 10.160 1.530 10.300 1.870 ;
-      RECT 10.160 1.800 10.300 1.940 ;
-      RECT 10.230 0.440 10.745 0.580 ;
-      RECT 10.230 1.460 10.745 1.600 ;
-      RECT 10.585 0.905 10.905 1.165 ;
-      RECT 10.585 1.740 10.905 2.000 ;
-      RECT 10.675 0.440 10.815 0.580 ;
-      RECT 10.675 0.510 10.815 0.850 ;
-      RECT 10.675 0.780 10.815 0.920 ;
-      RECT 10.675 0.850 10.815 1.035 ;
-      RECT 10.675 0.965 10.815 1.105 ;
-      RECT 10.675 1.460 10.815 1.600 ;
-      RECT 10.675 1.800 10.815 1.940 ;
-      RECT 10.745 1.460 11.260 1.600 ;
-      RECT 10.745 1.800 11.260 1.940 ;
-      RECT 11.115 0.395 11.405 0.625 ;
-      RECT 11.115 1.755 11.405 1.985 ;
-      RECT 11.190 0.440 11.330 0.580 ;
-      RECT 11.190 0.510 11.330 0.850 ;
-      RECT 11.190 0.780 11.330 0.920 ;
-      RECT 11.190 0.850 11.330 1.035 ;
-      RECT 11.190 0.965 11.330 1.105 ;
-      RECT 11.190 1.035 11.330 1.190 ;
-      RECT 11.190 1.120 11.330 1.260 ;
-      RECT 11.190 1.190 11.330 1.530 ;
-      RECT 11.190 1.460 11.330 1.600 ;
-      RECT 11.190 1.800 11.330 1.940 ;
-      RECT 11.260 1.800 11.780 1.940 ;
-      RECT 11.635 0.395 11.925 0.625 ;
-      RECT 11.635 0.920 11.925 1.150 ;
-      RECT 11.635 1.755 11.925 1.985 ;
-      RECT 11.710 0.440 11.850 0.580 ;
-      RECT 11.710 0.965 11.850 1.105 ;
-      RECT 11.710 1.035 11.850 1.190 ;
-      RECT 11.710 1.120 11.850 1.260 ;
-      RECT 11.710 1.190 11.850 1.530 ;
-      RECT 11.710 1.460 11.850 1.600 ;
-      RECT 11.710 1.800 11.850 1.940 ;
-      RECT 11.780 0.440 12.295 0.580 ;
-      RECT 11.780 1.460 12.295 1.600 ;
-      RECT 12.135 0.905 12.455 1.165 ;
-      RECT 12.225 0.440 12.365 0.580 ;
-      RECT 12.225 0.510 12.365 0.850 ;
-      RECT 12.225 0.780 12.365 0.920 ;
-      RECT 12.225 0.850 12.365 1.035 ;
-      RECT 12.225 0.965 12.365 1.105 ;
-      RECT 12.225 1.460 12.365 1.600 ;
-      RECT 12.295 1.460 12.850 1.600 ;
-      RECT 12.690 0.380 13.010 0.640 ;
-      RECT 12.690 0.905 13.010 1.165 ;
-      RECT 12.705 0.920 12.995 1.150 ;
-      RECT 12.780 1.460 12.920 1.600 ;
-      RECT 12.850 1.460 13.405 1.600 ;
-      RECT 13.335 0.440 13.475 0.580 ;
-      RECT 13.335 0.510 13.475 0.850 ;
-      RECT 13.335 0.780 13.475 0.920 ;
-      RECT 13.335 0.850 13.475 1.035 ;
-      RECT 13.335 0.965 13.475 1.105 ;
-      RECT 13.335 1.035 13.475 1.190 ;
-      RECT 13.335 1.120 13.475 1.260 ;
-      RECT 13.335 1.190 13.475 1.530 ;
-      RECT 13.335 1.460 13.475 1.600 ;
-      RECT 13.405 0.440 13.920 0.580 ;
-      RECT 13.775 0.395 14.065 0.625 ;
-      RECT 13.850 0.440 13.990 0.580 ;
-      RECT 14.280 0.380 14.600 0.640 ;
-      RECT 15.310 0.905 15.630 1.165 ;
-      RECT 15.325 0.395 15.615 0.625 ;
-      RECT 15.400 0.440 15.540 0.580 ;
-      RECT 15.400 0.510 15.540 0.850 ;
-      RECT 15.400 0.780 15.540 0.920 ;
-      RECT 15.400 0.850 15.540 1.035 ;
-      RECT 15.400 0.965 15.540 1.105 ;
+      RECT 1.260 0.965 1.400 1.105 ;
+      RECT 1.260 1.035 1.400 1.190 ;
+      RECT 1.260 1.120 1.400 1.260 ;
+      RECT 10.220 0.380 10.540 0.640 ;
+      RECT 10.235 1.415 10.525 1.645 ;
+      RECT 10.310 1.460 10.450 1.600 ;
+      RECT 10.740 0.905 11.060 1.165 ;
+      RECT 10.755 0.920 11.045 1.150 ;
+      RECT 11.270 0.920 11.560 1.150 ;
+      RECT 11.345 0.965 11.485 1.105 ;
+      RECT 11.345 1.035 11.485 1.190 ;
+      RECT 11.345 1.120 11.485 1.260 ;
+      RECT 11.345 1.190 11.485 1.530 ;
+      RECT 11.345 1.460 11.485 1.600 ;
+      RECT 11.345 1.530 11.485 1.870 ;
+      RECT 11.345 1.800 11.485 1.940 ;
+      RECT 11.415 1.800 11.970 1.940 ;
+      RECT 11.810 0.380 12.130 0.640 ;
+      RECT 11.810 1.400 12.130 1.660 ;
+      RECT 11.825 0.920 12.115 1.150 ;
+      RECT 11.900 0.965 12.040 1.105 ;
+      RECT 11.900 1.035 12.040 1.190 ;
+      RECT 11.900 1.120 12.040 1.260 ;
+      RECT 11.900 1.190 12.040 1.530 ;
+      RECT 11.900 1.460 12.040 1.600 ;
+      RECT 11.900 1.800 12.040 1.940 ;
+      RECT 11.970 1.800 12.525 1.940 ;
+      RECT 12.365 1.740 12.685 2.000 ;
+      RECT 12.455 1.800 12.595 1.940 ;
+      RECT 12.880 0.905 13.200 1.165 ;
+      RECT 12.895 0.395 13.185 0.625 ;
+      RECT 12.970 0.440 13.110 0.580 ;
+      RECT 12.970 0.510 13.110 0.850 ;
+      RECT 12.970 0.780 13.110 0.920 ;
+      RECT 12.970 0.850 13.110 1.035 ;
+      RECT 12.970 0.965 13.110 1.105 ;
+      RECT 13.400 0.380 13.720 0.640 ;
+      RECT 13.400 0.905 13.720 1.165 ;
+      RECT 13.415 0.920 13.705 1.150 ;
       RECT 2.255 0.395 2.545 0.625 ;
-      RECT 2.255 1.755 2.545 1.985 ;
       RECT 2.330 0.440 2.470 0.580 ;
-      RECT 2.330 1.460 2.470 1.600 ;
-      RECT 2.330 1.800 2.470 1.940 ;
-      RECT 2.400 0.440 2.920 0.580 ;
-      RECT 2.400 1.460 2.920 1.600 ;
-      RECT 2.400 1.800 2.920 1.940 ;
-      RECT 2.775 0.395 3.065 0.625 ;
-      RECT 2.850 0.440 2.990 0.580 ;
+      RECT 2.330 0.510 2.470 0.850 ;
+      RECT 2.330 0.780 2.470 0.920 ;
+      RECT 2.400 0.780 2.920 0.920 ;
+      RECT 2.850 0.780 2.990 0.920 ;
+      RECT 2.850 0.850 2.990 1.035 ;
+      RECT 2.850 0.965 2.990 1.105 ;
+      RECT 2.850 1.035 2.990 1.190 ;
+      RECT 2.850 1.120 2.990 1.260 ;
+      RECT 2.850 1.190 2.990 1.530 ;
       RECT 2.850 1.460 2.990 1.600 ;
+      RECT 2.850 1.530 2.990 1.870 ;
       RECT 2.850 1.800 2.990 1.940 ;
-      RECT 2.920 1.460 3.435 1.600 ;
       RECT 2.920 1.800 3.435 1.940 ;
-      RECT 3.275 1.060 3.595 1.320 ;
+      RECT 3.275 0.905 3.595 1.165 ;
+      RECT 3.275 1.400 3.595 1.660 ;
       RECT 3.290 0.920 3.580 1.150 ;
-      RECT 3.365 0.965 3.505 1.105 ;
-      RECT 3.365 1.035 3.505 1.190 ;
-      RECT 3.365 1.120 3.505 1.260 ;
       RECT 3.365 1.460 3.505 1.600 ;
       RECT 3.365 1.800 3.505 1.940 ;
-      RECT 3.435 1.460 3.950 1.600 ;
-      RECT 3.435 1.800 3.950 1.940 ;
-      RECT 3.790 0.380 4.110 0.640 ;
-      RECT 3.805 1.755 4.095 1.985 ;
-      RECT 3.880 1.460 4.020 1.600 ;
-      RECT 3.880 1.800 4.020 1.940 ;
-      RECT 3.950 1.460 4.470 1.600 ;
-      RECT 4.310 0.380 4.630 0.640 ;
-      RECT 4.325 0.920 4.615 1.150 ;
-      RECT 4.325 1.755 4.615 1.985 ;
-      RECT 4.400 0.965 4.540 1.105 ;
-      RECT 4.400 1.035 4.540 1.190 ;
-      RECT 4.400 1.120 4.540 1.260 ;
-      RECT 4.400 1.190 4.540 1.530 ;
-      RECT 4.400 1.460 4.540 1.600 ;
-      RECT 4.400 1.800 4.540 1.940 ;
-      RECT 4.470 1.800 4.985 1.940 ;
-      RECT 4.825 1.740 5.145 2.000 ;
-      RECT 4.915 1.120 5.055 1.260 ;
-      RECT 4.915 1.190 5.055 1.530 ;
-      RECT 4.915 1.460 5.055 1.600 ;
-      RECT 4.915 1.530 5.055 1.870 ;
-      RECT 4.915 1.800 5.055 1.940 ;
-      RECT 4.985 1.120 5.500 1.260 ;
-      RECT 5.355 0.395 5.645 0.625 ;
-      RECT 5.355 1.415 5.645 1.645 ;
-      RECT 5.430 0.440 5.570 0.580 ;
-      RECT 5.430 0.510 5.570 0.850 ;
-      RECT 5.430 0.780 5.570 0.920 ;
-      RECT 5.430 1.120 5.570 1.260 ;
-      RECT 5.430 1.460 5.570 1.600 ;
-      RECT 5.430 1.530 5.570 1.870 ;
-      RECT 5.430 1.800 5.570 1.940 ;
-      RECT 5.500 0.780 6.020 0.920 ;
-      RECT 5.500 1.120 6.020 1.260 ;
-      RECT 5.500 1.800 6.020 1.940 ;
-      RECT 5.875 1.755 6.165 1.985 ;
-      RECT 5.950 0.780 6.090 0.920 ;
-      RECT 5.950 1.120 6.090 1.260 ;
-      RECT 5.950 1.190 6.090 1.530 ;
-      RECT 5.950 1.460 6.090 1.600 ;
-      RECT 5.950 1.800 6.090 1.940 ;
-      RECT 6.020 0.780 6.535 0.920 ;
-      RECT 6.020 1.460 6.535 1.600 ;
-      RECT 6.020 1.800 6.535 1.940 ;
-      RECT 6.465 0.780 6.605 0.920 ;
-      RECT 6.465 1.460 6.605 1.600 ;
-      RECT 6.465 1.800 6.605 1.940 ;
-      RECT 6.535 0.780 7.050 0.920 ;
-      RECT 6.535 1.460 7.050 1.600 ;
-      RECT 6.535 1.800 7.050 1.940 ;
-      RECT 6.905 0.395 7.195 0.625 ;
-      RECT 6.905 1.415 7.195 1.645 ;
-      RECT 6.980 0.440 7.120 0.580 ;
-      RECT 6.980 0.510 7.120 0.850 ;
-      RECT 6.980 0.780 7.120 0.920 ;
-      RECT 6.980 1.460 7.120 1.600 ;
-      RECT 6.980 1.800 7.120 1.940 ;
-      RECT 7.050 1.800 7.570 1.940 ;
-      RECT 7.500 1.800 7.640 1.940 ;
-      RECT 7.570 1.800 8.085 1.940 ;
-      RECT 7.925 1.060 8.245 1.320 ;
-      RECT 7.940 0.920 8.230 1.150 ;
-      RECT 8.015 0.965 8.155 1.105 ;
-      RECT 8.015 1.035 8.155 1.190 ;
-      RECT 8.015 1.120 8.155 1.260 ;
-      RECT 8.015 1.800 8.155 1.940 ;
-      RECT 8.085 1.800 8.640 1.940 ;
-      RECT 8.480 0.380 8.800 0.640 ;
-      RECT 8.495 0.920 8.785 1.150 ;
-      RECT 8.570 0.965 8.710 1.105 ;
-      RECT 8.570 1.035 8.710 1.190 ;
-      RECT 8.570 1.120 8.710 1.260 ;
-      RECT 8.570 1.190 8.710 1.530 ;
-      RECT 8.570 1.460 8.710 1.600 ;
-      RECT 8.570 1.530 8.710 1.870 ;
-      RECT 8.570 1.800 8.710 1.940 ;
-      RECT 8.640 1.800 9.195 1.940 ;
-      RECT 9.125 1.800 9.265 1.940 ;
-      RECT 9.195 1.800 9.710 1.940 ;
-      RECT 9.640 1.800 9.780 1.940 ;
-      RECT 9.710 1.800 10.230 1.940 ;
+      RECT 3.435 1.460 3.990 1.600 ;
+      RECT 3.435 1.800 3.990 1.940 ;
+      RECT 3.830 0.380 4.150 0.640 ;
+      RECT 3.830 0.905 4.150 1.165 ;
+      RECT 3.830 1.740 4.150 2.000 ;
+      RECT 3.845 0.920 4.135 1.150 ;
+      RECT 3.920 1.460 4.060 1.600 ;
+      RECT 3.920 1.800 4.060 1.940 ;
+      RECT 3.990 1.460 4.545 1.600 ;
+      RECT 4.475 1.460 4.615 1.600 ;
+      RECT 4.545 1.460 5.100 1.600 ;
+      RECT 4.940 1.060 5.260 1.320 ;
+      RECT 4.955 0.920 5.245 1.150 ;
+      RECT 4.955 1.755 5.245 1.985 ;
+      RECT 5.030 0.965 5.170 1.105 ;
+      RECT 5.030 1.035 5.170 1.190 ;
+      RECT 5.030 1.120 5.170 1.260 ;
+      RECT 5.030 1.460 5.170 1.600 ;
+      RECT 5.030 1.800 5.170 1.940 ;
+      RECT 5.100 1.460 5.655 1.600 ;
+      RECT 5.100 1.800 5.655 1.940 ;
+      RECT 5.585 0.440 5.725 0.580 ;
+      RECT 5.585 0.510 5.725 0.850 ;
+      RECT 5.585 0.780 5.725 0.920 ;
+      RECT 5.585 0.850 5.725 1.035 ;
+      RECT 5.585 0.965 5.725 1.105 ;
+      RECT 5.585 1.035 5.725 1.190 ;
+      RECT 5.585 1.120 5.725 1.260 ;
+      RECT 5.585 1.190 5.725 1.530 ;
+      RECT 5.585 1.460 5.725 1.600 ;
+      RECT 5.585 1.800 5.725 1.940 ;
+      RECT 5.655 0.440 6.170 0.580 ;
+      RECT 5.655 1.460 6.170 1.600 ;
+      RECT 5.655 1.800 6.170 1.940 ;
+      RECT 6.010 1.060 6.330 1.320 ;
+      RECT 6.025 0.395 6.315 0.625 ;
+      RECT 6.100 0.440 6.240 0.580 ;
+      RECT 6.100 1.120 6.240 1.260 ;
+      RECT 6.100 1.460 6.240 1.600 ;
+      RECT 6.100 1.800 6.240 1.940 ;
+      RECT 6.170 1.120 6.690 1.260 ;
+      RECT 6.170 1.460 6.690 1.600 ;
+      RECT 6.170 1.800 6.690 1.940 ;
+      RECT 6.530 1.400 6.850 1.660 ;
+      RECT 6.545 0.395 6.835 0.625 ;
+      RECT 6.545 0.920 6.835 1.150 ;
+      RECT 6.620 0.440 6.760 0.580 ;
+      RECT 6.620 0.965 6.760 1.105 ;
+      RECT 6.620 1.035 6.760 1.190 ;
+      RECT 6.620 1.120 6.760 1.260 ;
+      RECT 6.620 1.460 6.760 1.600 ;
+      RECT 6.620 1.800 6.760 1.940 ;
+      RECT 6.690 0.440 7.205 0.580 ;
+      RECT 6.690 1.800 7.205 1.940 ;
+      RECT 7.135 0.440 7.275 0.580 ;
+      RECT 7.135 0.510 7.275 0.850 ;
+      RECT 7.135 0.780 7.275 0.920 ;
+      RECT 7.135 0.850 7.275 1.035 ;
+      RECT 7.135 0.965 7.275 1.105 ;
+      RECT 7.135 1.035 7.275 1.190 ;
+      RECT 7.135 1.120 7.275 1.260 ;
+      RECT 7.135 1.190 7.275 1.530 ;
+      RECT 7.135 1.460 7.275 1.600 ;
+      RECT 7.135 1.800 7.275 1.940 ;
+      RECT 7.205 1.460 7.720 1.600 ;
+      RECT 7.205 1.800 7.720 1.940 ;
+      RECT 7.560 0.380 7.880 0.640 ;
+      RECT 7.560 0.905 7.880 1.165 ;
+      RECT 7.575 1.415 7.865 1.645 ;
+      RECT 7.650 0.965 7.790 1.105 ;
+      RECT 7.650 1.460 7.790 1.600 ;
+      RECT 7.650 1.800 7.790 1.940 ;
+      RECT 7.720 0.965 8.240 1.105 ;
+      RECT 7.720 1.460 8.240 1.600 ;
+      RECT 7.720 1.800 8.240 1.940 ;
+      RECT 8.080 1.400 8.400 1.660 ;
+      RECT 8.095 0.395 8.385 0.625 ;
+      RECT 8.170 0.440 8.310 0.580 ;
+      RECT 8.170 0.510 8.310 0.850 ;
+      RECT 8.170 0.780 8.310 0.920 ;
+      RECT 8.170 0.850 8.310 1.035 ;
+      RECT 8.170 0.965 8.310 1.105 ;
+      RECT 8.170 1.460 8.310 1.600 ;
+      RECT 8.170 1.800 8.310 1.940 ;
+      RECT 8.240 0.440 8.755 0.580 ;
+      RECT 8.240 1.800 8.755 1.940 ;
+      RECT 8.595 1.060 8.915 1.320 ;
+      RECT 8.610 0.920 8.900 1.150 ;
+      RECT 8.685 0.440 8.825 0.580 ;
+      RECT 8.685 0.965 8.825 1.105 ;
+      RECT 8.685 1.035 8.825 1.190 ;
+      RECT 8.685 1.120 8.825 1.260 ;
+      RECT 8.685 1.800 8.825 1.940 ;
+      RECT 8.755 0.440 9.310 0.580 ;
+      RECT 8.755 1.800 9.310 1.940 ;
+      RECT 9.150 0.905 9.470 1.165 ;
+      RECT 9.165 0.920 9.455 1.150 ;
+      RECT 9.165 1.755 9.455 1.985 ;
+      RECT 9.240 0.440 9.380 0.580 ;
+      RECT 9.240 1.800 9.380 1.940 ;
+      RECT 9.310 0.440 9.865 0.580 ;
+      RECT 9.795 0.440 9.935 0.580 ;
+      RECT 9.795 0.510 9.935 0.850 ;
+      RECT 9.795 0.780 9.935 0.920 ;
+      RECT 9.795 0.850 9.935 1.035 ;
+      RECT 9.795 0.965 9.935 1.105 ;
+      RECT 9.795 1.035 9.935 1.190 ;
+      RECT 9.795 1.120 9.935 1.260 ;
+      RECT 9.795 1.190 9.935 1.530 ;
+      RECT 9.795 1.460 9.935 1.600 ;
+      RECT 9.865 1.460 10.380 1.600 ;
   END
 END zipret7t__c12gen_1
 END LIBRARY

@@ -64,23 +64,23 @@ XMP t t VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 Xise_n NSE SE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xise_p NSE SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 Xick1_n nclk CLK KAGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-Xick1_p nclk CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+Xick1_p nclk CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 Xick2_n bclk nclk KAGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-Xick2_p bclk nclk VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+Xick2_p bclk nclk VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 Xc1_na C1N SAVE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xc1_nb C1N SE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xc1_pa c1_m SAVE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
-Xc1_pb C1N SE c1_m VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+Xc1_pa c1_m SAVE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xc1_pb C1N SE c1_m VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 Xc1i_n C1 C1N KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xc1i_p C1 C1N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 Xc2_na1 C2N SE c2_ma VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 Xc2_na2 c2_ma bclk KAGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 Xc2_nb1 C2N NSE c2_mb VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 Xc2_nb2 c2_mb SAVE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-Xc2_pa1 c2_pm SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
-Xc2_pa2 c2_pm bclk VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
-Xc2_pb1 C2N NSE c2_pm VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
-Xc2_pb2 C2N SAVE c2_pm VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+Xc2_pa1 c2_pm SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xc2_pa2 c2_pm bclk VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xc2_pb1 C2N NSE c2_pm VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xc2_pb2 C2N SAVE c2_pm VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 Xc2i_n C2 C2N KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xc2i_p C2 C2N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends

@@ -7,6 +7,7 @@ that every device keeps its role in its instance name. See cells/flops.md for th
 N, P, PH = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 WN, WP = 0.42, 0.42          # default widths (um): the smallest continuous-model width
 L = 0.15
+HVT_WP = 0.65                # widest hvt p finger the template's hvtp box encloses (tech/template.py)
 
 
 def inv(name, a, y, gnd, wn=WN, wp=WP, p=P):
@@ -69,10 +70,11 @@ def c12gen_body(gnd="KAGND", clk_p=P):
     clock). Always-on: every pull-down to KAGND, HVT pull-ups (not on the data path). clk_p: the
     clock inverters' pfets; regular inside the flop (nclk/bclk drive T1 and T2 on the D-to-Q path),
     HVT in the stand-alone generator, whose clock only makes C2."""
-    return (inv("ise", "SE", "NSE", gnd, p=PH) + inv("ick1", "CLK", "nclk", gnd, 0.52, 0.79, p=clk_p)
-            + inv("ick2", "nclk", "bclk", gnd, 0.52, 0.79, p=clk_p)
-            + nor2("c1", "SAVE", "SE", "C1N", gnd, p=PH) + inv("c1i", "C1N", "C1", gnd, p=PH)
-            + aoi22("c2", "SE", "bclk", "NSE", "SAVE", "C2N", gnd, p=PH) + inv("c2i", "C2N", "C2", gnd, p=PH))
+    wck = 0.79 if clk_p == P else HVT_WP
+    return (inv("ise", "SE", "NSE", gnd, p=PH) + inv("ick1", "CLK", "nclk", gnd, 0.52, wck, p=clk_p)
+            + inv("ick2", "nclk", "bclk", gnd, 0.52, wck, p=clk_p)
+            + nor2("c1", "SAVE", "SE", "C1N", gnd, wp=HVT_WP, p=PH) + inv("c1i", "C1N", "C1", gnd, p=PH)
+            + aoi22("c2", "SE", "bclk", "NSE", "SAVE", "C2N", gnd, wp=HVT_WP, p=PH) + inv("c2i", "C2N", "C2", gnd, p=PH))
 
 
 def bpsdrff_body():

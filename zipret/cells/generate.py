@@ -30,14 +30,12 @@ class CellView:
         return round(self.width * T.ROW_H, 4)
 
 
-def _frame(w, shapes, poly_contacts=True, hvt=False):
+def _frame(w, shapes, poly_contacts=True):
     hw = T.RAIL_W / 2
     out = [rect("nwell", 0, T.NWELL_BOT, w, T.NWELL_TOP),
            rect("met1", 0, -hw, w, hw, "VGND"), rect("met1", 0, T.ROW_H - hw, w, T.ROW_H + hw, "VPWR")]
     if poly_contacts:
         out.append(rect("npc", 0, T.NPC_BOT, w, T.NPC_TOP))
-    if hvt:
-        out.append(rect("hvtp", 0, T.NWELL_BOT, w, T.ROW_H))
     return out + [s for s in shapes if not (s.layer == "met1" and s.net in ("VGND", "VPWR") and s.x0 == 0)]
 
 
@@ -71,15 +69,43 @@ def logic(key):
         except RouteError as e:
             errors.append(str(e))
             continue
-        return _finish(key, w, _implants(w, shapes, pairs), seq)
+        return _finish(key, w, _implants(w, shapes, cols), seq)
     raise RouteError(f"{cell_name(key)}: no placement routes ({len(errors)} orderings tried)")
 
 
-def _implants(w, shapes, pairs):
-    hvt = [p.hvt for p in pairs]
-    if any(hvt) and not all(hvt):
-        raise RouteError("mixed VT in one cell is not supported by the template yet")
-    shapes = _frame(w, shapes, hvt=all(hvt))
+def _hvtp(w, cols):
+    """One hvtp box per diffusion run of hvt gates, from break middle to break middle, inset from
+    the cell edges. A run that mixes VT is refused (the placement keeps VT changes at breaks)."""
+    groups = []      # p-row diffusion runs: a break bridged on the p row does not end one
+    for i, c in enumerate(cols):
+        if i == 0 or (c.run != cols[i - 1].run and c.bridge != "p"):
+            groups.append([])
+        groups[-1].append(c)
+    out = []
+    for r, run in enumerate(groups):
+        vt = {c.hvt for c in run if c.kind == "g"}
+        if len(vt) > 1:
+            raise RouteError(f"diffusion run {r} mixes hvt and regular pfets: no room for an hvtp edge")
+        if vt != {True}:
+            continue
+        for c in run:
+            if c.kind == "g" and c.wp > T.HVT_P_MAX + 1e-9:
+                raise RouteError(f"hvt p finger {c.wp} um on {c.n} is wider than {T.HVT_P_MAX} um (hvtp enclosure)")
+        i0, i1 = cols.index(run[0]), cols.index(run[-1])
+        x0 = (cols[i0 - 1].x + run[0].x) / 2 if i0 else 0.0
+        x1 = (cols[i1 + 1].x + run[-1].x) / 2 if i1 + 1 < len(cols) else w
+        out.append([max(x0, T.HVTP_INSET), min(x1, w - T.HVTP_INSET)])
+    merged = []
+    for x0, x1 in out:       # neighbouring runs both hvt: one box
+        if merged and x0 - merged[-1][1] < 0.38:
+            merged[-1][1] = x1
+        else:
+            merged.append([x0, x1])
+    return [rect("hvtp", x0, T.NWELL_BOT, x1, T.ROW_H - T.HVTP_INSET) for x0, x1 in merged]
+
+
+def _implants(w, shapes, cols):
+    shapes = _frame(w, shapes) + _hvtp(w, cols)
     return shapes + [rect("nsdm", 0, 0, w, T.IMPLANT_Y), rect("psdm", 0, T.IMPLANT_Y, w, T.ROW_H)]
 
 
@@ -97,7 +123,7 @@ def _from_netlist(key, r):
         except RouteError as e:
             errors.append(f"seed {seed} spread {spread}: {e}")
             continue
-        return _finish(key, w, _implants(w, shapes, pairs), seq)
+        return _finish(key, w, _implants(w, shapes, cols), seq)
     raise RouteError(f"{cell_name(key)}: no placement routes: " + "; ".join(errors))
 
 

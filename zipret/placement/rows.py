@@ -33,6 +33,7 @@ class Column:
     wp: float = 0.0
     hvt: bool = False
     run: int = 0              # shared-diffusion run index
+    bridge: str = ""          # "n"/"p": that row's diffusion runs on from the previous contact column
 
 
 def expand(units) -> list[Pair]:
@@ -53,6 +54,15 @@ def expand(units) -> list[Pair]:
 
 def _shares(a: Pair, b: Pair) -> bool:
     return a.n[1] == b.n[0] and a.p[1] == b.p[0]
+
+
+def _half(a: Pair, b: Pair) -> str:
+    """The row ("n" or "p") whose diffusion can run on across the break between a and b."""
+    if a.n[1] == b.n[0]:
+        return "n"
+    if a.p[1] == b.p[0]:
+        return "p"
+    return ""
 
 
 def wirelength(seq: list[Pair]) -> int:
@@ -124,7 +134,11 @@ def columns(seq: list[Pair], wide: bool = False, spread: float = 0.0) -> list[Co
     for i, pr in enumerate(seq):
         if i == 0 or not _shares(seq[i - 1], pr):
             run += i > 0
-            cols.append(Column("c", 0.0, pr.n[0], pr.p[0], run=run))
+            # a break on one row only: the other row's diffusion bridges the gap (no wire needed);
+            # the bridged row's net is drawn at the left column only
+            b = _half(seq[i - 1], pr) if i else ""
+            cols.append(Column("c", 0.0, None if b == "n" else pr.n[0], None if b == "p" else pr.p[0],
+                               run=run, bridge=b))
         cols.append(Column("g", 0.0, pr.gate, pr.gate, pr.wn, pr.wp, pr.hvt, run=run))
         cols.append(Column("c", 0.0, pr.n[1], pr.p[1], run=run))
     x = T.EDGE_TO_CONTACT
@@ -143,6 +157,8 @@ def columns(seq: list[Pair], wide: bool = False, spread: float = 0.0) -> list[Co
 
 
 RAIL_NETS = ("VGND", "VPWR", "KAGND")
+W_VT_SHARED = 50.0
+W_HALF = 0.3          # a break bridged on one row saves that net a wire
 
 
 def density(seq: list[Pair]) -> tuple[int, int]:
@@ -177,9 +193,18 @@ def anneal(pairs: list[Pair], seed: int = 0, steps: int = 30000, w_break=1.0, w_
     seq = list(pairs)
     rng.shuffle(seq)
 
+    # devices on one gate net may swap partners: the n of one pair with the p of another
+    count = {}
+    for p in seq:
+        count[p.gate] = count.get(p.gate, 0) + 1
+    swappable = sorted(g for g, k in count.items() if k > 1)
+
     def cost(s):
         c, sp = density(s)
-        return w_break * breaks(s) + w_cut * c + w_span * sp
+        # a VT change inside a shared diffusion leaves no room for the hvtp edge: near-forbidden
+        vt = sum(W_VT_SHARED if a.p[1] == b.p[0] else 1.0 for a, b in zip(s, s[1:]) if a.hvt != b.hvt)
+        half = sum(1 for a, b in zip(s, s[1:]) if not _shares(a, b) and _half(a, b))
+        return w_break * (breaks(s) - W_HALF * half) + w_cut * c + w_span * sp + vt
 
     cur = cost(seq)
     best, best_seq = cur, list(seq)
@@ -190,9 +215,17 @@ def anneal(pairs: list[Pair], seed: int = 0, steps: int = 30000, w_break=1.0, w_
         new = list(seq)
         m = rng.random()
         i, j = sorted(rng.sample(range(n), 2))
-        if m < 0.4:
+        if m < 0.15 and swappable:
+            # re-pair: positions of pairs on one gate net (the gate never moves in the sequence)
+            gate = swappable[rng.randrange(len(swappable))]
+            g = [k for k in range(n) if new[k].gate == gate]
+            i, j = rng.sample(g, 2)
+            a, b = new[i], new[j]
+            new[i] = replace(a, p=b.p, wp=b.wp, hvt=b.hvt)
+            new[j] = replace(b, p=a.p, wp=a.wp, hvt=a.hvt)
+        elif m < 0.5:
             new[i], new[j] = new[j], new[i]
-        elif m < 0.8:
+        elif m < 0.85:
             new[i:j + 1] = [p.flipped() for p in reversed(new[i:j + 1])]
         else:
             new[i] = new[i].flipped()

@@ -41,6 +41,7 @@ class Router:
         self._idx_key, self._idx = None, {}
         self.shapes: list[Rect] = []
         self.strips = {}           # (col index, "n"/"p"/"t") -> li1 Rect
+        self.failed = {}           # net -> joins that failed (named in the error)
 
     # ---- geometry bookkeeping -------------------------------------------------
     def _index(self, skip):
@@ -71,9 +72,11 @@ class Router:
             box, nets = idx[s.layer]
             dx = np.maximum(np.maximum(box[:, 0] - s.x1, s.x0 - box[:, 2]), 0.0)
             dy = np.maximum(np.maximum(box[:, 1] - s.y1, s.y0 - box[:, 3]), 0.0)
-            near = dx * dx + dy * dy < (SPACE[s.layer] - 1e-9) ** 2
+            d2 = dx * dx + dy * dy
+            near = d2 < (SPACE[s.layer] - 1e-9) ** 2
             if np.any(near & (nets != (s.net or ""))):
                 return True
+
         return False
 
     def add(self, shapes):
@@ -104,10 +107,18 @@ class Router:
                         self.shapes.append(Rect("diff_" + row, s.x0, s.y0, s.x1, s.y1))
                     else:
                         ci = cidx[int(s.net)]
-                        if (cols[ci].n if row == "n" else cols[ci].p) in lone:
+                        net = cols[ci].n if row == "n" else cols[ci].p
+                        if net is None or net in lone:      # bridged column, or a lone stack node
                             continue
                         self.shapes.append(Rect("licon", s.x0, s.y0, s.x1, s.y1, net=None))
                         self._grow_strip(ci, row, s)
+        for i, c in enumerate(cols):
+            if c.bridge:     # diffusion across the break, as tall as the narrower of the two sides
+                a = next(s for s in self.shapes if s.layer == "diff_" + c.bridge and abs(s.x1 - cols[i - 1].x
+                         - R.LICON / 2 - R.DIFF_ENC_LICON) < 1e-6)
+                b = next(s for s in self.shapes if s.layer == "diff_" + c.bridge and abs(s.x0 - c.x
+                         + R.LICON / 2 + R.DIFF_ENC_LICON) < 1e-6)
+                self.shapes.append(Rect("diff_" + c.bridge, a.x0, max(a.y0, b.y0), b.x1, min(a.y1, b.y1)))
         for (ci, row), s in list(self.strips.items()):
             net = self.cols[ci].n if row == "n" else self.cols[ci].p
             s.net = net
@@ -248,6 +259,27 @@ class Router:
         self.shapes = snap_
         return False
 
+    def notch_fills(self):
+        """Same-net metal closer than the spacing without touching leaves a notch (li.3, m1.2 and
+        m2.2 hold within a net too): a morphological closing of each net finds the gaps to fill."""
+        import gdstk
+        out = []
+        for layer in ("li1", "met1", "met2"):
+            d = SPACE[layer] / 2 - 0.001
+            by = {}
+            for s in self.shapes:
+                if s.layer == layer and s.net:
+                    by.setdefault(s.net, []).append(gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1)))
+            for net, polys in by.items():
+                grown = gdstk.offset(polys, d, join="miter", use_union=True)
+                closed = gdstk.offset(grown, -d, join="miter")
+                for g in gdstk.boolean(closed, polys, "not"):
+                    if abs(g.area()) < 1e-4:
+                        continue
+                    (x0, y0), (x1, y1) = g.bounding_box()
+                    out.append(rect(layer, x0, y0, x1, y1, net))
+        return out
+
     # ---- search -----------------------------------------------------------------
     def span(self, n):
         xs = [s.x0 for s in self.shapes if s.net == n and s.layer in ("li1", "poly")]
@@ -287,6 +319,7 @@ class Router:
                     failed = next((n for n in net_order if not self.join(n)), None)
                     if failed is None:
                         return True
+                    self.failed[failed] = self.failed.get(failed, 0) + 1
                     wanted = route_net(self, failed, self.islands(failed), rect, probe=True) or set()
                     for node in wanted:
                         self.history[node] = self.history.get(node, 0.0) + self.HISTORY_STEP
@@ -306,5 +339,9 @@ class Router:
             return False
 
         if place(0):
-            return self.shapes
-        raise RouteError("no legal channel route")
+            fills = self.notch_fills()
+            if self.clash(fills):
+                raise RouteError("a same-net notch cannot be filled without touching another net")
+            return self.shapes + fills
+        worst = sorted(self.failed, key=self.failed.get, reverse=True)[:6]
+        raise RouteError("no legal channel route; nets that failed most: " + ", ".join(worst))

@@ -33,6 +33,13 @@ NWELL_TOP = snap(ROW_H + 0.19)               # shared with the flipped row above
 NPC_BOT, NPC_TOP = snap(MID - 0.185), snap(MID + 0.185)
 assert abs(DIFF_MARGIN + N_MAX + 0.6 + P_MAX + DIFF_MARGIN - ROW_H) < 1e-9
 
+# HVT: hvtp stays HVTP_INSET inside every cell edge, so regions of neighbouring cells (side by side
+# or in the flipped row) are always >= 0.38 apart (hvtp.2); it still encloses every hvt gate by
+# 0.18, which caps an hvt p finger at HVT_P_MAX. VT changes only across a diffusion break.
+HVTP_INSET = 0.19
+HVT_P_MAX = snap(ROW_H - HVTP_INSET - 0.18 - PDIFF_BOT)      # 0.655 -> 0.65 on the finger grid
+HVT_P_MAX = 0.65
+
 RAIL_W = 0.48           # met1 VPWR/VGND, centred on the row edges
 # met1 routing levels inside a cell: over the n strips, the channel, over the p strips
 M1_LOWER = 0.51            # met1 track 1: inside every n strip (n fingers >= 0.42 um)

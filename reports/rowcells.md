@@ -14,8 +14,8 @@
 | zipret7t__fill_1 | 0.46 | 1.095 | sky130_fd_sc_hd__fill_1 | 1.251 | 0.875 | 0 | 0 | 0 | match | 2/2 pass |
 | zipret7t__fill_2 | 0.92 | 2.190 | sky130_fd_sc_hd__fill_2 | 2.502 | 0.875 | 0 | 0 | 0 | match | 2/2 pass |
 | zipret7t__fill_4 | 1.84 | 4.379 | sky130_fd_sc_hd__fill_4 | 5.005 | 0.875 | 0 | 0 | 0 | match | 2/2 pass |
-| zipret7t__c12gen_1 | 16.10 | 38.318 | - | - | - | 22 | 0 | 0 | match | 4/4 pass |
+| zipret7t__c12gen_1 | 15.18 | 36.128 | - | - | - | 22 | 0 | 0 | match | 4/4 pass |
 
 Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): Magic 0, KLayout 0 errors.
 
-Step wall times (s): drc 22.4, lvs 4.3, sim 31.4, views 5.6
+Step wall times (s): drc 31.4, lvs 9.1, sim 55.9, views 12.5
