@@ -903,45 +903,27 @@ MACRO zipret7t__c12gen_1
     PORT
       LAYER met2 ;
         RECT 0.000 0.380 15.180 0.640 ;
+        RECT 10.310 1.120 10.450 1.260 ;
+        RECT 10.310 1.190 10.450 1.530 ;
         RECT 10.310 1.460 10.450 1.600 ;
+        RECT 10.310 1.530 10.450 1.870 ;
+        RECT 10.310 1.800 10.450 1.940 ;
+        RECT 10.310 1.870 10.450 2.180 ;
         RECT 10.310 2.110 10.450 2.250 ;
-        RECT 10.380 1.460 10.900 1.600 ;
-        RECT 10.380 2.110 10.900 2.250 ;
-        RECT 10.770 0.875 11.030 1.195 ;
-        RECT 10.830 0.780 10.970 0.920 ;
-        RECT 10.830 0.850 10.970 1.035 ;
-        RECT 10.830 0.965 10.970 1.105 ;
-        RECT 10.830 1.460 10.970 1.600 ;
-        RECT 10.830 2.110 10.970 2.250 ;
-        RECT 10.900 0.780 11.415 0.920 ;
-        RECT 10.900 1.460 11.415 1.600 ;
-        RECT 10.900 2.110 11.415 2.250 ;
-        RECT 11.345 0.780 11.485 0.920 ;
-        RECT 11.345 1.460 11.485 1.600 ;
-        RECT 11.345 2.110 11.485 2.250 ;
-        RECT 11.415 0.780 11.970 0.920 ;
-        RECT 11.415 1.460 11.970 1.600 ;
-        RECT 11.415 2.110 11.970 2.250 ;
+        RECT 10.380 1.120 10.900 1.260 ;
+        RECT 10.830 1.120 10.970 1.260 ;
+        RECT 10.900 1.120 11.415 1.260 ;
+        RECT 11.285 0.875 11.545 1.195 ;
+        RECT 11.345 0.965 11.485 1.105 ;
+        RECT 11.345 1.035 11.485 1.190 ;
+        RECT 11.345 1.120 11.485 1.260 ;
+        RECT 11.840 0.875 12.100 1.195 ;
         RECT 11.840 1.370 12.100 1.690 ;
-        RECT 11.900 0.780 12.040 0.920 ;
+        RECT 11.900 0.965 12.040 1.105 ;
+        RECT 11.900 1.035 12.040 1.190 ;
+        RECT 11.900 1.120 12.040 1.260 ;
+        RECT 11.900 1.190 12.040 1.530 ;
         RECT 11.900 1.460 12.040 1.600 ;
-        RECT 11.900 2.110 12.040 2.250 ;
-        RECT 11.970 0.780 12.525 0.920 ;
-        RECT 11.970 2.110 12.525 2.250 ;
-        RECT 12.395 1.710 12.655 2.030 ;
-        RECT 12.395 2.030 12.455 2.110 ;
-        RECT 12.455 0.780 12.595 0.920 ;
-        RECT 12.455 0.850 12.595 1.035 ;
-        RECT 12.455 0.965 12.595 1.105 ;
-        RECT 12.455 1.800 12.595 1.940 ;
-        RECT 12.455 1.870 12.595 2.180 ;
-        RECT 12.455 2.110 12.595 2.250 ;
-        RECT 12.525 0.965 13.040 1.105 ;
-        RECT 12.910 0.875 13.170 1.195 ;
-        RECT 12.970 0.965 13.110 1.105 ;
-        RECT 13.040 0.965 13.560 1.105 ;
-        RECT 13.430 0.875 13.690 1.195 ;
-        RECT 13.490 0.965 13.630 1.105 ;
         RECT 3.305 0.875 3.565 1.195 ;
         RECT 3.305 1.370 3.565 1.690 ;
         RECT 3.365 0.965 3.505 1.105 ;
@@ -972,47 +954,33 @@ MACRO zipret7t__c12gen_1
         RECT 6.100 1.870 6.240 2.180 ;
         RECT 6.100 2.110 6.240 2.250 ;
         RECT 6.170 2.110 6.690 2.250 ;
-        RECT 6.560 1.370 6.820 1.690 ;
-        RECT 6.620 1.460 6.760 1.600 ;
         RECT 6.620 2.110 6.760 2.250 ;
-        RECT 6.690 1.460 7.205 1.600 ;
         RECT 6.690 2.110 7.205 2.250 ;
+        RECT 7.075 1.370 7.335 1.690 ;
         RECT 7.135 1.460 7.275 1.600 ;
         RECT 7.135 2.110 7.275 2.250 ;
         RECT 7.205 1.460 7.720 1.600 ;
         RECT 7.205 2.110 7.720 2.250 ;
-        RECT 7.590 0.875 7.850 1.195 ;
-        RECT 7.650 0.965 7.790 1.105 ;
-        RECT 7.650 1.035 7.790 1.190 ;
-        RECT 7.650 1.120 7.790 1.260 ;
-        RECT 7.650 1.190 7.790 1.530 ;
         RECT 7.650 1.460 7.790 1.600 ;
         RECT 7.650 2.110 7.790 2.250 ;
+        RECT 7.720 1.460 8.240 1.600 ;
         RECT 7.720 2.110 8.240 2.250 ;
         RECT 8.110 1.370 8.370 1.690 ;
-        RECT 8.170 1.120 8.310 1.260 ;
-        RECT 8.170 1.190 8.310 1.530 ;
         RECT 8.170 1.460 8.310 1.600 ;
         RECT 8.170 2.110 8.310 2.250 ;
-        RECT 8.240 1.120 8.755 1.260 ;
+        RECT 8.240 1.460 8.755 1.600 ;
         RECT 8.240 2.110 8.755 2.250 ;
-        RECT 8.310 1.260 8.370 1.370 ;
-        RECT 8.625 1.030 8.885 1.350 ;
-        RECT 8.685 1.120 8.825 1.260 ;
+        RECT 8.685 1.460 8.825 1.600 ;
         RECT 8.685 2.110 8.825 2.250 ;
+        RECT 8.755 1.460 9.310 1.600 ;
         RECT 8.755 2.110 9.310 2.250 ;
-        RECT 9.180 0.875 9.440 1.195 ;
-        RECT 9.240 0.965 9.380 1.105 ;
-        RECT 9.240 1.035 9.380 1.190 ;
-        RECT 9.240 1.120 9.380 1.260 ;
-        RECT 9.240 1.190 9.380 1.530 ;
         RECT 9.240 1.460 9.380 1.600 ;
         RECT 9.240 2.110 9.380 2.250 ;
         RECT 9.310 1.460 9.865 1.600 ;
         RECT 9.310 2.110 9.865 2.250 ;
+        RECT 9.735 1.370 9.995 1.690 ;
         RECT 9.795 1.460 9.935 1.600 ;
         RECT 9.795 2.110 9.935 2.250 ;
-        RECT 9.865 1.460 10.380 1.600 ;
         RECT 9.865 2.110 10.380 2.250 ;
     END
   END KAGND
@@ -1068,6 +1036,7 @@ MACRO zipret7t__c12gen_1
       RECT 6.085 1.345 6.255 2.465 ;
       RECT 6.605 0.380 6.775 0.710 ;
       RECT 7.635 0.380 7.805 0.710 ;
+      RECT 7.635 1.105 7.805 1.730 ;
       RECT 7.635 1.400 7.805 1.730 ;
       RECT 8.585 0.950 8.925 1.120 ;
       RECT 9.225 1.345 9.395 2.015 ;
@@ -1090,40 +1059,49 @@ MACRO zipret7t__c12gen_1
       RECT 1.260 1.120 1.400 1.260 ;
       RECT 10.220 0.380 10.540 0.640 ;
       RECT 10.235 1.415 10.525 1.645 ;
+      RECT 10.310 1.120 10.450 1.260 ;
       RECT 10.310 1.460 10.450 1.600 ;
-      RECT 10.740 0.905 11.060 1.165 ;
-      RECT 10.755 0.920 11.045 1.150 ;
+      RECT 10.380 1.120 10.900 1.260 ;
+      RECT 10.755 1.755 11.045 1.985 ;
+      RECT 10.830 1.120 10.970 1.260 ;
+      RECT 10.830 1.190 10.970 1.530 ;
+      RECT 10.830 1.460 10.970 1.600 ;
+      RECT 10.830 1.800 10.970 1.940 ;
+      RECT 10.900 1.460 11.415 1.600 ;
+      RECT 10.900 1.800 11.415 1.940 ;
+      RECT 11.255 0.905 11.575 1.165 ;
       RECT 11.270 0.920 11.560 1.150 ;
-      RECT 11.345 0.965 11.485 1.105 ;
-      RECT 11.345 1.035 11.485 1.190 ;
-      RECT 11.345 1.120 11.485 1.260 ;
-      RECT 11.345 1.190 11.485 1.530 ;
       RECT 11.345 1.460 11.485 1.600 ;
-      RECT 11.345 1.530 11.485 1.870 ;
       RECT 11.345 1.800 11.485 1.940 ;
+      RECT 11.415 1.460 11.970 1.600 ;
       RECT 11.415 1.800 11.970 1.940 ;
       RECT 11.810 0.380 12.130 0.640 ;
+      RECT 11.810 0.905 12.130 1.165 ;
       RECT 11.810 1.400 12.130 1.660 ;
       RECT 11.825 0.920 12.115 1.150 ;
-      RECT 11.900 0.965 12.040 1.105 ;
-      RECT 11.900 1.035 12.040 1.190 ;
-      RECT 11.900 1.120 12.040 1.260 ;
-      RECT 11.900 1.190 12.040 1.530 ;
       RECT 11.900 1.460 12.040 1.600 ;
       RECT 11.900 1.800 12.040 1.940 ;
       RECT 11.970 1.800 12.525 1.940 ;
-      RECT 12.365 1.740 12.685 2.000 ;
       RECT 12.455 1.800 12.595 1.940 ;
-      RECT 12.880 0.905 13.200 1.165 ;
+      RECT 12.525 1.800 13.040 1.940 ;
       RECT 12.895 0.395 13.185 0.625 ;
       RECT 12.970 0.440 13.110 0.580 ;
       RECT 12.970 0.510 13.110 0.850 ;
       RECT 12.970 0.780 13.110 0.920 ;
       RECT 12.970 0.850 13.110 1.035 ;
       RECT 12.970 0.965 13.110 1.105 ;
+      RECT 12.970 1.035 13.110 1.190 ;
+      RECT 12.970 1.120 13.110 1.260 ;
+      RECT 12.970 1.190 13.110 1.530 ;
+      RECT 12.970 1.460 13.110 1.600 ;
+      RECT 12.970 1.530 13.110 1.870 ;
+      RECT 12.970 1.800 13.110 1.940 ;
+      RECT 13.040 1.120 13.560 1.260 ;
       RECT 13.400 0.380 13.720 0.640 ;
-      RECT 13.400 0.905 13.720 1.165 ;
       RECT 13.415 0.920 13.705 1.150 ;
+      RECT 13.490 0.965 13.630 1.105 ;
+      RECT 13.490 1.035 13.630 1.190 ;
+      RECT 13.490 1.120 13.630 1.260 ;
       RECT 2.255 0.395 2.545 0.625 ;
       RECT 2.330 0.440 2.470 0.580 ;
       RECT 2.330 0.510 2.470 0.850 ;
@@ -1187,7 +1165,6 @@ MACRO zipret7t__c12gen_1
       RECT 6.170 1.120 6.690 1.260 ;
       RECT 6.170 1.460 6.690 1.600 ;
       RECT 6.170 1.800 6.690 1.940 ;
-      RECT 6.530 1.400 6.850 1.660 ;
       RECT 6.545 0.395 6.835 0.625 ;
       RECT 6.545 0.920 6.835 1.150 ;
       RECT 6.620 0.440 6.760 0.580 ;
@@ -1197,7 +1174,9 @@ MACRO zipret7t__c12gen_1
       RECT 6.620 1.460 6.760 1.600 ;
       RECT 6.620 1.800 6.760 1.940 ;
       RECT 6.690 0.440 7.205 0.580 ;
+      RECT 6.690 1.460 7.205 1.600 ;
       RECT 6.690 1.800 7.205 1.940 ;
+      RECT 7.045 1.400 7.365 1.660 ;
       RECT 7.135 0.440 7.275 0.580 ;
       RECT 7.135 0.510 7.275 0.850 ;
       RECT 7.135 0.780 7.275 0.920 ;
@@ -1205,55 +1184,43 @@ MACRO zipret7t__c12gen_1
       RECT 7.135 0.965 7.275 1.105 ;
       RECT 7.135 1.035 7.275 1.190 ;
       RECT 7.135 1.120 7.275 1.260 ;
-      RECT 7.135 1.190 7.275 1.530 ;
       RECT 7.135 1.460 7.275 1.600 ;
       RECT 7.135 1.800 7.275 1.940 ;
-      RECT 7.205 1.460 7.720 1.600 ;
+      RECT 7.205 1.120 7.720 1.260 ;
       RECT 7.205 1.800 7.720 1.940 ;
       RECT 7.560 0.380 7.880 0.640 ;
-      RECT 7.560 0.905 7.880 1.165 ;
-      RECT 7.575 1.415 7.865 1.645 ;
-      RECT 7.650 0.965 7.790 1.105 ;
-      RECT 7.650 1.460 7.790 1.600 ;
+      RECT 7.575 1.075 7.865 1.305 ;
+      RECT 7.650 1.120 7.790 1.260 ;
       RECT 7.650 1.800 7.790 1.940 ;
-      RECT 7.720 0.965 8.240 1.105 ;
-      RECT 7.720 1.460 8.240 1.600 ;
+      RECT 7.720 1.120 8.240 1.260 ;
       RECT 7.720 1.800 8.240 1.940 ;
       RECT 8.080 1.400 8.400 1.660 ;
-      RECT 8.095 0.395 8.385 0.625 ;
-      RECT 8.170 0.440 8.310 0.580 ;
-      RECT 8.170 0.510 8.310 0.850 ;
-      RECT 8.170 0.780 8.310 0.920 ;
-      RECT 8.170 0.850 8.310 1.035 ;
-      RECT 8.170 0.965 8.310 1.105 ;
-      RECT 8.170 1.460 8.310 1.600 ;
+      RECT 8.095 1.415 8.385 1.645 ;
+      RECT 8.170 1.120 8.310 1.260 ;
       RECT 8.170 1.800 8.310 1.940 ;
-      RECT 8.240 0.440 8.755 0.580 ;
+      RECT 8.240 1.120 8.755 1.260 ;
       RECT 8.240 1.800 8.755 1.940 ;
-      RECT 8.595 1.060 8.915 1.320 ;
       RECT 8.610 0.920 8.900 1.150 ;
-      RECT 8.685 0.440 8.825 0.580 ;
       RECT 8.685 0.965 8.825 1.105 ;
       RECT 8.685 1.035 8.825 1.190 ;
       RECT 8.685 1.120 8.825 1.260 ;
       RECT 8.685 1.800 8.825 1.940 ;
-      RECT 8.755 0.440 9.310 0.580 ;
       RECT 8.755 1.800 9.310 1.940 ;
-      RECT 9.150 0.905 9.470 1.165 ;
       RECT 9.165 0.920 9.455 1.150 ;
       RECT 9.165 1.755 9.455 1.985 ;
-      RECT 9.240 0.440 9.380 0.580 ;
+      RECT 9.240 0.780 9.380 0.920 ;
+      RECT 9.240 0.850 9.380 1.035 ;
+      RECT 9.240 0.965 9.380 1.105 ;
       RECT 9.240 1.800 9.380 1.940 ;
-      RECT 9.310 0.440 9.865 0.580 ;
-      RECT 9.795 0.440 9.935 0.580 ;
-      RECT 9.795 0.510 9.935 0.850 ;
+      RECT 9.310 0.780 9.865 0.920 ;
+      RECT 9.705 1.400 10.025 1.660 ;
       RECT 9.795 0.780 9.935 0.920 ;
       RECT 9.795 0.850 9.935 1.035 ;
       RECT 9.795 0.965 9.935 1.105 ;
       RECT 9.795 1.035 9.935 1.190 ;
       RECT 9.795 1.120 9.935 1.260 ;
-      RECT 9.795 1.190 9.935 1.530 ;
       RECT 9.795 1.460 9.935 1.600 ;
+      RECT 9.865 1.120 10.380 1.260 ;
       RECT 9.865 1.460 10.380 1.600 ;
   END
 END zipret7t__c12gen_1

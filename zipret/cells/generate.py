@@ -64,7 +64,7 @@ def logic(key):
     tries.sort(key=lambda t: t[:3])
     for w, wide, _, seq, cols in tries:
         try:
-            shapes = Router(cols, round(w, 3), kagnd=bool(r.get("always_on")),
+            shapes = Router(cols, round(w, 3), kagnd=bool(r.get("always_on") or r.get("kagnd")),
                             pins=r.get("inputs", []) + r.get("outputs", [])).route()
         except RouteError as e:
             errors.append(str(e))
@@ -119,7 +119,7 @@ def _from_netlist(key, r):
         cols = columns(seq, True, spread)
         w = round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3)
         try:
-            shapes = Router(cols, w, kagnd=bool(r.get("always_on")), pins=pins).route()
+            shapes = Router(cols, w, kagnd=bool(r.get("always_on") or r.get("kagnd")), pins=pins).route()
         except RouteError as e:
             errors.append(f"seed {seed} spread {spread}: {e}")
             continue

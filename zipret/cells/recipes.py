@@ -56,7 +56,7 @@ def ports(key: str) -> list[str]:
     r = RECIPES[key]
     sig = r.get("inputs", []) + r.get("outputs", [])
     pw = ["VGND", "VNB", "VPB", "VPWR"]
-    if r.get("always_on") or r["kind"] == "tap":
+    if r.get("always_on") or r.get("kagnd") or r["kind"] == "tap":
         pw = ["KAGND"] + pw
     if r["kind"] == "tap":
         return ["KAGND", "VNB", "VPB", "VPWR", "VGND"]

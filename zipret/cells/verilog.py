@@ -17,8 +17,19 @@ BODY = {
 POWER = {"VPWR": "supply1", "VPB": "supply1", "VGND": "supply0", "VNB": "supply0", "KAGND": "supply0"}
 
 
+def flop_model(key: str) -> str:
+    """The hand-written behavioural model of a flop (cells/flops.v), every mode."""
+    from pathlib import Path
+    text = (Path(__file__).parent / "flops.v").read_text()
+    name = cell_name(key)
+    i = text.index(f"module {name} (")
+    return text[i:text.index("endmodule", i) + len("endmodule")] + "\n"
+
+
 def module(key: str) -> str:
     r = RECIPES[key]
+    if r.get("model") == "flops.v":
+        return flop_model(key)
     sig = r.get("inputs", []) + r.get("outputs", [])
     pw = [p for p in ports(key) if p in POWER]
     lines = [f"module {cell_name(key)} ("]

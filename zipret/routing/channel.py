@@ -12,12 +12,13 @@ import numpy as np
 from ..devices.mos import Rect, draw_row
 from ..tech import rules as R
 from ..tech import template as T
-from .maze import reserve, route_net
+from .maze import LEVELS, reserve, route_net
 
 RAILS = {"VGND": "n", "KAGND": "n", "VPWR": "p"}
 SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE, "met2": R.M2_SPACE,
          "via": 0.17, "mcon": R.MCON_SPACE}     # via.2
 MID = T.MID
+NEGOTIATE_ROUNDS = 12
 
 
 class RouteError(RuntimeError):
@@ -32,8 +33,12 @@ class Router:
     HISTORY_STEP = 1.0  # um of extra cost on a grid node another net needed
     REROUTES = 30       # rip-up rounds per pad assignment
     LEAVES = 8          # pad assignments whose joins are tried before the ordering is given up
+    NEGOTIATE = True    # after the rip-up rounds fail: negotiated congestion
+    VERBOSE = False
     def __init__(self, cols, width, kagnd=False, pins=()):
         self.cols, self.width, self.kagnd, self.pins = cols, width, kagnd, set(pins)
+        self.xlim = (0.0, width)   # a partition's router keeps inside its own slice
+        self.stubs = set()         # nets that leave the slice: keep a met1 landing on each island
         self.split = set()         # columns whose n and p strips stay apart (joined on metal)
         self.history = {}          # congestion history of maze grid nodes (PathFinder-like)
         self.maze_ids = set()      # shapes the joins added (a probe looks through them)
@@ -47,16 +52,17 @@ class Router:
     def _index(self, skip):
         """Per-layer arrays of the shapes, rebuilt when the shape list changes."""
         sh = self.shapes
-        key = (id(sh), len(sh), id(sh[-1]) if sh else 0, len(skip) if skip else -1)
-        if key != self._idx_key:
+        key = (id(sh), len(sh), id(sh[-1]) if sh else 0, id(skip) if skip else 0, len(skip) if skip else -1)
+        if key not in self._idx:
             idx = {}
             for o in sh:
                 if o.layer in SPACE and not (skip and id(o) in skip):
                     idx.setdefault(o.layer, []).append(o)
-            self._idx = {l: (np.array([[o.x0, o.y0, o.x1, o.y1] for o in os]), np.array([o.net or "" for o in os]))
-                         for l, os in idx.items()}
-            self._idx_key = key
-        return self._idx
+            if len(self._idx) > 6:       # a few skip sets alternate (negotiation): keep them all
+                self._idx = {}
+            self._idx[key] = {l: (np.array([[o.x0, o.y0, o.x1, o.y1] for o in os]), np.array([o.net or "" for o in os]))
+                              for l, os in idx.items()}
+        return self._idx[key]
 
     def clash(self, new: list[Rect], skip=None) -> bool:
         idx = self._index(skip)
@@ -65,7 +71,7 @@ class Router:
                 continue
             # stay half a spacing inside the cell so that any neighbour abuts cleanly
             m = SPACE[s.layer] / 2 - 1e-9
-            if s.x0 < m or s.x1 > self.width - m:
+            if s.x0 < self.xlim[0] + m or s.x1 > self.xlim[1] - m:
                 return True
             if s.layer not in idx:
                 continue
@@ -209,13 +215,28 @@ class Router:
 
     # ---- joining li1 islands -------------------------------------------------
     def islands(self, net):
-        pieces = [s for s in self.shapes if s.layer == "li1" and s.net == net]
-        comps = []
-        for p in pieces:
-            hit = [c for c in comps if any(p.touches(q) for q in c)]
-            merged = [p] + [q for c in hit for q in c]
-            comps = [c for c in comps if c not in hit] + [merged]
-        return comps
+        """The net's li1 shapes grouped by connectivity through li1, mcon, met1, via and met2."""
+        ups = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}
+        pieces = [s for s in self.shapes if s.net == net and s.layer in ("li1", "met1", "met2", "mcon", "via")]
+        parent = list(range(len(pieces)))
+
+        def find(i):
+            while parent[i] != i:
+                parent[i] = parent[parent[i]]
+                i = parent[i]
+            return i
+        for i, a in enumerate(pieces):
+            for j in range(i + 1, len(pieces)):
+                b = pieces[j]
+                if not a.touches(b):
+                    continue
+                if a.layer == b.layer or b.layer in ups.get(a.layer, ()) or a.layer in ups.get(b.layer, ()):
+                    parent[find(i)] = find(j)
+        comps = {}
+        for i, a in enumerate(pieces):
+            comps.setdefault(find(i), []).append(a)
+        # every island holds li1 (metal alone is a dangling wire, not a terminal)
+        return [c for c in comps.values() if any(a.layer == "li1" for a in c)]
 
     def join(self, net) -> bool:
         mark = len(self.shapes)
@@ -223,7 +244,7 @@ class Router:
         self.maze_ids |= {id(x) for x in self.shapes[mark:]}    # what routing added, for probes
         return ok
 
-    def _join(self, net) -> bool:
+    def _join(self, net, bar_only=False) -> bool:
         comps = self.islands(net)
         if len(comps) <= 1:
             return True
@@ -232,11 +253,11 @@ class Router:
         for comp in comps:
             best = None
             for s in comp:
-                if s.y0 <= MID - 0.085 + 1e-9 and s.y1 >= MID + 0.085 - 1e-9:
+                if s.layer == "li1" and s.y0 <= MID - 0.085 + 1e-9 and s.y1 >= MID + 0.085 - 1e-9:
                     best = (s.x0, s.x1, [])
                     break
             if best is None:
-                for s in comp:
+                for s in (s for s in comp if s.layer == "li1"):
                     if s.y1 < MID and s.x1 - s.x0 < 0.2:      # n-only strip: grow up
                         best = (s.x0, s.x1, [rect("li1", s.x0, s.y1 - 0.01, s.x1, MID + 0.085, net)])
                         break
@@ -252,6 +273,8 @@ class Router:
             if not self.clash(bar):
                 self.add(bar)
                 return True
+        if bar_only:
+            return False
         # anything else: the maze router on met1/met2 (congestion-aware)
         snap_ = list(self.shapes)
         if route_net(self, net, comps, rect):
@@ -279,6 +302,101 @@ class Router:
                     (x0, y0), (x1, y1) = g.bounding_box()
                     out.append(rect(layer, x0, y0, x1, y1, net))
         return out
+
+    def stub(self, net) -> bool:
+        """An mcon and met1 pad on every island of a net that is joined later from outside."""
+        from .maze import _mcon, access
+        for comp in self.islands(net):
+            if any(s.layer in ("met1", "met2") for s in comp):
+                continue
+            pts = sorted(access(comp), key=lambda p: p[1] == 3)     # off the channel row first
+            for x, li in pts:
+                sh = _mcon(x, LEVELS[li], net, rect)
+                if not self.clash(sh):
+                    self.add(sh)
+                    break
+            else:
+                return False
+        return True
+
+    def negotiate(self, nets, rounds=NEGOTIATE_ROUNDS) -> bool:
+        """PathFinder-like: every net routes ignoring the others' maze metal but paying for each
+        step that clashes with it (the price rises every round); nets left in conflict are ripped
+        up and routed again, with history on the grid nodes they fought over."""
+        for n in nets:           # li1 bars first: they only use the channel's li1 track
+            self._join(n, bar_only=True)
+        todo = [n for n in nets if len(self.islands(n)) > 1]
+        fixed = {id(s) for s in self.shapes}
+        routes = {}
+        for rnd in range(rounds):
+            price = 0.5 * (rnd + 1)
+            for n in sorted(todo, key=self.span):
+                if n in routes:
+                    continue
+                mark = len(self.shapes)
+                others = {id(s) for s in self.shapes if s.net == n} | fixed
+
+                def soft(sh, others=others):
+                    return price if self.clash(sh, skip=others) else 0.0
+                tree = route_net(self, n, self.islands(n), rect, soft=soft, fixed=fixed)
+                if not tree:
+                    del self.shapes[mark:]
+                    self.failed[n] = self.failed.get(n, 0) + 1
+                    return False
+                routes[n] = (self.shapes[mark:], tree)
+            bad = []
+            for n, (sh, tree) in routes.items():
+                mine = {id(s) for s in self.shapes if s.net == n} | fixed
+                if self.clash(sh, skip=mine):
+                    bad.append(n)
+            if self.VERBOSE:
+                print(f"negotiation round {rnd}: {len(bad)} nets in conflict: {' '.join(sorted(bad)[:8])}", flush=True)
+                if rnd == rounds - 1:
+                    for n in bad[:4]:
+                        for a in routes[n][0]:
+                            for b in self.shapes:
+                                if b.net != n and id(b) not in fixed and a.layer == b.layer and a.dist(b) < SPACE.get(a.layer, 0) - 1e-9:
+                                    print("   ", n, a, "<->", b)
+            if not bad:
+                self.maze_ids |= {id(s) for s in self.shapes if id(s) not in fixed}
+                return True
+            for n in bad:
+                self.failed[n] = self.failed.get(n, 0) + 1
+                sh, tree = routes.pop(n)
+                for node in tree:
+                    self.history[node] = self.history.get(node, 0.0) + self.HISTORY_STEP
+                gone = {id(x) for x in sh}
+                self.shapes = [x for x in self.shapes if id(x) not in gone]
+        return False
+
+    def join_all(self, nets) -> bool:
+        """Join every net; the failed net goes to the front and all start over (a cheap rip-up and
+        reroute), with congestion history on the grid nodes it wanted."""
+        mark = len(self.shapes)
+        net_order = sorted(nets, key=self.span)
+        for _ in range(self.REROUTES):
+            failed = next((n for n in net_order if not self.join(n)), None)
+            if failed is None:
+                failed = next((n for n in sorted(self.stubs) if not self.stub(n)), None)
+            if failed is None:
+                return True
+            self.failed[failed] = self.failed.get(failed, 0) + 1
+            wanted = route_net(self, failed, self.islands(failed), rect, probe=True) or set()
+            for node in wanted:
+                self.history[node] = self.history.get(node, 0.0) + self.HISTORY_STEP
+            del self.shapes[mark:]
+            self.maze_ids &= {id(x) for x in self.shapes}
+            net_order.remove(failed)
+            net_order.insert(0, failed)
+        if not self.NEGOTIATE:
+            return False
+        if self.negotiate(nets):
+            failed = next((n for n in sorted(self.stubs) if not self.stub(n)), None)
+            if failed is None:
+                return True
+        del self.shapes[mark:]
+        self.maze_ids &= {id(x) for x in self.shapes}
+        return False
 
     # ---- search -----------------------------------------------------------------
     def span(self, n):
@@ -312,22 +430,7 @@ class Router:
                 return False
             if k == len(order):
                 budget[0] -= 1
-                mark = len(self.shapes)
-                # failed net to the front and start over: a cheap rip-up and reroute
-                net_order = sorted(nets, key=self.span)
-                for _ in range(self.REROUTES):
-                    failed = next((n for n in net_order if not self.join(n)), None)
-                    if failed is None:
-                        return True
-                    self.failed[failed] = self.failed.get(failed, 0) + 1
-                    wanted = route_net(self, failed, self.islands(failed), rect, probe=True) or set()
-                    for node in wanted:
-                        self.history[node] = self.history.get(node, 0.0) + self.HISTORY_STEP
-                    del self.shapes[mark:]
-                    self.maze_ids &= {id(x) for x in self.shapes}
-                    net_order.remove(failed)
-                    net_order.insert(0, failed)
-                return False
+                return self.join_all(nets)
             for o in opts[order[k]]:
                 if self.clash(o):
                     continue
@@ -339,9 +442,16 @@ class Router:
             return False
 
         if place(0):
-            fills = self.notch_fills()
-            if self.clash(fills):
-                raise RouteError("a same-net notch cannot be filled without touching another net")
-            return self.shapes + fills
+            return self.filled()
+        raise RouteError(self.why())
+
+    def why(self):
         worst = sorted(self.failed, key=self.failed.get, reverse=True)[:6]
-        raise RouteError("no legal channel route; nets that failed most: " + ", ".join(worst))
+        return "no legal channel route; nets that failed most: " + ", ".join(worst)
+
+    def filled(self):
+        """The routed shapes with same-net notches filled."""
+        fills = self.notch_fills()
+        if self.clash(fills):
+            raise RouteError("a same-net notch cannot be filled without touching another net")
+        return self.shapes + fills

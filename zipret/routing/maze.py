@@ -37,55 +37,123 @@ def _seg(layer, x0, y0, x1, y1, net, rect):
     return [rect(layer, x0 - 0.07, min(y0, y1), x0 + 0.07, max(y0, y1), net)]
 
 
-def access(comp):
-    """Grid points (x, level index) where an mcon lands inside one of the island's li1 shapes."""
-    pts = []
+def on_metal(comp, xs):
+    """Grid nodes (layer, x index, level index) already covered by the island's own met1/met2 wire:
+    a branch may start or end there without a new contact."""
+    out = []
     for s in comp:
+        if s.layer not in ("met1", "met2"):
+            continue
+        for xi, x in enumerate(xs):
+            if not s.x0 + 0.07 - 1e-9 <= x <= s.x1 - 0.07 + 1e-9:
+                continue
+            for li, y in enumerate(LEVELS):
+                if s.layer == "met1" and li not in M1_ROWS:
+                    continue
+                if s.y0 + 0.07 - 1e-9 <= y <= s.y1 - 0.07 + 1e-9:
+                    out.append((s.layer, xi, li))
+    return out
+
+
+TRACK_GAP = 0.56     # columns this far apart take a met track between them (2 x (0.14 + 0.14))
+
+
+def grid_x(cols):
+    """x of the maze grid: every column, and the middle of any gap wide enough for one more wire."""
+    xs = sorted({c.x for c in cols})
+    mids = [round((a + b) / 2, 3) for a, b in zip(xs, xs[1:]) if b - a >= TRACK_GAP - 1e-9]
+    return sorted(xs + mids)
+
+
+def access(comp, rect=None):
+    """Grid points (x, level index) where an mcon lands inside one of the island's li1 shapes.
+    With rect: also {(x, li): li1 extension} for a narrow strip grown one level towards the
+    channel (a second way in when the level over the strip is taken)."""
+    pts, grow = [], {}
+    for s in comp:
+        if s.layer != "li1":
+            continue
+        xc = round((s.x0 + s.x1) / 2, 3)
+        narrow = s.x1 - s.x0 < 0.2
         for li, y in enumerate(LEVELS):
             if li not in M1_ROWS:
                 continue
             if s.y0 <= y - 0.085 + 1e-9 and s.y1 >= y + 0.085 - 1e-9:
-                xc = round((s.x0 + s.x1) / 2, 3)
                 if s.x1 - s.x0 >= R.MCON - 1e-9:
                     pts.append((xc, li))
-    return pts
+            elif rect and narrow and li not in (MID_ROW,) and s.y1 < y + 0.085 < s.y1 + 0.35 and s.y1 < T.MID:
+                grow[(xc, li)] = [rect("li1", s.x0, s.y0, s.x1, y + 0.085, s.net)]
+            elif rect and narrow and li not in (MID_ROW,) and s.y0 - 0.35 < y - 0.085 < s.y0 and s.y0 > T.MID:
+                grow[(xc, li)] = [rect("li1", s.x0, y - 0.085, s.x1, s.y1, s.net)]
+    if rect is None:
+        return pts
+    return pts + [p for p in grow if p not in pts], grow
 
 
-def route_net(router, net, comps, rect, probe=False):
+def route_net(router, net, comps, rect, probe=False, soft=None, fixed=None):
     """Route one net as a tree over its li1 islands. probe: ignore other nets' routed metal and
-    return the grid nodes the net would like (for the congestion history), adding nothing."""
-    xs = sorted({c.x for c in router.cols})
+    return the grid nodes the net would like (for the congestion history), adding nothing.
+    soft: negotiated mode; only the shapes in `fixed` block, soft(shapes) prices a clash with
+    anything else; returns the tree's grid nodes."""
+    xs = grid_x(router.cols)
     xi = {x: i for i, x in enumerate(xs)}
     ok_cache = {}
+    if soft is not None:
+        hard_skip = {id(s) for s in router.shapes if id(s) not in fixed}
 
     def fits(shapes):
+        """None where the step is illegal, else its extra cost."""
         key = tuple((s.layer, s.x0, s.y0, s.x1, s.y1) for s in shapes)
         if key not in ok_cache:
-            ok_cache[key] = not router.clash(shapes, skip=router.maze_ids if probe else None)
+            if soft is not None:
+                ok_cache[key] = None if router.clash(shapes, skip=hard_skip) else soft(shapes)
+            else:
+                ok_cache[key] = None if router.clash(shapes, skip=router.maze_ids if probe else None) else 0.0
         return ok_cache[key]
 
-    terms = [[(xi[x], li) for (x, li) in access(c) if x in xi] for c in comps]
-    terms = [[p for p in t if fits(_mcon(xs[p[0]], LEVELS[p[1]], net, rect))] for t in terms]
-    if any(not t for t in terms):
+    grow = {}
+
+    def contact(p):        # mcon at grid point p, with the li1 growth it may need
+        return grow.get((xs[p[0]], p[1]), []) + _mcon(xs[p[0]], LEVELS[p[1]], net, rect)
+    terms = []
+    for c in comps:
+        pts, g = access(c, rect)
+        grow.update(g)
+        terms.append([(xi[x], li) for (x, li) in pts if x in xi])
+    terms = [[p for p in t if fits(contact(p)) is not None] for t in terms]
+    wired = [set(on_metal(c, xs)) for c in comps]
+    if any(not t and not w for t, w in zip(terms, wired)):
         return False
-    shapes = [s for p in terms[0][:1] for s in _mcon(xs[p[0]], LEVELS[p[1]], net, rect)]
-    tree = {("met1",) + terms[0][0]}
-    for t in terms[1:]:
-        goal = {("met1",) + p for p in t}
+    # start from the island with metal already on it, or else drop an mcon on the first
+    def land(p):       # the price of the contact a branch ends on
+        return fits(contact(p)) or 0.0
+    if wired[0]:
+        shapes, tree = [], set(wired[0])
+    else:
+        p0 = min(terms[0], key=land)
+        shapes = contact(p0)
+        tree = {("met1",) + p0}
+    for t, w in zip(terms[1:], wired[1:]):
+        goal = {("met1",) + p: land(p) for p in t}
+        goal.update({n: 0.0 for n in w})
         path = _astar(tree, goal, xs, net, fits, rect, router.history, router.reserved)
         if path is None:
             return False if not probe else set()
         for a, b in zip(path, path[1:]):
             shapes += _step_shapes(a, b, xs, net, rect)
         end = path[-1]
-        shapes += _mcon(xs[end[1]], LEVELS[end[2]], net, rect)
+        if end not in w:
+            shapes += contact(end[1:])
+        else:
+            tree |= w
         tree |= set(path)
         if probe:
             continue
-        router.maze_ids |= {id(x) for x in shapes}
+        if soft is None:
+            router.maze_ids |= {id(x) for x in shapes}
         router.add(shapes)      # later branches must respect this one's geometry of other nets only
         shapes = []
-    return tree if probe else True
+    return tree if (probe or soft is not None) else True
 
 
 def _step_shapes(a, b, xs, net, rect):
@@ -102,7 +170,7 @@ RESERVED_COST = 6.0   # entering another net's only way out of its n strip
 def reserve(router, rect):
     """An n strip under the KAGND line or the lower rows can only leave upwards on met1: keep the
     two nodes above it for its own net."""
-    xs = sorted({c.x for c in router.cols})
+    xs = grid_x(router.cols)
     xi = {x: i for i, x in enumerate(xs)}
     out = {}
     for s in router.shapes:
@@ -145,11 +213,14 @@ def _astar(starts, goals, xs, net, fits, rect, history, reserved=None):
         for m, step in nbrs:
             if m[0] == "met2" and m[0] == layer:
                 step *= M2_COST
-            if not fits(_step_shapes(n, m, xs, net, rect)):
+            pen = fits(_step_shapes(n, m, xs, net, rect))
+            if pen is None:
                 continue
-            nc = c + step + history.get(m, 0.0)
+            nc = c + step + pen + history.get(m, 0.0)
             if reserved and reserved.get(m, net) != net:
                 nc += RESERVED_COST
+            if m in goals:
+                nc += goals[m]
             if nc < cost.get(m, 1e9) - 1e-12:
                 cost[m] = nc
                 prev[m] = n

@@ -124,12 +124,31 @@ def leakage(key, netlist: Path, corner_name: str, work: Path):
     return bad, [f"I({k}) = {v:.3e} A" for k, v in cur.items()]
 
 
+STIMULI = Path(__file__).resolve().parents[2] / "tests" / "cases"
+
+
+def sequential(key, netlist: Path, verilog: Path, corner_name: str, work: Path):
+    """A flop: the recipe's stimulus (every mode and transition, footer off included) on the
+    extracted netlist against the Verilog model."""
+    from .seq import compare, load_steps
+    r = RECIPES[key]
+    name = cell_name(key)
+    steps = load_steps(STIMULI / r["stimulus"])
+    bad, n, rep = compare(name, subckt_ports(netlist, name), netlist, verilog, r["inputs"], r["outputs"],
+                          steps, corner_name, work)
+    if n < 40:
+        bad.append(f"only {n} values compared: the stimulus is too short to prove the modes")
+    return bad, rep
+
+
 def simulate(key, netlist: Path, verilog: Path, corner_name: str, work: Path, vgnd_off=False):
     """Returns (mismatches, report lines)."""
     require("ngspice")
     work = Path(work).resolve()
     if not RECIPES[key].get("outputs"):
         return leakage(key, Path(netlist).resolve(), corner_name, work)
+    if RECIPES[key].get("stimulus"):
+        return sequential(key, Path(netlist).resolve(), verilog, corner_name, work)
     walk, exp = expected(key, verilog, work)
     text, vdd = deck(key, Path(netlist).resolve(), corner_name, walk, vgnd_off)
     tag = corner_name + ("_vgndoff" if vgnd_off else "")

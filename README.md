@@ -96,7 +96,7 @@ transition, against the Verilog model run by iverilog on the same stimulus; tie 
 run a second time with VGND pulled to VPWR (footer off).
 
 Stage wall times of `make test` on this 8-core machine (printed at the end of every run):
-drc 22.4 s, lvs 4.3 s, sim 31.4 s, views 5.6 s; the whole `make test` 55 s (with the pre-layout
+drc 22.4 s, lvs 4.3 s, sim 31.4 s, views 5.6 s; the whole `make test` 55 s (100 s with layout searches running beside it) (with the pre-layout
 flop benches and the damage tests), `make` from a fresh clone about 21 s (venv install).
 
 `zipret7t__c12gen_1` (C1 = SAVE + SE, C2 = SE*bclk + NSE*SAVE, and their complements) is the first
