@@ -35,7 +35,8 @@ def _lvs_and_sim(key, view, tag):
     return ok, final, bad
 
 
-@pytest.mark.parametrize("key,layer", [("inv_1", "li1"), ("buf_4", "li1"), ("buf_4", "poly")])
+@pytest.mark.parametrize("key,layer", [("inv_1", "li1"), ("buf_4", "li1"), ("buf_4", "poly"),
+                                       ("c12gen_1", "li1")])
 def test_spacing_below_rule_is_caught_by_both_drcs(key, layer):
     v, what = damage.spacing_cut(key, layer)
     d = OUT / f"space_{key}_{layer}"
@@ -53,6 +54,8 @@ def test_spacing_below_rule_is_caught_by_both_drcs(key, layer):
 @pytest.mark.parametrize("key,make", [
     ("inv_1", lambda: damage.contact_removed("inv_1", "A")),   # the only contact of a node
     ("buf_2", lambda: damage.node_cut("buf_2", "n1")),         # an inner node cut
+    ("c12gen_1", lambda: damage.node_cut("c12gen_1", "NSE")),  # inner node of a schematic-driven cell
+    ("c12gen_1", lambda: damage.inputs_swapped("c12gen_1", "SE", "SAVE")),  # asymmetric inputs swapped
 ])
 def test_broken_connection_is_caught_by_lvs_and_sim(key, make):
     v, what = make()

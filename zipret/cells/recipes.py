@@ -45,7 +45,19 @@ RECIPES["c12gen_1"] = dict(
     # driven with the footer off. Complements come out for the transmission gates.
     kind="logic", netlist="c12gen_1", inputs=["CLK", "SE", "SAVE"], outputs=["C1", "C1N", "C2", "C2N"],
     function="C1 = SAVE | SE; C2 = SE & CLK | !SE & SAVE", always_on=True,
-    placement=[(2, 0.3), (3, 0.3)])
+    placement=[(3, 0.3), (2, 0.3)])
+
+
+# The first-release flops (cells/flops.py, flops.md). A flop joins the library once a placement of
+# it routes (its `placement` list is not empty); `python -m zipret.cells.search` looks for one.
+FLOPS = {
+    "bpsdrff_1": dict(kind="logic", netlist="bpsdrff_1", inputs=["CLK", "D", "RESTORE", "SAVE", "SE", "SI"],
+                      outputs=["Q", "SQ"], kagnd=True, model="flops.v", stimulus="bpsdrff_modes.stim",
+                      placement=[]),
+    "sdrff_1": dict(kind="logic", netlist="sdrff_1", inputs=["CLK", "D", "RESTORE", "SAVE", "SE", "SI"],
+                    outputs=["Q"], kagnd=True, model="flops.v", stimulus="sdrff_modes.stim", placement=[]),
+}
+RECIPES.update({k: v for k, v in FLOPS.items() if v["placement"]})
 
 
 def cell_name(key: str) -> str:

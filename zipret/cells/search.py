@@ -12,12 +12,14 @@ from ..placement.rows import anneal, breaks, columns, density, expand
 from ..routing.channel import Router, RouteError
 from ..tech import template as T
 from .pairing import units
-from .recipes import RECIPES
+from .recipes import FLOPS, RECIPES
+
+CANDIDATES = {**RECIPES, **FLOPS}
 
 
 def attempt(job):
     key, seed, spread = job
-    r = RECIPES[key]
+    r = CANDIDATES[key]
     seq = anneal(expand(units(r["netlist"])), seed)
     cols = columns(seq, True, spread)
     w = round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3)
@@ -44,7 +46,7 @@ def main(argv=None):
     ap.add_argument("--spreads", default="0.14,0.3")
     ap.add_argument("-j", type=int, default=4)
     a = ap.parse_args(argv)
-    if a.cell not in RECIPES or "netlist" not in RECIPES[a.cell]:
+    if a.cell not in CANDIDATES or "netlist" not in CANDIDATES[a.cell]:
         ap.error(f"{a.cell!r} is not a schematic-driven cell")
     jobs = [(a.cell, s, float(sp)) for s in _range(a.seeds) for sp in a.spreads.split(",")]
     with ProcessPoolExecutor(a.j) as ex:

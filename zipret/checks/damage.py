@@ -20,8 +20,9 @@ def spacing_cut(key: str, layer: str = "li1") -> tuple[CellView, str]:
                 continue
             d = a.dist(b)
             dx = b.x0 - a.x1
-            near = d - rule < 0.08          # a real near-rule pair, not a far gap
-            if 0 < d and near and abs(dx - d) < 1e-9 and (best is None or d < best[0]):
+            # the closest facing pair (side by side, overlapping in y): its gap is what gets cut
+            if 0 < d and abs(dx - d) < 1e-9 and min(a.y1, b.y1) - max(a.y0, b.y0) > 0.1 \
+                    and (best is None or d < best[0]):
                 best = (d, a, b)
     if best is None:
         raise ValueError(f"{key}: no facing different-net pair on {layer}")
@@ -72,3 +73,12 @@ def lef_pin_moved(lef_text: str, cell: str, pin: str, dx: float = 0.46) -> str:
             line = line[:line.index("RECT")] + f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;"
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def inputs_swapped(key: str, a: str, b: str) -> tuple[CellView, str]:
+    """Swap two input pins of the layout (labels and pin shapes), as a mis-wired copy would."""
+    v = copy.deepcopy(build(key))
+    if a not in v.pins or b not in v.pins:
+        raise ValueError(f"{key}: no pins {a} and {b}")
+    v.pins[a], v.pins[b] = v.pins[b], v.pins[a]
+    return v, f"pins {a} and {b} swapped"

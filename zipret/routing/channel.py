@@ -18,7 +18,7 @@ RAILS = {"VGND": "n", "KAGND": "n", "VPWR": "p"}
 SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE, "met2": R.M2_SPACE,
          "via": 0.17, "mcon": R.MCON_SPACE}     # via.2
 MID = T.MID
-NEGOTIATE_ROUNDS = 12
+NEGOTIATE_ROUNDS = 6
 
 
 class RouteError(RuntimeError):
@@ -209,7 +209,9 @@ class Router:
                   rect("licon", x - 0.085, MID - 0.085, x + 0.085, MID + 0.085, net),
                   rect("li1", x - 0.17, MID - 0.085, x + 0.17, MID + 0.085, net)]
             through = (j, "t") in self.strips and self.strips[(j, "t")].net == net
-            out.append((0 if through else 1, sh))
+            # then the gate's own column: a pad over a contact column takes the met1 way out of
+            # that column's strips
+            out.append((0 if through else 1 if cols[j].kind == "g" else 2, sh))
         out.sort(key=lambda t: t[0])
         return [sh for _, sh in out]
 
@@ -340,6 +342,8 @@ class Router:
                     return price if self.clash(sh, skip=others) else 0.0
                 tree = route_net(self, n, self.islands(n), rect, soft=soft, fixed=fixed)
                 if not tree:
+                    if self.VERBOSE:
+                        print(f"negotiation: {n} has no route even through the others' metal", flush=True)
                     del self.shapes[mark:]
                     self.failed[n] = self.failed.get(n, 0) + 1
                     return False

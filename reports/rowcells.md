@@ -18,4 +18,4 @@
 
 Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): Magic 0, KLayout 0 errors.
 
-Step wall times (s): drc 36.6, lvs 5.0, sim 58.9, views 11.1
+Step wall times (s): drc 20.1, lvs 2.7, sim 38.5, views 3.8
