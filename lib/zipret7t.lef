@@ -857,6 +857,7 @@ MACRO zipret7t__c12gen_1
       LAYER li1 ;
         RECT 10.135 0.950 10.475 1.120 ;
         RECT 12.795 0.950 13.135 1.120 ;
+        RECT 12.880 0.765 13.050 1.120 ;
     END
   END SAVE
   PIN C1
@@ -872,10 +873,10 @@ MACRO zipret7t__c12gen_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.255 1.105 11.425 2.015 ;
         RECT 11.255 1.345 11.425 2.015 ;
         RECT 12.325 0.380 12.495 0.710 ;
         RECT 13.905 0.950 14.245 1.120 ;
+        RECT 13.990 0.950 14.160 1.275 ;
     END
   END C1N
   PIN C2
@@ -893,6 +894,7 @@ MACRO zipret7t__c12gen_1
       LAYER li1 ;
         RECT 4.975 0.330 5.145 0.660 ;
         RECT 5.925 0.950 6.265 1.120 ;
+        RECT 6.010 0.765 6.180 1.120 ;
         RECT 9.185 0.330 9.355 2.015 ;
     END
   END C2N
@@ -906,31 +908,26 @@ MACRO zipret7t__c12gen_1
         RECT 1.680 0.875 1.940 1.195 ;
         RECT 1.740 0.965 1.880 1.105 ;
         RECT 1.810 0.965 2.325 1.105 ;
-        RECT 10.235 0.780 10.375 0.920 ;
-        RECT 10.305 0.780 10.820 0.920 ;
-        RECT 10.750 0.780 10.890 0.920 ;
-        RECT 10.820 0.780 11.340 0.920 ;
-        RECT 11.270 0.780 11.410 0.920 ;
-        RECT 11.340 0.780 11.855 0.920 ;
+        RECT 10.175 1.370 10.435 1.690 ;
+        RECT 10.235 0.965 10.375 1.105 ;
+        RECT 10.235 1.460 10.375 1.600 ;
+        RECT 10.305 0.965 10.820 1.105 ;
+        RECT 10.305 1.460 10.820 1.600 ;
+        RECT 10.750 0.965 10.890 1.105 ;
+        RECT 10.750 1.460 10.890 1.600 ;
+        RECT 10.820 0.965 11.340 1.105 ;
+        RECT 10.820 1.460 11.340 1.600 ;
+        RECT 11.270 0.965 11.410 1.105 ;
+        RECT 11.270 1.460 11.410 1.600 ;
+        RECT 11.340 0.965 11.855 1.105 ;
+        RECT 11.340 1.460 11.855 1.600 ;
         RECT 11.725 0.875 11.985 1.195 ;
-        RECT 11.785 0.780 11.925 0.920 ;
-        RECT 11.785 0.850 11.925 1.035 ;
         RECT 11.785 0.965 11.925 1.105 ;
-        RECT 12.280 0.875 12.540 1.195 ;
-        RECT 12.280 1.710 12.540 2.030 ;
-        RECT 12.340 0.965 12.480 1.105 ;
-        RECT 12.340 1.035 12.480 1.190 ;
-        RECT 12.340 1.120 12.480 1.260 ;
-        RECT 12.340 1.190 12.480 1.530 ;
+        RECT 11.785 1.460 11.925 1.600 ;
+        RECT 11.855 1.460 12.410 1.600 ;
         RECT 12.340 1.460 12.480 1.600 ;
-        RECT 12.340 1.530 12.480 1.870 ;
-        RECT 12.340 1.800 12.480 1.940 ;
-        RECT 12.835 0.875 13.095 1.195 ;
+        RECT 12.410 1.460 12.965 1.600 ;
         RECT 12.835 1.370 13.095 1.690 ;
-        RECT 12.895 0.965 13.035 1.105 ;
-        RECT 12.895 1.035 13.035 1.190 ;
-        RECT 12.895 1.120 13.035 1.260 ;
-        RECT 12.895 1.190 13.035 1.530 ;
         RECT 12.895 1.460 13.035 1.600 ;
         RECT 2.255 0.965 2.395 1.105 ;
         RECT 2.325 0.965 2.880 1.105 ;
@@ -945,25 +942,38 @@ MACRO zipret7t__c12gen_1
         RECT 5.060 0.965 5.580 1.105 ;
         RECT 5.510 0.965 5.650 1.105 ;
         RECT 5.580 0.965 6.095 1.105 ;
+        RECT 5.965 1.370 6.225 1.690 ;
         RECT 6.025 0.965 6.165 1.105 ;
+        RECT 6.025 1.460 6.165 1.600 ;
         RECT 6.095 0.965 6.650 1.105 ;
+        RECT 6.095 1.460 6.650 1.600 ;
         RECT 6.580 0.965 6.720 1.105 ;
+        RECT 6.580 1.460 6.720 1.600 ;
         RECT 6.650 0.965 7.205 1.105 ;
+        RECT 6.650 1.460 7.205 1.600 ;
         RECT 7.075 0.875 7.335 1.195 ;
         RECT 7.135 0.965 7.275 1.105 ;
+        RECT 7.135 1.460 7.275 1.600 ;
         RECT 7.205 0.965 7.720 1.105 ;
+        RECT 7.205 1.460 7.720 1.600 ;
         RECT 7.650 0.965 7.790 1.105 ;
+        RECT 7.650 1.460 7.790 1.600 ;
         RECT 7.720 0.965 8.240 1.105 ;
+        RECT 7.720 1.460 8.240 1.600 ;
         RECT 8.170 0.965 8.310 1.105 ;
+        RECT 8.170 1.460 8.310 1.600 ;
         RECT 8.240 0.965 8.755 1.105 ;
+        RECT 8.240 1.460 8.755 1.600 ;
         RECT 8.685 0.965 8.825 1.105 ;
+        RECT 8.685 1.460 8.825 1.600 ;
         RECT 8.755 0.965 9.270 1.105 ;
-        RECT 9.200 0.780 9.340 0.920 ;
-        RECT 9.200 0.850 9.340 1.035 ;
+        RECT 8.755 1.460 9.270 1.600 ;
+        RECT 9.140 1.370 9.400 1.690 ;
         RECT 9.200 0.965 9.340 1.105 ;
-        RECT 9.270 0.780 9.790 0.920 ;
-        RECT 9.720 0.780 9.860 0.920 ;
-        RECT 9.790 0.780 10.305 0.920 ;
+        RECT 9.200 1.460 9.340 1.600 ;
+        RECT 9.270 0.965 9.790 1.105 ;
+        RECT 9.720 0.965 9.860 1.105 ;
+        RECT 9.790 0.965 10.305 1.105 ;
     END
   END KAGND
   PIN VGND
@@ -1011,6 +1021,7 @@ MACRO zipret7t__c12gen_1
       RECT 13.435 0.380 13.605 0.710 ;
       RECT 13.435 1.345 13.605 2.465 ;
       RECT 2.155 0.950 2.495 1.120 ;
+      RECT 2.240 0.950 2.410 1.275 ;
       RECT 2.795 0.330 2.965 0.660 ;
       RECT 2.795 1.345 2.965 2.465 ;
       RECT 3.265 0.950 3.605 1.120 ;
@@ -1046,6 +1057,7 @@ MACRO zipret7t__c12gen_1
       RECT 1.740 0.965 1.880 1.105 ;
       RECT 1.740 1.460 1.880 1.600 ;
       RECT 1.810 1.460 2.325 1.600 ;
+      RECT 10.145 1.400 10.465 1.660 ;
       RECT 10.160 0.920 10.450 1.150 ;
       RECT 10.235 0.965 10.375 1.105 ;
       RECT 10.235 1.035 10.375 1.190 ;
@@ -1053,62 +1065,57 @@ MACRO zipret7t__c12gen_1
       RECT 10.235 1.190 10.375 1.530 ;
       RECT 10.235 1.460 10.375 1.600 ;
       RECT 10.235 1.800 10.375 1.940 ;
-      RECT 10.305 1.460 10.820 1.600 ;
       RECT 10.305 1.800 10.820 1.940 ;
       RECT 10.660 0.380 10.980 0.640 ;
       RECT 10.675 1.755 10.965 1.985 ;
-      RECT 10.750 1.460 10.890 1.600 ;
       RECT 10.750 1.800 10.890 1.940 ;
-      RECT 10.820 1.460 11.340 1.600 ;
-      RECT 11.195 1.075 11.485 1.305 ;
-      RECT 11.270 0.440 11.410 0.580 ;
-      RECT 11.270 0.510 11.410 0.850 ;
-      RECT 11.270 0.780 11.410 0.920 ;
-      RECT 11.270 0.850 11.410 1.035 ;
-      RECT 11.270 0.965 11.410 1.105 ;
-      RECT 11.270 1.035 11.410 1.190 ;
-      RECT 11.270 1.120 11.410 1.260 ;
+      RECT 11.195 1.415 11.485 1.645 ;
       RECT 11.270 1.460 11.410 1.600 ;
-      RECT 11.340 0.440 11.855 0.580 ;
       RECT 11.340 1.460 11.855 1.600 ;
       RECT 11.695 0.905 12.015 1.165 ;
       RECT 11.710 0.920 12.000 1.150 ;
-      RECT 11.785 0.440 11.925 0.580 ;
       RECT 11.785 1.460 11.925 1.600 ;
-      RECT 11.855 0.440 12.410 0.580 ;
       RECT 11.855 1.460 12.410 1.600 ;
-      RECT 12.250 0.905 12.570 1.165 ;
-      RECT 12.250 1.740 12.570 2.000 ;
       RECT 12.265 0.395 12.555 0.625 ;
       RECT 12.340 0.440 12.480 0.580 ;
       RECT 12.340 0.510 12.480 0.850 ;
       RECT 12.340 0.780 12.480 0.920 ;
       RECT 12.340 0.850 12.480 1.035 ;
       RECT 12.340 0.965 12.480 1.105 ;
+      RECT 12.340 1.035 12.480 1.190 ;
+      RECT 12.340 1.120 12.480 1.260 ;
+      RECT 12.340 1.190 12.480 1.530 ;
       RECT 12.340 1.460 12.480 1.600 ;
-      RECT 12.340 1.800 12.480 1.940 ;
-      RECT 12.410 1.460 12.965 1.600 ;
-      RECT 12.410 1.800 12.965 1.940 ;
-      RECT 12.805 0.905 13.125 1.165 ;
+      RECT 12.410 1.120 12.965 1.260 ;
       RECT 12.805 1.400 13.125 1.660 ;
-      RECT 12.820 0.920 13.110 1.150 ;
+      RECT 12.820 0.735 13.110 0.965 ;
+      RECT 12.895 0.780 13.035 0.920 ;
+      RECT 12.895 1.120 13.035 1.260 ;
       RECT 12.895 1.460 13.035 1.600 ;
-      RECT 12.895 1.800 13.035 1.940 ;
-      RECT 12.965 1.800 13.520 1.940 ;
+      RECT 12.965 0.780 13.520 0.920 ;
+      RECT 12.965 1.120 13.520 1.260 ;
+      RECT 12.965 1.460 13.520 1.600 ;
       RECT 13.360 0.380 13.680 0.640 ;
+      RECT 13.450 0.780 13.590 0.920 ;
       RECT 13.450 1.120 13.590 1.260 ;
-      RECT 13.450 1.190 13.590 1.530 ;
       RECT 13.450 1.460 13.590 1.600 ;
-      RECT 13.450 1.530 13.590 1.870 ;
-      RECT 13.450 1.800 13.590 1.940 ;
+      RECT 13.520 0.780 14.075 0.920 ;
       RECT 13.520 1.120 14.075 1.260 ;
-      RECT 13.930 0.920 14.220 1.150 ;
-      RECT 14.005 0.965 14.145 1.105 ;
-      RECT 14.005 1.035 14.145 1.190 ;
+      RECT 13.520 1.460 14.075 1.600 ;
+      RECT 13.930 1.075 14.220 1.305 ;
+      RECT 14.005 0.780 14.145 0.920 ;
       RECT 14.005 1.120 14.145 1.260 ;
-      RECT 2.180 0.920 2.470 1.150 ;
-      RECT 2.255 0.965 2.395 1.105 ;
-      RECT 2.255 1.035 2.395 1.190 ;
+      RECT 14.005 1.460 14.145 1.600 ;
+      RECT 14.075 0.780 14.590 0.920 ;
+      RECT 14.075 1.460 14.590 1.600 ;
+      RECT 14.520 0.780 14.660 0.920 ;
+      RECT 14.520 0.850 14.660 1.035 ;
+      RECT 14.520 0.965 14.660 1.105 ;
+      RECT 14.520 1.035 14.660 1.190 ;
+      RECT 14.520 1.120 14.660 1.260 ;
+      RECT 14.520 1.190 14.660 1.530 ;
+      RECT 14.520 1.460 14.660 1.600 ;
+      RECT 2.180 1.075 2.470 1.305 ;
       RECT 2.255 1.120 2.395 1.260 ;
       RECT 2.255 1.190 2.395 1.530 ;
       RECT 2.255 1.460 2.395 1.600 ;
@@ -1135,7 +1142,8 @@ MACRO zipret7t__c12gen_1
       RECT 5.510 1.800 5.650 1.940 ;
       RECT 5.580 0.780 6.095 0.920 ;
       RECT 5.580 1.800 6.095 1.940 ;
-      RECT 5.950 0.920 6.240 1.150 ;
+      RECT 5.935 1.400 6.255 1.660 ;
+      RECT 5.950 0.735 6.240 0.965 ;
       RECT 6.025 0.780 6.165 0.920 ;
       RECT 6.025 0.850 6.165 1.035 ;
       RECT 6.025 0.965 6.165 1.105 ;
@@ -1144,40 +1152,29 @@ MACRO zipret7t__c12gen_1
       RECT 6.025 1.190 6.165 1.530 ;
       RECT 6.025 1.460 6.165 1.600 ;
       RECT 6.025 1.800 6.165 1.940 ;
-      RECT 6.095 1.460 6.650 1.600 ;
       RECT 6.095 1.800 6.650 1.940 ;
       RECT 6.490 0.380 6.810 0.640 ;
-      RECT 6.580 1.460 6.720 1.600 ;
       RECT 6.580 1.800 6.720 1.940 ;
-      RECT 6.650 1.460 7.205 1.600 ;
       RECT 6.650 1.800 7.205 1.940 ;
       RECT 7.045 0.905 7.365 1.165 ;
       RECT 7.060 0.920 7.350 1.150 ;
-      RECT 7.135 1.460 7.275 1.600 ;
       RECT 7.135 1.800 7.275 1.940 ;
-      RECT 7.205 1.460 7.720 1.600 ;
       RECT 7.205 1.800 7.720 1.940 ;
-      RECT 7.650 1.460 7.790 1.600 ;
       RECT 7.650 1.800 7.790 1.940 ;
-      RECT 7.720 1.460 8.240 1.600 ;
       RECT 7.720 1.800 8.240 1.940 ;
       RECT 8.095 0.395 8.385 0.625 ;
       RECT 8.095 1.755 8.385 1.985 ;
       RECT 8.170 0.440 8.310 0.580 ;
-      RECT 8.170 1.460 8.310 1.600 ;
       RECT 8.170 1.800 8.310 1.940 ;
       RECT 8.240 0.440 8.755 0.580 ;
-      RECT 8.240 1.460 8.755 1.600 ;
       RECT 8.240 1.800 8.755 1.940 ;
       RECT 8.685 0.440 8.825 0.580 ;
-      RECT 8.685 1.460 8.825 1.600 ;
       RECT 8.685 1.800 8.825 1.940 ;
       RECT 8.755 0.440 9.270 0.580 ;
-      RECT 8.755 1.460 9.270 1.600 ;
       RECT 8.755 1.800 9.270 1.940 ;
+      RECT 9.110 1.400 9.430 1.660 ;
       RECT 9.125 1.415 9.415 1.645 ;
       RECT 9.200 0.440 9.340 0.580 ;
-      RECT 9.200 1.460 9.340 1.600 ;
       RECT 9.200 1.800 9.340 1.940 ;
       RECT 9.270 0.440 9.790 0.580 ;
       RECT 9.270 1.800 9.790 1.940 ;

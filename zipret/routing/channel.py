@@ -18,7 +18,7 @@ RAILS = {"VGND": "n", "KAGND": "n", "VPWR": "p"}
 SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE, "met2": R.M2_SPACE,
          "via": 0.17, "mcon": R.MCON_SPACE}     # via.2
 MID = T.MID
-NEGOTIATE_ROUNDS = 6
+NEGOTIATE_ROUNDS = 20
 
 
 class RouteError(RuntimeError):

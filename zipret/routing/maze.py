@@ -85,6 +85,11 @@ def access(comp, rect=None):
                 grow[(xc, li)] = [rect("li1", s.x0, s.y0, s.x1, y + 0.085, s.net)]
             elif rect and narrow and li not in (MID_ROW,) and s.y0 - 0.35 < y - 0.085 < s.y0 and s.y0 > T.MID:
                 grow[(xc, li)] = [rect("li1", s.x0, y - 0.085, s.x1, s.y1, s.net)]
+        # a gate pad in the channel: its met1 landing at MID blocks the tracks on both sides;
+        # grown up or down to the next track (rows 2 and 4) it blocks one of them only
+        if rect and s.y0 >= T.MID - 0.09 and s.y1 <= T.MID + 0.09 and s.x1 - s.x0 <= 0.35:
+            for li, (y0, y1) in ((2, (LEVELS[2] - 0.085, s.y1)), (4, (s.y0, LEVELS[4] + 0.085))):
+                grow[(xc, li)] = [rect("li1", xc - 0.085, y0, xc + 0.085, y1, s.net)]
     if rect is None:
         return pts
     return pts + [p for p in grow if p not in pts], grow

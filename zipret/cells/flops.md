@@ -2,8 +2,20 @@
 
 Status: transistor-level schematics and behavioural models are written and proven pre-layout
 (ngspice on the schematic against the iverilog model, tests/test_flops_prelayout.py). Their layout
-is not generated yet: the channel router cannot yet contact the split gates of transmission gates
-(one gate-contact row in the 2.38 um template), see the note on issue 3.
+does not route yet, so they are not in the library (`recipes.FLOPS`, empty `placement`); the C1/C2
+generator, laid out from its netlist by the same path, is (`zipret7t__c12gen_1`, 15.18 um).
+
+What the layout path does and where it stops (measured 2026-12-16, `python -m zipret.cells.search`):
+- Pairing by gate net, then annealing (partner swaps on a gate net, one-row bridged breaks, VT
+  changes only at p-row breaks): bpsdrff_1 20-23 breaks, worst cut 8 nets; sdrff_1 13-16 breaks,
+  worst cut 6 (c12gen_1: 5 breaks, cut 4).
+- Routing: seeds 1-12 x spread 0.14-0.8 um, whole cell and cut into slices of 4-16 pairs: none
+  routes. The rip-up rounds fail on the mux (D, SI, SE, NSE, mi), the keepers' stack nodes and the
+  clocks; the negotiated-congestion fallback plateaus at 11-28 nets in conflict over 40 rounds
+  (sdrff_1 12-21, bpsdrff_1 19-28), nearly all met1 wire against wire beside the pin access
+  points (n strips reach met1 on track 0.51, p strips on 1.53, gate pads in the channel).
+- Split gates (n and p of one column on different nets) cannot be contacted in this template (one
+  gate-contact row), so every transmission gate costs at least two wires.
 
 ## zipret7t__bpsdrff_1 (66 transistors; the paper's Fig. 1 has 68)
 
