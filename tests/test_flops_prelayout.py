@@ -49,7 +49,7 @@ def test_d_and_si_swapped_fails():
 def test_device_counts():
     # the paper's BPS-DRFF has 68 transistors and its reference 52 (see cells/flops.md)
     assert device_count("bpsdrff_1") == 66
-    assert device_count("sdrff_1") == 46
+    assert device_count("sdrff_1") == 58
     assert device_count("c12gen_1") == 22
 
 

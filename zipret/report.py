@@ -9,7 +9,8 @@ from .checks.tools import PDK
 
 HD = {"inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "buf_2": "buf_2", "buf_4": "buf_4",
       "aobuf_2": "lpflow_clkbufkapwr_2", "tiehi_1": "conb_1", "tielo_1": "conb_1",
-      "tap_1": "tapvpwrvgnd_1", "fill_1": "fill_1", "fill_2": "fill_2", "fill_4": "fill_4"}
+      "tap_1": "tapvpwrvgnd_1", "fill_1": "fill_1", "fill_2": "fill_2", "fill_4": "fill_4",
+      "sdrff_1": "sdfxtp_1", "bpsdrff_1": "sdfxtp_1"}
 
 
 def hd_sizes():

@@ -65,6 +65,20 @@ def aoi22(name, a1, a2, b1, b2, y, gnd, wn=0.52, wp=0.79, p=P):
             f"X{name}_pb2 {y} {b2} {name}_pm VPB {p} w={wp} l={L}"]
 
 
+def aoi(name, terms, y, gnd, wn=WN, wp=WP, p=P):
+    """y = !(t1 + t2 + ...), each term an AND of its inputs: n stacks in parallel to gnd, p groups
+    (each the term's inputs in parallel) in series from VPWR. Every input has its n and p on one
+    gate net, so the stage pairs into columns without a wire between its halves."""
+    lines = []
+    for k, t in enumerate(terms):
+        nodes = [y] + [f"{name}_n{k}{j}" for j in range(1, len(t))] + [gnd]
+        lines += [f"X{name}_n{k}{j} {nodes[j]} {a} {nodes[j + 1]} VNB {N} w={wn} l={L}" for j, a in enumerate(t)]
+    rails = ["VPWR"] + [f"{name}_p{k}" for k in range(1, len(terms))] + [y]
+    for k, t in enumerate(terms):
+        lines += [f"X{name}_p{k}{j} {rails[k + 1]} {a} {rails[k]} VPB {p} w={wp} l={L}" for j, a in enumerate(t)]
+    return lines
+
+
 def c12gen_body(gnd="KAGND", clk_p=P):
     """C1 = SAVE + SE; C2 = SE*bclk + NSE*SAVE, bclk in phase with CLK (the secondary latches'
     clock). Always-on: every pull-down to KAGND, HVT pull-ups (not on the data path). clk_p: the
@@ -106,7 +120,29 @@ def bpsdrff_body():
 
 def sdrff_body():
     """Reference: D/SI mux into a master-slave flop; a balloon latch on the always-on ground takes
-    the slave's state on SAVE and writes it back into the master on RESTORE."""
+    the slave's state on SAVE and writes it back into the master on RESTORE. Every stage is a
+    static AND-OR-INVERT gate (latches as AOI + feedback inverter), see flops.md."""
+    sw, ao = "VGND", "KAGND"
+    lines = inv("ise", "SE", "NSE", sw) + inv("ick1", "CLK", "nclk", sw, 0.52, 0.79) \
+        + inv("ick2", "nclk", "bclk", sw, 0.52, 0.79)
+    lines += inv("isv", "SAVE", "SN", ao, p=PH) + inv("irs", "RESTORE", "RN", ao, p=PH)
+    lines += ["* scan mux: dn = !(D NSE + SI SE)"]
+    lines += aoi("mx", [["D", "NSE"], ["SI", "SE"]], "dn", sw)
+    lines += ["* master: m = !(nclk RN dn + CLK RN mb + RESTORE bp); transparent while CLK = 0, its hold"]
+    lines += ["* term on the raw CLK overlaps nclk at the latching edge; RESTORE overrides both"]
+    lines += aoi("ml", [["nclk", "RN", "dn"], ["CLK", "RN", "mb"], ["RESTORE", "bp"]], "m", sw)
+    lines += inv("mi", "m", "mb", sw)
+    lines += ["* slave (node names differ from SN in more than case: SPICE folds case)"]
+    lines += ["* slave: ss = !(bclk m + nclk ssb); transparent while CLK = 1 (bclk falls after nclk rises)"]
+    lines += aoi("sl", [["bclk", "m"], ["nclk", "ssb"]], "ss", sw)
+    lines += inv("si", "ss", "ssb", sw) + inv("iq", "ss", "Q", sw, 0.52, 0.79)
+    lines += ["* balloon latch (always-on, HVT pull-ups): b = !(SAVE ss + SN bp) holds the state; bp = !b"]
+    lines += aoi("bl", [["SAVE", "ss"], ["SN", "bp"]], "b", ao, p=PH)
+    return lines + inv("bi", "b", "bp", ao, p=PH)
+
+
+def sdrff_body_tg():
+    """The first (transmission-gate) reference, kept for comparison: it does not route in the row."""
     sw, ao = "VGND", "KAGND"
     lines = inv("ise", "SE", "NSE", sw) + inv("ick1", "CLK", "nclk", sw, 0.52, 0.79) \
         + inv("ick2", "nclk", "bclk", sw, 0.52, 0.79)

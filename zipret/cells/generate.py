@@ -1,4 +1,6 @@
 """Generators: recipe -> gdstk cell (and the pin geometry the LEF writer needs)."""
+import copy
+import os
 from dataclasses import dataclass, field
 
 import gdstk
@@ -175,11 +177,42 @@ def _finish(key, w, shapes, seq):
     return CellView(name, round(w, 3), shapes, pins, seq)
 
 
+def _source_digest() -> str:
+    """Hash of the generator's own source: a cached layout is reused only while nothing that made
+    it has changed."""
+    import hashlib
+    from pathlib import Path
+    h = hashlib.sha256()
+    root = Path(__file__).resolve().parents[1]
+    for f in sorted(root.rglob("*.py")) + sorted(root.rglob("*.v")):
+        h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
+_MEMO = {}
+
+
 def build(key) -> CellView:
+    """The cell's layout. Large cells take a while to route, so a build is kept in memory and in
+    build/cache (keyed by the source digest): every check in a run sees the same, fresh layout."""
+    import pickle
+    from pathlib import Path
     if key not in RECIPES:
         raise KeyError(f"unknown cell {key!r}; known: {', '.join(RECIPES)}")
-    kind = RECIPES[key]["kind"]
-    return {"logic": logic, "tap": tap, "fill": fill}[kind](key)
+    if key in _MEMO:
+        return copy.deepcopy(_MEMO[key])
+    cache = Path("build/cache") / f"{key}-{_source_digest()}.pkl"
+    if cache.exists():
+        view = pickle.loads(cache.read_bytes())
+    else:
+        kind = RECIPES[key]["kind"]
+        view = {"logic": logic, "tap": tap, "fill": fill}[kind](key)
+        cache.parent.mkdir(parents=True, exist_ok=True)
+        tmp = cache.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_bytes(pickle.dumps(view))
+        tmp.replace(cache)
+    _MEMO[key] = view
+    return copy.deepcopy(view)
 
 
 PIN_LAYER = {"li1": L.LI1_PIN, "met1": L.MET1_PIN, "met2": L.MET2_PIN, "nwell": L.NWELL_PIN, "pwell": L.PWELL_PIN}

@@ -61,12 +61,23 @@ Choices the paper leaves open, and why:
   on the always-on, non-critical gates; the D-to-Q path (mux, T1, im, T2, T3, if, iq) is regular VT.
 - 66 rather than 68 devices: the scan mux is two transmission gates and NSE is shared with C2.
 
-## zipret7t__sdrff_1 (46 transistors; the paper's reference has 52)
+## zipret7t__sdrff_1 (58 transistors; the paper's reference has 52)
 
-D/SI transmission-gate mux into a master-slave flop (same main latch as above, slave switch Ts on
-CLK = 1, slave keeper `kf`), and a balloon latch (`Tb`, `ib`, `kb`) on KAGND that takes the slave's
-state while SAVE = 1 and writes it back into the main latch (T5, with T4 cutting the feedback) while
-RESTORE = 1. Clock, SE and slave on VGND; SAVE/RESTORE buffers and balloon always-on.
+Conventional mux-scan retention flop, built from static AND-OR-INVERT stages so that every input's
+nfet and pfet share one gate net (the one-row placement pairs them with no wire between the halves;
+the first, transmission-gate version of 46 devices did not route in the 2.38 um row):
+- `mx`: dn = !(D NSE + SI SE), the scan mux.
+- `ml` + `mi`: master latch m = !(nclk RN dn + CLK RN mb + RESTORE bp). Transparent while CLK = 0;
+  its hold term takes the raw CLK, which rises before nclk falls, so the two terms overlap at the
+  latching edge (no glitch on m). RESTORE (RN = !RESTORE cuts both other terms) writes the balloon's
+  value back.
+- `sl` + `si`: slave latch ss = !(bclk m + nclk ssb), transparent while CLK = 1; bclk falls after
+  nclk rises, so the terms overlap at its latching (falling) edge. `iq`: Q = !ss.
+- `bl` + `bi` (always-on, KAGND, HVT pull-ups): balloon latch b = !(SAVE ss + SN bp) takes the
+  state while SAVE = 1 and holds it with the footer off; with SAVE = 0 its input term is cut, so a
+  floating ss cannot disturb it.
+- Clock, SE and the two latches on VGND; SAVE/RESTORE buffers and the balloon always-on. Node names
+  never differ from a pin name by case only (SPICE folds case: a slave node `sn` once shorted SN).
 
 ## Proof (pre-layout, this session)
 `tests/cases/*_modes.stim`: functional, shift (Q must not move in BPS-DRFF), capture (SE falls and
