@@ -21,11 +21,15 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, and the kit in `$PDK_R
 
 - Row cells (issue 2): all 12 generated, DRC/LVS clean, extracted netlists match their models.
 - Flops (issue 3): `zipret/cells/flops.py` holds the hand-written BPS-DRFF (66 transistors),
-  mux-scan retention reference (46) and C1/C2 generator (22) schematics, `zipret/cells/flops.v`
-  their latch-level models; `make test` proves the schematics against the models in every mode at
-  tt and ss, and that the must-fail variants (D/SI swapped, shadow latch on VGND) fail. Their
-  layout is not generated yet (design notes and what blocks it: `zipret/cells/flops.md`).
-- CI damage catches and the XOR against the kit (issue 7) run on the row cells.
+  mux-scan retention reference (58, static AOI stages) and C1/C2 generator (22) schematics,
+  `zipret/cells/flops.v` their latch-level models; `make test` proves the schematics against the
+  models in every mode at tt and ss, and that the must-fail variants (D/SI swapped, shadow latch on
+  VGND) fail. The C1/C2 generator is laid out from its netlist and signed off (`zipret7t__c12gen_1`);
+  the two flops do not route yet in the 2.38 um row (measured attempts and what blocks them:
+  `zipret/cells/flops.md`; `python -m zipret.cells.search <cell>` repeats the search). They enter
+  the library, its sign-off and the extracted-netlist mode bench as soon as a placement routes.
+- CI damage catches (spacing cut, only contact removed, inner node cut, asymmetric inputs swapped,
+  LEF pin moved) and the XOR against the kit (issue 7) run on the row cells and c12gen_1.
 
 ## Layout of the repository
 
@@ -33,9 +37,9 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, and the kit in `$PDK_R
 |---|---|
 | `zipret/tech` | layers, rules (named constants with the kit's rule names), the row template |
 | `zipret/devices` | nfet_01v8 / pfet_01v8 / pfet_01v8_hvt diffusion rows, width checks and folding |
-| `zipret/placement` | complementary pairs chained into shared-diffusion rows (Euler path) |
-| `zipret/routing` | the channel router (li1 strips, poly/li1 channel) and a maze router on met1 tracks and met2 |
-| `zipret/cells` | recipes (data), generators, hand-written schematics and Verilog models |
+| `zipret/placement` | complementary pairs chained into shared-diffusion rows (Euler path; annealing for large cells) |
+| `zipret/routing` | the channel router (li1 strips, poly/li1 channel) and a maze router on met1 tracks and met2 (rip-up, then negotiated congestion) |
+| `zipret/cells` | recipes (data), generators, hand-written schematics and Verilog models, gate-net pairing of a schematic, placement search |
 | `zipret/checks` | DRC (Magic full, KLayout sky130A_mr), extraction, LVS; Tcl for Magic in `checks/tcl` |
 | `zipret/sim` | extracted-netlist benches, corners |
 | `zipret/views` | LEF (cells, SITE fragment) and OpenROAD tracks |
