@@ -51,3 +51,33 @@ def test_missing_tool_is_named(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(tools.ToolError, match="'magic'"):
         tools.require("magic")
+
+
+@pytest.mark.parametrize("key", [k for k in RECIPES if "netlist" in RECIPES[k]])
+def test_hvtp_policy(key):
+    """hvtp stays 0.19 um inside the cell (neighbours' boxes >= 0.38 apart, hvtp.2) and encloses
+    every gate it covers by 0.18 um on both sides."""
+    v = build(key)
+    boxes = [s for s in v.shapes if s.layer == "hvtp"]
+    assert boxes, f"{key} has hvt pfets but no hvtp"
+    for b in boxes:
+        assert b.x0 >= T.HVTP_INSET - 1e-9 and b.x1 <= v.width - T.HVTP_INSET + 1e-9
+        assert b.y1 <= T.ROW_H - T.HVTP_INSET + 1e-9
+    gates = [s for s in v.shapes if s.layer == "poly" and s.y1 > T.PDIFF_BOT]
+    for g in gates:
+        over = [b for b in boxes if b.x0 < g.x1 and g.x0 < b.x1]
+        if over:
+            b = over[0]
+            assert g.x0 - b.x0 >= 0.18 - 1e-9 and b.x1 - g.x1 >= 0.18 - 1e-9, (key, g)
+
+
+def test_anneal_only_reorders_and_repairs():
+    """The annealer keeps every nfet and every pfet (a partner swap stays on one gate net)."""
+    from zipret.cells.pairing import units
+    from zipret.placement.rows import anneal, expand
+    pairs = expand(units("c12gen_1"))
+    seq = anneal(pairs, 1, steps=3000)
+
+    def devs(ps, row):
+        return sorted((p.gate, tuple(sorted(getattr(p, row)))) for p in ps)
+    assert devs(seq, "n") == devs(pairs, "n") and devs(seq, "p") == devs(pairs, "p")
