@@ -14,6 +14,12 @@ What the layout path does and where it stops (measured 2026-12-16, `python -m zi
   clocks; the negotiated-congestion fallback plateaus at 11-28 nets in conflict over 40 rounds
   (sdrff_1 12-21, bpsdrff_1 19-28), nearly all met1 wire against wire beside the pin access
   points (n strips reach met1 on track 0.51, p strips on 1.53, gate pads in the channel).
+- Static sdrff_1 (58T) placed block by block (mux + clocks | master | slave + Q | balloon, each
+  annealed on its own) and routed slice by slice (each slice's outgoing nets get a via stack to a
+  met2 landing, met2 levels 0.2/0.85/1.87/2.18 um kept for the joins between slices): at spread
+  0.3-0.4 um every slice routes in 8-30 s for about a third of the 64 tries, and the joins between
+  slices then fail on one net (CLK, dn, RN, bp or RESTORE). This is the closest the search came;
+  the next step is to let the joins between slices rip up slice metal (negotiation across slices).
 - Split gates (n and p of one column on different nets) cannot be contacted in this template (one
   gate-contact row), so every transmission gate costs at least two wires.
 
