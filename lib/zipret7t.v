@@ -298,43 +298,17 @@ endmodule
 
 module zipret7t__c12gen_1 (
 `ifdef USE_POWER_PINS
-    KAGND,
-    VGND,
-    VNB,
-    VPB,
-    VPWR,
+    KAGND, VGND, VNB, VPB, VPWR,
 `endif
-    CLK,
-    SE,
-    SAVE,
-    C1,
-    C1N,
-    C2,
-    C2N
-);
-    input  CLK;
-    input  SE;
-    input  SAVE;
-    output C1;
-    output C1N;
-    output C2;
-    output C2N;
+    CLK, SAVE, SE, C1, C1N, C2, C2N);
+    input CLK, SAVE, SE;
+    output C1, C1N, C2, C2N;
 `ifdef USE_POWER_PINS
-    inout  KAGND;
-    inout  VGND;
-    inout  VNB;
-    inout  VPB;
-    inout  VPWR;
-`else
-    supply0 KAGND;
-    supply0 VGND;
-    supply0 VNB;
-    supply1 VPB;
-    supply1 VPWR;
+    input KAGND, VGND, VNB, VPB, VPWR;
 `endif
     assign C1 = SAVE | SE;
     assign C1N = ~C1;
-    assign C2 = SE & CLK | ~SE & SAVE;
+    assign C2 = (SE & CLK) | (~SE & SAVE);
     assign C2N = ~C2;
 endmodule
 `default_nettype wire

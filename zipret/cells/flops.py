@@ -4,10 +4,12 @@ Topology is typed here device by device; the macros below only expand one line i
 four transistors of a textbook stage (inverter, transmission gate, tri-state inverter), named so
 that every device keeps its role in its instance name. See cells/flops.md for the design notes.
 """
+from ..tech.template import HVT_P_MAX
+
 N, P, PH = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 WN, WP = 0.42, 0.42          # default widths (um): the smallest continuous-model width
 L = 0.15
-HVT_WP = 0.65                # widest hvt p finger the template's hvtp box encloses (tech/template.py)
+HVT_WP = HVT_P_MAX           # widest hvt p finger the template's hvtp box encloses
 
 
 def inv(name, a, y, gnd, wn=WN, wp=WP, p=P):

@@ -1,5 +1,6 @@
 """Generators: recipe -> gdstk cell (and the pin geometry the LEF writer needs)."""
 import copy
+import functools
 import os
 from dataclasses import dataclass, field
 
@@ -111,17 +112,27 @@ def _implants(w, shapes, cols):
     return shapes + [rect("nsdm", 0, 0, w, T.IMPLANT_Y), rect("psdm", 0, T.IMPLANT_Y, w, T.ROW_H)]
 
 
+def place(r, seed, spread):
+    """A schematic-driven recipe placed: pairs annealed with `seed`, columns spaced by `spread`.
+    Returns (sequence, columns, width)."""
+    seq = anneal(expand(units(r["netlist"])), seed)
+    cols = columns(seq, True, spread)
+    return seq, cols, round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3)
+
+
+def route(r, cols, w):
+    """The placed columns routed (RouteError when they do not route)."""
+    return Router(cols, w, kagnd=bool(r.get("always_on") or r.get("kagnd")),
+                  pins=r.get("inputs", []) + r.get("outputs", [])).route()
+
+
 def _from_netlist(key, r):
-    """A schematic-driven cell: devices paired by gate net, annealed sequence, routed."""
-    pairs = expand(units(r["netlist"]))
-    pins = r.get("inputs", []) + r.get("outputs", [])
+    """A schematic-driven cell: the first of the recipe's (seed, spread) placements that routes."""
     errors = []
     for seed, spread in r["placement"]:
-        seq = anneal(pairs, seed)
-        cols = columns(seq, True, spread)
-        w = round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3)
         try:
-            shapes = Router(cols, w, kagnd=bool(r.get("always_on") or r.get("kagnd")), pins=pins).route()
+            seq, cols, w = place(r, seed, spread)
+            shapes = route(r, cols, w)
         except RouteError as e:
             errors.append(f"seed {seed} spread {spread}: {e}")
             continue
@@ -177,6 +188,7 @@ def _finish(key, w, shapes, seq):
     return CellView(name, round(w, 3), shapes, pins, seq)
 
 
+@functools.lru_cache(maxsize=None)
 def _source_digest() -> str:
     """Hash of the generator's own source: a cached layout is reused only while nothing that made
     it has changed."""

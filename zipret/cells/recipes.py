@@ -44,7 +44,7 @@ RECIPES["c12gen_1"] = dict(
     # in phase with CLK; see cells/flops.md). Always-on: every pull-down to KAGND, so C1/C2 are
     # driven with the footer off. Complements come out for the transmission gates.
     kind="logic", netlist="c12gen_1", inputs=["CLK", "SE", "SAVE"], outputs=["C1", "C1N", "C2", "C2N"],
-    function="C1 = SAVE | SE; C2 = SE & CLK | !SE & SAVE", always_on=True,
+    function="C1 = SAVE | SE; C2 = SE & CLK | !SE & SAVE", always_on=True, model="flops.v",
     placement=[(3, 0.3), (2, 0.3)])
 
 

@@ -8,10 +8,9 @@ import argparse
 import time
 from concurrent.futures import ProcessPoolExecutor
 
-from ..placement.rows import anneal, breaks, columns, density, expand
-from ..routing.channel import Router, RouteError
-from ..tech import template as T
-from .pairing import units
+from ..placement.rows import breaks, density
+from ..routing.channel import RouteError
+from .generate import place, route
 from .recipes import FLOPS, RECIPES
 
 CANDIDATES = {**RECIPES, **FLOPS}
@@ -20,13 +19,10 @@ CANDIDATES = {**RECIPES, **FLOPS}
 def attempt(job):
     key, seed, spread = job
     r = CANDIDATES[key]
-    seq = anneal(expand(units(r["netlist"])), seed)
-    cols = columns(seq, True, spread)
-    w = round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3)
+    seq, cols, w = place(r, seed, spread)
     t = time.time()
     try:
-        Router(cols, w, kagnd=bool(r.get("always_on") or r.get("kagnd")),
-               pins=r.get("inputs", []) + r.get("outputs", [])).route()
+        route(r, cols, w)
         out = "routes"
     except RouteError as e:
         out = str(e)

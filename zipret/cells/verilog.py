@@ -8,9 +8,6 @@ BODY = {
     "aobuf": "assign X = A;",
     "tiehi": "assign HI = 1'b1;",
     "tielo": "assign LO = 1'b0;",
-    # always-on like aobuf: C1/C2 keep their values with VGND off
-    "c12gen": "assign C1 = SAVE | SE;\n    assign C1N = ~C1;\n"
-              "    assign C2 = SE & CLK | ~SE & SAVE;\n    assign C2N = ~C2;",
     "tap": "",
     "fill": "",
 }

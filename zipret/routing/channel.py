@@ -12,7 +12,7 @@ import numpy as np
 from ..devices.mos import Rect, draw_row
 from ..tech import rules as R
 from ..tech import template as T
-from .maze import LEVELS, reserve, route_net
+from .maze import reserve, route_net
 
 RAILS = {"VGND": "n", "KAGND": "n", "VPWR": "p"}
 SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE, "met2": R.M2_SPACE,
@@ -34,11 +34,8 @@ class Router:
     REROUTES = 30       # rip-up rounds per pad assignment
     LEAVES = 8          # pad assignments whose joins are tried before the ordering is given up
     NEGOTIATE = True    # after the rip-up rounds fail: negotiated congestion
-    VERBOSE = False
     def __init__(self, cols, width, kagnd=False, pins=()):
         self.cols, self.width, self.kagnd, self.pins = cols, width, kagnd, set(pins)
-        self.xlim = (0.0, width)   # a partition's router keeps inside its own slice
-        self.stubs = set()         # nets that leave the slice: keep a met1 landing on each island
         self.split = set()         # columns whose n and p strips stay apart (joined on metal)
         self.history = {}          # congestion history of maze grid nodes (PathFinder-like)
         self.maze_ids = set()      # shapes the joins added (a probe looks through them)
@@ -71,7 +68,7 @@ class Router:
                 continue
             # stay half a spacing inside the cell so that any neighbour abuts cleanly
             m = SPACE[s.layer] / 2 - 1e-9
-            if s.x0 < self.xlim[0] + m or s.x1 > self.xlim[1] - m:
+            if s.x0 < m or s.x1 > self.width - m:
                 return True
             if s.layer not in idx:
                 continue
@@ -305,22 +302,6 @@ class Router:
                     out.append(rect(layer, x0, y0, x1, y1, net))
         return out
 
-    def stub(self, net) -> bool:
-        """An mcon and met1 pad on every island of a net that is joined later from outside."""
-        from .maze import _mcon, access
-        for comp in self.islands(net):
-            if any(s.layer in ("met1", "met2") for s in comp):
-                continue
-            pts = sorted(access(comp), key=lambda p: p[1] == 3)     # off the channel row first
-            for x, li in pts:
-                sh = _mcon(x, LEVELS[li], net, rect)
-                if not self.clash(sh):
-                    self.add(sh)
-                    break
-            else:
-                return False
-        return True
-
     def negotiate(self, nets, rounds=NEGOTIATE_ROUNDS) -> bool:
         """PathFinder-like: every net routes ignoring the others' maze metal but paying for each
         step that clashes with it (the price rises every round); nets left in conflict are ripped
@@ -342,8 +323,6 @@ class Router:
                     return price if self.clash(sh, skip=others) else 0.0
                 tree = route_net(self, n, self.islands(n), rect, soft=soft, fixed=fixed)
                 if not tree:
-                    if self.VERBOSE:
-                        print(f"negotiation: {n} has no route even through the others' metal", flush=True)
                     del self.shapes[mark:]
                     self.failed[n] = self.failed.get(n, 0) + 1
                     return False
@@ -353,14 +332,6 @@ class Router:
                 mine = {id(s) for s in self.shapes if s.net == n} | fixed
                 if self.clash(sh, skip=mine):
                     bad.append(n)
-            if self.VERBOSE:
-                print(f"negotiation round {rnd}: {len(bad)} nets in conflict: {' '.join(sorted(bad)[:8])}", flush=True)
-                if rnd == rounds - 1:
-                    for n in bad[:4]:
-                        for a in routes[n][0]:
-                            for b in self.shapes:
-                                if b.net != n and id(b) not in fixed and a.layer == b.layer and a.dist(b) < SPACE.get(a.layer, 0) - 1e-9:
-                                    print("   ", n, a, "<->", b)
             if not bad:
                 self.maze_ids |= {id(s) for s in self.shapes if id(s) not in fixed}
                 return True
@@ -381,8 +352,6 @@ class Router:
         for _ in range(self.REROUTES):
             failed = next((n for n in net_order if not self.join(n)), None)
             if failed is None:
-                failed = next((n for n in sorted(self.stubs) if not self.stub(n)), None)
-            if failed is None:
                 return True
             self.failed[failed] = self.failed.get(failed, 0) + 1
             wanted = route_net(self, failed, self.islands(failed), rect, probe=True) or set()
@@ -395,9 +364,7 @@ class Router:
         if not self.NEGOTIATE:
             return False
         if self.negotiate(nets):
-            failed = next((n for n in sorted(self.stubs) if not self.stub(n)), None)
-            if failed is None:
-                return True
+            return True
         del self.shapes[mark:]
         self.maze_ids &= {id(x) for x in self.shapes}
         return False

@@ -37,8 +37,8 @@ assert abs(DIFF_MARGIN + N_MAX + 0.6 + P_MAX + DIFF_MARGIN - ROW_H) < 1e-9
 # or in the flipped row) are always >= 0.38 apart (hvtp.2); it still encloses every hvt gate by
 # 0.18, which caps an hvt p finger at HVT_P_MAX. VT changes only across a diffusion break.
 HVTP_INSET = 0.19
-HVT_P_MAX = snap(ROW_H - HVTP_INSET - 0.18 - PDIFF_BOT)      # 0.655 -> 0.65 on the finger grid
-HVT_P_MAX = 0.65
+HVT_P_MAX = 0.65        # <= ROW_H - HVTP_INSET - 0.18 - PDIFF_BOT = 0.655
+assert HVT_P_MAX <= ROW_H - HVTP_INSET - 0.18 - PDIFF_BOT + 1e-9
 
 RAIL_W = 0.48           # met1 VPWR/VGND, centred on the row edges
 # met1 routing levels inside a cell: over the n strips, the channel, over the p strips
