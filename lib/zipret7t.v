@@ -311,4 +311,24 @@ module zipret7t__c12gen_1 (
     assign C2 = (SE & CLK) | (~SE & SAVE);
     assign C2N = ~C2;
 endmodule
+
+module zipret7t__sdrff_1 (
+`ifdef USE_POWER_PINS
+    KAGND, VGND, VNB, VPB, VPWR,
+`endif
+    CLK, D, RESTORE, SAVE, SE, SI, Q);
+    input CLK, D, RESTORE, SAVE, SE, SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    input KAGND, VGND, VNB, VPB, VPWR;
+    wire on = (VGND === 1'b0) && (VPWR === 1'b1);
+`else
+    wire on = 1'b1;
+`endif
+    reg m, f, b;
+    always @* if (!on) m = 1'bx; else if (RESTORE) m = b; else if (!CLK) m = SE ? SI : D;
+    always @* if (!on) f = 1'bx; else if (CLK) f = m;
+    always @* if (SAVE) b = f;
+    assign Q = on ? f : 1'bx;
+endmodule
 `default_nettype wire

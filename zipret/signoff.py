@@ -62,6 +62,29 @@ def ext_ties(ext: Path):
     return sorted({tuple(sorted(g)) for g in groups.values()})
 
 
+def tied_reference(lib: str, name: str, ext: Path) -> str:
+    """A wide cell's in-cell taps join VNB to KAGND and VPB to VPWR (TIES['tap']), so Magic
+    extracts one port for each pair. The hand-written schematic keeps the four supplies; for LVS
+    each pair is merged under the one port name the extraction kept."""
+    text = ext.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M)
+    kept = set(m.group(1).split()) if m else set()
+    i = lib.index(f".subckt {name} ")
+    j = lib.index(".ends", i)
+    head, body = lib[i:j].split("\n", 1)
+    ports = head.split()[2:]
+    for group in TIES["tap"]:
+        keep = [p for p in group if p in kept]
+        if len(keep) != 1:
+            raise RuntimeError(f"{name}: extracted ports {sorted(kept)} do not keep exactly one of {group}")
+        for p in group:
+            if p != keep[0]:
+                body = re.sub(rf"\b{p}\b", keep[0], body)
+                ports.remove(p)
+    return lib[:i] + f".subckt {name} {' '.join(ports)}\n* in-cell taps: " + \
+        ", ".join(" = ".join(g) for g in TIES["tap"]) + "\n" + body + lib[j:]
+
+
 def lvs_one(key):
     d = (OUT / "lvs" / key).resolve()
     g = _cell_gds(key, d)
@@ -76,6 +99,8 @@ def lvs_one(key):
                       {(p,) for p in ports(key) if not any(p in t for t in TIES[fam])})
         got = ext_ties(e.with_suffix(".ext"))
         return key, {"ok": got == want, "result": f"ties {got} (schematic {want})"}
+    if any(x.layer == "tap" for x in build(key).shapes):
+        ref.write_text(tied_reference(library_spice(), name, e))
     ok, final = lvs(e, ref, name, d / "lvs.rpt")
     return key, {"ok": ok, "result": final}
 

@@ -6,9 +6,10 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ..devices.mos import Rect, licon_stack
-from ..placement.rows import anneal, columns, expand, orderings
+from ..devices.mos import DeviceError, Rect, licon_stack
+from ..placement.rows import anneal, columns, expand, orderings, tap_plan
 from ..routing.channel import Router, RouteError, rect
+from ..routing.grid import GridRouter
 from ..tech import layers as L
 from ..tech import rules as R
 from ..tech import template as T
@@ -76,7 +77,7 @@ def logic(key):
     raise RouteError(f"{cell_name(key)}: no placement routes ({len(errors)} orderings tried)")
 
 
-def _hvtp(w, cols):
+def _hvtp(w, cols, taps=()):
     """One hvtp box per diffusion run of hvt gates, from break middle to break middle, inset from
     the cell edges. A run that mixes VT is refused (the placement keeps VT changes at breaks)."""
     groups = []      # p-row diffusion runs: a break bridged on the p row does not end one
@@ -97,7 +98,15 @@ def _hvtp(w, cols):
         i0, i1 = cols.index(run[0]), cols.index(run[-1])
         x0 = (cols[i0 - 1].x + run[0].x) / 2 if i0 else 0.0
         x1 = (cols[i1 + 1].x + run[-1].x) / 2 if i1 + 1 < len(cols) else w
-        out.append([max(x0, T.HVTP_INSET), min(x1, w - T.HVTP_INSET)])
+        x0, x1 = max(x0, T.HVTP_INSET), min(x1, w - T.HVTP_INSET)
+        for t in taps:          # an in-cell tap is treated like a cell edge
+            if x0 < t < x1:
+                raise RouteError(f"an hvt diffusion run spans the in-cell tap at {t}")
+            if t <= x0:
+                x0 = max(x0, t + TAP_HALF + T.HVTP_INSET)
+            else:
+                x1 = min(x1, t - TAP_HALF - T.HVTP_INSET)
+        out.append([x0, x1])
     merged = []
     for x0, x1 in out:       # neighbouring runs both hvt: one box
         if merged and x0 - merged[-1][1] < 0.38:
@@ -107,23 +116,32 @@ def _hvtp(w, cols):
     return [rect("hvtp", x0, T.NWELL_BOT, x1, T.ROW_H - T.HVTP_INSET) for x0, x1 in merged]
 
 
-def _implants(w, shapes, cols):
-    shapes = _frame(w, shapes) + _hvtp(w, cols)
-    return shapes + [rect("nsdm", 0, 0, w, T.IMPLANT_Y), rect("psdm", 0, T.IMPLANT_Y, w, T.ROW_H)]
+def _implants(w, shapes, cols, taps=()):
+    """Frame, hvtp and implants; in-cell taps cut windows into the logic implants and hvtp."""
+    shapes = _frame(w, shapes) + _hvtp(w, cols, taps)
+    edges = [0.0] + [v for x in taps for v in (x - TAP_HALF, x + TAP_HALF)] + [w]
+    for x0, x1 in zip(edges[::2], edges[1::2]):
+        shapes += [rect("nsdm", x0, 0, x1, T.IMPLANT_Y), rect("psdm", x0, T.IMPLANT_Y, x1, T.ROW_H)]
+    for x in taps:
+        shapes += tap_implants(x - TAP_HALF, x + TAP_HALF)
+    return shapes
 
 
 def place(r, seed, spread):
-    """A schematic-driven recipe placed: pairs annealed with `seed`, columns spaced by `spread`.
-    Returns (sequence, columns, width)."""
+    """A schematic-driven recipe placed: pairs annealed with `seed`, columns spaced by `spread`
+    (channel router) or on the grid router's lanes with in-cell taps where the cell is wide.
+    Returns (sequence, columns, width, tap centres)."""
     seq = anneal(expand(units(r["netlist"])), seed)
-    cols = columns(seq, True, spread)
-    return seq, cols, round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3)
+    cols, taps = tap_plan(seq) if r.get("router") == "grid" else (columns(seq, True, spread), [])
+    return seq, cols, round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3), taps
 
 
-def route(r, cols, w):
+def route(r, cols, w, taps=()):
     """The placed columns routed (RouteError when they do not route)."""
-    return Router(cols, w, kagnd=bool(r.get("always_on") or r.get("kagnd")),
-                  pins=r.get("inputs", []) + r.get("outputs", [])).route()
+    kw = dict(kagnd=bool(r.get("always_on") or r.get("kagnd")), pins=r.get("inputs", []) + r.get("outputs", []))
+    if r.get("router") == "grid":
+        return GridRouter(cols, w, extra=[s for x in taps for s in tap_shapes(x)], **kw).route()
+    return Router(cols, w, **kw).route()
 
 
 def _from_netlist(key, r):
@@ -131,25 +149,22 @@ def _from_netlist(key, r):
     errors = []
     for seed, spread in r["placement"]:
         try:
-            seq, cols, w = place(r, seed, spread)
-            shapes = route(r, cols, w)
-        except RouteError as e:
+            seq, cols, w, taps = place(r, seed, spread)
+            shapes = route(r, cols, w, taps)
+        except (RouteError, DeviceError) as e:
             errors.append(f"seed {seed} spread {spread}: {e}")
             continue
-        return _finish(key, w, _implants(w, shapes, cols), seq)
+        return _finish(key, w, _implants(w, shapes, cols, taps), seq)
     raise RouteError(f"{cell_name(key)}: no placement routes: " + "; ".join(errors))
 
 
-def tap(key):
-    """Well and substrate ties. The substrate (VNB) ties to KAGND, not to the footer-switched VGND,
-    so a gated row never leaves the p-substrate floating; the n-well (VPB) ties to VPWR."""
-    w = RECIPES[key]["sites"] * T.SITE_W
-    x = w / 2
+def tap_shapes(x):
+    """A well tie (n-tap to VPWR) over a substrate tie (p-tap to KAGND) centred at x, without
+    implants: the tap cell and the in-cell taps of wide cells draw the same."""
     tw = 0.17 + 2 * R.DIFF_ENC_LICON
     py0, py1 = T.DIFF_MARGIN, R.snap(T.TAP_IMPLANT_Y - R.IMPLANT_ENC_DIFF)
     ny0, ny1 = R.snap(T.NWELL_BOT + R.NWELL_ENC_NTAP), T.ROW_H - T.DIFF_MARGIN
-    sh = [rect("tap", x - tw / 2, py0, x + tw / 2, py1), rect("tap", x - tw / 2, ny0, x + tw / 2, ny1),
-          rect("psdm", 0, 0, w, T.TAP_IMPLANT_Y), rect("nsdm", 0, T.TAP_IMPLANT_Y, w, T.ROW_H)]
+    sh = [rect("tap", x - tw / 2, py0, x + tw / 2, py1), rect("tap", x - tw / 2, ny0, x + tw / 2, ny1)]
     for (y0, y1, net) in ((py0, py1, "KAGND"), (ny0, ny1, "VPWR")):
         ys = licon_stack(y0, y1, R.TAP_ENC_LICON_END)
         for yc in ys:
@@ -159,7 +174,22 @@ def tap(key):
             hi = T.ROW_H + 0.085
             sh.append(rect("mcon", x - 0.085, T.ROW_H - 0.085, x + 0.085, T.ROW_H + 0.085, "VPWR"))
         sh.append(rect("li1", x - 0.085, lo, x + 0.085, hi, net))
-    sh += Router.via_pad(x, T.KAGND_Y, "KAGND") + [_kagnd(w)]
+    return sh + Router.via_pad(x, T.KAGND_Y, "KAGND")
+
+
+TAP_HALF = T.SITE_W     # a tap's implant window: two sites, as in the tap cell
+
+
+def tap_implants(x0, x1):
+    """Tap implants (swapped: psdm over the substrate tie, nsdm over the well tie)."""
+    return [rect("psdm", x0, 0, x1, T.TAP_IMPLANT_Y), rect("nsdm", x0, T.TAP_IMPLANT_Y, x1, T.ROW_H)]
+
+
+def tap(key):
+    """Well and substrate ties. The substrate (VNB) ties to KAGND, not to the footer-switched VGND,
+    so a gated row never leaves the p-substrate floating; the n-well (VPB) ties to VPWR."""
+    w = RECIPES[key]["sites"] * T.SITE_W
+    sh = tap_shapes(w / 2) + tap_implants(0, w) + [_kagnd(w)]
     return _finish(key, w, _frame(w, sh, poly_contacts=False), [])
 
 

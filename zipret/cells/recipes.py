@@ -55,7 +55,8 @@ FLOPS = {
                       outputs=["Q", "SQ"], kagnd=True, model="flops.v", stimulus="bpsdrff_modes.stim",
                       placement=[]),
     "sdrff_1": dict(kind="logic", netlist="sdrff_1", inputs=["CLK", "D", "RESTORE", "SAVE", "SE", "SI"],
-                    outputs=["Q"], kagnd=True, model="flops.v", stimulus="sdrff_modes.stim", placement=[]),
+                    outputs=["Q"], kagnd=True, model="flops.v", stimulus="sdrff_modes.stim", router="grid",
+                    placement=[(4, 0.0), (3, 0.0), (12, 0.0)]),
 }
 RECIPES.update({k: v for k, v in FLOPS.items() if v["placement"]})
 

@@ -19,10 +19,10 @@ CANDIDATES = {**RECIPES, **FLOPS}
 def attempt(job):
     key, seed, spread = job
     r = CANDIDATES[key]
-    seq, cols, w = place(r, seed, spread)
+    seq, cols, w, taps = place(r, seed, spread)
     t = time.time()
     try:
-        route(r, cols, w)
+        route(r, cols, w, taps)
         out = "routes"
     except RouteError as e:
         out = str(e)

@@ -156,6 +156,72 @@ def columns(seq: list[Pair], wide: bool = False, spread: float = 0.0) -> list[Co
     return cols
 
 
+TAP_LANES = 5     # an in-cell tap between two contact columns: 0.26 + 0.92 (a tap cell) + 0.26 <= 5 x 0.34
+
+
+def lane_columns(seq: list[Pair], taps_before=()) -> tuple[list[Column], list[float]]:
+    """Columns on the grid router's lanes: every contact and gate column one met1 pitch (0.34 um)
+    from the next, a diffusion break two (0.68 >= BREAK_PITCH), so each column owns a vertical
+    met1 lane and an li1 column of its own (li1 0.17 wide at 0.34 pitch holds li.3).
+    taps_before: pair indices whose break gets an in-cell tap; returns the taps' centres too."""
+    cols = columns(seq)
+    x, gates, taps = T.EDGE_TO_CONTACT, 0, []
+    for i, c in enumerate(cols):
+        if i:
+            if cols[i - 1].kind == c.kind == "c":
+                if gates in taps_before:
+                    if c.bridge:
+                        raise DeviceError(f"no tap fits the bridged break before pair {gates}")
+                    taps.append(round(x + TAP_LANES * T.M1_PITCH / 2, 3))
+                    x += TAP_LANES * T.M1_PITCH
+                else:
+                    x += 2 * T.M1_PITCH
+            else:
+                x += T.M1_PITCH
+        gates += c.kind == "g"
+        c.x = round(x, 3)
+    return cols, taps
+
+
+def tap_plan(seq: list[Pair]) -> tuple[list[Column], list[float]]:
+    """Lane columns with as few in-cell taps as keep every diffusion within reach of a tie on its
+    own: no more than TAP_EDGE from a cell edge to the nearest tap, TAP_PITCH_MAX between taps.
+    A cell narrower than TAP_PITCH_MAX stays tapless (the row's tap cells serve it)."""
+    cols, _ = lane_columns(seq)
+    w = cols[-1].x + T.EDGE_TO_CONTACT
+    if w <= T.TAP_PITCH_MAX:
+        return cols, []
+    # candidate breaks: pair index -> x of the break in the tapless layout
+    cands, gates = {}, 0
+    for i, c in enumerate(cols):
+        if i and cols[i - 1].kind == c.kind == "c" and not c.bridge:
+            cands[gates] = (cols[i - 1].x + c.x) / 2
+        gates += c.kind == "g"
+    # greedy from the left: each tap at the last break still in reach of the previous tie
+    # (a tap moves what follows it right by TAP_LANES - 2 lanes)
+    shift = (TAP_LANES - 2) * T.M1_PITCH
+    order = sorted(cands, key=cands.get)
+    pick, last = [], None
+    for j, p in enumerate(order):
+        here = cands[p] + shift * len(pick) + shift / 2
+        nxt = cands[order[j + 1]] + shift * (len(pick) + 1) + shift / 2 if j + 1 < len(order) else None
+        reach = T.TAP_EDGE if last is None else last + T.TAP_PITCH_MAX
+        rest = w + shift * (len(pick) + 1) - here
+        if nxt is None or nxt > reach or (rest <= T.TAP_EDGE and here <= reach):
+            if here <= reach:
+                pick.append(p)
+                last = here
+                if rest <= T.TAP_EDGE:
+                    break
+    if pick:
+        cols, taps = lane_columns(seq, set(pick))
+        wk = cols[-1].x + T.EDGE_TO_CONTACT
+        inner = [b - a for a, b in zip(taps, taps[1:])]
+        if taps[0] <= T.TAP_EDGE and wk - taps[-1] <= T.TAP_EDGE and all(d <= T.TAP_PITCH_MAX for d in inner):
+            return cols, taps
+    raise DeviceError(f"no in-cell tap plan keeps a {w:.2f} um cell within latch-up reach")
+
+
 RAIL_NETS = ("VGND", "VPWR", "KAGND")
 W_VT_SHARED = 50.0
 W_HALF = 0.3          # a break bridged on one row saves that net a wire

@@ -58,6 +58,8 @@ EDGE_TO_CONTACT = 0.26  # first contact centre: 0.125 diffusion + 0.135 (half of
 # TAP_PITCH_MAX apart (edge to edge of the cells between), so every diffusion lies within
 # 14 um of a tie: inside LU.2/LU.3 (15 um) with margin for the tap's own width.
 TAP_PITCH_MAX = 28.0
+# A cell wider than that carries its own taps, none more than TAP_EDGE from its edges.
+TAP_EDGE = 14.0
 
 # Tracks as OpenROAD and LEF see them (x offset half a pitch, like the kit's)
 TRACK_DEFS = {
