@@ -17,7 +17,7 @@ from .pairing import units
 from .recipes import RECIPES, cell_name, ports
 
 LAYER = {"diff_n": L.DIFF, "diff_p": L.DIFF, "poly": L.POLY, "licon": L.LICON, "li1": L.LI1,
-         "mcon": L.MCON, "met1": L.MET1, "via": L.VIA, "met2": L.MET2, "tap": L.TAP,
+         "mcon": L.MCON, "met1": L.MET1, "via": L.VIA, "met2": L.MET2, "via2": L.VIA2, "met3": L.MET3, "tap": L.TAP,
          "nwell": L.NWELL, "nsdm": L.NSDM, "psdm": L.PSDM, "npc": L.NPC, "hvtp": L.HVTP}
 
 
@@ -45,7 +45,7 @@ def _frame(w, shapes, poly_contacts=True):
 
 def _kagnd(w):
     y, h = T.KAGND_Y, T.KAGND_W / 2
-    return rect("met2", 0, y - h, w, y + h, "KAGND")
+    return rect("met3", 0, y - h, w, y + h, "KAGND")
 
 
 SPREAD = 0.14           # last resort: room for a met1 jog between every contact and gate
@@ -131,7 +131,7 @@ def place(r, seed, spread):
     """A schematic-driven recipe placed: pairs annealed with `seed`, columns spaced by `spread`
     (channel router) or on the grid router's lanes with in-cell taps where the cell is wide.
     Returns (sequence, columns, width, tap centres)."""
-    seq = anneal(expand(units(r["netlist"])), seed)
+    seq = anneal(expand(units(r["netlist"])), seed, **r.get("anneal", {}))
     cols, taps = tap_plan(seq) if r.get("router") == "grid" else (columns(seq, True, spread), [])
     return seq, cols, round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3), taps
 
@@ -174,7 +174,7 @@ def tap_shapes(x):
             hi = T.ROW_H + 0.085
             sh.append(rect("mcon", x - 0.085, T.ROW_H - 0.085, x + 0.085, T.ROW_H + 0.085, "VPWR"))
         sh.append(rect("li1", x - 0.085, lo, x + 0.085, hi, net))
-    return sh + Router.via_pad(x, T.KAGND_Y, "KAGND")
+    return sh + Router.kagnd_stack(x)
 
 
 TAP_HALF = T.SITE_W     # a tap's implant window: two sites, as in the tap cell
@@ -205,7 +205,7 @@ def _finish(key, w, shapes, seq):
         if p in ("VGND", "VPWR"):
             pins[p] = ("met1", [s for s in shapes if s.layer == "met1" and s.net == p and s.x0 == 0])
         elif p == "KAGND":
-            pins[p] = ("met2", [s for s in shapes if s.layer == "met2"])
+            pins[p] = ("met3", [s for s in shapes if s.layer == "met3" and s.net == "KAGND"])
         elif p == "VPB":
             pins[p] = ("nwell", [s for s in shapes if s.layer == "nwell"])
         elif p == "VNB":
@@ -257,7 +257,7 @@ def build(key) -> CellView:
     return copy.deepcopy(view)
 
 
-PIN_LAYER = {"li1": L.LI1_PIN, "met1": L.MET1_PIN, "met2": L.MET2_PIN, "nwell": L.NWELL_PIN, "pwell": L.PWELL_PIN}
+PIN_LAYER = {"li1": L.LI1_PIN, "met1": L.MET1_PIN, "met2": L.MET2_PIN, "met3": L.MET3_PIN, "nwell": L.NWELL_PIN, "pwell": L.PWELL_PIN}
 
 
 def to_gds(view: CellView) -> gdstk.Cell:

@@ -21,7 +21,7 @@ RECIPES = {
                   units=[inv("A", "n1", 1), inv("n1", "X", 2)]),
     "buf_4": dict(kind="logic", inputs=["A"], outputs=["X"], function="X = A",
                   units=[inv("A", "n1", 1), inv("n1", "X", 4)]),
-    # always-on buffer: pull-down to KAGND (met2), so it drives with the footer (VGND) off
+    # always-on buffer: pull-down to KAGND (met3), so it drives with the footer (VGND) off
     "aobuf_2": dict(kind="logic", inputs=["A"], outputs=["X"], function="X = A", always_on=True,
                     units=[inv("A", "n1", 1, "KAGND"), inv("n1", "X", 2, "KAGND")]),
     # tie cells: a diode-connected device biases the gate of the output device

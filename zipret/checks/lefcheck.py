@@ -6,7 +6,7 @@ import gdstk
 
 from ..tech import layers as L
 
-LEF_LAYER = {"li1": L.LI1_PIN, "met1": L.MET1_PIN, "met2": L.MET2_PIN, "nwell": L.NWELL_PIN,
+LEF_LAYER = {"li1": L.LI1_PIN, "met1": L.MET1_PIN, "met2": L.MET2_PIN, "met3": L.MET3_PIN, "nwell": L.NWELL_PIN,
              "pwell": L.PWELL_PIN}
 
 

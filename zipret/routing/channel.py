@@ -16,6 +16,7 @@ from .maze import reserve, route_net
 
 RAILS = {"VGND": "n", "KAGND": "n", "VPWR": "p"}
 SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE, "met2": R.M2_SPACE,
+         "met3": R.M3_SPACE, "via2": R.VIA2_SPACE,
          "via": 0.17, "mcon": R.MCON_SPACE}     # via.2
 MID = T.MID
 NEGOTIATE_ROUNDS = 20
@@ -140,7 +141,7 @@ class Router:
                 sn.y0 = -R.LICON / 2
                 self.shapes.append(rect("mcon", c.x - 0.085, -0.085, c.x + 0.085, 0.085, "VGND"))
             if c.n == "KAGND":
-                self.shapes += self.via_pad(c.x, T.M1_LOWER, "KAGND")
+                self.shapes += self.kagnd_stack(c.x)
             if c.p == "VPWR":
                 sp.y1 = T.ROW_H + R.LICON / 2
                 self.shapes.append(rect("mcon", c.x - 0.085, T.ROW_H - 0.085, c.x + 0.085, T.ROW_H + 0.085, "VPWR"))
@@ -152,8 +153,8 @@ class Router:
                 self.shapes.append(rect("poly", c.x - R.POLY_WIDTH / 2, T.NDIFF_TOP - c.wn - R.POLY_ENDCAP,
                                         c.x + R.POLY_WIDTH / 2, T.PDIFF_BOT + c.wp + R.POLY_ENDCAP, c.n))
         hw = T.RAIL_W / 2
-        if self.kagnd:     # the always-on ground's met2 line runs through the cell
-            self.shapes.append(rect("met2", 0, T.KAGND_Y - T.KAGND_W / 2, self.width,
+        if self.kagnd:     # the always-on ground's met3 line runs through the cell
+            self.shapes.append(rect("met3", 0, T.KAGND_Y - T.KAGND_W / 2, self.width,
                                     T.KAGND_Y + T.KAGND_W / 2, "KAGND"))
         self.shapes.append(rect("met1", 0, -hw, self.width, hw, "VGND"))
         self.shapes.append(rect("met1", 0, T.ROW_H - hw, self.width, T.ROW_H + hw, "VPWR"))
@@ -166,6 +167,16 @@ class Router:
             self.strips[(ci, row)] = rect("li1", x - R.LICON / 2, y0, x + R.LICON / 2, y1)
         else:
             s.y0, s.y1 = min(s.y0, R.snap(y0)), max(s.y1, R.snap(y1))
+
+    @staticmethod
+    def kagnd_stack(x):
+        """An n strip (or a substrate tie) up to the KAGND met3 line: mcon, via and via2 stacked,
+        with met1 and met2 landing pads."""
+        y, h = T.KAGND_Y, R.VIA2 / 2
+        ex, ey = h + R.M2_ENC_VIA2_END, h + R.M2_ENC_VIA2
+        return Router.via_pad(x, y, "KAGND") + [
+            rect("met2", x - ex, y - ey, x + ex, y + ey, "KAGND"),
+            rect("via2", x - h, y - h, x + h, y + h, "KAGND")]
 
     @staticmethod
     def via_pad(x, y, net):

@@ -29,7 +29,7 @@ M1_ROWS = (1, 2, 3, 4, 5)           # rows 0 and 6 are the rails
 HALF_W = R.M1_WIDTH / 2             # met1 and met2 wires are both 0.14
 PAD_L, PAD_S = 0.16, 0.13           # pad half sizes: via 0.15 + 0.085 / 0.055 (via.5a / via.4a)
 VIA_COST = 0.5
-ROUNDS = 150
+ROUNDS = 300
 INF = float("inf")
 
 
@@ -57,13 +57,12 @@ class GridRouter(Router):
             return False
         if lay == 1:
             return r in M1_ROWS
-        return 0 <= r < T.TRACKS and not (self.kagnd and r == 1)
+        return 0 <= r < T.TRACKS
 
     def pad_ok(self, lay, r, h=True):
         if lay == 1:
             return r in M1_ROWS and (h or r not in (1, 5))     # along the row next to the rails
-        # met2 pads: clear of the KAGND line (0.38-0.64) by m2.2
-        return r in M1_ROWS and not (self.kagnd and r in (1, 2))
+        return r in M1_ROWS      # a via needs met1 below: not on the rails
 
     def free(self, n, o=None):
         """No fixed metal (rails, KAGND, taps) within spacing of a wire node (o None) or a pad."""
@@ -73,6 +72,16 @@ class GridRouter(Router):
             X, Y = self.X(x), ROWS[r]
             hx, hy = (HALF_W, HALF_W) if o is None else (PAD_L, PAD_S) if o else (PAD_S, PAD_L)
             self._free[key] = not self.clash([rect({1: "met1", 2: "met2"}[lay], X - hx, Y - hy, X + hx, Y + hy, "~")])
+        return self._free[key]
+
+    def free_edge(self, a, b):
+        """No fixed metal within spacing of the wire between two neighbouring nodes."""
+        key = (min(a, b), max(a, b))
+        if key not in self._free:
+            (lay, xa, ra), (_, xb, rb) = key
+            X0, X1, Y0, Y1 = self.X(xa), self.X(xb), ROWS[ra], ROWS[rb]
+            self._free[key] = not self.clash([rect({1: "met1", 2: "met2"}[lay], min(X0, X1) - HALF_W, min(Y0, Y1) - HALF_W,
+                                                   max(X0, X1) + HALF_W, max(Y0, Y1) + HALF_W, "~")])
         return self._free[key]
 
     def pad_halo(self, p):
@@ -171,15 +180,6 @@ class GridRouter(Router):
         runs = self.gate_runs()
         self.gate_pads(runs)
         nets = self.islands(runs)
-        self.fixed_hard, self.fixed_halo, self.fixed_zone = {}, {}, set()
-        for s in self.shapes:      # the KAGND ties' via pads on met1 (row 1)
-            if s.layer == "via" and s.net == "KAGND":
-                n = (1, self.xi((s.x0 + s.x1) / 2), 1)
-                hard, zone = self.pad_halo(n + (True,))
-                self.fixed_hard[n] = "KAGND"
-                for h in hard[1:]:
-                    self.fixed_halo[h] = "KAGND"
-                self.fixed_zone |= set(zone)
         order = sorted(nets, key=lambda n: -len(nets[n]))
         hist = {}
         routes = {}
@@ -232,16 +232,11 @@ class GridRouter(Router):
             if not users:
                 continue
             near = users | {k for k, v in halo.get(n, {}).items() if v > 0}
-            for f in (self.fixed_hard, self.fixed_halo):
-                if n in f:
-                    near.add(f[n])
             if len(near) > 1:
                 bad[n] = near
         for net, r in routes.items():
             for p in r["pads"]:
                 others = {k for k, v in zone.get(p[:3], {}).items() if v > 0 and k != net}
-                if p[:3] in self.fixed_zone:
-                    others.add("KAGND")
                 if others:
                     bad[p[:3]] = others | {net}
         return bad
@@ -251,22 +246,18 @@ class GridRouter(Router):
             return sum(1 for k, v in d.get(n, {}).items() if v > 0 and k != net)
 
         def node_cost(n):
-            if self.fixed_hard.get(n, net) != net or self.fixed_halo.get(n, net) != net or not self.free(n):
+            if not self.free(n):
                 return None
             return (PITCH + hist.get(n, 0.0)) * (1 + pres * (others(occ, n) + others(halo, n)) * 4)
 
         def pad_cost(n):
             """(price, long axis along the row) of the cheaper legal pad at n, or None."""
             lay, x, r = n
-            if self.fixed_halo.get(n, net) != net or (n in self.fixed_zone and net != "KAGND"):
-                return None
             best = None
             for o in (True, False):
                 if not self.pad_ok(lay, r, o) or not self.free(n, o):
                     continue
                 hard, _ = self.pad_halo(n + (o,))
-                if any(self.fixed_hard.get(h, net) != net for h in hard):
-                    continue
                 c = others(halo, n) + others(zone, n) + sum(others(occ, h) for h in hard)
                 c = (0.2 + hist.get(n, 0.0)) * (1 + pres * c * 4)
                 if best is None or c < best[0]:
@@ -322,7 +313,7 @@ class GridRouter(Router):
                 if self.valid(o):
                     nb.append((o, "via"))
                 for m, kind in nb:
-                    if not self.valid(m) or m in done:
+                    if not self.valid(m) or m in done or (kind is None and not self.free_edge(n, m)):
                         continue
                     step = node_cost(m)
                     if step is None:

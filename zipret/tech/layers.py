@@ -15,6 +15,9 @@ MET1_PIN = (68, 16)
 VIA = (68, 44)
 MET2 = (69, 20)
 MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_PIN = (70, 16)
 NSDM = (93, 44)
 PSDM = (94, 20)
 HVTP = (78, 44)
@@ -22,4 +25,4 @@ NPC = (95, 20)
 STDC = (81, 4)          # areaid.standardc
 BOUNDARY = (235, 4)     # prBoundary
 
-PIN_OF = {LI1: LI1_PIN, MET1: MET1_PIN, MET2: MET2_PIN, NWELL: NWELL_PIN}
+PIN_OF = {LI1: LI1_PIN, MET1: MET1_PIN, MET2: MET2_PIN, MET3: MET3_PIN, NWELL: NWELL_PIN}

@@ -55,6 +55,14 @@ M2_SPACE = 0.14         # m2.2
 M2_ENC_VIA = 0.055      # m2.4
 M2_ENC_VIA_END = 0.085  # m2.5
 
+VIA2 = 0.2              # via2.1a
+VIA2_SPACE = 0.2        # via2.2
+M2_ENC_VIA2 = 0.04      # via2.4
+M2_ENC_VIA2_END = 0.085  # via2.4a
+M3_WIDTH = 0.3          # met3.1
+M3_SPACE = 0.3          # met3.2
+M3_ENC_VIA2 = 0.065     # met3.4
+
 HVTP_ENC_PFET = 0.18    # hvtp.2 (hvtp enclosure of pfet gate)
 NWELL_WIDTH = 0.84      # nwell.1
 

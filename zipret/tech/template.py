@@ -45,9 +45,10 @@ RAIL_W = 0.48           # met1 VPWR/VGND, centred on the row edges
 M1_LOWER = 0.51            # met1 track 1: inside every n strip (n fingers >= 0.42 um)
 M1_MID = MID
 M1_UPPER = 1.53            # met1 track 4: inside every p strip
-# KAGND (always-on ground) runs on met2 at the lower level, through the cells that need it
+# KAGND (always-on ground) runs on met3 at the lower level, through the cells that need it; a
+# stack (mcon, via, via2) drops it to the n strips, so met2 stays free for the cells' own routing
 KAGND_Y = M1_LOWER
-KAGND_W = 0.26
+KAGND_W = 0.34          # encloses via2 (0.2) by met3.4 (0.065)
 
 HALF_PITCH = 0.215      # contact centre to gate centre: LICON/2 + licon.11 + POLY_WIDTH/2
 HALF_PITCH_WIDE = 0.255  # gate pads side by side: 2 x li1 pad half width (0.17) + li.3 (0.17)

@@ -47,13 +47,13 @@ def macro(key: str, v: CellView) -> str:
         L += ["    END", f"  END {p}"]
     obs = {}
     for s in v.shapes:
-        if s.layer in ("li1", "met1", "met2"):
+        if s.layer in ("li1", "met1", "met2", "met3"):
             k = _rects([s])[0]
             if (s.layer, k) not in pin_shapes:
                 obs.setdefault(s.layer, []).append(k)
     if obs:
         L.append("  OBS")
-        for layer in ("li1", "met1", "met2"):
+        for layer in ("li1", "met1", "met2", "met3"):
             if layer in obs:
                 L.append(f"    LAYER {layer} ;")
                 L += [f"      RECT {' '.join(k)} ;" for k in sorted(set(obs[layer]))]
