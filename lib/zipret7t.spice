@@ -85,6 +85,81 @@ Xc2i_n C2 C2N KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xc2i_p C2 C2N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends
 
+.subckt zipret7t__bpsdrff_1 CLK D RESTORE SAVE SE SI KAGND VGND VNB VPB VPWR Q SQ
+* 66 transistors
+* C1/C2 generator, clock and RESTORE buffers (always-on)
+Xise_n NSE SE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xise_p NSE SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xick1_n nclk CLK KAGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+Xick1_p nclk CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+Xick2_n bclk nclk KAGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+Xick2_p bclk nclk VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+Xc1_na C1N SAVE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xc1_nb C1N SE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xc1_pa c1_m SAVE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xc1_pb C1N SE c1_m VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xc1i_n C1 C1N KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xc1i_p C1 C1N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xc2_na1 C2N SE c2_ma VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+Xc2_na2 c2_ma bclk KAGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+Xc2_nb1 C2N NSE c2_mb VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+Xc2_nb2 c2_mb SAVE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+Xc2_pa1 c2_pm SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xc2_pa2 c2_pm bclk VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xc2_pb1 C2N NSE c2_pm VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xc2_pb2 C2N SAVE c2_pm VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xc2i_n C2 C2N KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xc2i_p C2 C2N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xirs_n RN RESTORE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xirs_p RN RESTORE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* main latch: scan mux, T1 in, Tfb (clock) and T4 (RESTORE) in the feedback, T5 restore
+Xmxd_n D NSE mi VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xmxd_p D SE mi VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xmxs_n SI SE mi VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xmxs_p SI NSE mi VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xiin_n dib mi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xiin_p dib mi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XT1_n dib nclk m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT1_p dib bclk m VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xim_n mo m VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+Xim_p mo m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+Xifb_n fbk mo VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xifb_p fbk mo VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XTfb_n fbk bclk fb2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTfb_p fbk nclk fb2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XT4_n fb2 RN m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT4_p fb2 RESTORE m VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XT5_n sb RESTORE m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT5_p sb RN m VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* secondary side: T2 (clock) feeds node t; T3 (C1 = 0) selects the function latch,
+* T6 (C2 = 1) the shadow latch: both close behind T2, so neither races the main latch
+XT2_n mo bclk t VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XT2_p mo nclk t VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
+XT3_n t C1N f VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XT3_p t C1 f VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
+Xif_n fb f VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xif_p fb f VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xkf_pa kf_pm fb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xkf_pe1 f bclk kf_pm VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xkf_pe2 f C1N kf_pm VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xkf_ne1 f nclk kf_nm VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xkf_ne2 f C1 kf_nm VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xkf_na kf_nm fb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xiq_n Q fb VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+Xiq_p Q fb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+* shadow secondary latch (always-on, HVT pull-ups), keeper off while C2 = 1
+XT6_n t C2 s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT6_p t C2N s VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xis_n sb s KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xis_p sb s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xks_pa ks_pm sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xks_pe s C2 ks_pm VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xks_ne s C2N ks_nm VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xks_na ks_nm sb KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xisq_n SQ sb KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xisq_p SQ sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+
 .subckt zipret7t__sdrff_1 CLK D RESTORE SAVE SE SI KAGND VGND VNB VPB VPWR Q
 * 58 transistors
 Xise_n NSE SE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -312,6 +312,29 @@ module zipret7t__c12gen_1 (
     assign C2N = ~C2;
 endmodule
 
+module zipret7t__bpsdrff_1 (
+`ifdef USE_POWER_PINS
+    KAGND, VGND, VNB, VPB, VPWR,
+`endif
+    CLK, D, RESTORE, SAVE, SE, SI, Q, SQ);
+    input CLK, D, RESTORE, SAVE, SE, SI;
+    output Q, SQ;
+`ifdef USE_POWER_PINS
+    input KAGND, VGND, VNB, VPB, VPWR;
+    wire on = (VGND === 1'b0) && (VPWR === 1'b1);
+`else
+    wire on = 1'b1;
+`endif
+    wire C1 = SAVE | SE;                        // isolates the function latch (T3)
+    wire C2 = (SE & CLK) | (~SE & SAVE);        // opens the shadow latch (T6)
+    reg m, f, s;
+    always @* if (!on) m = 1'bx; else if (RESTORE) m = s; else if (!CLK) m = SE ? SI : D;
+    always @* if (!on) f = 1'bx; else if (CLK && !C1) f = m;
+    always @* if (C2 && CLK) s = m;             // T6 sits behind the clocked T2
+    assign Q = on ? f : 1'bx;
+    assign SQ = s;
+endmodule
+
 module zipret7t__sdrff_1 (
 `ifdef USE_POWER_PINS
     KAGND, VGND, VNB, VPB, VPWR,

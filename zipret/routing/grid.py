@@ -29,6 +29,17 @@ M1_ROWS = (1, 2, 3, 4, 5)           # rows 0 and 6 are the rails
 HALF_W = R.M1_WIDTH / 2             # met1 and met2 wires are both 0.14
 PAD_L, PAD_S = 0.16, 0.13           # pad half sizes: via 0.15 + 0.085 / 0.055 (via.5a / via.4a)
 VIA_COST = 0.5
+# met3 (0.3 wide, 0.3 apart) takes rows clear of the KAGND line and of the flipped row's met3;
+# a met3 wire or pad blocks the lanes beside it, a via2's met2 pad (0.37 x 0.28) its four
+# neighbours. Pad kinds: True/False via pads along/across the row, "X" via2 on met2, "3" on met3.
+M3_ROWS_KAGND, M3_ROWS = (3, 5), (1, 3, 5)
+HALF = {1: HALF_W, 2: HALF_W, 3: R.M3_WIDTH / 2}
+PAD = {True: (PAD_L, PAD_S), False: (PAD_S, PAD_L),
+       "X": (R.VIA2 / 2 + R.M2_ENC_VIA2_END, R.VIA2 / 2 + R.M2_ENC_VIA2),
+       "3": (R.VIA2 / 2 + R.M3_ENC_VIA2, R.VIA2 / 2 + R.M3_ENC_VIA2)}
+VIA2_COST = 1.5
+M3_AREA = 0.24          # met3.6
+LNAME = {1: "met1", 2: "met2", 3: "met3"}
 ROUNDS = 300
 INF = float("inf")
 
@@ -37,6 +48,7 @@ class GridRouter(Router):
     def __init__(self, cols, width, kagnd=False, pins=(), extra=()):
         super().__init__(cols, width, kagnd, pins)
         self.extra = list(extra)      # fixed shapes drawn before routing (in-cell taps)
+        self.m3_rows = M3_ROWS_KAGND if kagnd else M3_ROWS
         self._free = {}
         self.x0 = cols[0].x
         self.nx = int(round((cols[-1].x - self.x0) / PITCH)) + 1
@@ -57,6 +69,8 @@ class GridRouter(Router):
             return False
         if lay == 1:
             return r in M1_ROWS
+        if lay == 3:
+            return r in self.m3_rows
         return 0 <= r < T.TRACKS
 
     def pad_ok(self, lay, r, h=True):
@@ -70,8 +84,8 @@ class GridRouter(Router):
         if key not in self._free:
             lay, x, r = n
             X, Y = self.X(x), ROWS[r]
-            hx, hy = (HALF_W, HALF_W) if o is None else (PAD_L, PAD_S) if o else (PAD_S, PAD_L)
-            self._free[key] = not self.clash([rect({1: "met1", 2: "met2"}[lay], X - hx, Y - hy, X + hx, Y + hy, "~")])
+            hx, hy = (HALF[lay], HALF[lay]) if o is None else PAD[o]
+            self._free[key] = not self.clash([rect(LNAME[lay], X - hx, Y - hy, X + hx, Y + hy, "~")])
         return self._free[key]
 
     def free_edge(self, a, b):
@@ -80,8 +94,9 @@ class GridRouter(Router):
         if key not in self._free:
             (lay, xa, ra), (_, xb, rb) = key
             X0, X1, Y0, Y1 = self.X(xa), self.X(xb), ROWS[ra], ROWS[rb]
-            self._free[key] = not self.clash([rect({1: "met1", 2: "met2"}[lay], min(X0, X1) - HALF_W, min(Y0, Y1) - HALF_W,
-                                                   max(X0, X1) + HALF_W, max(Y0, Y1) + HALF_W, "~")])
+            h = HALF[lay]
+            self._free[key] = not self.clash([rect(LNAME[lay], min(X0, X1) - h, min(Y0, Y1) - h,
+                                                   max(X0, X1) + h, max(Y0, Y1) + h, "~")])
         return self._free[key]
 
     def pad_halo(self, p):
@@ -89,7 +104,12 @@ class GridRouter(Router):
         axis, blocked for any other net; nodes where another net's pad is refused)."""
         lay, x, r, h = p
         n = (lay, x, r)
-        hard = [(lay, x - 1, r), (lay, x + 1, r)] if h else [(lay, x, r - 1), (lay, x, r + 1)]
+        if h == "X":
+            hard = [(lay, x - 1, r), (lay, x + 1, r), (lay, x, r - 1), (lay, x, r + 1)]
+        elif h is True or h == "3":
+            hard = [(lay, x - 1, r), (lay, x + 1, r)]
+        else:
+            hard = [(lay, x, r - 1), (lay, x, r + 1)]
         zone = [(lay, x + dx, r + dy) for dx in (-1, 0, 1) for dy in (-1, 0, 1)]
         return [n] + hard, zone
 
@@ -223,6 +243,9 @@ class GridRouter(Router):
             h, z = self.pad_halo(p)
             halo |= set(h[1:])
             zone |= set(z)
+        for (lay, x, row) in r["wire"]:        # met3 wires keep the lanes beside them
+            if lay == 3:
+                halo |= {(3, x - 1, row), (3, x + 1, row)}
         return set(r["wire"]), halo - set(r["wire"]), zone
 
     def conflicts(self, routes, occ, halo, zone):
@@ -248,14 +271,18 @@ class GridRouter(Router):
         def node_cost(n):
             if not self.free(n):
                 return None
-            return (PITCH + hist.get(n, 0.0)) * (1 + pres * (others(occ, n) + others(halo, n)) * 4)
+            c = others(occ, n) + others(halo, n)
+            if n[0] == 3:
+                c += others(occ, (3, n[1] - 1, n[2])) + others(occ, (3, n[1] + 1, n[2]))
+            return (PITCH + hist.get(n, 0.0)) * (1 + pres * c * 4)
 
-        def pad_cost(n):
-            """(price, long axis along the row) of the cheaper legal pad at n, or None."""
+        def pad_cost(n, up=1):
+            """(price, pad kind) of the cheaper legal pad at n for a via (up=1) or via2 (up=2)."""
             lay, x, r = n
             best = None
-            for o in (True, False):
-                if not self.pad_ok(lay, r, o) or not self.free(n, o):
+            kinds = (True, False) if up == 1 else ("X",) if lay == 2 else ("3",)
+            for o in kinds:
+                if (up == 1 and not self.pad_ok(lay, r, o)) or not self.free(n, o):
                     continue
                 hard, _ = self.pad_halo(n + (o,))
                 c = others(halo, n) + others(zone, n) + sum(others(occ, h) for h in hard)
@@ -308,10 +335,12 @@ class GridRouter(Router):
                         dist[gn], prev[gn] = gc, n
                         heapq.heappush(pq, (gc, gn))
                 lay, x, r = n
-                nb = [((lay, x + 1, r), None), ((lay, x - 1, r), None), ((lay, x, r + 1), None), ((lay, x, r - 1), None)]
-                o = (3 - lay, x, r)
-                if self.valid(o):
-                    nb.append((o, "via"))
+                nb = [((lay, x + 1, r), None), ((lay, x - 1, r), None)]
+                if lay != 3:
+                    nb += [((lay, x, r + 1), None), ((lay, x, r - 1), None)]
+                for up in (lay - 1, lay + 1):
+                    if 1 <= up <= 3 and self.valid((up, x, r)):
+                        nb.append(((up, x, r), "via"))
                 for m, kind in nb:
                     if not self.valid(m) or m in done or (kind is None and not self.free_edge(n, m)):
                         continue
@@ -319,10 +348,11 @@ class GridRouter(Router):
                     if step is None:
                         continue
                     if kind == "via":
-                        a, b = pad_cost(n), pad_cost(m)
+                        up = max(lay, m[0]) - 1
+                        a, b = pad_cost(n, up), pad_cost(m, up)
                         if a is None or b is None:
                             continue
-                        step = VIA_COST + a[0] + b[0] + step
+                        step = (VIA_COST if up == 1 else VIA2_COST) + a[0] + b[0] + step
                     nc = c + step
                     if nc < dist.get(m, INF) - 1e-12:
                         dist[m], prev[m] = nc, n
@@ -338,7 +368,7 @@ class GridRouter(Router):
                 path.append(prev[path[-1]])
             for a, b in zip(path, path[1:]):
                 if a[0] != b[0]:       # path runs backwards: a was reached from b
-                    vias.add(a[1:])
+                    vias.add(a[1:] + (max(a[0], b[0]) - 1,))
                     ob, oa = orient[a]
                     pads.add(a + (oa,))
                     pads.add(b + (ob,))
@@ -350,29 +380,41 @@ class GridRouter(Router):
             left.remove(k)
         return dict(wire=wire, edges=edges, pads=pads, vias=vias, terms=terms)
 
+    @staticmethod
+    def check_m3_area(out):
+        import gdstk
+        by = {}
+        for s in out:
+            if s.layer == "met3":
+                by.setdefault(s.net, []).append(gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1)))
+        for net, polys in by.items():
+            for p in gdstk.boolean(polys, [], "or"):
+                if p.area() < M3_AREA - 1e-9:
+                    raise RouteError(f"met3 of {net} at {p.bounding_box()} is below met3.6 ({p.area():.3f} um2)")
+
     # ---- geometry ---------------------------------------------------------------------------
     def emit(self, routes):
-        lname = {1: "met1", 2: "met2"}
+        lname = LNAME
         out = []
         for net, r in routes.items():
             for (lay, x, row) in r["wire"]:
-                X, Y = self.X(x), ROWS[row]
-                out.append(rect(lname[lay], X - HALF_W, Y - HALF_W, X + HALF_W, Y + HALF_W, net))
+                X, Y, h = self.X(x), ROWS[row], HALF[lay]
+                out.append(rect(lname[lay], X - h, Y - h, X + h, Y + h, net))
             for a, b in r["edges"]:
-                xa, ya, xb, yb = self.X(a[1]), ROWS[a[2]], self.X(b[1]), ROWS[b[2]]
-                out.append(rect(lname[a[0]], min(xa, xb) - HALF_W, min(ya, yb) - HALF_W,
-                                max(xa, xb) + HALF_W, max(ya, yb) + HALF_W, net))
+                xa, ya, xb, yb, h = self.X(a[1]), ROWS[a[2]], self.X(b[1]), ROWS[b[2]], HALF[a[0]]
+                out.append(rect(lname[a[0]], min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h, net))
             for (lay, x, row, h) in r["pads"]:
                 X, Y = self.X(x), ROWS[row]
-                hx, hy = (PAD_L, PAD_S) if h else (PAD_S, PAD_L)
+                hx, hy = PAD[h]
                 out.append(rect(lname[lay], X - hx, Y - hy, X + hx, Y + hy, net))
-            for (x, row) in r["vias"]:
-                X, Y = self.X(x), ROWS[row]
-                out.append(rect("via", X - 0.075, Y - 0.075, X + 0.075, Y + 0.075, net))
+            for (x, row, up) in r["vias"]:
+                X, Y, h = self.X(x), ROWS[row], (0.075 if up == 1 else R.VIA2 / 2)
+                out.append(rect("via" if up == 1 else "via2", X - h, Y - h, X + h, Y + h, net))
             for (lay, x, row), g in r["terms"]:
                 X, Y = self.X(x), ROWS[row]
                 out += g + [rect("mcon", X - 0.085, Y - 0.085, X + 0.085, Y + 0.085, net)]
         self.shapes += out
+        self.check_m3_area(out)
         bad = [s for s in out if self.clash([s])]
         if bad:
             s = bad[0]
