@@ -23,7 +23,7 @@ def main():
     sig = Path("build/signoff")
     res = {s: json.loads((sig / f"{s}.json").read_text()) for s in ("drc", "lvs", "sim", "views")}
     hd = hd_sizes()
-    L = ["# Row cells: sign-off of this run", "",
+    L = ["# Cells: sign-off of this run", "",
          "| cell | W um | area um2 | hd equivalent | hd area um2 | ratio | transistor fingers | Magic DRC | KLayout DRC | LVS | sim tt/ss |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for k in RECIPES:
@@ -38,6 +38,7 @@ def main():
                  f"{'sky130_fd_sc_hd__' + kit if kit else '-'} | {f'{ha:.3f}' if kit else '-'} | "
                  f"{f'{v.area / ha:.3f}' if kit else '-'} | {dev} | {d['magic']} | {d['klayout']} | "
                  f"{'match' if l['ok'] else 'FAIL'} | {ok}/{len(sims)} pass |")
+    L += flop_table(res, hd)
     a = res["drc"]["results"]["__array__"]
     L += ["", f"Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): "
           f"Magic {a['magic']}, KLayout {a['klayout']} errors.", "",
@@ -45,6 +46,35 @@ def main():
     Path("reports").mkdir(exist_ok=True)
     Path("reports/rowcells.md").write_text("\n".join(L))
     print("\n".join(L))
+
+
+KIT_FLOPS = ("dfxtp_1", "sdfxtp_1")
+
+
+def kit_devices(cell: str) -> int:
+    """Transistors in the kit's SPICE netlist of a sky130_fd_sc_hd cell (read where it lies)."""
+    text = (PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+    m = re.search(rf"^\.subckt sky130_fd_sc_hd__{cell} .*?^\.ends", text, re.S | re.M | re.I)
+    return sum(1 for l in m.group(0).splitlines() if l[:1] in "Xx")
+
+
+def flop_table(res, hd):
+    """The flops of this run beside the kit's scan and plain flops (area, transistors)."""
+    from .cells.flops import device_count
+    L = ["", "## Flops beside the kit", "",
+         "| cell | W um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | sim tt/ss |",
+         "|---|---|---|---|---|---|---|---|"]
+    for k, r in RECIPES.items():
+        if not r.get("kagnd") or "netlist" not in r:
+            continue
+        v = build(k)
+        d, l = res["drc"]["results"][k], res["lvs"]["results"][k]
+        sims = [x for n, x in res["sim"]["results"].items() if n.split("@")[0] == k]
+        L.append(f"| zipret7t__{k} | {v.width:.2f} | {v.area:.3f} | {device_count(r['netlist'])} | {d['magic']} | "
+                 f"{d['klayout']} | {'match' if l['ok'] else 'FAIL'} | {sum(x['ok'] for x in sims)}/{len(sims)} pass |")
+    for c in KIT_FLOPS:
+        L.append(f"| sky130_fd_sc_hd__{c} | {hd[c] / 2.72:.2f} | {hd[c]:.3f} | {kit_devices(c)} | - | - | - | - |")
+    return L
 
 
 DELAY_PAIRS = [("inv_1", "inv_1", "A", "Y", 1), ("inv_2", "inv_2", "A", "Y", 1),

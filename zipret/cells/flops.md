@@ -1,27 +1,30 @@
 # First-release flops: design notes (schematics in `flops.py`, models in `flops.v`)
 
-Status: transistor-level schematics and behavioural models are written and proven pre-layout
-(ngspice on the schematic against the iverilog model, tests/test_flops_prelayout.py). Their layout
-does not route yet, so they are not in the library (`recipes.FLOPS`, empty `placement`); the C1/C2
-generator, laid out from its netlist by the same path, is (`zipret7t__c12gen_1`, 15.18 um).
+Status (2026-12-16, session 4): both flops are laid out from these schematics and signed off
+(Magic and KLayout DRC 0 between taps and in the flipped abutment array, netgen "Circuits match
+uniquely", extracted netlist with C against the latch-level model over every mode at tt and ss).
 
-What the layout path does and where it stops (measured 2026-12-16, `python -m zipret.cells.search`):
-- Pairing by gate net, then annealing (partner swaps on a gate net, one-row bridged breaks, VT
-  changes only at p-row breaks): bpsdrff_1 20-23 breaks, worst cut 8 nets; sdrff_1 13-16 breaks,
-  worst cut 6 (c12gen_1: 5 breaks, cut 4).
-- Routing: seeds 1-12 x spread 0.14-0.8 um, whole cell and cut into slices of 4-16 pairs: none
-  routes. The rip-up rounds fail on the mux (D, SI, SE, NSE, mi), the keepers' stack nodes and the
-  clocks; the negotiated-congestion fallback plateaus at 11-28 nets in conflict over 40 rounds
-  (sdrff_1 12-21, bpsdrff_1 19-28), nearly all met1 wire against wire beside the pin access
-  points (n strips reach met1 on track 0.51, p strips on 1.53, gate pads in the channel).
-- Static sdrff_1 (58T) placed block by block (mux + clocks | master | slave + Q | balloon, each
-  annealed on its own) and routed slice by slice (each slice's outgoing nets get a via stack to a
-  met2 landing, met2 levels 0.2/0.85/1.87/2.18 um kept for the joins between slices): at spread
-  0.3-0.4 um every slice routes in 8-30 s for about a third of the 64 tries, and the joins between
-  slices then fail on one net (CLK, dn, RN, bp or RESTORE). This is the closest the search came;
-  the next step is to let the joins between slices rip up slice metal (negotiation across slices).
-- Split gates (n and p of one column on different nets) cannot be contacted in this template (one
-  gate-contact row), so every transmission gate costs at least two wires.
+| cell | transistors | W um | area um2 | in-cell taps | placement (seed) | route |
+|---|---|---|---|---|---|---|
+| zipret7t__bpsdrff_1 | 66 (paper: 68) | 39.56 | 94.15 | 2 | 3 | grid router, 22 s |
+| zipret7t__sdrff_1 | 58 (paper's reference: 52) | 34.04 | 81.01 | 2 | 4 | grid router, 5-13 s |
+| sky130_fd_sc_hd__sdfxtp_1 | 32 | 9.66 | 26.28 | - | - | - |
+| sky130_fd_sc_hd__dfxtp_1 | 24 | 7.36 | 20.02 | - | - | - |
+
+How the layout got there:
+- The channel router (one li1 track and one poly track in the channel, a maze on met1/met2 for the
+  rest) never routed either flop: its met1 access beside the pins ran out (sessions 1-3).
+- The grid router puts every column on a 0.34 um lane (contact to gate 0.34 instead of 0.215, a
+  diffusion break two lanes), joins every net through metal on a met1/met2/met3 grid whose spacing
+  is legal by construction, and negotiates congestion (PathFinder) with every net rerouted every
+  round. With KAGND on met2, sdrff_1 routed for 3 of 12 seeds and bpsdrff_1 for none (6-118 nodes
+  left shared); moving KAGND to met3 gave met2 its seven tracks back (sdrff_1: 8 of 9 seeds); met3
+  rows 3 and 5 as routing tracks then routed bpsdrff_1 (seeds 2 and 3 of 6).
+- The lanes cost area: a gate pitch of 0.68 um against the channel router's 0.43, and the cells are
+  wider than the 28 um tap pitch, so each carries two taps (five-lane breaks). bpsdrff_1 is 2.7x the
+  issue's target (34.8 um2), sdrff_1 2.7x (30 um2). Ways back, in order of expected gain: two lanes
+  between a gate and a contact only where a column needs its own lane, series stacks without a
+  contact at the 0.36 um poly pitch, and fewer breaks from a placement cost that sees pads.
 
 ## zipret7t__bpsdrff_1 (66 transistors; the paper's Fig. 1 has 68)
 
