@@ -6,7 +6,7 @@ JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all lib drc lvs sim views test clean report compare
+.PHONY: all lib drc lvs sim views proofs flops-compare test clean report compare
 all: lib
 
 $(VENV)/.installed: pyproject.toml
@@ -23,8 +23,17 @@ lib: $(VENV)/.installed
 drc lvs sim views: $(VENV)/.installed
 	$(PY) -m zipret.signoff $@ -j $(JOBS)
 
+# issue 4 benches: scan chain, retention, must-fail copies (build/signoff/proofs.json)
+proofs: $(VENV)/.installed
+	$(PY) -m zipret.sim.proofs -j $(JOBS)
+
+# the flops beside sdfxtp_1/dfxtp_1 at the six proof points: reports/compare.md (needs `make proofs`)
+flops-compare: $(VENV)/.installed
+	$(PY) -m zipret.sim.compare -j $(JOBS)
+	$(PY) -m zipret.sim.compare report
+
 test: $(VENV)/.installed
-	$(PY) -m pytest -q -n 4 --durations=0 tests
+	$(PY) -m pytest -q -n 4 --dist loadgroup --durations=0 tests
 
 # short reports (committed): sign-off table after `make test`, delays against the kit
 report: $(VENV)/.installed

@@ -15,6 +15,7 @@ from zipret.checks.extract import extract
 from zipret.checks.lefcheck import check as lef_check
 from zipret.checks.lvs import lvs
 from zipret.sim.bench import simulate
+from zipret.signoff import tied_reference
 from zipret.views.lef import library_lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,8 +28,11 @@ def _lvs_and_sim(key, view, tag):
     g = d / f"{view.name}.gds"
     write_gds(view, g)
     ref = d / "ref.spice"
-    ref.write_text(library_spice())
-    ok, final = lvs(extract(g, view.name, d / "lvs.spice", "lvs"), ref, view.name, d / "lvs.rpt")
+    e = extract(g, view.name, d / "lvs.spice", "lvs")
+    # a cell with in-cell taps is compared as the sign-off compares it (VNB/KAGND, VPB/VPWR merged)
+    taps = any(s.layer == "tap" for s in view.shapes)
+    ref.write_text(tied_reference(library_spice(), view.name, e) if taps else library_spice())
+    ok, final = lvs(e, ref, view.name, d / "lvs.rpt")
     vf = d / "zipret7t.v"
     vf.write_text(library_verilog())
     bad, _ = simulate(key, extract(g, view.name, d / "rc.spice", "rc"), vf, "tt_025C_1v80", d / "sim")
@@ -36,7 +40,7 @@ def _lvs_and_sim(key, view, tag):
 
 
 @pytest.mark.parametrize("key,layer", [("inv_1", "li1"), ("buf_4", "li1"), ("buf_4", "poly"),
-                                       ("c12gen_1", "li1")])
+                                       ("c12gen_1", "li1"), ("bpsdrff_1", "li1")])
 def test_spacing_below_rule_is_caught_by_both_drcs(key, layer):
     v, what = damage.spacing_cut(key, layer)
     d = OUT / f"space_{key}_{layer}"
@@ -56,16 +60,18 @@ def test_spacing_below_rule_is_caught_by_both_drcs(key, layer):
     ("buf_2", lambda: damage.node_cut("buf_2", "n1")),         # an inner node cut
     ("c12gen_1", lambda: damage.node_cut("c12gen_1", "NSE")),  # inner node of a schematic-driven cell
     ("c12gen_1", lambda: damage.inputs_swapped("c12gen_1", "SE", "SAVE")),  # asymmetric inputs swapped
+    ("bpsdrff_1", lambda: damage.node_cut("bpsdrff_1", "mo")),        # the main latch's output cut
+    ("bpsdrff_1", lambda: damage.inputs_swapped("bpsdrff_1", "D", "SI")),   # a flop's data and scan in
 ])
 def test_broken_connection_is_caught_by_lvs_and_sim(key, make):
     v, what = make()
-    ok, final, bad = _lvs_and_sim(key, v, f"conn_{key}")
+    ok, final, bad = _lvs_and_sim(key, v, f"conn_{key}_" + "".join(ch if ch.isalnum() else "_" for ch in what)[:40])
     print(f"{key}: {what}: LVS {final}; sim mismatches {len(bad)}")
     assert not ok
     assert bad
 
 
-@pytest.mark.parametrize("key,pin", [("inv_1", "A"), ("buf_2", "X"), ("tap_1", "KAGND")])
+@pytest.mark.parametrize("key,pin", [("inv_1", "A"), ("buf_2", "X"), ("tap_1", "KAGND"), ("bpsdrff_1", "SQ")])
 def test_lef_pin_moved_off_its_shape_is_caught(key, pin):
     views = {key: build(key)}
     lef = library_lef(views)

@@ -172,9 +172,12 @@ PORTS = {
 BODY = {"bpsdrff_1": bpsdrff_body, "sdrff_1": sdrff_body, "c12gen_1": lambda: c12gen_body(clk_p=PH)}
 
 
-def schematic(key: str, variant: str = "") -> str:
-    """Variants that must fail: 'shadow_on_vgnd' (the shadow latch on the switched ground loses
-    retention), 'swap_d_si' (the scan mux wired the wrong way round)."""
+VARIANTS = ("shadow_on_vgnd", "swap_d_si")
+
+
+def body(key: str, variant: str = "") -> list[str]:
+    """The schematic's lines. Variants that must fail: 'shadow_on_vgnd' (the shadow latch on the
+    switched ground loses retention), 'swap_d_si' (the scan mux wired the wrong way round)."""
     lines = BODY[key]()
     if variant == "shadow_on_vgnd":
         lines = [l.replace(" KAGND VNB ", " VGND VNB ") if l.startswith(("Xis_", "Xks_", "XT6")) else l
@@ -183,7 +186,12 @@ def schematic(key: str, variant: str = "") -> str:
         lines = [l.replace("Xmxd_n D ", "Xmxd_n SI ").replace("Xmxd_p D ", "Xmxd_p SI ")
                  .replace("Xmxs_n SI ", "Xmxs_n D ").replace("Xmxs_p SI ", "Xmxs_p D ") for l in lines]
     elif variant:
-        raise ValueError(f"unknown schematic variant {variant!r}")
+        raise ValueError(f"unknown schematic variant {variant!r}; known: {', '.join(VARIANTS)}")
+    return lines
+
+
+def schematic(key: str, variant: str = "") -> str:
+    lines = body(key, variant)
     devs = [l for l in lines if l.startswith("X")]
     return f".subckt zipret7t__{key} {PORTS[key]}\n* {len(devs)} transistors\n" + \
         "\n".join(lines) + "\n.ends\n"

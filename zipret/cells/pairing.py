@@ -4,7 +4,7 @@ Each nfet is paired with a pfet on the same gate net (one column of the row). A 
 gate's two devices have complementary gates, so they land in different columns: T1.n (nclk) sits
 with another device gated by nclk. A schematic whose n and p gate nets do not pair up is refused.
 """
-from .flops import BODY, N, P, PH
+from .flops import N, P, PH, body
 
 
 class PairingError(ValueError):
@@ -23,8 +23,8 @@ def parse(lines):
     return devs
 
 
-def units(key):
-    devs = parse(BODY[key]())
+def units(key, variant=""):
+    devs = parse(body(key, variant))
     ns = [d for d in devs if d["model"] == N]
     ps = [d for d in devs if d["model"] in (P, PH)]
     out = []

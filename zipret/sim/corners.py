@@ -7,6 +7,8 @@ CORNERS = {
     "tt_125C_1v80": ("tt", 1.80, 125.0),
     "ss_n40C_1v60": ("ss", 1.60, -40.0),
     "ss_125C_1v60": ("ss", 1.60, 125.0),
+    "tt_027C_1v80": ("tt", 1.80, 27.0),
+    "ss_027C_1v60": ("ss", 1.60, 27.0),
 }
 # functional sign-off of every cell after extraction: tt and ss
 SIGNOFF = ("tt_025C_1v80", "ss_100C_1v60")

@@ -1,0 +1,189 @@
+"""Proof benches on Magic-extracted netlists (issue 4): a four-flop scan chain whose Q outputs drive
+inverters (the combinational logic, D = !Q), shifted, captured, put to sleep with the footer off and
+restored (tests/cases/chain.stim). The chain's Verilog model (the cells' models from lib/, run by
+iverilog on the same stimulus) gives the expected chain output and every Q at the end of every step;
+ngspice runs the extracted cells (with C) at the corner. Also measured: each Q's swing inside the
+shift window, the energy drawn from VPWR in it, and VGND at the end of the sleep window."""
+import re
+from pathlib import Path
+
+from ..cells.generate import build, build_variant, write_gds
+from ..cells.recipes import cell_name
+from ..checks.extract import extract
+from ..checks.tools import PDK, require, run
+from .bench import subckt_ports
+from .corners import corner
+from .seq import FOOTER_W, RAMP, RISE_R
+
+STAGES = 4
+LOAD = "inv_1"
+# temperatures of the proofs, at tt and ss
+PROOF = ("tt_n40C_1v80", "tt_027C_1v80", "tt_125C_1v80", "ss_n40C_1v60", "ss_027C_1v60", "ss_125C_1v60")
+KIT_SCAN = "sky130_fd_sc_hd__sdfxtp_1"     # the kit's scan flop, on the same chain (energy only)
+SCAN_OUT = {"bpsdrff_1": "SQ", "sdrff_1": "Q", KIT_SCAN: "Q"}
+STIM = Path(__file__).resolve().parents[2] / "tests" / "cases" / "chain.stim"
+INPUTS = ("CLK", "SE", "SAVE", "RESTORE", "SIN", "FOOT")
+
+
+def load(path=STIM):
+    """[(ns, {pin: 0/1}, opens, closes)]: '[name' opens a window at the step's start, ']name' closes
+    it at the step's end."""
+    steps = []
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        dur, *rest = line.split()
+        vals, opens, closes = {}, [], []
+        for tok in rest:
+            if tok[0] == "[":
+                opens.append(tok[1:])
+            elif tok[0] == "]":
+                closes.append(tok[1:])
+            else:
+                k, _, v = tok.partition("=")
+                if k not in INPUTS or v not in ("0", "1"):
+                    raise ValueError(f"{path}:{n}: bad token {tok!r}")
+                vals[k] = int(v)
+        steps.append((float(dur), vals, opens, closes))
+    return steps
+
+
+def netlists(flop: str, work: Path, variant: str = "") -> dict:
+    """Magic 'rc' netlists of the flop (or its must-fail variant) and of the load inverter."""
+    work.mkdir(parents=True, exist_ok=True)
+    out = {}
+    for key in (flop, LOAD):
+        if key == KIT_SCAN:
+            from .delay import extract_kit_cell
+            out[key] = extract_kit_cell(key, work / f"{key}.spice")
+            continue
+        v = build_variant(key, variant) if (variant and key == flop) else build(key)
+        g = work / f"{v.name}{'-' + variant if variant and key == flop else ''}.gds"
+        write_gds(v, g)
+        out[key] = extract(g, v.name, g.with_suffix(".spice"), "rc")
+    return out
+
+
+def _nets(flop, k):
+    si = "SIN" if k == 0 else f"{SCAN_OUT[flop].lower()}{k - 1}"
+    return {"CLK": "CLK", "D": f"d{k}", "SI": si, "SCD": si, "SCE": "SE", "SE": "SE", "SAVE": "SAVE", "RESTORE": "RESTORE",
+            "Q": f"q{k}", "SQ": f"sq{k}", "KAGND": "KAGND", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB",
+            "VPWR": "VPWR"}
+
+
+def outputs(flop):
+    return [f"q{k}" for k in range(STAGES)] + [f"{SCAN_OUT[flop].lower()}{STAGES - 1}"]
+
+
+def model(flop: str, verilog: Path, steps, work: Path):
+    """Expected outputs at the end of every step from the cells' Verilog models."""
+    require("iverilog")
+    outs = outputs(flop)
+    tb = ["`timescale 1ns / 1ps", "module tb;", "reg CLK, SE, SAVE, RESTORE, SIN, vg;", "wire VGND = vg;",
+          "supply1 VPWR, VPB; supply0 VNB, KAGND;",
+          f"wire {', '.join(f'd{k}, q{k}, sq{k}' for k in range(STAGES))};"]
+    for k in range(STAGES):
+        n = _nets(flop, k)
+        pins = ["CLK", "D", "RESTORE", "SAVE", "SE", "SI", "Q"] + (["SQ"] if flop == "bpsdrff_1" else [])
+        tb.append(f"{cell_name(flop)} f{k} (.KAGND(KAGND), .VGND(VGND), .VNB(VNB), .VPB(VPB), .VPWR(VPWR), "
+                  + ", ".join(f".{p}({n[p]})" for p in pins) + ");")
+        tb.append(f"{cell_name(LOAD)} i{k} (.VGND(VGND), .VNB(VNB), .VPB(VPB), .VPWR(VPWR), .A(q{k}), .Y(d{k}));")
+    tb.append("initial begin")
+    for dur, vals, _, _ in steps:
+        for k, v in vals.items():
+            tb.append(f"  {'vg' if k == 'FOOT' else k} = {1 - v if k == 'FOOT' else v};")
+        tb.append(f"  #{dur};")
+        tb.append('  $display("OUT ' + " ".join("%b" for _ in outs) + '"' + "".join(f", {o}" for o in outs) + ");")
+    tb += ["  $finish;", "end", "endmodule"]
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "chain_tb.v").write_text("\n".join(tb) + "\n")
+    run(["iverilog", "-g2012", "-DUSE_POWER_PINS", "-o", str(work / "chain.vvp"), str(work / "chain_tb.v"),
+         str(verilog)], log=work / "iverilog.log")
+    p = run(["vvp", "-n", str(work / "chain.vvp")], log=work / "vvp.log")
+    rows = [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("OUT")]
+    if len(rows) != len(steps):
+        raise RuntimeError(f"chain model gave {len(rows)} rows for {len(steps)} steps")
+    return rows
+
+
+def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15):
+    proc, vdd, temp = corner(corner_name)
+    fname, iname = (flop if flop == KIT_SCAN else cell_name(flop)), cell_name(LOAD)
+    lines = [f"* {STAGES}-flop chain of {fname} at {corner_name}",
+             f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}",
+             f".include {nets[flop]}", f".include {nets[LOAD]}", f".temp {temp}", ".option gmin=1e-15",
+             f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0", "VKAGND KAGND 0 0",
+             f"* footer nfet W={FOOTER_W} um between the cells' VGND and ground; with it off, the rest of the",
+             f"* gated block's leakage is lumped as {RISE_R / 1e3:.0f} kohm from VGND to VPWR",
+             f"Xfoot VGND FOOT 0 0 sky130_fd_pr__nfet_01v8 w={FOOTER_W} l=0.15", f"Rrise VGND VPWR {RISE_R}"]
+    t, ends, state, win = 0.0, [], {}, {}
+    waves = {k: [] for k in INPUTS}
+    for dur, vals, opens, closes in steps:
+        for k, v in vals.items():
+            prev = state.get(k)
+            if prev is None:
+                waves[k].append(f"0 {v * vdd}")
+            elif prev != v:
+                waves[k].append(f"{t * 1e-9:.4e} {prev * vdd} {t * 1e-9 + RAMP:.4e} {v * vdd}")
+            state[k] = v
+        for w in opens:
+            win[w] = [t + 0.2, None]     # after the step's own edges have settled
+        t += dur
+        for w in closes:
+            win[w][1] = t
+        ends.append(t)
+    for k, w in waves.items():
+        lines.append(f"V{k} {k} 0 PWL({' '.join(w)})")
+    fp, ip = subckt_ports(nets[flop], fname), subckt_ports(nets[LOAD], iname)
+    for k in range(STAGES):
+        n = _nets(flop, k)
+        lines.append(f"Xf{k} {' '.join(n[p] for p in fp)} {fname}")
+        m = {"A": f"q{k}", "Y": f"d{k}", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
+        lines.append(f"Xi{k} {' '.join(m[p] for p in ip)} {iname}")
+        lines.append(f"Cq{k} q{k} 0 {load_c}")
+    outs = outputs(flop)
+    meas = [f"meas tran v_{o}_{i} find v({o}) at={(te - 0.05) * 1e-9:.4e}" for i, te in enumerate(ends) for o in outs]
+    for w, (a, b) in win.items():
+        for k in range(STAGES):
+            meas += [f"meas tran {w}_max_q{k} max v(q{k}) from={a * 1e-9:.4e} to={b * 1e-9:.4e}",
+                     f"meas tran {w}_min_q{k} min v(q{k}) from={a * 1e-9:.4e} to={b * 1e-9:.4e}"]
+        meas += [f"meas tran {w}_charge integ i(VPWR) from={a * 1e-9:.4e} to={b * 1e-9:.4e}",
+                 f"meas tran {w}_vgnd find v(VGND) at={(b - 0.05) * 1e-9:.4e}"]
+    # max step 100 ps: the edges are breakpoints of the PWL sources, the long sleep needs no 10 ps steps
+    lines += [".control", f"tran 10p {t * 1e-9:.4e} 0 100p"] + meas + ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vdd, win
+
+
+def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, variant: str = "", nets=None):
+    """Returns a dict: mismatches (list), compared, swing (V per Q in the shift window), shift_energy
+    (J per clock cycle of the chain in the shift window), vgnd_sleep (V), vdd."""
+    require("ngspice")
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    steps = load()
+    nets = nets or netlists(flop, work / "cells", variant)
+    # the kit flop has no retention and no model here: its chain is run for the shift energy only
+    exp = model(flop, verilog, steps, work) if flop != KIT_SCAN else []
+    text, vdd, win = deck(flop, nets, steps, corner_name)
+    sp = work / f"chain_{corner_name}.spice"
+    sp.write_text(text)
+    p = run(["ngspice", "-b", str(sp)], cwd=work, log=sp.with_suffix(".log"), timeout=1800)
+    vals = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
+    bad, n = [], 0
+    for i, row in enumerate(exp):
+        for o, want in zip(outputs(flop), row):
+            v = vals.get(f"v_{o}_{i}")
+            if v is None:
+                bad.append(f"step {i}: {o} not measured")
+                continue
+            if want in "01":
+                n += 1
+                got = "1" if v > 0.8 * vdd else "0" if v < 0.2 * vdd else "x"
+                if got != want:
+                    bad.append(f"step {i}: {o} = {v:.3f} V, model {want}")
+    swing = {f"q{k}": vals[f"shift_max_q{k}"] - vals[f"shift_min_q{k}"] for k in range(STAGES)}
+    a, b = win["shift"]
+    cycles = round((b - a + 0.2) / 4.0)        # 4 ns clock period in the window
+    return dict(mismatches=bad, compared=n, swing=swing, vdd=vdd,
+                shift_energy=-vals["shift_charge"] * vdd / cycles, vgnd_sleep=vals["sleep_vgnd"])

@@ -1,0 +1,287 @@
+"""The flops beside sky130_fd_sc_hd__sdfxtp_1 and __dfxtp_1 on one bench (issue 4, item 4); writes
+reports/compare.md and build/signoff/compare.json.
+
+  python -m zipret.sim.compare [-j N]
+
+Every cell is Magic-extracted (C) the same way, the kit's from its GDS where it lies. Bench:
+combined models, ideal 60 ps (20-80 %) ramps, 4 fF on Q, scan/retention controls held inactive,
+footer on. Measured per corner:
+- clk-to-Q rise/fall (CLK 50 % to Q 50 %) with 1 ns of setup;
+- setup and hold by bisection (to 2 ps): the smallest time D may change before (setup) or after
+  (hold) the clock edge with the captured value still reaching Q no more than 10 % later than with
+  ample time (push-out criterion); worst D-to-Q = setup + clk-to-Q;
+- energy per cycle at 500 MHz with D toggling every cycle (VPWR charge x VDD, 4 fF load included);
+- leakage from VPWR holding Q = 0 and Q = 1 (clock low); for the retention flops also the sleep
+  state: footer (nfet W = 4 um) off, VGND left to float, VPWR + VPB current 300-400 ns later;
+- the four-flop chain's energy per shift cycle (tests/cases/chain.stim, Q loaded by inv_1) for the
+  scan flops, from the proof benches (make proofs) for ours and from the same chain for sdfxtp_1.
+"""
+import argparse
+import json
+import re
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from ..cells.generate import build, write_gds
+from ..checks.extract import extract
+from ..checks.tools import PDK, require, run
+from .bench import subckt_ports
+from .chain import PROOF
+from .corners import corner
+from .delay import extract_kit_cell
+
+RAMP = 60e-12
+LOAD = 4e-15
+OURS = ("bpsdrff_1", "sdrff_1")
+KIT = ("sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__dfxtp_1")
+HOLD_LOW = {"SE": 0, "SAVE": 0, "RESTORE": 0, "SI": 0, "SCD": 0, "SCE": 0}
+OUT = Path("build/compare")
+
+
+def netlist(cell: str) -> tuple[Path, str]:
+    d = (OUT / "cells").resolve()
+    d.mkdir(parents=True, exist_ok=True)
+    if cell in OURS:
+        v = build(cell)
+        g = d / f"{v.name}.gds"
+        if not (d / f"{v.name}.spice").exists():
+            write_gds(v, g)
+            extract(g, v.name, d / f"{v.name}.spice", "rc")
+        return d / f"{v.name}.spice", v.name
+    out = d / f"{cell}.spice"
+    if not out.exists():
+        extract_kit_cell(cell, out)
+    return out, cell
+
+
+def _pwl(points, vdd):
+    """[(t, 0/1)] held values -> a PWL with RAMP/0.6 edges."""
+    full = RAMP / 0.6
+    out, prev = [], None
+    for t, v in points:
+        if prev is None:
+            out.append(f"0 {v * vdd}")
+        elif v != prev:
+            out.append(f"{t:.5e} {prev * vdd} {t + full:.5e} {v * vdd}")
+        prev = v
+    return "PWL(" + " ".join(out) + ")"
+
+
+def _deck(cell, c, clk, ds, tstop, meas, sleep=False):
+    """One deck, one DUT per entry of ds (its D waveform), nodes D<k>/Q<k>; a shared clock."""
+    net, sub = netlist(cell)
+    proc, vdd, temp = corner(c)
+    ports = subckt_ports(net, sub)
+    L = [f"* {sub} at {c}", f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}", f".include {net}",
+         f".temp {temp}", ".option gmin=1e-15", f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0",
+         "VKAGND KAGND 0 0", f"VCLK CLK 0 {_pwl(clk, vdd)}"]
+    if sleep:        # footers off after the state is held: each VGND floats up through leakage
+        L.append(f"VFOOT FOOT 0 PWL(0 {vdd} 6e-9 {vdd} 6.1e-9 0)")
+    else:
+        L.append("VVGND VGND 0 0")
+    L += [f"V{p} {p} 0 0" for p in ports if p in HOLD_LOW]
+    for k, d in enumerate(ds):
+        m = {p: p for p in ports}
+        m.update(D=f"D{k}", Q=f"Q{k}")
+        if sleep:
+            m.update(VGND=f"VG{k}")
+            L.append(f"Xfoot{k} VG{k} FOOT 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15")
+        L += [f"VD{k} D{k} 0 {_pwl(d, vdd)}", f"CQ{k} Q{k} 0 {LOAD}", f"X{k} {' '.join(m[p] for p in ports)} {sub}"]
+    L += [".control", f"tran 5p {tstop:.4e} 0 50p"] + meas + ["quit", ".endc", ".end"]
+    return "\n".join(L) + "\n", vdd
+
+
+def _run(tag, cell, c, text):
+    work = (OUT / cell / c).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    f = work / f"{tag}.spice"
+    f.write_text(text)
+    p = run(["ngspice", "-b", str(f)], cwd=work, log=f.with_suffix(".log"), timeout=1800)
+    return {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
+
+
+T0 = 2e-9           # first (initialising) clock edge; the measured edge is at T1
+T1 = 6e-9
+FULL = RAMP / 0.6
+EDGE = T1 + FULL / 2        # 50 % of the measured clock edge
+CASES = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))
+
+
+def _d(value, setup, hold):
+    """D = value from EDGE - setup to EDGE + hold (50 % points), !value elsewhere."""
+    return [(0, 1 - value), (EDGE - setup - FULL / 2, value), (EDGE + hold - FULL / 2, 1 - value)]
+
+
+def sweep(cell, c, points, tag):
+    """points: [(value, setup, hold)] -> clk-to-Q of each (None where Q does not get there)."""
+    clk = [(0, 0), (T0, 1), (T0 + 2e-9, 0), (T1, 1), (T1 + 2e-9, 0)]
+    proc, vdd, _ = corner(c)
+    meas = []
+    for k, (value, _, _) in enumerate(points):
+        meas += [f"meas tran t{k} when v(Q{k})={vdd / 2} {'rise' if value else 'fall'}=1 td={T1 - 0.5e-9:.4e}",
+                 f"meas tran e{k} find v(Q{k}) at={T1 + 1.9e-9:.4e}"]
+    text, vdd = _deck(cell, c, clk, [_d(*p) for p in points], T1 + 2e-9, meas)
+    r = _run(tag, cell, c, text)
+    out = []
+    for k, (value, _, _) in enumerate(points):
+        ok = f"t{k}" in r and abs(r.get(f"e{k}", -9) - value * vdd) < 0.2 * vdd
+        out.append(r[f"t{k}"] - EDGE if ok else None)
+    return out
+
+
+GRID = 8
+ROUNDS = 3
+
+
+def timing(job):
+    """clk-to-Q, then setup and hold by ROUNDS rounds of parallel bisection (a grid of GRID offsets,
+    then finer grids inside the bracket: 1.5 ns / 8 / 8 / 8 = 3 ps): the smallest offset whose clk-to-Q is within 10 %."""
+    cell, c = job
+    nominal = sweep(cell, c, [(1, 1e-9, 1.5e-9), (0, 1e-9, 1.5e-9)], "nominal")
+    out = {"tcq_r": nominal[0], "tcq_f": nominal[1]}
+    lo = {k: -0.5e-9 for k in CASES}
+    hi = {k: 1.0e-9 for k in CASES}
+    for rnd in range(ROUNDS):
+        pts, idx = [], []
+        for (kind, value) in CASES:
+            if nominal[1 - value] is None:
+                continue
+            for i in range(GRID + 1):
+                x = lo[(kind, value)] + (hi[(kind, value)] - lo[(kind, value)]) * i / GRID
+                pts.append((value, x, 1.5e-9) if kind == "setup" else (value, 1e-9, x))
+                idx.append(((kind, value), x))
+        got = sweep(cell, c, pts, f"sweep{rnd}")
+        for k in CASES:
+            xs = [(x, t) for (kk, x), t in zip(idx, got) if kk == k]
+            lim = 1.1 * nominal[1 - k[1]] if nominal[1 - k[1]] is not None else None
+            good = [x for x, t in xs if t is not None and t <= lim] if xs else []
+            if not good:
+                lo[k] = hi[k] = None
+                continue
+            first = min(good)
+            step = (hi[k] - lo[k]) / GRID
+            lo[k], hi[k] = max(first - step, lo[k]), first
+    for (kind, value) in CASES:
+        out[f"{kind}_{'r' if value else 'f'}"] = hi[(kind, value)]
+    return job, out
+
+
+def power(job):
+    """Energy per cycle at 500 MHz (D toggling each cycle) and leakage per state."""
+    cell, c = job
+    proc, vdd, _ = corner(c)
+    per = 2e-9
+    clk = [(0, 0)] + [p for k in range(8) for p in ((k * per + per / 2, 1), ((k + 1) * per, 0))]
+    d = [(0, 0)] + [(k * per + per / 8, (k + 1) % 2) for k in range(8)]
+    a, b = 3 * per, 7 * per
+    meas = [f"meas tran q integ i(VPWR) from={a:.4e} to={b:.4e}"]
+    text, _ = _deck(cell, c, clk, [d], 8 * per, meas)
+    r = _run("energy", cell, c, text)
+    out = {"energy": -r["q"] * vdd / 4}
+    for q in (0, 1):     # clock low, state q, long settle, average VPWR current
+        clk = [(0, 0), (1e-9, 1), (3e-9, 0)]
+        text, _ = _deck(cell, c, clk, [[(0, q)]], 40e-9, ["meas tran i avg i(VPWR) from=20e-9 to=40e-9"])
+        out[f"leak_q{q}"] = -_run(f"leak{q}", cell, c, text)["i"] * vdd
+    if cell in OURS:
+        # retained state (Q = 1 and 0): SAVE is not needed for the leakage of the always-on part;
+        # footer off at 6 ns, KAGND current averaged late in the sleep
+        for q in (0, 1):
+            clk = [(0, 0), (1e-9, 1)]
+            text, _ = _deck(cell, c, clk, [[(0, q)]], 400e-9, ["meas tran i avg i(VPWR) from=300e-9 to=400e-9",
+                                                              "meas tran ib avg i(VPB) from=300e-9 to=400e-9",
+                                                              "meas tran vg find v(VGND) at=399e-9"], sleep=True)
+            r = _run(f"sleep{q}", cell, c, text)
+            out[f"sleep_q{q}"] = -(r["i"] + r["ib"]) * vdd
+            out[f"sleep_vgnd_q{q}"] = r["vg"]
+    return job, out
+
+
+def kit_chain(job):
+    from .chain import run_chain
+    cell, c = job
+    r = run_chain(cell, c, (OUT / "chain" / c).resolve(), None)
+    return job, {"chain_shift_energy": r["shift_energy"]}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("-j", type=int, default=4)
+    a = ap.parse_args(argv)
+    require("ngspice")
+    t = time.time()
+    cells = OURS + KIT
+    for cell in cells:
+        netlist(cell)
+    jobs = [(cell, c) for cell in cells for c in PROOF]
+    res = {f"{k}|{c}": {} for k, c in jobs}
+    with ProcessPoolExecutor(a.j) as ex:
+        for (k, c), r in ex.map(kit_chain, [(KIT[0], c) for c in PROOF]):
+            res[f"{k}|{c}"].update(r)
+        for fn in (timing, power):
+            for (k, c), r in ex.map(fn, jobs):
+                res[f"{k}|{c}"].update(r)
+                print(f"compare {fn.__name__} {k} {c}: {r}", flush=True)
+    out = Path("build/signoff/compare.json")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"seconds": round(time.time() - t, 1), "results": res}, indent=1))
+    print(f"compare: {len(jobs)} cell-corners in {time.time() - t:.1f} s")
+
+
+
+def report():
+    """reports/compare.md from build/signoff/compare.json and proofs.json of this run."""
+    res = json.loads(Path("build/signoff/compare.json").read_text())["results"]
+    proofs = json.loads(Path("build/signoff/proofs.json").read_text())["results"]
+    ps, fj, nw = 1e12, 1e15, 1e9
+
+    def worst(cell, key, scale, pick=max):
+        v = [res[f"{cell}|{c}"].get(key) for c in PROOF]
+        return "fail" if any(x is None for x in v) else f"{pick(v) * scale:.0f}"
+
+    def dq(cell, e):
+        v = [(res[f"{cell}|{c}"].get(f"setup_{e}"), res[f"{cell}|{c}"].get(f"tcq_{e}")) for c in PROOF]
+        return "fail" if any(None in x for x in v) else f"{max(a + b for a, b in v) * ps:.0f}"
+    cells = OURS + KIT
+    L = ["# Flops beside the kit's (generated by `python -m zipret.sim.compare`, this run)", "",
+         "Worst case over tt and ss at -40, 27 and 125 C (1.80 / 1.60 V); every cell Magic-extracted with C;",
+         "60 ps ramps, 4 fF on Q; setup/hold by bisection with a 10 % clk-to-Q push-out; energy per cycle at",
+         "500 MHz with D toggling; leakage at the worst point (125 C) holding Q = 0 / 1; sleep: footer off.", "",
+         "| cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | leak Q0/Q1 nW | sleep nW |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    from ..report import hd_sizes
+    hd = hd_sizes()
+    for cell in cells:
+        area = build(cell).area if cell in OURS else hd[cell.split("__")[1]]
+        sleep = (f"{max(max(res[f'{cell}|{c}']['sleep_q0'], res[f'{cell}|{c}']['sleep_q1']) for c in PROOF) * nw:.3f}"
+                 if cell in OURS else "-")
+        L.append(f"| {cell if cell in KIT else 'zipret7t__' + cell} | {area:.2f} | {worst(cell, 'tcq_r', ps)}/{worst(cell, 'tcq_f', ps)} | "
+                 f"{worst(cell, 'setup_r', ps)}/{worst(cell, 'setup_f', ps)} | {worst(cell, 'hold_r', ps)}/{worst(cell, 'hold_f', ps)} | "
+                 f"{dq(cell, 'r')}/{dq(cell, 'f')} | {worst(cell, 'energy', fj)} | "
+                 f"{float(worst(cell, 'leak_q0', nw * 1000)) / 1000:.3f}/{float(worst(cell, 'leak_q1', nw * 1000)) / 1000:.3f} | {sleep} |")
+    L += ["", "## Four-flop scan chain, energy per shift cycle (Q loaded by inv_1, D = !Q)", "",
+          "| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF saving vs sdrff_1 | max Q swing in shift, bpsdrff_1 / sdrff_1 mV |",
+          "|---|---|---|---|---|---|"]
+    for c in PROOF:
+        b, s = proofs[f"chain|bpsdrff_1|{c}|"], proofs[f"chain|sdrff_1|{c}|"]
+        k = res[f"{KIT[0]}|{c}"]["chain_shift_energy"]
+        L.append(f"| {c} | {b['shift_energy'] * fj:.1f} | {s['shift_energy'] * fj:.1f} | {k * fj:.1f} | "
+                 f"{(1 - b['shift_energy'] / s['shift_energy']) * 100:.1f} % | "
+                 f"{max(b['swing'].values()) * 1e3:.0f} / {max(s['swing'].values()) * 1e3:.0f} |")
+    L += ["", "## Each point", "",
+          "| cell | point | clk-Q r/f | setup r/f | hold r/f | energy fJ | leak Q0/Q1 nW |", "|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        for c in PROOF:
+            r = res[f"{cell}|{c}"]
+
+            def f(k, s=ps):
+                return "fail" if r.get(k) is None else f"{r[k] * s:.0f}"
+            L.append(f"| {cell} | {c} | {f('tcq_r')}/{f('tcq_f')} | {f('setup_r')}/{f('setup_f')} | "
+                     f"{f('hold_r')}/{f('hold_f')} | {f('energy', fj)} | {r['leak_q0'] * nw:.3f}/{r['leak_q1'] * nw:.3f} |")
+    Path("reports/compare.md").write_text("\n".join(L) + "\n")
+    print("\n".join(L))
+
+
+if __name__ == "__main__":
+    import sys
+    report() if sys.argv[1:] == ["report"] else main()

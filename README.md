@@ -28,6 +28,16 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, and the kit in `$PDK_R
   and mode change (functional, shift, capture, save, sleep with the footer off, restore) at tt and
   ss. The flops are routed by the grid router (below); they are wide (see the table and
   `zipret/cells/flops.md`): area is the next thing to win back.
+- Proofs (issue 4, `make proofs`, in `make test`): a four-flop chain of the Magic-extracted flops
+  (SQ -> SI, each Q driving an inv_1 whose output is the flop's D) shifts 1100 in, captures with the
+  paper's sequence, shifts 0011 in while the captured bits come out, takes one functional cycle,
+  then SAVE, footer (nfet W = 4 um) off for 1 us (VGND rises to VPWR through 20 kohm standing for
+  the gated block's leakage), footer on, RESTORE, clock on (`tests/cases/chain.stim`). Chain output
+  and every Q are compared with the chain's Verilog model at every step, at tt and ss, -40/27/125 C;
+  every Q moves < 10 % of VDD during the shift; the sdrff_1 chain's Q swings rail to rail. Must
+  fail, and does: the generator's D/SI-swapped copy (chain at all six points, single-cell bench) and
+  the copy with the shadow latch on VGND (at 125 C: SQ lost in sleep). Kit comparison:
+  `make flops-compare` writes `reports/compare.md`.
 - CI damage catches (spacing cut, only contact removed, inner node cut, asymmetric inputs swapped,
   LEF pin moved) and the XOR against the kit (issue 7) run on the row cells and c12gen_1.
 
