@@ -129,9 +129,10 @@ transition, against the Verilog model run by iverilog on the same stimulus; tie 
 run a second time with VGND pulled to VPWR (footer off).
 
 Stage wall times of `make test` on this machine (8 cores seen by nproc; printed at the end of every
-run): drc 29.6 s, lvs 3.8 s, sim 74.9 s, views 26.3 s; the whole `make test` 240 s here (53 tests,
-with the pre-layout flop benches and the damage tests); `.ci/run` on a clean clone about 5.5 min
-(venv install and first routing of the flops included).
+run): drc 79.6 s, lvs 5.8 s, sim 271.7 s, views 0.7 s, proofs 790.1 s (22 chain and cell benches,
+8 at a time); the whole `make test` 13.2 min here (74 tests). `.ci/run` on a clean clone: 78 tests
+in 14.9 min (drc 60.4 s, lvs 4.9 s, sim 284.9 s, views 0.5 s, proofs 891.4 s). The proofs dominate:
+each four-flop chain with its 1 us sleep takes 3-6 min of one core.
 
 `zipret7t__c12gen_1` (C1 = SAVE + SE, C2 = SE*bclk + NSE*SAVE, and their complements) is the first
 cell laid out from its hand-written netlist rather than a pair list: each nfet is paired with the pfet

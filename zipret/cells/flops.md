@@ -26,6 +26,34 @@ How the layout got there:
   between a gate and a contact only where a column needs its own lane, series stacks without a
   contact at the 0.36 um poly pitch, and fewer breaks from a placement cost that sees pads.
 
+## Proof benches (issue 4, `make proofs`; measured 2026-12-16)
+
+Four Magic-extracted flops in a chain, each Q driving an inv_1 whose output is its D, 2 fF more on
+each Q, `tests/cases/chain.stim`, ngspice against the chain's Verilog model at every step:
+
+| | tt -40/27/125 C | ss -40/27/125 C |
+|---|---|---|
+| bpsdrff_1 chain: mismatches / compared | 0/153 each | 0/153 each |
+| bpsdrff_1: largest Q move while shifting (mV) | 41 / 46 / 50 | 27 / 32 / 40 |
+| sdrff_1 chain: mismatches / compared | 0/167 each | 0/167 each |
+| sdrff_1: Q swing while shifting (mV) | 1830 / 1821 / 1812 | 1628 / 1614 / 1601 |
+| VGND at the end of the 1 us sleep (V) | 1.80 | 1.60 |
+| chain energy per shift cycle, bpsdrff_1 / sdrff_1 (fJ) | 637.9/643.9, 636.6/640.9, 634.9/640.9 | 503.0/507.5, 501.6/505.0, 499.8/505.1 |
+| D/SI-swapped copy, chain mismatches | 64 / 64 / 115 | 107 / 72 / 105 |
+| shadow latch on VGND, chain mismatches at 125 C | 1 (SQ lost in sleep) | 1 (SQ lost in sleep) |
+
+What these say:
+- Q stays still during shift (< 3 % of VDD), and the retained state comes back after 1 us with
+  the footer off at every point.
+- The shift-energy saving of BPS-DRFF over the reference on this bench is small (0.7-1.1 %), not
+  the paper's 68.5 %: here Q drives one inv_1, so the combinational activity the BPS-DRFF saves is
+  tiny beside the two flops' own clock and internal energy (the BPS-DRFF's C1/C2 generator and
+  clock buffers toggle on every shift cycle). A load standing for a real logic cone on Q is the
+  next bench to add before quoting a block-level figure.
+- The shadow-on-VGND copy loses the shadow latch's output in sleep (SQ reads 0 V where the model
+  holds 1) but its Q comes back after RESTORE: the floating shadow node keeps its level through 1 us
+  (its junction leaks to the always-on substrate), so the copy fails the retention bench on SQ only.
+
 ## zipret7t__bpsdrff_1 (66 transistors; the paper's Fig. 1 has 68)
 
 The copy of the paper has no figure, so the schematic is drawn from the text of section II.
