@@ -11,7 +11,7 @@ footer on. Measured per corner:
   (hold) the clock edge with the captured value still reaching Q no more than 10 % later than with
   ample time (push-out criterion); worst D-to-Q = setup + clk-to-Q;
 - energy per cycle at 500 MHz with D toggling every cycle (VPWR charge x VDD, 4 fF load included);
-- leakage from VPWR holding Q = 0 and Q = 1 (clock low); for the retention flops also the sleep
+- leakage from VPWR + VPB holding Q = 0 and Q = 1 (clock low); for the retention flops also the sleep
   state: footer (nfet W = 4 um) off, VGND left to float, VPWR + VPB current 300-400 ns later;
 - the four-flop chain's energy per shift cycle (tests/cases/chain.stim, Q loaded by inv_1) for the
   scan flops, from the proof benches (make proofs) for ours and from the same chain for sdfxtp_1.
@@ -95,10 +95,14 @@ def _deck(cell, c, clk, ds, tstop, meas, sleep=False):
 def _run(tag, cell, c, text):
     work = (OUT / cell / c).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    f = work / f"{tag}.spice"
-    f.write_text(text)
-    p = run(["ngspice", "-b", str(f)], cwd=work, log=f.with_suffix(".log"), timeout=1800)
-    return {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
+    f, log = work / f"{tag}.spice", work / f"{tag}.log"
+    # an identical deck already run (a report rerun, an interrupted run): its log is the result
+    if f.exists() and log.exists() and f.read_text() == text and "--- stderr ---" in log.read_text():
+        out = log.read_text()
+    else:
+        f.write_text(text)
+        out = run(["ngspice", "-b", str(f)], cwd=work, log=log, timeout=1800).stdout
+    return {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
 
 
 T0 = 2e-9           # first (initialising) clock edge; the measured edge is at T1
@@ -175,14 +179,17 @@ def power(job):
     clk = [(0, 0)] + [p for k in range(8) for p in ((k * per + per / 2, 1), ((k + 1) * per, 0))]
     d = [(0, 0)] + [(k * per + per / 8, (k + 1) % 2) for k in range(8)]
     a, b = 3 * per, 7 * per
-    meas = [f"meas tran q integ i(VPWR) from={a:.4e} to={b:.4e}"]
+    # VPWR and VPB both: a cell with in-cell taps has one port for the two
+    meas = [f"meas tran q integ i(VPWR) from={a:.4e} to={b:.4e}", f"meas tran qb integ i(VPB) from={a:.4e} to={b:.4e}"]
     text, _ = _deck(cell, c, clk, [d], 8 * per, meas)
     r = _run("energy", cell, c, text)
-    out = {"energy": -r["q"] * vdd / 4}
+    out = {"energy": -(r["q"] + r["qb"]) * vdd / 4}
     for q in (0, 1):     # clock low, state q, long settle, average VPWR current
         clk = [(0, 0), (1e-9, 1), (3e-9, 0)]
-        text, _ = _deck(cell, c, clk, [[(0, q)]], 40e-9, ["meas tran i avg i(VPWR) from=20e-9 to=40e-9"])
-        out[f"leak_q{q}"] = -_run(f"leak{q}", cell, c, text)["i"] * vdd
+        text, _ = _deck(cell, c, clk, [[(0, q)]], 40e-9, ["meas tran i avg i(VPWR) from=20e-9 to=40e-9",
+                                                           "meas tran ib avg i(VPB) from=20e-9 to=40e-9"])
+        r = _run(f"leak{q}", cell, c, text)
+        out[f"leak_q{q}"] = -(r["i"] + r["ib"]) * vdd
     if cell in OURS:
         # retained state (Q = 1 and 0): SAVE is not needed for the leakage of the always-on part;
         # footer off at 6 ns, KAGND current averaged late in the sleep
@@ -190,7 +197,7 @@ def power(job):
             clk = [(0, 0), (1e-9, 1)]
             text, _ = _deck(cell, c, clk, [[(0, q)]], 400e-9, ["meas tran i avg i(VPWR) from=300e-9 to=400e-9",
                                                               "meas tran ib avg i(VPB) from=300e-9 to=400e-9",
-                                                              "meas tran vg find v(VGND) at=399e-9"], sleep=True)
+                                                              "meas tran vg find v(VG0) at=399e-9"], sleep=True)
             r = _run(f"sleep{q}", cell, c, text)
             out[f"sleep_q{q}"] = -(r["i"] + r["ib"]) * vdd
             out[f"sleep_vgnd_q{q}"] = r["vg"]
