@@ -131,7 +131,7 @@ def place(r, seed, spread):
     """A schematic-driven recipe placed: pairs annealed with `seed`, columns spaced by `spread`
     (channel router) or on the grid router's lanes with in-cell taps where the cell is wide.
     Returns (sequence, columns, width, tap centres)."""
-    seq = anneal(expand(units(r["netlist"], r.get("variant", ""))), seed, **r.get("anneal", {}))
+    seq = anneal(expand(units(r["netlist"], r.get("variant", ""))), seed)
     cols, taps = tap_plan(seq) if r.get("router") == "grid" else (columns(seq, True, spread), [])
     return seq, cols, round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3), taps
 

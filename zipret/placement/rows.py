@@ -245,34 +245,11 @@ def density(seq: list[Pair]) -> tuple[int, int]:
     return max(cut), span
 
 
-def joins(seq: list[Pair]) -> int:
-    """Metal joins the grid router must make: for every signal net, its li1 islands less one
-    (a contact column whose two rows carry one net is one island; a run of gates of one net
-    that share contacts is one)."""
-    count = {}
-
-    def add(n):
-        if n not in RAIL_NETS:
-            count[n] = count.get(n, 0) + 1
-
-    def contact(nn, pn):
-        add(nn)
-        if pn != nn:
-            add(pn)
-    for i, p in enumerate(seq):
-        if i == 0 or not _shares(seq[i - 1], p):
-            contact(p.n[0], p.p[0])
-        if not (i and _shares(seq[i - 1], p) and seq[i - 1].gate == p.gate):
-            add(p.gate)
-        contact(p.n[1], p.p[1])
-    return sum(k - 1 for k in count.values())
-
-
 def breaks(seq: list[Pair]) -> int:
     return sum(1 for a, b in zip(seq, seq[1:]) if not _shares(a, b))
 
 
-def anneal(pairs: list[Pair], seed: int = 0, steps: int = 30000, w_break=1.0, w_cut=3.0, w_span=0.15, w_join=0.0):
+def anneal(pairs: list[Pair], seed: int = 0, steps: int = 30000, w_break=1.0, w_cut=3.0, w_span=0.15):
     """Sequence for a large cell: simulated annealing on breaks (width), the worst cut (tracks)
     and the total span, from a seeded shuffle. Moves: swap two pairs, reverse a segment (which
     flips every pair in it), flip one pair."""
@@ -293,8 +270,7 @@ def anneal(pairs: list[Pair], seed: int = 0, steps: int = 30000, w_break=1.0, w_
         # a VT change inside a shared diffusion leaves no room for the hvtp edge: near-forbidden
         vt = sum(W_VT_SHARED if a.p[1] == b.p[0] else 1.0 for a, b in zip(s, s[1:]) if a.hvt != b.hvt)
         half = sum(1 for a, b in zip(s, s[1:]) if not _shares(a, b) and _half(a, b))
-        j = w_join * joins(s) if w_join else 0.0
-        return w_break * (breaks(s) - W_HALF * half) + w_cut * c + w_span * sp + vt + j
+        return w_break * (breaks(s) - W_HALF * half) + w_cut * c + w_span * sp + vt
 
     cur = cost(seq)
     best, best_seq = cur, list(seq)

@@ -13,7 +13,7 @@ from ..checks.extract import extract
 from ..checks.tools import PDK, require, run
 from .bench import subckt_ports
 from .corners import corner
-from .seq import FOOTER_W, RAMP, RISE_R
+from .seq import FOOTER_W, RISE_R, pwl_sources
 
 STAGES = 4
 LOAD = "inv_1"
@@ -117,24 +117,14 @@ def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15):
              f"* footer nfet W={FOOTER_W} um between the cells' VGND and ground; with it off, the rest of the",
              f"* gated block's leakage is lumped as {RISE_R / 1e3:.0f} kohm from VGND to VPWR",
              f"Xfoot VGND FOOT 0 0 sky130_fd_pr__nfet_01v8 w={FOOTER_W} l=0.15", f"Rrise VGND VPWR {RISE_R}"]
-    t, ends, state, win = 0.0, [], {}, {}
-    waves = {k: [] for k in INPUTS}
-    for dur, vals, opens, closes in steps:
-        for k, v in vals.items():
-            prev = state.get(k)
-            if prev is None:
-                waves[k].append(f"0 {v * vdd}")
-            elif prev != v:
-                waves[k].append(f"{t * 1e-9:.4e} {prev * vdd} {t * 1e-9 + RAMP:.4e} {v * vdd}")
-            state[k] = v
+    sources, ends = pwl_sources(INPUTS, [(d, v) for d, v, _, _ in steps], vdd)
+    lines += sources
+    t, win = ends[-1], {}
+    for (dur, _, opens, closes), end in zip(steps, ends):
         for w in opens:
-            win[w] = [t + 0.2, None]     # after the step's own edges have settled
-        t += dur
+            win[w] = [end - dur + 0.2, None]     # after the step's own edges have settled
         for w in closes:
-            win[w][1] = t
-        ends.append(t)
-    for k, w in waves.items():
-        lines.append(f"V{k} {k} 0 PWL({' '.join(w)})")
+            win[w][1] = end
     fp, ip = subckt_ports(nets[flop], fname), subckt_ports(nets[LOAD], iname)
     for k in range(STAGES):
         n = _nets(flop, k)

@@ -34,16 +34,11 @@ def run_model(module: str, verilog: Path, inputs, outputs, steps, work: Path):
     return [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("OUT")]
 
 
-def spice_deck(subckt: str, ports: list[str], netlist: Path, inputs, outputs, steps, corner_name,
-               load=4e-15):
-    proc, vdd, temp = corner(corner_name)
-    lines = [f"* {subckt} at {corner_name}", f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}",
-             f".include {netlist}", f".temp {temp}", ".option gmin=1e-15",
-             f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0", "VKAGND KAGND 0 0",
-             f"Xfoot VGND FOOT 0 0 sky130_fd_pr__nfet_01v8 w={FOOTER_W} l=0.15",
-             f"Rrise VGND VPWR {RISE_R}"]
+def pwl_sources(pins, steps, vdd):
+    """PWL voltage sources for stepped inputs [(ns, {pin: 0/1})] and the end time (ns) of every
+    step; each change ramps over RAMP from the step's start."""
     t, times, state = 0.0, [], {}
-    waves = {k: [] for k in inputs + ["FOOT"]}
+    waves = {k: [] for k in pins}
     for dur, vals in steps:
         for k, v in vals.items():
             prev = state.get(k)
@@ -54,8 +49,20 @@ def spice_deck(subckt: str, ports: list[str], netlist: Path, inputs, outputs, st
             state[k] = v
         t += dur
         times.append(t)
-    for k, w in waves.items():
-        lines.append(f"V{k} {k} 0 PWL({' '.join(w)})")
+    return [f"V{k} {k} 0 PWL({' '.join(w)})" for k, w in waves.items()], times
+
+
+def spice_deck(subckt: str, ports: list[str], netlist: Path, inputs, outputs, steps, corner_name,
+               load=4e-15):
+    proc, vdd, temp = corner(corner_name)
+    lines = [f"* {subckt} at {corner_name}", f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}",
+             f".include {netlist}", f".temp {temp}", ".option gmin=1e-15",
+             f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0", "VKAGND KAGND 0 0",
+             f"Xfoot VGND FOOT 0 0 sky130_fd_pr__nfet_01v8 w={FOOTER_W} l=0.15",
+             f"Rrise VGND VPWR {RISE_R}"]
+    sources, times = pwl_sources(inputs + ["FOOT"], [(d, v) for d, v in steps], vdd)
+    lines += sources
+    t = times[-1]
     for o in outputs:
         lines.append(f"C{o} {o} 0 {load}")
     lines.append(f"Xdut {' '.join(ports)} {subckt}")
