@@ -12,23 +12,11 @@ from ..checks.tools import PDK
 from ..sim.bench import subckt_ports
 from ..sim.corners import corner
 from ..sim.leak import _ngspice, settled_op
+from ..sim.seq import ramp_pwl as pwl
 from . import arcs as A
 
 GROUNDS = ("VGND", "VNB", "KAGND")
 OTHER_LOAD = 1e-15      # on the outputs an arc does not measure
-
-
-def pwl(points, slew, vdd):
-    """[(t, 0/1)] held values -> PWL with 20-80 % slews of `slew` (full swing slew / 0.6)."""
-    full = slew / 0.6
-    out, prev = [], None
-    for t, v in points:
-        if prev is None:
-            out.append(f"0 {v * vdd}")
-        elif v != prev:
-            out.append(f"{t:.6e} {prev * vdd} {t + full:.6e} {v * vdd}")
-        prev = v
-    return "PWL(" + " ".join(out) + ")"
 
 
 class Deck:

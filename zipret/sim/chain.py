@@ -17,6 +17,7 @@ from .seq import FOOTER_W, RISE_R, pwl_sources
 
 STAGES = 4
 LOAD = "inv_1"
+CONE_FANOUT = 4
 # temperatures of the proofs, at tt and ss
 PROOF = ("tt_n40C_1v80", "tt_027C_1v80", "tt_125C_1v80", "ss_n40C_1v60", "ss_027C_1v60", "ss_125C_1v60")
 KIT_SCAN = "sky130_fd_sc_hd__sdfxtp_1"     # the kit's scan flop, on the same chain (energy only)
@@ -107,7 +108,23 @@ def model(flop: str, verilog: Path, steps, work: Path):
     return rows
 
 
-def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15):
+def cone(k: int, levels: int, iname: str, ip: list[str], wire_c: float) -> list[str]:
+    """The logic cone on q<k> for the shift-energy bench: a fan-out-of-CONE_FANOUT tree of inv_1,
+    `levels` deep (4 + 16 inverters for two levels), each net loaded by `wire_c` of wire."""
+    lines, front = [], [f"q{k}"]
+    for lev in range(levels):
+        nxt = []
+        for a in front:
+            for j in range(CONE_FANOUT):
+                y = f"{a}_c{j}"
+                m = {"A": a, "Y": y, "VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
+                lines += [f"Xcone_{y} {' '.join(m[p] for p in ip)} {iname}", f"Cw_{y} {y} 0 {wire_c}"]
+                nxt.append(y)
+        front = nxt
+    return lines
+
+
+def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15, levels=0):
     proc, vdd, temp = corner(corner_name)
     fname, iname = (flop if flop == KIT_SCAN else cell_name(flop)), cell_name(LOAD)
     lines = [f"* {STAGES}-flop chain of {fname} at {corner_name}",
@@ -132,6 +149,7 @@ def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15):
         m = {"A": f"q{k}", "Y": f"d{k}", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
         lines.append(f"Xi{k} {' '.join(m[p] for p in ip)} {iname}")
         lines.append(f"Cq{k} q{k} 0 {load_c}")
+        lines += cone(k, levels, iname, ip, load_c)
     outs = outputs(flop)
     meas = [f"meas tran v_{o}_{i} find v({o}) at={(te - 0.05) * 1e-9:.4e}" for i, te in enumerate(ends) for o in outs]
     for w, (a, b) in win.items():
@@ -145,9 +163,10 @@ def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15):
     return "\n".join(lines) + "\n", vdd, win
 
 
-def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, variant: str = "", nets=None):
+def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, variant: str = "", nets=None, levels=0):
     """Returns a dict: mismatches (list), compared, swing (V per Q in the shift window), shift_energy
-    (J per clock cycle of the chain in the shift window), vgnd_sleep (V), vdd."""
+    (J per clock cycle of the chain in the shift window), vgnd_sleep (V), vdd. levels: the depth of
+    a logic cone of inv_1 on every Q (the shift-energy bench; 0 for the proofs)."""
     require("ngspice")
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -155,8 +174,8 @@ def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, variant: s
     nets = nets or netlists(flop, work / "cells", variant)
     # the kit flop has no retention and no model here: its chain is run for the shift energy only
     exp = model(flop, verilog, steps, work) if flop != KIT_SCAN else []
-    text, vdd, win = deck(flop, nets, steps, corner_name)
-    sp = work / f"chain_{corner_name}.spice"
+    text, vdd, win = deck(flop, nets, steps, corner_name, levels=levels)
+    sp = work / f"chain_{corner_name}{f'_cone{levels}' if levels else ''}.spice"
     sp.write_text(text)
     p = run(["ngspice", "-b", str(sp)], cwd=work, log=sp.with_suffix(".log"), timeout=1800)
     vals = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}

@@ -12,9 +12,15 @@ footer on. Measured per corner:
   ample time (push-out criterion); worst D-to-Q = setup + clk-to-Q;
 - energy per cycle at 500 MHz with D toggling every cycle (VPWR charge x VDD, 4 fF load included);
 - leakage from VPWR + VPB holding Q = 0 and Q = 1 (clock low); for the retention flops also the sleep
-  state: footer (nfet W = 4 um) off, VGND left to float, VPWR + VPB current 300-400 ns later;
+  state: clock stopped high, SAVE pulse, then the switched domain collapsed (VGND driven to VPWR, as
+  a long sleep leaves it) and the current drawn from VPWR, VPB and VGND (all at VDD) into the true
+  ground by operating point. VGND is held, not left to float: a floating VGND is set by the balance
+  of the footer's and the cell's leakage and its operating point has more than one solution
+  (a clean-clone rerun found 22366 nW where the committed figure was 26.4 nW);
 - the four-flop chain's energy per shift cycle (tests/cases/chain.stim, Q loaded by inv_1) for the
-  scan flops, from the proof benches (make proofs) for ours and from the same chain for sdfxtp_1.
+  scan flops, from the proof benches (make proofs) for ours and from the same chain for sdfxtp_1;
+  and the same chain with a logic cone of inv_1 on every Q (what a block's combinational logic
+  spends while the chain shifts, which BPS-DRFF saves by keeping Q still).
 """
 import argparse
 import json
@@ -27,10 +33,11 @@ from ..cells.generate import build, write_gds
 from ..checks.extract import extract
 from ..checks.tools import PDK, require, run
 from .bench import subckt_ports
-from .chain import PROOF
+from .chain import CONE_FANOUT, PROOF
 from .corners import corner
 from .delay import extract_kit_cell
 from .leak import _ngspice, settled_op
+from .seq import ramp_pwl
 
 RAMP = 60e-12
 LOAD = 4e-15
@@ -67,18 +74,8 @@ def netlist(cell) -> tuple[Path, str]:
 
 
 def _pwl(points, vdd, dc=False):
-    """[(t, 0/1)] held values -> a PWL with RAMP/0.6 edges (dc: the final value as a DC source)."""
-    if dc:
-        return f"{points[-1][1] * vdd}"
-    full = RAMP / 0.6
-    out, prev = [], None
-    for t, v in points:
-        if prev is None:
-            out.append(f"0 {v * vdd}")
-        elif v != prev:
-            out.append(f"{t:.5e} {prev * vdd} {t + full:.5e} {v * vdd}")
-        prev = v
-    return "PWL(" + " ".join(out) + ")"
+    """[(t, 0/1)] held values -> a PWL with RAMP edges (dc: the final value as a DC source)."""
+    return f"{points[-1][1] * vdd}" if dc else ramp_pwl(points, RAMP, vdd)
 
 
 def _deck(cell, c, clk, ds, tstop, meas, sleep=False, dc=False):
@@ -90,17 +87,15 @@ def _deck(cell, c, clk, ds, tstop, meas, sleep=False, dc=False):
     L = [f"* {sub} at {c}", f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}", f".include {net}",
          f".temp {temp}", ".option gmin=1e-15", f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0",
          "VKAGND KAGND 0 0", f"VCLK CLK 0 {_pwl(clk, vdd, dc)}"]
-    if sleep:        # footers off after the state is held: each VGND floats up through leakage
-        L.append("VFOOT FOOT 0 0" if dc else f"VFOOT FOOT 0 PWL(0 {vdd} 6e-9 {vdd} 6.1e-9 0)")
+    if sleep:        # SAVE pulse with the clock high, then the switched domain collapses to VPWR
+        L.append(f"VVGND VGND 0 {vdd if dc else f'PWL(0 0 {SLEEP_T:.4e} 0 {SLEEP_T + 1e-9:.4e} {vdd})'}")
+        L.append(f"VSAVE SAVE 0 {_pwl([(0, 0), (2e-9, 1), (4e-9, 0)], vdd, dc)}")
     else:
         L.append("VVGND VGND 0 0")
-    L += [f"V{p} {p} 0 0" for p in ports if p in HOLD_LOW]
+    L += [f"V{p} {p} 0 0" for p in ports if p in HOLD_LOW and not (sleep and p == "SAVE")]
     for k, d in enumerate(ds):
         m = {p: p for p in ports}
         m.update(D=f"D{k}", Q=f"Q{k}")
-        if sleep:
-            m.update(VGND=f"VG{k}")
-            L.append(f"Xfoot{k} VG{k} FOOT 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15")
         L += [f"VD{k} D{k} 0 {_pwl(d, vdd, dc)}", f"CQ{k} Q{k} 0 {LOAD}", f"X{k} {' '.join(m[p] for p in ports)} {sub}"]
     L += [".control"] + ([] if dc else [f"tran 5p {tstop:.4e} 0 50p"]) + meas + ["quit", ".endc", ".end"]
     return "\n".join(L) + "\n", vdd
@@ -114,6 +109,8 @@ def _run(tag, cell, c, text):
 
 
 T0 = 2e-9           # first (initialising) clock edge; the measured edge is at T1
+SLEEP_T = 6e-9      # the switched domain starts to collapse (after the SAVE pulse)
+HOLD = 1.0          # s: each leakage state is held this long before its operating point (sim.leak)
 T1 = 6e-9
 FULL = RAMP / 0.6
 EDGE = T1 + FULL / 2        # 50 % of the measured clock edge
@@ -224,18 +221,21 @@ def power(job):
         clk = [(0, 0), (1e-9, 1), (3e-9, 0)]
         tran, _ = _deck(cell, c, clk, [[(0, q)]], 20e-9, [])
         op, _ = _deck(cell, c, clk, [[(0, q)]], 0, [], dc=True)
-        r = settled_op(work, f"leak{q}", tran, op, probe)
+        r = settled_op(work, f"leak{q}", tran, op, probe, hold=HOLD)
         _state(r["q"], q, vdd, work / f"leak{q}")
         out[f"leak_q{q}"] = -(r["ip"] + r["ib"]) * vdd
     if cell in OURS or isinstance(cell, Netlist):
-        # retained state (Q = 1 and 0), footer off at 6 ns: the op finds where each VGND floats to
+        # retained state (1 and 0): captured at 1 ns, SAVE pulse, switched domain collapsed from 6 ns
+        ports = subckt_ports(*netlist(cell))
         for q in (0, 1):
             clk = [(0, 0), (1e-9, 1)]
-            tran, _ = _deck(cell, c, clk, [[(0, q)]], 100e-9, [], sleep=True)
+            tran, _ = _deck(cell, c, clk, [[(0, q)]], 20e-9, [], sleep=True)
             op, _ = _deck(cell, c, clk, [[(0, q)]], 0, [], sleep=True, dc=True)
-            r = settled_op(work, f"sleep{q}", tran, op, dict(probe, vg="v(VG0)"))
-            out[f"sleep_q{q}"] = -(r["ip"] + r["ib"]) * vdd
-            out[f"sleep_vgnd_q{q}"] = r["vg"]
+            sq = {"sq": "v(SQ)"} if "SQ" in ports else {}
+            r = settled_op(work, f"sleep{q}", tran, op, dict(probe, ig="i(VVGND)", **sq), hold=HOLD)
+            if sq:      # the shadow latch must still hold the saved state
+                _state(r["sq"], q, vdd, work / f"sleep{q}")
+            out[f"sleep_q{q}"] = -(r["ip"] + r["ib"] + r["ig"]) * vdd
     return job, out
 
 
@@ -244,11 +244,30 @@ def _state(v, q, vdd, where):
         raise RuntimeError(f"{where}: the leakage op left state {q} ({v:.3f} V)")
 
 
+CONE_LEVELS = 2      # the shift-energy bench's logic cone on every Q: 4 + 16 inv_1 (chain.cone)
+
+
 def kit_chain(job):
     from .chain import run_chain
     cell, c = job
     r = run_chain(cell, c, (OUT / "chain" / c).resolve(), None)
     return job, {"chain_shift_energy": r["shift_energy"]}
+
+
+def cone_chain(job):
+    """The proof chain (same stimulus) with a logic cone on every Q: the energy per shift cycle the
+    block's combinational logic sees. Our flops are still checked against the chain's model."""
+    from ..cells.verilog import library_verilog
+    from .chain import KIT_SCAN, run_chain
+    cell, c = job
+    work = (OUT / "cone" / cell / c).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    verilog = work / "zipret7t.v"
+    verilog.write_text(library_verilog())
+    r = run_chain(cell, c, work, None if cell == KIT_SCAN else verilog, levels=CONE_LEVELS)
+    if r["mismatches"]:
+        raise RuntimeError(f"cone chain of {cell} at {c}: {r['mismatches'][:5]}")
+    return job, {"cone_shift_energy": r["shift_energy"]}
 
 
 def main(argv=None):
@@ -265,6 +284,9 @@ def main(argv=None):
     with ProcessPoolExecutor(a.j) as ex:
         for (k, c), r in ex.map(kit_chain, [(KIT[0], c) for c in PROOF]):
             res[f"{k}|{c}"].update(r)
+        for (k, c), r in ex.map(cone_chain, [(k, c) for k in OURS + KIT[:1] for c in PROOF]):
+            res[f"{k}|{c}"].update(r)
+            print(f"compare cone chain {k} {c}: {r}", flush=True)
         for fn in (bisect_timing, power):
             for (k, c), r in ex.map(fn, jobs):
                 res[f"{k}|{c}"].update(r)
@@ -293,7 +315,8 @@ def report():
     L = ["# Flops beside the kit's (generated by `python -m zipret.sim.compare`, this run)", "",
          "Worst case over tt and ss at -40, 27 and 125 C (1.80 / 1.60 V); every cell Magic-extracted with C;",
          "60 ps ramps, 4 fF on Q; setup/hold by bisection with a 10 % clk-to-Q push-out; energy per cycle at",
-         "500 MHz with D toggling; leakage at the worst point (125 C) holding Q = 0 / 1; sleep: footer off.", "",
+         "500 MHz with D toggling; leakage at the worst point (125 C) holding Q = 0 / 1; sleep: clock high, SAVE",
+         "pulse, switched domain collapsed (VGND at VPWR), current into the true ground by operating point.", "",
          "| cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | leak Q0/Q1 nW | sleep nW |",
          "|---|---|---|---|---|---|---|---|---|"]
     from ..report import hd_sizes
@@ -315,6 +338,13 @@ def report():
         L.append(f"| {c} | {b['shift_energy'] * fj:.1f} | {s['shift_energy'] * fj:.1f} | {k * fj:.1f} | "
                  f"{(1 - b['shift_energy'] / s['shift_energy']) * 100:.1f} % | "
                  f"{max(b['swing'].values()) * 1e3:.0f} / {max(s['swing'].values()) * 1e3:.0f} |")
+    L += ["", f"## The same chain with a logic cone on every Q (inv_1, fan-out {CONE_FANOUT}, {CONE_LEVELS} levels: "
+          f"{sum(CONE_FANOUT ** (i + 1) for i in range(CONE_LEVELS))} inverters a Q, 2 fF a net), energy per shift cycle", "",
+          "| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF saving vs sdrff_1 | vs sdfxtp_1 |",
+          "|---|---|---|---|---|---|"]
+    for c in PROOF:
+        b, s, k = (res[f"{x}|{c}"]["cone_shift_energy"] for x in (OURS[0], OURS[1], KIT[0]))
+        L.append(f"| {c} | {b * fj:.1f} | {s * fj:.1f} | {k * fj:.1f} | {(1 - b / s) * 100:.1f} % | {(1 - b / k) * 100:.1f} % |")
     L += ["", "## Each point", "",
           "| cell | point | clk-Q r/f | setup r/f | hold r/f | energy fJ | leak Q0/Q1 nW |", "|---|---|---|---|---|---|---|"]
     for cell in cells:

@@ -11,6 +11,8 @@ from pathlib import Path
 
 from ..checks.tools import run
 
+HOLD_STEPS = 1000      # the coarse hold's largest step: hold / HOLD_STEPS (PWL corners stay breakpoints)
+
 
 def nodesets(raw: Path) -> list[str]:
     """.nodeset lines from the last point of an ascii rawfile (device-internal "m." nodes left out)."""
@@ -33,14 +35,23 @@ def _ngspice(work: Path, tag: str, text: str) -> str:
     return run(["ngspice", "-b", str(f)], cwd=work, log=log, timeout=1800).stdout
 
 
-def settled_op(work: Path, tag: str, tran: str, op: str, prints: dict[str, str]) -> dict[str, float]:
+def settled_op(work: Path, tag: str, tran: str, op: str, prints: dict[str, str], hold: float | None = None) -> dict[str, float]:
     """tran: a deck whose .control runs the transient (nothing after it); op: the same circuit with
-    every source at its final value and an empty .control. prints: name -> ngspice expression."""
+    every source at its final value and an empty .control. prints: name -> ngspice expression.
+    hold: run the transient on to this time (s) with coarse steps before the op is seeded. Nodes
+    that only leakage sets (stacks, a collapsed domain) take ms to settle at 125 C and far longer
+    cold; seeded from their 20 ns values the op can converge to the latch's other state (seen:
+    a shadow latch holding 1 for 20 ms of transient, 0 in the op seeded at 20 ns)."""
     work.mkdir(parents=True, exist_ok=True)
     raw = work / f"{tag}.raw"
     tran = tran.replace("quit\n.endc", f"set filetype=ascii\nwrite {raw.name}\nquit\n.endc")
     # keep only the last 1 % of the transient in the rawfile: only its last point is read
-    tran = re.sub(r"^tran (\S+) (\S+) 0 ", lambda m: f"tran {m[1]} {m[2]} {float(m[2]) * 0.99:.4e} ", tran, flags=re.M)
+    if hold:        # Gear: trapezoidal rings on ms steps and flipped a latch (at 1 ms steps, 27 C)
+        tran = tran.replace(".control\n", ".option method=gear\n.control\n", 1)
+        tran = re.sub(r"^tran (\S+) (\S+) 0 (\S+)", lambda m: f"tran {m[1]} {hold:.4e} {hold * 0.99:.4e} {hold / HOLD_STEPS:.4e}",
+                      tran, flags=re.M)
+    else:
+        tran = re.sub(r"^tran (\S+) (\S+) 0 ", lambda m: f"tran {m[1]} {m[2]} {float(m[2]) * 0.99:.4e} ", tran, flags=re.M)
     if not raw.exists():
         (work / f"{tag}-tran.log").unlink(missing_ok=True)
     _ngspice(work, f"{tag}-tran", tran)

@@ -34,6 +34,20 @@ def run_model(module: str, verilog: Path, inputs, outputs, steps, work: Path):
     return [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("OUT")]
 
 
+def ramp_pwl(points, slew, vdd):
+    """[(t, 0/1)] held values -> a PWL whose edges have 20-80 % slews of `slew` (full swing slew / 0.6),
+    each starting at its t. One writer for the comparison, sizing and Liberty benches."""
+    full = slew / 0.6
+    out, prev = [], None
+    for t, v in points:
+        if prev is None:
+            out.append(f"0 {v * vdd}")
+        elif v != prev:
+            out.append(f"{t:.6e} {prev * vdd} {t + full:.6e} {v * vdd}")
+        prev = v
+    return "PWL(" + " ".join(out) + ")"
+
+
 def pwl_sources(pins, steps, vdd):
     """PWL voltage sources for stepped inputs [(ns, {pin: 0/1})] and the end time (ns) of every
     step; each change ramps over RAMP from the step's start."""

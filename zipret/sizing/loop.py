@@ -152,7 +152,7 @@ def beats(r, kit):
     return ", ".join(m for m in OBJ + ("hold",) if r.get(m) is not None and kit.get(m) is not None and r[m] < kit[m]) or "-"
 
 
-def report(key, rows, kit, seconds, jobs, seed, budget, batch):
+def report(key, rows, kit, jobs, seed, budget, batch):
     front = sorted(nondominated(rows), key=lambda r: r["dq"])
     dims = space.dims(key)
     clean = [r for r in rows if r["status"] == "clean"]
@@ -282,7 +282,7 @@ def main(argv=None):
     if a.report:
         run_ = json.loads(Path("build/sizing/run.json").read_text())
         rows = run_["rows"]
-        Path("reports/pareto.md").write_text(report(a.cell, rows, run_["kit"], run_["seconds"], run_.get("jobs", a.j),
+        Path("reports/pareto.md").write_text(report(a.cell, rows, run_["kit"], run_.get("jobs", a.j),
                                                     a.seed, len(rows), a.batch))
         plot(a.cell, rows, run_["kit"], Path("reports/pareto.png"))
         print(Path("reports/pareto.md").read_text())
@@ -309,7 +309,7 @@ def main(argv=None):
     kit = kit_points(a.j)
     Path("reports").mkdir(exist_ok=True)
     CSV.write_text(text)
-    Path("reports/pareto.md").write_text(report(a.cell, rows, kit, seconds, a.j, a.seed, a.budget, a.batch))
+    Path("reports/pareto.md").write_text(report(a.cell, rows, kit, a.j, a.seed, a.budget, a.batch))
     Path("build").mkdir(exist_ok=True)
     plot(a.cell, rows, kit, Path("reports/pareto.png"))
     Path("build/sizing/run.json").write_text(json.dumps({"seconds": seconds, "rows": rows, "kit": kit, "jobs": a.j}, default=str))
