@@ -96,6 +96,23 @@ def test_lef_pin_moved_off_its_shape_is_caught(key, pin):
     assert any(f"/{pin}:" in b for b in bad)
 
 
+@pytest.mark.parametrize("key,pin,layer", [("buf_4", "X", "met1"), ("c12gen_1", "SE", "met2"), ("sdrff_1", "CLK", "met1")])
+def test_lef_pin_metal_moved_off_its_net_is_caught(key, pin, layer):
+    """A PORT's own-net metal (above its labelled li1) moved sideways, its li1 left in place."""
+    views = {key: build(key)}
+    lef = library_lef(views)
+    d = OUT / f"lef_{key}"
+    d.mkdir(parents=True, exist_ok=True)
+    g = d / f"{cell_name(key)}.gds"
+    write_gds(views[key], g)
+    assert lef_check(lef, g, cell_name(key)) == []
+    moved = damage.lef_pin_moved(lef, cell_name(key), pin, layer=layer)
+    assert moved != lef
+    bad = lef_check(moved, g, cell_name(key))
+    print(bad)
+    assert any(f"/{pin}: LEF {layer}" in b for b in bad)
+
+
 def test_footer_off_breaks_a_cell_that_is_not_always_on():
     """The VGND-off bench can fail: a plain buffer with its ground pulled up loses its low output."""
     v = build("buf_2")

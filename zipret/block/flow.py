@@ -25,7 +25,6 @@ from ..checks.tools import PDK, require, run
 from ..tech import template as T
 from ..tech.template import LIB
 from . import netlist
-from .pinlef import block_lef
 from .reference import reference_spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -216,12 +215,7 @@ def main(argv=None):
     times = {}
     res = {"top": netlist.TOP, "netlist": "structural Verilog written by zipret.block.netlist (no synthesis)"}
 
-    t = time.time()
-    lef_text, moved = block_lef(LIB_DIR / f"{LIB}.lef")
-    cell_lef = OUT / f"{LIB}.block.lef"
-    cell_lef.write_text(lef_text)
-    res["pin_metal_moved_from_obs"] = moved
-    times["lef"] = round(time.time() - t, 1)
+    cell_lef = LIB_DIR / f"{LIB}.lef"      # the committed library LEF, as any user reads it
     t = time.time()
     floated = set()
     while True:

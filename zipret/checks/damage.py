@@ -62,9 +62,9 @@ def node_cut(key: str, net: str) -> tuple[CellView, str]:
     return v, f"{len(gone)} joining shapes of {net} removed"
 
 
-def lef_pin_moved(lef_text: str, cell: str, pin: str, dx: float = 0.46) -> str:
-    """Shift one LEF pin's rectangles sideways, off its layout shape."""
-    out, in_macro, in_pin = [], False, False
+def lef_pin_moved(lef_text: str, cell: str, pin: str, dx: float = 0.46, layer: str | None = None) -> str:
+    """Shift one LEF pin's rectangles sideways, off its layout shape (layer: only that layer's)."""
+    out, in_macro, in_pin, cur = [], False, False, None
     for line in lef_text.splitlines():
         t = line.split()
         if t[:2] == ["MACRO", cell]:
@@ -75,7 +75,9 @@ def lef_pin_moved(lef_text: str, cell: str, pin: str, dx: float = 0.46) -> str:
             in_pin = False
         elif in_macro and t[:2] == ["END", cell]:
             in_macro = False
-        if in_pin and t[:1] == ["RECT"]:
+        if in_pin and t[:1] == ["LAYER"]:
+            cur = t[1]
+        if in_pin and t[:1] == ["RECT"] and layer in (None, cur):
             x0, y0, x1, y1 = (float(c) for c in t[1:5])
             line = line[:line.index("RECT")] + f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;"
         out.append(line)

@@ -1,4 +1,7 @@
-"""LEF against layout: every LEF pin rectangle must lie on the layout's pin shape of that pin."""
+"""LEF against layout: every LEF pin rectangle must lie on the layout's pin shape of that pin, or,
+for the metal a signal pin's PORT adds above its labelled shape (its own-net met1-met3), on drawn
+metal of that layer that the layout connects to the labelled pin shape (through li1, mcon, met1,
+via, met2, via2, met3)."""
 import re
 from pathlib import Path
 
@@ -8,6 +11,10 @@ from ..tech import layers as L
 
 LEF_LAYER = {"li1": L.LI1_PIN, "met1": L.MET1_PIN, "met2": L.MET2_PIN, "met3": L.MET3_PIN, "nwell": L.NWELL_PIN,
              "pwell": L.PWELL_PIN}
+DRAWN = {"li1": L.LI1, "met1": L.MET1, "met2": L.MET2, "met3": L.MET3}
+# the conducting stack bottom to top: metal, cut, metal, ...
+STACK = (L.LI1, L.MCON, L.MET1, L.VIA, L.MET2, L.VIA2, L.MET3)
+CUT_OF = {L.MCON: (L.LI1, L.MET1), L.VIA: (L.MET1, L.MET2), L.VIA2: (L.MET2, L.MET3)}
 
 
 def lef_pins(lef_text: str, macro: str) -> dict:
@@ -27,9 +34,13 @@ def lef_pins(lef_text: str, macro: str) -> dict:
     return pins
 
 
-def gds_pins(gds: Path, cell: str) -> dict:
+def _cell(gds: Path, cell: str) -> gdstk.Cell:
     lib = gdstk.read_gds(str(gds))
-    c = {x.name: x for x in lib.cells}[cell]
+    return {x.name: x for x in lib.cells}[cell]
+
+
+def gds_pins(gds: Path, cell: str) -> dict:
+    c = _cell(gds, cell)
     out = {}
     for lab in c.labels:
         ld = (lab.layer, lab.texttype)
@@ -38,19 +49,77 @@ def gds_pins(gds: Path, cell: str) -> dict:
     return out
 
 
+def _touch(a, b, strict):
+    """Bounding boxes a, b ((x0, y0), (x1, y1)) overlap (strict: with area) or touch."""
+    (ax0, ay0), (ax1, ay1) = a
+    (bx0, by0), (bx1, by1) = b
+    e = 1e-6
+    if strict:
+        return ax0 < bx1 - e and bx0 < ax1 - e and ay0 < by1 - e and by0 < ay1 - e
+    return ax0 <= bx1 + e and bx0 <= ax1 + e and ay0 <= by1 + e and by0 <= ay1 + e
+
+
+def connected_metal(c: gdstk.Cell, seeds: list) -> dict:
+    """{drawn layer: [polygons]} joined to the seed polygons (pin shapes) by the li1-met3 stack: same
+    layer polygons that touch, metal and cut that overlap. The cells draw rectangles: bounding boxes
+    are their exact extents."""
+    polys = [(p.layer, p.datatype, p.bounding_box(), p) for p in c.polygons if (p.layer, p.datatype) in STACK]
+    seen = set()
+    todo = []
+    for s in seeds:
+        sb = s.bounding_box()
+        for i, (l, d, b, _) in enumerate(polys):
+            if i not in seen and (l, d) == L.LI1 and _touch(sb, b, True):
+                seen.add(i)
+                todo.append(i)
+    while todo:
+        i = todo.pop()
+        li, di, bi, _ = polys[i]
+        for j, (l, d, b, _) in enumerate(polys):
+            if j in seen:
+                continue
+            if (l, d) == (li, di):
+                ok = _touch(bi, b, False)
+            elif (li, di) in CUT_OF and (l, d) in CUT_OF[(li, di)] or (l, d) in CUT_OF and (li, di) in CUT_OF[(l, d)]:
+                ok = _touch(bi, b, True)
+            else:
+                ok = False
+            if ok:
+                seen.add(j)
+                todo.append(j)
+    out = {}
+    for i in seen:
+        out.setdefault((polys[i][0], polys[i][1]), []).append(polys[i][3])
+    return out
+
+
 def check(lef_text: str, gds: Path, cell: str) -> list[str]:
-    """Problems found; empty when every LEF pin rect is covered by its labelled pin layer shape."""
+    """Problems found; empty when every LEF pin rect is covered by its labelled pin layer shape (or,
+    for a pin's added metal, by drawn metal connected to that shape)."""
     bad = []
+    c = _cell(gds, cell)
     gp = gds_pins(gds, cell)
     for pin, rects in lef_pins(lef_text, cell).items():
         if pin not in gp:
             bad.append(f"{cell}/{pin}: in LEF, no label in layout")
             continue
+        labelled = {l for (l, _) in gp[pin]}
+        conn = None
         for layer, (x0, y0, x1, y1) in rects:
             ld = LEF_LAYER.get(layer)
-            shapes = [p for (l, ps) in gp[pin] if l == ld for p in ps]
             r = gdstk.rectangle((x0, y0), (x1, y1))
+            if ld in labelled:
+                shapes = [p for (l, ps) in gp[pin] if l == ld for p in ps]
+                what = "the layout pin shape"
+            elif layer in DRAWN and labelled == {L.LI1_PIN}:
+                if conn is None:
+                    conn = connected_metal(c, [p for (l, ps) in gp[pin] if l == L.LI1_PIN for p in ps])
+                shapes = conn.get(DRAWN[layer], [])
+                what = f"{layer} connected to the pin shape"
+            else:
+                shapes = []
+                what = "any pin shape of the layout"
             inside = gdstk.boolean(r, shapes, "not") if shapes else [r]
             if sum(abs(p.area()) for p in inside) > 1e-6:
-                bad.append(f"{cell}/{pin}: LEF {layer} rect {x0} {y0} {x1} {y1} is off the layout pin shape")
+                bad.append(f"{cell}/{pin}: LEF {layer} rect {x0} {y0} {x1} {y1} is off {what}")
     return bad

@@ -1,10 +1,19 @@
-"""LEF views: the cell library and the tech-LEF fragment (SITE) plus an OpenROAD tracks file."""
+"""LEF views: the cell library and the tech-LEF fragment (SITE) plus an OpenROAD tracks file.
+
+A signal pin's PORT is its li1 (the labelled pin shape) and every met1-met3 shape of the pin's own
+net: that metal is the pin, and a router that saw it as obstruction would find the pin boxed in by
+"foreign" metal it may not touch. Everything else on li1-met3, and every cut (mcon, via, via2, all
+nets), is OBS, so the router keeps its own cuts clear of the cells' (mcon.2, via.2, via2 spacing)."""
 from ..cells.generate import CellView
 from ..cells.recipes import RECIPES
 from ..tech import template as T
 
 USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND", "KAGND": "GROUND"}
 CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+ROUTING = ("li1", "met1", "met2", "met3")
+OWN_METAL = ("met1", "met2", "met3")          # a signal pin's own-net metal joins its PORT
+CUTS = ("mcon", "via", "via2")                # tech-LEF names of the cut layers (sky130hd)
+OBS_LAYERS = ("li1", "mcon", "met1", "via", "met2", "via2", "met3")
 
 
 def _f(v):
@@ -44,16 +53,24 @@ def macro(key: str, v: CellView) -> str:
         for k in _rects(rs):
             L.append(f"        RECT {' '.join(k)} ;")
             pin_shapes.add((layer, k))
+        if use == "SIGNAL":
+            for ml in OWN_METAL:
+                own = _rects([s for s in v.shapes if s.layer == ml and s.net == p])
+                if own:
+                    L.append(f"      LAYER {ml} ;")
+                    for k in own:
+                        L.append(f"        RECT {' '.join(k)} ;")
+                        pin_shapes.add((ml, k))
         L += ["    END", f"  END {p}"]
     obs = {}
     for s in v.shapes:
-        if s.layer in ("li1", "met1", "met2", "met3"):
+        if s.layer in ROUTING or s.layer in CUTS:
             k = _rects([s])[0]
             if (s.layer, k) not in pin_shapes:
                 obs.setdefault(s.layer, []).append(k)
     if obs:
         L.append("  OBS")
-        for layer in ("li1", "met1", "met2", "met3"):
+        for layer in OBS_LAYERS:
             if layer in obs:
                 L.append(f"    LAYER {layer} ;")
                 L += [f"      RECT {' '.join(k)} ;" for k in sorted(set(obs[layer]))]
