@@ -1,10 +1,9 @@
-"""Issue 5: the sizing loop. Bad sizings are refused by name; the committed front is reported.
-The small-budget rerun (`make size-check`: same sizings, every metric within 1 %) is not in
-`make test` yet: its sleep-leakage metric did not reproduce on a clean clone (see README)."""
+"""Issue 5: the sizing loop. Bad sizings are refused by name; the committed front is reproduced
+by a small-budget rerun (`make size-check`: same sizings, every metric within 1 %)."""
 import csv
 
 import pytest
-from conftest import ROOT
+from conftest import ROOT, make
 
 from zipret.sizing import loop, space
 from zipret.tech import template as T
@@ -47,3 +46,20 @@ def test_committed_front_is_reported():
     md = (ROOT / "reports/pareto.md").read_text()
     assert front and all(f"| {r['index']} |" in md for r in front)
     assert "evaluations per hour" in md and (ROOT / "reports/pareto.png").stat().st_size > 10000
+
+
+def test_the_rerun_check_catches_a_changed_row():
+    rows = loop.read_csv()
+    got = [dict(r) for r in rows[:2]]
+    assert not loop.check("bpsdrff_1", got, rows)
+    got[1]["sleep_nW"] = f"{float(got[1]['sleep_nW']) * 1.02:.6g}"        # 2 % off: outside 1 %
+    got[0]["mux.n"] = "0.50" if got[0]["mux.n"] != "0.50" else "0.51"     # another sizing
+    bad = loop.check("bpsdrff_1", got, rows)
+    assert any("sleep_nW" in b for b in bad) and any("mux.n" in b for b in bad), bad
+
+
+@pytest.mark.xdist_group("sizing")
+def test_small_budget_rerun_reproduces_the_committed_rows():
+    r = make("size-check")
+    assert r["evaluations"] >= 2 and not r["differences"], r["differences"]
+    assert r["rows"][0]["status"] == "clean"

@@ -37,7 +37,11 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, sta (OpenSTA), yosys, 
   every Q moves < 10 % of VDD during the shift; the sdrff_1 chain's Q swings rail to rail. Must
   fail, and does: the generator's D/SI-swapped copy (chain at all six points, single-cell bench) and
   the copy with the shadow latch on VGND (at 125 C: SQ lost in sleep). Kit comparison:
-  `make flops-compare` writes `reports/compare.md`.
+  `make flops-compare` writes `reports/compare.md` (not in `make test`: about 75 CPU minutes), with
+  the chain's shift energy both with inv_1 on Q and with a logic cone on every Q (fan-out-4 tree of
+  inv_1, two levels, 20 inverters, 2 fF a net): BPS-DRFF saves 0.7-1.1 % of sdrff_1's shift energy
+  with inv_1 and 31-36 % with the cone (47-49 % against sdfxtp_1); the paper reports 68.5 % at
+  block level.
   Leakage is now read from an operating point (`zipret/sim/leak.py`): a transient sets the state,
   every node voltage at its end seeds a `.nodeset`, and `op` gives the supply currents; the old
   transient averages were integrator noise (pA to nA, larger than a small cell's leakage).
@@ -50,15 +54,17 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, sta (OpenSTA), yosys, 
   a dirty or unroutable candidate is rejected, never scored. Search: the recipe + scrambled Sobol
   points, then seeded evolutionary front updates (Dirichlet weights pick a parent, move towards a
   front member, Gaussian step). Results are cached by sizing. Output: `reports/pareto.{md,csv,png}`.
-  `make size-check` reruns the first rows (the recipe and the first Sobol point: layout, checks,
-  extraction, simulation) and requires the same sizings and every metric within 1 % of
-  `reports/pareto.csv`. It is NOT in `make test` yet: on a clean clone row 1's sleep leakage at
-  tt 27 C came out 22366 nW against 26.4 nW committed (every other metric matched): the operating
-  point of a cell whose VGND floats (footer off) can fall into another solution when the
-  transient that seeds it differs in the fourth digit (VGND 1.4259 against 1.4240 V). The sleep
-  figure needs a well-posed definition (VGND held where sleep leaves it, current into KAGND)
-  before the rerun can guard the front. The rule that picks the recipe's sizing is in
-  `reports/pareto.md`; it keeps the recipe's own sizing.
+  `make size-check` (in `make test`) reruns the first rows (the recipe and the first Sobol point:
+  layout, checks, extraction, simulation) and requires the same sizings and every metric within 1 %
+  of `reports/pareto.csv`. Sleep leakage is defined so that it has one answer: clock stopped high,
+  SAVE pulse, then the switched domain collapsed (VGND driven to VPWR, where a long sleep leaves it)
+  and the current from VPWR, VPB and VGND into the true ground by operating point, with the shadow
+  latch's SQ checked to still hold the saved value. Every leakage op is seeded from a transient held
+  for 1 s (Gear integration, 1 ms steps): seeded at 20 ns, nodes that only leakage sets (stacks, the
+  collapsed domain) were far from their DC values and the op could fall into the latch's other
+  state (a candidate whose shadow latch held 1 for 20 ms of transient read 0 in the op). The old
+  floating-VGND figure is why the rerun was out of CI (22366 nW against 26.4 nW on a clean clone).
+  The rule that picks the recipe's sizing is in `reports/pareto.md`; it keeps the recipe's own sizing.
 - Liberty (issue 6, `make characterize`; checked by `make liberty` in `make test`):
   `zipret/characterize/` characterizes every cell on its Magic-extracted netlist with ngspice at
   tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_n40C_1v80 and tt_125C_1v80 into
@@ -73,10 +79,12 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, sta (OpenSTA), yosys, 
   at the middle table point with a separate bench (`characterize/resim.py`), within 10 %.
 - Block (issue 6, pending): `zipret/block/` (structural netlist of every cell, OpenROAD Tcl for
   floorplan, taps, PDN with KAGND met3 stripes over the cells' KAGND band and met4 straps, place,
-  route, merge with Magic, DRC, LVS, OpenSTA, KLayout picture; `make block`). It does not route yet:
-  TritonRoute cannot reach five li1 pins (met1 straps over them), the LEF lists a pin's own met1-met3
-  as obstruction and leaves out the cut layers, and the cells' rail contacts sit off the 0.46 um grid,
-  so flipped neighbours' contacts collide on a shared rail. Its acceptance tests
+  route, merge with Magic, DRC, LVS, OpenSTA, KLayout picture; `make block`). It does not route yet.
+  The LEF now gives a signal pin its own-net met1-met3 in its PORT and lists the cut layers (mcon,
+  via, via2) as OBS (the LEF-vs-layout check follows the added metal to the labelled pin). Still
+  open: TritonRoute cannot reach five li1 pins that other nets' met1 boxes in (buf_2/A, buf_4/A,
+  aobuf_2/A, bpsdrff_1/CLK, sdrff_1/SI), and the cells' rail contacts sit off the 0.46 um grid, so
+  flipped neighbours' contacts collide on a shared rail. Its acceptance tests
   (`zipret/block/acceptance_test.py`, `make block-accept`) join `make test` when it routes.
 - CI damage catches (spacing cut, only contact removed, inner node cut, asymmetric inputs swapped,
   LEF pin moved, a Liberty delay halved) and the XOR against the kit (issue 7) run on row cells and
@@ -176,9 +184,9 @@ Stage wall times of `make test` on this machine (8 cores seen by nproc; printed 
 run). `.ci/run` on a clean clone of commit 3c737a5 (alone on the machine): 50.7 min in all, pytest
 50.1 min, 349 CPU minutes; drc 66.7 s, lvs 5.4 s, sim 189.1 s, views 0.3 s, proofs 1172.2 s,
 liberty 3004.0 s (re-characterizing five corners, ~190 CPU minutes, is the critical path),
-size-check 729.4 s. 105 tests passed; the one failure was the sizing rerun's sleep metric (see
-Status), which is why that test is out of `make test` now. The 60 min target holds with little
-margin: cheaper constraint bisection and lighter c12gen_1 arc decks are the next step.
+size-check 729.4 s. 105 tests passed; the one failure was the sizing rerun's old sleep metric
+(floating VGND, see Status), since redefined; the rerun is back in `make test`. The 60 min target
+holds with little margin: cheaper constraint bisection and lighter c12gen_1 arc decks are the next step.
 
 `zipret7t__c12gen_1` (C1 = SAVE + SE, C2 = SE*bclk + NSE*SAVE, and their complements) is the first
 cell laid out from its hand-written netlist rather than a pair list: each nfet is paired with the pfet

@@ -2,14 +2,15 @@
 
 Worst case over tt and ss at -40, 27 and 125 C (1.80 / 1.60 V); every cell Magic-extracted with C;
 60 ps ramps, 4 fF on Q; setup/hold by bisection with a 10 % clk-to-Q push-out; energy per cycle at
-500 MHz with D toggling; leakage at the worst point (125 C) holding Q = 0 / 1; sleep: footer off.
+500 MHz with D toggling; leakage at the worst point (125 C) holding Q = 0 / 1; sleep: clock high, SAVE
+pulse, switched domain collapsed (VGND at VPWR), current into the true ground by operating point.
 
 | cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | leak Q0/Q1 nW | sleep nW |
 |---|---|---|---|---|---|---|---|---|
-| zipret7t__bpsdrff_1 | 94.15 | 1238/936 | 443/622 | -140/-154 | 1681/1558 | 159 | 116.669/56.655 | 39.080 |
-| zipret7t__sdrff_1 | 81.02 | fail/983 | fail/895 | fail/-181 | fail/1877 | 136 | 88.033/59.382 | 1.438 |
+| zipret7t__bpsdrff_1 | 94.15 | 1238/936 | 443/622 | -140/-154 | 1681/1558 | 159 | 116.669/56.655 | 38.149 |
+| zipret7t__sdrff_1 | 81.02 | fail/983 | fail/895 | fail/-181 | fail/1877 | 136 | 88.033/59.382 | 0.785 |
 | sky130_fd_sc_hd__sdfxtp_1 | 26.28 | 564/597 | 262/540 | -78/-72 | 820/1137 | 89 | 0.455/0.525 | - |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 | 564/600 | 150/265 | -31/-34 | 714/864 | 87 | 0.411/0.389 | - |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 | 564/600 | 150/265 | -34/-34 | 714/864 | 87 | 0.411/0.389 | - |
 
 ## Four-flop scan chain, energy per shift cycle (Q loaded by inv_1, D = !Q)
 
@@ -21,6 +22,17 @@ Worst case over tt and ss at -40, 27 and 125 C (1.80 / 1.60 V); every cell Magic
 | ss_n40C_1v60 | 503.0 | 507.5 | 711.6 | 0.9 % | 27 / 1628 |
 | ss_027C_1v60 | 501.6 | 505.0 | 710.3 | 0.7 % | 32 / 1614 |
 | ss_125C_1v60 | 499.8 | 505.1 | 711.0 | 1.1 % | 40 / 1601 |
+
+## The same chain with a logic cone on every Q (inv_1, fan-out 4, 2 levels: 20 inverters a Q, 2 fF a net), energy per shift cycle
+
+| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF saving vs sdrff_1 | vs sdfxtp_1 |
+|---|---|---|---|---|---|
+| tt_n40C_1v80 | 637.8 | 942.5 | 1258.2 | 32.3 % | 49.3 % |
+| tt_027C_1v80 | 636.6 | 954.0 | 1254.0 | 33.3 % | 49.2 % |
+| tt_125C_1v80 | 640.3 | 998.9 | 1263.1 | 35.9 % | 49.3 % |
+| ss_n40C_1v60 | 503.4 | 730.6 | 956.4 | 31.1 % | 47.4 % |
+| ss_027C_1v60 | 501.9 | 727.0 | 953.5 | 31.0 % | 47.4 % |
+| ss_125C_1v60 | 500.8 | 736.1 | 978.6 | 32.0 % | 48.8 % |
 
 ## Each point
 
@@ -46,7 +58,7 @@ Worst case over tt and ss at -40, 27 and 125 C (1.80 / 1.60 V); every cell Magic
 | sky130_fd_sc_hd__sdfxtp_1 | ss_125C_1v60 | 509/526 | 262/329 | -137/-154 | 70 | 0.165/0.183 |
 | sky130_fd_sc_hd__dfxtp_1 | tt_n40C_1v80 | 321/335 | 77/124 | -37/-34 | 83 | 0.016/0.013 |
 | sky130_fd_sc_hd__dfxtp_1 | tt_027C_1v80 | 318/330 | 77/115 | -37/-34 | 85 | 0.017/0.014 |
-| sky130_fd_sc_hd__dfxtp_1 | tt_125C_1v80 | 315/326 | 74/104 | -31/-34 | 87 | 0.411/0.389 |
+| sky130_fd_sc_hd__dfxtp_1 | tt_125C_1v80 | 315/326 | 71/104 | -34/-34 | 87 | 0.411/0.389 |
 | sky130_fd_sc_hd__dfxtp_1 | ss_n40C_1v60 | 564/600 | 150/265 | -46/-61 | 66 | 0.003/0.003 |
 | sky130_fd_sc_hd__dfxtp_1 | ss_027C_1v60 | 542/561 | 139/235 | -55/-66 | 67 | 0.003/0.003 |
 | sky130_fd_sc_hd__dfxtp_1 | ss_125C_1v60 | 511/529 | 136/209 | -52/-69 | 68 | 0.145/0.152 |
