@@ -86,12 +86,14 @@ def cell(key: str, res: dict) -> list[str]:
     L = [f'  cell ("{name}") {{', f"    area : {v.area:.4f};", f'    cell_footprint : "{key.rsplit("_", 1)[0]}";']
     # a tie cell's op current is at the femtoamp resolution of the op and may print as -0.0:
     # listed as zero
-    leaks = [(st, max(w, 0.0)) for st, w in res.get("leakage", [])]
+    # the cell's figure is the mean of the printed state values: a mean of unrounded ones moved in
+    # its sixth digit between two hosts whose printed states agreed (sdrff_1, ff_n40C)
+    leaks = [(st, float(f"{max(w, 0.0) * 1e9:.6g}")) for st, w in res.get("leakage", [])]
     if leaks:
-        L.append(f"    cell_leakage_power : {sum(w for _, w in leaks) / len(leaks) * 1e9:.6g};")
+        L.append(f"    cell_leakage_power : {sum(w for _, w in leaks) / len(leaks):.6g};")
     for st, w in leaks:
         when = _when(st) if key not in A.FLOP else _when({"CLK": 0, "Q": st["q"]})
-        L += ["    leakage_power () {", f"      value : {w * 1e9:.6g};"] + ([f'      when : "{when}";'] if when else []) + ["    }"]
+        L += ["    leakage_power () {", f"      value : {w:.6g};"] + ([f'      when : "{when}";'] if when else []) + ["    }"]
     if r["kind"] == "tap":
         L.append("    is_physical_only : true;")   # wells and ties only
     if r["kind"] == "fill":
