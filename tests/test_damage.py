@@ -82,15 +82,21 @@ def test_broken_connection_is_caught_by_lvs_and_sim(key, make):
     assert bad
 
 
-@pytest.mark.parametrize("key,pin", [("inv_1", "A"), ("buf_2", "X"), ("tap_1", "KAGND"), ("bpsdrff_1", "SQ")])
-def test_lef_pin_moved_off_its_shape_is_caught(key, pin):
+def _lef_and_gds(key):
+    """The cell's LEF and GDS as built, checked clean first (the real view passes)."""
     views = {key: build(key)}
     lef = library_lef(views)
     d = OUT / f"lef_{key}"
     d.mkdir(parents=True, exist_ok=True)
     g = d / f"{cell_name(key)}.gds"
     write_gds(views[key], g)
-    assert lef_check(lef, g, cell_name(key)) == []        # the real view passes
+    assert lef_check(lef, g, cell_name(key)) == []
+    return lef, g
+
+
+@pytest.mark.parametrize("key,pin", [("inv_1", "A"), ("buf_2", "X"), ("tap_1", "KAGND"), ("bpsdrff_1", "SQ")])
+def test_lef_pin_moved_off_its_shape_is_caught(key, pin):
+    lef, g = _lef_and_gds(key)
     bad = lef_check(damage.lef_pin_moved(lef, cell_name(key), pin), g, cell_name(key))
     print(bad)
     assert any(f"/{pin}:" in b for b in bad)
@@ -99,13 +105,7 @@ def test_lef_pin_moved_off_its_shape_is_caught(key, pin):
 @pytest.mark.parametrize("key,pin,layer", [("buf_4", "X", "met1"), ("c12gen_1", "SE", "met2"), ("sdrff_1", "CLK", "met1")])
 def test_lef_pin_metal_moved_off_its_net_is_caught(key, pin, layer):
     """A PORT's own-net metal (above its labelled li1) moved sideways, its li1 left in place."""
-    views = {key: build(key)}
-    lef = library_lef(views)
-    d = OUT / f"lef_{key}"
-    d.mkdir(parents=True, exist_ok=True)
-    g = d / f"{cell_name(key)}.gds"
-    write_gds(views[key], g)
-    assert lef_check(lef, g, cell_name(key)) == []
+    lef, g = _lef_and_gds(key)
     moved = damage.lef_pin_moved(lef, cell_name(key), pin, layer=layer)
     assert moved != lef
     bad = lef_check(moved, g, cell_name(key))

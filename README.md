@@ -181,12 +181,14 @@ transition, against the Verilog model run by iverilog on the same stimulus; tie 
 run a second time with VGND pulled to VPWR (footer off).
 
 Stage wall times of `make test` on this machine (8 cores seen by nproc; printed at the end of every
-run). `.ci/run` on a clean clone of commit 3c737a5 (alone on the machine): 50.7 min in all, pytest
-50.1 min, 349 CPU minutes; drc 66.7 s, lvs 5.4 s, sim 189.1 s, views 0.3 s, proofs 1172.2 s,
-liberty 3004.0 s (re-characterizing five corners, ~190 CPU minutes, is the critical path),
-size-check 729.4 s. 105 tests passed; the one failure was the sizing rerun's old sleep metric
-(floating VGND, see Status), since redefined; the rerun is back in `make test`. The 60 min target
-holds with little margin: cheaper constraint bisection and lighter c12gen_1 arc decks are the next step.
+run). `.ci/run` on a clean clone of commit 35b9122: 38.9 min in all, pytest 38.4 min, 251 CPU
+minutes; drc 50.9 s, lvs 4.1 s, sim 217.2 s, views 2.9 s, proofs 1339.7 s, liberty 2301.8 s
+(re-characterizing five corners is the critical path), size-check 569.8 s (the sizing rerun is
+back in `make test`). 109 passed; the one failure was a Liberty equality: sdrff_1's
+cell_leakage_power at ff_n40C came out 0.135811 against 0.13581 committed while every printed
+state value agreed (the mean of unrounded values moved in its sixth digit between hosts); the
+figure is now the mean of the printed states. The kit comparison (74 CPU minutes) and the block
+are not in `make test` yet: cheaper constraint bisection and lighter c12gen_1 arc decks come first.
 
 `zipret7t__c12gen_1` (C1 = SAVE + SE, C2 = SE*bclk + NSE*SAVE, and their complements) is the first
 cell laid out from its hand-written netlist rather than a pair list: each nfet is paired with the pfet
