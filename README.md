@@ -84,7 +84,10 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, sta (OpenSTA), yosys, 
   via, via2) as OBS (the LEF-vs-layout check follows the added metal to the labelled pin). Still
   open: TritonRoute cannot reach five li1 pins that other nets' met1 boxes in (buf_2/A, buf_4/A,
   aobuf_2/A, bpsdrff_1/CLK, sdrff_1/SI), and the cells' rail contacts sit off the 0.46 um grid, so
-  flipped neighbours' contacts collide on a shared rail. Its acceptance tests
+  flipped neighbours' contacts collide on a shared rail. Fixes for both, measured on the block
+  (every pin reachable, 38 router violations left at bpsdrff_1's pins), wait in
+  `wip/block-pin-access.patch` (see `wip/README.md`): they change every cell's GDS and land with a
+  re-characterized Liberty and sizing front. Its acceptance tests
   (`zipret/block/acceptance_test.py`, `make block-accept`) join `make test` when it routes.
 - CI damage catches (spacing cut, only contact removed, inner node cut, asymmetric inputs swapped,
   LEF pin moved, a Liberty delay halved) and the XOR against the kit (issue 7) run on row cells and
