@@ -1,18 +1,17 @@
 # zipret7t: `make` builds the library (GDS into build/gds, views into lib/); `make test` signs it off.
-PYTHON ?= python3
+PYTHON ?= python3.11
 VENV   := .venv
 PY     := $(VENV)/bin/python
 JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all lib drc lvs sim views proofs flops-compare size size-check bench-size characterize liberty block block-accept test clean report compare
+.PHONY: release all lib drc lvs sim views proofs flops-compare size size-check bench-size characterize liberty block block-accept test clean report compare
 all: lib
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -c 'import sys; assert sys.version_info[:2] == (3, 11), "Python 3.11 needed, got " + sys.version'
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install -q --upgrade pip
 	$(PY) -m pip install -q -e .
 	touch $@
 
@@ -57,8 +56,14 @@ block: $(VENV)/.installed
 block-accept: $(VENV)/.installed
 	$(PY) -m pytest -q zipret/block/acceptance_test.py
 
+# the unmet list (targets.toml against this run's files) is the last thing printed, pass or fail
 test: $(VENV)/.installed
-	$(PY) -m pytest -q -n 4 --dist loadgroup --durations=0 tests
+	$(PY) -m pytest -q -n 4 --dist loadgroup --durations=0 tests; rc=$$?; $(PY) -m zipret.unmet; exit $$rc
+
+# a release only with an empty unmet list (reports/unmet.md of the last `make test`)
+release: $(VENV)/.installed
+	$(PY) -m zipret.unmet --release
+	git tag -a v$$($(PY) -c 'import tomllib; print(tomllib.load(open("pyproject.toml", "rb"))["project"]["version"])') -m "zipret7t release"
 
 # short reports (committed): sign-off table after `make test`, delays against the kit
 report: $(VENV)/.installed

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from zipret.unmet import STAMP, this_run
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -19,12 +21,20 @@ def root():
     return ROOT
 
 
+def pytest_sessionstart(session):
+    """Mark the run's start (the controller only, not each xdist worker): a stage's JSON counts as
+    this run's only when it is newer."""
+    if not hasattr(session.config, "workerinput"):
+        STAMP.parent.mkdir(parents=True, exist_ok=True)
+        STAMP.write_text("")
+
+
 def pytest_terminal_summary(terminalreporter):
     """Each sign-off stage's wall time, from the JSON the Make targets wrote in this run."""
     rows = []
     for step in ("drc", "lvs", "sim", "views", "proofs", "liberty", "size-check"):
         f = ROOT / "build" / "signoff" / f"{step}.json"
-        if f.exists():
+        if this_run(f):
             rows.append(f"{step} {json.loads(f.read_text())['seconds']} s")
     if rows:
         terminalreporter.write_line("stage wall times: " + ", ".join(rows))

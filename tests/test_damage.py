@@ -12,7 +12,7 @@ from zipret.checks import damage
 from zipret.checks.assemble import between_taps_view
 from zipret.checks.drc import klayout_drc, magic_drc
 from zipret.checks.extract import extract
-from zipret.checks.lefcheck import check as lef_check
+from zipret.checks.lefcheck import check as lef_check, expected_pins
 from zipret.checks.lvs import lvs
 from zipret.sim.bench import simulate
 from zipret.signoff import tied_reference
@@ -90,14 +90,14 @@ def _lef_and_gds(key):
     d.mkdir(parents=True, exist_ok=True)
     g = d / f"{cell_name(key)}.gds"
     write_gds(views[key], g)
-    assert lef_check(lef, g, cell_name(key)) == []
+    assert lef_check(lef, g, cell_name(key), expected_pins(key)) == []
     return lef, g
 
 
 @pytest.mark.parametrize("key,pin", [("inv_1", "A"), ("buf_2", "X"), ("tap_1", "KAGND"), ("bpsdrff_1", "SQ")])
 def test_lef_pin_moved_off_its_shape_is_caught(key, pin):
     lef, g = _lef_and_gds(key)
-    bad = lef_check(damage.lef_pin_moved(lef, cell_name(key), pin), g, cell_name(key))
+    bad = lef_check(damage.lef_pin_moved(lef, cell_name(key), pin), g, cell_name(key), expected_pins(key))
     print(bad)
     assert any(f"/{pin}:" in b for b in bad)
 
@@ -108,7 +108,7 @@ def test_lef_pin_metal_moved_off_its_net_is_caught(key, pin, layer):
     lef, g = _lef_and_gds(key)
     moved = damage.lef_pin_moved(lef, cell_name(key), pin, layer=layer)
     assert moved != lef
-    bad = lef_check(moved, g, cell_name(key))
+    bad = lef_check(moved, g, cell_name(key), expected_pins(key))
     print(bad)
     assert any(f"/{pin}: LEF {layer}" in b for b in bad)
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from zipret.cells.flops import PORTS, device_count, schematic
+from zipret.sim.bench import MIN_COMPARED
 from zipret.sim.corners import SIGNOFF
 from zipret.sim.seq import compare, load_steps
 
@@ -30,7 +31,7 @@ def bench(key, corner, variant=""):
 def test_schematic_matches_model_in_every_mode(key, corner):
     bad, n, _ = bench(key, corner)
     print(f"{key} @ {corner}: {n} compared, {len(bad)} mismatches")
-    assert n >= 40
+    assert n >= MIN_COMPARED
     assert not bad, bad
 
 

@@ -1,14 +1,13 @@
 """Issue 6 views: the Liberty of every corner, made by the project's characterizer on the
 Magic-extracted netlists (`make liberty`): committed equals regenerated, OpenSTA and Yosys read
 it, one arc a cell re-simulates within 10 % of its table; its content has what the issue asks."""
-from pathlib import Path
-
 import pytest
 from conftest import ROOT, make
 
 from zipret.cells.recipes import RECIPES, cell_name, ports
 from zipret.characterize import arcs as A
-from zipret.characterize.reader import parse, table
+from zipret.characterize import resim
+from zipret.characterize.reader import parse, table, table_faults
 from zipret.characterize.run import CORNERS, lib_name
 
 pytestmark = pytest.mark.xdist_group("liberty")
@@ -36,7 +35,7 @@ def test_one_arc_a_cell_resimulates_within_10_percent(res, c):
     r = res[f"resim:{lib_name(c)}"]
     with_arcs = {k for k, v in RECIPES.items() if v.get("inputs")}
     assert set(r["arcs"]) == with_arcs, r["arcs"]
-    bad = {k: v for k, v in r["arcs"].items() if v["error_pct"] > 10}
+    bad = {k: v for k, v in r["arcs"].items() if v["error_pct"] > 100 * resim.TOLERANCE}
     assert r["ok"] and not bad, bad
 
 
@@ -62,13 +61,8 @@ def test_content(libs, c):
                 for g in t.groups:
                     i1, i2, vals = table(g)
                     if g.kind.startswith(("cell_", "rise_tr", "fall_tr")):
-                        assert len(i1) >= 5 and len(i2) >= 5, (key, p.name, g.kind)
-                        assert i1[0] <= 0.01 and i1[-1] >= 1.5 and i2[-1] >= 0.18 * A.DRIVE.get(key, 1) - 1e-9
-                        # more load, later and slower output (a 50 % delay may be negative for a
-                        # slow input into a light load; a transition never is)
-                        assert all(r[j] < r[j + 1] for r in vals for j in range(len(r) - 1)), (key, p.name, g.kind, vals)
-                        if "transition" in g.kind:
-                            assert all(v > 0 for r in vals for v in r), (key, p.name, g.kind)
+                        bad = table_faults(g.kind, i1, i2, vals, A.DRIVE.get(key, 1))
+                        assert not bad, (key, p.name, bad, vals)
         if RECIPES[key].get("inputs"):
             assert cg.find("leakage_power"), key
         if key in A.FLOP:

@@ -8,9 +8,10 @@ import pytest
 from conftest import make
 
 from zipret.sim.chain import PROOF, load
+from zipret.sim.levels import footer_off, still, toggles
 
 pytestmark = pytest.mark.xdist_group("proofs")
-NOISE = 0.10          # a Q "stays still" when it moves less than 10 % of VDD in the shift window
+MIN_COMPARED = 100    # the chain stimulus visits every step: fewer compared values means a lost measurement
 
 
 @pytest.fixture(scope="module")
@@ -29,18 +30,18 @@ def sleep_step():
 @pytest.mark.parametrize("c", PROOF)
 def test_bpsdrff_chain_shifts_with_q_still_and_retains(res, c):
     r = res[f"chain|bpsdrff_1|{c}|"]
-    assert r["compared"] > 100
+    assert r["compared"] > MIN_COMPARED
     assert not r["mismatches"], r["mismatches"][:10]
-    assert max(r["swing"].values()) < NOISE * r["vdd"], r["swing"]
+    assert all(still(s, r["vdd"]) for s in r["swing"].values()), r["swing"]
     # the footer really was off: the virtual ground rose to near VPWR in the sleep window
-    assert r["vgnd_sleep"] > 0.9 * r["vdd"], r["vgnd_sleep"]
+    assert footer_off(r["vgnd_sleep"], r["vdd"]), r["vgnd_sleep"]
 
 
 @pytest.mark.parametrize("c", PROOF)
 def test_reference_chain_works_and_its_q_toggles_during_shift(res, c):
     r = res[f"chain|sdrff_1|{c}|"]
-    assert r["compared"] > 100 and not r["mismatches"], r["mismatches"][:10]
-    assert max(r["swing"].values()) > 0.8 * r["vdd"], r["swing"]
+    assert r["compared"] > MIN_COMPARED and not r["mismatches"], r["mismatches"][:10]
+    assert toggles(max(r["swing"].values()), r["vdd"]), r["swing"]
 
 
 @pytest.mark.parametrize("c", PROOF)

@@ -120,20 +120,21 @@ def sim_one(job):
 
 def views_check():
     from .build import views_text
+    from .checks.lefcheck import expected_pins
+    from .checks.views import same
     views = {k: build(k) for k in RECIPES}
     res = {}
     for name, text in views_text(views).items():
-        committed = Path("lib") / name
-        same = committed.exists() and committed.read_text() == text
         (OUT / "views").mkdir(parents=True, exist_ok=True)
         (OUT / "views" / name).write_text(text)
-        res[name] = {"ok": same, "result": "equal" if same else f"lib/{name} differs from the regenerated view"}
-    # the committed LEF's pins must lie on the layout's pin shapes
+        res[name] = same(Path("lib") / name, text)
+    # the committed LEF's pins: the layout's and the recipe's, with the recipe's directions, on the
+    # layout's pin shapes
     lef = (Path("lib") / f"{LIB}.lef").read_text()
     for k, v in views.items():
         g = _cell_gds(k, OUT / "views" / "gds")
-        bad = lef_check(lef, g, v.name)
-        res[f"lefpins:{k}"] = {"ok": not bad, "result": "; ".join(bad) or "pins on their shapes"}
+        bad = lef_check(lef, g, v.name, expected_pins(k))
+        res[f"lefpins:{k}"] = {"ok": not bad, "result": "; ".join(bad) or "pins, directions and shapes agree"}
     return res
 
 

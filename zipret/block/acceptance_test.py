@@ -21,7 +21,7 @@ pytestmark = pytest.mark.xdist_group("block")
 def block():
     JSON.unlink(missing_ok=True)
     p = subprocess.run([sys.executable, "-m", "zipret.block", "-j", str(JOBS)], cwd=ROOT,
-                       capture_output=True, text=True, timeout=1800)
+                       capture_output=True, text=True)
     assert JSON.exists(), f"the block flow wrote no results:\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
     return json.loads(JSON.read_text())
 

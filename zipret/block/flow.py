@@ -58,6 +58,8 @@ RAIL_W = T.RAIL_W
 # TritonRoute's iteration cap: a routable block converges in a few; unfixable violations (a pin
 # without access) would otherwise run the default 64 iterations for many minutes. Counted, never waived.
 DRT_ITERS = 12
+# TritonRoute's own random choices (rip-up order): fixed, so one netlist routes one way on every run
+DRT_SEED = 1
 # Timing (OpenSTA)
 CLOCK_NS = 10.0
 IO_DELAY_NS = 2.0       # inputs arrive / outputs are needed 20 % into the cycle
@@ -69,13 +71,13 @@ def _env(**kw):
     return dict(os.environ, **{k: str(v) for k, v in kw.items()})
 
 
-def openroad(script: Path, log: Path, env: dict, timeout=1800) -> tuple[str, int]:
+def openroad(script: Path, log: Path, env: dict) -> tuple[str, int]:
     """OpenROAD's own errors (e.g. DRT-0073) are results here: return the log and the exit code.
     The log is written as OpenROAD runs (tail it to follow the router)."""
     require("openroad")
     with open(log, "w") as f:
         p = subprocess.run(["openroad", "-no_init", "-exit", str(script)], env=env, cwd=log.parent,
-                           stdout=f, stderr=subprocess.STDOUT, text=True, timeout=timeout)
+                           stdout=f, stderr=subprocess.STDOUT, text=True)
     return log.read_text(), p.returncode
 
 
@@ -97,7 +99,7 @@ def pnr(d: Path, verilog: Path, cell_lef: Path, liberty: Path, threads: int) -> 
                ROW_H=T.ROW_H, TAP_DIST=TAP_DIST, KAGND_Y=T.KAGND_Y, KAGND_W=T.KAGND_W,
                KAG_PITCH=KAG_PITCH, STRAP_W=STRAP_W, RING_W=RING_W, RING_S=RING_S, RING_OFF=RING_OFF,
                RAIL_W=RAIL_W, THREADS=threads, FLOPS=flops, PDN_TCL=TCL / "pdn.tcl", DENSITY=DENSITY,
-               DRT_ITERS=DRT_ITERS, RCX_RULES=RCX_RULES)
+               DRT_ITERS=DRT_ITERS, DRT_SEED=DRT_SEED, RCX_RULES=RCX_RULES)
     text, rc = openroad(TCL / "pnr.tcl", d / "openroad.log", env)
     unreachable = sorted({(m.group(2), m.group(1)) for m in
                           re.finditer(rf"DRT-0073\] No access point for \S+/(\S+) \({LIB}__(\S+)\)", text)})
@@ -172,7 +174,7 @@ def sta(d: Path, routed_v: Path, spef: Path, liberty: Path):
                IO_DELAY_NS=IO_DELAY_NS, OUT_LOAD_PF=OUT_LOAD_PF, IN_SLEW_NS=IN_SLEW_NS,
                CLOCK_PORT=netlist.CLOCK)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL / "sta.tcl")], env=env, cwd=d,
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
     text = p.stdout + "\n--- stderr ---\n" + p.stderr
     (d / "sta.log").write_text(text)
     unit = re.search(r"^ time (\S+)", text, re.M)

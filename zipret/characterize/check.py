@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 from ..checks.tools import require, run
+from ..checks.views import same
 from . import resim
 from .run import CORNERS, OUT, characterize, lib_name
 from .liberty import library
@@ -29,6 +30,7 @@ def sta_reads(lib: Path, work: Path):
 
 
 def yosys_reads(lib: Path, work: Path):
+    work.mkdir(parents=True, exist_ok=True)
     p = run(["yosys", "-q", "-p", f"read_liberty -lib {lib.resolve()}; stat"], cwd=work,
             log=work / f"yosys_{lib.stem}.log", check=False)
     return {"ok": p.returncode == 0, "errors": [l for l in (p.stdout + p.stderr).splitlines() if "ERROR" in l][:5]}
@@ -51,8 +53,7 @@ def main(argv=None):
         text = library(c, res[c])
         (gen / name).write_text(text)
         committed = Path("lib") / name
-        same = committed.exists() and committed.read_text() == text
-        out[f"equal:{name}"] = {"ok": same, "result": "equal" if same else f"lib/{name} differs from the regenerated one"}
+        out[f"equal:{name}"] = same(committed, text)
         if committed.exists():
             out[f"sta:{name}"] = sta_reads(committed, work)
             out[f"yosys:{name}"] = yosys_reads(committed, work)

@@ -11,7 +11,9 @@ from ..cells.recipes import RECIPES, cell_name
 from ..checks.tools import PDK
 from ..sim.bench import subckt_ports
 from ..sim.corners import corner
-from ..sim.leak import _ngspice, settled_op
+from ..sim.leak import settled_op
+from ..sim.levels import LOGIC, holds
+from ..sim.spice import cached
 from ..sim.seq import ramp_pwl as pwl
 from . import arcs as A
 
@@ -111,7 +113,7 @@ def comb_table(key, net, c, arc, work: Path):
 def _tables(d, work, tag, tstop, meas, loads):
     """Run a 5 x 5 table deck; the delay, transition and internal energy tables of both edges."""
     work.mkdir(parents=True, exist_ok=True)
-    got = _num(_ngspice(work, tag, d.text([f"tran 2p {tstop:.4e} 0 20p"], meas)))
+    got = _num(cached(work, tag, d.text([f"tran 2p {tstop:.4e} 0 20p"], meas)))
     _need(got, [m.split()[2] for m in meas], work / tag)
     out = {}
     for edge in ("rise", "fall"):
@@ -186,11 +188,11 @@ def constraints(key, net, c, work: Path, step=3e-12):
             o = f"o{k}_{y}"
             meas += [f"meas tran t{n} when v({o})={vdd / 2} {'rise' if want else 'fall'}=1 td={T1 - 0.5e-9:.4e}",
                      f"meas tran e{n} find v({o}) at={T1 + 2.9e-9:.4e}"]
-        got = _num(_ngspice(work, tag, d.text([f"tran 2p {T1 + 3e-9:.4e} 0 20p"], meas)))
+        got = _num(cached(work, tag, d.text([f"tran 2p {T1 + 3e-9:.4e} 0 20p"], meas)))
         res = []
         for n, (ci, _, _) in enumerate(points):
             want = spec[ci][5]
-            ok = f"t{n}" in got and abs(got.get(f"e{n}", -9) - want * vdd) < 0.2 * vdd
+            ok = f"t{n}" in got and holds(got.get(f"e{n}", -9), want, vdd, LOGIC)
             res.append(got[f"t{n}"] - edge if ok else None)
         return res
 
@@ -230,7 +232,7 @@ def capacitance(key, net, c, work: Path):
         meas += [f"meas tran qr_{p} integ i(Vi{k}_{p}) from=0.9e-9 to=4.9e-9",
                  f"meas tran qf_{p} integ i(Vi{k}_{p}) from=4.9e-9 to=9e-9"]
     work.mkdir(parents=True, exist_ok=True)
-    got = _num(_ngspice(work, "caps", d.text(["tran 2p 9e-9 0 20p"], meas)))
+    got = _num(cached(work, "caps", d.text(["tran 2p 9e-9 0 20p"], meas)))
     _need(got, [m.split()[2] for m in meas], work / "caps")
     return {p: (abs(got[f"qr_{p}"]) + abs(got[f"qf_{p}"])) / 2 / vdd for p in ins}
 
@@ -247,7 +249,7 @@ def leakage(key, net, c, work: Path):
             d.inst(st, 4e-15)
         probes = [f"i{k}" for k in range(len(states))]
         lets = [f"let i{k} = i(VP{k})" for k in range(len(states))]
-        got = _num(_ngspice(work, "leak", d.text(["op"] + lets, ["print " + " ".join(probes)])))
+        got = _num(cached(work, "leak", d.text(["op"] + lets, ["print " + " ".join(probes)])))
         _need(got, probes, work / "leak")
         return [(st, -got[f"i{k}"] * vdd) for k, st in enumerate(states)]
     data, side = A.FLOP[key]["clock_arcs"]["Q"]
@@ -261,7 +263,7 @@ def leakage(key, net, c, work: Path):
     got = settled_op(work, "leak", tr.text(["tran 5p 20e-9 0 50p"], []), op.text([], []), prints)
     out = []
     for k, st in enumerate(states):
-        if abs(got[f"q{k}"] - st["q"] * vdd) > 0.1 * vdd:
+        if not holds(got[f"q{k}"], st["q"], vdd):
             raise RuntimeError(f"{key} at {c}: leakage state Q={st['q']} not held ({got[f'q{k}']:.3f} V)")
         out.append((st, -got[f"i{k}"] * vdd))
     return out

@@ -77,3 +77,28 @@ def table(g: Group):
     i2 = [float(x) for x in g.attrs["index_2"][0][0].split(",")] if "index_2" in g.attrs else []
     vals = [[float(x) for x in row.split(",")] for row in g.attrs["values"][0]]
     return i1, i2, vals
+
+
+# what an NLDM table must span (the kit's ranges: 0.01-1.5 ns input slew, 0.18 pF x drive load) and
+# how it must move: more load, a later and slower output; a transition is never zero or negative
+# (a 50 % delay may be negative: a slow input into a light load)
+TABLE_MIN = 5
+SLEW_FIRST_MAX, SLEW_LAST_MIN = 0.01, 1.5      # ns
+LOAD_LAST_MIN_X1 = 0.18                         # pF at drive 1
+EPS = 1e-9
+
+
+def table_faults(kind: str, i1, i2, vals, drive: int = 1) -> list[str]:
+    """The faults of one delay or transition table (kind: cell_rise, rise_transition, ...)."""
+    bad = []
+    if len(i1) < TABLE_MIN or len(i2) < TABLE_MIN:
+        bad.append(f"{kind}: {len(i1)} x {len(i2)} points, fewer than {TABLE_MIN} x {TABLE_MIN}")
+    if i1[0] > SLEW_FIRST_MAX + EPS or i1[-1] < SLEW_LAST_MIN - EPS:
+        bad.append(f"{kind}: slews {i1[0]}-{i1[-1]} ns do not span {SLEW_FIRST_MAX}-{SLEW_LAST_MIN}")
+    if i2[-1] < LOAD_LAST_MIN_X1 * drive - EPS:
+        bad.append(f"{kind}: largest load {i2[-1]} pF under {LOAD_LAST_MIN_X1 * drive:g}")
+    if not all(r[j] < r[j + 1] for r in vals for j in range(len(r) - 1)):
+        bad.append(f"{kind}: does not rise with load")
+    if "transition" in kind and not all(v > 0 for r in vals for v in r):
+        bad.append(f"{kind}: a transition <= 0")
+    return bad

@@ -6,9 +6,10 @@ import re
 from pathlib import Path
 
 from ..cells.recipes import RECIPES, cell_name
-from ..checks.tools import PDK, run
+from ..checks.tools import PDK
 from ..sim.bench import subckt_ports
 from ..sim.corners import corner
+from ..sim.spice import ngspice
 from . import arcs as A
 from .reader import parse, table
 
@@ -66,6 +67,11 @@ def _deck(key, net, c, y, a, slew, load, edge):
     return "\n".join(L) + "\n"
 
 
+def error(liberty: float, simulated: float) -> float:
+    """Relative to the simulation, the reference: a table 11 % high must read 11 %, not 9.9 %."""
+    return abs(liberty - simulated) / abs(simulated) if simulated == simulated and simulated else float("inf")
+
+
 def check(lib_path: Path, c: str, netlists: Path, work: Path, keys=None):
     """{cell: (liberty delay, simulated delay, relative error, ok)} for one arc a cell."""
     lib = parse(Path(lib_path).read_text())
@@ -80,9 +86,9 @@ def check(lib_path: Path, c: str, netlists: Path, work: Path, keys=None):
         net = Path(netlists).resolve() / f"{cell_name(key)}.spice"
         deck = work / f"resim_{key}_{c}.spice"
         deck.write_text(_deck(key, net, c, y, a, slew, load, "rise"))
-        p = run(["ngspice", "-b", str(deck)], cwd=work, log=deck.with_suffix(".log"))
+        p = ngspice(deck)
         m = re.search(r"^dly\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)
         got = float(m.group(1)) if m else float("nan")
-        err = abs(got - want) / want
+        err = error(want, got)
         out[key] = (want, got, err, err <= TOLERANCE)
     return out

@@ -47,7 +47,7 @@ def jobs_of(key, c):
 def run_job(job):
     kind, key, c, x = job
     net = (OUT / "cells").resolve() / f"{cell_name(key)}.spice"
-    work = (OUT / c / key).resolve()
+    work = (OUT / c / key / (kind if x is None else f"{kind}_{x}")).resolve()     # one folder a job
     if kind == "caps":
         return job, M.capacitance(key, net, c, work)
     if kind == "leak":

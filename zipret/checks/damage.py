@@ -1,5 +1,7 @@
 """Damaged copies of freshly built cells (into build/, never into sources) for the catch tests."""
 import copy
+import re
+from pathlib import Path
 
 from ..cells.generate import CellView, build
 from ..routing.channel import SPACE
@@ -10,10 +12,18 @@ CUT = 0.005     # how far below the rule a damaged spacing goes
 
 def spacing_cut(key: str, layer: str = "li1") -> tuple[CellView, str]:
     """Bring the closest facing different-net pair on `layer` to CUT below the rule."""
+    return spacing_to(key, layer, SPACE[layer] - CUT)
+
+
+def spacing_to(key: str, layer: str, gap: float, wider: bool = False) -> tuple[CellView, str]:
+    """Bring the closest facing different-net pair on `layer` to `gap` (the left shape's facing edge
+    moves; nothing else changes). wider: the closest pair whose gap is wider than the rule as built
+    and whose left shape, grown to the rule, stays at least the rule from every other shape (the
+    choice does not depend on `gap`)."""
     v = copy.deepcopy(build(key))
     rule = SPACE[layer]
     shapes = [s for s in v.shapes if s.layer == layer and s.net not in ("VGND", "VPWR")]
-    best = None
+    pairs = []
     for a in shapes:
         for b in shapes:
             if a is b or a.net == b.net or a.net is None or b.net is None:
@@ -22,12 +32,23 @@ def spacing_cut(key: str, layer: str = "li1") -> tuple[CellView, str]:
             dx = b.x0 - a.x1
             # the closest facing pair (side by side, overlapping in y): its gap is what gets cut
             if 0 < d and abs(dx - d) < 1e-9 and min(a.y1, b.y1) - max(a.y0, b.y0) > 0.1 \
-                    and (best is None or d < best[0]):
-                best = (d, a, b)
+                    and (not wider or d > rule + 1e-9):
+                pairs.append((d, a, b))
+    best = None
+    for d, a, b in pairs:
+        if best is not None and d >= best[0]:
+            continue
+        if wider:
+            grown = copy.copy(a)
+            grown.x1 = round(a.x1 + d - rule, 3)
+            others = [o for o in v.shapes if o.layer == layer and o.net not in (a.net, None) and o is not b]
+            if any(grown.dist(o) < rule - 1e-9 for o in others):
+                continue
+        best = (d, a, b)
     if best is None:
         raise ValueError(f"{key}: no facing different-net pair on {layer}")
     d, a, b = best
-    shift = round(d - (rule - CUT), 3)
+    shift = round(d - gap, 3)
     a.x1 = round(a.x1 + shift, 3)       # grow the left shape's facing edge: nothing else changes
     return v, f"{layer} {a.net}|{b.net} gap {d:.3f} -> {d - shift:.3f} um (rule {rule})"
 
@@ -84,6 +105,34 @@ def lef_pin_moved(lef_text: str, cell: str, pin: str, dx: float = 0.46, layer: s
     return "\n".join(out) + "\n"
 
 
+def _lef_pin_edited(lef: str, cell: str, pin: str, edit) -> str:
+    """The LEF with one pin's block (PIN ... END pin, as lines) of one MACRO replaced by edit(block)."""
+    m = re.search(rf"^MACRO {cell}\n.*?^END {cell}$", lef, re.S | re.M)
+    p = re.compile(rf"^  PIN {pin}\n.*?^  END {pin}\n", re.S | re.M).search(lef, m.start(), m.end())
+    if not p:
+        raise ValueError(f"no PIN {pin} in {cell}")
+    return lef[:p.start()] + edit(p.group(0)) + lef[p.end():]
+
+
+def lef_pin_dropped(lef: str, cell: str, pin: str) -> str:
+    return _lef_pin_edited(lef, cell, pin, lambda b: "")
+
+
+def lef_pin_stated(lef: str, cell: str, pin: str, what: str, was: str, now: str) -> str:
+    """One statement of a pin (DIRECTION, USE) changed from `was` to `now`."""
+    def edit(b):
+        if f"    {what} {was} ;\n" not in b:
+            raise ValueError(f"{cell}/{pin}: no '{what} {was}'")
+        return b.replace(f"    {what} {was} ;\n", f"    {what} {now} ;\n")
+    return _lef_pin_edited(lef, cell, pin, edit)
+
+
+def lef_pin_doubled(lef: str, cell: str, pin: str, name: str) -> str:
+    """An extra PIN `name`: a copy of `pin`'s block, on the same shapes."""
+    return _lef_pin_edited(lef, cell, pin, lambda b: b + b.replace(f"PIN {pin}\n", f"PIN {name}\n")
+                       .replace(f"END {pin}\n", f"END {name}\n"))
+
+
 def inputs_swapped(key: str, a: str, b: str) -> tuple[CellView, str]:
     """Swap two input pins of the layout (labels and pin shapes), as a mis-wired copy would."""
     v = copy.deepcopy(build(key))
@@ -93,22 +142,193 @@ def inputs_swapped(key: str, a: str, b: str) -> tuple[CellView, str]:
     return v, f"pins {a} and {b} swapped"
 
 
-def liberty_delay_halved(lib_path, cell: str, out_dir) -> "Path":
-    """A copy of a Liberty file with every value of the cell's first cell_rise table halved (the
-    arc the re-simulation checks). Returns the copy's path."""
-    import re
-    from pathlib import Path
+def _first_cell_rise(lib_path, cell: str, edit, out_dir) -> Path:
+    """A copy of a Liberty file with the values of the cell's first cell_rise table (the arc the
+    re-simulation checks) passed through edit(values text) -> values text. Returns its path."""
     text = Path(lib_path).read_text()
     i = text.index(f'cell ("{cell}")')
     j = text.index("cell_rise", i)
     k = text.index("values", j)
     end = text.index(");", k)
-
-    def half(m):
-        return f"{float(m.group(0)) / 2:.6g}"
-    text = text[:k] + re.sub(r"(?<![\w.])[0-9.]+(?:e-?\d+)?", half, text[k:end]) + text[end:]
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     p = out / Path(lib_path).name
-    p.write_text(text)
+    p.write_text(text[:k] + edit(text[k:end]) + text[end:])
     return p
+
+
+def liberty_delay_halved(lib_path, cell: str, out_dir) -> Path:
+    """Every value of the cell's first cell_rise table halved."""
+    def half(m):
+        return f"{float(m.group(0)) / 2:.6g}"
+    return _first_cell_rise(lib_path, cell, lambda v: re.sub(r"(?<![\w.])[0-9.]+(?:e-?\d+)?", half, v), out_dir)
+
+
+def liberty_point_set(lib_path, cell: str, point: tuple[int, int], value: float, out_dir) -> Path:
+    """One point (slew index, load index) of the cell's first cell_rise table set to value (ns)."""
+    def put(v):
+        rows = [r.split(",") for r in re.findall(r'"([^"]*)"', v)]
+        rows[point[0]][point[1]] = (" " if point[1] else "") + f"{value:.6g}"
+        return "values ( \\\n" + ", \\\n".join(f'"{",".join(r)}"' for r in rows)
+    return _first_cell_rise(lib_path, cell, put, out_dir)
+
+
+def netlist_body_replaced(text: str, cell: str, body: list[str]) -> str:
+    """An extracted netlist with the cell's devices and parasitics replaced by `body` (its ports
+    kept): ideal sources that put an output exactly where a gate's limit is."""
+    i = re.search(rf"^\.subckt {re.escape(cell)} .*$", text, re.M)
+    j = text.index(".ends", i.end())
+    return text[:i.end()] + "\n" + "\n".join(body) + "\n" + text[j:]
+
+
+def netlist_element_added(text: str, cell: str, line: str) -> str:
+    """An extracted netlist with one element added inside the cell's subcircuit."""
+    i = re.search(rf"^\.subckt {re.escape(cell)} .*$", text, re.M)
+    return text[:i.end()] + "\n" + line + text[i.end():]
+
+
+# Cut layers a layer encloses (the band check below keeps them all)
+CUTS_IN = {"li1": ("licon", "mcon"), "met1": ("mcon", "via"), "poly": ("licon",)}
+
+
+def _inside(c, s) -> bool:
+    return c.x0 >= s.x0 - 1e-9 and c.x1 <= s.x1 + 1e-9 and c.y0 >= s.y0 - 1e-9 and c.y1 <= s.y1 + 1e-9
+
+
+def enclosure_set(key: str, layer: str, cut: str, net: str, side: str, enc: float) -> tuple[CellView, str]:
+    """Move one edge (side: left/right/bottom/top) of the first `layer` shape of `net` that holds
+    `cut` shapes, so that its enclosure of them on that side becomes `enc`. The shape must be the
+    layer's only cover of the band between the cuts and that edge (no other shape still encloses
+    them there) and hold no other cut the layer encloses."""
+    v = copy.deepcopy(build(key))
+    same = [s for s in v.shapes if s.layer == layer]
+    for s in same:
+        if s.net != net:
+            continue
+        inner = [c for c in v.shapes if c.layer in CUTS_IN[layer] and _inside(c, s)]
+        cuts = [c for c in inner if c.layer == cut]
+        if not cuts or len(cuts) != len(inner):
+            continue
+        if side in ("left", "right"):
+            lo, hi = min(c.y0 for c in cuts), max(c.y1 for c in cuts)
+            edge = min(c.x0 for c in cuts) if side == "left" else max(c.x1 for c in cuts)
+            old = edge - s.x0 if side == "left" else s.x1 - edge
+            band = (s.x0, lo, edge, hi) if side == "left" else (edge, lo, s.x1, hi)
+        else:
+            lo, hi = min(c.x0 for c in cuts), max(c.x1 for c in cuts)
+            edge = min(c.y0 for c in cuts) if side == "bottom" else max(c.y1 for c in cuts)
+            old = edge - s.y0 if side == "bottom" else s.y1 - edge
+            band = (lo, s.y0, hi, edge) if side == "bottom" else (lo, edge, hi, s.y1)
+        if any(o is not s and o.x0 < band[2] - 1e-9 and o.x1 > band[0] + 1e-9 and o.y0 < band[3] - 1e-9
+               and o.y1 > band[1] + 1e-9 for o in same):
+            continue
+        new = round(edge - enc, 3) if side in ("left", "bottom") else round(edge + enc, 3)
+        setattr(s, {"left": "x0", "right": "x1", "bottom": "y0", "top": "y1"}[side], new)
+        return v, f"{layer} {net} {side} enclosure of {len(cuts)} {cut} {old:.3f} -> {enc:.3f} um"
+    raise ValueError(f"{key}: no {layer} shape of {net} alone over its {cut} on the {side}")
+
+
+NECK_CLEAR = 0.2    # um from an mcon to the neck (its enclosure untouched)
+NECK_MIN = 0.3      # shortest neck worth drawing (the step edges stay met1.2 apart)
+
+
+def rail_necked(key: str, width: float, rail: str = "VGND") -> tuple[CellView, str]:
+    """Neck the cell's met1 rail down to `width` (bottom edge kept) over its longest stretch free of
+    mcons (NECK_CLEAR from each mcon, so their enclosure stays as built)."""
+    v = copy.deepcopy(build(key))
+    r = next(s for s in v.shapes if s.layer == "met1" and s.net == rail and s.x0 == 0)
+    xs = sorted((c.x0, c.x1) for c in v.shapes if c.layer == "mcon" and _inside(c, r))
+    edges = [r.x0] + [e for c in xs for e in (c[0] - NECK_CLEAR, c[1] + NECK_CLEAR)] + [r.x1]
+    x0, x1 = max(zip(edges[::2], edges[1::2]), key=lambda g: g[1] - g[0])
+    x0, x1 = max(x0, r.x0), min(x1, r.x1)
+    if x1 - x0 < NECK_MIN:
+        raise ValueError(f"{key}: no stretch of {rail} free of mcons")
+    from ..routing.channel import rect
+    # the rail keeps its full height outside [x0, x1]; the neck is a strip along its bottom edge
+    parts = [rect("met1", r.x0, r.y0, x0, r.y1, rail)] if x0 > r.x0 else []
+    parts += [rect("met1", x0, r.y0, x1, round(r.y0 + width, 3), rail)]
+    parts += [rect("met1", x1, r.y0, r.x1, r.y1, rail)] if x1 < r.x1 else []
+    i = v.shapes.index(r)
+    v.shapes[i:i + 1] = parts
+    v.pins[rail] = ("met1", parts)
+    return v, f"met1 {rail} rail necked to {width:.3f} um over x {x0:.3f}..{x1:.3f}"
+
+
+def implant_boundary_moved(key: str, dy: float) -> tuple[CellView, str]:
+    """Move the cell's nsdm/psdm boundary (T.IMPLANT_Y) by dy: up shrinks psdm's enclosure of the p
+    diffusion, down brings psdm closer to a tap's psdm (which stops at T.TAP_IMPLANT_Y)."""
+    v = copy.deepcopy(build(key))
+    y = round(T.IMPLANT_Y + dy, 3)
+    moved = 0
+    for s in v.shapes:
+        if s.layer == "nsdm" and abs(s.y1 - T.IMPLANT_Y) < 1e-9:
+            s.y1, moved = y, moved + 1
+        elif s.layer == "psdm" and abs(s.y0 - T.IMPLANT_Y) < 1e-9:
+            s.y0, moved = y, moved + 1
+    if not moved:
+        raise ValueError(f"{key}: no implant boundary at {T.IMPLANT_Y}")
+    pd = min(s.y0 for s in v.shapes if s.layer == "diff_p")
+    return v, (f"implant boundary {T.IMPLANT_Y:.3f} -> {y:.3f}: psdm encloses pdiff by {pd - y:.3f}, "
+               f"psdm to a tap's psdm {y - T.TAP_IMPLANT_Y:.3f} um")
+
+
+def tie_broken(key: str, port: str) -> tuple[CellView, str]:
+    """A tap cell with the mcon that joins its `port` ("VPWR": the n-tap's li1 to the rail;
+    "KAGND": the p-tap's li1 to the KAGND stack) removed: the tie to that supply breaks."""
+    v = copy.deepcopy(build(key))
+    mc = [s for s in v.shapes if s.layer == "mcon" and s.net == port]
+    if len(mc) != 1:
+        raise ValueError(f"{key}: {len(mc)} mcons on {port}, not one")
+    v.shapes.remove(mc[0])
+    return v, f"the mcon tying {port} removed"
+
+
+def tie_added(key: str) -> tuple[CellView, str]:
+    """A fill cell given a tap cell's n-tap (tap, licons, li1, mcon to VPWR, nsdm over it): the
+    n-well gets tied to VPWR where the schematic joins nothing."""
+    from ..cells.generate import tap_shapes
+    from ..routing.channel import rect
+    v = copy.deepcopy(build(key))
+    x = round(v.width / 2, 3)
+    nt = [s for s in tap_shapes(x) if s.y0 >= T.NWELL_BOT and s.layer in ("tap", "licon", "li1", "mcon")]
+    v.shapes += nt + [rect("nsdm", 0, T.TAP_IMPLANT_Y, v.width, T.ROW_H)]
+    return v, f"an n-tap tied to VPWR added at x {x}"
+
+
+def schematic_width(lib: str, cell: str, device: str, dw: float) -> tuple[str, str]:
+    """The library netlist with one device's w changed by dw (um) in one cell's subcircuit."""
+    import re
+    i = lib.index(f".subckt {cell} ")
+    j = lib.index(".ends", i)
+    body = lib[i:j]
+    m = re.search(rf"^{re.escape(device)} .*\bw=([0-9.]+)", body, re.M)
+    if not m:
+        raise ValueError(f"{cell}: no device {device} with a w")
+    w = float(m.group(1))
+    new = f"{w + dw:.3f}"
+    body = body[:m.start(1)] + new + body[m.end(1):]
+    return lib[:i] + body + lib[j:], f"{cell}/{device} w {w:.3f} -> {new} um"
+
+
+def tap_row(far: CellView, gap: float, path) -> tuple[str, float]:
+    """One row: tap_1 at x = 0, a fill stretched to `gap` um, then `far` and a fill_1 (the n-well
+    goes on past the far cell, as in a row); nothing else ties the wells. Returns (top cell, the
+    distance Magic's LU.2/LU.3 measure: from the tap's licon centre to the far cell's farthest
+    diffusion edge)."""
+    import gdstk
+    from ..cells.generate import to_gds
+    from .assemble import place_rows
+    t, f, end = build("tap_1"), copy.deepcopy(build("fill_1")), build("fill_1")
+    f.name, f.width = f"{f.name}_{round(gap * 1000)}", round(gap, 3)
+    for s in f.shapes + [r for _, rs in f.pins.values() for r in rs]:
+        s.x1 = f.width
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    cells = [to_gds(t), to_gds(f), to_gds(far), to_gds(end)]
+    lib.add(*cells)
+    top = lib.new_cell(f"lu_{far.name}_{round(gap * 1000)}")
+    place_rows(top, [cells], {c.name: c.width for c in (t, f, far, end)})
+    lib.write_gds(str(path))
+    lic = [s for s in t.shapes if s.layer == "licon"]
+    xc = (lic[0].x0 + lic[0].x1) / 2
+    edge = max(s.x1 for s in far.shapes if s.layer in ("diff_n", "diff_p"))
+    return top.name, round(t.width + gap + edge - xc, 3)

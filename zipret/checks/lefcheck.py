@@ -1,12 +1,14 @@
 """LEF against layout: every LEF pin rectangle must lie on the layout's pin shape of that pin, or,
 for the metal a signal pin's PORT adds above its labelled shape (its own-net met1-met3), on drawn
 metal of that layer that the layout connects to the labelled pin shape (through li1, mcon, met1,
-via, met2, via2, met3)."""
+via, met2, via2, met3). The LEF's pins are the layout's labelled pins and the recipe's ports, no
+more and no fewer, each with the DIRECTION and USE the recipe gives it."""
 import re
 from pathlib import Path
 
 import gdstk
 
+from ..cells.recipes import RECIPES, ports
 from ..tech import layers as L
 
 LEF_LAYER = {"li1": L.LI1_PIN, "met1": L.MET1_PIN, "met2": L.MET2_PIN, "met3": L.MET3_PIN, "nwell": L.NWELL_PIN,
@@ -15,23 +17,58 @@ DRAWN = {"li1": L.LI1, "met1": L.MET1, "met2": L.MET2, "met3": L.MET3}
 # the conducting stack bottom to top: metal, cut, metal, ...
 STACK = (L.LI1, L.MCON, L.MET1, L.VIA, L.MET2, L.VIA2, L.MET3)
 CUT_OF = {L.MCON: (L.LI1, L.MET1), L.VIA: (L.MET1, L.MET2), L.VIA2: (L.MET2, L.MET3)}
+# what a supply pin is used for, written here from the cells' rails and wells (VPB is the pfets'
+# n-well bias, VNB the nfets' p-well, KAGND the always-on ground) and not taken from the LEF
+# writer's table, so that a mistake there shows
+SUPPLY_USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND", "KAGND": "GROUND"}
 
 
-def lef_pins(lef_text: str, macro: str) -> dict:
+def expected_pins(key: str) -> dict[str, tuple[str, str]]:
+    """{pin: (DIRECTION, USE)} the recipe gives the cell: its inputs INPUT, its outputs OUTPUT, its
+    supplies INOUT with their SUPPLY_USE."""
+    r = RECIPES[key]
+    out = {}
+    for p in ports(key):
+        if p in r.get("inputs", []):
+            out[p] = ("INPUT", "SIGNAL")
+        elif p in r.get("outputs", []):
+            out[p] = ("OUTPUT", "SIGNAL")
+        elif p in SUPPLY_USE:
+            out[p] = ("INOUT", SUPPLY_USE[p])
+        else:
+            raise ValueError(f"{key}/{p}: a port that is neither input, output nor supply")
+    return out
+
+
+def _pin_blocks(lef_text: str, macro: str) -> dict[str, str]:
     m = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}$", lef_text, re.S | re.M)
     if not m:
         raise ValueError(f"no MACRO {macro} in LEF")
+    return {pm.group(1): pm.group(2) for pm in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1$", m.group(1), re.S | re.M)}
+
+
+def lef_pins(lef_text: str, macro: str) -> dict:
     pins = {}
-    for pm in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1$", m.group(1), re.S | re.M):
+    for pin, body in _pin_blocks(lef_text, macro).items():
         layer, rects = None, []
-        for line in pm.group(2).splitlines():
+        for line in body.splitlines():
             t = line.split()
             if t[:1] == ["LAYER"]:
                 layer = t[1]
             elif t[:1] == ["RECT"]:
                 rects.append((layer, tuple(float(v) for v in t[1:5])))
-        pins[pm.group(1)] = rects
+        pins[pin] = rects
     return pins
+
+
+def lef_pin_kinds(lef_text: str, macro: str) -> dict[str, tuple[str | None, str | None]]:
+    """{pin: (DIRECTION, USE)} as the LEF states them (None where a statement is missing)."""
+    out = {}
+    for pin, body in _pin_blocks(lef_text, macro).items():
+        d = re.search(r"^\s*DIRECTION (\S+) ;", body, re.M)
+        u = re.search(r"^\s*USE (\S+) ;", body, re.M)
+        out[pin] = (d.group(1) if d else None, u.group(1) if u else None)
+    return out
 
 
 def _cell(gds: Path, cell: str) -> gdstk.Cell:
@@ -93,13 +130,27 @@ def connected_metal(c: gdstk.Cell, seeds: list) -> dict:
     return out
 
 
-def check(lef_text: str, gds: Path, cell: str) -> list[str]:
-    """Problems found; empty when every LEF pin rect is covered by its labelled pin layer shape (or,
-    for a pin's added metal, by drawn metal connected to that shape)."""
+def check(lef_text: str, gds: Path, cell: str, expected: dict[str, tuple[str, str]]) -> list[str]:
+    """Problems found; empty when the LEF has a PIN for every labelled pin of the layout and every
+    port in `expected` (expected_pins(key)) and no other, each with the expected DIRECTION and USE,
+    and every LEF pin rect is covered by its labelled pin layer shape (or, for a pin's added metal,
+    by drawn metal connected to that shape)."""
     bad = []
     c = _cell(gds, cell)
     gp = gds_pins(gds, cell)
-    for pin, rects in lef_pins(lef_text, cell).items():
+    lp = lef_pins(lef_text, cell)
+    kinds = lef_pin_kinds(lef_text, cell)
+    for pin in sorted((set(gp) | set(expected)) - set(lp)):
+        where = " and ".join(w for w, has in (("labelled in the layout", pin in gp),
+                                              ("a port of the recipe", pin in expected)) if has)
+        bad.append(f"{cell}/{pin}: {where}, no PIN in LEF")
+    for pin, rects in lp.items():
+        if pin not in expected:
+            bad.append(f"{cell}/{pin}: PIN in LEF, not a port of the recipe")
+        else:
+            for what, got, want in zip(("DIRECTION", "USE"), kinds[pin], expected[pin]):
+                if got != want:
+                    bad.append(f"{cell}/{pin}: LEF {what} {got}, the recipe says {want}")
         if pin not in gp:
             bad.append(f"{cell}/{pin}: in LEF, no label in layout")
             continue

@@ -20,8 +20,9 @@ def require(tool: str):
         raise ToolError(f"process kit not found at {PDK} (set PDK_ROOT/PDK)")
 
 
-def run(cmd, cwd=None, env=None, log=None, timeout=1200, check=True):
-    p = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True, timeout=timeout)
+def run(cmd, cwd=None, env=None, log=None, check=True):
+    """No clock limit: a tool is bounded by its own counts (steps, iterations, rounds)."""
+    p = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True)
     if log:
         Path(log).write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if check and p.returncode != 0:

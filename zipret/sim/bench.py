@@ -7,6 +7,8 @@ from pathlib import Path
 from ..cells.recipes import RECIPES, cell_name
 from ..checks.tools import PDK, require, run
 from .corners import corner
+from .levels import LOGIC, TIE, level
+from .spice import ngspice
 
 STEP = 2.0e-9      # each pattern is held this long
 RAMP = 60e-12
@@ -98,6 +100,7 @@ def deck(key, netlist: Path, corner_name: str, walk, vgnd_off=False):
     return "\n".join(lines) + "\n", vdd
 
 
+MIN_COMPARED = 40    # a flop stimulus shorter than this cannot visit every mode and transition
 LEAK_LIMIT = 10e-12   # A: a tap or fill cell must not draw more than this from any supply
 
 
@@ -116,7 +119,7 @@ def leakage(key, netlist: Path, corner_name: str, work: Path):
     work.mkdir(parents=True, exist_ok=True)
     sp = work / f"{corner_name}.spice"
     sp.write_text("\n".join(lines) + "\n")
-    p = run(["ngspice", "-b", str(sp)], cwd=work, log=work / f"{corner_name}.log")
+    p = ngspice(sp)
     cur = {m[0].upper(): float(m[1]) for m in re.findall(r"i\(v(\w+)\)\s*=\s*([-+0-9.eE]+)", p.stdout, re.I)}
     bad = [f"{k}: {v:.3e} A" for k, v in cur.items() if abs(v) > LEAK_LIMIT]
     if len(cur) != len(ports):
@@ -136,7 +139,7 @@ def sequential(key, netlist: Path, verilog: Path, corner_name: str, work: Path):
     steps = load_steps(STIMULI / r["stimulus"])
     bad, n, rep = compare(name, subckt_ports(netlist, name), netlist, verilog, r["inputs"], r["outputs"],
                           steps, corner_name, work)
-    if n < 40:
+    if n < MIN_COMPARED:
         bad.append(f"only {n} values compared: the stimulus is too short to prove the modes")
     return bad, rep
 
@@ -155,7 +158,7 @@ def simulate(key, netlist: Path, verilog: Path, corner_name: str, work: Path, vg
     work = Path(work).resolve()
     sp = work / f"{tag}.spice"
     sp.write_text(text)
-    p = run(["ngspice", "-b", str(sp)], cwd=work, log=work / f"{tag}.log", timeout=600)
+    p = ngspice(sp)
     vals = dict(re.findall(r"^(v_\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M))
     bad, rep = [], []
     for k, e in enumerate(exp):
@@ -165,10 +168,8 @@ def simulate(key, netlist: Path, verilog: Path, corner_name: str, work: Path, vg
                 bad.append(f"step {k}: {o} not measured")
                 continue
             v = float(vals[key_])
-            # tie cells are DC level checks: within 5% of the rail; logic within 20%
-            tol = 0.05 if not RECIPES[key].get("inputs") else 0.2
-            got = 1 if v > (1 - tol) * vdd else 0 if v < tol * vdd else "x"
+            got = level(v, vdd, LOGIC if RECIPES[key].get("inputs") else TIE)
             rep.append(f"step {k} in={walk[k]} {o}={v:.3f} V expect {want}")
-            if str(got) != want:
+            if got != want:
                 bad.append(f"step {k} in={walk[k]}: {o}={v:.3f} V, model says {want}")
     return bad, rep

@@ -13,6 +13,8 @@ from ..checks.extract import extract
 from ..checks.tools import PDK, require, run
 from .bench import subckt_ports
 from .corners import corner
+from .levels import level
+from .spice import ngspice
 from .seq import FOOTER_W, RISE_R, pwl_sources
 
 STAGES = 4
@@ -177,7 +179,7 @@ def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, variant: s
     text, vdd, win = deck(flop, nets, steps, corner_name, levels=levels)
     sp = work / f"chain_{corner_name}{f'_cone{levels}' if levels else ''}.spice"
     sp.write_text(text)
-    p = run(["ngspice", "-b", str(sp)], cwd=work, log=sp.with_suffix(".log"), timeout=1800)
+    p = ngspice(sp)
     vals = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
     bad, n = [], 0
     for i, row in enumerate(exp):
@@ -188,7 +190,7 @@ def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, variant: s
                 continue
             if want in "01":
                 n += 1
-                got = "1" if v > 0.8 * vdd else "0" if v < 0.2 * vdd else "x"
+                got = level(v, vdd)
                 if got != want:
                     bad.append(f"step {i}: {o} = {v:.3f} V, model {want}")
     swing = {f"q{k}": vals[f"shift_max_q{k}"] - vals[f"shift_min_q{k}"] for k in range(STAGES)}

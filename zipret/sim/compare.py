@@ -31,12 +31,14 @@ from pathlib import Path
 
 from ..cells.generate import build, write_gds
 from ..checks.extract import extract
-from ..checks.tools import PDK, require, run
+from ..checks.tools import PDK, require
 from .bench import subckt_ports
 from .chain import CONE_FANOUT, PROOF
 from .corners import corner
 from .delay import extract_kit_cell
-from .leak import _ngspice, settled_op
+from .leak import settled_op
+from .levels import LOGIC, holds
+from .spice import cached
 from .seq import ramp_pwl
 
 RAMP = 60e-12
@@ -104,7 +106,7 @@ def _deck(cell, c, clk, ds, tstop, meas, sleep=False, dc=False):
 def _run(tag, cell, c, text):
     work = workdir(cell, c)
     work.mkdir(parents=True, exist_ok=True)
-    out = _ngspice(work, tag, text)     # an identical deck already run: its log is the result
+    out = cached(work, tag, text)     # an identical deck already run: its log is the result
     return {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
 
 
@@ -134,7 +136,7 @@ def sweep(cell, c, points, tag):
     r = _run(tag, cell, c, text)
     out = []
     for k, (value, _, _) in enumerate(points):
-        ok = f"t{k}" in r and abs(r.get(f"e{k}", -9) - value * vdd) < 0.2 * vdd
+        ok = f"t{k}" in r and holds(r.get(f"e{k}", -9), value, vdd, LOGIC)
         out.append(r[f"t{k}"] - EDGE if ok else None)
     return out
 
@@ -240,7 +242,7 @@ def power(job):
 
 
 def _state(v, q, vdd, where):
-    if abs(v - q * vdd) > 0.1 * vdd:
+    if not holds(v, q, vdd):
         raise RuntimeError(f"{where}: the leakage op left state {q} ({v:.3f} V)")
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 from ..checks.tools import PDK, require, run
 from .bench import subckt_ports
 from .corners import corner
+from .spice import ngspice
 
 RAMP = 60e-12
 
@@ -49,7 +50,7 @@ def delays(cells, corner_name: str, load: float, work: Path):
     L += [".control", "tran 1p 5n"] + meas + ["quit", ".endc", ".end"]
     sp = work / f"delay_{corner_name}.spice"
     sp.write_text("\n".join(L) + "\n")
-    p = run(["ngspice", "-b", str(sp)], cwd=work, log=work / f"delay_{corner_name}.log")
+    p = ngspice(sp)
     v = {k: float(x) for k, x in re.findall(r"^(d\d+_in_\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
     out = {}
     for k, c in enumerate(cells):

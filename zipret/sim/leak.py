@@ -9,7 +9,7 @@ flipping to the other stable point.
 import re
 from pathlib import Path
 
-from ..checks.tools import run
+from .spice import cached
 
 HOLD_STEPS = 1000      # the coarse hold's largest step: hold / HOLD_STEPS (PWL corners stay breakpoints)
 
@@ -25,14 +25,6 @@ def nodesets(raw: Path) -> list[str]:
     vals = [float(last[0].split()[-1])] + [float(x.split()[-1]) for x in last[1:]]
     return [f".nodeset {nm}={v!r}" for nm, v in zip(names, vals)
             if nm.startswith("v(") and not nm.startswith("v(m.")]
-
-
-def _ngspice(work: Path, tag: str, text: str) -> str:
-    f, log = work / f"{tag}.spice", work / f"{tag}.log"
-    if f.exists() and log.exists() and f.read_text() == text and "--- stderr ---" in log.read_text():
-        return log.read_text()      # identical deck already run
-    f.write_text(text)
-    return run(["ngspice", "-b", str(f)], cwd=work, log=log, timeout=1800).stdout
 
 
 def settled_op(work: Path, tag: str, tran: str, op: str, prints: dict[str, str], hold: float | None = None) -> dict[str, float]:
@@ -54,11 +46,11 @@ def settled_op(work: Path, tag: str, tran: str, op: str, prints: dict[str, str],
         tran = re.sub(r"^tran (\S+) (\S+) 0 ", lambda m: f"tran {m[1]} {m[2]} {float(m[2]) * 0.99:.4e} ", tran, flags=re.M)
     if not raw.exists():
         (work / f"{tag}-tran.log").unlink(missing_ok=True)
-    _ngspice(work, f"{tag}-tran", tran)
+    cached(work, f"{tag}-tran", tran)
     ns = "\n".join(nodesets(raw)) + "\n"
     ctl = ["op"] + [f"let {k} = {v}" for k, v in prints.items()] + ["print " + " ".join(prints)]
     op = op.replace(".control\n", ns + ".control\n" + "\n".join(ctl) + "\n", 1)
-    out = _ngspice(work, f"{tag}-op", op)
+    out = cached(work, f"{tag}-op", op)
     got = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
     missing = [k for k in prints if k not in got]
     if missing:

@@ -6,6 +6,8 @@ from pathlib import Path
 
 from ..checks.tools import PDK, require, run
 from .corners import corner
+from .levels import level
+from .spice import ngspice
 
 RAMP = 60e-12
 FOOTER_W = 4.0        # um, the footer nfet between the cell's VGND and true ground
@@ -94,7 +96,7 @@ def compare(subckt, ports, netlist: Path, verilog: Path, inputs, outputs, steps,
     text, vdd = spice_deck(subckt, ports, Path(netlist).resolve(), inputs, outputs, steps, corner_name)
     sp = work / f"{corner_name}.spice"
     sp.write_text(text)
-    p = run(["ngspice", "-b", str(sp)], cwd=work, log=work / f"{corner_name}.log", timeout=900)
+    p = ngspice(sp)
     vals = dict(re.findall(r"^(v_\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M))
     bad, n, rep = [], 0, []
     for i, row in enumerate(exp):
@@ -104,7 +106,7 @@ def compare(subckt, ports, netlist: Path, verilog: Path, inputs, outputs, steps,
                 bad.append(f"step {i}: {o} not measured")
                 continue
             v = float(v)
-            got = "1" if v > 0.8 * vdd else "0" if v < 0.2 * vdd else "x"
+            got = level(v, vdd)
             rep.append(f"step {i:3d} {o}={v:.3f} V model {want}")
             if want in "01":
                 n += 1

@@ -218,9 +218,12 @@ def read_csv(path=CSV):
     return list(csv.DictReader(path.read_text().splitlines()))
 
 
+RERUN_TOL = 0.01     # a rerun reproduces a committed metric within 1 % of it
+
+
 def check(key, got, committed):
     """The rerun's rows against the committed rows of the same index: same sizing, status and
-    front flag, every metric within 1 %. Returns the differences (empty when reproduced)."""
+    front flag, every metric within RERUN_TOL. Returns the differences (empty when reproduced)."""
     want = {int(r["index"]): r for r in committed if r["cell"] == key}
     bad = []
     for g in got:
@@ -231,7 +234,7 @@ def check(key, got, committed):
         for k, v in g.items():
             a, b = v, w.get(k)
             if k.endswith(("_um2", "_ps", "_fJ", "_nW")) and a and b:
-                if abs(float(a) - float(b)) > 0.01 * max(abs(float(b)), 1e-30):
+                if abs(float(a) - float(b)) > RERUN_TOL * max(abs(float(b)), 1e-30):
                     bad.append(f"row {g['index']} {k}: {a} now, {b} committed")
             elif k != "front" and a != b:
                 bad.append(f"row {g['index']} {k}: {a!r} now, {b!r} committed")

@@ -78,7 +78,7 @@ set_routing_layers -signal met1-met4
 global_route -allow_congestion -verbose
 stage droute
 detailed_route -output_drc $env(OUT)/droute_drc.rpt \
-    -save_guide_updates -verbose 1 -droute_end_iter $env(DRT_ITERS)
+    -save_guide_updates -verbose 1 -droute_end_iter $env(DRT_ITERS) -or_seed $env(DRT_SEED)
 stage finish
 # every supply pin of every instance reaches the grid (KAGND through the met3 band stripes)
 foreach n {VPWR VGND KAGND} {

@@ -1,0 +1,133 @@
+"""`python -m zipret.unmet [--release]`: the one list of what is not yet met, from targets.toml and
+this run's files only, into reports/unmet.md; printed last by `make test`.
+
+A figure is met only when this run measured it (a file newer than the run's start stamp, written
+by a stage that passed) and it meets its limit; a stage row stands until the stage joins `make
+test` and the row is deleted. --release exits 1 while the list holds a row."""
+import argparse
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGETS = ROOT / "targets.toml"
+SIGNOFF = ROOT / "build" / "signoff"
+STAMP = SIGNOFF / ".session"          # written when a `make test` session starts (tests/conftest.py)
+REPORT = ROOT / "reports" / "unmet.md"
+
+
+def this_run(f: Path) -> bool:
+    """A file counts only when it was written after this run started."""
+    return f.exists() and STAMP.exists() and f.stat().st_mtime >= STAMP.stat().st_mtime
+
+
+def _stage_ok(step: str) -> bool:
+    f = SIGNOFF / f"{step}.json"
+    return this_run(f) and all(r.get("ok", True) for r in json.loads(f.read_text())["results"].values())
+
+
+def _lef_sizes() -> dict:
+    """{cell key: (width, height)} from the committed LEF, which this run's views check found equal
+    to the regenerated one."""
+    from .tech.template import LIB
+    text = (ROOT / "lib" / f"{LIB}.lef").read_text()
+    return {m[0]: (float(m[1]), float(m[2]))
+            for m in re.findall(rf"MACRO {LIB}__(\S+).*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)}
+
+
+def _area(key):
+    if not _stage_ok("views"):
+        return None
+    w, h = _lef_sizes()[key]
+    return w * h
+
+
+def _sites(key):
+    from .tech.template import SITE_W
+    if not _stage_ok("views"):
+        return None
+    return round(_lef_sizes()[key][0] / SITE_W)
+
+
+def _area_ratio(_):
+    from .report import HD, hd_sizes
+    from .cells.recipes import RECIPES
+    if not _stage_ok("views"):
+        return None
+    hd, mine = hd_sizes(), _lef_sizes()
+    rows = [k for k, r in RECIPES.items() if "netlist" not in r and k in HD]
+    return max(mine[k][0] * mine[k][1] / hd[HD[k]] for k in rows)
+
+
+def _leak(key):
+    """Worst leakage_power over the cell's states in this run's re-characterized tt 125 C Liberty."""
+    from .characterize.reader import parse
+    from .characterize.run import OUT, lib_name
+    from .tech.template import LIB
+    f = ROOT / OUT / "lib" / lib_name("tt_125C_1v80")
+    if not this_run(f):
+        return None
+    cell = parse(f.read_text()).one("cell", f"{LIB}__{key}")
+    return max(float(g.attrs["value"]) for g in cell.find("leakage_power"))
+
+
+MEASURES = {"area": _area, "sites": _sites, "area_ratio": _area_ratio, "leak": _leak}
+
+
+def rows(targets: dict | None = None) -> tuple[list, list]:
+    """(unmet, met): each a dict with id, what, target, got, why."""
+    t = targets if targets is not None else tomllib.loads(TARGETS.read_text())
+    stages = {s["id"]: s for s in t.get("stage", [])}
+    unmet, met = [], []
+    for f in t.get("figure", []):
+        want = f"{'<=' if f['sense'] == 'max' else '>='} {f['limit']:g} {f['unit']}"
+        kind, _, arg = f["source"].partition(":")
+        row = dict(id=f["id"], what=f["what"], target=want, got="-")
+        if kind not in MEASURES:
+            row["why"] = (f"not measured in this run: {f['source']} is not in make test" if f["source"] in stages
+                          else f"unknown source {f['source']!r}")
+            unmet.append(row)
+            continue
+        v = MEASURES[kind](arg)
+        if v is None:
+            row["why"] = f"not measured in this run ({f['source']})"
+            unmet.append(row)
+            continue
+        row["got"] = f"{v:.4g} {f['unit']}"
+        ok = v <= f["limit"] if f["sense"] == "max" else v >= f["limit"]
+        (met if ok else unmet).append(dict(row, why="" if ok else "over the limit" if f["sense"] == "max" else "under the limit"))
+    for s in stages.values():
+        unmet.append(dict(id=s["id"], what=s["what"], target="in make test", got="-", why="not in make test"))
+    return unmet, met
+
+
+def markdown(unmet, met) -> str:
+    L = ["# Not yet met", "",
+         "Written by `python -m zipret.unmet` (the end of `make test`) from `targets.toml` and this run's",
+         "files only. No release while a row stands.", "",
+         "| id | what | target | this run | why |", "|---|---|---|---|---|"]
+    L += [f"| {r['id']} | {r['what']} | {r['target']} | {r['got']} | {r['why']} |" for r in unmet]
+    L += ["", f"Met in this run: {', '.join(r['id'] + ' (' + r['got'] + ')' for r in met) or 'none'}.", "",
+          f"unmet: {len(unmet)} rows, {len(met)} figures met"]
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--release", action="store_true", help="exit 1 while the list holds a row")
+    a = ap.parse_args(argv)
+    unmet, met = rows()
+    text = markdown(unmet, met)
+    REPORT.parent.mkdir(exist_ok=True)
+    REPORT.write_text(text)
+    print(text, end="")
+    if a.release and unmet:
+        print(f"no release: {len(unmet)} rows not met")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,8 +14,19 @@ make        # venv (.venv, Python 3.11), build every cell: GDS into build/gds/, 
 make test   # the whole sign-off under pytest (DRC, LVS, extracted simulation, views, proofs, Liberty, sizing rerun)
 ```
 
-Needs on PATH: magic, netgen, klayout, ngspice, iverilog, sta (OpenSTA), yosys, openroad, and the kit in `$PDK_ROOT/$PDK`
-(default /opt/pdk, sky130A). A missing tool or kit stops with an error naming it.
+Needs on PATH: magic, netgen, klayout, ngspice, iverilog, sta (OpenSTA), yosys, openroad, python3.11, and the kit
+in `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A). A missing tool or kit stops with an error naming it
+(`process kit not found at ...`). `.ci/run` installs what Debian serves of these when it is
+missing (netgen-lvs, klayout, ngspice, iverilog, yosys, python3.11) and stops with the tool's name
+for what no package here serves (magic, openroad, sta, the kit, OpenROAD-flow-scripts' sky130hd
+tech LEF); the Python packages come through the Makefile's venv, pinned in `pyproject.toml`.
+
+`make test` ends with the unmet list (`reports/unmet.md`, written by `python -m zipret.unmet` from
+`targets.toml` and this run's files only): every figure of the targets not yet met, every figure
+this run did not measure, and every stage not yet in `make test` (the block, the kit comparison,
+the delay and sign-off reports, an independent bench for every Liberty entry type). A test fails
+if a Make target is neither run by `make test`, re-made and compared by it, a benchmark, nor a row
+of the list. `make release` refuses while the list holds a row.
 
 ## Status
 
@@ -89,6 +100,33 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, sta (OpenSTA), yosys, 
   `wip/block-pin-access.patch` (see `wip/README.md`): they change every cell's GDS and land with a
   re-characterized Liberty and sizing front. Its acceptance tests
   (`zipret/block/acceptance_test.py`, `make block-accept`) join `make test` when it routes.
+- Gates (issue 14): every limit that passes or fails has a case just inside and just past it, on
+  each side, in `make test`, on damaged copies in build/ checked by the functions that sign off the
+  real cells. `tests/test_gates_layout.py`: DRC spacing (li1, poly; a row cell and bpsdrff_1), width
+  (met1 rail), enclosure (li1 over licon, met1 over mcon), implant (psdm spacing: KLayout only, Magic
+  rebuilds implants), latch-up (a diffusion 14.985 um from the tap passes, 15.015 um fails in Magic's
+  LU.2/LU.3; 15.000/15.005 with a stretched filler), LVS width +-5 nm (0.42, 0.79 and 1.04 um
+  devices: the kit's netgen setup allows 1 % on w, which let 5 nm through above 0.5 um, so
+  `checks/tcl/lvs_setup.tcl` holds the cells' devices to 0.01 %), broken and added ties of tap/fill
+  cells, and the kit XOR (now over every whole-site offset and kit cells one site narrower or wider:
+  a kit cell as it lies and padded by a site, and a zipret7t cell shifted by a site, are found equal;
+  a kit cell with met1 added to 9.1 % / 11.0 % of the union is caught / passes).
+  `tests/test_gates_views.py`: a LEF pin shifted by 5 nm or 1 nm, dropped, added, its DIRECTION or USE
+  changed (the LEF check now compares pins, directions and uses with the recipe); the views and
+  Liberty equality with one changed digit; OpenSTA, Yosys and OpenROAD each fed a broken file; the
+  kit path `$PDK_ROOT/nokit`. `tests/test_gates.py`: logic levels at 19/21 % and 79/81 % of VDD and
+  tie cells at 4/6 % and 94/96 % (ideal sources in a damaged copy of the extracted netlist, run
+  through the sign-off bench), tap/fill supply current 9/11 pA, Q stillness 9/11 %, the reference's
+  toggle 79/81 %, VGND in sleep 0.89/0.91 VDD, a held state 9/11 %, the one-arc re-simulation 9/11 %
+  high and low (the error is now taken relative to the simulation), the sizing rerun +-0.9/1.1 %,
+  the Liberty tables' span and shape, and the unmet list and release gate. The voltage gates have one
+  definition each (`sim/levels.py`), shared by every bench.
+- Runs: no limit in seconds anywhere (a tool is bounded by its own counts: ngspice's stop time,
+  iteration limits and smallest step, TritonRoute's `-droute_end_iter`); one ngspice runner
+  (`sim/spice.py`, `ngspice -n -b`: no user init file); one run folder a characterization job;
+  TritonRoute with a fixed `-or_seed`; the extracted netlists in a canonical order (ext2spice wrote the
+  parasitic capacitors in another order from run to run, and a Liberty value moved in its fifth
+  digit); `.gitignore` hides every generated type.
 - CI damage catches (spacing cut, only contact removed, inner node cut, asymmetric inputs swapped,
   LEF pin moved, a Liberty delay halved) and the XOR against the kit (issue 7) run on row cells and
   flops.
