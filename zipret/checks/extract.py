@@ -20,5 +20,20 @@ def extract(gds: Path, top: str, out: Path, mode: str = "lvs") -> Path:
     if not out.exists():
         raise RuntimeError(f"Magic wrote no netlist for {top}: see {out.with_suffix('.log')}")
     # Magic tags caps on nodes without a port "**FLOATING"; ngspice reads that as a parameter
-    out.write_text(out.read_text().replace(" **FLOATING", ""))
+    out.write_text(canonical(out.read_text().replace(" **FLOATING", "")))
     return out
+
+
+def canonical(text: str) -> str:
+    """The parasitic capacitors sorted and renumbered. ext2spice writes them in another order from
+    one run to the next; another element order changes ngspice's round-off and step sequence, and
+    a characterized figure moved in its fifth digit between two runs of the same layout."""
+    lines = text.splitlines()
+    caps = [i for i, l in enumerate(lines) if l.startswith("C")]
+    if not caps:
+        return text
+    body = sorted(lines[i].split(None, 1)[1] for i in caps)
+    rest = [l for l in lines if not l.startswith("C")]
+    at = caps[0]
+    out = rest[:at] + [f"C{k} {b}" for k, b in enumerate(body)] + rest[at:]
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
