@@ -17,8 +17,9 @@ from .cells.verilog import library_verilog
 from .checks.assemble import array, between_taps
 from .checks.drc import klayout_drc, magic_drc
 from .checks.extract import extract
-from .checks.lefcheck import check as lef_check
+from .checks.lefcheck import check as lef_check, expected_pins
 from .checks.lvs import lvs
+from .checks.views import same
 from .sim.bench import simulate
 from .sim.corners import SIGNOFF
 from .tech.template import LIB
@@ -120,8 +121,6 @@ def sim_one(job):
 
 def views_check():
     from .build import views_text
-    from .checks.lefcheck import expected_pins
-    from .checks.views import same
     views = {k: build(k) for k in RECIPES}
     res = {}
     for name, text in views_text(views).items():

@@ -3,9 +3,12 @@ import copy
 import re
 from pathlib import Path
 
-from ..cells.generate import CellView, build
-from ..routing.channel import SPACE
+import gdstk
+
+from ..cells.generate import CellView, build, tap_shapes, to_gds
+from ..routing.channel import SPACE, rect
 from ..tech import template as T
+from .assemble import place_rows
 
 CUT = 0.005     # how far below the rule a damaged spacing goes
 
@@ -243,7 +246,6 @@ def rail_necked(key: str, width: float, rail: str = "VGND") -> tuple[CellView, s
     x0, x1 = max(x0, r.x0), min(x1, r.x1)
     if x1 - x0 < NECK_MIN:
         raise ValueError(f"{key}: no stretch of {rail} free of mcons")
-    from ..routing.channel import rect
     # the rail keeps its full height outside [x0, x1]; the neck is a strip along its bottom edge
     parts = [rect("met1", r.x0, r.y0, x0, r.y1, rail)] if x0 > r.x0 else []
     parts += [rect("met1", x0, r.y0, x1, round(r.y0 + width, 3), rail)]
@@ -286,8 +288,6 @@ def tie_broken(key: str, port: str) -> tuple[CellView, str]:
 def tie_added(key: str) -> tuple[CellView, str]:
     """A fill cell given a tap cell's n-tap (tap, licons, li1, mcon to VPWR, nsdm over it): the
     n-well gets tied to VPWR where the schematic joins nothing."""
-    from ..cells.generate import tap_shapes
-    from ..routing.channel import rect
     v = copy.deepcopy(build(key))
     x = round(v.width / 2, 3)
     nt = [s for s in tap_shapes(x) if s.y0 >= T.NWELL_BOT and s.layer in ("tap", "licon", "li1", "mcon")]
@@ -297,7 +297,6 @@ def tie_added(key: str) -> tuple[CellView, str]:
 
 def schematic_width(lib: str, cell: str, device: str, dw: float) -> tuple[str, str]:
     """The library netlist with one device's w changed by dw (um) in one cell's subcircuit."""
-    import re
     i = lib.index(f".subckt {cell} ")
     j = lib.index(".ends", i)
     body = lib[i:j]
@@ -315,9 +314,6 @@ def tap_row(far: CellView, gap: float, path) -> tuple[str, float]:
     goes on past the far cell, as in a row); nothing else ties the wells. Returns (top cell, the
     distance Magic's LU.2/LU.3 measure: from the tap's licon centre to the far cell's farthest
     diffusion edge)."""
-    import gdstk
-    from ..cells.generate import to_gds
-    from .assemble import place_rows
     t, f, end = build("tap_1"), copy.deepcopy(build("fill_1")), build("fill_1")
     f.name, f.width = f"{f.name}_{round(gap * 1000)}", round(gap, 3)
     for s in f.shapes + [r for _, rs in f.pins.values() for r in rs]:

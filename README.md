@@ -222,14 +222,14 @@ transition, against the Verilog model run by iverilog on the same stimulus; tie 
 run a second time with VGND pulled to VPWR (footer off).
 
 Stage wall times of `make test` on this machine (8 cores seen by nproc; printed at the end of every
-run). `.ci/run` on a clean clone of commit 35b9122: 38.9 min in all, pytest 38.4 min, 251 CPU
-minutes; drc 50.9 s, lvs 4.1 s, sim 217.2 s, views 2.9 s, proofs 1339.7 s, liberty 2301.8 s
-(re-characterizing five corners is the critical path), size-check 569.8 s (the sizing rerun is
-back in `make test`). 109 passed; the one failure was a Liberty equality: sdrff_1's
-cell_leakage_power at ff_n40C came out 0.135811 against 0.13581 committed while every printed
-state value agreed (the mean of unrounded values moved in its sixth digit between hosts); the
-figure is now the mean of the printed states. The kit comparison (74 CPU minutes) and the block
-are not in `make test` yet: cheaper constraint bisection and lighter c12gen_1 arc decks come first.
+run, from this run's files only). `.ci/run` on a clean clone of 765f833 with an empty HOME
+(`/usr/bin/time -v`): 45.7 min wall, 339 CPU minutes (user 20074 s + sys 253 s), 237 passed; drc
+49.7 s, lvs 6.0 s, sim 208.1 s, views 2.6 s, proofs 1177.2 s, liberty 2710.2 s (re-characterizing
+five corners is the critical path), size-check 732.8 s. The last lines were the unmet list (20
+rows). CPU rose from 251 to 339 minutes against the last clean-clone run: the load average stayed
+at 22-27 on 8 cores (`-n 4` workers each running `-j 8`, ngspice's two OpenMP threads each) and
+the liberty stage took 2710 s against 2302 s; cutting CI's CPU is the next issue. A two-core machine
+cannot run this within CI's 120 minutes yet.
 
 `zipret7t__c12gen_1` (C1 = SAVE + SE, C2 = SE*bclk + NSE*SAVE, and their complements) is the first
 cell laid out from its hand-written netlist rather than a pair list: each nfet is paired with the pfet
