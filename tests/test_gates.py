@@ -38,11 +38,12 @@ def _extracted(key):
     return extract(g, v.name, d / f"{v.name}.spice", "rc")
 
 
-def _damaged(key, tag: str, edit) -> Path:
-    """A copy of the cell's extracted netlist, edited (damage.netlist_*), in its own folder."""
+def _damaged(key, tag: str, edit, net: Path | None = None) -> Path:
+    """A copy of the cell's extracted netlist (net, or extracted now), edited (damage.netlist_*), in
+    its own folder."""
     out = OUT / tag / f"{cell_name(key)}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(edit(_extracted(key).read_text()))
+    out.write_text(edit((net or _extracted(key)).read_text()))
     return out
 
 
@@ -96,11 +97,12 @@ def test_tap_and_fill_supply_current_limit(key, pa, ok):
     assert bench.LEAK_LIMIT == 10e-12
     vdd = corner(TT)[1]
     tag = f"leak_{key}_{pa}"
-    ports = bench.subckt_ports(_extracted(key), cell_name(key))     # the ties merge ports: the kept ones
+    net = _extracted(key)
+    ports = bench.subckt_ports(net, cell_name(key))     # the ties merge ports: the kept ones
     hi = next(p for p in ("VPWR", "VPB") if p in ports)
     lo = next(p for p in ("VGND", "VNB", "KAGND") if p in ports)
     res = f"Rleak {hi} {lo} {vdd / (pa * 1e-12):.6e}"
-    out = _damaged(key, tag, lambda x: damage.netlist_element_added(x, cell_name(key), res))
+    out = _damaged(key, tag, lambda x: damage.netlist_element_added(x, cell_name(key), res), net)
     bad, rep = bench.simulate(key, out, OUT / tag / "unused.v", TT, OUT / tag / "sim")
     print(rep)
     if ok:

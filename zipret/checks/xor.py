@@ -33,14 +33,18 @@ def _area(polys):
     return sum(abs(p.area()) for p in polys)
 
 
-def xor_area(a: gdstk.Cell, b: gdstk.Cell) -> tuple[float, float]:
-    """(XOR area, union area) summed over LAYERS, the cells as they lie."""
+def _xor_union(pa: dict, pb: dict) -> tuple[float, float]:
+    """(XOR area, union area) summed over LAYERS of two {layer: polygons}."""
     x = u = 0.0
     for ld in LAYERS:
-        pa, pb = _layer_polys(a, ld), _layer_polys(b, ld)
-        x += _area(gdstk.boolean(pa, pb, "xor"))
-        u += _area(gdstk.boolean(pa, pb, "or"))
+        x += _area(gdstk.boolean(pa[ld], pb[ld], "xor"))
+        u += _area(gdstk.boolean(pa[ld], pb[ld], "or"))
     return x, u
+
+
+def xor_area(a: gdstk.Cell, b: gdstk.Cell) -> tuple[float, float]:
+    """(XOR area, union area) summed over LAYERS, the cells as they lie."""
+    return _xor_union({ld: _layer_polys(a, ld) for ld in LAYERS}, {ld: _layer_polys(b, ld) for ld in LAYERS})
 
 
 def box(cell: gdstk.Cell) -> tuple[float, float]:
@@ -66,11 +70,7 @@ def closest(a: gdstk.Cell, b: gdstk.Cell) -> tuple[float, float, float]:
     lo, hi = -math.ceil(round((bx1 - bx0) / T.SITE_W, 6)) + 1, math.ceil(round((ax1 - ax0) / T.SITE_W, 6)) - 1
     for k in range(lo, hi + 1):
         dx = round(ax0 - bx0 + k * T.SITE_W, 3)
-        x = u = 0.0
-        for ld in LAYERS:
-            moved = [p.copy().translate(dx, 0) for p in pb[ld]]
-            x += _area(gdstk.boolean(pa[ld], moved, "xor"))
-            u += _area(gdstk.boolean(pa[ld], moved, "or"))
+        x, u = _xor_union(pa, {ld: [p.copy().translate(dx, 0) for p in pb[ld]] for ld in LAYERS})
         r = x / u if u else 1.0
         if best is None or r < best[0]:
             best = (r, x, dx)
