@@ -8,12 +8,11 @@ import re
 from pathlib import Path
 
 from ..cells.recipes import RECIPES, cell_name
-from ..checks.tools import PDK
 from ..sim.bench import subckt_ports
 from ..sim.corners import corner
 from ..sim.leak import settled_op
 from ..sim.levels import LOGIC, holds
-from ..sim.spice import cached
+from ..sim.spice import cached, control, lib
 from ..sim.seq import ramp_pwl as pwl
 from . import arcs as A
 
@@ -26,7 +25,7 @@ class Deck:
         self.proc, self.vdd, self.temp = corner(c)
         self.ports = subckt_ports(net, sub)
         self.sub = sub
-        self.L = [f"* {sub} at {c}", f".lib {PDK}/libs.tech/combined/sky130.lib.spice {self.proc}",
+        self.L = [f"* {sub} at {c}", lib(self.proc),
                   f".include {net}", f".temp {self.temp}", ".option gmin=1e-15"]
         self.n = 0
 
@@ -57,7 +56,7 @@ class Deck:
         return k
 
     def text(self, analysis: list[str], meas: list[str]) -> str:
-        return "\n".join(self.L + [".control"] + analysis + meas + ["quit", ".endc", ".end"]) + "\n"
+        return "\n".join(self.L + control(analysis + meas)) + "\n"
 
 
 class _Got(dict):

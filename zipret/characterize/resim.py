@@ -6,10 +6,9 @@ import re
 from pathlib import Path
 
 from ..cells.recipes import RECIPES, cell_name
-from ..checks.tools import PDK
 from ..sim.bench import subckt_ports
 from ..sim.corners import corner
-from ..sim.spice import ngspice
+from ..sim.spice import control, lib, ngspice
 from . import arcs as A
 from .reader import parse, table
 
@@ -35,7 +34,7 @@ def _deck(key, net, c, y, a, slew, load, edge):
     proc, vdd, temp = corner(c)
     name = cell_name(key)
     full = slew / 0.6
-    L = [f"* re-simulation of {name} {a}->{y} {edge}", f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}",
+    L = [f"* re-simulation of {name} {a}->{y} {edge}", lib(proc),
          f".include {net}", f".temp {temp}", f"Vdd vdd 0 {vdd}"]
     conn = {p: "vdd" if p in ("VPWR", "VPB") else "0" for p in ("VPWR", "VPB", "VGND", "VNB", "KAGND")}
     if key in A.FLOP:
@@ -62,8 +61,7 @@ def _deck(key, net, c, y, a, slew, load, edge):
         trig, tstop = f"v(ina) val={vdd / 2} {'rise' if rising_in else 'fall'}=1", 12e-9
     ports = subckt_ports(Path(net), name)
     L += [f"Xdut {' '.join(conn.get(p, 'nc_' + p) for p in ports)} {name}", f"Cload y 0 {load:.5e}"]
-    L += [".control", f"tran 1p {tstop:.5e} 0 10p",
-          f"meas tran dly trig {trig} targ v(y) val={vdd / 2} {edge}=1", "quit", ".endc", ".end"]
+    L += control([f"tran 1p {tstop:.5e} 0 10p", f"meas tran dly trig {trig} targ v(y) val={vdd / 2} {edge}=1"])
     return "\n".join(L) + "\n"
 
 

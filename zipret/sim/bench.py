@@ -5,10 +5,10 @@ import re
 from pathlib import Path
 
 from ..cells.recipes import RECIPES, cell_name
-from ..checks.tools import PDK, require, run
+from ..checks.tools import require, run
 from .corners import corner
 from .levels import LOGIC, TIE, level
-from .spice import ngspice
+from .spice import control, lib, ngspice
 
 STEP = 2.0e-9      # each pattern is held this long
 RAMP = 60e-12
@@ -71,7 +71,7 @@ def deck(key, netlist: Path, corner_name: str, walk, vgnd_off=False):
     ins = RECIPES[key].get("inputs", [])
     outs = RECIPES[key].get("outputs", [])
     lines = [f"* {name} at {corner_name}" + (" with VGND off (footer open)" if vgnd_off else ""),
-             f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}",
+             lib(proc),
              f".include {netlist}", f".temp {temp}", ".option gmin=1e-15",
              f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0", "VKAGND KAGND 0 0"]
     # footer open: the switched ground floats up; model the worst case, tied to VPWR
@@ -96,7 +96,7 @@ def deck(key, netlist: Path, corner_name: str, walk, vgnd_off=False):
         for o in outs:
             meas.append(f"meas tran v_{o}_{k} find v({o}) at={t:.4e}")
     meas.append("meas tran ivdd avg i(VPWR) from=0 to={:.4e}".format(t_end))
-    lines += [".control", f"tran 5p {t_end:.4e}"] + meas + ["quit", ".endc", ".end"]
+    lines += control([f"tran 5p {t_end:.4e}"] + meas)
     return "\n".join(lines) + "\n", vdd
 
 
@@ -111,11 +111,10 @@ def leakage(key, netlist: Path, corner_name: str, work: Path):
     ports = subckt_ports(netlist, name)
     src = {"VPWR": vdd, "VPB": vdd, "VGND": 0, "VNB": 0, "KAGND": 0}
     lines = [f"* {name} supply leakage at {corner_name}",
-             f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}", f".include {netlist}",
+             lib(proc), f".include {netlist}",
              f".temp {temp}", ".option gmin=1e-15"]
     lines += [f"V{p} {p} 0 {src[p]}" for p in ports]
-    lines += [f"Xdut {' '.join(ports)} {name}", ".control", "op"]
-    lines += [f"print i(V{p})" for p in ports] + ["quit", ".endc", ".end"]
+    lines += [f"Xdut {' '.join(ports)} {name}"] + control(["op"] + [f"print i(V{p})" for p in ports])
     work.mkdir(parents=True, exist_ok=True)
     sp = work / f"{corner_name}.spice"
     sp.write_text("\n".join(lines) + "\n")

@@ -10,11 +10,11 @@ from pathlib import Path
 from ..cells.generate import build, build_variant, write_gds
 from ..cells.recipes import cell_name
 from ..checks.extract import extract
-from ..checks.tools import PDK, require, run
+from ..checks.tools import require, run
 from .bench import subckt_ports
 from .corners import corner
 from .levels import level
-from .spice import ngspice
+from .spice import control, lib, ngspice
 from .seq import FOOTER_W, RISE_R, pwl_sources
 
 STAGES = 4
@@ -130,7 +130,7 @@ def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15, levels=0)
     proc, vdd, temp = corner(corner_name)
     fname, iname = (flop if flop == KIT_SCAN else cell_name(flop)), cell_name(LOAD)
     lines = [f"* {STAGES}-flop chain of {fname} at {corner_name}",
-             f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}",
+             lib(proc),
              f".include {nets[flop]}", f".include {nets[LOAD]}", f".temp {temp}", ".option gmin=1e-15",
              f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0", "VKAGND KAGND 0 0",
              f"* footer nfet W={FOOTER_W} um between the cells' VGND and ground; with it off, the rest of the",
@@ -161,7 +161,7 @@ def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15, levels=0)
         meas += [f"meas tran {w}_charge integ i(VPWR) from={a * 1e-9:.4e} to={b * 1e-9:.4e}",
                  f"meas tran {w}_vgnd find v(VGND) at={(b - 0.05) * 1e-9:.4e}"]
     # max step 100 ps: the edges are breakpoints of the PWL sources, the long sleep needs no 10 ps steps
-    lines += [".control", f"tran 10p {t * 1e-9:.4e} 0 100p"] + meas + ["quit", ".endc", ".end"]
+    lines += control([f"tran 10p {t * 1e-9:.4e} 0 100p"] + meas)
     return "\n".join(lines) + "\n", vdd, win
 
 

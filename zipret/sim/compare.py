@@ -31,14 +31,14 @@ from pathlib import Path
 
 from ..cells.generate import build, write_gds
 from ..checks.extract import extract
-from ..checks.tools import PDK, require
+from ..checks.tools import require
 from .bench import subckt_ports
 from .chain import CONE_FANOUT, PROOF
 from .corners import corner
 from .delay import extract_kit_cell
 from .leak import settled_op
 from .levels import LOGIC, holds
-from .spice import cached
+from .spice import cached, control, lib
 from .seq import ramp_pwl
 
 RAMP = 60e-12
@@ -86,7 +86,7 @@ def _deck(cell, c, clk, ds, tstop, meas, sleep=False, dc=False):
     net, sub = netlist(cell)
     proc, vdd, temp = corner(c)
     ports = subckt_ports(net, sub)
-    L = [f"* {sub} at {c}", f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}", f".include {net}",
+    L = [f"* {sub} at {c}", lib(proc), f".include {net}",
          f".temp {temp}", ".option gmin=1e-15", f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0",
          "VKAGND KAGND 0 0", f"VCLK CLK 0 {_pwl(clk, vdd, dc)}"]
     if sleep:        # SAVE pulse with the clock high, then the switched domain collapses to VPWR
@@ -99,7 +99,7 @@ def _deck(cell, c, clk, ds, tstop, meas, sleep=False, dc=False):
         m = {p: p for p in ports}
         m.update(D=f"D{k}", Q=f"Q{k}")
         L += [f"VD{k} D{k} 0 {_pwl(d, vdd, dc)}", f"CQ{k} Q{k} 0 {LOAD}", f"X{k} {' '.join(m[p] for p in ports)} {sub}"]
-    L += [".control"] + ([] if dc else [f"tran 5p {tstop:.4e} 0 50p"]) + meas + ["quit", ".endc", ".end"]
+    L += control(([] if dc else [f"tran 5p {tstop:.4e} 0 50p"]) + meas)
     return "\n".join(L) + "\n", vdd
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 from ..checks.tools import PDK, require, run
 from .bench import subckt_ports
 from .corners import corner
-from .spice import ngspice
+from .spice import control, lib, ngspice
 
 RAMP = 60e-12
 
@@ -34,7 +34,7 @@ def delays(cells, corner_name: str, load: float, work: Path):
     full = RAMP / 0.6
     t1, t2 = 1e-9, 3e-9
     L = [f"* delays at {corner_name}, load {load * 1e15:.1f} fF",
-         f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}", f".temp {temp}",
+         lib(proc), f".temp {temp}",
          f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", "VKAGND KAGND 0 0",
          f"VIN in 0 PWL(0 0 {t1:.4e} 0 {t1 + full:.4e} {vdd} {t2:.4e} {vdd} {t2 + full:.4e} 0)"]
     meas = []
@@ -47,7 +47,7 @@ def delays(cells, corner_name: str, load: float, work: Path):
         e1, e2 = ("fall", "rise") if inverting else ("rise", "fall")
         meas.append(f"meas tran d{k}_in_rise trig v(in) val={vdd / 2} rise=1 targ v(out{k}) val={vdd / 2} {e1}=1")
         meas.append(f"meas tran d{k}_in_fall trig v(in) val={vdd / 2} fall=1 targ v(out{k}) val={vdd / 2} {e2}=1")
-    L += [".control", "tran 1p 5n"] + meas + ["quit", ".endc", ".end"]
+    L += control(["tran 1p 5n"] + meas)
     sp = work / f"delay_{corner_name}.spice"
     sp.write_text("\n".join(L) + "\n")
     p = ngspice(sp)

@@ -9,7 +9,7 @@ flipping to the other stable point.
 import re
 from pathlib import Path
 
-from .spice import cached
+from .spice import THREADS, cached
 
 HOLD_STEPS = 1000      # the coarse hold's largest step: hold / HOLD_STEPS (PWL corners stay breakpoints)
 
@@ -49,7 +49,7 @@ def settled_op(work: Path, tag: str, tran: str, op: str, prints: dict[str, str],
     cached(work, f"{tag}-tran", tran)
     ns = "\n".join(nodesets(raw)) + "\n"
     ctl = ["op"] + [f"let {k} = {v}" for k, v in prints.items()] + ["print " + " ".join(prints)]
-    op = op.replace(".control\n", ns + ".control\n" + "\n".join(ctl) + "\n", 1)
+    op = op.replace(f".control\n{THREADS}\n", f"{ns}.control\n{THREADS}\n" + "\n".join(ctl) + "\n", 1)
     out = cached(work, f"{tag}-op", op)
     got = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
     missing = [k for k in prints if k not in got]

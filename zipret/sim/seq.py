@@ -4,10 +4,10 @@ step, except where the model says X (state lost with the footer off)."""
 import re
 from pathlib import Path
 
-from ..checks.tools import PDK, require, run
+from ..checks.tools import require, run
 from .corners import corner
 from .levels import level
-from .spice import ngspice
+from .spice import control, lib, ngspice
 
 RAMP = 60e-12
 FOOTER_W = 4.0        # um, the footer nfet between the cell's VGND and true ground
@@ -36,18 +36,26 @@ def run_model(module: str, verilog: Path, inputs, outputs, steps, work: Path):
     return [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("OUT")]
 
 
-def ramp_pwl(points, slew, vdd):
-    """[(t, 0/1)] held values -> a PWL whose edges have 20-80 % slews of `slew` (full swing slew / 0.6),
-    each starting at its t. One writer for the comparison, sizing and Liberty benches."""
+def ramp_values(points, slew, vdd) -> list[float]:
+    """[(t, 0/1)] held values -> PWL (time, value) pairs, flat, whose edges have 20-80 % slews of
+    `slew` (full swing slew / 0.6), each starting at its t. One writer for the comparison, sizing and
+    Liberty benches (ramp_pwl for a deck's source, the values for an `alter`)."""
     full = slew / 0.6
     out, prev = [], None
     for t, v in points:
         if prev is None:
-            out.append(f"0 {v * vdd}")
+            out += [0.0, v * vdd]
         elif v != prev:
-            out.append(f"{t:.6e} {prev * vdd} {t + full:.6e} {v * vdd}")
+            out += [t, prev * vdd, t + full, v * vdd]
         prev = v
-    return "PWL(" + " ".join(out) + ")"
+    return out
+
+
+def ramp_pwl(points, slew, vdd):
+    """ramp_values as a source's PWL(...), in the format the decks have always had."""
+    v = ramp_values(points, slew, vdd)
+    return "PWL(" + " ".join([f"0 {v[1]}"] + [f"{v[i]:.6e} {v[i + 1]} {v[i + 2]:.6e} {v[i + 3]}"
+                                             for i in range(2, len(v), 4)]) + ")"
 
 
 def pwl_sources(pins, steps, vdd):
@@ -71,7 +79,7 @@ def pwl_sources(pins, steps, vdd):
 def spice_deck(subckt: str, ports: list[str], netlist: Path, inputs, outputs, steps, corner_name,
                load=4e-15):
     proc, vdd, temp = corner(corner_name)
-    lines = [f"* {subckt} at {corner_name}", f".lib {PDK}/libs.tech/combined/sky130.lib.spice {proc}",
+    lines = [f"* {subckt} at {corner_name}", lib(proc),
              f".include {netlist}", f".temp {temp}", ".option gmin=1e-15",
              f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0", "VKAGND KAGND 0 0",
              f"Xfoot VGND FOOT 0 0 sky130_fd_pr__nfet_01v8 w={FOOTER_W} l=0.15",
@@ -84,7 +92,7 @@ def spice_deck(subckt: str, ports: list[str], netlist: Path, inputs, outputs, st
     lines.append(f"Xdut {' '.join(ports)} {subckt}")
     meas = [f"meas tran v_{o}_{i} find v({o}) at={(ti - 0.05) * 1e-9:.4e}"
             for i, ti in enumerate(times) for o in outputs]
-    lines += [".control", f"tran 10p {t * 1e-9:.4e}"] + meas + ["quit", ".endc", ".end"]
+    lines += control([f"tran 10p {t * 1e-9:.4e}"] + meas)
     return "\n".join(lines) + "\n", vdd
 
 
