@@ -1,8 +1,8 @@
 """`python -m zipret.characterize.run [-j N] [--corners a,b] [--out lib]`: characterize every cell at
 the Liberty corners and write lib/zipret7t__<corner>.lib (file names like the kit's).
 
-Each measurement is a job (one arc table, one flop output's clock table, one flop's constraints,
-caps, leakage) run in parallel; a job's decks are reused while they are unchanged (sim.leak)."""
+Each cell at each corner is a job: one libngspice session in a worker process of its own
+(measure.py), the jobs run in parallel."""
 import argparse
 import sys
 import time
@@ -13,6 +13,7 @@ from ..cells.generate import build, write_gds
 from ..cells.recipes import RECIPES, cell_name
 from ..checks.extract import extract
 from ..checks.tools import require
+from ..sim.spice import fresh_pool
 from ..sim.corners import corner
 from ..tech.template import LIB
 from . import arcs as A
@@ -33,30 +34,14 @@ def netlist(key, d: Path | None = None) -> Path:
 
 
 def jobs_of(key, c):
-    r = RECIPES[key]
-    if r["kind"] != "logic":
-        return []
-    js = [("caps", key, c, None), ("leak", key, c, None)]
-    if key in A.FLOP:
-        js += [("clock", key, c, y) for y in A.FLOP[key]["clock_arcs"]] + [("cons", key, c, None)]
-    else:
-        js += [("arc", key, c, i) for i in range(len(A.comb_arcs(key)))]
-    return js
+    return [(key, c)] if RECIPES[key]["kind"] == "logic" else []
 
 
 def run_job(job):
-    kind, key, c, x = job
+    """One cell at one corner: one libngspice session (a fresh worker process each, see Session)."""
+    key, c = job
     net = (OUT / "cells").resolve() / f"{cell_name(key)}.spice"
-    work = (OUT / c / key / (kind if x is None else f"{kind}_{x}")).resolve()     # one folder a job
-    if kind == "caps":
-        return job, M.capacitance(key, net, c, work)
-    if kind == "leak":
-        return job, M.leakage(key, net, c, work)
-    if kind == "clock":
-        return job, M.flop_clock_table(key, net, c, x, work)
-    if kind == "cons":
-        return job, M.constraints(key, net, c, work)
-    return job, M.comb_table(key, net, c, A.comb_arcs(key)[x], work)
+    return job, M.cell(key, net, c, (OUT / c / key).resolve())
 
 
 def characterize(corners, jobs: int, log=print):
@@ -67,29 +52,19 @@ def characterize(corners, jobs: int, log=print):
     t0 = time.time()
     with ProcessPoolExecutor(jobs) as ex:
         list(ex.map(netlist, RECIPES))
-        todo = [j for c in corners for k in RECIPES for j in jobs_of(k, c)]
-        # the long jobs first (flop constraints, clock tables, then the largest cells' arcs), so
-        # that none of them is left running alone at the end
-        area = {k: build(k).area for k in RECIPES}
-        todo.sort(key=lambda j: ({"cons": 0, "clock": 1}.get(j[0], 2), -area[j[1]]))
-        res = {c: {k: {"arcs": A.comb_arcs(k) if k in A.FUNCTION and RECIPES[k]["kind"] == "logic" else [],
-                       "tables": [], "clock": {}, "caps": {}, "leakage": [], "constraints": []}
-                   for k in RECIPES} for c in corners}
-        got = dict(ex.map(run_job, todo))
-    for (kind, key, c, x), v in sorted(got.items(), key=lambda kv: (kv[0][0], kv[0][1], kv[0][2], str(kv[0][3]))):
-        r = res[c][key]
-        if kind == "caps":
-            r["caps"] = v
-        elif kind == "leak":
-            r["leakage"] = v
-        elif kind == "clock":
-            r["clock"][x] = v
-        elif kind == "cons":
-            r["constraints"] = v
+    todo = [j for c in corners for k in RECIPES for j in jobs_of(k, c)]
+    # the long jobs first (the flops, then the largest cells), so that none is left running alone
+    area = {k: build(k).area for k in RECIPES}
+    todo.sort(key=lambda j: (j[0] not in A.FLOP, -area[j[0]]))
+    with fresh_pool(jobs) as pool:
+        got = dict(pool.imap_unordered(run_job, todo))
+    res = {c: {} for c in corners}
+    for (key, c), r in got.items():
+        r["arcs"] = A.comb_arcs(key) if key in A.FUNCTION else []
+        res[c][key] = r
     for c in corners:
         for k in RECIPES:
-            if res[c][k]["arcs"]:
-                res[c][k]["tables"] = [got[("arc", k, c, i)] for i in range(len(res[c][k]["arcs"]))]
+            res[c].setdefault(k, {"arcs": [], "tables": [], "clock": {}, "caps": {}, "leakage": [], "constraints": []})
     log(f"characterize: {len(todo)} jobs over {len(corners)} corners in {time.time() - t0:.0f} s")
     return res
 

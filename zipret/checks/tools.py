@@ -20,6 +20,13 @@ def require(tool: str):
         raise ToolError(f"process kit not found at {PDK} (set PDK_ROOT/PDK)")
 
 
+def cpu_seconds() -> float:
+    """User + system CPU of this process and of the children it has waited for (tools it ran)."""
+    import resource
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
 def run(cmd, cwd=None, env=None, log=None, check=True):
     """No clock limit: a tool is bounded by its own counts (steps, iterations, rounds)."""
     p = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True)

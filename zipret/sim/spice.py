@@ -115,6 +115,7 @@ class Session:
     def _take(self) -> list[str]:
         got, self._out[:] = list(self._out), []
         self._fh.write("".join(f"  {l}\n" for l in got))
+        self._fh.flush()
         return got
 
     def _check(self, rc, what, got):

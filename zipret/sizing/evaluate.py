@@ -19,7 +19,8 @@ from ..checks.extract import extract
 from ..checks.lvs import lvs
 from ..devices.mos import DeviceError
 from ..signoff import tied_reference
-from ..sim import compare
+from ..checks.tools import cpu_seconds
+from ..sim import flop
 from . import space
 
 ROOT = Path("build/sizing")
@@ -51,13 +52,14 @@ def layout(job):
         got = json.loads(memo.read_text())
         if got.get("digest") == _source_digest():
             return key, sizing, got
-    t = time.time()
+    t, cpu = time.time(), cpu_seconds()
     name = cell_name(key)
     out = {"digest": _source_digest()}
     try:
         v = build(key) if sizing == space.default(key) else build_sized(key, sizing)
     except (RouteError, DeviceError) as e:
-        out.update(status="unroutable", reason=str(e)[:300], seconds=round(time.time() - t, 1))
+        out.update(status="unroutable", reason=str(e)[:300], seconds=round(time.time() - t, 1),
+                   cpu=round(cpu_seconds() - cpu, 1))
         memo.write_text(json.dumps(out))
         return key, sizing, out
     out["area"] = round(v.area, 4)
@@ -80,12 +82,14 @@ def layout(job):
         out["status"] = "clean"
         out["netlist"] = str(extract(cg, name, d / f"{name}.rc.spice", "rc"))
     out["seconds"] = round(time.time() - t, 1)
+    out["cpu"] = round(cpu_seconds() - cpu, 1)
     memo.write_text(json.dumps(out))
     return key, sizing, out
 
 
 def measure(job):
-    """(key, sizing, corner) -> one corner's clk-to-Q, setup, hold, energy, leakage, sleep."""
+    """(key, sizing, corner) -> one corner's clk-to-Q, setup, hold, energy, leakage, sleep. Run it
+    in a process of its own (sim.spice.fresh_pool: the timing is a libngspice session)."""
     key, sizing, c = job
     d = folder(key, sizing)
     memo = d / f"{c}.json"
@@ -93,12 +97,12 @@ def measure(job):
         got = json.loads(memo.read_text())
         if got.get("digest") == _sim_digest():
             return job, got
-    t = time.time()
+    t, cpu = time.time(), cpu_seconds()
     net = json.loads((d / "layout.json").read_text())["netlist"]
-    cell = compare.Netlist((net, cell_name(key), str(d)))
-    _, r = compare.bisect_timing((cell, c))
-    _, p = compare.power((cell, c))
-    r.update(p, digest=_sim_digest(), seconds=round(time.time() - t, 1))
+    cell = flop.Netlist((net, cell_name(key), str(d)))
+    _, r = flop.bisect_timing((cell, c))
+    _, p = flop.power((cell, c))
+    r.update(p, digest=_sim_digest(), seconds=round(time.time() - t, 1), cpu=round(cpu_seconds() - cpu, 1))
     memo.write_text(json.dumps(r))
     return job, r
 

@@ -1,0 +1,214 @@
+"""The flop bench shared by the kit comparison (sim/compare.py) and the sizing loop: clk-to-Q, setup
+and hold by a push-out bisection, energy per cycle, leakage holding Q and in sleep.
+
+Every cell is Magic-extracted (C) the same way, the kit's from its GDS where it lies. Bench:
+combined models, ideal 60 ps (20-80 %) ramps, 4 fF on Q, scan/retention controls held inactive,
+footer on.
+- clk-to-Q rise/fall (CLK 50 % to Q 50 %) with 1 ns of setup;
+- setup and hold by bisection (to 5 ps): the smallest time D may change before (setup) or after
+  (hold) the clock edge with the captured value still reaching Q no more than 10 % later than with
+  ample time (push-out criterion); worst D-to-Q = setup + clk-to-Q. One libngspice session a cell
+  and corner (one instance, D's source changed by `alter`): a deck a halving re-read the models and
+  re-expanded four flops each time (1.8 s of CPU a halving for bpsdrff_1, 16 of a corner's 22 s);
+- energy per cycle at 500 MHz with D toggling every cycle (VPWR charge x VDD, 4 fF load included);
+- leakage from VPWR + VPB holding Q = 0 and Q = 1 (clock low); for the retention flops also the sleep
+  state: clock stopped high, SAVE pulse, then the switched domain collapsed (VGND driven to VPWR, as
+  a long sleep leaves it) and the current drawn from VPWR, VPB and VGND (all at VDD) into the true
+  ground by operating point. VGND is held, not left to float: a floating VGND is set by the balance
+  of the footer's and the cell's leakage and its operating point has more than one solution
+  (a clean-clone rerun found 22366 nW where the committed figure was 26.4 nW). Leakage needs .nodeset
+  (sim.leak) and stays in decks.
+"""
+import re
+from pathlib import Path
+
+from ..cells.generate import build, write_gds
+from ..checks.extract import extract
+from .bench import subckt_ports
+from .corners import corner
+from .delay import extract_kit_cell
+from .leak import settled_op
+from .levels import LOGIC, holds
+from .seq import ramp_pwl, ramp_values
+from .spice import Session, cached, control, lib
+
+RAMP = 60e-12
+LOAD = 4e-15
+OURS = ("bpsdrff_1", "sdrff_1")
+HOLD_LOW = {"SE": 0, "SAVE": 0, "RESTORE": 0, "SI": 0, "SCD": 0, "SCE": 0}
+OUT = Path("build/compare")
+
+
+class Netlist(tuple):
+    """(spice path, subckt name, work folder): a cell this module did not build (a sizing candidate)."""
+
+
+def workdir(cell, c: str) -> Path:
+    return (Path(cell[2]) if isinstance(cell, Netlist) else OUT / cell).resolve() / c
+
+
+def netlist(cell) -> tuple[Path, str]:
+    if isinstance(cell, Netlist):
+        return Path(cell[0]), cell[1]
+    d = (OUT / "cells").resolve()
+    d.mkdir(parents=True, exist_ok=True)
+    if cell in OURS:
+        v = build(cell)
+        g = d / f"{v.name}.gds"
+        if not (d / f"{v.name}.spice").exists():
+            write_gds(v, g)
+            extract(g, v.name, d / f"{v.name}.spice", "rc")
+        return d / f"{v.name}.spice", v.name
+    out = d / f"{cell}.spice"
+    if not out.exists():
+        extract_kit_cell(cell, out)
+    return out, cell
+
+
+def _pwl(points, vdd, dc=False):
+    """[(t, 0/1)] held values -> a PWL with RAMP edges (dc: the final value as a DC source)."""
+    return f"{points[-1][1] * vdd}" if dc else ramp_pwl(points, RAMP, vdd)
+
+
+def _deck(cell, c, clk, ds, tstop, meas, sleep=False, dc=False):
+    """One deck, one DUT per entry of ds (its D waveform), nodes D<k>/Q<k>; a shared clock.
+    dc: every source at its final value and `meas` is the whole analysis (the leakage op)."""
+    net, sub = netlist(cell)
+    proc, vdd, temp = corner(c)
+    ports = subckt_ports(net, sub)
+    L = [f"* {sub} at {c}", lib(proc), f".include {net}",
+         f".temp {temp}", ".option gmin=1e-15", f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0",
+         "VKAGND KAGND 0 0", f"VCLK CLK 0 {_pwl(clk, vdd, dc)}"]
+    if sleep:        # SAVE pulse with the clock high, then the switched domain collapses to VPWR
+        L.append(f"VVGND VGND 0 {vdd if dc else f'PWL(0 0 {SLEEP_T:.4e} 0 {SLEEP_T + 1e-9:.4e} {vdd})'}")
+        L.append(f"VSAVE SAVE 0 {_pwl([(0, 0), (2e-9, 1), (4e-9, 0)], vdd, dc)}")
+    else:
+        L.append("VVGND VGND 0 0")
+    L += [f"V{p} {p} 0 0" for p in ports if p in HOLD_LOW and not (sleep and p == "SAVE")]
+    for k, d in enumerate(ds):
+        m = {p: p for p in ports}
+        m.update(D=f"D{k}", Q=f"Q{k}")
+        L += [f"VD{k} D{k} 0 {_pwl(d, vdd, dc)}", f"CQ{k} Q{k} 0 {LOAD}", f"X{k} {' '.join(m[p] for p in ports)} {sub}"]
+    L += control(([] if dc else [f"tran 5p {tstop:.4e} 0 50p"]) + meas)
+    return "\n".join(L) + "\n", vdd
+
+
+def _run(tag, cell, c, text):
+    work = workdir(cell, c)
+    work.mkdir(parents=True, exist_ok=True)
+    out = cached(work, tag, text)     # an identical deck already run: its log is the result
+    return {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+
+
+T0 = 2e-9           # first (initialising) clock edge; the measured edge is at T1
+SLEEP_T = 6e-9      # the switched domain starts to collapse (after the SAVE pulse)
+HOLD = 1.0          # s: each leakage state is held this long before its operating point (sim.leak)
+T1 = 6e-9
+FULL = RAMP / 0.6
+EDGE = T1 + FULL / 2        # 50 % of the measured clock edge
+CASES = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))
+
+
+def _d(value, setup, hold):
+    """D = value from EDGE - setup to EDGE + hold (50 % points), !value elsewhere."""
+    return [(0, 1 - value), (EDGE - setup - FULL / 2, value), (EDGE + hold - FULL / 2, 1 - value)]
+
+
+def pushout(run, lo, hi, step, limit):
+    """Bisection on [lo, hi] to `step`: the smallest x whose run(x) (an output time, None when the
+    value is not captured) is no later than `limit`; returns the upper end of the last bracket.
+    Shared with the characterizer's setup/hold (characterize/measure.py)."""
+    while hi - lo > step:
+        mid = (lo + hi) / 2
+        t = run(mid)
+        if t is not None and t <= limit:
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+class Bench:
+    """The comparison bench's circuit (one DUT) in a libngspice session; `clk_to_q(value, setup,
+    hold)` runs one capture with D's source altered."""
+
+    def __init__(self, cell, c):
+        self.vdd = corner(c)[1]
+        clk = [(0, 0), (T0, 1), (T0 + 2e-9, 0), (T1, 1), (T1 + 2e-9, 0)]
+        text, _ = _deck(cell, c, clk, [_d(1, 1e-9, 1.5e-9)], T1 + 2e-9, [])
+        circuit = text.split("\n.control\n")[0].splitlines()
+        self.s = Session(circuit, workdir(cell, c) / "timing.log")
+
+    def clk_to_q(self, value, setup, hold):
+        """Q's 50 % time after the clock edge's 50 %; None where Q does not reach the value."""
+        self.s.alter_pwl("VD0", ramp_values(_d(value, setup, hold), RAMP, self.vdd))
+        got = self.s.measure(f"tran 5p {T1 + 2e-9:.4e} 0 50p",
+                             [f"t when v(Q0)={self.vdd / 2} {'rise' if value else 'fall'}=1 td={T1 - 0.5e-9:.4e}",
+                              f"e find v(Q0) at={T1 + 1.9e-9:.4e}"])
+        ok = got["t"] is not None and got["e"] is not None and holds(got["e"], value, self.vdd, LOGIC)
+        return got["t"] - EDGE if ok else None
+
+
+def bisect_timing(job, step=5e-12):
+    """clk-to-Q, then setup and hold of both D values by bisection on one session (1.5 ns / 2^9 =
+    3 ps at the default step). Run it in a process of its own (sim.spice.fresh_pool)."""
+    cell, c = job
+    b = Bench(cell, c)
+    try:
+        nominal = [b.clk_to_q(1, 1e-9, 1.5e-9), b.clk_to_q(0, 1e-9, 1.5e-9)]
+        out = {"tcq_r": nominal[0], "tcq_f": nominal[1]}
+        for (kind, value) in CASES:
+            nom = nominal[1 - value]
+            if nom is None:
+                out[f"{kind}_{'r' if value else 'f'}"] = None
+                continue
+            run = ((lambda x, v=value: b.clk_to_q(v, x, 1.5e-9)) if kind == "setup"
+                   else (lambda x, v=value: b.clk_to_q(v, 1e-9, x)))
+            out[f"{kind}_{'r' if value else 'f'}"] = pushout(run, -0.5e-9, 1.0e-9, step, 1.1 * nom)
+    finally:
+        b.s.close()
+    return job, out
+
+
+def power(job):
+    """Energy per cycle at 500 MHz (D toggling each cycle) and leakage per state."""
+    cell, c = job
+    proc, vdd, _ = corner(c)
+    per = 2e-9
+    clk = [(0, 0)] + [p for k in range(8) for p in ((k * per + per / 2, 1), ((k + 1) * per, 0))]
+    d = [(0, 0)] + [(k * per + per / 8, (k + 1) % 2) for k in range(8)]
+    a, b = 3 * per, 7 * per
+    # VPWR and VPB both: a cell with in-cell taps has one port for the two
+    meas = [f"meas tran q integ i(VPWR) from={a:.4e} to={b:.4e}", f"meas tran qb integ i(VPB) from={a:.4e} to={b:.4e}"]
+    text, _ = _deck(cell, c, clk, [d], 8 * per, meas)
+    r = _run("energy", cell, c, text)
+    out = {"energy": -(r["q"] + r["qb"]) * vdd / 4}
+    work = workdir(cell, c)
+    probe = {"ip": "i(VPWR)", "ib": "i(VPB)", "q": "v(Q0)"}
+    for q in (0, 1):     # clock low after capturing q: the leakage op
+        clk = [(0, 0), (1e-9, 1), (3e-9, 0)]
+        tran, _ = _deck(cell, c, clk, [[(0, q)]], 20e-9, [])
+        op, _ = _deck(cell, c, clk, [[(0, q)]], 0, [], dc=True)
+        r = settled_op(work, f"leak{q}", tran, op, probe, hold=HOLD)
+        _state(r["q"], q, vdd, work / f"leak{q}")
+        out[f"leak_q{q}"] = -(r["ip"] + r["ib"]) * vdd
+    if cell in OURS or isinstance(cell, Netlist):
+        # retained state (1 and 0): captured at 1 ns, SAVE pulse, switched domain collapsed from 6 ns
+        ports = subckt_ports(*netlist(cell))
+        for q in (0, 1):
+            clk = [(0, 0), (1e-9, 1)]
+            tran, _ = _deck(cell, c, clk, [[(0, q)]], 20e-9, [], sleep=True)
+            op, _ = _deck(cell, c, clk, [[(0, q)]], 0, [], sleep=True, dc=True)
+            sq = {"sq": "v(SQ)"} if "SQ" in ports else {}
+            r = settled_op(work, f"sleep{q}", tran, op, dict(probe, ig="i(VVGND)", **sq), hold=HOLD)
+            if sq:      # the shadow latch must still hold the saved state
+                _state(r["sq"], q, vdd, work / f"sleep{q}")
+            out[f"sleep_q{q}"] = -(r["ip"] + r["ib"] + r["ig"]) * vdd
+    return job, out
+
+
+def _state(v, q, vdd, where):
+    if not holds(v, q, vdd):
+        raise RuntimeError(f"{where}: the leakage op left state {q} ({v:.3f} V)")
+
+
