@@ -3,7 +3,7 @@
 Seed 1, budget 24 evaluations in batches of 8, 8 workers. Each evaluation: regenerate the layout, Magic (full) and KLayout DRC between taps, netgen LVS against the schematic with the candidate's widths, Magic extraction with C, ngspice at tt -40/27/125 C (clk-to-Q, setup/hold by bisection to 3 ps with a 10 % push-out, energy per cycle at 500 MHz with D toggling and 4 fF on Q, leakage by operating point holding Q = 0/1 and in sleep).
 
 - evaluated: 24; clean and measured: 24; rejected: none
-- one evaluation (layout + checks + extraction + three temperatures), mean CPU time over the run: 744 s, i.e. about 39 evaluations per hour on 8 workers
+- one evaluation (layout + checks + extraction + three temperatures), mean CPU time (user + system, the tools included) over the 22 evaluations that ran in this run: 67 s, i.e. about 430 evaluations per hour on 8 workers; `make bench-size` on a quiet machine: one evaluation 35 s wall (49 s CPU), about 220 evaluations per hour
 - front: 11 sizings; best D-to-Q 855 ps, best energy 158.4 fJ, lowest leakage 54.48 nW, smallest area 94.15 um2
 
 - chosen for the recipe (on the front, area and leakage no worse than the recipe's sizing #0, lowest energy x D-to-Q): #0
@@ -14,19 +14,19 @@ Objectives are worst case over the three temperatures; D-to-Q = setup + clk-to-Q
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 9 | 0.49 | 0.59 | 0.44 | 0.62 | 0.46 | 0.78 | 0.45 | 0.50 | 0.46 | 0.65 | 0.47 | 0.62 | 0.48 | 0.52 | 0.48 | 0.54 | 0.49 | 0.61 | 94.2 | 855 | -84 | 164.7 | 93.777 | 21.185 | hold | hold |
 | 0 | 0.52 | 0.79 | 0.42 | 0.42 | 0.52 | 0.79 | 0.42 | 0.42 | 0.42 | 0.42 | 0.52 | 0.79 | 0.42 | 0.42 | 0.42 | 0.42 | 0.52 | 0.52 | 94.2 | 881 | -140 | 159.1 | 116.669 | 38.149 | hold | hold |
-| 22 | 0.52 | 0.73 | 0.44 | 0.42 | 0.52 | 0.72 | 0.43 | 0.42 | 0.43 | 0.46 | 0.51 | 0.76 | 0.42 | 0.43 | 0.44 | 0.45 | 0.50 | 0.54 | 94.2 | 885 | -128 | 158.7 | 103.294 | 33.164 | hold | hold |
-| 11 | 0.52 | 0.72 | 0.42 | 0.42 | 0.52 | 0.79 | 0.42 | 0.42 | 0.43 | 0.45 | 0.51 | 0.79 | 0.43 | 0.43 | 0.43 | 0.43 | 0.52 | 0.51 | 94.2 | 885 | -131 | 158.4 | 110.801 | 32.289 | hold | hold |
-| 16 | 0.51 | 0.62 | 0.44 | 0.48 | 0.51 | 0.74 | 0.45 | 0.53 | 0.42 | 0.51 | 0.49 | 0.75 | 0.43 | 0.50 | 0.43 | 0.44 | 0.52 | 0.51 | 94.2 | 894 | -96 | 158.9 | 97.340 | 23.904 | hold | hold |
+| 22 | 0.52 | 0.73 | 0.44 | 0.42 | 0.52 | 0.72 | 0.43 | 0.42 | 0.43 | 0.46 | 0.51 | 0.76 | 0.42 | 0.43 | 0.44 | 0.45 | 0.50 | 0.54 | 94.2 | 885 | -125 | 158.7 | 103.294 | 33.164 | hold | hold |
+| 11 | 0.52 | 0.72 | 0.42 | 0.42 | 0.52 | 0.79 | 0.42 | 0.42 | 0.43 | 0.45 | 0.51 | 0.79 | 0.43 | 0.43 | 0.43 | 0.43 | 0.52 | 0.51 | 94.2 | 888 | -131 | 158.4 | 110.801 | 32.289 | hold | hold |
+| 16 | 0.51 | 0.62 | 0.44 | 0.48 | 0.51 | 0.74 | 0.45 | 0.53 | 0.42 | 0.51 | 0.49 | 0.75 | 0.43 | 0.50 | 0.43 | 0.44 | 0.52 | 0.51 | 94.2 | 896 | -96 | 158.9 | 97.340 | 23.904 | hold | hold |
 | 12 | 0.47 | 0.70 | 0.44 | 0.59 | 0.51 | 0.60 | 0.42 | 0.42 | 0.50 | 0.43 | 0.49 | 0.55 | 0.46 | 0.59 | 0.43 | 0.66 | 0.46 | 0.66 | 94.2 | 931 | -84 | 167.9 | 79.921 | 30.707 | hold | hold |
 | 6 | 0.49 | 0.53 | 0.49 | 0.55 | 0.45 | 0.74 | 0.43 | 0.45 | 0.51 | 0.55 | 0.48 | 0.61 | 0.47 | 0.50 | 0.47 | 0.42 | 0.48 | 0.46 | 94.2 | 937 | -99 | 161.1 | 80.523 | 15.736 | hold | hold |
-| 14 | 0.48 | 0.59 | 0.45 | 0.64 | 0.46 | 0.53 | 0.42 | 0.46 | 0.52 | 0.43 | 0.49 | 0.42 | 0.48 | 0.61 | 0.45 | 0.61 | 0.46 | 0.63 | 94.2 | 965 | -110 | 163.4 | 62.247 | 21.072 | hold | hold |
-| 8 | 0.48 | 0.59 | 0.47 | 0.60 | 0.47 | 0.55 | 0.43 | 0.46 | 0.52 | 0.49 | 0.48 | 0.46 | 0.48 | 0.58 | 0.45 | 0.68 | 0.47 | 0.47 | 94.2 | 1007 | -78 | 165.1 | 59.384 | 21.090 | hold | hold |
+| 14 | 0.48 | 0.59 | 0.45 | 0.64 | 0.46 | 0.53 | 0.42 | 0.46 | 0.52 | 0.43 | 0.49 | 0.42 | 0.48 | 0.61 | 0.45 | 0.61 | 0.46 | 0.63 | 94.2 | 968 | -110 | 163.4 | 62.247 | 21.072 | hold | hold |
+| 8 | 0.48 | 0.59 | 0.47 | 0.60 | 0.47 | 0.55 | 0.43 | 0.46 | 0.52 | 0.49 | 0.48 | 0.46 | 0.48 | 0.58 | 0.45 | 0.68 | 0.47 | 0.47 | 94.2 | 1010 | -78 | 165.1 | 59.384 | 21.090 | hold | hold |
 | 17 | 0.48 | 0.58 | 0.47 | 0.59 | 0.48 | 0.54 | 0.43 | 0.43 | 0.51 | 0.43 | 0.49 | 0.42 | 0.47 | 0.59 | 0.45 | 0.66 | 0.45 | 0.49 | 94.2 | 1020 | -84 | 164.3 | 54.481 | 20.018 | hold | hold |
-| 18 | 0.48 | 0.60 | 0.45 | 0.69 | 0.46 | 0.48 | 0.44 | 0.44 | 0.52 | 0.47 | 0.48 | 0.47 | 0.47 | 0.60 | 0.44 | 0.63 | 0.47 | 0.51 | 94.2 | 1047 | -96 | 161.6 | 64.828 | 21.888 | hold | hold |
+| 18 | 0.48 | 0.60 | 0.45 | 0.69 | 0.46 | 0.48 | 0.44 | 0.44 | 0.52 | 0.47 | 0.48 | 0.47 | 0.47 | 0.60 | 0.44 | 0.63 | 0.47 | 0.51 | 94.2 | 1050 | -93 | 161.6 | 64.828 | 21.888 | hold | hold |
 
 Kit flops on the same bench and corners:
 
 | cell | area um2 | D-to-Q ps | hold ps | energy fJ | leak nW |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__sdfxtp_1 | 26.28 | 560 | -72 | 89.3 | 0.525 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 | 459 | -34 | 86.7 | 0.411 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 | 453 | -31 | 86.7 | 0.411 |
