@@ -2,11 +2,17 @@
 PYTHON ?= python3.11
 VENV   := .venv
 PY     := $(VENV)/bin/python
-JOBS   ?= $(shell nproc)
+NPROC  := $(shell nproc)
+JOBS   ?= $(NPROC)
+# make test: WORKERS pytest workers, each stage it runs with -j TEST_JOBS: at most nproc in all
+# (8 cores: 4 x 2; 2 cores: 2 x 1)
+WORKERS   ?= $(shell n=$(NPROC); echo $$(( n < 4 ? n : 4 )))
+TEST_JOBS := $(shell echo $$(( $(NPROC) / $(WORKERS) > 1 ? $(NPROC) / $(WORKERS) : 1 )))
+METER   = $(PY) -m zipret.meter
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: release all lib drc lvs sim views proofs flops-compare size size-check bench-size characterize liberty block block-accept test clean report compare
+.PHONY: release all lib drc lvs sim views proofs flops-compare size size-check bench-size bench-ci characterize liberty block block-accept test clean report compare
 all: lib
 
 $(VENV)/.installed: pyproject.toml
@@ -18,13 +24,14 @@ $(VENV)/.installed: pyproject.toml
 lib: $(VENV)/.installed
 	$(PY) -m zipret.build
 
-# sign-off steps (pytest calls these); each writes build/signoff/<step>.json
+# sign-off steps (pytest calls these); each writes build/signoff/<step>.json and, through the meter,
+# its CPU, wall time and ngspice runs to build/signoff/<step>.cost.json
 drc lvs sim views: $(VENV)/.installed
-	$(PY) -m zipret.signoff $@ -j $(JOBS)
+	$(METER) $@ -- $(PY) -m zipret.signoff $@ -j $(JOBS)
 
 # issue 4 benches: scan chain, retention, must-fail copies (build/signoff/proofs.json)
 proofs: $(VENV)/.installed
-	$(PY) -m zipret.sim.proofs -j $(JOBS)
+	$(METER) $@ -- $(PY) -m zipret.sim.proofs -j $(JOBS)
 
 # the flops beside sdfxtp_1/dfxtp_1 at the six proof points: reports/compare.md (needs `make proofs`)
 flops-compare: $(VENV)/.installed
@@ -38,7 +45,7 @@ SIZE_CHECK  ?= 2
 size: $(VENV)/.installed
 	$(PY) -m zipret.sizing.loop --budget $(SIZE_BUDGET) --batch $(SIZE_BATCH) -j $(JOBS)
 size-check: $(VENV)/.installed
-	$(PY) -m zipret.sizing.loop --check --budget $(SIZE_CHECK) --batch $(SIZE_BATCH) -j $(JOBS)
+	$(METER) $@ -- $(PY) -m zipret.sizing.loop --check --budget $(SIZE_CHECK) --batch $(SIZE_BATCH) -j $(JOBS)
 bench-size: $(VENV)/.installed
 	$(PY) -m zipret.sizing.loop --bench -j $(JOBS)
 
@@ -47,7 +54,7 @@ bench-size: $(VENV)/.installed
 characterize: $(VENV)/.installed
 	$(PY) -m zipret.characterize.run -j $(JOBS)
 liberty: $(VENV)/.installed
-	$(PY) -m zipret.characterize.check -j $(JOBS)
+	$(METER) $@ -- $(PY) -m zipret.characterize.check -j $(JOBS)
 
 # issue 6 block (OpenROAD place and route, merged GDS, DRC/LVS/STA) -> build/block/block.json. Not yet
 # in `make test`: the block does not route (cell pin access, rail contacts; see README)
@@ -56,9 +63,17 @@ block: $(VENV)/.installed
 block-accept: $(VENV)/.installed
 	$(PY) -m pytest -q zipret/block/acceptance_test.py
 
-# the unmet list (targets.toml against this run's files) is the last thing printed, pass or fail
+# the cost of each stage, then the unmet list (targets.toml against this run's files) last, pass or fail
 test: $(VENV)/.installed
-	$(PY) -m pytest -q -n 4 --dist loadgroup --durations=0 tests; rc=$$?; $(PY) -m zipret.unmet; exit $$rc
+	JOBS=$(TEST_JOBS) $(METER) test -- $(PY) -m pytest -q -n $(WORKERS) --dist loadgroup --durations=0 tests; \
+	rc=$$?; $(METER) report; $(PY) -m zipret.unmet; exit $$rc
+
+# benchmark: `make test` in a clean clone of HEAD (build/bench-ci), its CPU, wall time and ngspice
+# runs per stage into reports/ci-cost.md
+bench-ci: $(VENV)/.installed
+	rm -rf build/bench-ci && mkdir -p build/bench-ci && git clone -q . build/bench-ci/main
+	$(MAKE) -C build/bench-ci/main test; rc=$$?; \
+	$(METER) report --root build/bench-ci/main --out reports/ci-cost.md; exit $$rc
 
 # a release only with an empty unmet list (reports/unmet.md of the last `make test`)
 release: $(VENV)/.installed

@@ -1,4 +1,5 @@
 import json
+import os
 import subprocess
 from pathlib import Path
 
@@ -7,6 +8,8 @@ import pytest
 from zipret.unmet import STAMP, this_run
 
 ROOT = Path(__file__).resolve().parents[1]
+# processes a test may run at once: its share of the cores (`make test` sets JOBS; see the Makefile)
+JOBS = int(os.environ.get("JOBS") or os.cpu_count() or 1)
 
 
 def make(target: str) -> dict:
@@ -34,7 +37,11 @@ def pytest_terminal_summary(terminalreporter):
     rows = []
     for step in ("drc", "lvs", "sim", "views", "proofs", "liberty", "size-check"):
         f = ROOT / "build" / "signoff" / f"{step}.json"
+        cost = ROOT / "build" / "signoff" / f"{step}.cost.json"
         if this_run(f):
-            rows.append(f"{step} {json.loads(f.read_text())['seconds']} s")
+            row = f"{step} {json.loads(f.read_text())['seconds']} s"
+            if this_run(cost):
+                row += f" ({json.loads(cost.read_text())['cpu']:.0f} CPU-s)"
+            rows.append(row)
     if rows:
         terminalreporter.write_line("stage wall times: " + ", ".join(rows))

@@ -7,10 +7,11 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import JOBS
 
 from zipret.characterize import measure, resim
 from zipret.checks.tools import PDK, ToolError
-from zipret.sim import bench, chain, compare, models, seq
+from zipret.sim import bench, chain, flop, models, seq
 from zipret.sim.spice import THREADS, Session, SpiceError, check_deck, control, fresh_pool, lib, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,8 +46,8 @@ def _decks(tmp):
     nets = {"bpsdrff_1": net, "inv_1": net}
     yield "chain.deck", chain.deck("bpsdrff_1", nets, [(2, {"CLK": 0}, [], []), (2, {"CLK": 1}, ["shift"], ["shift"])],
                                    "tt_027C_1v80")[0]
-    cell = compare.Netlist((str(net), "zipret7t__bpsdrff_1", str(tmp)))
-    yield "compare._deck", compare._deck(cell, "tt_027C_1v80", [(0, 0)], [[(0, 0)]], 1e-9, [])[0]
+    cell = flop.Netlist((str(net), "zipret7t__bpsdrff_1", str(tmp)))
+    yield "flop._deck", flop._deck(cell, "tt_027C_1v80", [(0, 0)], [[(0, 0)]], 1e-9, [])[0]
     yield "resim._deck", resim._deck("inv_1", net, "tt_025C_1v80", "Y", "A", 0.1e-9, 1e-15, "rise")
     d = measure.Deck(net, "zipret7t__inv_1", "tt_025C_1v80")
     d.inst({"A": 0}, 1e-15)
@@ -134,7 +135,7 @@ def _session_op(log):
 
 
 def test_a_session_holds_one_circuit_a_process_and_names_errors(tmp_path):
-    with fresh_pool(2) as pool:
+    with fresh_pool(min(2, JOBS)) as pool:
         two = pool.apply(_two_sessions, (tmp_path,))
         bad = pool.apply(_bad_circuit, (tmp_path,))
         i, log = pool.apply(_session_op, (tmp_path,))

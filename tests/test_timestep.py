@@ -10,6 +10,7 @@ from zipret.characterize import arcs as A
 from zipret.characterize import measure as M
 from zipret.characterize.run import netlist
 from zipret.sim.spice import fresh_pool
+from conftest import JOBS
 
 KEY, CORNER = "buf_2", "tt_025C_1v80"
 POINTS = {(0, 0), (0, 4), (4, 0), (4, 4), (2, 2), (1, 0)}
@@ -27,7 +28,7 @@ def _table(args):
 def tables(tmp_path_factory):
     work = tmp_path_factory.mktemp("timestep")
     net = netlist(KEY, work / "cells")
-    with fresh_pool(3) as pool:
+    with fresh_pool(min(3, JOBS)) as pool:
         return dict(pool.map(_table, [(n, net, work) for n in RULES]))
 
 

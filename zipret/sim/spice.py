@@ -9,12 +9,21 @@ One thread a run: this ngspice is built with OpenMP and runs two threads unless 
 `set num_threads=1` (OMP_NUM_THREADS is ignored); the second thread bought no wall time and cost up
 to 50 % more CPU. Every deck's .control starts with it (`control`), and the runner refuses a deck
 without it."""
+import os
 from pathlib import Path
 
 from ..checks.tools import require, run
 from .models import library
 
 THREADS = "set num_threads=1"
+COUNT_ENV = "ZIPRET_NGSPICE_COUNT"      # a file: one line a run, appended (zipret.meter counts them)
+
+
+def _count(kind: str, what):
+    f = os.environ.get(COUNT_ENV)
+    if f:
+        with open(f, "a") as fh:       # one short append a run: whole lines from parallel workers
+            fh.write(f"{kind} {what}\n")
 
 
 def lib(proc: str) -> str:
@@ -37,6 +46,7 @@ def ngspice(deck: Path, log: Path | None = None):
     require("ngspice")
     deck = Path(deck)
     check_deck(deck.read_text(), deck)
+    _count("batch", deck)
     return run(["ngspice", "-n", "-b", str(deck)], cwd=deck.parent, log=log or deck.with_suffix(".log"))
 
 
@@ -73,6 +83,7 @@ class Session:
         if _LOADED:
             raise SpiceError(f"one ngspice circuit a process: {_LOADED[0]} is loaded here already")
         _LOADED.append(str(log))
+        _count("session", log)
         self.log = Path(log)
         self.log.parent.mkdir(parents=True, exist_ok=True)
         self._fh = self.log.open("w")
