@@ -12,12 +12,17 @@ on top of these row cells (see the issues).
 ```
 make        # venv (.venv, Python 3.11), build every cell: GDS into build/gds/, views into lib/
 make test   # the whole sign-off under pytest (DRC, LVS, extracted simulation, views, proofs, Liberty, sizing rerun)
+make bench-ci   # benchmark: make test in a clean clone of HEAD, CPU and ngspice runs per stage -> reports/ci-cost.md
 ```
+
+`make test` runs min(4, nproc) pytest workers and every stage they start at `-j nproc/workers` (8
+cores: 4 x 2; 2 cores: 2 x 1), so the processes at work never outnumber the cores; ngspice runs one
+thread (below). It prints each stage's wall time, CPU and ngspice runs, then the unmet list.
 
 Needs on PATH: magic, netgen, klayout, ngspice, iverilog, sta (OpenSTA), yosys, openroad, python3.11, and the kit
 in `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A). A missing tool or kit stops with an error naming it
 (`process kit not found at ...`). `.ci/run` installs what Debian serves of these when it is
-missing (netgen-lvs, klayout, ngspice, iverilog, yosys, python3.11) and stops with the tool's name
+missing (netgen-lvs, klayout, ngspice, libngspice0, iverilog, yosys, python3.11) and stops with the tool's name
 for what no package here serves (magic, openroad, sta, the kit, OpenROAD-flow-scripts' sky130hd
 tech LEF); the Python packages come through the Makefile's venv, pinned in `pyproject.toml`.
 
@@ -88,6 +93,16 @@ of the list. `make release` refuses while the list holds a row.
   each file's header. `make liberty` re-characterizes into build/char/lib and requires equality with
   the committed files, has OpenSTA and Yosys read each file, and re-simulates one arc of every cell
   at the middle table point with a separate bench (`characterize/resim.py`), within 10 %.
+  One cell at one corner is one libngspice session (`sim/spice.py: Session`, one circuit a worker
+  process): one instance, loaded and expanded once, every table point a transient of its own with
+  its sources and load changed by `alter`, setup/hold by bisection on the same circuit. The decks it
+  replaces (25-30 instances each, a deck a bisection round) spent 58 of a clock table's 92 s expanding
+  subcircuits. Time step: ngspice's truncation-error control tightened (trtol 0.1, reltol 3e-5) and
+  at most 50 ps (5x the smallest slew); buf_2's table corners are within 0.32 % of a 0.25 ps run,
+  where the old 20 ps rule was 57 % off (a light-load transition; `tests/test_timestep.py` requires
+  1 % and that the old rule fails it). A fixed 2 ps step also converges (0.58 %) at 14x the time
+  points; a step tied to each point's own slew does not (672 %: a buffer's output edge is as fast at
+  a slow input). Five corners: 985 CPU-s (one corner 197 s, from 940 s with the decks).
 - Block (issue 6, pending): `zipret/block/` (structural netlist of every cell, OpenROAD Tcl for
   floorplan, taps, PDN with KAGND met3 stripes over the cells' KAGND band and met4 straps, place,
   route, merge with Magic, DRC, LVS, OpenSTA, KLayout picture; `make block`). It does not route yet.
@@ -123,7 +138,13 @@ of the list. `make release` refuses while the list holds a row.
   definition each (`sim/levels.py`), shared by every bench.
 - Runs: no limit in seconds anywhere (a tool is bounded by its own counts: ngspice's stop time,
   iteration limits and smallest step, TritonRoute's `-droute_end_iter`); one ngspice runner
-  (`sim/spice.py`, `ngspice -n -b`: no user init file); one run folder a characterization job;
+  (`sim/spice.py`: `ngspice -n -b`, no user init file, or a libngspice `Session`); one ngspice thread
+  (this ngspice runs two OpenMP threads and ignores OMP_NUM_THREADS: every deck's `.control` starts
+  with `set num_threads=1`, written by `spice.control`, and the runner refuses a deck without it; a
+  session sets it first); the kit's model library read one section at a time (`sim/models.py`:
+  `.lib sky130.lib.spice tt` makes ngspice read every section's includes, 3.9 s of CPU a deck; a file
+  in build/models/ with the kit's tt section alone, its includes pointing at the kit, 0.13 s, the same
+  numbers: `tests/test_spice.py`); one run folder a characterization job;
   TritonRoute with a fixed `-or_seed`; the extracted netlists in a canonical order (ext2spice wrote the
   parasitic capacitors in another order from run to run, and a Liberty value moved in its fifth
   digit); `.gitignore` hides every generated type.
