@@ -29,6 +29,8 @@ def header(c: str) -> list[str]:
             f"   sky130 combined models, section {proc}, {vdd} V, {temp} C. Delays 50 %-50 %, slews 20-80 %.",
             "   Internal energy = energy from VPWR+VPB over the event minus C_load VDD^2 / 2 (the kit's convention).",
             "   Setup/hold: bisection to 3 ps with a 10 % clk-to-output push-out, clock and data slew 0.1 ns.",
+            "   Transients: one instance a point; ngspice trtol 0.1, reltol 3e-5, time step at most 50 ps",
+            "   (checked on buf_2: delays and transitions within 1 % of a 0.25 ps step).",
             "   Retention: SAVE/RESTORE are described with retention_pin; their sequencing with the clock",
             "   stopped and the footer (VGND switched off, KAGND kept) is outside what Liberty can state: no",
             "   timing arc or constraint is given for them, and Q's value in sleep is not modelled. */",
