@@ -70,6 +70,10 @@ of the list. `make release` refuses while the list holds a row.
   a dirty or unroutable candidate is rejected, never scored. Search: the recipe + scrambled Sobol
   points, then seeded evolutionary front updates (Dirichlet weights pick a parent, move towards a
   front member, Gaussian step). Results are cached by sizing. Output: `reports/pareto.{md,csv,png}`.
+  Cost of one evaluation (CPU, tools included): ngspice 27 s for the three temperatures (mean of the
+  last `make size`; from 331 s in 57 decks: the timing is one libngspice session a temperature,
+  `sim/flop.py`), layout and checks 16-113 s (mean 39; the grid router's time varies with the
+  sizing); `make bench-size`: 49 s (18 layout + 32 ngspice).
   `make size-check` (in `make test`) reruns the first rows (the recipe and the first Sobol point:
   layout, checks, extraction, simulation) and requires the same sizings and every metric within 1 %
   of `reports/pareto.csv`. Sleep leakage is defined so that it has one answer: clock stopped high,
@@ -242,15 +246,18 @@ transition, against the Verilog model run by iverilog on the same stimulus; tie 
 5% of their rail, tap/fill cells must draw under 10 pA from every supply, and the always-on buffer is
 run a second time with VGND pulled to VPWR (footer off).
 
-Stage wall times of `make test` on this machine (8 cores seen by nproc; printed at the end of every
-run, from this run's files only). `.ci/run` on a clean clone of 765f833 with an empty HOME
-(`/usr/bin/time -v`): 45.7 min wall, 339 CPU minutes (user 20074 s + sys 253 s), 237 passed; drc
-49.7 s, lvs 6.0 s, sim 208.1 s, views 2.6 s, proofs 1177.2 s, liberty 2710.2 s (re-characterizing
-five corners is the critical path), size-check 732.8 s. The last lines were the unmet list (20
-rows). CPU rose from 251 to 339 minutes against the last clean-clone run: the load average stayed
-at 22-27 on 8 cores (`-n 4` workers each running `-j 8`, ngspice's two OpenMP threads each) and
-the liberty stage took 2710 s against 2302 s; cutting CI's CPU is the next issue. A two-core machine
-cannot run this within CI's 120 minutes yet.
+What CI costs (issue 15; `make bench-ci`, `reports/ci-cost.md`): `make test` in a clean clone of
+a7f0d47 on this machine (8 cores, 4 pytest workers x `-j 2`): 249 passed, **33.3 CPU minutes**
+(from 264 at adede6e), 8.9 min wall. Per stage, CPU / wall / ngspice decks + sessions: drc 64 s /
+34 s, lvs 6 / 3, sim 47 / 24 / 34 decks, views 2 / 1, proofs 426 / 236 / 22, liberty 1035 / 531 / 65
++ 55 (five corners re-characterized, the critical path), size-check 164 / 127 / 54 + 6, the other
+tests 254 CPU-s. What was cut: ngspice's second OpenMP thread (up to +50 % CPU, no wall time), the
+model library read whole (3.9 s a deck, every deck), the characterizer's multi-instance decks (most
+of their time subcircuit expansion) and its deck a bisection round, the comparison bench's deck a
+halving. On two cores the same 33 CPU minutes need at least 17 min of wall time. The pre-layout
+flop benches (`tests/test_flops_prelayout.py`: the schematics against the Verilog model at tt and
+ss, the must-fail variants) now cost 38 CPU-s in all and are kept whole: they prove the schematic
+apart from its layout.
 
 `zipret7t__c12gen_1` (C1 = SAVE + SE, C2 = SE*bclk + NSE*SAVE, and their complements) is the first
 cell laid out from its hand-written netlist rather than a pair list: each nfet is paired with the pfet
