@@ -166,13 +166,14 @@ of the list. `make release` refuses while the list holds a row.
 | `zipret/routing` | the channel router (li1 strips, poly/li1 channel) and a maze router on met1 tracks and met2 (row cells, c12gen_1); the grid router for the flops (PathFinder on met1/met2/met3 lanes, `grid.py`) |
 | `zipret/cells` | recipes (data), generators, hand-written schematics and Verilog models, gate-net pairing of a schematic, placement search |
 | `zipret/checks` | DRC (Magic full, KLayout sky130A_mr), extraction, LVS; Tcl for Magic in `checks/tcl` |
-| `zipret/sim` | extracted-netlist benches, corners, proof chain, kit comparison, leakage by operating point |
+| `zipret/sim` | ngspice runner and libngspice sessions (`spice.py`), the kit's model library a section at a time (`models.py`), extracted-netlist benches, corners, proof chain, the flop bench (`flop.py`, shared with sizing) and the kit comparison (`compare.py`), leakage by operating point |
 | `zipret/sizing` | the sizing loop: sizing vector and bounds, one candidate's evaluation, the search and its reports |
-| `zipret/characterize` | Liberty: arcs as data, ngspice measurements, the writer, a reader, the re-simulation check |
+| `zipret/characterize` | Liberty: arcs as data, ngspice measurements (one session a cell and corner), the writer, a reader, the re-simulation check |
 | `zipret/block` | OpenROAD block: netlist, Tcl for place/route/PDN/merge/STA (pending, see Status) |
 | `zipret/views` | LEF (cells, SITE fragment) and OpenROAD tracks |
 | `lib/` | committed views: `zipret7t.lef`, `zipret7t_site.lef`, `zipret7t.tracks`, `zipret7t.v`, `zipret7t.spice`, `zipret7t__<corner>.lib` |
 | `reports/` | short reports written from sign-off runs |
+| `zipret/meter.py`, `zipret/unmet.py` | what each `make test` stage costs (CPU, wall, ngspice runs; `make bench-ci`) and the unmet list |
 
 ## The template
 
