@@ -169,7 +169,10 @@ def _liberty_breaks():
     j = text.index("\n  }\n", i)
     brace = text[:j] + text[j + 4:]
     # the readers find the error at the end of the file, the line after the last
-    return {"brace": (brace, len(brace.splitlines()) + 1), "truncated": (text[:len(text) // 2], None)}
+    # cut at the line boundary nearest the middle: a cut inside a quoted string is another error
+    # (OpenSTA: unterminated string; Yosys: an assertion), not the truncation this case is about
+    half = text[:text.rindex("\n", 0, len(text) // 2) + 1]
+    return {"brace": (brace, len(brace.splitlines()) + 1), "truncated": (half, None)}
 
 
 @pytest.mark.parametrize("brk", ["brace", "truncated"])

@@ -142,3 +142,16 @@ def test_a_session_holds_one_circuit_a_process_and_names_errors(tmp_path):
     assert "one ngspice circuit a process" in two
     assert "could not" in bad and "bad.log" in bad
     assert abs(i[0] + 1e-3) < 1e-12 and f"> {THREADS}" in log
+
+
+def _one_session(args):
+    log, k = args
+    Session(["* one", "V1 a 0 1", f"R1 a 0 {k + 1}k", ".end"], Path(log) / f"{k}.log")
+    return os.getpid()
+
+
+def test_a_fresh_pool_gives_every_item_its_own_process(tmp_path):
+    """One worker and more items than Pool.map would put in one chunk: each still gets a process."""
+    with fresh_pool(1) as pool:
+        pids = pool.map(_one_session, [(tmp_path, k) for k in range(9)])
+    assert len(set(pids)) == 9

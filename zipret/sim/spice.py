@@ -174,7 +174,27 @@ class Session:
         self._fh.close()
 
 
-def fresh_pool(jobs: int):
-    """A process pool whose workers run one task each and exit (one Session a process)."""
-    import multiprocessing
-    return multiprocessing.get_context("fork").Pool(jobs, maxtasksperchild=1)
+class fresh_pool:
+    """A process pool whose workers run one item each and exit (one Session a process). Pool's
+    maxtasksperchild counts chunks, and its map() puts several items in a chunk: every call here
+    passes chunksize=1."""
+
+    def __init__(self, jobs: int):
+        import multiprocessing
+        self.pool = multiprocessing.get_context("fork").Pool(jobs, maxtasksperchild=1)
+
+    def map(self, fn, items):
+        return self.pool.map(fn, items, chunksize=1)
+
+    def imap_unordered(self, fn, items):
+        return self.pool.imap_unordered(fn, items, chunksize=1)
+
+    def apply(self, fn, args=()):
+        return self.pool.apply(fn, args)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.pool.terminate()
+        self.pool.join()
