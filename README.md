@@ -255,7 +255,9 @@ a7f0d47 on this machine (8 cores, 4 pytest workers x `-j 2`): 249 passed, **33.3
 tests 254 CPU-s. What was cut: ngspice's second OpenMP thread (up to +50 % CPU, no wall time), the
 model library read whole (3.9 s a deck, every deck), the characterizer's multi-instance decks (most
 of their time subcircuit expansion) and its deck a bisection round, the comparison bench's deck a
-halving. On two cores the same 33 CPU minutes need at least 17 min of wall time. The pre-layout
+halving. On two cores (`taskset -c 0,1`, so nproc is 2: 2 workers x `-j 1`), `.ci/run` on a clean
+clone of b1ea00d with an empty HOME: 252 passed, 18.5 min wall, 34.1 CPU minutes (user 1983 s + sys
+64 s), liberty 1086 s wall, the critical path. The pre-layout
 flop benches (`tests/test_flops_prelayout.py`: the schematics against the Verilog model at tt and
 ss, the must-fail variants) now cost 38 CPU-s in all and are kept whole: they prove the schematic
 apart from its layout.
