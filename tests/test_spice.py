@@ -40,7 +40,6 @@ def _decks(tmp):
                    ".subckt zipret7t__bpsdrff_1 CLK D RESTORE SAVE SE SI Q SQ VGND VNB VPB VPWR KAGND\n.ends\n")
     walk = [(0,), (1,)]
     yield "bench.deck", bench.deck("inv_1", net, "tt_025C_1v80", walk)[0]
-    steps = [(2, {"CLK": 0}), (2, {"CLK": 1})]
     yield "seq.spice_deck", seq.spice_deck("zipret7t__inv_1", ["A", "Y", "VGND", "VNB", "VPB", "VPWR"], net, ["A"],
                                            ["Y"], [(2, {"A": 0}), (2, {"A": 1})], "tt_025C_1v80")[0]
     nets = {"bpsdrff_1": net, "inv_1": net}
@@ -52,7 +51,6 @@ def _decks(tmp):
     d = measure.Deck(net, "zipret7t__inv_1", "tt_025C_1v80")
     d.inst({"A": 0}, 1e-15)
     yield "measure.Deck", d.text(["op"])
-    del steps
 
 
 def test_every_deck_writer_sets_one_thread(tmp_path):

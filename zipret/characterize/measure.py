@@ -22,9 +22,9 @@ from pathlib import Path
 from ..cells.recipes import RECIPES, cell_name
 from ..sim.bench import subckt_ports
 from ..sim.corners import corner
-from ..sim.flop import pushout
+from ..sim.flop import captured, pushout
 from ..sim.leak import settled_op
-from ..sim.levels import LOGIC, holds
+from ..sim.levels import holds
 from ..sim.seq import ramp_pwl as pwl
 from ..sim.seq import ramp_values
 from ..sim.spice import Session, control, lib
@@ -184,17 +184,15 @@ def constraints(b: Bench, step=3e-12):
         pin, v, side, init, y, want = spec[ci]
         drive = {"CLK": clk}
         for p in set(side) | {pin} | set(init):
-            after = v if p == pin else side[p]
             before = (1 - v) if p == pin else side[p]
             wave = [(0, init.get(p, before)), (3e-9, before)]
             if p == pin:
-                wave += [(edge - setup - full / 2, after), (edge + hold - full / 2, 1 - v)]
+                wave += [(edge - setup - full / 2, v), (edge + hold - full / 2, 1 - v)]
             drive[p] = (wave, s)
         b.set(drive, 4e-15)
         got = b.tran(T1 + 3e-9, [f"t when v(o_{y})={vdd / 2} {'rise' if want else 'fall'}=1 td={T1 - 0.5e-9:.4e}",
                                  f"e find v(o_{y}) at={T1 + 2.9e-9:.4e}"])
-        ok = got["t"] is not None and got["e"] is not None and holds(got["e"], want, vdd, LOGIC)
-        return got["t"] - edge if ok else None
+        return captured(got, want, vdd, edge)
 
     out = []
     for ci in range(len(spec)):
@@ -295,7 +293,7 @@ def cell(key, net: Path, c: str, work: Path) -> dict:
     """Everything the Liberty lists of one cell at one corner, from one session (and, for a flop,
     the leakage decks)."""
     work = Path(work)
-    r = {"caps": {}, "leakage": [], "tables": [], "clock": {}, "constraints": []}
+    r = {"arcs": [], "caps": {}, "leakage": [], "tables": [], "clock": {}, "constraints": []}
     if key in A.FLOP:
         r["leakage"] = flop_leakage(key, net, c, work / "leak")
     b = Bench(key, net, c, work)
@@ -306,7 +304,8 @@ def cell(key, net: Path, c: str, work: Path) -> dict:
             r["constraints"] = constraints(b)
         else:
             r["leakage"] = comb_leakage(b)
-            r["tables"] = [comb_table(b, arc) for arc in A.comb_arcs(key)]
+            r["arcs"] = A.comb_arcs(key)
+            r["tables"] = [comb_table(b, arc) for arc in r["arcs"]]
     finally:
         b.s.close()
     return r

@@ -60,7 +60,6 @@ def characterize(corners, jobs: int, log=print):
         got = dict(pool.imap_unordered(run_job, todo))
     res = {c: {} for c in corners}
     for (key, c), r in got.items():
-        r["arcs"] = A.comb_arcs(key) if key in A.FUNCTION else []
         res[c][key] = r
     for c in corners:
         for k in RECIPES:

@@ -89,7 +89,7 @@ def _deck(cell, c, clk, ds, tstop, meas, sleep=False, dc=False):
         m = {p: p for p in ports}
         m.update(D=f"D{k}", Q=f"Q{k}")
         L += [f"VD{k} D{k} 0 {_pwl(d, vdd, dc)}", f"CQ{k} Q{k} 0 {LOAD}", f"X{k} {' '.join(m[p] for p in ports)} {sub}"]
-    L += control(([] if dc else [f"tran 5p {tstop:.4e} 0 50p"]) + meas)
+    L += control(([] if dc else [tran(tstop)]) + meas)
     return "\n".join(L) + "\n", vdd
 
 
@@ -112,6 +112,17 @@ CASES = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))
 def _d(value, setup, hold):
     """D = value from EDGE - setup to EDGE + hold (50 % points), !value elsewhere."""
     return [(0, 1 - value), (EDGE - setup - FULL / 2, value), (EDGE + hold - FULL / 2, 1 - value)]
+
+
+def tran(tstop):
+    return f"tran 5p {tstop:.4e} 0 50p"
+
+
+def captured(got: dict, want: int, vdd: float, edge: float):
+    """The output's time after `edge` from a capture's measures (t: its 50 % crossing, e: its value
+    at the end), None where it did not reach `want`. Shared with the characterizer's setup/hold."""
+    ok = got["t"] is not None and got["e"] is not None and holds(got["e"], want, vdd, LOGIC)
+    return got["t"] - edge if ok else None
 
 
 def pushout(run, lo, hi, step, limit):
@@ -142,11 +153,10 @@ class Bench:
     def clk_to_q(self, value, setup, hold):
         """Q's 50 % time after the clock edge's 50 %; None where Q does not reach the value."""
         self.s.alter_pwl("VD0", ramp_values(_d(value, setup, hold), RAMP, self.vdd))
-        got = self.s.measure(f"tran 5p {T1 + 2e-9:.4e} 0 50p",
+        got = self.s.measure(tran(T1 + 2e-9),
                              [f"t when v(Q0)={self.vdd / 2} {'rise' if value else 'fall'}=1 td={T1 - 0.5e-9:.4e}",
                               f"e find v(Q0) at={T1 + 1.9e-9:.4e}"])
-        ok = got["t"] is not None and got["e"] is not None and holds(got["e"], value, self.vdd, LOGIC)
-        return got["t"] - EDGE if ok else None
+        return captured(got, value, self.vdd, EDGE)
 
 
 def bisect_timing(job, step=5e-12):

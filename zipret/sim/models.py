@@ -3,7 +3,7 @@
 ngspice reads every include of every section of a .lib file, not just the section asked for:
 `.lib sky130.lib.spice tt` costs 3.9 s of CPU a deck (one nfet, op), nearly all of it reading the
 ll/hl/.../mc sections' copies of the same model files. A file holding the kit's tt section alone,
-its includes pointing at the kit's files where they lie, costs 0.16 s and gives the same numbers
+its includes pointing at the kit's files where they lie, costs 0.13 s and gives the same numbers
 (tests/test_spice.py runs each of the cells' devices at every section used on both and requires
 identical output). The section files are written at run time into build/models/ (never committed):
 they hold no model text, only the kit's own lines of that section with absolute include paths.

@@ -27,7 +27,7 @@ def _count(kind: str, what):
 
 
 def lib(proc: str) -> str:
-    """The model library line of a deck: the kit's library cut to the cells' devices (sim.models)."""
+    """The model library line of a deck: the kit's section `proc`, read alone (sim.models)."""
     return f".lib {library(proc)} {proc}"
 
 
