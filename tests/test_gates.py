@@ -147,6 +147,7 @@ def resim_inv():
     return good, cells, got
 
 
+@pytest.mark.xdist_group("resim")      # one worker: the fixture extracts inv_1 into one folder
 @pytest.mark.parametrize("err,ok", [(0.09, True), (-0.09, True), (0.11, False), (-0.11, False)])
 def test_resimulated_arc_error_gate(resim_inv, err, ok):
     """The table point set 9 % or 11 % above or below the simulated delay: the error is taken
