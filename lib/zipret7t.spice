@@ -60,7 +60,7 @@ XMP t t VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .subckt zipret7t__fill_4 VGND VNB VPB VPWR
 .ends
 
-.subckt zipret7t__c12gen_1 CLK SAVE SE KAGND VGND VNB VPB VPWR C1 C1N C2 C2N
+.subckt zipret7t__c12gen_1 CLK SE SAVE C1 C1N C2 C2N KAGND VGND VNB VPB VPWR
 * 22 transistors
 Xise_n NSE SE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xise_p NSE SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -86,7 +86,7 @@ Xc2i_n C2 C2N KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xc2i_p C2 C2N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends
 
-.subckt zipret7t__bpsdrff_1 CLK D RESTORE SAVE SE SI KAGND VGND VNB VPB VPWR Q SQ
+.subckt zipret7t__bpsdrff_1 CLK D RESTORE SAVE SE SI Q SQ KAGND VGND VNB VPB VPWR
 * 66 transistors
 * C1/C2 generator, clock and RESTORE buffers (always-on)
 Xise_n NSE SE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -161,7 +161,7 @@ Xisq_n SQ sb KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xisq_p SQ sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends
 
-.subckt zipret7t__sdrff_1 CLK D RESTORE SAVE SE SI KAGND VGND VNB VPB VPWR Q
+.subckt zipret7t__sdrff_1 CLK D RESTORE SAVE SE SI Q KAGND VGND VNB VPB VPWR
 * 58 transistors
 Xise_n NSE SE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xise_p NSE SE VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -8,7 +8,7 @@ from zipret.cells.generate import build, write_gds
 from zipret.cells.recipes import cell_name
 from zipret.cells.schematics import library_spice
 from zipret.cells.verilog import library_verilog
-from zipret.checks import damage
+import damage
 from zipret.checks.assemble import between_taps_view
 from zipret.checks.drc import klayout_drc, magic_drc
 from zipret.checks.extract import extract

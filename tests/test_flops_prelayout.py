@@ -1,9 +1,13 @@
-"""Pre-layout proof of the hand-written flop schematics (their layout is not generated yet):
-ngspice on the schematic against the Verilog model, over a stimulus visiting every mode and every
-transition (tests/cases/*_modes.stim), at tt and ss; and the variants that must fail do fail."""
+"""Pre-layout proof of the hand-written flop schematics: ngspice on the schematic against the
+Verilog model, over a stimulus visiting every mode and every transition (tests/cases/*_modes.stim),
+at tt and ss; and the schematics with a planted fault (tests/faults/*.patch, on a copy of the
+sources) fail it."""
+import json
 from pathlib import Path
 
+import planted
 import pytest
+from prelayout import bench
 
 from zipret.cells.flops import PORTS, device_count, schematic
 from zipret.sim.bench import MIN_COMPARED
@@ -11,19 +15,15 @@ from zipret.sim.corners import SIGNOFF
 from zipret.sim.seq import compare, load_steps
 
 ROOT = Path(__file__).resolve().parents[1]
-INPUTS = ["CLK", "D", "RESTORE", "SAVE", "SE", "SI"]
 
 
-def bench(key, corner, variant=""):
-    d = ROOT / "build" / "prelayout" / f"{key}{('_' + variant) if variant else ''}_{corner}"
-    d.mkdir(parents=True, exist_ok=True)
-    net = d / "schematic.spice"
-    net.write_text(schematic(key, variant))
-    ports = PORTS[key].split()
-    outs = [p for p in ("Q", "SQ") if p in ports]
-    steps = load_steps(ROOT / "tests" / "cases" / f"{key.split('_')[0]}_modes.stim")
-    return compare(f"zipret7t__{key}", ports, net, ROOT / "zipret" / "cells" / "flops.v", INPUTS, outs,
-                   steps, corner, d)
+def planted_bench(fault, key, corner):
+    """The pre-layout bench run from a copy of the sources with tests/faults/<fault>.patch applied."""
+    root = planted.copy_with(fault, f"prelayout-{fault}-{corner}")
+    p = planted.run(root, "tests/prelayout.py", key, corner)
+    planted.check(p, f"the pre-layout bench of the copy with {fault}.patch")
+    r = json.loads(p.stdout.strip().splitlines()[-1])
+    return r["mismatches"], r["compared"]
 
 
 @pytest.mark.parametrize("corner", SIGNOFF)
@@ -37,13 +37,14 @@ def test_schematic_matches_model_in_every_mode(key, corner):
 
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "tt_125C_1v80"])
 def test_shadow_latch_on_switched_ground_loses_retention(corner):
-    bad, n, _ = bench("bpsdrff_1", corner, "shadow_on_vgnd")
-    print(f"shadow on VGND @ {corner}: {bad}")
+    bad, n = planted_bench("shadow_on_vgnd", "bpsdrff_1", corner)
+    print(f"shadow_on_vgnd.patch @ {corner}: {bad}")
     assert any("SQ" in b for b in bad)
 
 
 def test_d_and_si_swapped_fails():
-    bad, n, _ = bench("bpsdrff_1", "tt_025C_1v80", "swap_d_si")
+    bad, n = planted_bench("swap_d_si", "bpsdrff_1", "tt_025C_1v80")
+    print(f"swap_d_si.patch @ tt_025C_1v80: {len(bad)} mismatches, first {bad[:2]}")
     assert any(": Q " in b for b in bad) and any(": SQ " in b for b in bad)
 
 

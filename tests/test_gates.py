@@ -17,7 +17,7 @@ from zipret.cells.verilog import library_verilog
 from zipret.characterize import resim
 from zipret.characterize.reader import (LOAD_LAST_MIN_X1, SLEW_FIRST_MAX, SLEW_LAST_MIN, TABLE_MIN,
                                         table_faults)
-from zipret.checks import damage
+import damage
 from zipret.checks.extract import extract
 from zipret.sim import bench, levels
 from zipret.sim.corners import corner

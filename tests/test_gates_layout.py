@@ -10,7 +10,8 @@ import pytest
 from zipret import signoff
 from zipret.cells.generate import build, to_gds, write_gds
 from zipret.cells.schematics import library_spice
-from zipret.checks import damage, xor
+import damage
+from zipret.checks import xor
 from zipret.checks.assemble import between_taps_view
 from zipret.checks.drc import klayout_drc, magic_drc
 from zipret.checks.extract import extract

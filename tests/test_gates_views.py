@@ -15,7 +15,7 @@ from zipret.cells.generate import build, write_gds
 from zipret.cells.recipes import RECIPES, cell_name
 from zipret.characterize.check import sta_reads, yosys_reads
 from zipret.characterize.run import lib_name
-from zipret.checks import damage
+import damage
 from zipret.checks.lefcheck import check as lef_check, expected_pins
 from zipret.checks.views import openroad_reads, same
 from zipret.views.lef import library_lef

@@ -1,22 +1,50 @@
 """Issue 4 proofs on Magic-extracted netlists at tt and ss, -40/27/125 C (`make proofs`): the
 four-flop chain shifts through SQ while every Q stays still, captures, and keeps its state through
-SAVE, footer off, RESTORE; the mux-scan reference's Q toggles during shift; the must-fail copies
-made by the generator fail the way they should."""
+SAVE, footer off, RESTORE; the mux-scan reference's Q toggles during shift. Must fail, and do: the
+same benches (`python -m zipret.sim.proofs`) run from copies of the sources with a planted fault
+(tests/faults/swap_d_si.patch, shadow_on_vgnd.patch), the flop placed, routed and extracted by the
+copy's own generator."""
+import json
 import re
 
+import planted
 import pytest
-from conftest import make
+from conftest import JOBS, make
 
 from zipret.sim.chain import PROOF, load
 from zipret.sim.levels import footer_off, still, toggles
 
 pytestmark = pytest.mark.xdist_group("proofs")
 MIN_COMPARED = 100    # the chain stimulus visits every step: fewer compared values means a lost measurement
+CELL_BENCH = ("tt_027C_1v80", "ss_027C_1v60")     # the planted D/SI swap on the per-cell bench
+HOT = [c for c in PROOF if "125C" in c]            # where the shadow latch on VGND loses SQ in sleep
 
 
 @pytest.fixture(scope="module")
 def res():
     return make("proofs")
+
+
+def proofs_with(fault: str, jobs: list[str]) -> dict:
+    """The proof benches run from a copy of the sources with tests/faults/<fault>.patch applied."""
+    root = planted.copy_with(fault, f"proofs-{fault}")
+    out = root / "build" / "signoff" / "proofs.json"
+    args = ["-m", "zipret.sim.proofs", "-j", str(JOBS), "--out", str(out)]
+    for j in jobs:
+        args += ["--job", j]
+    planted.check(planted.run(root, *args), f"proofs from the copy with {fault}.patch")
+    return json.loads(out.read_text())["results"]
+
+
+@pytest.fixture(scope="module")
+def swapped():
+    return proofs_with("swap_d_si", [f"chain:bpsdrff_1:{c}" for c in PROOF] +
+                       [f"cell:bpsdrff_1:{c}" for c in CELL_BENCH])
+
+
+@pytest.fixture(scope="module")
+def shadow_on_vgnd():
+    return proofs_with("shadow_on_vgnd", [f"chain:bpsdrff_1:{c}" for c in HOT])
 
 
 def _steps(bad):
@@ -29,7 +57,7 @@ def sleep_step():
 
 @pytest.mark.parametrize("c", PROOF)
 def test_bpsdrff_chain_shifts_with_q_still_and_retains(res, c):
-    r = res[f"chain|bpsdrff_1|{c}|"]
+    r = res[f"chain|bpsdrff_1|{c}"]
     assert r["compared"] > MIN_COMPARED
     assert not r["mismatches"], r["mismatches"][:10]
     assert all(still(s, r["vdd"]) for s in r["swing"].values()), r["swing"]
@@ -39,24 +67,24 @@ def test_bpsdrff_chain_shifts_with_q_still_and_retains(res, c):
 
 @pytest.mark.parametrize("c", PROOF)
 def test_reference_chain_works_and_its_q_toggles_during_shift(res, c):
-    r = res[f"chain|sdrff_1|{c}|"]
+    r = res[f"chain|sdrff_1|{c}"]
     assert r["compared"] > MIN_COMPARED and not r["mismatches"], r["mismatches"][:10]
     assert toggles(max(r["swing"].values()), r["vdd"]), r["swing"]
 
 
-@pytest.mark.parametrize("c", PROOF)
-def test_d_si_swapped_copy_fails_the_chain(res, c):
-    assert res[f"chain|bpsdrff_1|{c}|swap_d_si"]["mismatches"]
+@pytest.mark.xdist_group("fault_swap_d_si")
+@pytest.mark.parametrize("bench,c", [("chain", c) for c in PROOF] + [("cell", c) for c in CELL_BENCH])
+def test_d_si_swapped_copy_fails_the_chain_and_the_functional_bench(swapped, bench, c):
+    bad = swapped[f"{bench}|bpsdrff_1|{c}"]["mismatches"]
+    print(f"swap_d_si.patch, {bench} bench at {c}: {len(bad)} mismatches, first {bad[:2]}")
+    assert bad
 
 
-def test_d_si_swapped_copy_fails_the_functional_bench(res):
-    for c in ("tt_027C_1v80", "ss_027C_1v60"):
-        assert res[f"cell|bpsdrff_1|{c}|swap_d_si"]["mismatches"], c
-
-
-@pytest.mark.parametrize("c", [c for c in PROOF if "125C" in c])
-def test_shadow_latch_on_switched_ground_loses_retention_at_125c(res, c):
-    bad = res[f"chain|bpsdrff_1|{c}|shadow_on_vgnd"]["mismatches"]
+@pytest.mark.xdist_group("fault_shadow_on_vgnd")
+@pytest.mark.parametrize("c", HOT)
+def test_shadow_latch_on_switched_ground_loses_retention_at_125c(shadow_on_vgnd, c):
+    bad = shadow_on_vgnd[f"chain|bpsdrff_1|{c}"]["mismatches"]
+    print(f"shadow_on_vgnd.patch, chain at {c}: {len(bad)} mismatches from step {min(_steps(bad), default=None)}")
     assert bad
     # it works until the footer goes off and fails from then on: retention is what broke
     assert min(_steps(bad)) >= sleep_step(), bad[:5]

@@ -2,11 +2,8 @@
 
 netlist (Python, structural) -> OpenROAD (floorplan, taps, PDN, place, route, fill; pnr.tcl)
 -> Magic merge with the cells' GDS -> Magic + KLayout DRC, Magic extraction + netgen LVS,
-OpenSTA timing, KLayout picture, in parallel -> build/block/block.json.
-
---float-unreachable is a diagnostic: pins TritonRoute finds no access point for (DRT-0073) are
-disconnected and the flow is rerun, so the later stages can be looked at while a cell is being
-fixed. The JSON lists them under "floated_pins"; a block with any floated pin is not a result."""
+OpenSTA timing, KLayout picture, in parallel -> build/block/block.json. Pins TritonRoute finds no
+access point for (DRT-0073) are listed under pnr.unreachable; place and route has then failed."""
 import argparse
 import json
 import os
@@ -161,7 +158,7 @@ def lvs_block(gds: Path, d: Path, pg_verilog: Path):
     ext = extract(gds, netlist.TOP, d / f"{netlist.TOP}.spice", "lvs")
     ref = d / "reference.spice"
     ref.write_text(reference_spice(pg_verilog, LIB_DIR / f"{LIB}.spice", ext))
-    ok, final = lvs(ext, ref, netlist.TOP, d / "lvs.rpt")
+    ok, final = lvs(ext, ref, netlist.TOP, d / "lvs.rpt", by_position=False)
     return {"ok": ok, "result": final, "report": str(d / "lvs.rpt")}
 
 
@@ -201,8 +198,6 @@ def picture(gds: Path, png: Path, die):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("-j", type=int, default=os.cpu_count() or 4)
-    ap.add_argument("--float-unreachable", action="store_true",
-                    help="diagnostic: disconnect pins without router access and go on (see module doc)")
     ap.add_argument("--liberty", type=Path, default=LIBERTY, help=f"default {LIBERTY.relative_to(ROOT)}")
     a = ap.parse_args(argv)
     a.liberty = a.liberty.resolve()
@@ -219,20 +214,11 @@ def main(argv=None):
 
     cell_lef = LIB_DIR / f"{LIB}.lef"      # the committed library LEF, as any user reads it
     t = time.time()
-    floated = set()
-    while True:
-        v = OUT / f"{netlist.TOP}.v"
-        v.write_text(netlist.verilog(frozenset(floated)))
-        p = pnr(OUT / "pnr", v, cell_lef, a.liberty, a.j)
-        if p["ok"] or not (a.float_unreachable and p["unreachable"]):
-            break
-        new = {tuple(x.split("/")) for x in p["unreachable"]} - floated
-        if not new:
-            break
-        floated |= new
+    v = OUT / f"{netlist.TOP}.v"
+    v.write_text(netlist.verilog())
+    p = pnr(OUT / "pnr", v, cell_lef, a.liberty, a.j)
     times["pnr"] = round(time.time() - t, 1)
     times.update({f"openroad.{k}": v for k, v in p["stages"].items() if k != "done"})
-    res["floated_pins"] = sorted(f"{c}/{p_}" for c, p_ in floated)
     res["pnr"] = p
     if p["ok"]:
         res.update({k: p[k] for k in ("die_um", "core_um", "cells", "utilisation")})
@@ -262,12 +248,12 @@ def main(argv=None):
     times["total"] = round(time.time() - t0, 1)
     res["stage_seconds"] = times
     (OUT / "block.json").write_text(json.dumps(res, indent=1) + "\n")
-    ok = (p["ok"] and not floated and res["droute_violations"] == 0 and all(p["power_grid"].values())
+    ok = (p["ok"] and res["droute_violations"] == 0 and all(p["power_grid"].values())
           and res["magic_drc"].get("count") == 0 and res["klayout_drc"].get("count") == 0
           and res["lvs"].get("ok") and res["sta"].get("ok") and res["png"].get("ok")
           and (res["sta"].get("worst_setup_slack_ns") or -1) >= 0 and (res["sta"].get("worst_hold_slack_ns") or -1) >= 0)
     print(json.dumps({k: res.get(k) for k in ("die_um", "cells", "utilisation", "droute_violations",
-                                                "floated_pins", "stage_seconds")}, indent=1))
+                                                "stage_seconds")}, indent=1))
     for k in ("magic_drc", "klayout_drc", "lvs", "sta"):
         if k in res:
             print(k, {x: y for x, y in res[k].items() if x not in ("rules", "warnings")})

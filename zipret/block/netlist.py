@@ -48,10 +48,8 @@ def instances() -> list[tuple[str, str, dict]]:
     return [(_c(c), i, p) for c, i, p in n]
 
 
-def verilog(floating: frozenset = frozenset()) -> str:
-    """floating: {(cell, pin)} left unconnected (a diagnostic aid only, see flow.py --float)."""
-    insts = [(c, i, {p: n for p, n in pins.items() if (c.split("__")[1], p) not in floating})
-             for c, i, pins in instances()]
+def verilog() -> str:
+    insts = instances()
     ports = {p.split("[")[0] for p in INPUTS + OUTPUTS}
     buses = {}
     for p in INPUTS + OUTPUTS:

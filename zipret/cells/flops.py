@@ -143,36 +143,14 @@ def sdrff_body():
     return lines + inv("bi", "b", "bp", ao, p=PH)
 
 
-def sdrff_body_tg():
-    """The first (transmission-gate) reference, kept for comparison: it does not route in the row."""
-    sw, ao = "VGND", "KAGND"
-    lines = inv("ise", "SE", "NSE", sw) + inv("ick1", "CLK", "nclk", sw, 0.52, 0.79) \
-        + inv("ick2", "nclk", "bclk", sw, 0.52, 0.79)
-    lines += inv("isv", "SAVE", "SN", ao, p=PH) + inv("irs", "RESTORE", "RN", ao, p=PH)
-    lines += tg("mxd", "D", "mi", "NSE", "SE") + tg("mxs", "SI", "mi", "SE", "NSE")
-    lines += inv("iin", "mi", "dib", sw)
-    lines += tg("T1", "dib", "m", "nclk", "bclk")
-    lines += inv("im", "m", "mo", sw, 0.52, 0.79) + inv("ifb", "mo", "fbk", sw)
-    lines += tg("T2", "fbk", "fb2", "bclk", "nclk") + tg("T4", "fb2", "m", "RN", "RESTORE")
-    lines += tg("T5", "bb", "m", "RESTORE", "RN")
-    lines += tg("Ts", "mo", "f", "bclk", "nclk", 0.52, 0.52)
-    lines += inv("if", "f", "fb", sw) + tinv("kf", "fb", "f", "nclk", "bclk", sw)
-    lines += inv("iq", "fb", "Q", sw, 0.52, 0.79)
-    lines += ["* balloon latch (always-on): takes f (= state) while SAVE = 1"]
-    lines += tg("Tb", "f", "b", "SAVE", "SN", p=PH)
-    lines += inv("ib", "b", "bb", ao, p=PH) + tinv("kb", "bb", "b", "SN", "SAVE", ao, p=PH)
-    return lines
-
-
+# in the layout's order (recipes.ports: inputs, outputs, then supplies), which LVS compares by
+# position as well as by name: the SPICE view is instantiated by position
 PORTS = {
-    "bpsdrff_1": "CLK D RESTORE SAVE SE SI KAGND VGND VNB VPB VPWR Q SQ",
-    "sdrff_1": "CLK D RESTORE SAVE SE SI KAGND VGND VNB VPB VPWR Q",
-    "c12gen_1": "CLK SAVE SE KAGND VGND VNB VPB VPWR C1 C1N C2 C2N",
+    "bpsdrff_1": "CLK D RESTORE SAVE SE SI Q SQ KAGND VGND VNB VPB VPWR",
+    "sdrff_1": "CLK D RESTORE SAVE SE SI Q KAGND VGND VNB VPB VPWR",
+    "c12gen_1": "CLK SE SAVE C1 C1N C2 C2N KAGND VGND VNB VPB VPWR",
 }
 BODY = {"bpsdrff_1": bpsdrff_body, "sdrff_1": sdrff_body, "c12gen_1": lambda: c12gen_body(clk_p=PH)}
-
-
-VARIANTS = ("shadow_on_vgnd", "swap_d_si")
 
 
 # Sizing groups (issue 5): the stages whose n and p widths move together, by role. A sizing is
@@ -225,24 +203,13 @@ def _sized(key: str, lines: list[str], sizing: dict | None) -> list[str]:
     return out
 
 
-def body(key: str, variant: str = "", sizing: dict | None = None) -> list[str]:
-    """The schematic's lines (widths from `sizing` where given). Variants that must fail:
-    'shadow_on_vgnd' (the shadow latch on the switched ground loses retention), 'swap_d_si' (the
-    scan mux wired the wrong way round)."""
-    lines = _sized(key, BODY[key](), sizing)
-    if variant == "shadow_on_vgnd":
-        lines = [l.replace(" KAGND VNB ", " VGND VNB ") if l.startswith(("Xis_", "Xks_", "XT6")) else l
-                 for l in lines]
-    elif variant == "swap_d_si":
-        lines = [l.replace("Xmxd_n D ", "Xmxd_n SI ").replace("Xmxd_p D ", "Xmxd_p SI ")
-                 .replace("Xmxs_n SI ", "Xmxs_n D ").replace("Xmxs_p SI ", "Xmxs_p D ") for l in lines]
-    elif variant:
-        raise ValueError(f"unknown schematic variant {variant!r}; known: {', '.join(VARIANTS)}")
-    return lines
+def body(key: str, sizing: dict | None = None) -> list[str]:
+    """The schematic's lines (widths from `sizing` where given)."""
+    return _sized(key, BODY[key](), sizing)
 
 
-def schematic(key: str, variant: str = "", sizing: dict | None = None) -> str:
-    lines = body(key, variant, sizing)
+def schematic(key: str, sizing: dict | None = None) -> str:
+    lines = body(key, sizing)
     devs = [l for l in lines if l.startswith("X")]
     return f".subckt zipret7t__{key} {PORTS[key]}\n* {len(devs)} transistors\n" + \
         "\n".join(lines) + "\n.ends\n"

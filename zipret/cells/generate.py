@@ -131,7 +131,7 @@ def place(r, seed, spread):
     """A schematic-driven recipe placed: pairs annealed with `seed`, columns spaced by `spread`
     (channel router) or on the grid router's lanes with in-cell taps where the cell is wide.
     Returns (sequence, columns, width, tap centres)."""
-    seq = anneal(expand(units(r["netlist"], r.get("variant", ""), r.get("sizing"))), seed)
+    seq = anneal(expand(units(r["netlist"], r.get("sizing"))), seed)
     cols, taps = tap_plan(seq) if r.get("router") == "grid" else (columns(seq, True, spread), [])
     return seq, cols, round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3), taps
 
@@ -257,27 +257,6 @@ def build(key) -> CellView:
         tmp.replace(cache)
     _MEMO[key] = view
     return copy.deepcopy(view)
-
-
-VARIANT_SEEDS = range(1, 13)
-
-
-def build_variant(key, variant) -> CellView:
-    """A must-fail copy made by the generator from the recipe: the schematic variant (flops.VARIANTS)
-    placed and routed like the cell (its own seeds first); same cell name, so it drops into a bench
-    in place of the real one. Cached like build()."""
-    import pickle
-    from pathlib import Path
-    r = dict(RECIPES[key], variant=variant)
-    cache = Path("build/cache") / f"{key}-{variant}-{_source_digest()}.pkl"
-    if cache.exists():
-        return pickle.loads(cache.read_bytes())
-    first = r.get("variants", {}).get(variant, r["placement"])
-    r["placement"] = first + [(s, 0.0) for s in VARIANT_SEEDS if s not in dict(first)]
-    view = _from_netlist(key, r)
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_bytes(pickle.dumps(view))
-    return view
 
 
 SIZED_SEEDS = range(1, 7)

@@ -23,8 +23,8 @@ def parse(lines):
     return devs
 
 
-def units(key, variant="", sizing=None):
-    devs = parse(body(key, variant, sizing))
+def units(key, sizing=None):
+    devs = parse(body(key, sizing))
     ns = [d for d in devs if d["model"] == N]
     ps = [d for d in devs if d["model"] in (P, PH)]
     out = []

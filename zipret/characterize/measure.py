@@ -40,15 +40,14 @@ class Bench:
     """One instance of `key` in a session at corner c. Inputs i_<pin> (source V_<pin>), outputs
     o_<pin> (capacitor C_<pin>), supply VP."""
 
-    def __init__(self, key, net: Path, c: str, work: Path, tolerances=TOLERANCES, tmax=TMAX):
+    def __init__(self, key, net: Path, c: str, work: Path):
         self.key, self.sub = key, cell_name(key)
         self.proc, self.vdd, self.temp = corner(c)
-        self.tmax = tmax
         ports = subckt_ports(net, self.sub)
         self.inputs = [p for p in ports if p in RECIPES[key].get("inputs", [])]
         self.outputs = [p for p in ports if p in RECIPES[key].get("outputs", [])]
         L = [f"* {self.sub} at {c}", lib(self.proc), f".include {net}", f".temp {self.temp}",
-             f".option gmin=1e-15 {tolerances}", f"VP vp 0 {self.vdd}"]
+             f".option gmin=1e-15 {TOLERANCES}", f"VP vp 0 {self.vdd}"]
         conn = []
         for p in ports:
             if p in ("VPWR", "VPB"):
@@ -79,7 +78,7 @@ class Bench:
                 self._loads[p] = c
 
     def tran(self, tstop, meas):
-        return self.s.measure(f"tran 1p {tstop:.4e} 0 {self.tmax:.4e}", meas)
+        return self.s.measure(f"tran 1p {tstop:.4e} 0 {TMAX:.4e}", meas)
 
 
 def _need(got, where):

@@ -7,7 +7,7 @@ shift window, the energy drawn from VPWR in it, and VGND at the end of the sleep
 import re
 from pathlib import Path
 
-from ..cells.generate import build, build_variant, write_gds
+from ..cells.generate import build, write_gds
 from ..cells.recipes import cell_name
 from ..checks.extract import extract
 from ..checks.tools import require, run
@@ -52,8 +52,8 @@ def load(path=STIM):
     return steps
 
 
-def netlists(flop: str, work: Path, variant: str = "") -> dict:
-    """Magic 'rc' netlists of the flop (or its must-fail variant) and of the load inverter."""
+def netlists(flop: str, work: Path) -> dict:
+    """Magic 'rc' netlists of the flop and of the load inverter."""
     work.mkdir(parents=True, exist_ok=True)
     out = {}
     for key in (flop, LOAD):
@@ -61,8 +61,8 @@ def netlists(flop: str, work: Path, variant: str = "") -> dict:
             from .delay import extract_kit_cell
             out[key] = extract_kit_cell(key, work / f"{key}.spice")
             continue
-        v = build_variant(key, variant) if (variant and key == flop) else build(key)
-        g = work / f"{v.name}{'-' + variant if variant and key == flop else ''}.gds"
+        v = build(key)
+        g = work / f"{v.name}.gds"
         write_gds(v, g)
         out[key] = extract(g, v.name, g.with_suffix(".spice"), "rc")
     return out
@@ -165,7 +165,7 @@ def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15, levels=0)
     return "\n".join(lines) + "\n", vdd, win
 
 
-def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, variant: str = "", nets=None, levels=0):
+def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, nets=None, levels=0):
     """Returns a dict: mismatches (list), compared, swing (V per Q in the shift window), shift_energy
     (J per clock cycle of the chain in the shift window), vgnd_sleep (V), vdd. levels: the depth of
     a logic cone of inv_1 on every Q (the shift-energy bench; 0 for the proofs)."""
@@ -173,7 +173,7 @@ def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, variant: s
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     steps = load()
-    nets = nets or netlists(flop, work / "cells", variant)
+    nets = nets or netlists(flop, work / "cells")
     # the kit flop has no retention and no model here: its chain is run for the shift energy only
     exp = model(flop, verilog, steps, work) if flop != KIT_SCAN else []
     text, vdd, win = deck(flop, nets, steps, corner_name, levels=levels)

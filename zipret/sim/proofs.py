@@ -1,11 +1,13 @@
-"""The proof benches of issue 4, every job in parallel; writes build/signoff/proofs.json.
+"""The proof benches, every job in parallel; writes build/signoff/proofs.json.
 
-  python -m zipret.sim.proofs [-j N]
+  python -m zipret.sim.proofs [-j N] [--job BENCH:FLOP:CORNER ...] [--out FILE]
 
-Jobs: the BPS-DRFF chain and the mux-scan reference chain at the six proof points; the must-fail
-variants made by the generator (D/SI swapped: chain and single-cell bench at every point; shadow
-latch on the switched ground: chain at 125 C). Each job reports what it measured; pass/fail is
-decided by tests/test_proofs.py, not here.
+A job is a bench, a flop and a corner: `chain` is the four-flop scan chain (sim/chain.py), `cell`
+the flop alone on the per-cell bench of the sign-off (sim/bench.py) at that corner. The default
+jobs are the BPS-DRFF chain and the mux-scan reference chain at the six proof points. Each job
+reports what it measured under the key "BENCH|FLOP|CORNER"; pass/fail is decided by the tests
+(tests/test_proofs.py), not here. The tests run the same command on copies of the sources with a
+planted fault (tests/faults/) to show that the benches catch it.
 """
 import argparse
 import json
@@ -13,34 +15,44 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from ..cells.generate import build_variant, write_gds
+from ..cells.generate import build, write_gds
+from ..cells.recipes import RECIPES
 from ..cells.verilog import library_verilog
 from ..checks.extract import extract
 from .bench import simulate
-from .chain import PROOF, run_chain
+from .chain import PROOF, SCAN_OUT, run_chain
+from .corners import corner
 
 OUT = Path("build/proofs")
+BENCHES = ("chain", "cell")
+DEFAULT = [f"chain:{f}:{c}" for f in ("bpsdrff_1", "sdrff_1") for c in PROOF]
 
 
-def jobs():
-    out = [("chain", f, c, "") for f in ("bpsdrff_1", "sdrff_1") for c in PROOF]
-    out += [("chain", "bpsdrff_1", c, "swap_d_si") for c in PROOF]
-    out += [("cell", "bpsdrff_1", c, "swap_d_si") for c in ("tt_027C_1v80", "ss_027C_1v60")]
-    out += [("chain", "bpsdrff_1", c, "shadow_on_vgnd") for c in PROOF if c.endswith(("125C_1v80", "125C_1v60"))]
-    return out
+def parse_job(text: str) -> tuple[str, str, str]:
+    """'BENCH:FLOP:CORNER' -> (bench, flop, corner); anything unknown is refused by name."""
+    parts = text.split(":")
+    if len(parts) != 3:
+        raise ValueError(f"job {text!r}: expected BENCH:FLOP:CORNER")
+    bench, flop, c = parts
+    if bench not in BENCHES:
+        raise ValueError(f"job {text!r}: unknown bench {bench!r}; known: {', '.join(BENCHES)}")
+    if flop not in RECIPES or flop not in SCAN_OUT:
+        raise ValueError(f"job {text!r}: unknown flop {flop!r}; known: {', '.join(k for k in SCAN_OUT if k in RECIPES)}")
+    corner(c)           # raises on an unknown corner
+    return bench, flop, c
 
 
 def one(job):
-    kind, flop, c, variant = job
+    bench, flop, c = job
     t = time.time()
-    work = (OUT / f"{kind}-{flop}-{variant or 'ok'}" / c).resolve()
+    work = (OUT / f"{bench}-{flop}" / c).resolve()
     verilog = work / "zipret7t.v"
     work.mkdir(parents=True, exist_ok=True)
     verilog.write_text(library_verilog())
-    if kind == "chain":
-        r = run_chain(flop, c, work, verilog, variant)
-    else:     # the variant alone on the per-cell bench of the sign-off
-        v = build_variant(flop, variant)
+    if bench == "chain":
+        r = run_chain(flop, c, work, verilog)
+    else:
+        v = build(flop)
         g = work / f"{v.name}.gds"
         write_gds(v, g)
         bad, _ = simulate(flop, extract(g, v.name, work / "rc.spice", "rc"), verilog, c, work / "sim")
@@ -50,21 +62,26 @@ def one(job):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("-j", type=int, default=4)
+    ap.add_argument("--job", action="append", help="BENCH:FLOP:CORNER (repeatable); default: the proof chains")
+    ap.add_argument("--out", type=Path, default=Path("build/signoff/proofs.json"))
     a = ap.parse_args(argv)
+    try:
+        jobs = [parse_job(j) for j in (a.job or DEFAULT)]
+    except ValueError as e:
+        ap.error(str(e))
     t = time.time()
-    # variants are routed once, before the pool (each job would route its own copy otherwise)
-    for v in sorted({(f, var) for _, f, _, var in jobs() if var}):
-        build_variant(*v)
+    # each flop is routed once, before the pool (each job would route its own copy otherwise)
+    for f in sorted({f for _, f, _ in jobs}):
+        build(f)
     res = {}
     with ProcessPoolExecutor(a.j) as ex:
-        for k, r in ex.map(one, jobs()):
+        for k, r in ex.map(one, jobs):
             res[k] = r
             print(f"proofs {k:45s} mismatches {len(r['mismatches'])} ({r['seconds']} s)", flush=True)
-    out = Path("build/signoff/proofs.json")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"seconds": round(time.time() - t, 1), "results": res}, indent=1))
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    a.out.write_text(json.dumps({"seconds": round(time.time() - t, 1), "results": res}, indent=1))
     print(f"proofs: {len(res)} jobs in {time.time() - t:.1f} s")
 
 

@@ -1,14 +1,15 @@
-"""Damaged copies of freshly built cells (into build/, never into sources) for the catch tests."""
+"""Test code: damaged copies of freshly built cells and files (into build/, never into sources) for
+the catch tests. Faults in the sources themselves are patches (tests/faults/, tests/planted.py)."""
 import copy
 import re
 from pathlib import Path
 
 import gdstk
 
-from ..cells.generate import CellView, build, tap_shapes, to_gds
-from ..routing.channel import SPACE, rect
-from ..tech import template as T
-from .assemble import place_rows
+from zipret.cells.generate import CellView, build, tap_shapes, to_gds
+from zipret.checks.assemble import place_rows
+from zipret.routing.channel import SPACE, rect
+from zipret.tech import template as T
 
 CUT = 0.005     # how far below the rule a damaged spacing goes
 
@@ -295,18 +296,41 @@ def tie_added(key: str) -> tuple[CellView, str]:
     return v, f"an n-tap tied to VPWR added at x {x}"
 
 
-def schematic_width(lib: str, cell: str, device: str, dw: float) -> tuple[str, str]:
-    """The library netlist with one device's w changed by dw (um) in one cell's subcircuit."""
+def schematic_param(lib: str, cell: str, device: str, param: str, value) -> tuple[str, str, float]:
+    """The library netlist with one device's w or l set to `value` (um; a number or the exact text to
+    write) in one cell's subcircuit. Returns (netlist, what, the old value)."""
     i = lib.index(f".subckt {cell} ")
     j = lib.index(".ends", i)
     body = lib[i:j]
-    m = re.search(rf"^{re.escape(device)} .*\bw=([0-9.]+)", body, re.M)
+    m = re.search(rf"^{re.escape(device)} .*\b{param}=([0-9.]+)", body, re.M)
+    if not m:
+        raise ValueError(f"{cell}: no device {device} with a {param}")
+    old = float(m.group(1))
+    new = value if isinstance(value, str) else f"{value:.10g}"
+    body = body[:m.start(1)] + new + body[m.end(1):]
+    return lib[:i] + body + lib[j:], f"{cell}/{device} {param} {m.group(1)} -> {new} um", old
+
+
+def schematic_width(lib: str, cell: str, device: str, dw: float) -> tuple[str, str]:
+    """The library netlist with one device's w changed by dw (um) in one cell's subcircuit."""
+    m = re.search(rf"^{re.escape(device)} .*\bw=([0-9.]+)", lib[lib.index(f".subckt {cell} "):], re.M)
     if not m:
         raise ValueError(f"{cell}: no device {device} with a w")
     w = float(m.group(1))
-    new = f"{w + dw:.3f}"
-    body = body[:m.start(1)] + new + body[m.end(1):]
-    return lib[:i] + body + lib[j:], f"{cell}/{device} w {w:.3f} -> {new} um"
+    text, _, _ = schematic_param(lib, cell, device, "w", f"{w + dw:.3f}")
+    return text, f"{cell}/{device} w {w:.3f} -> {w + dw:.3f} um"
+
+
+def subckt_ports_swapped(lib: str, cell: str, a: str, b: str) -> tuple[str, str]:
+    """The library netlist with ports a and b exchanged in one cell's `.subckt` line only (its body
+    unchanged): the view a positional instance reads is wrong, the topology by name is not."""
+    m = re.search(rf"^\.subckt {re.escape(cell)} (.*)$", lib, re.M)
+    ports = m.group(1).split()
+    if a not in ports or b not in ports:
+        raise ValueError(f"{cell}: ports {a}, {b} not both in {ports}")
+    i, k = ports.index(a), ports.index(b)
+    ports[i], ports[k] = ports[k], ports[i]
+    return lib[:m.start(1)] + " ".join(ports) + lib[m.end(1):], f"{cell}: {a} and {b} swapped in the .subckt line"
 
 
 def tap_row(far: CellView, gap: float, path) -> tuple[str, float]:
