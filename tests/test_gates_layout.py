@@ -4,11 +4,11 @@ functions that sign off the real cells: magic_drc / klayout_drc on a between-tap
 signoff.lvs_one (ext_ties for device-less cells), xor.closest / xor.compare with xor.is_copy."""
 from pathlib import Path
 
-import gdstk
+import klayout.db as kdb
 import pytest
 
 from zipret import signoff
-from zipret.cells.generate import build, to_gds, write_gds
+from zipret.cells.generate import build, write_gds
 from zipret.cells.schematics import library_spice
 from zipret.checks import damage, xor
 from zipret.checks.assemble import between_taps_view
@@ -237,30 +237,44 @@ def test_device_less_cell_ties(tag, monkeypatch):
 
 
 # --- XOR against the kit ----------------------------------------------------------------------
+# Every case is built with KLayout (klayout.db): the kit cell read from the kit's GDS, padded and
+# shifted by KLayout transformations, the met1 block a KLayout box, so that the booleans and areas
+# the gate sees are KLayout's alone. A KLayout cell lives as long as its Layout: each case keeps it.
 
 KIT_CELL = "sky130_fd_sc_hd__inv_1"     # no other kit cell within 40 % of it
 
 
-def _kit_cell(name=KIT_CELL) -> gdstk.Cell:
+def _kit_layout() -> kdb.Layout:
     """Read from the kit's GDS now, not through xor.py's own cache."""
-    lib = gdstk.read_gds(str(PDK / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
-    return next(c for c in lib.cells if c.name == name)
+    ly = kdb.Layout()
+    ly.read(str(PDK / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
+    return ly
 
 
-def _padded(c: gdstk.Cell, name: str) -> gdstk.Cell:
+def _copy(c: kdb.Cell, name: str) -> kdb.Cell:
+    """A new cell in c's layout with c's shapes on every layer."""
+    p = c.layout().create_cell(name)
+    p.copy_shapes(c)
+    return p
+
+
+def _padded(c: kdb.Cell, name: str) -> kdb.Cell:
     """A traced copy one site over: every shape moved right by a site, the cell box padded by a
     site on the left."""
+    ly = c.layout()
     x0, x1 = xor.box(c)
-    (_, y0), (_, y1) = c.bounding_box()
-    p = c.copy(name, translation=(T.SITE_W, 0))
-    p.add(gdstk.rectangle((x0, y0), (x1 + T.SITE_W, y1), layer=L.STDC[0], datatype=L.STDC[1]))
+    bb = c.dbbox()
+    p = _copy(c, name)
+    p.transform(kdb.DTrans(kdb.DVector(T.SITE_W, 0)))
+    p.shapes(ly.layer(*L.STDC)).insert(kdb.DBox(x0, bb.bottom, x1 + T.SITE_W, bb.top))
     return p
 
 
 def test_kit_cell_fed_as_mine_is_caught():
     """The kit's own inv_1, as it lies and padded by one site, compared with the kit as a zipret7t
     cell is: both found equal to inv_1 (ratio 0), so the gate would reject them."""
-    kc = _kit_cell()
+    ly = _kit_layout()
+    kc = ly.cell(KIT_CELL)
     for mine in (kc, _padded(kc, "padded_inv_1")):
         rows = xor.compare(mine)
         ratio, area, _, kit = rows[0]
@@ -271,7 +285,8 @@ def test_kit_cell_fed_as_mine_is_caught():
 def test_zipret_cell_shifted_by_a_site_is_found_equal():
     """inv_1 of zipret7t moved one site over in a box padded by a site: as the cells lie the XOR is
     far above the gate, but the whole-site offset search finds it equal at dx = one site."""
-    orig = to_gds(build("inv_1"))
+    ly = xor.layout_of(build("inv_1"))
+    orig = ly.top_cell()
     shifted = _padded(orig, "shifted_inv_1")
     x, u = xor.xor_area(shifted, orig)
     ratio, area, dx = xor.closest(shifted, orig)
@@ -285,16 +300,32 @@ def test_kit_cell_with_added_met1_either_side_of_the_gate(target, caught):
     """The kit's inv_1 plus a met1 block of area A outside it: XOR = A, union = U + A, so
     A = target * U / (1 - target) puts its ratio at 0.09 (still a copy: caught) or 0.11 (passes
     the gate as not a kit cell)."""
-    kc = _kit_cell()
+    ly = _kit_layout()
+    kc = ly.cell(KIT_CELL)
     _, u = xor.xor_area(kc, kc)
     x0, x1 = xor.box(kc)
     h = R.snap(target * u / (1 - target) / (x1 - x0))       # the block's height, on the 5 nm grid
     a = h * (x1 - x0)
-    (_, _), (_, top) = kc.bounding_box()
-    mine = kc.copy(f"inv_1_plus_{round(target * 100)}")
-    mine.add(gdstk.rectangle((x0, top + 1.0), (x1, top + 1.0 + h), layer=L.MET1[0], datatype=L.MET1[1]))
+    top = kc.dbbox().top
+    mine = _copy(kc, f"inv_1_plus_{round(target * 100)}")
+    mine.shapes(ly.layer(*L.MET1)).insert(kdb.DBox(x0, top + 1.0, x1, top + 1.0 + h))
     ratio, area, _, kit = xor.compare(mine)[0]
     print(f"U {u:.3f} um2, added {a:.4f} um2: closest {kit}, ratio {ratio:.4f}")
     assert kit == KIT_CELL and ratio == pytest.approx(a / (u + a), abs=1e-6)
     assert abs(ratio - target) < 0.002
     assert xor.is_copy(ratio) == caught
+
+
+# the closest real pair (README, same width, best as they lie) and one a site wider in the kit whose
+# best offset is a site over (the offsets each order searches differ in sign and range)
+@pytest.mark.parametrize("key,kit", [("inv_2", "sky130_fd_sc_hd__inv_2"), ("inv_2", "sky130_fd_sc_hd__lpflow_clkinvkapwr_2")])
+def test_either_order_of_a_pair_gives_the_same_ratio(key, kit):
+    """closest(a, b) and closest(b, a) search the same relative offsets (b over a by dx is a over b
+    by -dx): the same ratio and XOR area. KLayout's areas are whole DBU^2, so the two orders agree
+    exactly, not to a round-off; neither pair has a tie between offsets, so the offset is negated."""
+    ly, kly = xor.layout_of(build(key)), _kit_layout()
+    a, b = ly.top_cell(), kly.cell(kit)
+    ab, ba = xor.closest(a, b), xor.closest(b, a)
+    print(f"{key} vs {kit}: ratio {ab[0]:.6f} XOR {ab[1]:.4f} um2 at dx {ab[2]}; "
+          f"reversed {ba[0]:.6f} XOR {ba[1]:.4f} um2 at dx {ba[2]}")
+    assert ab[0] == ba[0] and ab[1] == ba[1] and ab[2] == -ba[2]
