@@ -127,9 +127,10 @@ of the list. `make release` refuses while the list holds a row.
   LU.2/LU.3; 15.000/15.005 with a stretched filler), LVS width +-5 nm (0.42, 0.79 and 1.04 um
   devices: the kit's netgen setup allows 1 % on w, which let 5 nm through above 0.5 um, so
   `checks/tcl/lvs_setup.tcl` holds the cells' devices to 0.01 %), broken and added ties of tap/fill
-  cells, and the kit XOR (now over every whole-site offset and kit cells one site narrower or wider:
-  a kit cell as it lies and padded by a site, and a zipret7t cell shifted by a site, are found equal;
-  a kit cell with met1 added to 9.1 % / 11.0 % of the union is caught / passes).
+  cells, and the kit XOR (KLayout's, cases built with klayout.db; over every whole-site offset and kit
+  cells one site narrower or wider: a kit cell as it lies and padded by a site, and a zipret7t cell
+  shifted by a site, are found equal; a kit cell with met1 added to 9.1 % / 11.0 % of the union is
+  caught / passes; a pair's two orders give the same ratio).
   `tests/test_gates_views.py`: a LEF pin shifted by 5 nm or 1 nm, dropped, added, its DIRECTION or USE
   changed (the LEF check now compares pins, directions and uses with the recipe); the views and
   Liberty equality with one changed digit; OpenSTA, Yosys and OpenROAD each fed a broken file; the
@@ -154,7 +155,12 @@ of the list. `make release` refuses while the list holds a row.
   digit); `.gitignore` hides every generated type.
 - CI damage catches (spacing cut, only contact removed, inner node cut, asymmetric inputs swapped,
   LEF pin moved, a Liberty delay halved) and the XOR against the kit (issue 7) run on row cells and
-  flops.
+  flops. The XOR is KLayout's (`checks/xor.py`: klayout.db 0.30.8, the KLayout binary's version;
+  Region XOR and union of diff 65/20, poly 66/20 and met1 68/20, areas in whole 1 nm^2 units; our
+  cells read from the GDS write_gds streams, the kit's where it lies): closest pair zipret7t__inv_2
+  against sky130_fd_sc_hd__inv_2, XOR 1.904 um2 = 39.9 % of their union (gate: 10 %), the same pair
+  and ratio as the gdstk booleans it replaced (486 pairs, ratios within 4.4e-16). compare_all() took
+  1.3-2.3 s (median 2.0 s) against gdstk's 2.3-3.4 s (median 2.7 s), nine runs each on one core.
 
 ## Layout of the repository
 
@@ -165,7 +171,7 @@ of the list. `make release` refuses while the list holds a row.
 | `zipret/placement` | complementary pairs chained into shared-diffusion rows (Euler path; annealing for large cells) |
 | `zipret/routing` | the channel router (li1 strips, poly/li1 channel) and a maze router on met1 tracks and met2 (row cells, c12gen_1); the grid router for the flops (PathFinder on met1/met2/met3 lanes, `grid.py`) |
 | `zipret/cells` | recipes (data), generators, hand-written schematics and Verilog models, gate-net pairing of a schematic, placement search |
-| `zipret/checks` | DRC (Magic full, KLayout sky130A_mr), extraction, LVS; Tcl for Magic in `checks/tcl` |
+| `zipret/checks` | DRC (Magic full, KLayout sky130A_mr), extraction, LVS, the kit XOR (klayout.db); Tcl for Magic in `checks/tcl` |
 | `zipret/sim` | ngspice runner and libngspice sessions (`spice.py`), the kit's model library a section at a time (`models.py`), extracted-netlist benches, corners, proof chain, the flop bench (`flop.py`, shared with sizing) and the kit comparison (`compare.py`), leakage by operating point |
 | `zipret/sizing` | the sizing loop: sizing vector and bounds, one candidate's evaluation, the search and its reports |
 | `zipret/characterize` | Liberty: arcs as data, ngspice measurements (one session a cell and corner), the writer, a reader, the re-simulation check |
