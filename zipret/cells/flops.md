@@ -6,10 +6,14 @@ uniquely", extracted netlist with C against the latch-level model over every mod
 
 | cell | transistors | W um | area um2 | in-cell taps | placement (seed) | route |
 |---|---|---|---|---|---|---|
-| zipret7t__bpsdrff_1 | 66 (paper: 68) | 39.56 | 94.15 | 2 | 3 | grid router, 22 s |
-| zipret7t__sdrff_1 | 58 (paper's reference: 52) | 34.04 | 81.01 | 2 | 4 | grid router, 5-13 s |
+| zipret7t__bpsdrff_1 | 66 | 39.56 | 94.15 | 2 | 3 | grid router, 22 s |
+| zipret7t__sdrff_1 | 58 | 34.04 | 81.01 | 2 | 4 | grid router, 5-13 s |
 | sky130_fd_sc_hd__sdfxtp_1 | 32 | 9.66 | 26.28 | - | - | - |
 | sky130_fd_sc_hd__dfxtp_1 | 24 | 7.36 | 20.02 | - | - | - |
+
+*A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*,
+sec. III-A, counts 68 transistors in its BPS-DRFF and 52 in the conventional data retention scan
+flip-flop (SDRFF) it compares against; why ours differ is under each cell below.
 
 How the layout got there:
 - The channel router (one li1 track and one poly track in the channel, a maze on met1/met2 for the
@@ -21,12 +25,13 @@ How the layout got there:
   left shared); moving KAGND to met3 gave met2 its seven tracks back (sdrff_1: 8 of 9 seeds); met3
   rows 3 and 5 as routing tracks then routed bpsdrff_1 (seeds 2 and 3 of 6).
 - The lanes cost area: a gate pitch of 0.68 um against the channel router's 0.43, and the cells are
-  wider than the 28 um tap pitch, so each carries two taps (five-lane breaks). bpsdrff_1 is 2.7x the
-  issue's target (34.8 um2), sdrff_1 2.7x (30 um2). Ways back, in order of expected gain: two lanes
-  between a gate and a contact only where a column needs its own lane, series stacks without a
-  contact at the 0.36 um poly pitch, and fewer breaks from a placement cost that sees pads.
+  wider than the 28 um tap pitch, so each carries two taps (five-lane breaks). bpsdrff_1 is 1.96x
+  the specification's limit (48 um2, figure bpsdrff-area of `targets.toml`), sdrff_1 1.93x
+  (42 um2, sdrff-area). Ways back, in order of expected gain: two lanes between a gate and a
+  contact only where a column needs its own lane, series stacks without a contact at the 0.36 um
+  poly pitch, and fewer breaks from a placement cost that sees pads.
 
-## Proof benches (issue 4, `make proofs`; measured 2026-12-16)
+## Proof benches (`make proofs`; measured 2026-12-16)
 
 Four Magic-extracted flops in a chain, each Q driving an inv_1 whose output is its D, 2 fF more on
 each Q, `tests/cases/chain.stim`, ngspice against the chain's Verilog model at every step:
@@ -46,17 +51,23 @@ What these say:
 - Q stays still during shift (< 3 % of VDD), and the retained state comes back after 1 us with
   the footer off at every point.
 - The shift-energy saving of BPS-DRFF over the reference on this bench is small (0.7-1.1 %), not
-  the paper's 68.5 %: here Q drives one inv_1, so the combinational activity the BPS-DRFF saves is
-  tiny beside the two flops' own clock and internal energy (the BPS-DRFF's C1/C2 generator and
-  clock buffers toggle on every shift cycle). A load standing for a real logic cone on Q is the
-  next bench to add before quoting a block-level figure.
+  the 68.5 % that *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*
+  reports in sec. III-B (Fig. 9), which is the average scan-shift power of a whole AES-128 core:
+  here Q drives one inv_1, so the combinational activity the BPS-DRFF saves is tiny beside the two
+  flops' own clock and internal energy (the BPS-DRFF's C1/C2 generator and clock buffers toggle on
+  every shift cycle). A load standing for a real logic cone on Q is the next bench to add before
+  quoting a block-level figure.
 - The shadow-on-VGND copy loses the shadow latch's output in sleep (SQ reads 0 V where the model
   holds 1) but its Q comes back after RESTORE: the floating shadow node keeps its level through 1 us
   (its junction leaks to the always-on substrate), so the copy fails the retention bench on SQ only.
 
-## zipret7t__bpsdrff_1 (66 transistors; the paper's Fig. 1 has 68)
+## zipret7t__bpsdrff_1 (66 transistors; 68 in *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*, sec. III-A)
 
-The copy of the paper has no figure, so the schematic is drawn from the text of section II.
+The text we have of that document carries the caption of Fig. 1 (the schematic) but not the
+drawing, so the schematic is drawn from the text of sec. II: eqs. (1) and (2) for C1 and C2, and
+II-A (functional mode), II-B (test mode) and II-C (data retention sleep mode), which name the
+switches T3 to T6 (T1 and T2 are not named in the text; those names are ours). The count of 68 is
+stated in the text of sec. III-A, not read from Fig. 1.
 
 | devices | role | supply |
 |---|---|---|
@@ -78,19 +89,20 @@ The copy of the paper has no figure, so the schematic is drawn from the text of 
 | **T6** | shadow latch select, on while C2 = 1 | always-on gate drive, HVT p |
 | `is`, `ks` (tri-state, enabled while C2 = 0), `isq` | shadow secondary latch and SQ driver | always-on, HVT |
 
-Choices the paper leaves open, and why:
+Choices that sec. II leaves open, and why:
 - bclk in eq. (2) is taken in phase with CLK (the inverse of the first clock inverter's output).
   Taken literally as !CLK, the shadow latch would open together with the main latch in test mode
   (a race through the scan chain), and eq. (2) would give C2 = 1 in save with T6 then closed,
-  contradicting "SAVE transitions high, thereby turning on T6".
+  contradicting "SAVE transitions high, thereby turning on T6" (sec. II-C).
 - The clock is stopped high for save, sleep and restore: the main latch then holds the state and
   drives it (mo) to both secondary latches; RESTORE writes the main latch and, with CLK high and
   C1 = 0, the function latch follows, so Q is back before the clock resumes.
 - T3 and T6 sit behind one clocked switch T2 instead of being gated clocks themselves: C1/C2 come
   three to four gate delays after CLK, and a secondary latch that closed that late would race the
   main latch opening on the falling edge. Behind T2 they only select.
-- "C1 isolates the shadow latch in the functional mode" is realised by C1 = 0 keeping T3 on and,
-  with C2 = 0, T6 off and the shadow keeper on; in test mode C1 = 1 turns T3 off (Q still).
+- "C1 is used to isolate the shadow secondary latch in the functional mode" (sec. II) is realised
+  by C1 = 0 keeping T3 on and, with C2 = 0, T6 off and the shadow keeper on; in test mode C1 = 1
+  turns T3 off (Q still).
 - The restore path is T5 from sb (= !state) into the main latch node m (= !state); T4 opens the
   main feedback during restore so T5 does not fight it.
 - Supplies: what must work with the footer off (C1/C2, RESTORE buffer, T6 gate drive, shadow latch,
@@ -98,7 +110,11 @@ Choices the paper leaves open, and why:
   on the always-on, non-critical gates; the D-to-Q path (mux, T1, im, T2, T3, if, iq) is regular VT.
 - 66 rather than 68 devices: the scan mux is two transmission gates and NSE is shared with C2.
 
-## zipret7t__sdrff_1 (58 transistors; the paper's reference has 52)
+## zipret7t__sdrff_1 (58 transistors; 52 in the SDRFF of *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*, sec. III-A)
+
+That section compares its BPS-DRFF with a conventional data retention scan flip-flop (SDRFF) of
+52 transistors from a foundry library; the text gives no schematic of it, so sdrff_1 is our own
+design.
 
 Conventional mux-scan retention flop, built from static AND-OR-INVERT stages so that every input's
 nfet and pfet share one gate net (the one-row placement pairs them with no wire between the halves;
@@ -118,7 +134,9 @@ the first, transmission-gate version of 46 devices did not route in the 2.38 um 
 
 ## Proof (pre-layout, this session)
 `tests/cases/*_modes.stim`: functional, shift (Q must not move in BPS-DRFF), capture (SE falls and
-rises while CLK is high), save, sleep (footer off 20 ns with VGND pulled towards VPWR through 20 kohm),
-restore, for both stored values. The iverilog model gives the expected value of Q and SQ at the end
-of every step; X (state lost) is not compared. Must-fail variants: the shadow latch on VGND loses SQ
-in sleep; D and SI swapped breaks Q and SQ.
+rises while CLK is high, the sequence of
+*A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*, sec. II-B and Fig. 3),
+save, sleep (footer off 20 ns with VGND pulled towards VPWR through 20 kohm), restore, for both
+stored values. The iverilog model gives the expected value of Q and SQ at the end of every step; X
+(state lost) is not compared. Must-fail variants: the shadow latch on VGND loses SQ in sleep; D and
+SI swapped breaks Q and SQ.
