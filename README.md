@@ -4,8 +4,9 @@ Zipret generates a standard-cell library, `zipret7t`, for SKY130 (sky130A) from 
 row (7 met1 tracks of 0.34 um, 0.46 um site), its own device primitives, Euler-path placement and
 in-cell channel router written with gdstk, and a sign-off flow on the kit's own tools (Magic, KLayout,
 netgen, ngspice, iverilog). No cell is hand-drawn and no kit cell is copied: every cell is rebuilt
-from a recipe (topology + sizes) on every run. The first release adds retention flip-flops (BPS-DRFF)
-on top of these row cells (see the issues).
+from a recipe (topology + sizes) on every run. The first release adds retention flip-flops (BPS-DRFF,
+the flop of *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*, sec. II) on top
+of these row cells (see the issues).
 
 ## Two commands
 
@@ -27,11 +28,12 @@ for what no package here serves (magic, openroad, sta, the kit, OpenROAD-flow-sc
 tech LEF); the Python packages come through the Makefile's venv, pinned in `pyproject.toml`.
 
 `make test` ends with the unmet list (`reports/unmet.md`, written by `python -m zipret.unmet` from
-`targets.toml` and this run's files only): every figure of the targets not yet met, every figure
-this run did not measure, and every stage not yet in `make test` (the block, the kit comparison,
-the delay and sign-off reports, an independent bench for every Liberty entry type). A test fails
-if a Make target is neither run by `make test`, re-made and compared by it, a benchmark, nor a row
-of the list. `make release` refuses while the list holds a row.
+`targets.toml`, the specification, which gives every limit its reason, and this run's files only):
+every figure of the targets not yet met, every figure this run did not measure, and every stage not
+yet in `make test` (the block, the kit comparison, the delay and sign-off reports, an independent
+bench for every Liberty entry type). A test fails if a Make target is neither run by `make test`,
+re-made and compared by it, a benchmark, nor a row of the list. `make release` refuses while the
+list holds a row.
 
 ## Status
 
@@ -46,18 +48,20 @@ of the list. `make release` refuses while the list holds a row.
   `zipret/cells/flops.md`): area is the next thing to win back.
 - Proofs (issue 4, `make proofs`, in `make test`): a four-flop chain of the Magic-extracted flops
   (SQ -> SI, each Q driving an inv_1 whose output is the flop's D) shifts 1100 in, captures with the
-  paper's sequence, shifts 0011 in while the captured bits come out, takes one functional cycle,
-  then SAVE, footer (nfet W = 4 um) off for 1 us (VGND rises to VPWR through 20 kohm standing for
-  the gated block's leakage), footer on, RESTORE, clock on (`tests/cases/chain.stim`). Chain output
-  and every Q are compared with the chain's Verilog model at every step, at tt and ss, -40/27/125 C;
-  every Q moves < 10 % of VDD during the shift; the sdrff_1 chain's Q swings rail to rail. Must
-  fail, and does: the generator's D/SI-swapped copy (chain at all six points, single-cell bench) and
+  sequence of *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*
+  (sec. II-B, Fig. 3: SE falls and rises while CLK is high), shifts 0011 in while the captured bits
+  come out, takes one functional cycle, then SAVE, footer (nfet W = 4 um) off for 1 us (VGND rises
+  to VPWR through 20 kohm standing for the gated block's leakage), footer on, RESTORE, clock on
+  (`tests/cases/chain.stim`). Chain output and every Q are compared with the chain's Verilog model
+  at every step, at tt and ss, -40/27/125 C; every Q moves < 10 % of VDD during the shift; the
+  sdrff_1 chain's Q swings rail to rail. Must fail, and does: the generator's D/SI-swapped copy (chain at all six points, single-cell bench) and
   the copy with the shadow latch on VGND (at 125 C: SQ lost in sleep). Kit comparison:
   `make flops-compare` writes `reports/compare.md` (not in `make test`: about 75 CPU minutes), with
   the chain's shift energy both with inv_1 on Q and with a logic cone on every Q (fan-out-4 tree of
   inv_1, two levels, 20 inverters, 2 fF a net): BPS-DRFF saves 0.7-1.1 % of sdrff_1's shift energy
-  with inv_1 and 31-36 % with the cone (47-49 % against sdfxtp_1); the paper reports 68.5 % at
-  block level.
+  with inv_1 and 31-36 % with the cone (47-49 % against sdfxtp_1);
+  *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability* reports 68.5 % at
+  block level (sec. III-B, Fig. 9).
   Leakage is now read from an operating point (`zipret/sim/leak.py`): a transient sets the state,
   every node voltage at its end seeds a `.nodeset`, and `op` gives the supply currents; the old
   transient averages were integrator noise (pA to nA, larger than a small cell's leakage).
