@@ -48,7 +48,8 @@ def test_d_and_si_swapped_fails():
 
 
 def test_device_counts():
-    # the paper's BPS-DRFF has 68 transistors and its reference 52 (see cells/flops.md)
+    # our own cells' counts; A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention
+    # Capability, sec. III-A, states 68 for its BPS-DRFF and 52 for its SDRFF (why ours differ: cells/flops.md)
     assert device_count("bpsdrff_1") == 66
     assert device_count("sdrff_1") == 58
     assert device_count("c12gen_1") == 22
