@@ -29,7 +29,7 @@ lib: $(VENV)/.installed
 drc lvs sim views: $(VENV)/.installed
 	$(METER) $@ -- $(PY) -m zipret.signoff $@ -j $(JOBS)
 
-# issue 4 benches: scan chain, retention, must-fail copies (build/signoff/proofs.json)
+# proof benches: scan chain, retention, must-fail copies (build/signoff/proofs.json)
 proofs: $(VENV)/.installed
 	$(METER) $@ -- $(PY) -m zipret.sim.proofs -j $(JOBS)
 
@@ -38,7 +38,7 @@ flops-compare: $(VENV)/.installed
 	$(PY) -m zipret.sim.compare -j $(JOBS)
 	$(PY) -m zipret.sim.compare report
 
-# issue 5: the sizing loop -> reports/pareto.{md,csv,png}; CI reruns its first SIZE_CHECK rows
+# the sizing loop -> reports/pareto.{md,csv,png}; CI reruns its first SIZE_CHECK rows
 SIZE_BUDGET ?= 24
 SIZE_BATCH  ?= 8
 SIZE_CHECK  ?= 2
@@ -49,14 +49,14 @@ size-check: $(VENV)/.installed
 bench-size: $(VENV)/.installed
 	$(PY) -m zipret.sizing.loop --bench -j $(JOBS)
 
-# issue 6: Liberty by the project's characterizer (lib/zipret7t__<corner>.lib); `liberty` re-characterizes
+# Liberty by the project's characterizer (lib/zipret7t__<corner>.lib); `liberty` re-characterizes
 # into build/char/lib, compares, has OpenSTA and Yosys read each file and re-simulates one arc a cell
 characterize: $(VENV)/.installed
 	$(PY) -m zipret.characterize.run -j $(JOBS)
 liberty: $(VENV)/.installed
 	$(METER) $@ -- $(PY) -m zipret.characterize.check -j $(JOBS)
 
-# issue 6 block (OpenROAD place and route, merged GDS, DRC/LVS/STA) -> build/block/block.json. Not yet
+# the block (OpenROAD place and route, merged GDS, DRC/LVS/STA) -> build/block/block.json. Not yet
 # in `make test`: the block does not route (cell pin access, rail contacts; see README)
 block: $(VENV)/.installed
 	$(PY) -m zipret.block -j $(JOBS)

@@ -57,7 +57,7 @@ def test_spacing_below_rule_is_caught_by_both_drcs(key, layer):
 
 @pytest.mark.parametrize("key,net", [("bpsdrff_1", "dib")])
 def test_only_contact_removed_is_caught_by_lvs_or_sim(key, net):
-    """The issue's criterion for a removed contact: LVS or the extracted simulation catches it
+    """A removed contact opens a net, so LVS or the extracted simulation must catch it
     (on a flop LVS does; the floating end still simulates right on this bench; inv_1's case below
     must be caught by both)."""
     v, what = damage.contact_removed(key, net)

@@ -1,4 +1,4 @@
-"""Layout-side gates (issue 14): each proven just inside its limit (must pass) and 5 nm past it (must
+"""Layout-side gates: each proven just inside its limit (must pass) and 5 nm past it (must
 fail, for the reason named), on damaged copies written under build/gates_layout/ and checked by the
 functions that sign off the real cells: magic_drc / klayout_drc on a between-taps view, lvs(),
 signoff.lvs_one (ext_ties for device-less cells), xor.closest / xor.compare with xor.is_copy."""

@@ -1,4 +1,4 @@
-"""Issue 14, the view-side gates, each shown just inside and just outside its limit on copies
+"""The view-side gates, each shown just inside and just outside its limit on copies
 damaged into build/gates_views (never lib/): the LEF-vs-layout check, the committed-equals-regenerated
 comparison, the readers (OpenSTA, Yosys, OpenROAD) and the kit lookup. Every must-fail case asserts
 the reason the gate gives, so that it cannot pass by failing for another one."""
@@ -27,7 +27,7 @@ SITE_LEF = ROOT / "lib" / "zipret7t_site.lef"
 LIBERTY = ROOT / "lib" / lib_name("tt_025C_1v80")
 ROW, FLOP = "inv_1", "bpsdrff_1"
 LEF_STEP = 0.001        # the LEF's grid (3 decimals): the smallest shift it can write
-SHIFT = 0.005           # the issue's shift: 5 nm off the pin shape
+SHIFT = 0.005           # one step of the kit's 5 nm manufacturing grid (x.1b): a pin drawn one step off
 NO_KIT = "nokit"        # a kit name that is not installed
 
 

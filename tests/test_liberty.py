@@ -1,6 +1,8 @@
-"""Issue 6 views: the Liberty of every corner, made by the project's characterizer on the
+"""The Liberty of every corner, made by the project's characterizer on the
 Magic-extracted netlists (`make liberty`): committed equals regenerated, OpenSTA and Yosys read
-it, one arc a cell re-simulates within 10 % of its table; its content has what the issue asks."""
+it, one arc a cell re-simulates within 10 % of its table (targets.toml: liberty-entries); its content
+is complete: supply pins (KAGND as backup ground), each pin's related supplies, sound tables, leakage,
+the flops' ff groups, retention attributes and constrained pins."""
 import pytest
 from conftest import ROOT, make
 

@@ -1,4 +1,4 @@
-"""Issue 15, item 6: the meter behind `make bench-ci` counts a stage's CPU and ngspice runs, and a
+"""The meter behind `make bench-ci` counts a stage's CPU and ngspice runs, and a
 stage inside the metered test session counts for both."""
 import json
 import sys

@@ -1,4 +1,4 @@
-"""Issue 4 proofs on Magic-extracted netlists at tt and ss, -40/27/125 C (`make proofs`): the
+"""Proofs on Magic-extracted netlists at tt and ss, -40/27/125 C (`make proofs`): the
 four-flop chain shifts through SQ while every Q stays still, captures, and keeps its state through
 SAVE, footer off, RESTORE; the mux-scan reference's Q toggles during shift; the must-fail copies
 made by the generator fail the way they should."""

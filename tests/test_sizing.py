@@ -1,4 +1,4 @@
-"""Issue 5: the sizing loop. Bad sizings are refused by name; the committed front is reproduced
+"""The sizing loop. Bad sizings are refused by name; the committed front is reproduced
 by a small-budget rerun (`make size-check`: same sizings, every metric within 1 %)."""
 import csv
 

@@ -1,4 +1,4 @@
-"""Issue 15: one ngspice thread in every deck, the model library read one section at a time with the
+"""One ngspice thread in every deck, the model library read one section at a time with the
 kit's numbers, and libngspice sessions held to one circuit a process."""
 import os
 import re

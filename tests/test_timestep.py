@@ -1,4 +1,4 @@
-"""Issue 15, item 3: the characterizer's time-step rule (measure.TOLERANCES, measure.TMAX) gives
+"""The characterizer's time-step rule (measure.TOLERANCES, measure.TMAX) gives
 delays and transitions within 1 % of a run at a 0.25 ps step; a coarser step (the old rule: 20 ps
 at most, ngspice's default tolerances) does not. On buf_2 at tt: the corners and the middle of its
 table (its fastest output edges are at the light loads, whatever the input slew)."""

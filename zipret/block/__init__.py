@@ -1,2 +1,2 @@
-"""Block flow (issue 6, items 4-5): a register bank of zipret7t cells placed and routed with
+"""Block flow: a register bank of zipret7t cells placed and routed with
 OpenROAD, merged with the cells' GDS and signed off (Magic/KLayout DRC, netgen LVS, OpenSTA)."""

@@ -1,4 +1,4 @@
-"""PENDING (not in `make test` until the block routes; run with `make block-accept`). Issue 6 items 4-5: the zipret7t block placed and routed with OpenROAD and signed off
+"""PENDING (not in `make test` until the block routes; run with `make block-accept`). The zipret7t block placed and routed with OpenROAD and signed off
 (`python -m zipret.block`, results in build/block/block.json)."""
 import json
 import os

@@ -1,4 +1,4 @@
-"""`python -m zipret.block [-j N]`: the zipret7t block flow (issue 6, items 4-5).
+"""`python -m zipret.block [-j N]`: the zipret7t block flow.
 
 netlist (Python, structural) -> OpenROAD (floorplan, taps, PDN, place, route, fill; pnr.tcl)
 -> Magic merge with the cells' GDS -> Magic + KLayout DRC, Magic extraction + netgen LVS,

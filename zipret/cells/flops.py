@@ -175,7 +175,7 @@ BODY = {"bpsdrff_1": bpsdrff_body, "sdrff_1": sdrff_body, "c12gen_1": lambda: c1
 VARIANTS = ("shadow_on_vgnd", "swap_d_si")
 
 
-# Sizing groups (issue 5): the stages whose n and p widths move together, by role. A sizing is
+# Sizing groups: the stages whose n and p widths move together, by role. A sizing is
 # {"<group>.n"|"<group>.p": width}; a group's stages share one default width per polarity.
 GROUPS = {
     "bpsdrff_1": {"clk": ["ick1", "ick2"], "mux": ["mxd", "mxs"], "min": ["iin", "ifb"], "mdrv": ["im"],

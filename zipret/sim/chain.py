@@ -1,4 +1,4 @@
-"""Proof benches on Magic-extracted netlists (issue 4): a four-flop scan chain whose Q outputs drive
+"""Proof benches on Magic-extracted netlists: a four-flop scan chain whose Q outputs drive
 inverters (the combinational logic, D = !Q), shifted, captured, put to sleep with the footer off and
 restored (tests/cases/chain.stim). The chain's Verilog model (the cells' models from lib/, run by
 iverilog on the same stimulus) gives the expected chain output and every Q at the end of every step;

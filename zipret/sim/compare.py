@@ -1,4 +1,4 @@
-"""The flops beside sky130_fd_sc_hd__sdfxtp_1 and __dfxtp_1 on one bench (issue 4, item 4); writes
+"""The flops beside sky130_fd_sc_hd__sdfxtp_1 and __dfxtp_1 on targets.toml's compare bench; writes
 reports/compare.md and build/signoff/compare.json.
 
   python -m zipret.sim.compare [-j N]

@@ -1,4 +1,4 @@
-"""The proof benches of issue 4, every job in parallel; writes build/signoff/proofs.json.
+"""The proof benches, every job in parallel; writes build/signoff/proofs.json.
 
   python -m zipret.sim.proofs [-j N]
 

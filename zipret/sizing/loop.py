@@ -1,4 +1,4 @@
-"""The sizing loop (issue 5): widths -> layout -> DRC/LVS -> Magic extraction -> ngspice -> Pareto.
+"""The sizing loop: widths -> layout -> DRC/LVS -> Magic extraction -> ngspice -> Pareto.
 
   python -m zipret.sizing.loop [--cell bpsdrff_1] [--budget N] [--batch B] [--seed S] [-j N]
   python -m zipret.sizing.loop --check --budget N     # CI: rerun, compare with reports/pareto.csv
