@@ -6,7 +6,7 @@ in-cell channel router written with gdstk, and a sign-off flow on the kit's own 
 netgen, ngspice, iverilog). No cell is hand-drawn and no kit cell is copied: every cell is rebuilt
 from a recipe (topology + sizes) on every run. The first release adds retention flip-flops (BPS-DRFF,
 the flop of *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*, sec. II) on top
-of these row cells (see the issues).
+of these row cells (see Status below).
 
 ## Two commands
 
