@@ -269,7 +269,7 @@ halving. On two cores (`taskset -c 0,1`, so nproc is 2: 2 workers x `-j 1`), `.c
 clone of b1ea00d with an empty HOME: 252 passed, 18.5 min wall, 34.1 CPU minutes (user 1983 s + sys
 64 s), liberty 1086 s wall, the critical path. The pre-layout
 flop benches (`tests/test_flops_prelayout.py`: the schematics against the Verilog model at tt and
-ss, the must-fail variants) now cost 38 CPU-s in all and are kept whole: they prove the schematic
+ss, the planted faults) now cost 38 CPU-s in all and are kept whole: they prove the schematic
 apart from its layout.
 
 `zipret7t__c12gen_1` (C1 = SAVE + SE, C2 = SE*bclk + NSE*SAVE, and their complements) is the first

@@ -138,5 +138,6 @@ rises while CLK is high, the sequence of
 *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*, sec. II-B and Fig. 3),
 save, sleep (footer off 20 ns with VGND pulled towards VPWR through 20 kohm), restore, for both
 stored values. The iverilog model gives the expected value of Q and SQ at the end of every step; X
-(state lost) is not compared. Must-fail variants: the shadow latch on VGND loses SQ in sleep; D and
-SI swapped breaks Q and SQ.
+(state lost) is not compared. Must fail, planted as patches on a copy of the sources
+(`tests/faults/shadow_on_vgnd.patch`, `swap_d_si.patch`): the shadow latch on VGND loses SQ in
+sleep; D and SI swapped breaks Q and SQ.
