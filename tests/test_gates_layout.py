@@ -175,7 +175,7 @@ def test_latchup_distance_to_the_tap(key, gap, dist, fails):
 @pytest.mark.parametrize("dw", [0.0, STEP, -STEP])
 def test_lvs_device_width_5nm_off(key, dev, w, dw):
     """One device of a copy of the reference changed by +-5 nm (the narrowest, a single wide
-    finger, and two fingers merged in parallel): netgen reports 'Property errors' (the circuits
+    finger, and two fingers merged in parallel): netgen reports property errors (the circuits
     still match as topology) and lvs() is not ok; unchanged it is clean. The kit's setup alone
     allows 1 % on w and let +-5 nm through on inv_1's 0.52 and 0.79 um devices: checks/tcl/
     lvs_setup.tcl holds the cells' devices to 0.01 %."""
@@ -189,12 +189,14 @@ def test_lvs_device_width_5nm_off(key, dev, w, dw):
     (d / "ref.spice").write_text(ref)
     ok, final = lvs(e, d / "ref.spice", v.name, d / "lvs.rpt")
     text = (d / "lvs.rpt").read_text()
-    print(f"{what}: {final}, property errors: {'Property errors' in text}")
+    print(f"{what}: {final}, property errors: {'had property errors' in text}")
     if not dw:
         assert ok, final
     else:
         assert not ok
-        assert "Property errors were found" in text and "Circuits match uniquely." in final, final
+        # the cell is compared inside its by-position wrapper (checks/lvs.py): netgen names it among
+        # the cells with property errors
+        assert f"had property errors:\n {v.name}" in text and "Circuits match uniquely." in final, final
 
 
 # --- LVS: device-less cells' ties -------------------------------------------------------------

@@ -54,8 +54,10 @@ list holds a row.
   to VPWR through 20 kohm standing for the gated block's leakage), footer on, RESTORE, clock on
   (`tests/cases/chain.stim`). Chain output and every Q are compared with the chain's Verilog model
   at every step, at tt and ss, -40/27/125 C; every Q moves < 10 % of VDD during the shift; the
-  sdrff_1 chain's Q swings rail to rail. Must fail, and does: the generator's D/SI-swapped copy (chain at all six points, single-cell bench) and
-  the copy with the shadow latch on VGND (at 125 C: SQ lost in sleep). Kit comparison:
+  sdrff_1 chain's Q swings rail to rail. Must fail, and does, each a planted fault (below): the
+  D/SI-swapped schematic placed, routed and extracted by the copy's own generator (chain at all six
+  points: 64-115 mismatches; the per-cell bench at tt/ss 27 C: 41), and the shadow latch on VGND
+  (chain at 125 C: SQ lost from the sleep step on). Kit comparison:
   `make flops-compare` writes `reports/compare.md` (not in `make test`: about 75 CPU minutes), with
   the chain's shift energy both with inv_1 on Q and with a logic cone on every Q (fan-out-4 tree of
   inv_1, two levels, 20 inverters, 2 fF a net): BPS-DRFF saves 0.7-1.1 % of sdrff_1's shift energy
@@ -157,6 +159,28 @@ list holds a row.
   TritonRoute with a fixed `-or_seed`; the extracted netlists in a canonical order (ext2spice wrote the
   parasitic capacitors in another order from run to run, and a Liberty value moved in its fifth
   digit); `.gitignore` hides every generated type.
+- Planted faults (`tests/faults/*.patch`, `tests/planted.py`): a fault in the sources is a unified
+  diff that its must-fail test applies (`patch -p1`, no fuzz) to a copy of the sources in
+  build/faults/<tag>/, and the cell, bench or characterizer is run from that copy (its own build/);
+  the working tree is never patched and nothing in `zipret/` knows of a fault. `swap_d_si.patch` and
+  `shadow_on_vgnd.patch` (the flop schematic; the latter also its annealing seeds 5, 7) fail the
+  pre-layout bench and the proofs as above; `coarse_timestep.patch` (the characterizer's old 20 ps
+  rule) fails the time-step convergence test (the 0.25 ps reference is itself a patch,
+  `tests/cases/fine_timestep.patch`). `tests/test_planted.py`: every patch applies to a copy (the
+  working tree unchanged) and is planted by a test; a stale patch stops its test naming itself.
+  Damaged copies of built files (GDS, LEF, Liberty, netlists) come from `tests/damage.py`.
+- LVS alone (`tests/test_lvs_alone.py`, on buf_2 and bpsdrff_1, the layout as built, Magic and
+  KLayout DRC 0 shown in every case): netgen compares a property by pd = 2|a - b| / (a + b) and
+  fails it when pd > the tolerance (0.0001 for w and l in `checks/tcl/lvs_setup.tcl`); a reference
+  device at pd = 1.05 x the tolerance, above and below, for w and for l, fails with one property
+  error ("delta=0.0105%, cutoff=0.01%", topology still matching), at 0.95 x it passes (buf_2 XMN0:
+  w 0.52 -> 0.5200546 / 0.5200494 um). netgen matches a top cell's pins by name only ("Cell pin lists
+  are equivalent" in any order), but the SPICE view is instantiated by position, so `lvs()` also
+  compares the cell inside a wrapper that instantiates it by position (`checks/lvs.py`): A/X of
+  buf_2 or D/SI of bpsdrff_1 swapped in the reference's `.subckt` line end in "Top level cell failed
+  pin matching" with the two pins marked **Mismatch**. That check found the flops' schematics listing
+  Q/SQ after the supplies while the layouts list them after the inputs: `lib/zipret7t.spice` now
+  gives every cell's ports in the layout's order (inputs, outputs, supplies).
 - CI damage catches (spacing cut, only contact removed, inner node cut, asymmetric inputs swapped,
   LEF pin moved, a Liberty delay halved) and the XOR against the kit (issue 7) run on row cells and
   flops. The XOR is KLayout's (`checks/xor.py`: klayout.db 0.30.8, the KLayout binary's version;
@@ -181,6 +205,7 @@ list holds a row.
 | `zipret/characterize` | Liberty: arcs as data, ngspice measurements (one session a cell and corner), the writer, a reader, the re-simulation check |
 | `zipret/block` | OpenROAD block: netlist, Tcl for place/route/PDN/merge/STA (pending, see Status) |
 | `zipret/views` | LEF (cells, SITE fragment) and OpenROAD tracks |
+| `tests/` | pytest sign-off; test-only code: `damage.py` (damaged copies of built files), `planted.py` and `faults/*.patch` (planted faults on a copy of the sources), bench scripts a copy runs (`prelayout.py`, `timestep_table.py`); own inputs in `cases/` |
 | `lib/` | committed views: `zipret7t.lef`, `zipret7t_site.lef`, `zipret7t.tracks`, `zipret7t.v`, `zipret7t.spice`, `zipret7t__<corner>.lib` |
 | `reports/` | short reports written from sign-off runs |
 | `zipret/meter.py`, `zipret/unmet.py` | what each `make test` stage costs (CPU, wall, ngspice runs; `make bench-ci`) and the unmet list |
