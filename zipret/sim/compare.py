@@ -119,7 +119,7 @@ def report():
           "| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF saving vs sdrff_1 | max Q swing in shift, bpsdrff_1 / sdrff_1 mV |",
           "|---|---|---|---|---|---|"]
     for c in PROOF:
-        b, s = proofs[f"chain|bpsdrff_1|{c}|"], proofs[f"chain|sdrff_1|{c}|"]
+        b, s = proofs[f"chain|bpsdrff_1|{c}"], proofs[f"chain|sdrff_1|{c}"]
         k = res[f"{KIT[0]}|{c}"]["chain_shift_energy"]
         L.append(f"| {c} | {b['shift_energy'] * fj:.1f} | {s['shift_energy'] * fj:.1f} | {k * fj:.1f} | "
                  f"{(1 - b['shift_energy'] / s['shift_energy']) * 100:.1f} % | "
