@@ -37,6 +37,7 @@ proofs: $(VENV)/.installed
 flops-compare: $(VENV)/.installed
 	$(PY) -m zipret.sim.compare -j $(JOBS)
 	$(PY) -m zipret.sim.compare report
+	$(PY) -m zipret.sim.breakdown -j $(JOBS)
 
 # the sizing loop -> reports/pareto.{md,csv,png}; CI reruns its first SIZE_CHECK rows
 SIZE_BUDGET ?= 24

@@ -46,6 +46,11 @@ def copy_with(patch: Path | str, tag: str) -> Path:
                         "-i", str(p)], cwd=dst, capture_output=True, text=True)
     if r.returncode:
         pytest.fail(f"{p.name} no longer applies to the sources:\n{r.stdout}{r.stderr}")
+    # the layouts already built: a cache entry is keyed by the digest of the layout code, so a
+    # patch that changes that code misses it and the copy routes its own cell
+    cache = ROOT / "build" / "cache"
+    if cache.is_dir():
+        shutil.copytree(cache, dst / "build" / "cache", ignore=shutil.ignore_patterns("*.tmp"))
     return dst
 
 

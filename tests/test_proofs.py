@@ -6,12 +6,15 @@ same benches (`python -m zipret.sim.proofs`) run from copies of the sources with
 copy's own generator."""
 import json
 import re
+from concurrent.futures import ThreadPoolExecutor
 
+import indep_energy as ie
+from indep_energy import agrees
 import planted
 import pytest
-from conftest import JOBS, make
+from conftest import JOBS, ROOT, make
 
-from zipret.sim.chain import PROOF, load
+from zipret.sim.chain import LOAD, PROOF, SCAN_OUT, STIM, load
 from zipret.sim.levels import footer_off, still, toggles
 
 pytestmark = pytest.mark.xdist_group("proofs")
@@ -34,6 +37,23 @@ def proofs_with(fault: str, jobs: list[str]) -> dict:
         args += ["--job", j]
     planted.check(planted.run(root, *args), f"proofs from the copy with {fault}.patch")
     return json.loads(out.read_text())["results"]
+
+
+ENERGY_AT = "tt_027C_1v80"      # where the chain's energy is checked against the independent bench
+
+
+def _indep_chain(flop):
+    cells = ROOT / "build" / "proofs" / f"chain-{flop}" / ENERGY_AT / "cells"
+    return flop, ie.chain(cells / f"zipret7t__{flop}.spice", f"zipret7t__{flop}", cells / f"zipret7t__{LOAD}.spice",
+                          f"zipret7t__{LOAD}", SCAN_OUT[flop], ENERGY_AT, STIM, ROOT / "build" / "energy" / f"chain-{flop}")
+
+
+@pytest.fixture(scope="module")
+def indep_chain(res):
+    """The independent bench's energy per shift cycle of the four-flop chain, on the netlists the
+    proofs extracted (after them: `res`)."""
+    with ThreadPoolExecutor(min(2, JOBS)) as ex:
+        return dict(ex.map(_indep_chain, ("bpsdrff_1", "sdrff_1")))
 
 
 @pytest.fixture(scope="module")
@@ -70,6 +90,24 @@ def test_reference_chain_works_and_its_q_toggles_during_shift(res, c):
     r = res[f"chain|sdrff_1|{c}"]
     assert r["compared"] > MIN_COMPARED and not r["mismatches"], r["mismatches"][:10]
     assert toggles(max(r["swing"].values()), r["vdd"]), r["swing"]
+
+
+@pytest.mark.parametrize("flop", ["bpsdrff_1", "sdrff_1"])
+def test_chain_shift_energy_matches_the_independent_bench(res, indep_chain, flop):
+    r = res[f"chain|{flop}|{ENERGY_AT}"]
+    got, indep = r["shift_energy"], indep_chain[flop]
+    print(f"{flop} chain at {ENERGY_AT}: {got * 1e15:.1f} fJ a shift cycle "
+          f"({', '.join(f'{k} {v * 1e15:.1f}' for k, v in r['shift_supplies'].items())}), "
+          f"independent {indep * 1e15:.1f} fJ ({100 * (got / indep - 1):+.1f} %)")
+    assert agrees(got, indep)
+
+
+def test_chain_energy_from_one_supply_is_caught(indep_chain):
+    """tests/faults/one_supply.patch: the chain's energy from VPWR alone (the flops draw through VPB)."""
+    got = proofs_with("one_supply", [f"chain:bpsdrff_1:{ENERGY_AT}"])[f"chain|bpsdrff_1|{ENERGY_AT}"]["shift_energy"]
+    indep = indep_chain["bpsdrff_1"]
+    print(f"one_supply.patch: {got * 1e15:.1f} fJ a shift cycle, independent {indep * 1e15:.1f} fJ")
+    assert not agrees(got, indep)
 
 
 @pytest.mark.xdist_group("fault_swap_d_si")

@@ -18,8 +18,15 @@ from .spice import control, lib, ngspice
 from .seq import FOOTER_W, RISE_R, pwl_sources
 
 STAGES = 4
+# every supply the chain's cells draw from, at its voltage in VDD: the shift energy is the sum over
+# all of them (the extracted flops join VPWR to VPB through their in-cell taps and return the
+# always-on parts' current through KAGND; the grounds deliver nothing but are integrated all the same)
+SUPPLIES = {"VPWR": 1, "VPB": 1, "VNB": 0, "KAGND": 0}
+PERIOD = 4.0         # ns: the stimulus' clock period (two 2 ns steps)
+SETTLE = 0.2         # ns: a window's stillness is judged this long after its first step's edges
 LOAD = "inv_1"
 CONE_FANOUT = 4
+CONE_LEVELS = 2      # the shift-energy benches' logic cone on Q: 4 + 16 inv_1 (cone)
 # temperatures of the proofs, at tt and ss
 PROOF = ("tt_n40C_1v80", "tt_027C_1v80", "tt_125C_1v80", "ss_n40C_1v60", "ss_027C_1v60", "ss_125C_1v60")
 KIT_SCAN = "sky130_fd_sc_hd__sdfxtp_1"     # the kit's scan flop, on the same chain (energy only)
@@ -126,22 +133,24 @@ def cone(k: int, levels: int, iname: str, ip: list[str], wire_c: float) -> list[
     return lines
 
 
-def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15, levels=0):
+def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15, levels=0, probes=None):
     proc, vdd, temp = corner(corner_name)
     fname, iname = (flop if flop == KIT_SCAN else cell_name(flop)), cell_name(LOAD)
     lines = [f"* {STAGES}-flop chain of {fname} at {corner_name}",
              lib(proc),
              f".include {nets[flop]}", f".include {nets[LOAD]}", f".temp {temp}", ".option gmin=1e-15",
-             f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0", "VKAGND KAGND 0 0",
+             *[f"V{n} {n} 0 {v * vdd}" for n, v in SUPPLIES.items()],
              f"* footer nfet W={FOOTER_W} um between the cells' VGND and ground; with it off, the rest of the",
-             f"* gated block's leakage is lumped as {RISE_R / 1e3:.0f} kohm from VGND to VPWR",
-             f"Xfoot VGND FOOT 0 0 sky130_fd_pr__nfet_01v8 w={FOOTER_W} l=0.15", f"Rrise VGND VPWR {RISE_R}"]
+             f"* gated block's leakage is lumped as {RISE_R / 1e3:.0f} kohm from VGND to a source of its own",
+             "* (VRISE, at VDD): the gated block's current, never counted as the chain's",
+             f"Xfoot VGND FOOT 0 0 sky130_fd_pr__nfet_01v8 w={FOOTER_W} l=0.15", f"VRISE rise 0 {vdd}",
+             f"Rrise VGND rise {RISE_R}"]
     sources, ends = pwl_sources(INPUTS, [(d, v) for d, v, _, _ in steps], vdd)
     lines += sources
     t, win = ends[-1], {}
     for (dur, _, opens, closes), end in zip(steps, ends):
         for w in opens:
-            win[w] = [end - dur + 0.2, None]     # after the step's own edges have settled
+            win[w] = [end - dur, None]     # whole steps: the energy of whole clock periods
         for w in closes:
             win[w][1] = end
     fp, ip = subckt_ports(nets[flop], fname), subckt_ports(nets[LOAD], iname)
@@ -156,19 +165,26 @@ def deck(flop: str, nets: dict, steps, corner_name: str, load_c=2e-15, levels=0)
     meas = [f"meas tran v_{o}_{i} find v({o}) at={(te - 0.05) * 1e-9:.4e}" for i, te in enumerate(ends) for o in outs]
     for w, (a, b) in win.items():
         for k in range(STAGES):
-            meas += [f"meas tran {w}_max_q{k} max v(q{k}) from={a * 1e-9:.4e} to={b * 1e-9:.4e}",
-                     f"meas tran {w}_min_q{k} min v(q{k}) from={a * 1e-9:.4e} to={b * 1e-9:.4e}"]
-        meas += [f"meas tran {w}_charge integ i(VPWR) from={a * 1e-9:.4e} to={b * 1e-9:.4e}",
-                 f"meas tran {w}_vgnd find v(VGND) at={(b - 0.05) * 1e-9:.4e}"]
+            # the swing from SETTLE after the first step's start: its own edges have settled
+            meas += [f"meas tran {w}_max_q{k} max v(q{k}) from={(a + SETTLE) * 1e-9:.4e} to={b * 1e-9:.4e}",
+                     f"meas tran {w}_min_q{k} min v(q{k}) from={(a + SETTLE) * 1e-9:.4e} to={b * 1e-9:.4e}"]
+        meas += [f"meas tran {w}_q_{n} integ i(V{n}) from={a * 1e-9:.4e} to={b * 1e-9:.4e}" for n in SUPPLIES]
+        meas += [f"meas tran {w}_vgnd find v(VGND) at={(b - 0.05) * 1e-9:.4e}"]
+    a, b = win["shift"]
+    for i, exprs in enumerate((probes or {}).values()):
+        meas += [f"meas tran probe{i}_{j} integ {x} from={a * 1e-9:.4e} to={b * 1e-9:.4e}" for j, x in enumerate(exprs)]
     # max step 100 ps: the edges are breakpoints of the PWL sources, the long sleep needs no 10 ps steps
     lines += control([f"tran 10p {t * 1e-9:.4e} 0 100p"] + meas)
     return "\n".join(lines) + "\n", vdd, win
 
 
-def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, nets=None, levels=0):
+def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, nets=None, levels=0, probes=None):
     """Returns a dict: mismatches (list), compared, swing (V per Q in the shift window), shift_energy
-    (J per clock cycle of the chain in the shift window), vgnd_sleep (V), vdd. levels: the depth of
-    a logic cone of inv_1 on every Q (the shift-energy bench; 0 for the proofs)."""
+    (J per clock cycle of the chain over the shift window's whole periods, from every supply:
+    SUPPLIES; shift_supplies: each supply's part), vgnd_sleep (V), vdd. levels: the depth of
+    a logic cone of inv_1 on every Q (the shift-energy bench; 0 for the proofs). probes: {name:
+    [current expressions]} integrated over the shift window and summed, x VDD, J per clock cycle
+    (sim/breakdown.py: a class's supply in every flop) -> result["probes"]."""
     require("ngspice")
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -176,7 +192,7 @@ def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, nets=None,
     nets = nets or netlists(flop, work / "cells")
     # the kit flop has no retention and no model here: its chain is run for the shift energy only
     exp = model(flop, verilog, steps, work) if flop != KIT_SCAN else []
-    text, vdd, win = deck(flop, nets, steps, corner_name, levels=levels)
+    text, vdd, win = deck(flop, nets, steps, corner_name, levels=levels, probes=probes)
     sp = work / f"chain_{corner_name}{f'_cone{levels}' if levels else ''}.spice"
     sp.write_text(text)
     p = ngspice(sp)
@@ -195,6 +211,10 @@ def run_chain(flop: str, corner_name: str, work: Path, verilog: Path, nets=None,
                     bad.append(f"step {i}: {o} = {v:.3f} V, model {want}")
     swing = {f"q{k}": vals[f"shift_max_q{k}"] - vals[f"shift_min_q{k}"] for k in range(STAGES)}
     a, b = win["shift"]
-    cycles = round((b - a + 0.2) / 4.0)        # 4 ns clock period in the window
-    return dict(mismatches=bad, compared=n, swing=swing, vdd=vdd,
-                shift_energy=-vals["shift_charge"] * vdd / cycles, vgnd_sleep=vals["sleep_vgnd"])
+    cycles = round((b - a) / PERIOD)           # whole clock periods in the window
+    # what each supply delivered (a source's current is positive into its + node: delivered = -integral)
+    delivered = {s: -vals[f"shift_q_{s.lower()}"] * vdd * SUPPLIES[s] / cycles for s in SUPPLIES}
+    probed = {name: sum(vals[f"probe{i}_{j}"] for j in range(len(x))) * vdd / cycles
+              for i, (name, x) in enumerate((probes or {}).items())}
+    return dict(mismatches=bad, compared=n, swing=swing, vdd=vdd, shift_supplies=delivered,
+                shift_energy=sum(delivered.values()), vgnd_sleep=vals["sleep_vgnd"], probes=probed)

@@ -19,15 +19,12 @@ from pathlib import Path
 
 from ..cells.generate import build
 from ..checks.tools import require
-from .chain import CONE_FANOUT, PROOF
-from .flop import OURS, bisect_timing, netlist, power
+from .chain import CONE_FANOUT, CONE_LEVELS, PROOF
+from .flop import OURS, bisect_timing, netlist, power, shift
 from .spice import fresh_pool
 
 KIT = ("sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__dfxtp_1")
 OUT = Path("build/compare")
-
-
-CONE_LEVELS = 2      # the shift-energy bench's logic cone on every Q: 4 + 16 inv_1 (chain.cone)
 
 
 def kit_chain(job):
@@ -73,6 +70,8 @@ def main(argv=None):
         for (k, c), r in ex.map(power, jobs):
             res[f"{k}|{c}"].update(r)
             print(f"compare power {k} {c}: {r}", flush=True)
+        for (k, c), r in ex.map(shift, jobs):
+            res[f"{k}|{c}"].update(r)
     with fresh_pool(a.j) as pool:       # one libngspice session a process
         for (k, c), r in pool.imap_unordered(bisect_timing, jobs):
             res[f"{k}|{c}"].update(r)
@@ -94,6 +93,10 @@ def report():
         v = [res[f"{cell}|{c}"].get(key) for c in PROOF]
         return "fail" if any(x is None for x in v) else f"{pick(v) * scale:.0f}"
 
+    def against(a, b):
+        """a beside b: a saving where a is lower, a cost where it is higher."""
+        return f"saves {(1 - a / b) * 100:.1f} %" if a <= b else f"costs {(a / b - 1) * 100:.1f} % more"
+
     def dq(cell, e):
         v = [(res[f"{cell}|{c}"].get(f"setup_{e}"), res[f"{cell}|{c}"].get(f"tcq_{e}")) for c in PROOF]
         return "fail" if any(None in x for x in v) else f"{max(a + b for a, b in v) * ps:.0f}"
@@ -103,8 +106,10 @@ def report():
          "60 ps ramps, 4 fF on Q; setup/hold by bisection with a 10 % clk-to-Q push-out; energy per cycle at",
          "500 MHz with D toggling; leakage at the worst point (125 C) holding Q = 0 / 1; sleep: clock high, SAVE",
          "pulse, switched domain collapsed (VGND at VPWR), current into the true ground by operating point.", "",
-         "| cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | leak Q0/Q1 nW | sleep nW |",
-         "|---|---|---|---|---|---|---|---|---|"]
+         "Scan shift: 250 MHz, SE = 1, SI toggling every cycle, Q loading a logic cone (inv_1, fan-out 4, two",
+         "levels, 2 fF a net) besides its 4 fF, 4 fF on SQ; every energy from every supply.", "",
+         "| cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | shift fJ/cycle | leak Q0/Q1 nW | sleep nW |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
     from ..report import hd_sizes
     hd = hd_sizes()
     for cell in cells:
@@ -114,23 +119,26 @@ def report():
         L.append(f"| {cell if cell in KIT else 'zipret7t__' + cell} | {area:.2f} | {worst(cell, 'tcq_r', ps)}/{worst(cell, 'tcq_f', ps)} | "
                  f"{worst(cell, 'setup_r', ps)}/{worst(cell, 'setup_f', ps)} | {worst(cell, 'hold_r', ps)}/{worst(cell, 'hold_f', ps)} | "
                  f"{dq(cell, 'r')}/{dq(cell, 'f')} | {worst(cell, 'energy', fj)} | "
+                 f"{'-' if cell == KIT[1] else worst(cell, 'shift_energy', fj)} | "
                  f"{float(worst(cell, 'leak_q0', nw * 1000)) / 1000:.3f}/{float(worst(cell, 'leak_q1', nw * 1000)) / 1000:.3f} | {sleep} |")
     L += ["", "## Four-flop scan chain, energy per shift cycle (Q loaded by inv_1, D = !Q)", "",
-          "| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF saving vs sdrff_1 | max Q swing in shift, bpsdrff_1 / sdrff_1 mV |",
-          "|---|---|---|---|---|---|"]
+          "The chain's energy from every supply (VPWR, VPB, VNB, KAGND); the gated block's stand-in (20 kohm",
+          "from VGND) on a source of its own, never counted. Per shift cycle of the four-flop chain.", "",
+          "| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 | max Q swing in shift, bpsdrff_1 / sdrff_1 mV |",
+          "|---|---|---|---|---|---|---|"]
     for c in PROOF:
         b, s = proofs[f"chain|bpsdrff_1|{c}"], proofs[f"chain|sdrff_1|{c}"]
         k = res[f"{KIT[0]}|{c}"]["chain_shift_energy"]
         L.append(f"| {c} | {b['shift_energy'] * fj:.1f} | {s['shift_energy'] * fj:.1f} | {k * fj:.1f} | "
-                 f"{(1 - b['shift_energy'] / s['shift_energy']) * 100:.1f} % | "
+                 f"{against(b['shift_energy'], s['shift_energy'])} | {against(b['shift_energy'], k)} | "
                  f"{max(b['swing'].values()) * 1e3:.0f} / {max(s['swing'].values()) * 1e3:.0f} |")
     L += ["", f"## The same chain with a logic cone on every Q (inv_1, fan-out {CONE_FANOUT}, {CONE_LEVELS} levels: "
           f"{sum(CONE_FANOUT ** (i + 1) for i in range(CONE_LEVELS))} inverters a Q, 2 fF a net), energy per shift cycle", "",
-          "| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF saving vs sdrff_1 | vs sdfxtp_1 |",
+          "| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 |",
           "|---|---|---|---|---|---|"]
     for c in PROOF:
         b, s, k = (res[f"{x}|{c}"]["cone_shift_energy"] for x in (OURS[0], OURS[1], KIT[0]))
-        L.append(f"| {c} | {b * fj:.1f} | {s * fj:.1f} | {k * fj:.1f} | {(1 - b / s) * 100:.1f} % | {(1 - b / k) * 100:.1f} % |")
+        L.append(f"| {c} | {b * fj:.1f} | {s * fj:.1f} | {k * fj:.1f} | {against(b, s)} | {against(b, k)} |")
     L += ["", "## Each point", "",
           "| cell | point | clk-Q r/f | setup r/f | hold r/f | energy fJ | leak Q0/Q1 nW |", "|---|---|---|---|---|---|---|"]
     for cell in cells:

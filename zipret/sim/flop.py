@@ -19,12 +19,14 @@ footer on.
   (a clean-clone rerun found 22366 nW where the committed figure was 26.4 nW). Leakage needs .nodeset
   (sim.leak) and stays in decks.
 """
+import os
 import re
 from pathlib import Path
 
 from ..cells.generate import build, write_gds
 from ..checks.extract import extract
 from .bench import subckt_ports
+from .chain import CONE_LEVELS, LOAD as LOAD_CELL, cone
 from .corners import corner
 from .delay import extract_kit_cell
 from .leak import settled_op
@@ -52,13 +54,15 @@ def netlist(cell) -> tuple[Path, str]:
         return Path(cell[0]), cell[1]
     d = (OUT / "cells").resolve()
     d.mkdir(parents=True, exist_ok=True)
-    if cell in OURS:
+    if cell in OURS or cell == LOAD_CELL:
         v = build(cell)
-        g = d / f"{v.name}.gds"
-        if not (d / f"{v.name}.spice").exists():
-            write_gds(v, g)
-            extract(g, v.name, d / f"{v.name}.spice", "rc")
-        return d / f"{v.name}.spice", v.name
+        out = d / f"{v.name}.spice"
+        if not out.exists():        # parallel workers may all ask: each extracts apart, one file lands
+            tmp = d / f".{v.name}.{os.getpid()}"
+            tmp.mkdir(exist_ok=True)
+            write_gds(v, tmp / f"{v.name}.gds")
+            os.replace(extract(tmp / f"{v.name}.gds", v.name, tmp / f"{v.name}.spice", "rc"), out)
+        return out, v.name
     out = d / f"{cell}.spice"
     if not out.exists():
         extract_kit_cell(cell, out)
@@ -70,13 +74,16 @@ def _pwl(points, vdd, dc=False):
     return f"{points[-1][1] * vdd}" if dc else ramp_pwl(points, RAMP, vdd)
 
 
-def _deck(cell, c, clk, ds, tstop, meas, sleep=False, dc=False):
+def _deck(cell, c, clk, ds, tstop, meas, sleep=False, dc=False, drive=None, extra=()):
     """One deck, one DUT per entry of ds (its D waveform), nodes D<k>/Q<k>; a shared clock.
-    dc: every source at its final value and `meas` is the whole analysis (the leakage op)."""
+    dc: every source at its final value and `meas` is the whole analysis (the leakage op).
+    drive: {pin: [(t, 0/1)]} for inputs otherwise held low (HOLD_LOW); extra: more lines (a load
+    and the .include of its cells)."""
     net, sub = netlist(cell)
     proc, vdd, temp = corner(c)
     ports = subckt_ports(net, sub)
-    L = [f"* {sub} at {c}", lib(proc), f".include {net}",
+    drive = {p: w for p, w in (drive or {}).items() if p in ports}
+    L = [f"* {sub} at {c}", lib(proc), f".include {net}", *extra,
          f".temp {temp}", ".option gmin=1e-15", f"VPWR VPWR 0 {vdd}", f"VPB VPB 0 {vdd}", "VNB VNB 0 0",
          "VKAGND KAGND 0 0", f"VCLK CLK 0 {_pwl(clk, vdd, dc)}"]
     if sleep:        # SAVE pulse with the clock high, then the switched domain collapses to VPWR
@@ -84,7 +91,8 @@ def _deck(cell, c, clk, ds, tstop, meas, sleep=False, dc=False):
         L.append(f"VSAVE SAVE 0 {_pwl([(0, 0), (2e-9, 1), (4e-9, 0)], vdd, dc)}")
     else:
         L.append("VVGND VGND 0 0")
-    L += [f"V{p} {p} 0 0" for p in ports if p in HOLD_LOW and not (sleep and p == "SAVE")]
+    L += [f"V{p} {p} 0 {_pwl(drive[p], vdd, dc)}" for p in drive]
+    L += [f"V{p} {p} 0 0" for p in ports if p in HOLD_LOW and p not in drive and not (sleep and p == "SAVE")]
     for k, d in enumerate(ds):
         m = {p: p for p in ports}
         m.update(D=f"D{k}", Q=f"Q{k}")
@@ -180,8 +188,8 @@ def bisect_timing(job, step=5e-12):
     return job, out
 
 
-def power(job):
-    """Energy per cycle at 500 MHz (D toggling each cycle) and leakage per state."""
+def energy(job):
+    """Energy per cycle at 500 MHz (D toggling each cycle): VPWR and VPB charge x VDD."""
     cell, c = job
     proc, vdd, _ = corner(c)
     per = 2e-9
@@ -192,7 +200,14 @@ def power(job):
     meas = [f"meas tran q integ i(VPWR) from={a:.4e} to={b:.4e}", f"meas tran qb integ i(VPB) from={a:.4e} to={b:.4e}"]
     text, _ = _deck(cell, c, clk, [d], 8 * per, meas)
     r = _run("energy", cell, c, text)
-    out = {"energy": -(r["q"] + r["qb"]) * vdd / 4}
+    return job, {"energy": -(r["q"] + r["qb"]) * vdd / 4}
+
+
+def power(job):
+    """Energy per cycle at 500 MHz (energy()) and leakage per state."""
+    cell, c = job
+    proc, vdd, _ = corner(c)
+    _, out = energy(job)
     work = workdir(cell, c)
     probe = {"ip": "i(VPWR)", "ib": "i(VPB)", "q": "v(Q0)"}
     for q in (0, 1):     # clock low after capturing q: the leakage op
@@ -215,6 +230,39 @@ def power(job):
                 _state(r["sq"], q, vdd, work / f"sleep{q}")
             out[f"sleep_q{q}"] = -(r["ip"] + r["ib"] + r["ig"]) * vdd
     return job, out
+
+
+SHIFT_PERIOD = 4e-9       # the scan chain's clock (tests/cases/chain.stim)
+SCAN_LOAD = 4e-15         # on SQ: the next flop's SI
+CONE_WIRE = 2e-15         # on every net of the logic cone (chain.cone)
+SCAN = {"SE": "SI", "SCE": "SCD"}      # scan enable -> scan data, ours and the kit's
+
+
+def shift(job):
+    """Energy per cycle in scan shift (J): scan enable high, scan data toggling every cycle at
+    SHIFT_PERIOD, D low, Q loaded by the logic cone (cone_lines: 4 + 16 inv_1, 2 fF a net) besides
+    its 4 fF (chain.cone: inv_1, fan-out CONE_FANOUT, CONE_LEVELS deep), SQ by SCAN_LOAD; VPWR and VPB charge x VDD over cycles 3-7 of 8, the cone's included
+    (what a shifting flop costs with logic on its Q). None for a flop without scan."""
+    cell, c = job
+    _, vdd, _ = corner(c)
+    net, sub = netlist(cell)
+    ports = subckt_ports(net, sub)
+    scan = [(se, si) for se, si in SCAN.items() if se in ports and si in ports]
+    if not scan:
+        return job, {"shift_energy": None}
+    (se, si), = scan
+    per, n = SHIFT_PERIOD, 8
+    clk = [(0, 0)] + [p for k in range(n) for p in ((k * per + per / 2, 1), ((k + 1) * per, 0))]
+    data = [(0, 0)] + [(k * per + per / 8, (k + 1) % 2) for k in range(n)]
+    inv_net, inv = netlist(LOAD_CELL)
+    # node names fold case: the cone's root q0 is the DUT's Q0
+    extra = ([f".include {inv_net}"] + cone(0, CONE_LEVELS, inv, subckt_ports(inv_net, inv), CONE_WIRE)
+             + ([f"CSQ SQ 0 {SCAN_LOAD}"] if "SQ" in ports else []))
+    a, b = 3 * per, 7 * per
+    meas = [f"meas tran q integ i(VPWR) from={a:.4e} to={b:.4e}", f"meas tran qb integ i(VPB) from={a:.4e} to={b:.4e}"]
+    text, _ = _deck(cell, c, clk, [[(0, 0)]], n * per, meas, drive={se: [(0, 1)], si: data}, extra=extra)
+    r = _run("shift", cell, c, text)
+    return job, {"shift_energy": -(r["q"] + r["qb"]) * vdd / 4}
 
 
 def _state(v, q, vdd, where):

@@ -88,7 +88,8 @@ def layout(job):
 
 
 def measure(job):
-    """(key, sizing, corner) -> one corner's clk-to-Q, setup, hold, energy, leakage, sleep. Run it
+    """(key, sizing, corner) -> one corner's clk-to-Q, setup, hold, energy, scan-shift energy
+    (flop.shift: a logic cone on Q), leakage, sleep. Run it
     in a process of its own (sim.spice.fresh_pool: the timing is a libngspice session)."""
     key, sizing, c = job
     d = folder(key, sizing)
@@ -102,7 +103,8 @@ def measure(job):
     cell = flop.Netlist((net, cell_name(key), str(d)))
     _, r = flop.bisect_timing((cell, c))
     _, p = flop.power((cell, c))
-    r.update(p, digest=_sim_digest(), seconds=round(time.time() - t, 1), cpu=round(cpu_seconds() - cpu, 1))
+    _, sh = flop.shift((cell, c))
+    r.update(p, **sh, digest=_sim_digest(), seconds=round(time.time() - t, 1), cpu=round(cpu_seconds() - cpu, 1))
     memo.write_text(json.dumps(r))
     return job, r
 
@@ -119,5 +121,6 @@ def summary(lay: dict, per: dict[str, dict]) -> dict:
             "dq": max(dq) if full else None,
             "hold": max(worst("hold_r"), worst("hold_f")) if worst("hold_r") is not None and worst("hold_f") is not None else None,
             "energy": worst("energy"),
+            "shift": worst("shift_energy"),
             "leak": max(worst("leak_q0"), worst("leak_q1")),
             "sleep": max(worst("sleep_q0"), worst("sleep_q1"))}

@@ -9,7 +9,8 @@ best clean point under a weighted sum of min-max-normalised objectives, the chil
 towards a random front member and takes a Gaussian step, and is snapped to the sizing grid. The
 same seed and the same measurements give the same candidates, so a run is reproducible.
 Objectives (all minimised, worst over tt at -40/27/125 C): D-to-Q (setup + clk-to-Q, rise and
-fall), energy per cycle, leakage holding Q, area. Hold and sleep leakage are reported.
+fall), energy per cycle, scan-shift energy per cycle with a logic cone on Q (sim/flop.shift), leakage
+holding Q, area. Hold and sleep leakage are reported.
 """
 import argparse
 import csv
@@ -27,10 +28,10 @@ from scipy.stats import qmc
 from ..sim.spice import fresh_pool
 from . import evaluate, space
 
-OBJ = ("dq", "energy", "leak", "area")
-METRICS = ("area", "dq", "hold", "energy", "leak", "sleep")
+OBJ = ("dq", "energy", "shift", "leak", "area")
+METRICS = ("area", "dq", "hold", "energy", "shift", "leak", "sleep")
 UNIT = {"area": (1, "um2"), "dq": (1e12, "ps"), "hold": (1e12, "ps"), "energy": (1e15, "fJ"),
-        "leak": (1e9, "nW"), "sleep": (1e9, "nW")}
+        "shift": (1e15, "fJ"), "leak": (1e9, "nW"), "sleep": (1e9, "nW")}
 KIT = ("sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__dfxtp_1")
 CSV = Path("reports/pareto.csv")
 
@@ -120,11 +121,12 @@ def kit_points(jobs):
         tim = dict(pool.map(flop.bisect_timing, js))
     with ProcessPoolExecutor(jobs) as ex:
         pw = dict(ex.map(flop.power, js))
+        sh = dict(ex.map(flop.shift, js))
     from ..report import hd_sizes
     hd = hd_sizes()
     out = {}
     for k in KIT:
-        per = {c: dict(tim[(k, c)], **pw[(k, c)]) for c in evaluate.CORNERS}
+        per = {c: dict(tim[(k, c)], **pw[(k, c)], **sh[(k, c)]) for c in evaluate.CORNERS}
         for c in per:
             per[c].setdefault("sleep_q0", 0.0)
             per[c].setdefault("sleep_q1", 0.0)
@@ -171,7 +173,9 @@ def report(key, rows, kit, jobs, seed, budget, batch):
          "regenerate the layout, Magic (full) and KLayout DRC between taps, netgen LVS against the schematic "
          "with the candidate's widths, Magic extraction with C, ngspice at tt -40/27/125 C "
          "(clk-to-Q, setup/hold by bisection to 3 ps with a 10 % push-out, energy per cycle at 500 MHz "
-         "with D toggling and 4 fF on Q, leakage by operating point holding Q = 0/1 and in sleep).", "",
+         "with D toggling and 4 fF on Q, scan-shift energy per cycle at 250 MHz with SI toggling and a logic "
+         "cone on Q (inv_1 fan-out 4, two levels, 2 fF a net), leakage by operating point holding Q = 0/1 "
+         "and in sleep).", "",
          f"- evaluated: {len(rows)}; clean and measured: {len(clean)}; rejected: "
          + (", ".join(f"{r['index']} ({r['status']})" for r in rows if r["status"] != "clean") or "none"),
          f"- one evaluation (layout + checks + extraction + three temperatures), mean CPU time (user + system, "
@@ -186,17 +190,24 @@ def report(key, rows, kit, jobs, seed, budget, batch):
          f"energy x D-to-Q): #{choose(rows)['index']}", "",
          "Objectives are worst case over the three temperatures; D-to-Q = setup + clk-to-Q (worse of rise/fall). "
          "`beats` lists the objectives in which a sizing is better than the kit flop.", "",
-         "| # | " + " | ".join(dims) + " | area um2 | D-to-Q ps | hold ps | energy fJ | leak nW | sleep nW | beats sdfxtp_1 | beats dfxtp_1 |",
-         "|" + "---|" * (len(dims) + 9)]
+         "| # | " + " | ".join(dims) + " | area um2 | D-to-Q ps | hold ps | energy fJ | shift fJ | leak nW | sleep nW | beats sdfxtp_1 | beats dfxtp_1 |",
+         "|" + "---|" * (len(dims) + 10)]
     for r in front:
         L.append(f"| {r['index']} | " + " | ".join(f"{r['sizing'][k]:.2f}" for k in dims) + " | "
-                 + " | ".join(f"{r[m] * UNIT[m][0]:.{3 if m == 'leak' or m == 'sleep' else 1 if m in ('energy', 'area') else 0}f}" for m in METRICS)
+                 + " | ".join(_fmt(r[m], m) for m in METRICS)
                  + f" | {beats(r, kit[KIT[0]])} | {beats(r, kit[KIT[1]])} |")
-    L += ["", "Kit flops on the same bench and corners:", "", "| cell | area um2 | D-to-Q ps | hold ps | energy fJ | leak nW |",
-          "|---|---|---|---|---|---|"]
+    L += ["", "Kit flops on the same bench and corners (dfxtp_1 has no scan):", "",
+          "| cell | area um2 | D-to-Q ps | hold ps | energy fJ | shift fJ | leak nW |", "|---|---|---|---|---|---|---|"]
     for k, s in kit.items():
-        L.append(f"| {k} | {s['area']:.2f} | {s['dq'] * 1e12:.0f} | {s['hold'] * 1e12:.0f} | {s['energy'] * 1e15:.1f} | {s['leak'] * 1e9:.3f} |")
+        L.append(f"| {k} | " + " | ".join(_fmt(s.get(m), m) for m in METRICS if m != "sleep") + " |")
     return "\n".join(L) + "\n"
+
+
+def _fmt(v, m):
+    """A metric in its report unit: leakage to 3 decimals, energy and area to 1, times whole."""
+    if v is None:
+        return "-"
+    return f"{v * UNIT[m][0]:.{3 if m in ('leak', 'sleep') else 1 if m in ('energy', 'shift', 'area') else 0}f}"
 
 
 def plot(key, rows, kit, path):
