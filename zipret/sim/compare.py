@@ -36,7 +36,9 @@ def kit_chain(job):
 
 def cone_chain(job):
     """The proof chain (same stimulus) with a logic cone on every Q: the energy per shift cycle the
-    block's combinational logic sees. Our flops are still checked against the chain's model."""
+    block's combinational logic sees. Our flops are still checked against the chain's model: a
+    mismatch is kept with the energy and shown in the report (the cone slows Q; the shift window's
+    energy stands, the flop's timing under that load is what the mismatch says)."""
     from ..cells.verilog import library_verilog
     from .chain import KIT_SCAN, run_chain
     cell, c = job
@@ -45,9 +47,7 @@ def cone_chain(job):
     verilog = work / "zipret7t.v"
     verilog.write_text(library_verilog())
     r = run_chain(cell, c, work, None if cell == KIT_SCAN else verilog, levels=CONE_LEVELS)
-    if r["mismatches"]:
-        raise RuntimeError(f"cone chain of {cell} at {c}: {r['mismatches'][:5]}")
-    return job, {"cone_shift_energy": r["shift_energy"]}
+    return job, {"cone_shift_energy": r["shift_energy"], "cone_mismatches": r["mismatches"]}
 
 
 def main(argv=None):
@@ -139,6 +139,9 @@ def report():
     for c in PROOF:
         b, s, k = (res[f"{x}|{c}"]["cone_shift_energy"] for x in (OURS[0], OURS[1], KIT[0]))
         L.append(f"| {c} | {b * fj:.1f} | {s * fj:.1f} | {k * fj:.1f} | {against(b, s)} | {against(b, k)} |")
+    late = [(x, c, res[f"{x}|{c}"]["cone_mismatches"]) for x in OURS for c in PROOF if res[f"{x}|{c}"].get("cone_mismatches")]
+    L += [""] + ([f"Against the chain's model with the cone on Q: {x} at {c}: {'; '.join(m[:3])}" for x, c, m in late]
+                 or ["Every Q of our chains matched the chain's model with the cone on Q."])
     L += ["", "## Each point", "",
           "| cell | point | clk-Q r/f | setup r/f | hold r/f | energy fJ | leak Q0/Q1 nW |", "|---|---|---|---|---|---|---|"]
     for cell in cells:

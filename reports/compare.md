@@ -5,34 +5,42 @@ Worst case over tt and ss at -40, 27 and 125 C (1.80 / 1.60 V); every cell Magic
 500 MHz with D toggling; leakage at the worst point (125 C) holding Q = 0 / 1; sleep: clock high, SAVE
 pulse, switched domain collapsed (VGND at VPWR), current into the true ground by operating point.
 
-| cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | leak Q0/Q1 nW | sleep nW |
-|---|---|---|---|---|---|---|---|---|
-| zipret7t__bpsdrff_1 | 94.15 | 1238/936 | 449/625 | -140/-151 | 1687/1561 | 159 | 116.669/56.655 | 38.149 |
-| zipret7t__sdrff_1 | 81.02 | fail/983 | fail/897 | fail/-181 | fail/1880 | 136 | 88.033/59.382 | 0.785 |
-| sky130_fd_sc_hd__sdfxtp_1 | 26.28 | 564/597 | 259/540 | -75/-72 | 820/1137 | 89 | 0.455/0.525 | - |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 | 564/600 | 150/265 | -31/-34 | 714/864 | 87 | 0.411/0.389 | - |
+Scan shift: 250 MHz, SE = 1, SI toggling every cycle, Q loading a logic cone (inv_1, fan-out 4, two
+levels, 2 fF a net) besides its 4 fF, 4 fF on SQ; every energy from every supply.
+
+| cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | shift fJ/cycle | leak Q0/Q1 nW | sleep nW |
+|---|---|---|---|---|---|---|---|---|---|
+| zipret7t__bpsdrff_1 | 94.15 | 1238/936 | 449/625 | -140/-151 | 1687/1561 | 159 | 204 | 116.669/56.655 | 38.149 |
+| zipret7t__sdrff_1 | 81.02 | fail/983 | fail/897 | fail/-181 | fail/1880 | 136 | 316 | 88.033/59.382 | 0.785 |
+| sky130_fd_sc_hd__sdfxtp_1 | 26.28 | 564/597 | 259/540 | -75/-72 | 820/1137 | 89 | 295 | 0.455/0.525 | - |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 | 564/600 | 150/265 | -31/-34 | 714/864 | 87 | - | 0.411/0.389 | - |
 
 ## Four-flop scan chain, energy per shift cycle (Q loaded by inv_1, D = !Q)
 
-| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF saving vs sdrff_1 | max Q swing in shift, bpsdrff_1 / sdrff_1 mV |
-|---|---|---|---|---|---|
-| tt_n40C_1v80 | 637.9 | 643.9 | 904.1 | 0.9 % | 41 / 1830 |
-| tt_027C_1v80 | 636.6 | 640.9 | 904.5 | 0.7 % | 46 / 1821 |
-| tt_125C_1v80 | 634.9 | 640.9 | 907.9 | 0.9 % | 50 / 1812 |
-| ss_n40C_1v60 | 503.0 | 507.5 | 711.6 | 0.9 % | 27 / 1628 |
-| ss_027C_1v60 | 501.6 | 505.0 | 710.3 | 0.7 % | 32 / 1614 |
-| ss_125C_1v60 | 499.8 | 505.1 | 711.0 | 1.1 % | 40 / 1601 |
+The chain's energy from every supply (VPWR, VPB, VNB, KAGND); the gated block's stand-in (20 kohm
+from VGND) on a source of its own, never counted. Per shift cycle of the four-flop chain.
+
+| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 | max Q swing in shift, bpsdrff_1 / sdrff_1 mV |
+|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 628.5 | 341.1 | 274.6 | costs 84.2 % more | costs 128.8 % more | 41 / 1830 |
+| tt_027C_1v80 | 640.4 | 349.7 | 278.7 | costs 83.1 % more | costs 129.8 % more | 46 / 1820 |
+| tt_125C_1v80 | 660.7 | 363.2 | 284.9 | costs 81.9 % more | costs 131.9 % more | 50 / 1812 |
+| ss_n40C_1v60 | 499.8 | 257.5 | 215.8 | costs 94.1 % more | costs 131.5 % more | 27 / 1628 |
+| ss_027C_1v60 | 508.3 | 262.4 | 215.7 | costs 93.7 % more | costs 135.6 % more | 32 / 1614 |
+| ss_125C_1v60 | 520.9 | 276.0 | 217.8 | costs 88.7 % more | costs 139.1 % more | 40 / 1601 |
 
 ## The same chain with a logic cone on every Q (inv_1, fan-out 4, 2 levels: 20 inverters a Q, 2 fF a net), energy per shift cycle
 
-| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF saving vs sdrff_1 | vs sdfxtp_1 |
+| point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 |
 |---|---|---|---|---|---|
-| tt_n40C_1v80 | 637.8 | 942.5 | 1258.2 | 32.3 % | 49.3 % |
-| tt_027C_1v80 | 636.6 | 954.5 | 1254.0 | 33.3 % | 49.2 % |
-| tt_125C_1v80 | 640.3 | 998.6 | 1263.1 | 35.9 % | 49.3 % |
-| ss_n40C_1v60 | 503.4 | 730.6 | 956.4 | 31.1 % | 47.4 % |
-| ss_027C_1v60 | 501.9 | 727.0 | 953.5 | 31.0 % | 47.4 % |
-| ss_125C_1v60 | 500.8 | 736.1 | 978.6 | 32.0 % | 48.8 % |
+| tt_n40C_1v80 | 629.1 | 675.1 | 626.4 | saves 6.8 % | costs 0.4 % more |
+| tt_027C_1v80 | 640.8 | 701.9 | 627.8 | saves 8.7 % | costs 2.1 % more |
+| tt_125C_1v80 | 666.6 | 749.4 | 644.8 | saves 11.1 % | costs 3.4 % more |
+| ss_n40C_1v60 | 500.1 | 499.7 | 464.5 | costs 0.1 % more | costs 7.7 % more |
+| ss_027C_1v60 | 508.5 | 505.1 | 462.3 | costs 0.7 % more | costs 10.0 % more |
+| ss_125C_1v60 | 521.8 | 527.7 | 493.0 | saves 1.1 % | costs 5.8 % more |
+
+Against the chain's model with the cone on Q: bpsdrff_1 at ss_n40C_1v60: step 9: q3 = 0.819 V, model 1
 
 ## Each point
 

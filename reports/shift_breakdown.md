@@ -43,7 +43,7 @@ bpsdrff_1 / sdrff_1 in this chain: 1.83x (160.1 against 87.5 fJ a flop a cycle).
 - C1/C2 generation in the cell (c1, c1i, c2, c2i): 47.4 fJ. Shared by N flops (the 2- and
   4-bit cells of the release plan, or the stand-alone c12gen_1 for a whole bank), each flop keeps
   its own C1/C2 loads (T3, T6, the keepers' enables) and the wire to them, so the saving a flop
-  is at most 23.7 fJ for N = 2, 35.6 fJ for N = 4 and 47.4 fJ for a shared c12gen_1 (N large): the upper bounds, c12 x (1 - 1/N).
+  is at most 23.7 fJ for N = 2, 35.6 fJ for N = 4 and 47.4 fJ for a shared c12gen_1 (N large): upper bounds, this class x (1 - 1/N).
 - Clock buffers (ick1, ick2): 69.5 fJ. Of the gate width on nclk/bclk (T1 0.84, T2 1.04, Tfb 0.84, c2 1.17, kf 0.84 um), the function
   latch's keeper kf (0.84 um) does nothing in shift (T3 is off, C1 = 1 holds it enabled):
   gating its clock would save about 12.4 fJ (its share of the buffers' gate load; the wire and the buffers' own drains stay).
@@ -51,8 +51,11 @@ bpsdrff_1 / sdrff_1 in this chain: 1.83x (160.1 against 87.5 fJ a flop a cycle).
 ## The shift path's devices (bpsdrff_1)
 
 A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability, sec. III-A, keeps
-the test-mode path to minimum-size HVT devices. bpsdrff_1's shift path (SI -> mux -> master latch
--> T2 -> T6 -> shadow latch -> SQ, with their keepers) has 26 devices: 5 HVT (T6_p, is_p, ks_pa, ks_pe, isq_p), 21 regular-VT; 4 wider than 0.42 um (im_n 0.52, im_p 0.79, T2_n 0.52, T2_p 0.52). The regular-VT ones are the master
-latch and T2, which the functional path shares: only T6 and the shadow latch are the test path's
-own, and those are minimum-size HVT.
+the test-mode path to minimum-size HVT devices (the kit's HVT device is a pfet, pfet_01v8_hvt).
+bpsdrff_1's shift path (SI -> mux -> master latch -> T2 -> T6 -> shadow latch -> SQ, with their
+keepers) has 26 devices, 13 of them pfets: 5 HVT (T6_p, is_p, ks_pa, ks_pe, isq_p) and 8 regular-VT (mxs_p, iin_p, T1_p, im_p, ifb_p, Tfb_p, T4_p, T2_p);
+4 devices are wider than 0.42 um (im_n 0.52, im_p 0.79, T2_n 0.52, T2_p 0.52). The regular-VT
+and wider ones are the scan mux, the master latch and T2, which the functional path shares (D -> Q
+runs through them); only T6 and the shadow latch are the test path's own, and their pfets are
+minimum-size HVT.
 
