@@ -58,12 +58,34 @@ list holds a row.
   D/SI-swapped schematic placed, routed and extracted by the copy's own generator (chain at all six
   points: 64-115 mismatches; the per-cell bench at tt/ss 27 C: 41), and the shadow latch on VGND
   (chain at 125 C: SQ lost from the sleep step on). Kit comparison:
-  `make flops-compare` writes `reports/compare.md` (not in `make test`: about 75 CPU minutes), with
-  the chain's shift energy both with inv_1 on Q and with a logic cone on every Q (fan-out-4 tree of
-  inv_1, two levels, 20 inverters, 2 fF a net): BPS-DRFF saves 0.7-1.1 % of sdrff_1's shift energy
-  with inv_1 and 31-36 % with the cone (47-49 % against sdfxtp_1);
-  *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability* reports 68.5 % at
-  block level (sec. III-B, Fig. 9).
+  `make flops-compare` writes `reports/compare.md` and `reports/shift_breakdown.md` (not in `make
+  test`). Shift energy is taken from every supply the chain's cells draw on (VPWR, VPB, VNB, KAGND:
+  the extracted flops join VPWR to VPB through their in-cell taps) over whole clock periods, with
+  the gated block's 20 kohm stand-in on a source of its own that is never counted (before, the
+  chain integrated VPWR alone: the stand-in's 648 fJ a cycle and the inverters, not the flops).
+  Measured (four-flop chain, energy per shift cycle of the chain): with inv_1 on Q, bpsdrff_1
+  628-661 fJ at tt and 500-521 fJ at ss against sdrff_1's 341-363 / 258-276 fJ, so **BPS-DRFF costs
+  82-94 % more** (129-139 % more than sdfxtp_1's 216-285 fJ); with a logic cone on every Q
+  (inv_1, fan-out 4, two levels, 20 inverters, 2 fF a net) it saves 6.8-11.1 % against sdrff_1 at
+  tt, -0.7 to +1.1 % at ss, and costs 0.4-10 % more than sdfxtp_1. One flop shifting with SI
+  toggling every cycle and the cone on Q (`sim/flop.shift`, worst of the six points): bpsdrff_1
+  204 fJ, sdrff_1 316, sdfxtp_1 295 (BPS-DRFF saves 35 % and 31 %). *A Bypassable Scan Flip-Flop
+  for Low Power Testing With Data Retention Capability* reports 68.5 % at block level (sec. III-B,
+  Fig. 9): here it shows only where Q's logic is large and busy. Where it goes
+  (`sim/breakdown.py`: the extracted flop's devices matched to the schematic's, each stage's pfets
+  on a supply of their own, tt 27 C): bpsdrff_1 160 fJ a flop a cycle, clock buffers 70 (43 %),
+  C1/C2 generation 47 (30 %, c2 alone 39: C2 follows the clock in shift), master latch and mux
+  output 28, shadow latch 15; sdrff_1 87.5 fJ, its clock buffers 40. A C1/C2 generator shared by
+  N flops saves at most 24 fJ a flop (N = 2), 36 (N = 4), 47 (a bank's c12gen_1); gating the idle
+  function latch keeper's clock about 12 fJ. The shift path's pfets: 5 HVT (T6 and the shadow
+  latch, minimum size) and 8 regular-VT (the mux, master latch and T2, shared with D -> Q).
+  Every energy figure is checked against `tests/indep_energy.py`, a bench of its own (own
+  stimulus reader, deck and v x i measurement, the kit's library read whole, 20 ps steps) within
+  targets.toml's energy-independent 5 %: the chain 640.4 / 646.3 fJ (bpsdrff_1), 349.7 / 349.1
+  (sdrff_1); the flop bench's energy and shift energy within 0.3 % (ours) and 3.1 % (sdfxtp_1's
+  shift); `tests/faults/one_supply.patch` (VPWR alone: -0.1 fJ) is caught. With the cone, the last
+  bpsdrff_1 of the chain at ss -40 C shows Q 1.9 ns after SE falls (the step is 2 ns: 0.82 V at its
+  end); the report lists it (SE -> C1 runs through the HVT NOR of the C1/C2 generator).
   Leakage is now read from an operating point (`zipret/sim/leak.py`): a transient sets the state,
   every node voltage at its end seeds a `.nodeset`, and `op` gives the supply currents; the old
   transient averages were integrator noise (pA to nA, larger than a small cell's leakage).
@@ -72,8 +94,11 @@ list holds a row.
   each, bounded by the template: one finger, n <= 0.52, p <= 0.79, hvt p <= 0.65 um, on a 0.01 um
   grid; anything else is refused by name). Each candidate is regenerated, checked (Magic and KLayout
   DRC between taps, netgen LVS against the schematic with its widths), extracted with C and measured
-  at tt -40/27/125 C (D-to-Q by setup bisection + clk-to-Q, hold, energy, leakage, sleep leakage);
-  a dirty or unroutable candidate is rejected, never scored. Search: the recipe + scrambled Sobol
+  at tt -40/27/125 C (D-to-Q by setup bisection + clk-to-Q, hold, energy, scan-shift energy with
+  the logic cone on Q, leakage, sleep leakage; objectives D-to-Q, energy, shift energy, leakage,
+  area); a dirty or unroutable candidate is rejected, never scored. The front regenerated with the
+  shift energy: 12 of 24 sizings, D-to-Q 856-1052 ps, energy 157.2-166.4 fJ, shift energy
+  202.6-216.4 fJ (sdfxtp_1 on the same bench: 294.8), leakage 68-117 nW; mean evaluation 89 CPU-s. Search: the recipe + scrambled Sobol
   points, then seeded evolutionary front updates (Dirichlet weights pick a parent, move towards a
   front member, Gaussian step). Results are cached by sizing. Output: `reports/pareto.{md,csv,png}`.
   Cost of one evaluation (CPU, tools included): ngspice 27 s for the three temperatures (mean of the
