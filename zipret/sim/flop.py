@@ -240,9 +240,10 @@ SCAN = {"SE": "SI", "SCE": "SCD"}      # scan enable -> scan data, ours and the 
 
 def shift(job):
     """Energy per cycle in scan shift (J): scan enable high, scan data toggling every cycle at
-    SHIFT_PERIOD, D low, Q loaded by the logic cone (cone_lines: 4 + 16 inv_1, 2 fF a net) besides
-    its 4 fF (chain.cone: inv_1, fan-out CONE_FANOUT, CONE_LEVELS deep), SQ by SCAN_LOAD; VPWR and VPB charge x VDD over cycles 3-7 of 8, the cone's included
-    (what a shifting flop costs with logic on its Q). None for a flop without scan."""
+    SHIFT_PERIOD, D low, Q loaded by a logic cone besides its 4 fF (chain.cone: inv_1, fan-out 4,
+    CONE_LEVELS deep, CONE_WIRE a net: 4 + 16 inverters), SQ by SCAN_LOAD; VPWR and VPB charge x VDD
+    over cycles 3-7 of 8, the cone's included (what a shifting flop costs with logic on its Q).
+    None for a flop without scan."""
     cell, c = job
     _, vdd, _ = corner(c)
     net, sub = netlist(cell)
