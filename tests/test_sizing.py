@@ -33,11 +33,13 @@ def test_bounds_come_from_the_template():
 
 
 def test_front_is_nondominated():
-    rows = [dict(status="clean", dq=1, energy=2, leak=1, area=1, index=0),
-            dict(status="clean", dq=2, energy=1, leak=1, area=1, index=1),
-            dict(status="clean", dq=2, energy=2, leak=1, area=1, index=2),
-            dict(status="drc", index=3)]
-    assert [r["index"] for r in loop.nondominated(rows)] == [0, 1]
+    rows = [dict(status="clean", dq=1, energy=2, shift=2, leak=1, area=1, index=0),
+            dict(status="clean", dq=2, energy=1, shift=2, leak=1, area=1, index=1),
+            dict(status="clean", dq=2, energy=2, shift=2, leak=1, area=1, index=2),
+            dict(status="drc", index=3),
+            dict(status="clean", dq=2, energy=2, shift=1, leak=1, area=1, index=4),   # the shift energy alone
+            dict(status="clean", dq=1, energy=1, leak=1, area=1, index=5)]            # not measured: never on it
+    assert [r["index"] for r in loop.nondominated(rows)] == [0, 1, 4]
 
 
 def test_committed_front_is_reported():

@@ -20,7 +20,7 @@ files only. No release while a row stands.
 | rowcell-delay | row and logic cells: delay against the hd cell of the same function and drive at the same load (worst) | <= 10 % | - | not measured in this run: compare is not in make test |
 | liberty-entries | every Liberty entry type within 10 % of an independent simulation, edges and senses right (today: one cell_rise arc a cell) | <= 10 % | - | not measured in this run: liberty-entries is not in make test |
 | block | block of every cell places, routes DRC/LVS clean (make block, make block-accept) | in make test | - | not in make test |
-| flops-compare | reports/compare.md (the flops beside the kit's) regenerated in CI (make flops-compare) | in make test | - | not in make test |
+| flops-compare | reports/compare.md (the flops beside the kit's) and reports/shift_breakdown.md (where the shift energy goes) regenerated in CI (make flops-compare) | in make test | - | not in make test |
 | compare | reports/rowcells_delay.md (row-cell delay against the kit) regenerated in CI (make compare) | in make test | - | not in make test |
 | report | reports/rowcells.md (sign-off table) regenerated in CI (make report) | in make test | - | not in make test |
 | liberty-entries | an independent bench for every Liberty entry type (transitions, constraints, power, capacitance, leakage) and for every arc's edge and timing sense | in make test | - | not in make test |
