@@ -22,7 +22,7 @@ from pathlib import Path
 from ..cells.recipes import RECIPES, cell_name
 from ..sim.bench import subckt_ports
 from ..sim.corners import corner
-from ..sim.flop import captured, pushout
+from ..sim.flop import bracket, captured, pushout, settle
 from ..sim.leak import settled_op
 from ..sim.levels import holds
 from ..sim.seq import ramp_pwl as pwl
@@ -170,18 +170,20 @@ def constraints(b: Bench, step=3e-12):
     """Setup and hold of every FLOP constraint by bisection, one case at a time on the session's
     instance: the smallest time the pin may change before (setup) / after (hold) the 50 % point of
     the clock edge with the output still reaching its value no later than 10 % beyond its delay
-    with ample time (the push-out criterion of the comparison bench)."""
+    with a settled setup and hold (sim.flop.settle: doubled until the delay moves < 1 %), the
+    bisection's failing end grown until it fails (sim.flop.bracket): the push-out criterion of the
+    comparison bench. A case that never captures is an error naming the cell, corner and pin."""
     spec = A.FLOP[b.key]["constraints"]
     vdd, s = b.vdd, A.CONSTRAINT_SLEW
     full = s / 0.6
-    T0, T1 = 1e-9, 8e-9
-    edge = T1 + full / 2
-    ample = 2.0e-9
-    clk = ([(0, 0), (T0, 1), (T0 + 3e-9, 0), (T1, 1), (T1 + 3e-9, 0)], s)
+    T0 = 1e-9
 
     def run(ci, setup, hold):
         pin, v, side, init, y, want = spec[ci]
-        drive = {"CLK": clk}
+        # the measured edge at 8 ns, later when the setup asks for it (the pin settles at 3 ns)
+        t1 = max(8e-9, 3e-9 + 2e-9 + full + setup)
+        edge = t1 + full / 2
+        drive = {"CLK": ([(0, 0), (T0, 1), (T0 + 3e-9, 0), (t1, 1), (t1 + 3e-9, 0)], s)}
         for p in set(side) | {pin} | set(init):
             before = (1 - v) if p == pin else side[p]
             wave = [(0, init.get(p, before)), (3e-9, before)]
@@ -189,17 +191,20 @@ def constraints(b: Bench, step=3e-12):
                 wave += [(edge - setup - full / 2, v), (edge + hold - full / 2, 1 - v)]
             drive[p] = (wave, s)
         b.set(drive, 4e-15)
-        got = b.tran(T1 + 3e-9, [f"t when v(o_{y})={vdd / 2} {'rise' if want else 'fall'}=1 td={T1 - 0.5e-9:.4e}",
-                                 f"e find v(o_{y}) at={T1 + 2.9e-9:.4e}"])
+        got = b.tran(t1 + 3e-9, [f"t when v(o_{y})={vdd / 2} {'rise' if want else 'fall'}=1 td={t1 - 0.5e-9:.4e}",
+                                 f"e find v(o_{y}) at={t1 + 2.9e-9:.4e}"])
         return captured(got, want, vdd, edge)
 
     out = []
     for ci in range(len(spec)):
-        nominal = run(ci, ample, ample)
-        if nominal is None:
-            raise RuntimeError(f"{b.s.log}: constraint case {spec[ci][:2]} does not capture with ample time")
-        found = {"setup": pushout(lambda x: run(ci, x, ample), -1.0e-9, 2.0e-9, step, 1.1 * nominal),
-                 "hold": pushout(lambda x: run(ci, ample, x), -1.0e-9, 2.0e-9, step, 1.1 * nominal)}
+        what = f"{b.s.log}: {b.key} at {b.proc}/{b.vdd}V/{b.temp}C, {spec[ci][0]} = {spec[ci][1]}"
+        nominal, su, ho = settle(lambda x, y: run(ci, x, y), what, start=(2.0e-9, 2.0e-9))
+        # the pin's pulse keeps the settled length beside the edge being searched (as sim.flop does)
+        runs = {"setup": lambda x: run(ci, x, ho + max(0.0, -x)), "hold": lambda x: run(ci, su + max(0.0, -x), x)}
+        found = {}
+        for kind, fn in runs.items():
+            lo, hi = bracket(fn, su if kind == "setup" else ho, 1.1 * nominal, f"{what}, {kind}", lo=-1.0e-9)
+            found[kind] = pushout(fn, lo, hi, step, 1.1 * nominal)
         out.append({"pin": spec[ci][0], "v": spec[ci][1], "setup": found["setup"], "hold": found["hold"],
                     "related_output": spec[ci][4]})
     return out

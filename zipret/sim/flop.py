@@ -117,9 +117,51 @@ EDGE = T1 + FULL / 2        # 50 % of the measured clock edge
 CASES = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))
 
 
-def _d(value, setup, hold):
-    """D = value from EDGE - setup to EDGE + hold (50 % points), !value elsewhere."""
-    return [(0, 1 - value), (EDGE - setup - FULL / 2, value), (EDGE + hold - FULL / 2, 1 - value)]
+def _d(value, setup, hold, edge=EDGE):
+    """D = value from edge - setup to edge + hold (50 % points), !value elsewhere."""
+    return [(0, 1 - value), (edge - setup - FULL / 2, value), (edge + hold - FULL / 2, 1 - value)]
+
+
+def frame(setup: float) -> float:
+    """The measured clock edge's start: T1, or later when D must change earlier than T1 allows (D
+    changes 2 ns after the initialising edge at the soonest, so that edge captures !D)."""
+    return max(T1, T0 + 2e-9 + FULL + setup)
+
+
+SETTLE_TOL = 0.01       # the reference clk-to-Q: doubled setup and hold move it by less than 1 %
+SETTLE_ROUNDS = 5       # doublings from 1 ns: a flop not settled with 32 ns of setup is an error
+SEARCH_ROUNDS = 5       # doublings of a bisection bracket's failing end (from -0.5 ns)
+
+
+class NoCapture(RuntimeError):
+    """A flop that does not capture (or whose clk-to-Q does not settle) within the stated bound."""
+
+
+def settle(run, what: str, start=(1e-9, 1.5e-9)):
+    """The reference of the push-out criterion: run(setup, hold) (an output time, None where the
+    value is not captured) with setup and hold doubled from `start` until a run and the next
+    agree within SETTLE_TOL. Returns the first of the two (time, setup, hold); NoCapture naming
+    `what` when SETTLE_ROUNDS doublings do not settle it. Shared with the characterizer's setup/hold."""
+    setup, hold = start
+    t = run(setup, hold)
+    for _ in range(SETTLE_ROUNDS):
+        t2 = run(2 * setup, 2 * hold)
+        if t is not None and t2 is not None and abs(t2 - t) <= SETTLE_TOL * abs(t2):
+            return t, setup, hold          # the first of the two that agree: it is settled
+        setup, hold, t = 2 * setup, 2 * hold, t2
+    raise NoCapture(f"{what}: {'no capture' if t is None else 'clk-to-Q still moving'} with setup "
+                    f"{setup * 1e9:.0f} ns and hold {hold * 1e9:.0f} ns ({SETTLE_ROUNDS} doublings)")
+
+
+def bracket(run, hi: float, limit: float, what: str, lo=-0.5e-9):
+    """[lo, hi] for pushout: hi passes (the settled time), lo must fail; lo is doubled away until it
+    does (SEARCH_ROUNDS), else NoCapture naming `what`."""
+    for _ in range(SEARCH_ROUNDS):
+        t = run(lo)
+        if t is None or t > limit:
+            return lo, hi
+        lo *= 2
+    raise NoCapture(f"{what}: still captured with {lo / 2 * 1e9:.1f} ns ({SEARCH_ROUNDS} doublings)")
 
 
 def tran(tstop):
@@ -159,30 +201,41 @@ class Bench:
         self.s = Session(circuit, workdir(cell, c) / "timing.log")
 
     def clk_to_q(self, value, setup, hold):
-        """Q's 50 % time after the clock edge's 50 %; None where Q does not reach the value."""
-        self.s.alter_pwl("VD0", ramp_values(_d(value, setup, hold), RAMP, self.vdd))
-        got = self.s.measure(tran(T1 + 2e-9),
-                             [f"t when v(Q0)={self.vdd / 2} {'rise' if value else 'fall'}=1 td={T1 - 0.5e-9:.4e}",
-                              f"e find v(Q0) at={T1 + 1.9e-9:.4e}"])
-        return captured(got, value, self.vdd, EDGE)
+        """Q's 50 % time after the clock edge's 50 %; None where Q does not reach the value. The
+        measured edge moves out (frame) when the setup asks for it."""
+        t1 = frame(setup)
+        edge = t1 + FULL / 2
+        clk = [(0, 0), (T0, 1), (T0 + 2e-9, 0), (t1, 1), (t1 + 2e-9, 0)]
+        self.s.alter_pwl("VCLK", ramp_values(clk, RAMP, self.vdd))
+        self.s.alter_pwl("VD0", ramp_values(_d(value, setup, hold, edge), RAMP, self.vdd))
+        got = self.s.measure(tran(t1 + 2e-9),
+                             [f"t when v(Q0)={self.vdd / 2} {'rise' if value else 'fall'}=1 td={t1 - 0.5e-9:.4e}",
+                              f"e find v(Q0) at={t1 + 1.9e-9:.4e}"])
+        return captured(got, value, self.vdd, edge)
 
 
 def bisect_timing(job, step=5e-12):
-    """clk-to-Q, then setup and hold of both D values by bisection on one session (1.5 ns / 2^9 =
-    3 ps at the default step). Run it in a process of its own (sim.spice.fresh_pool)."""
+    """clk-to-Q at a settled setup and hold (settle), then setup and hold of both D values by
+    bisection on one session, each bracket grown until its far end fails (bracket). A flop that
+    captures always gets numbers; one that does not is a NoCapture naming cell, corner and edge.
+    Run it in a process of its own (sim.spice.fresh_pool)."""
     cell, c = job
+    name = cell[1] if isinstance(cell, Netlist) else cell
     b = Bench(cell, c)
     try:
-        nominal = [b.clk_to_q(1, 1e-9, 1.5e-9), b.clk_to_q(0, 1e-9, 1.5e-9)]
-        out = {"tcq_r": nominal[0], "tcq_f": nominal[1]}
-        for (kind, value) in CASES:
-            nom = nominal[1 - value]
-            if nom is None:
-                out[f"{kind}_{'r' if value else 'f'}"] = None
-                continue
-            run = ((lambda x, v=value: b.clk_to_q(v, x, 1.5e-9)) if kind == "setup"
-                   else (lambda x, v=value: b.clk_to_q(v, 1e-9, x)))
-            out[f"{kind}_{'r' if value else 'f'}"] = pushout(run, -0.5e-9, 1.0e-9, step, 1.1 * nom)
+        out, ref = {}, {}
+        for value, e in ((1, "r"), (0, "f")):
+            t, su, ho = settle(lambda x, y, v=value: b.clk_to_q(v, x, y), f"{name} at {c}, D = {value} (Q {'rise' if value else 'fall'})")
+            out[f"tcq_{e}"], ref[value] = t, (t, su, ho)
+        for kind, value in CASES:
+            nom, su, ho = ref[value]
+            # D's pulse keeps the settled length beside the edge being searched: a far negative
+            # setup (hold) moves the other end out with it, never past it
+            run = ((lambda x, v=value: b.clk_to_q(v, x, ho + max(0.0, -x))) if kind == "setup"
+                   else (lambda x, v=value: b.clk_to_q(v, su + max(0.0, -x), x)))
+            hi = su if kind == "setup" else ho
+            lo, hi = bracket(run, hi, 1.1 * nom, f"{name} at {c}, {kind} of D = {value}")
+            out[f"{kind}_{'r' if value else 'f'}"] = pushout(run, lo, hi, step, 1.1 * nom)
     finally:
         b.s.close()
     return job, out
