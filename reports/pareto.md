@@ -3,7 +3,7 @@
 Seed 1, budget 24 evaluations in batches of 8, 8 workers. Each evaluation: regenerate the layout, Magic (full) and KLayout DRC between taps, netgen LVS against the schematic with the candidate's widths, Magic extraction with C, ngspice at tt -40/27/125 C (clk-to-Q, setup/hold by bisection to 3 ps with a 10 % push-out, energy per cycle at 500 MHz with D toggling and 4 fF on Q, scan-shift energy per cycle at 250 MHz with SI toggling and a logic cone on Q (inv_1 fan-out 4, two levels, 2 fF a net), leakage by operating point holding Q = 0/1 and in sleep).
 
 - evaluated: 24; clean and measured: 24; rejected: none
-- one evaluation (layout + checks + extraction + three temperatures), mean CPU time (user + system, the tools included) over the 24 evaluations that ran in this run: 89 s, i.e. about 323 evaluations per hour on 8 workers
+- one evaluation (layout + checks + extraction + three temperatures), mean CPU time (user + system, the tools included) over the 24 evaluations that ran in this run: 70 s, i.e. about 414 evaluations per hour on 8 workers
 - front: 12 sizings; best D-to-Q 856 ps, best energy 157.2 fJ, lowest leakage 68.11 nW, smallest area 94.15 um2
 
 - chosen for the recipe (on the front, area and leakage no worse than the recipe's sizing #0, lowest energy x D-to-Q): #22
@@ -12,22 +12,22 @@ Objectives are worst case over the three temperatures; D-to-Q = setup + clk-to-Q
 
 | # | clk.n | clk.p | func.n | func.p | mdrv.n | mdrv.p | min.n | min.p | mux.n | mux.p | q.n | q.p | shadow.n | shadow.p | t1.n | t1.p | t2.n | t2.p | area um2 | D-to-Q ps | hold ps | energy fJ | shift fJ | leak nW | sleep nW | beats sdfxtp_1 | beats dfxtp_1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 10 | 0.47 | 0.48 | 0.44 | 0.63 | 0.46 | 0.61 | 0.46 | 0.60 | 0.46 | 0.70 | 0.49 | 0.60 | 0.48 | 0.57 | 0.49 | 0.60 | 0.48 | 0.70 | 94.2 | 856 | -72 | 165.6 | 215.3 | 69.806 | 12.570 | shift | hold |
+| 10 | 0.47 | 0.48 | 0.44 | 0.63 | 0.46 | 0.61 | 0.46 | 0.60 | 0.46 | 0.70 | 0.49 | 0.60 | 0.48 | 0.57 | 0.49 | 0.60 | 0.48 | 0.70 | 94.2 | 856 | -74 | 165.6 | 215.3 | 69.806 | 12.570 | shift, hold | hold |
 | 22 | 0.50 | 0.79 | 0.45 | 0.42 | 0.52 | 0.77 | 0.46 | 0.44 | 0.44 | 0.42 | 0.52 | 0.68 | 0.44 | 0.46 | 0.43 | 0.45 | 0.49 | 0.56 | 94.2 | 869 | -125 | 159.6 | 206.0 | 105.701 | 38.309 | shift, hold | hold |
-| 23 | 0.46 | 0.54 | 0.46 | 0.53 | 0.47 | 0.70 | 0.44 | 0.58 | 0.48 | 0.70 | 0.48 | 0.65 | 0.45 | 0.54 | 0.49 | 0.56 | 0.47 | 0.58 | 94.2 | 875 | -58 | 162.4 | 209.5 | 80.520 | 16.996 | shift | hold |
-| 0 | 0.52 | 0.79 | 0.42 | 0.42 | 0.52 | 0.79 | 0.42 | 0.42 | 0.42 | 0.42 | 0.52 | 0.79 | 0.42 | 0.42 | 0.42 | 0.42 | 0.52 | 0.52 | 94.2 | 881 | -140 | 159.1 | 204.4 | 116.669 | 38.149 | shift, hold | hold |
+| 23 | 0.46 | 0.54 | 0.46 | 0.53 | 0.47 | 0.70 | 0.44 | 0.58 | 0.48 | 0.70 | 0.48 | 0.65 | 0.45 | 0.54 | 0.49 | 0.56 | 0.47 | 0.58 | 94.2 | 875 | -59 | 162.4 | 209.5 | 80.520 | 16.996 | shift | hold |
+| 0 | 0.52 | 0.79 | 0.42 | 0.42 | 0.52 | 0.79 | 0.42 | 0.42 | 0.42 | 0.42 | 0.52 | 0.79 | 0.42 | 0.42 | 0.42 | 0.42 | 0.52 | 0.52 | 94.2 | 881 | -137 | 159.1 | 204.4 | 116.669 | 38.149 | shift, hold | hold |
 | 18 | 0.52 | 0.78 | 0.42 | 0.46 | 0.51 | 0.74 | 0.42 | 0.44 | 0.42 | 0.42 | 0.52 | 0.70 | 0.42 | 0.43 | 0.42 | 0.42 | 0.52 | 0.56 | 94.2 | 885 | -125 | 159.7 | 204.7 | 105.945 | 37.436 | shift, hold | hold |
 | 15 | 0.51 | 0.79 | 0.44 | 0.44 | 0.52 | 0.75 | 0.45 | 0.46 | 0.42 | 0.42 | 0.52 | 0.72 | 0.42 | 0.42 | 0.43 | 0.46 | 0.49 | 0.52 | 94.2 | 886 | -125 | 159.6 | 204.5 | 108.398 | 38.395 | shift, hold | hold |
 | 16 | 0.46 | 0.52 | 0.49 | 0.54 | 0.44 | 0.79 | 0.42 | 0.48 | 0.51 | 0.53 | 0.48 | 0.59 | 0.46 | 0.48 | 0.48 | 0.42 | 0.45 | 0.51 | 94.2 | 912 | -90 | 157.2 | 202.6 | 81.628 | 15.087 | shift, hold | hold |
-| 6 | 0.49 | 0.53 | 0.49 | 0.55 | 0.45 | 0.74 | 0.43 | 0.45 | 0.51 | 0.55 | 0.48 | 0.61 | 0.47 | 0.50 | 0.47 | 0.42 | 0.48 | 0.46 | 94.2 | 937 | -99 | 161.1 | 208.5 | 80.523 | 15.736 | shift, hold | hold |
-| 12 | 0.47 | 0.49 | 0.51 | 0.53 | 0.46 | 0.69 | 0.44 | 0.52 | 0.50 | 0.56 | 0.48 | 0.62 | 0.45 | 0.52 | 0.49 | 0.42 | 0.44 | 0.53 | 94.2 | 951 | -69 | 160.2 | 208.7 | 73.176 | 12.979 | shift | hold |
-| 9 | 0.46 | 0.67 | 0.47 | 0.63 | 0.46 | 0.49 | 0.43 | 0.49 | 0.50 | 0.44 | 0.49 | 0.44 | 0.48 | 0.60 | 0.45 | 0.64 | 0.47 | 0.66 | 94.2 | 979 | -104 | 165.2 | 216.4 | 72.908 | 28.410 | shift, hold | hold |
+| 6 | 0.49 | 0.53 | 0.49 | 0.55 | 0.45 | 0.74 | 0.43 | 0.45 | 0.51 | 0.55 | 0.48 | 0.61 | 0.47 | 0.50 | 0.47 | 0.42 | 0.48 | 0.46 | 94.2 | 937 | -98 | 161.1 | 208.5 | 80.523 | 15.736 | shift, hold | hold |
+| 12 | 0.47 | 0.49 | 0.51 | 0.53 | 0.46 | 0.69 | 0.44 | 0.52 | 0.50 | 0.56 | 0.48 | 0.62 | 0.45 | 0.52 | 0.49 | 0.42 | 0.44 | 0.53 | 94.2 | 951 | -70 | 160.2 | 208.7 | 73.176 | 12.979 | shift | hold |
+| 9 | 0.46 | 0.67 | 0.47 | 0.63 | 0.46 | 0.49 | 0.43 | 0.49 | 0.50 | 0.44 | 0.49 | 0.44 | 0.48 | 0.60 | 0.45 | 0.64 | 0.47 | 0.66 | 94.2 | 979 | -102 | 165.2 | 216.4 | 72.908 | 28.410 | shift, hold | hold |
 | 14 | 0.48 | 0.51 | 0.51 | 0.50 | 0.45 | 0.65 | 0.43 | 0.49 | 0.51 | 0.52 | 0.48 | 0.64 | 0.48 | 0.55 | 0.47 | 0.42 | 0.48 | 0.46 | 94.2 | 988 | -90 | 163.7 | 212.5 | 71.512 | 14.402 | shift, hold | hold |
-| 4 | 0.46 | 0.60 | 0.45 | 0.63 | 0.48 | 0.48 | 0.43 | 0.50 | 0.51 | 0.44 | 0.49 | 0.42 | 0.49 | 0.64 | 0.44 | 0.77 | 0.45 | 0.69 | 94.2 | 1052 | -61 | 166.4 | 216.0 | 68.111 | 22.171 | shift | hold |
+| 4 | 0.46 | 0.60 | 0.45 | 0.63 | 0.48 | 0.48 | 0.43 | 0.50 | 0.51 | 0.44 | 0.49 | 0.42 | 0.49 | 0.64 | 0.44 | 0.77 | 0.45 | 0.69 | 94.2 | 1052 | -59 | 166.4 | 216.0 | 68.111 | 22.171 | shift | hold |
 
 Kit flops on the same bench and corners (dfxtp_1 has no scan):
 
 | cell | area um2 | D-to-Q ps | hold ps | energy fJ | shift fJ | leak nW |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__sdfxtp_1 | 26.3 | 560 | -72 | 89.3 | 294.8 | 0.525 |
+| sky130_fd_sc_hd__sdfxtp_1 | 26.3 | 560 | -70 | 89.3 | 294.8 | 0.525 |
 | sky130_fd_sc_hd__dfxtp_1 | 20.0 | 453 | -31 | 86.7 | - | 0.411 |
