@@ -1,6 +1,7 @@
 """The compare bench's timing search (sim/flop.py: settle, bracket, bisect_timing) on damaged copies
 of bpsdrff_1's extracted netlist: a flop made slow on purpose (300 fF on the scan mux's output, the
-node the D path charges) is measured, its setup far beyond the old 1 ns window, not failed; a flop
+node the D path charges; 400 fF on Q, on the clock-to-Q path) is measured, its setup
+or clk-to-Q far beyond the windows the bench once had (1 ns, 2 ns), not failed; a flop
 whose D is not wired never captures and is an error naming the cell, corner and edge. The same
 search serves the characterizer's setup/hold (characterize/measure.py: constraints)."""
 import re
@@ -38,6 +39,13 @@ def _slow(text, sub):
     return re.sub(r"^\.ends", f"Cslow {node} VGND 300e-15\n.ends", text, flags=re.M)
 
 
+def _slow_q(text, sub):
+    """400 fF from Q to VGND inside the cell: clk-to-Q beyond the bench's first 2 ns. (A load on an
+    inner node of the clock-to-Q path, the function latch, upsets the master by charge sharing
+    instead: that flop never captures, and is reported so.)"""
+    return re.sub(r"^\.ends", "Cslow Q VGND 400e-15\n.ends", text, flags=re.M)
+
+
 def _open_d(text, sub):
     """D left unwired inside the cell: every device terminal on D moved to a node of its own."""
     lines = []
@@ -69,6 +77,14 @@ def test_a_flop_made_slow_is_measured_not_failed():
     print("300 fF on the mux output:", {k: round(v * 1e12) for k, v in r.items()})
     assert all(v is not None for v in r.values()), r
     assert max(r["setup_r"], r["setup_f"]) > 1e-9      # beyond the window the bench once searched
+
+
+def test_a_flop_with_a_slow_clk_to_q_is_measured_not_failed():
+    cell = _copy("slow_q", _slow_q)
+    r = timing(cell)
+    print("400 fF on Q:", {k: round(v * 1e12) for k, v in r.items()})
+    assert all(v is not None for v in r.values()), r
+    assert max(r["tcq_r"], r["tcq_f"]) > 2e-9          # beyond the 2 ns the bench once looked
 
 
 def test_a_flop_that_never_captures_is_an_error_naming_it():

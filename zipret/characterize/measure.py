@@ -178,12 +178,13 @@ def constraints(b: Bench, step=3e-12):
     full = s / 0.6
     T0 = 1e-9
 
-    def run(ci, setup, hold):
+    def run(ci, setup, hold, window=3e-9):
         pin, v, side, init, y, want = spec[ci]
-        # the measured edge at 8 ns, later when the setup asks for it (the pin settles at 3 ns)
-        t1 = max(8e-9, 3e-9 + 2e-9 + full + setup)
+        # the measured edge at 8 ns, later when the setup or the window asks for it (the pin
+        # settles at 3 ns; the initialising edge gets the window too)
+        t1 = max(8e-9, 3e-9 + 2e-9 + full + setup, T0 + window + 1e-9 + full + setup)
         edge = t1 + full / 2
-        drive = {"CLK": ([(0, 0), (T0, 1), (T0 + 3e-9, 0), (t1, 1), (t1 + 3e-9, 0)], s)}
+        drive = {"CLK": ([(0, 0), (T0, 1), (T0 + window, 0), (t1, 1), (t1 + window, 0)], s)}
         for p in set(side) | {pin} | set(init):
             before = (1 - v) if p == pin else side[p]
             wave = [(0, init.get(p, before)), (3e-9, before)]
@@ -191,16 +192,18 @@ def constraints(b: Bench, step=3e-12):
                 wave += [(edge - setup - full / 2, v), (edge + hold - full / 2, 1 - v)]
             drive[p] = (wave, s)
         b.set(drive, 4e-15)
-        got = b.tran(t1 + 3e-9, [f"t when v(o_{y})={vdd / 2} {'rise' if want else 'fall'}=1 td={t1 - 0.5e-9:.4e}",
-                                 f"e find v(o_{y}) at={t1 + 2.9e-9:.4e}"])
+        # the output is looked for `window` after the edge, the clock high all that time
+        got = b.tran(t1 + window, [f"t when v(o_{y})={vdd / 2} {'rise' if want else 'fall'}=1 td={t1 - 0.5e-9:.4e}",
+                                   f"e find v(o_{y}) at={t1 + window - 0.1e-9:.4e}"])
         return captured(got, want, vdd, edge)
 
     out = []
     for ci in range(len(spec)):
         what = f"{b.s.log}: {b.key} at {b.proc}/{b.vdd}V/{b.temp}C, {spec[ci][0]} = {spec[ci][1]}"
-        nominal, su, ho = settle(lambda x, y: run(ci, x, y), what, start=(2.0e-9, 2.0e-9))
+        nominal, su, ho = settle(lambda x, y: run(ci, x, y, max(3e-9, x)), what, start=(2.0e-9, 2.0e-9))
+        w = max(3e-9, su)
         # the pin's pulse keeps the settled length beside the edge being searched (as sim.flop does)
-        runs = {"setup": lambda x: run(ci, x, ho + max(0.0, -x)), "hold": lambda x: run(ci, su + max(0.0, -x), x)}
+        runs = {"setup": lambda x: run(ci, x, ho + max(0.0, -x), w), "hold": lambda x: run(ci, su + max(0.0, -x), x, w)}
         found = {}
         for kind, fn in runs.items():
             lo, hi = bracket(fn, su if kind == "setup" else ho, 1.1 * nominal, f"{what}, {kind}", lo=-1.0e-9)

@@ -122,12 +122,14 @@ def _d(value, setup, hold, edge=EDGE):
     return [(0, 1 - value), (edge - setup - FULL / 2, value), (edge + hold - FULL / 2, 1 - value)]
 
 
-def frame(setup: float) -> float:
+def frame(setup: float, window: float = 2e-9) -> float:
     """The measured clock edge's start: T1, or later when D must change earlier than T1 allows (D
-    changes 2 ns after the initialising edge at the soonest, so that edge captures !D)."""
-    return max(T1, T0 + 2e-9 + FULL + setup)
+    changes `window` after the initialising edge at the soonest: that edge has captured !D and Q
+    has had the time the measured edge gets)."""
+    return max(T1, T0 + window + FULL + setup)
 
 
+WINDOW = 2e-9           # Q is looked for this long after the edge, longer as settle() doubles
 SETTLE_TOL = 0.01       # the reference clk-to-Q: doubled setup and hold move it by less than 1 %
 SETTLE_ROUNDS = 5       # doublings from 1 ns: a flop not settled with 32 ns of setup is an error
 SEARCH_ROUNDS = 5       # doublings of a bisection bracket's failing end (from -0.5 ns)
@@ -200,17 +202,19 @@ class Bench:
         circuit = text.split("\n.control\n")[0].splitlines()
         self.s = Session(circuit, workdir(cell, c) / "timing.log")
 
-    def clk_to_q(self, value, setup, hold):
-        """Q's 50 % time after the clock edge's 50 %; None where Q does not reach the value. The
-        measured edge moves out (frame) when the setup asks for it."""
-        t1 = frame(setup)
+    def clk_to_q(self, value, setup, hold, window=WINDOW):
+        """Q's 50 % time after the clock edge's 50 %; None where Q does not reach the value within
+        `window` of the edge, the clock high all that time (a latch written only while the clock
+        is high gets the whole window), and so for the initialising edge. The measured edge moves
+        out (frame) when the setup or the window asks."""
+        t1 = frame(setup, window)
         edge = t1 + FULL / 2
-        clk = [(0, 0), (T0, 1), (T0 + 2e-9, 0), (t1, 1), (t1 + 2e-9, 0)]
+        clk = [(0, 0), (T0, 1), (T0 + window, 0), (t1, 1), (t1 + window, 0)]
         self.s.alter_pwl("VCLK", ramp_values(clk, RAMP, self.vdd))
         self.s.alter_pwl("VD0", ramp_values(_d(value, setup, hold, edge), RAMP, self.vdd))
-        got = self.s.measure(tran(t1 + 2e-9),
+        got = self.s.measure(tran(t1 + window),
                              [f"t when v(Q0)={self.vdd / 2} {'rise' if value else 'fall'}=1 td={t1 - 0.5e-9:.4e}",
-                              f"e find v(Q0) at={t1 + 1.9e-9:.4e}"])
+                              f"e find v(Q0) at={t1 + window - 0.1e-9:.4e}"])
         return captured(got, value, self.vdd, edge)
 
 
@@ -225,14 +229,16 @@ def bisect_timing(job, step=5e-12):
     try:
         out, ref = {}, {}
         for value, e in ((1, "r"), (0, "f")):
-            t, su, ho = settle(lambda x, y, v=value: b.clk_to_q(v, x, y), f"{name} at {c}, D = {value} (Q {'rise' if value else 'fall'})")
-            out[f"tcq_{e}"], ref[value] = t, (t, su, ho)
+            # Q is looked for as long after the edge as D was set up before it (at least WINDOW)
+            t, su, ho = settle(lambda x, y, v=value: b.clk_to_q(v, x, y, max(WINDOW, x)),
+                               f"{name} at {c}, D = {value} (Q {'rise' if value else 'fall'})")
+            out[f"tcq_{e}"], ref[value] = t, (t, su, ho, max(WINDOW, su))
         for kind, value in CASES:
-            nom, su, ho = ref[value]
+            nom, su, ho, w = ref[value]
             # D's pulse keeps the settled length beside the edge being searched: a far negative
             # setup (hold) moves the other end out with it, never past it
-            run = ((lambda x, v=value: b.clk_to_q(v, x, ho + max(0.0, -x))) if kind == "setup"
-                   else (lambda x, v=value: b.clk_to_q(v, su + max(0.0, -x), x)))
+            run = ((lambda x, v=value: b.clk_to_q(v, x, ho + max(0.0, -x), w)) if kind == "setup"
+                   else (lambda x, v=value: b.clk_to_q(v, su + max(0.0, -x), x, w)))
             hi = su if kind == "setup" else ho
             lo, hi = bracket(run, hi, 1.1 * nom, f"{name} at {c}, {kind} of D = {value}")
             out[f"{kind}_{'r' if value else 'f'}"] = pushout(run, lo, hi, step, 1.1 * nom)
