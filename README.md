@@ -86,6 +86,16 @@ list holds a row.
   shift); `tests/faults/one_supply.patch` (VPWR alone: -0.1 fJ) is caught. With the cone, the last
   bpsdrff_1 of the chain at ss -40 C shows Q 1.9 ns after SE falls (the step is 2 ns: 0.82 V at its
   end); the report lists it (SE -> C1 runs through the HVT NOR of the C1/C2 generator).
+  Timing on the compare bench (`sim/flop.py`) and in the characterizer's setup/hold: the
+  reference clk-to-Q is taken at a settled setup and hold (doubled from 1 ns, 2 ns for the
+  Liberty, until clk-to-Q moves < 1 %), Q is looked for as long after the edge as D was set up
+  before it, with the clock high all that time and the initialising edge given the same; each
+  bisection's failing end is grown until it fails, and D's pulse is never shorter than the settled
+  setup. A flop that captures always gets numbers (sdrff_1 at ss: D-to-Q 2205/1873 ps, where
+  compare.md said "fail"); one that never does within 5 doublings (32 ns of setup) is a NoCapture
+  naming cell, corner and edge. `tests/test_compare_bench.py` on damaged copies of bpsdrff_1's
+  netlist: 300 fF on the mux output is measured (setup 2721/2260 ps), 400 fF on Q is measured
+  (clk-to-Q 3315/2249 ps), D left unwired is reported as never capturing.
   Leakage is now read from an operating point (`zipret/sim/leak.py`): a transient sets the state,
   every node voltage at its end seeds a `.nodeset`, and `op` gives the supply currents; the old
   transient averages were integrator noise (pA to nA, larger than a small cell's leakage).

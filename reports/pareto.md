@@ -3,7 +3,7 @@
 Seed 1, budget 24 evaluations in batches of 8, 8 workers. Each evaluation: regenerate the layout, Magic (full) and KLayout DRC between taps, netgen LVS against the schematic with the candidate's widths, Magic extraction with C, ngspice at tt -40/27/125 C (clk-to-Q, setup/hold by bisection to 3 ps with a 10 % push-out, energy per cycle at 500 MHz with D toggling and 4 fF on Q, scan-shift energy per cycle at 250 MHz with SI toggling and a logic cone on Q (inv_1 fan-out 4, two levels, 2 fF a net), leakage by operating point holding Q = 0/1 and in sleep).
 
 - evaluated: 24; clean and measured: 24; rejected: none
-- one evaluation (layout + checks + extraction + three temperatures), mean CPU time (user + system, the tools included) over the 24 evaluations that ran in this run: 70 s, i.e. about 414 evaluations per hour on 8 workers
+- one evaluation (layout + checks + extraction + three temperatures), mean CPU time (user + system, the tools included) over the 24 evaluations that ran in this run: 71 s, i.e. about 405 evaluations per hour on 8 workers
 - front: 12 sizings; best D-to-Q 856 ps, best energy 157.2 fJ, lowest leakage 68.11 nW, smallest area 94.15 um2
 
 - chosen for the recipe (on the front, area and leakage no worse than the recipe's sizing #0, lowest energy x D-to-Q): #22
