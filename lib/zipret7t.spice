@@ -162,7 +162,7 @@ Xisq_p SQ sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends
 
 .subckt zipret7t__sdrff_1 CLK D RESTORE SAVE SE SI Q KAGND VGND VNB VPB VPWR
-* 58 transistors
+* 46 transistors
 Xise_n NSE SE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xise_p NSE SE VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 Xick1_n nclk CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
@@ -173,58 +173,43 @@ Xisv_n SN SAVE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xisv_p SN SAVE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 Xirs_n RN RESTORE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xirs_p RN RESTORE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* scan mux: dn = !(D NSE + SI SE)
-Xmx_n00 dn D mx_n01 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xmx_n01 mx_n01 NSE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xmx_n10 dn SI mx_n11 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xmx_n11 mx_n11 SE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xmx_p00 mx_p1 D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xmx_p01 mx_p1 NSE VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xmx_p10 dn SI mx_p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xmx_p11 dn SE mx_p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* master: m = !(nclk RN dn + CLK RN mb + RESTORE bp); transparent while CLK = 0, its hold
-* term on the raw CLK overlaps nclk at the latching edge; RESTORE overrides both
-Xml_n00 m nclk ml_n01 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xml_n01 ml_n01 RN ml_n02 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xml_n02 ml_n02 dn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xml_n10 m CLK ml_n11 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xml_n11 ml_n11 RN ml_n12 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xml_n12 ml_n12 mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xml_n20 m RESTORE ml_n21 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xml_n21 ml_n21 bp VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xml_p00 ml_p1 nclk VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xml_p01 ml_p1 RN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xml_p02 ml_p1 dn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xml_p10 ml_p2 CLK ml_p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xml_p11 ml_p2 RN ml_p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xml_p12 ml_p2 mb ml_p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xml_p20 m RESTORE ml_p2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xml_p21 m bp ml_p2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xmi_n mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xmi_p mb m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* slave (node names differ from SN in more than case: SPICE folds case)
-* slave: ss = !(bclk m + nclk ssb); transparent while CLK = 1 (bclk falls after nclk rises)
-Xsl_n00 ss bclk sl_n01 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xsl_n01 sl_n01 m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xsl_n10 ss nclk sl_n11 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xsl_n11 sl_n11 ssb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xsl_p00 sl_p1 bclk VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xsl_p01 sl_p1 m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xsl_p10 ss nclk sl_p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xsl_p11 ss ssb sl_p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xsi_n ssb ss VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xsi_p ssb ss VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xiq_n Q ss VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-Xiq_p Q ss VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
-* balloon latch (always-on, HVT pull-ups): b = !(SAVE ss + SN bp) holds the state; bp = !b
-Xbl_n00 b SAVE bl_n01 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xbl_n01 bl_n01 ss KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xbl_n10 b SN bl_n11 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xbl_n11 bl_n11 bp KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xbl_p00 bl_p1 SAVE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-Xbl_p01 bl_p1 ss VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-Xbl_p10 b SN bl_p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-Xbl_p11 b bp bl_p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-Xbi_n bp b KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xbi_p bp b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* scan mux and master: transparent while CLK = 0
+Xmxd_n D NSE mi VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xmxd_p D SE mi VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xmxs_n SI SE mi VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xmxs_p SI NSE mi VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xiin_n dib mi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xiin_p dib mi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XT1_n dib nclk m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT1_p dib bclk m VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xim_n mo m VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+Xim_p mo m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+Xifb_n fbk mo VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xifb_p fbk mo VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XT2_n fbk bclk fb2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT2_p fbk nclk fb2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XT4_n fb2 RN m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT4_p fb2 RESTORE m VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XT5_n bb RESTORE m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT5_p bb RN m VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* slave: transparent while CLK = 1
+XTs_n mo bclk f VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XTs_p mo nclk f VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
+Xif_n fb f VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xif_p fb f VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xkf_pa kf_pm fb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xkf_pe f bclk kf_pm VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Xkf_ne f nclk kf_nm VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xkf_na kf_nm fb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xiq_n Q fb VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+Xiq_p Q fb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
+* balloon latch (always-on, HVT pull-ups): takes f (= state) while SAVE = 1
+XTb_n f SAVE b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTb_p f SN b VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xib_n bb b KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xib_p bb b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xkb_pa kb_pm bb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xkb_pe b SAVE kb_pm VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xkb_ne b SN kb_nm VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xkb_na kb_nm bb KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

@@ -52,7 +52,7 @@ def test_device_counts():
     # our own cells' counts; A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention
     # Capability, sec. III-A, states 68 for its BPS-DRFF and 52 for its SDRFF (why ours differ: cells/flops.md)
     assert device_count("bpsdrff_1") == 66
-    assert device_count("sdrff_1") == 58
+    assert device_count("sdrff_1") == 46
     assert device_count("c12gen_1") == 22
 
 

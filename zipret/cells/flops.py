@@ -121,26 +121,30 @@ def bpsdrff_body():
 
 
 def sdrff_body():
-    """Reference: D/SI mux into a master-slave flop; a balloon latch on the always-on ground takes
-    the slave's state on SAVE and writes it back into the master on RESTORE. Every stage is a
-    static AND-OR-INVERT gate (latches as AOI + feedback inverter), see flops.md."""
+    """Reference: the conventional mux-scan flop with retention, as a library ships it: a
+    transmission-gate scan mux, a transmission-gate master (T1 in, T2 + T4 closing its feedback
+    while CLK = 1) and slave (Ts in, a clocked inverter keeping it while CLK = 0), and a balloon
+    latch on the always-on ground that takes the slave's state on SAVE (Tb) and writes it back into
+    the master on RESTORE (T5, with T4 cutting the master's own feedback). See flops.md."""
     sw, ao = "VGND", "KAGND"
     lines = inv("ise", "SE", "NSE", sw) + inv("ick1", "CLK", "nclk", sw, 0.52, 0.79) \
         + inv("ick2", "nclk", "bclk", sw, 0.52, 0.79)
     lines += inv("isv", "SAVE", "SN", ao, p=PH) + inv("irs", "RESTORE", "RN", ao, p=PH)
-    lines += ["* scan mux: dn = !(D NSE + SI SE)"]
-    lines += aoi("mx", [["D", "NSE"], ["SI", "SE"]], "dn", sw)
-    lines += ["* master: m = !(nclk RN dn + CLK RN mb + RESTORE bp); transparent while CLK = 0, its hold"]
-    lines += ["* term on the raw CLK overlaps nclk at the latching edge; RESTORE overrides both"]
-    lines += aoi("ml", [["nclk", "RN", "dn"], ["CLK", "RN", "mb"], ["RESTORE", "bp"]], "m", sw)
-    lines += inv("mi", "m", "mb", sw)
-    lines += ["* slave (node names differ from SN in more than case: SPICE folds case)"]
-    lines += ["* slave: ss = !(bclk m + nclk ssb); transparent while CLK = 1 (bclk falls after nclk rises)"]
-    lines += aoi("sl", [["bclk", "m"], ["nclk", "ssb"]], "ss", sw)
-    lines += inv("si", "ss", "ssb", sw) + inv("iq", "ss", "Q", sw, 0.52, 0.79)
-    lines += ["* balloon latch (always-on, HVT pull-ups): b = !(SAVE ss + SN bp) holds the state; bp = !b"]
-    lines += aoi("bl", [["SAVE", "ss"], ["SN", "bp"]], "b", ao, p=PH)
-    return lines + inv("bi", "b", "bp", ao, p=PH)
+    lines += ["* scan mux and master: transparent while CLK = 0"]
+    lines += tg("mxd", "D", "mi", "NSE", "SE") + tg("mxs", "SI", "mi", "SE", "NSE")
+    lines += inv("iin", "mi", "dib", sw)
+    lines += tg("T1", "dib", "m", "nclk", "bclk")
+    lines += inv("im", "m", "mo", sw, 0.52, 0.79) + inv("ifb", "mo", "fbk", sw)
+    lines += tg("T2", "fbk", "fb2", "bclk", "nclk") + tg("T4", "fb2", "m", "RN", "RESTORE")
+    lines += tg("T5", "bb", "m", "RESTORE", "RN")
+    lines += ["* slave: transparent while CLK = 1"]
+    lines += tg("Ts", "mo", "f", "bclk", "nclk", 0.52, 0.52)
+    lines += inv("if", "f", "fb", sw) + tinv("kf", "fb", "f", "nclk", "bclk", sw)
+    lines += inv("iq", "fb", "Q", sw, 0.52, 0.79)
+    lines += ["* balloon latch (always-on, HVT pull-ups): takes f (= state) while SAVE = 1"]
+    lines += tg("Tb", "f", "b", "SAVE", "SN", p=PH)
+    lines += inv("ib", "b", "bb", ao, p=PH) + tinv("kb", "bb", "b", "SN", "SAVE", ao, p=PH)
+    return lines
 
 
 # in the layout's order (recipes.ports: inputs, outputs, then supplies), which LVS compares by
@@ -159,8 +163,8 @@ GROUPS = {
     "bpsdrff_1": {"clk": ["ick1", "ick2"], "mux": ["mxd", "mxs"], "min": ["iin", "ifb"], "mdrv": ["im"],
                   "t1": ["T1"], "t2": ["T2", "T3"], "func": ["if", "kf"], "q": ["iq"],
                   "shadow": ["T6", "is", "ks", "isq"]},
-    "sdrff_1": {"clk": ["ick1", "ick2"], "mux": ["mx"], "master": ["ml"], "mi": ["mi"], "slave": ["sl"],
-                "si": ["si"], "q": ["iq"], "balloon": ["bl", "bi"]},
+    "sdrff_1": {"clk": ["ick1", "ick2"], "mux": ["mxd", "mxs"], "min": ["iin", "ifb"], "mdrv": ["im"],
+                "t1": ["T1"], "ts": ["Ts"], "slave": ["if", "kf"], "q": ["iq"], "balloon": ["Tb", "ib", "kb"]},
 }
 
 

@@ -56,7 +56,7 @@ FLOPS = {
                       router="grid", placement=[(3, 0.0), (2, 0.0)]),
     "sdrff_1": dict(kind="logic", netlist="sdrff_1", inputs=["CLK", "D", "RESTORE", "SAVE", "SE", "SI"],
                     outputs=["Q"], kagnd=True, model="flops.v", stimulus="sdrff_modes.stim", router="grid",
-                    placement=[(4, 0.0), (3, 0.0), (12, 0.0)]),
+                    placement=[(2, 0.0), (3, 0.0)]),
 }
 RECIPES.update({k: v for k, v in FLOPS.items() if v["placement"]})
 

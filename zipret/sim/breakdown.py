@@ -36,10 +36,10 @@ CLASSES = {
                   "shadow latch and SQ driver": ["is", "ks", "isq"]},
     "sdrff_1": {"clock buffers": ["ick1", "ick2"],
                 "SE, SAVE and RESTORE buffers": ["ise", "isv", "irs"],
-                "scan mux (AOI)": ["mx"],
-                "master latch": ["ml", "mi"],
-                "slave latch and Q driver": ["sl", "si", "iq"],
-                "balloon latch": ["bl", "bi"]},
+                "scan mux output (iin)": ["iin"],
+                "master latch": ["im", "ifb"],
+                "slave latch and Q driver": ["if", "kf", "iq"],
+                "balloon latch": ["ib", "kb"]},
 }
 
 
