@@ -7,7 +7,7 @@ uniquely", extracted netlist with C against the latch-level model over every mod
 | cell | transistors | W um | area um2 | in-cell taps | placement (seed) | route |
 |---|---|---|---|---|---|---|
 | zipret7t__bpsdrff_1 | 66 | 39.56 | 94.15 | 2 | 3 | grid router, 22 s |
-| zipret7t__sdrff_1 | 58 | 34.04 | 81.01 | 2 | 4 | grid router, 5-13 s |
+| zipret7t__sdrff_1 | 46 | 25.30 | 60.21 | 0 (narrower than the tap pitch) | 2 | grid router, 15 s |
 | sky130_fd_sc_hd__sdfxtp_1 | 32 | 9.66 | 26.28 | - | - | - |
 | sky130_fd_sc_hd__dfxtp_1 | 24 | 7.36 | 20.02 | - | - | - |
 
@@ -110,27 +110,26 @@ Choices that sec. II leaves open, and why:
   on the always-on, non-critical gates; the D-to-Q path (mux, T1, im, T2, T3, if, iq) is regular VT.
 - 66 rather than 68 devices: the scan mux is two transmission gates and NSE is shared with C2.
 
-## zipret7t__sdrff_1 (58 transistors; 52 in the SDRFF of *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*, sec. III-A)
+## zipret7t__sdrff_1 (46 transistors; 52 in the SDRFF of *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*, sec. III-A)
 
 That section compares its BPS-DRFF with a conventional data retention scan flip-flop (SDRFF) of
 52 transistors from a foundry library; the text gives no schematic of it, so sdrff_1 is our own
-design.
+design: the conventional mux-scan retention flop, as a kit scan flop is built, plus a balloon latch.
+- `mxd`, `mxs`: a transmission-gate scan mux (D while SE = 0, SI while SE = 1) into `iin`.
+- Master: `T1` (transparent while CLK = 0) into m; `im`, `ifb` and the feedback gates `T2`
+  (closes while CLK = 1) and `T4` (opens on RESTORE) hold it; `T5` writes the balloon's value
+  back into m on RESTORE.
+- Slave: `Ts` (transparent while CLK = 1) into f; `if` and the clocked inverter `kf` (driving while
+  CLK = 0) hold it; `iq`: Q = f.
+- Balloon (always-on, KAGND, HVT pull-ups): `Tb` takes f while SAVE = 1; `ib` and the clocked
+  inverter `kb` (driving while SAVE = 0) hold it with the footer off.
+- Clock, SE and the two latches on VGND; SAVE/RESTORE buffers and the balloon always-on.
 
-Conventional mux-scan retention flop, built from static AND-OR-INVERT stages so that every input's
-nfet and pfet share one gate net (the one-row placement pairs them with no wire between the halves;
-the first, transmission-gate version of 46 devices did not route in the 2.38 um row):
-- `mx`: dn = !(D NSE + SI SE), the scan mux.
-- `ml` + `mi`: master latch m = !(nclk RN dn + CLK RN mb + RESTORE bp). Transparent while CLK = 0;
-  its hold term takes the raw CLK, which rises before nclk falls, so the two terms overlap at the
-  latching edge (no glitch on m). RESTORE (RN = !RESTORE cuts both other terms) writes the balloon's
-  value back.
-- `sl` + `si`: slave latch ss = !(bclk m + nclk ssb), transparent while CLK = 1; bclk falls after
-  nclk rises, so the terms overlap at its latching (falling) edge. `iq`: Q = !ss.
-- `bl` + `bi` (always-on, KAGND, HVT pull-ups): balloon latch b = !(SAVE ss + SN bp) takes the
-  state while SAVE = 1 and holds it with the footer off; with SAVE = 0 its input term is cut, so a
-  floating ss cannot disturb it.
-- Clock, SE and the two latches on VGND; SAVE/RESTORE buffers and the balloon always-on. Node names
-  never differ from a pin name by case only (SPICE folds case: a slave node `sn` once shorted SN).
+The first sdrff_1 was built from static AND-OR-INVERT stages (58 devices) because this
+transmission-gate version did not route in the 2.38 um row with the channel router. The grid
+router routes it for every annealing seed tried (1 to 9, 25.30-28.06 um); seed 2 gives 25.30 um,
+60.21 um2 (from 34.04 um, 81.02 um2). The AOI master's pull-up was three series 0.42 um pfets, and
+its rise setup was 1.5-1.6 ns at ss.
 
 ## Proof (pre-layout, this session)
 `tests/cases/*_modes.stim`: functional, shift (Q must not move in BPS-DRFF), capture (SE falls and
