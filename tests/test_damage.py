@@ -102,7 +102,7 @@ def test_lef_pin_moved_off_its_shape_is_caught(key, pin):
     assert any(f"/{pin}:" in b for b in bad)
 
 
-@pytest.mark.parametrize("key,pin,layer", [("buf_4", "X", "met1"), ("c12gen_1", "SE", "met2"), ("sdrff_1", "CLK", "met1")])
+@pytest.mark.parametrize("key,pin,layer", [("buf_4", "X", "met1"), ("c12gen_1", "SE", "met2"), ("sdrff_1", "SE", "met1")])
 def test_lef_pin_metal_moved_off_its_net_is_caught(key, pin, layer):
     """A PORT's own-net metal (above its labelled li1) moved sideways, its li1 left in place."""
     lef, g = _lef_and_gds(key)

@@ -63,10 +63,10 @@ def correspond(schematic: list[str], extracted: str, ext_ports: list[str]) -> di
     its nets are mapped. Refuses (ValueError) a netlist it cannot match whole."""
     sch, ext = _devices(schematic), _devices(extracted.splitlines())
     net = {p: p for p in ext_ports}
-    for group in TIES["tap"]:
+    for group in TIES["tap"]:      # merged by in-cell taps only where the extraction kept one name
         kept = [p for p in group if p in ext_ports]
-        for p in group:
-            if kept:
+        if len(kept) == 1:
+            for p in group:
                 net[p] = kept[0]
     back = {}
     for k, v in net.items():
@@ -179,6 +179,7 @@ def one(key):
     r = run_chain(key, CORNER, work, verilog, nets=nets, probes=probes)
     if r["mismatches"]:
         raise RuntimeError(f"{key}: the split chain fails its model: {r['mismatches'][:4]}")
+    r["supply"] = supply
     return key, r
 
 
@@ -218,8 +219,13 @@ def report(res: dict) -> str:
          "current (pfet junctions charged through the bulk).", ""]
     for key, r in res.items():
         total = r["shift_energy"] / STAGES
-        flop_sup = r["shift_supplies"]["VPB"] / STAGES
-        load = r["shift_supplies"]["VPWR"] / STAGES
+        classes = sum(r["probes"].values()) / STAGES
+        if r["supply"] == "VPB":    # in-cell taps join VPWR to VPB: the flop alone on VPB
+            flop_sup = r["shift_supplies"]["VPB"] / STAGES
+            load = r["shift_supplies"]["VPWR"] / STAGES
+        else:                       # the flop's pfets on VPWR beside the inv_1's, the wells on VPB
+            flop_sup = classes + r["shift_supplies"]["VPB"] / STAGES
+            load = r["shift_supplies"]["VPWR"] / STAGES - classes
         L += [f"## zipret7t__{key}: {total * fj:.1f} fJ a flop a shift cycle", "",
               "| class | stages | fJ | % of the flop |", "|---|---|---|---|"]
         stage = r["probes"]
@@ -227,13 +233,15 @@ def report(res: dict) -> str:
             e = sum(stage.get(s, 0.0) for s in sts) / STAGES
             L.append(f"| {cls} | {', '.join(f'{s} {stage.get(s, 0.0) / STAGES * fj:.1f}' for s in sts)} | "
                      f"{e * fj:.1f} | {100 * e / flop_sup:.1f} |")
-        rest = flop_sup - sum(stage.values()) / STAGES
+        rest = flop_sup - classes
         L += [f"| n-well (junctions through the bulk) | - | {rest * fj:.1f} | {100 * rest / flop_sup:.1f} |",
-              f"| **the flop** (its supply, VPB) | | **{flop_sup * fj:.1f}** | 100 |",
-              f"| the inv_1 on Q (VPWR) | | {load * fj:.1f} | |", ""]
+              f"| **the flop** (its pfets on {r['supply']}{', the wells on VPB' if r['supply'] != 'VPB' else ''}) | | "
+              f"**{flop_sup * fj:.1f}** | 100 |",
+              f"| the inv_1 on Q (VPWR{' less the flop' if r['supply'] != 'VPB' else ''}) | | {load * fj:.1f} | |", ""]
     if "bpsdrff_1" in res and "sdrff_1" in res:
         b, s = (res[k]["shift_energy"] / STAGES for k in ("bpsdrff_1", "sdrff_1"))
-        L += [f"bpsdrff_1 / sdrff_1 in this chain: {b / s:.2f}x ({b * fj:.1f} against {s * fj:.1f} fJ a flop a cycle).", ""]
+        L += [f"bpsdrff_1 / sdrff_1 in this chain, its inv_1 loads included: {b / s:.2f}x ({b * fj:.1f} against "
+              f"{s * fj:.1f} fJ a flop a cycle).", ""]
     if "bpsdrff_1" in res:
         st = {k: v / STAGES for k, v in res["bpsdrff_1"]["probes"].items()}
         c12 = sum(st.get(x, 0.0) for x in ("c1", "c1i", "c2", "c2i"))

@@ -23,7 +23,7 @@ import os
 import re
 from pathlib import Path
 
-from ..cells.generate import build, write_gds
+from ..cells.generate import _source_digest, build, write_gds
 from ..checks.extract import extract
 from .bench import subckt_ports
 from .chain import CONE_LEVELS, LOAD as LOAD_CELL, cone
@@ -56,7 +56,8 @@ def netlist(cell) -> tuple[Path, str]:
     d.mkdir(parents=True, exist_ok=True)
     if cell in OURS or cell == LOAD_CELL:
         v = build(cell)
-        out = d / f"{v.name}.spice"
+        # named by the layout code's digest: a netlist extracted from an older layout is never reused
+        out = d / f"{v.name}.{_source_digest()}.spice"
         if not out.exists():        # parallel workers may all ask: each extracts apart, one file lands
             tmp = d / f".{v.name}.{os.getpid()}"
             tmp.mkdir(exist_ok=True)

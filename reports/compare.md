@@ -11,7 +11,7 @@ levels, 2 fF a net) besides its 4 fF, 4 fF on SQ; every energy from every supply
 | cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | shift fJ/cycle | leak Q0/Q1 nW | sleep nW |
 |---|---|---|---|---|---|---|---|---|---|
 | zipret7t__bpsdrff_1 | 94.15 | 1238/936 | 449/625 | -137/-152 | 1687/1561 | 159 | 204 | 116.669/56.655 | 38.149 |
-| zipret7t__sdrff_1 | 81.02 | 574/971 | 1561/901 | -274/-707 | 2134/1873 | 136 | 316 | 88.033/59.382 | 0.785 |
+| zipret7t__sdrff_1 | 60.21 | 634/577 | 443/857 | -125/-98 | 1075/1434 | 122 | 305 | 111.285/56.357 | 1.900 |
 | sky130_fd_sc_hd__sdfxtp_1 | 26.28 | 564/597 | 259/540 | -74/-70 | 820/1137 | 89 | 295 | 0.455/0.525 | - |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 564/600 | 150/265 | -31/-35 | 714/864 | 87 | - | 0.411/0.389 | - |
 
@@ -22,23 +22,23 @@ from VGND) on a source of its own, never counted. Per shift cycle of the four-fl
 
 | point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 | max Q swing in shift, bpsdrff_1 / sdrff_1 mV |
 |---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 628.5 | 341.1 | 274.6 | costs 84.2 % more | costs 128.9 % more | 41 / 1830 |
-| tt_027C_1v80 | 640.4 | 349.7 | 278.7 | costs 83.1 % more | costs 129.8 % more | 46 / 1820 |
-| tt_125C_1v80 | 660.7 | 363.2 | 284.9 | costs 81.9 % more | costs 131.9 % more | 50 / 1812 |
-| ss_n40C_1v60 | 499.8 | 257.5 | 215.8 | costs 94.1 % more | costs 131.5 % more | 27 / 1628 |
-| ss_027C_1v60 | 508.3 | 262.4 | 215.7 | costs 93.7 % more | costs 135.6 % more | 32 / 1614 |
-| ss_125C_1v60 | 520.9 | 276.0 | 217.8 | costs 88.7 % more | costs 139.1 % more | 40 / 1601 |
+| tt_n40C_1v80 | 628.5 | 329.7 | 274.6 | costs 90.6 % more | costs 128.9 % more | 41 / 1852 |
+| tt_027C_1v80 | 640.4 | 334.6 | 278.7 | costs 91.4 % more | costs 129.8 % more | 46 / 1829 |
+| tt_125C_1v80 | 660.7 | 346.4 | 284.9 | costs 90.7 % more | costs 131.9 % more | 50 / 1820 |
+| ss_n40C_1v60 | 499.8 | 262.5 | 215.8 | costs 90.4 % more | costs 131.5 % more | 27 / 1684 |
+| ss_027C_1v60 | 508.3 | 266.1 | 215.7 | costs 91.0 % more | costs 135.6 % more | 32 / 1653 |
+| ss_125C_1v60 | 520.9 | 271.3 | 217.8 | costs 92.0 % more | costs 139.1 % more | 40 / 1606 |
 
 ## The same chain with a logic cone on every Q (inv_1, fan-out 4, 2 levels: 20 inverters a Q, 2 fF a net), energy per shift cycle
 
 | point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 |
 |---|---|---|---|---|---|
-| tt_n40C_1v80 | 629.1 | 675.1 | 626.4 | saves 6.8 % | costs 0.4 % more |
-| tt_027C_1v80 | 640.8 | 701.9 | 627.8 | saves 8.7 % | costs 2.1 % more |
-| tt_125C_1v80 | 666.6 | 749.4 | 644.8 | saves 11.1 % | costs 3.4 % more |
-| ss_n40C_1v60 | 500.1 | 499.7 | 464.5 | costs 0.1 % more | costs 7.7 % more |
-| ss_027C_1v60 | 508.5 | 505.1 | 462.3 | costs 0.7 % more | costs 10.0 % more |
-| ss_125C_1v60 | 521.8 | 527.7 | 493.0 | saves 1.1 % | costs 5.8 % more |
+| tt_n40C_1v80 | 629.1 | 665.2 | 626.4 | saves 5.4 % | costs 0.4 % more |
+| tt_027C_1v80 | 640.8 | 686.2 | 627.8 | saves 6.6 % | costs 2.1 % more |
+| tt_125C_1v80 | 666.6 | 731.5 | 644.8 | saves 8.9 % | costs 3.4 % more |
+| ss_n40C_1v60 | 500.1 | 524.5 | 464.5 | saves 4.6 % | costs 7.7 % more |
+| ss_027C_1v60 | 508.5 | 519.5 | 462.3 | saves 2.1 % | costs 10.0 % more |
+| ss_125C_1v60 | 521.8 | 544.3 | 493.0 | saves 4.1 % | costs 5.8 % more |
 
 Against the chain's model with the cone on Q: bpsdrff_1 at ss_n40C_1v60: step 9: q3 = 0.819 V, model 1
 
@@ -52,12 +52,12 @@ Against the chain's model with the cone on Q: bpsdrff_1 at ss_n40C_1v60: step 9:
 | bpsdrff_1 | ss_n40C_1v60 | 1238/936 | 449/625 | -254/-277 | 117 | 0.010/0.010 |
 | bpsdrff_1 | ss_027C_1v60 | 1069/907 | 438/581 | -238/-273 | 119 | 0.079/0.036 |
 | bpsdrff_1 | ss_125C_1v60 | 914/871 | 420/531 | -215/-262 | 122 | 20.244/9.454 |
-| sdrff_1 | tt_n40C_1v80 | 346/541 | 1062/496 | -281/-707 | 78 | 0.020/0.014 |
-| sdrff_1 | tt_027C_1v80 | 357/515 | 1004/490 | -274/-746 | 126 | 0.855/0.507 |
-| sdrff_1 | tt_125C_1v80 | 369/493 | 931/496 | -278/-707 | 136 | 88.033/59.382 |
-| sdrff_1 | ss_n40C_1v60 | 563/971 | 1491/901 | -511/-1258 | 53 | 0.003/0.004 |
-| sdrff_1 | ss_027C_1v60 | 573/872 | 1561/877 | -465/-1258 | 55 | 0.053/0.033 |
-| sdrff_1 | ss_125C_1v60 | 574/780 | 1359/862 | -443/-1116 | 59 | 14.950/9.682 |
+| sdrff_1 | tt_n40C_1v80 | 361/355 | 238/432 | -125/-98 | 115 | 0.029/0.024 |
+| sdrff_1 | tt_027C_1v80 | 353/358 | 238/408 | -137/-98 | 117 | 1.185/0.499 |
+| sdrff_1 | tt_125C_1v80 | 343/360 | 235/385 | -148/-98 | 122 | 111.285/56.357 |
+| sdrff_1 | ss_n40C_1v60 | 634/577 | 440/857 | -203/-182 | 89 | 0.006/0.007 |
+| sdrff_1 | ss_027C_1v60 | 581/558 | 443/774 | -199/-179 | 91 | 0.076/0.034 |
+| sdrff_1 | ss_125C_1v60 | 529/541 | 432/677 | -199/-175 | 95 | 19.393/9.273 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_n40C_1v80 | 321/334 | 136/227 | -82/-70 | 86 | 0.016/0.015 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_027C_1v80 | 318/329 | 142/203 | -82/-78 | 87 | 0.017/0.015 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_125C_1v80 | 314/324 | 147/174 | -74/-90 | 89 | 0.455/0.525 |

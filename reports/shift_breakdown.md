@@ -19,24 +19,24 @@ current (pfet junctions charged through the bulk).
 | function latch and Q driver | if -0.0, kf 0.0, iq -0.0 | 0.0 | 0.0 |
 | shadow latch and SQ driver | is 6.0, ks 2.5, isq 6.6 | 15.1 | 9.4 |
 | n-well (junctions through the bulk) | - | -0.4 | -0.2 |
-| **the flop** (its supply, VPB) | | **160.1** | 100 |
+| **the flop** (its pfets on VPB) | | **160.1** | 100 |
 | the inv_1 on Q (VPWR) | | -0.0 | |
 
-## zipret7t__sdrff_1: 87.5 fJ a flop a shift cycle
+## zipret7t__sdrff_1: 83.6 fJ a flop a shift cycle
 
 | class | stages | fJ | % of the flop |
 |---|---|---|---|
-| clock buffers | ick1 27.5, ick2 12.9 | 40.4 | 47.1 |
-| SE, SAVE and RESTORE buffers | ise -0.0, isv -0.0, irs -0.0 | -0.0 | -0.0 |
-| scan mux (AOI) | mx 4.8 | 4.8 | 5.6 |
-| master latch | ml 16.8, mi 2.0 | 18.9 | 22.0 |
-| slave latch and Q driver | sl 13.0, si 2.8, iq 6.5 | 22.3 | 26.0 |
-| balloon latch | bl 0.0, bi -0.0 | 0.0 | 0.0 |
-| n-well (junctions through the bulk) | - | -0.5 | -0.6 |
-| **the flop** (its supply, VPB) | | **85.9** | 100 |
-| the inv_1 on Q (VPWR) | | 1.6 | |
+| clock buffers | ick1 28.1, ick2 14.6 | 42.7 | 51.8 |
+| SE, SAVE and RESTORE buffers | ise -0.0, isv -0.0, irs 0.0 | 0.0 | 0.0 |
+| scan mux output (iin) | iin 12.3 | 12.3 | 15.0 |
+| master latch | im 10.3, ifb 3.2 | 13.5 | 16.4 |
+| slave latch and Q driver | if 4.7, kf 1.2, iq 8.3 | 14.2 | 17.2 |
+| balloon latch | ib 0.0, kb 0.0 | 0.0 | 0.0 |
+| n-well (junctions through the bulk) | - | -0.3 | -0.4 |
+| **the flop** (its pfets on VPWR, the wells on VPB) | | **82.4** | 100 |
+| the inv_1 on Q (VPWR less the flop) | | 1.3 | |
 
-bpsdrff_1 / sdrff_1 in this chain: 1.83x (160.1 against 87.5 fJ a flop a cycle).
+bpsdrff_1 / sdrff_1 in this chain, its inv_1 loads included: 1.91x (160.1 against 83.6 fJ a flop a cycle).
 
 ## What sharing and gating would save (bpsdrff_1, a flop a shift cycle)
 
