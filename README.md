@@ -64,26 +64,27 @@ list holds a row.
   the gated block's 20 kohm stand-in on a source of its own that is never counted (before, the
   chain integrated VPWR alone: the stand-in's 648 fJ a cycle and the inverters, not the flops).
   Measured (four-flop chain, energy per shift cycle of the chain): with inv_1 on Q, bpsdrff_1
-  628-661 fJ at tt and 500-521 fJ at ss against sdrff_1's 341-363 / 258-276 fJ, so **BPS-DRFF costs
-  82-94 % more** (129-139 % more than sdfxtp_1's 216-285 fJ); with a logic cone on every Q
-  (inv_1, fan-out 4, two levels, 20 inverters, 2 fF a net) it saves 6.8-11.1 % against sdrff_1 at
-  tt, -0.7 to +1.1 % at ss, and costs 0.4-10 % more than sdfxtp_1. One flop shifting with SI
-  toggling every cycle and the cone on Q (`sim/flop.shift`, worst of the six points): bpsdrff_1
-  204 fJ, sdrff_1 316, sdfxtp_1 295 (BPS-DRFF saves 35 % and 31 %). *A Bypassable Scan Flip-Flop
+  628-661 fJ at tt and 500-521 fJ at ss against the transmission-gate sdrff_1's 330-346 / 262-271
+  fJ, so **BPS-DRFF costs 90-92 % more** (129-139 % more than sdfxtp_1's 216-285 fJ); with a logic
+  cone on every Q (inv_1, fan-out 4, two levels, 20 inverters, 2 fF a net) it saves 5.4-8.9 %
+  against sdrff_1 at tt and 2.1-4.6 % at ss, and costs 0.4-10 % more than sdfxtp_1. One flop
+  shifting with SI toggling every cycle and the cone on Q (`sim/flop.shift`, worst of the six
+  points): bpsdrff_1 204 fJ, sdrff_1 305, sdfxtp_1 295 (BPS-DRFF saves 33 % and 31 %). *A Bypassable Scan Flip-Flop
   for Low Power Testing With Data Retention Capability* reports 68.5 % at block level (sec. III-B,
   Fig. 9): here it shows only where Q's logic is large and busy. Where it goes
   (`sim/breakdown.py`: the extracted flop's devices matched to the schematic's, each stage's pfets
   on a supply of their own, tt 27 C): bpsdrff_1 160 fJ a flop a cycle, clock buffers 70 (43 %),
   C1/C2 generation 47 (30 %, c2 alone 39: C2 follows the clock in shift), master latch and mux
-  output 28, shadow latch 15; sdrff_1 87.5 fJ, its clock buffers 40. A C1/C2 generator shared by
+  output 28, shadow latch 15; sdrff_1 82.4 fJ (1.91x less, its inv_1 included), its clock
+  buffers 43. A C1/C2 generator shared by
   N flops saves at most 24 fJ a flop (N = 2), 36 (N = 4), 47 (a bank's c12gen_1); gating the idle
   function latch keeper's clock about 12 fJ. The shift path's pfets: 5 HVT (T6 and the shadow
   latch, minimum size) and 8 regular-VT (the mux, master latch and T2, shared with D -> Q).
   Every energy figure is checked against `tests/indep_energy.py`, a bench of its own (own
   stimulus reader, deck and v x i measurement, the kit's library read whole, 20 ps steps) within
-  targets.toml's energy-independent 5 %: the chain 640.4 / 646.3 fJ (bpsdrff_1), 349.7 / 349.1
-  (sdrff_1); the flop bench's energy and shift energy within 0.3 % (ours) and 3.1 % (sdfxtp_1's
-  shift); `tests/faults/one_supply.patch` (VPWR alone: -0.1 fJ) is caught. With the cone, the last
+  targets.toml's energy-independent 5 %: the chain 640.4 / 646.3 fJ (bpsdrff_1), 334.6 / 340.6
+  (sdrff_1); the flop bench's energy within 0.6 %, its shift energy within 0.3 % (bpsdrff_1) and
+  3.1 % (sdrff_1's and sdfxtp_1's); `tests/faults/one_supply.patch` (VPWR alone: -0.1 fJ) is caught. With the cone, the last
   bpsdrff_1 of the chain at ss -40 C shows Q 1.9 ns after SE falls (the step is 2 ns: 0.82 V at its
   end); the report lists it (SE -> C1 runs through the HVT NOR of the C1/C2 generator).
   Timing on the compare bench (`sim/flop.py`) and in the characterizer's setup/hold: the
@@ -91,8 +92,8 @@ list holds a row.
   Liberty, until clk-to-Q moves < 1 %), Q is looked for as long after the edge as D was set up
   before it, with the clock high all that time and the initialising edge given the same; each
   bisection's failing end is grown until it fails, and D's pulse is never shorter than the settled
-  setup. A flop that captures always gets numbers (sdrff_1 at ss: D-to-Q 2205/1873 ps, where
-  compare.md said "fail"); one that never does within 5 doublings (32 ns of setup) is a NoCapture
+  setup. A flop that captures always gets numbers (the AOI sdrff_1 at ss: D-to-Q 2134/1873 ps,
+  where compare.md said "fail"; the transmission-gate sdrff_1 that replaced it: 1075/1434 ps); one that never does within 5 doublings (32 ns of setup) is a NoCapture
   naming cell, corner and edge. `tests/test_compare_bench.py` on damaged copies of bpsdrff_1's
   netlist: 300 fF on the mux output is measured (setup 2721/2260 ps), 400 fF on Q is measured
   (clk-to-Q 3315/2249 ps), D left unwired is reported as never capturing.
