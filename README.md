@@ -318,6 +318,14 @@ transition, against the Verilog model run by iverilog on the same stimulus; tie 
 5% of their rail, tap/fill cells must draw under 10 pA from every supply, and the always-on buffer is
 run a second time with VGND pulled to VPWR (footer off).
 
+CI this session (`.ci/run`, clean clone, empty HOME, 8 cores): 293 passed in 9.4 min wall, 34.3
+CPU minutes (drc 62 / 32 s, lvs 6 / 3, sim 48 / 25, views 2 / 1, proofs 217 / 125, liberty 1023 /
+537, size-check 146 / 111, other tests 534 CPU-s: the planted faults run from copies and count
+there); two hours later the same host ran the identical tests 1.7-1.8x slower (test_kit_xor 1.35 ->
+2.24 s, the section-library test 4.2 -> 7.5 s), and e5afaed took 297 passed, 15.5 min wall, 60.7
+CPU minutes (liberty 1716 / 887, same 65 decks + 55 sessions): about 35 CPU minutes at the earlier
+speed. Compare CPU minutes on one host at one time.
+
 What CI costs (issue 15; `make bench-ci`, `reports/ci-cost.md`): `make test` in a clean clone of
 a7f0d47 on this machine (8 cores, 4 pytest workers x `-j 2`): 249 passed, **33.3 CPU minutes**
 (from 264 at adede6e), 8.9 min wall. Per stage, CPU / wall / ngspice decks + sessions: drc 64 s /
