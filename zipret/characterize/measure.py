@@ -180,9 +180,9 @@ def constraints(b: Bench, step=3e-12):
 
     def run(ci, setup, hold, window=3e-9):
         pin, v, side, init, y, want = spec[ci]
-        # the measured edge at 8 ns, later when the setup or the window asks for it (the pin
-        # settles at 3 ns; the initialising edge gets the window too)
-        t1 = max(8e-9, 3e-9 + 2e-9 + full + setup, T0 + window + 1e-9 + full + setup)
+        # the measured edge at 8 ns, later when the setup or the window asks for it: the pin
+        # settles at 3 ns, after the initialising edge, which gets the window too (>= 3 ns)
+        t1 = max(8e-9, T0 + window + 1e-9 + full + setup)
         edge = t1 + full / 2
         drive = {"CLK": ([(0, 0), (T0, 1), (T0 + window, 0), (t1, 1), (t1 + window, 0)], s)}
         for p in set(side) | {pin} | set(init):

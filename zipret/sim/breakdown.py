@@ -20,6 +20,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from ..cells import flops
+from ..cells.pairing import parse
 from ..cells.verilog import library_verilog
 from ..cells.schematics import TIES
 from .chain import STAGES, netlists, run_chain
@@ -44,16 +45,8 @@ CLASSES = {
 
 
 def _devices(lines):
-    out = []
-    for l in lines:
-        f = l.split()
-        if not f or not f[0].upper().startswith("X") or len(f) < 6:
-            continue
-        w = next((float(t[2:]) for t in f if t.startswith("w=")), None)
-        if w is None:
-            continue
-        out.append(dict(name=f[0], d=f[1], g=f[2], s=f[3], model=f[5], w=w))
-    return out
+    """The schematic's parser (cells.pairing.parse) on either netlist, the names kept whole."""
+    return [dict(d, name="X" + d["name"]) for d in parse(lines)]
 
 
 def correspond(schematic: list[str], extracted: str, ext_ports: list[str]) -> dict[str, str]:

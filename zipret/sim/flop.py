@@ -248,19 +248,27 @@ def bisect_timing(job, step=5e-12):
     return job, out
 
 
-def energy(job):
-    """Energy per cycle at 500 MHz (D toggling each cycle): VPWR and VPB charge x VDD."""
-    cell, c = job
-    proc, vdd, _ = corner(c)
-    per = 2e-9
+def _per_cycle(cell, c, tag, per, ds, drive=None, extra=()) -> float:
+    """J per cycle over cycles 3-7 of 8 at period `per` (the clock rising at half a period): VPWR
+    and VPB charge x VDD, both (a cell with in-cell taps has one port for the two)."""
+    vdd = corner(c)[1]
     clk = [(0, 0)] + [p for k in range(8) for p in ((k * per + per / 2, 1), ((k + 1) * per, 0))]
-    d = [(0, 0)] + [(k * per + per / 8, (k + 1) % 2) for k in range(8)]
     a, b = 3 * per, 7 * per
-    # VPWR and VPB both: a cell with in-cell taps has one port for the two
     meas = [f"meas tran q integ i(VPWR) from={a:.4e} to={b:.4e}", f"meas tran qb integ i(VPB) from={a:.4e} to={b:.4e}"]
-    text, _ = _deck(cell, c, clk, [d], 8 * per, meas)
-    r = _run("energy", cell, c, text)
-    return job, {"energy": -(r["q"] + r["qb"]) * vdd / 4}
+    text, _ = _deck(cell, c, clk, ds, 8 * per, meas, drive=drive, extra=extra)
+    r = _run(tag, cell, c, text)
+    return -(r["q"] + r["qb"]) * vdd / 4
+
+
+def _toggling(per):
+    """Low, then changing an eighth of a period into each of the 8 cycles."""
+    return [(0, 0)] + [(k * per + per / 8, (k + 1) % 2) for k in range(8)]
+
+
+def energy(job):
+    """Energy per cycle at 500 MHz (D toggling each cycle)."""
+    cell, c = job
+    return job, {"energy": _per_cycle(cell, c, "energy", 2e-9, [_toggling(2e-9)])}
 
 
 def power(job):
@@ -305,25 +313,19 @@ def shift(job):
     over cycles 3-7 of 8, the cone's included (what a shifting flop costs with logic on its Q).
     None for a flop without scan."""
     cell, c = job
-    _, vdd, _ = corner(c)
     net, sub = netlist(cell)
     ports = subckt_ports(net, sub)
     scan = [(se, si) for se, si in SCAN.items() if se in ports and si in ports]
     if not scan:
         return job, {"shift_energy": None}
     (se, si), = scan
-    per, n = SHIFT_PERIOD, 8
-    clk = [(0, 0)] + [p for k in range(n) for p in ((k * per + per / 2, 1), ((k + 1) * per, 0))]
-    data = [(0, 0)] + [(k * per + per / 8, (k + 1) % 2) for k in range(n)]
     inv_net, inv = netlist(LOAD_CELL)
     # node names fold case: the cone's root q0 is the DUT's Q0
     extra = ([f".include {inv_net}"] + cone(0, CONE_LEVELS, inv, subckt_ports(inv_net, inv), CONE_WIRE)
              + ([f"CSQ SQ 0 {SCAN_LOAD}"] if "SQ" in ports else []))
-    a, b = 3 * per, 7 * per
-    meas = [f"meas tran q integ i(VPWR) from={a:.4e} to={b:.4e}", f"meas tran qb integ i(VPB) from={a:.4e} to={b:.4e}"]
-    text, _ = _deck(cell, c, clk, [[(0, 0)]], n * per, meas, drive={se: [(0, 1)], si: data}, extra=extra)
-    r = _run("shift", cell, c, text)
-    return job, {"shift_energy": -(r["q"] + r["qb"]) * vdd / 4}
+    e = _per_cycle(cell, c, "shift", SHIFT_PERIOD, [[(0, 0)]],
+                   drive={se: [(0, 1)], si: _toggling(SHIFT_PERIOD)}, extra=extra)
+    return job, {"shift_energy": e}
 
 
 def _state(v, q, vdd, where):
