@@ -93,3 +93,14 @@ def test_a_flop_that_never_captures_is_an_error_naming_it():
         timing(cell)
     print(e.value)
     assert "zipret7t__bpsdrff_1" in str(e.value) and CORNER in str(e.value) and "D = " in str(e.value)
+
+
+def test_the_energy_bench_reads_q_every_cycle():
+    """Energy per cycle at 500 MHz is only a figure while Q follows D: the flop as built does, the
+    copy made slow (setup beyond the 750 ps D leaves before each edge) does not, and is named."""
+    _, r = flop.energy(("bpsdrff_1", CORNER))
+    assert 20e-15 < r["energy"] < 1e-12, r
+    with pytest.raises(flop.NoCapture) as e:
+        flop.energy((_copy("slow", _slow), CORNER))
+    print(e.value)
+    assert "zipret7t__bpsdrff_1" in str(e.value) and CORNER in str(e.value) and "500 MHz" in str(e.value)

@@ -69,3 +69,12 @@ def test_c12gen_schematic_matches_equations(corner):
                         ["C1", "C1N", "C2", "C2N"], steps, corner, d)
     assert n == 4 * len(steps)
     assert not bad, bad
+
+
+@pytest.mark.parametrize("key", sorted(PORTS))
+def test_every_pfet_is_hvt(key):
+    """Device choice (cells/flops.py): one regular-VT pfet that is off leaks more than a flop's
+    whole leakage limit at tt 125 C, so the flops have none."""
+    pfets = [l.split() for l in schematic(key).splitlines() if l.startswith("X") and "pfet" in l]
+    assert pfets and all(f[5] == "sky130_fd_pr__pfet_01v8_hvt" for f in pfets), \
+        [f[0] for f in pfets if f[5] != "sky130_fd_pr__pfet_01v8_hvt"]

@@ -39,6 +39,17 @@ def test_too_wide_finger_is_an_error_and_folds():
     assert fold("n", 1.04) == (2, 0.52)
 
 
+def test_an_hvt_pfet_folds_at_the_hvtp_limit():
+    """An hvt p finger is at most HVT_P_MAX (the hvtp box), a regular one P_MAX: 0.7 um is one
+    regular finger but two hvt fingers of 0.35 um, below the smallest width, so it is refused."""
+    assert fold("p", 0.7) == (1, 0.7) and fold("phvt", 0.65) == (1, 0.65)
+    assert fold("phvt", 1.3) == (2, 0.65)
+    with pytest.raises(DeviceError, match="below"):
+        fold("phvt", 0.7)
+    with pytest.raises(DeviceError, match="fold"):
+        check_width("phvt", 0.66)
+
+
 def test_unknown_cell_and_corner_are_errors():
     with pytest.raises(KeyError, match="unknown cell"):
         build("nand9_1")

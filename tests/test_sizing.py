@@ -6,6 +6,7 @@ import pytest
 from conftest import ROOT, make
 
 from zipret.sizing import loop, space
+from zipret.tech import rules as R
 from zipret.tech import template as T
 
 
@@ -26,8 +27,14 @@ def test_a_width_that_does_not_fit_the_row_is_refused():
 
 
 def test_bounds_come_from_the_template():
+    """Each group's bounds are its schematic finger count times one finger's (every pfet is hvt)."""
     b = space.bounds("bpsdrff_1")
-    assert b["q.n"][1] == T.N_MAX and b["q.p"][1] == T.P_MAX and b["shadow.p"][1] == T.HVT_P_MAX
+    assert b["q.n"] == (R.GATE_W_MIN, T.N_MAX) and b["q.p"] == (R.GATE_W_MIN, T.HVT_P_MAX)
+    assert b["mdrv.n"] == (2 * R.GATE_W_MIN, 2 * T.N_MAX) and b["mdrv.p"] == (2 * R.GATE_W_MIN, 2 * T.HVT_P_MAX)
+    assert space.fingers("sdrff_1")["q.p"] == 2 and space.fingers("bpsdrff_1")["shadow.p"] == 1
+    with pytest.raises(space.SizingError, match=r"mdrv.p = 0.8 um does not fit the 2.38 um row as 2 fingers"):
+        space.check("bpsdrff_1", dict(space.default("bpsdrff_1"), **{"mdrv.p": 0.8}))
+    space.check("bpsdrff_1", dict(space.default("bpsdrff_1"), **{"mdrv.p": 0.84}))
     u = space.to_unit("bpsdrff_1", space.default("bpsdrff_1"))
     assert space.from_unit("bpsdrff_1", u) == space.default("bpsdrff_1")
 

@@ -99,10 +99,10 @@ def _hvtp(w, cols, taps=()):
         x0 = (cols[i0 - 1].x + run[0].x) / 2 if i0 else 0.0
         x1 = (cols[i1 + 1].x + run[-1].x) / 2 if i1 + 1 < len(cols) else w
         x0, x1 = max(x0, T.HVTP_INSET), min(x1, w - T.HVTP_INSET)
-        for t in taps:          # an in-cell tap is treated like a cell edge
-            if x0 < t < x1:
+        for t in taps:          # an in-cell tap is treated like a cell edge (it sits at a break:
+            if x0 + 1e-6 < t < x1 - 1e-6:       # a box may end at it, to rounding)
                 raise RouteError(f"an hvt diffusion run spans the in-cell tap at {t}")
-            if t <= x0:
+            if t <= x0 + 1e-6:
                 x0 = max(x0, t + TAP_HALF + T.HVTP_INSET)
             else:
                 x1 = min(x1, t - TAP_HALF - T.HVTP_INSET)

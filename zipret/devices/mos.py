@@ -20,8 +20,11 @@ class DeviceError(ValueError):
     """An illegal device request: named, never silently drawn."""
 
 
+WMAX = {"n": T.N_MAX, "p": T.P_MAX, "phvt": T.HVT_P_MAX}   # widest finger of each kind (template)
+
+
 def check_width(kind: str, w: float, name: str = "") -> float:
-    wmax = T.N_MAX if kind == "n" else T.P_MAX
+    wmax = WMAX[kind]
     tag = f"{MODELS[kind]} {name}".strip()
     if abs(R.snap(w) - w) > 1e-9:
         raise DeviceError(f"{tag}: width {w} um is off the {R.GRID} um grid (x.1b)")
@@ -35,8 +38,9 @@ def check_width(kind: str, w: float, name: str = "") -> float:
 
 
 def fold(kind: str, w_total: float, name: str = "") -> tuple[int, float]:
-    """Smallest finger count whose equal fingers fit the row; widths stay on grid."""
-    wmax = T.N_MAX if kind == "n" else T.P_MAX
+    """Smallest finger count whose equal fingers fit the row (an hvt p finger: the hvtp box);
+    widths stay on grid."""
+    wmax = WMAX[kind]
     n = 1
     while R.snap(w_total / n) > wmax + 1e-9:
         n += 1

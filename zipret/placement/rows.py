@@ -41,9 +41,10 @@ def expand(units) -> list[Pair]:
     out = []
     for u in units:
         nf_n, wn = fold("n", u["wn"], u.get("name", u["gate"]))
-        nf_p, wp = fold("p", u["wp"], u.get("name", u["gate"]))
+        pk = "phvt" if u.get("hvt") else "p"
+        nf_p, wp = fold(pk, u["wp"], u.get("name", u["gate"]))
         nf = max(nf_n, nf_p, u.get("fingers", 1))
-        wn, wp = check_width("n", round(u["wn"] / nf, 3)), check_width("p", round(u["wp"] / nf, 3), u["gate"])
+        wn, wp = check_width("n", round(u["wn"] / nf, 3)), check_width(pk, round(u["wp"] / nf, 3), u["gate"])
         if abs(wn * nf - u["wn"]) > 1e-6 or abs(wp * nf - u["wp"]) > 1e-6:
             raise DeviceError(f"unit {u.get('name', u['gate'])}: widths {u['wn']}/{u['wp']} do not split "
                               f"into {nf} equal on-grid fingers")

@@ -23,6 +23,7 @@ from ..cells import flops
 from ..cells.pairing import parse
 from ..cells.verilog import library_verilog
 from ..cells.schematics import TIES
+from ..devices.mos import fold
 from .chain import STAGES, netlists, run_chain
 
 CORNER = "tt_027C_1v80"
@@ -49,12 +50,25 @@ def _devices(lines):
     return [dict(d, name="X" + d["name"]) for d in parse(lines)]
 
 
+KIND = {flops.N: "n", flops.P: "p", flops.PH: "phvt"}
+
+
+def _fingers(devs):
+    """A schematic device wider than one finger as the layout draws it: its fingers (fold), each
+    under the device's name."""
+    out = []
+    for d in devs:
+        nf, w = fold(KIND[d["model"]], d["w"], d["name"])
+        out += [dict(d, w=w)] * nf
+    return out
+
+
 def correspond(schematic: list[str], extracted: str, ext_ports: list[str]) -> dict[str, str]:
     """{extracted device name: schematic device name}. The ports are fixed (a supply the in-cell
     taps merged keeps the extracted name, TIES); then a schematic device is matched when exactly
     one unmatched extracted device of its model and width agrees with every net mapped so far, and
     its nets are mapped. Refuses (ValueError) a netlist it cannot match whole."""
-    sch, ext = _devices(schematic), _devices(extracted.splitlines())
+    sch, ext = _fingers(_devices(schematic)), _devices(extracted.splitlines())
     net = {p: p for p in ext_ports}
     for group in TIES["tap"]:      # merged by in-cell taps only where the extraction kept one name
         kept = [p for p in group if p in ext_ports]
@@ -96,17 +110,19 @@ def correspond(schematic: list[str], extracted: str, ext_ports: list[str]) -> di
         for sd in list(pending):
             cands = [(e, o) for e in free if e["model"] == sd["model"] and abs(e["w"] - sd["w"]) < 1e-6
                      and fits(sd["g"], e["g"]) for o in orientations(sd, e)]
-            devs = {id(e) for e, _ in cands}
-            if len(devs) != 1:
+            # several candidates on the very same nets are fingers of one device: any one will do
+            nets = {(e["g"], frozenset((e["s"], e["d"]))) for e, _ in cands}
+            if not cands or (len({id(e) for e, _ in cands}) != 1 and len(nets) != 1):
                 continue
             e = cands[0][0]
+            ways = [o for x, o in cands if x is e]
             match[e["name"]] = sd["name"]
             free.remove(e)
             pending.remove(sd)
             bind(sd["g"], e["g"])
-            if len(cands) == 1:         # the orientation is known too
-                bind(sd["d"], cands[0][1][0])
-                bind(sd["s"], cands[0][1][1])
+            if len(ways) == 1:          # the orientation is known too
+                bind(sd["d"], ways[0][0])
+                bind(sd["s"], ways[0][1])
             else:
                 unsure.append((sd, e))
             progress = True

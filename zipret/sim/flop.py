@@ -45,6 +45,10 @@ class Netlist(tuple):
     """(spice path, subckt name, work folder): a cell this module did not build (a sizing candidate)."""
 
 
+def _name(cell) -> str:
+    return cell[1] if isinstance(cell, Netlist) else cell
+
+
 def workdir(cell, c: str) -> Path:
     return (Path(cell[2]) if isinstance(cell, Netlist) else OUT / cell).resolve() / c
 
@@ -225,7 +229,7 @@ def bisect_timing(job, step=5e-12):
     captures always gets numbers; one that does not is a NoCapture naming cell, corner and edge.
     Run it in a process of its own (sim.spice.fresh_pool)."""
     cell, c = job
-    name = cell[1] if isinstance(cell, Netlist) else cell
+    name = _name(cell)
     b = Bench(cell, c)
     try:
         out, ref = {}, {}
@@ -248,15 +252,25 @@ def bisect_timing(job, step=5e-12):
     return job, out
 
 
-def _per_cycle(cell, c, tag, per, ds, drive=None, extra=()) -> float:
+def _per_cycle(cell, c, tag, per, ds, drive=None, extra=(), follows=None) -> float:
     """J per cycle over cycles 3-7 of 8 at period `per` (the clock rising at half a period): VPWR
-    and VPB charge x VDD, both (a cell with in-cell taps has one port for the two)."""
+    and VPB charge x VDD, both (a cell with in-cell taps has one port for the two).
+    follows: Q0's value after each clock edge k of the window (edges 3-6), read just before edge
+    k + 1; a flop that misses one is a NoCapture naming cell, corner and cycle (its energy would
+    be another circuit's)."""
     vdd = corner(c)[1]
     clk = [(0, 0)] + [p for k in range(8) for p in ((k * per + per / 2, 1), ((k + 1) * per, 0))]
     a, b = 3 * per, 7 * per
     meas = [f"meas tran q integ i(VPWR) from={a:.4e} to={b:.4e}", f"meas tran qb integ i(VPB) from={a:.4e} to={b:.4e}"]
+    edges = range(3, 7)
+    if follows:
+        meas += [f"meas tran qe{k} find v(Q0) at={(k + 1) * per + per / 2 - RAMP:.4e}" for k in edges]
     text, _ = _deck(cell, c, clk, ds, 8 * per, meas, drive=drive, extra=extra)
     r = _run(tag, cell, c, text)
+    for k in edges if follows else ():
+        if abs(r[f"qe{k}"] - follows(k) * vdd) > vdd / 2:
+            raise NoCapture(f"{_name(cell)} at {c}: Q is {r[f'qe{k}']:.2f} V after clock edge {k} of the "
+                            f"{tag} bench, D was {follows(k)}: the flop does not run at {1e-6 / per:.0f} MHz")
     return -(r["q"] + r["qb"]) * vdd / 4
 
 
@@ -268,7 +282,7 @@ def _toggling(per):
 def energy(job):
     """Energy per cycle at 500 MHz (D toggling each cycle)."""
     cell, c = job
-    return job, {"energy": _per_cycle(cell, c, "energy", 2e-9, [_toggling(2e-9)])}
+    return job, {"energy": _per_cycle(cell, c, "energy", 2e-9, [_toggling(2e-9)], follows=lambda k: (k + 1) % 2)}
 
 
 def power(job):

@@ -1,7 +1,13 @@
 """The sizing vector of a flop: one width per (role group, polarity), bounded by the template.
 
-A width must fit one finger of the 2.38 um row (n <= N_MAX, p <= P_MAX, an hvt p <= HVT_P_MAX,
-all >= GATE_W_MIN) and sit on the 0.01 um sizing grid; anything else is refused by name.
+A group keeps the finger count its schematic width folds into (the schematic's choice, like the
+topology); the width moves within those fingers: each finger fits the 2.38 um row (n <= N_MAX, an
+hvt p <= HVT_P_MAX, a regular p <= P_MAX, all >= GATE_W_MIN) and the total sits on the 0.01 um
+sizing grid; anything else is refused by name.
+
+VT is no sizing variable: every pfet of the flops is pfet_01v8_hvt (cells/flops.py says why: one
+regular-VT pfet that is off leaks more than a flop's whole leakage limit), so a regular-VT choice
+could never land on the front inside the specification's leakage limit.
 """
 import hashlib
 import json
@@ -11,6 +17,7 @@ import numpy as np
 from ..cells import flops
 from ..cells.recipes import RECIPES
 from ..tech import rules as R
+from ..devices.mos import WMAX, fold
 from ..tech import template as T
 
 STEP = 0.01      # sizing grid (um); the layout grid is 0.005
@@ -26,12 +33,19 @@ def dims(key: str) -> list[str]:
     return sorted(flops.group_defaults(key))
 
 
+def fingers(key: str) -> dict[str, int]:
+    """{group: the finger count its schematic width folds into}."""
+    return {k: fold(_kind(k, model), w)[0] for k, (w, model) in flops.group_defaults(key).items()}
+
+
+def _kind(k: str, model: str) -> str:
+    return "n" if k.endswith(".n") else ("phvt" if model == flops.PH else "p")
+
+
 def bounds(key: str) -> dict[str, tuple[float, float]]:
-    out = {}
-    for k, (_, model) in flops.group_defaults(key).items():
-        hi = T.N_MAX if k.endswith(".n") else (T.HVT_P_MAX if model == flops.PH else T.P_MAX)
-        out[k] = (R.GATE_W_MIN, hi)
-    return out
+    nf = fingers(key)
+    return {k: (nf[k] * R.GATE_W_MIN, nf[k] * WMAX[_kind(k, model)])
+            for k, (_, model) in flops.group_defaults(key).items()}
 
 
 def default(key: str) -> dict[str, float]:
@@ -48,8 +62,9 @@ def check(key: str, sizing: dict) -> dict:
     for k, w in sizing.items():
         lo, hi = b[k]
         if not lo - 1e-9 <= w <= hi + 1e-9:
-            raise SizingError(f"{key}: {k} = {w} um does not fit the {T.ROW_H} um row as one finger "
-                              f"(allowed {lo}..{hi} um)")
+            nf = fingers(key)[k]
+            raise SizingError(f"{key}: {k} = {w} um does not fit the {T.ROW_H} um row as {nf} "
+                              f"finger{'s' * (nf > 1)} (allowed {lo:g}..{hi:g} um)")
         if abs(w / STEP - round(w / STEP)) > 1e-6:
             raise SizingError(f"{key}: {k} = {w} um is off the {STEP} um sizing grid")
     return sizing

@@ -106,8 +106,8 @@ Choices that sec. II leaves open, and why:
 - The restore path is T5 from sb (= !state) into the main latch node m (= !state); T4 opens the
   main feedback during restore so T5 does not fight it.
 - Supplies: what must work with the footer off (C1/C2, RESTORE buffer, T6 gate drive, shadow latch,
-  SQ driver) pulls down to KAGND; the main and function latches and Q pull down to VGND. HVT pull-ups
-  on the always-on, non-critical gates; the D-to-Q path (mux, T1, im, T2, T3, if, iq) is regular VT.
+  SQ driver) pulls down to KAGND; the main and function latches and Q pull down to VGND. Every pfet
+  is HVT (Device choice, below).
 - 66 rather than 68 devices: the scan mux is two transmission gates and NSE is shared with C2.
 
 ## zipret7t__sdrff_1 (46 transistors; 52 in the SDRFF of *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*, sec. III-A)
@@ -140,3 +140,39 @@ stored values. The iverilog model gives the expected value of Q and SQ at the en
 (state lost) is not compared. Must fail, planted as patches on a copy of the sources
 (`tests/faults/shadow_on_vgnd.patch`, `swap_d_si.patch`): the shadow latch on VGND loses SQ in
 sleep; D and SI swapped breaks Q and SQ.
+
+## Device choice: every pfet HVT (issue of 2026-12-17)
+
+At tt 125 C, off with 1.8 V across it (ngspice, the kit's models), a pfet_01v8 leaks 2.80 nA at
+0.42 um (5.0 nW) and 19.7 nA at 0.79 um; a pfet_01v8_hvt 12 pA at 0.42 um and 33 pA at 0.65 um. In a
+static stage some state always has the pfet off, so one regular-VT pfet is alone over the flops'
+2 nW leakage limit (`targets.toml`: bpsdrff-leak, sdrff-leak). The flops had 18 and 22 regular-VT
+pfets and leaked 116.7 / 111.3 nW; with every pfet HVT, 1.3 / 1.1 nW. VT is therefore no variable
+of the sizing loop (sizing/space.py); speed comes from width. An hvt p finger is at most 0.65 um
+(HVT_P_MAX, the hvtp box), so a wider pfet folds into fingers (devices/mos.py `fold`).
+
+The widths were chosen on Magic-extracted layouts with the compare bench (clk-to-Q at a settled
+setup, setup by bisection), worst point ss -40 C, D-to-Q rise/fall, against the regular-VT cells
+(bpsdrff_1 1687/1561 ps, sdrff_1 1075/1434 ps):
+
+| bpsdrff_1 variant (all HVT) | W um | D-to-Q ss -40 C r/f ps | setup f ss -40 C ps |
+|---|---|---|---|
+| the regular-VT widths, 0.79 um pfets at 0.65 | 40.94 | 2873/2505 | 1062 |
+| + clock, master and Q drivers two fingers | 41.40 | 2052/2136 | 1058 |
+| one full finger (0.52/0.65) on mux p, iin, T1, T2, T3, if; im two, iq one (**chosen**) | 39.56 | 1883/1859 | 691 |
+| the same, placement seeds 3 / 5 | 40.02 / 40.94 | 1917/1821, 1939/1893 | 733 / 765 |
+| + bclk's inverter two fingers | 40.02 / 41.40 | 1830/1764, 1960/1766 | 833 / 810 |
+| + both clock inverters two fingers | - | no route (8 seeds) | - |
+
+Where the time goes (ss -40 C, a capture of D = 1 / 0, times after the clock's 50 %, internal nets
+labelled for the extraction): regular VT nclk 70 / 68, bclk 255 / 266, t 531 / 435, f 791 / 561,
+fb 1082 / 819, Q 1238 / 936 ps; all HVT (chosen widths, with the two-finger iq of an earlier try)
+nclk 75 / 72, bclk 458 / 482, t 588 / 697, f 857 / 820, fb 1157 / 1129, Q 1360 / 1254 ps. bclk is
+the loss on the fall (T2's nfet and the function keeper's release wait for it); the wires are the
+rest: f to fb alone is 290-300 ps with either VT. A two-finger bclk inverter takes the fall back to
+the regular-VT figure, but its earlier bclk closes T1 sooner and the fall setup grows to 810-833 ps,
+past the 750 ps that the 500 MHz energy bench leaves D before each edge (the flop would not run at
+500 MHz at ss -40 C), so it was not taken.
+
+sdrff_1 (all HVT): one full finger on the clock, mux p, iin, T1; im and iq two fingers: 26.68 um,
+D-to-Q ss -40 C 1125/1369 ps (+4.7 % / -4.5 %), within 10 % of the regular-VT cell's at every point.
