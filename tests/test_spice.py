@@ -153,3 +153,18 @@ def test_a_fresh_pool_gives_every_item_its_own_process(tmp_path):
     with fresh_pool(1) as pool:
         pids = pool.map(_one_session, [(tmp_path, k) for k in range(9)])
     assert len(set(pids)) == 9
+
+
+def test_a_cached_deck_reruns_when_an_included_netlist_changes(tmp_path):
+    """The same deck text over a netlist re-extracted to the same path is another run: the cache
+    keys on the included files too (a stale leakage op was once reused this way)."""
+    from zipret.sim.spice import cached
+    net = tmp_path / "cell.spice"
+    deck = "\n".join(["* divider", f".include {net}", "V1 a 0 1", "X1 a b div"]
+                     + control(["op", "print v(b)"])) + "\n"
+    got = {}
+    for r in ("1k", "3k"):
+        net.write_text(f".subckt div a b\nR1 a b 1k\nR2 b 0 {r}\n.ends\n")
+        got[r] = float(re.search(r"v\(b\) = ([-+0-9.eE]+)", cached(tmp_path, "div", deck)).group(1))
+    assert got == {"1k": pytest.approx(0.5), "3k": pytest.approx(0.75)}, got
+    assert float(re.search(r"v\(b\) = ([-+0-9.eE]+)", cached(tmp_path, "div", deck)).group(1)) == pytest.approx(0.75)

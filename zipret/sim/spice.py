@@ -9,7 +9,9 @@ One thread a run: this ngspice is built with OpenMP and runs two threads unless 
 `set num_threads=1` (OMP_NUM_THREADS is ignored); the second thread bought no wall time and cost up
 to 50 % more CPU. Every deck's .control starts with it (`control`), and the runner refuses a deck
 without it."""
+import hashlib
 import os
+import re
 from pathlib import Path
 
 from ..checks.tools import require, run
@@ -50,14 +52,29 @@ def ngspice(deck: Path, log: Path | None = None):
     return run(["ngspice", "-n", "-b", str(deck)], cwd=deck.parent, log=log or deck.with_suffix(".log"))
 
 
+def _key(work: Path, text: str) -> str:
+    """The deck and every file it .includes (a netlist re-extracted to the same path is another
+    deck): what a cached run must match."""
+    h = hashlib.sha256(text.encode())
+    for m in re.finditer(r"^\.include\s+(\S+)", text, re.M | re.I):
+        inc = Path(m.group(1).strip("'\""))
+        inc = inc if inc.is_absolute() else work / inc
+        h.update(inc.read_bytes() if inc.exists() else b"missing")
+    return h.hexdigest()
+
+
 def cached(work: Path, tag: str, text: str) -> str:
-    """Write <tag>.spice in work and run it; an identical deck already run is not run again (its
-    log is the result)."""
-    f, log = work / f"{tag}.spice", work / f"{tag}.log"
-    if f.exists() and log.exists() and f.read_text() == text and "--- stderr ---" in log.read_text():
+    """Write <tag>.spice in work and run it; a deck already run, with the same text and the same
+    included files, is not run again (its log is the result)."""
+    f, log, key = work / f"{tag}.spice", work / f"{tag}.log", work / f"{tag}.key"
+    k = _key(work, text)
+    if log.exists() and key.exists() and key.read_text() == k and "--- stderr ---" in log.read_text():
         return log.read_text()
+    key.unlink(missing_ok=True)
     f.write_text(text)
-    return ngspice(f, log).stdout
+    out = ngspice(f, log).stdout
+    key.write_text(k)
+    return out
 
 
 class SpiceError(RuntimeError):
