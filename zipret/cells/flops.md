@@ -1,13 +1,13 @@
 # First-release flops: design notes (schematics in `flops.py`, models in `flops.v`)
 
-Status (2026-12-16, session 4): both flops are laid out from these schematics and signed off
+Status (2026-12-17, every pfet HVT): both flops are laid out from these schematics and signed off
 (Magic and KLayout DRC 0 between taps and in the flipped abutment array, netgen "Circuits match
 uniquely", extracted netlist with C against the latch-level model over every mode at tt and ss).
 
 | cell | transistors | W um | area um2 | in-cell taps | placement (seed) | route |
 |---|---|---|---|---|---|---|
-| zipret7t__bpsdrff_1 | 66 | 39.56 | 94.15 | 2 | 3 | grid router, 22 s |
-| zipret7t__sdrff_1 | 46 | 25.30 | 60.21 | 0 (narrower than the tap pitch) | 2 | grid router, 15 s |
+| zipret7t__bpsdrff_1 | 66 (68 fingers) | 39.56 | 94.15 | 2 | 2 | grid router |
+| zipret7t__sdrff_1 | 46 (50 fingers) | 26.68 | 63.50 | 0 (narrower than the tap pitch) | 2 | grid router |
 | sky130_fd_sc_hd__sdfxtp_1 | 32 | 9.66 | 26.28 | - | - | - |
 | sky130_fd_sc_hd__dfxtp_1 | 24 | 7.36 | 20.02 | - | - | - |
 
