@@ -46,6 +46,14 @@ list holds a row.
   and mode change (functional, shift, capture, save, sleep with the footer off, restore) at tt and
   ss. The flops are routed by the grid router (below); they are wide (see the table and
   `zipret/cells/flops.md`): area is the next thing to win back.
+- Flop devices (issue 16): every pfet of the flops is pfet_01v8_hvt (one regular-VT pfet that is off
+  leaks 5-35 nW at tt 125 C, alone over the 2 nW limit); the stages on the D-to-Q path are one full
+  finger (0.52 / 0.65 um), the master driver (and sdrff_1's Q driver) two; an hvt pfet folds at
+  0.65 um. Leakage at tt 125 C (compare bench, Q = 0 / 1): bpsdrff_1 1.28 / 1.29 nW (from 116.7 /
+  56.7), sdrff_1 1.01 / 0.98 nW (from 111.3 / 56.4); sleep 1.15 / 0.73 nW (from 38.1 / 1.9).
+  Worst D-to-Q (ss -40 C): sdrff_1 1125 / 1369 ps (regular VT: 1075 / 1434), bpsdrff_1 1883 / 1859
+  ps (regular VT: 1687 / 1561, +11.6 / +19.1 %; within 10 % at the other five points, at most
+  +9.2 %). The widths tried and where the time goes: `zipret/cells/flops.md`, Device choice.
 - Proofs (issue 4, `make proofs`, in `make test`): a four-flop chain of the Magic-extracted flops
   (SQ -> SI, each Q driving an inv_1 whose output is the flop's D) shifts 1100 in, captures with the
   sequence of *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*
@@ -93,7 +101,8 @@ list holds a row.
   before it, with the clock high all that time and the initialising edge given the same; each
   bisection's failing end is grown until it fails, and D's pulse is never shorter than the settled
   setup. A flop that captures always gets numbers (the AOI sdrff_1 at ss: D-to-Q 2134/1873 ps,
-  where compare.md said "fail"; the transmission-gate sdrff_1 that replaced it: 1075/1434 ps); one that never does within 5 doublings (32 ns of setup) is a NoCapture
+  where compare.md said "fail"; the transmission-gate sdrff_1 that replaced it: 1075/1434 ps, and
+  1125/1369 ps with every pfet HVT); one that never does within 5 doublings (32 ns of setup) is a NoCapture
   naming cell, corner and edge. `tests/test_compare_bench.py` on damaged copies of bpsdrff_1's
   netlist: 300 fF on the mux output is measured (setup 2721/2260 ps), 400 fF on Q is measured
   (clk-to-Q 3315/2249 ps), D left unwired is reported as never capturing.
@@ -101,15 +110,18 @@ list holds a row.
   every node voltage at its end seeds a `.nodeset`, and `op` gives the supply currents; the old
   transient averages were integrator noise (pA to nA, larger than a small cell's leakage).
 - Sizing loop (issue 5, `make size`): `zipret/sizing/` varies the widths of the flop's role groups
-  (`flops.GROUPS`: clock, mux, main latch, T1, T2/T3, function latch, Q driver, shadow latch; n and p
-  each, bounded by the template: one finger, n <= 0.52, p <= 0.79, hvt p <= 0.65 um, on a 0.01 um
-  grid; anything else is refused by name). Each candidate is regenerated, checked (Magic and KLayout
+  (`flops.GROUPS`: clock, mux, main latch input, master driver, T1, T2/T3, function latch, Q driver,
+  shadow latch; n and p each, bounded by the template: each group keeps the finger count its
+  schematic width folds into, a finger n <= 0.52, hvt p <= 0.65 um, on a 0.01 um grid; anything
+  else is refused by name). VT is no variable: every pfet is HVT (`cells/flops.md`, Device choice). Each candidate is regenerated, checked (Magic and KLayout
   DRC between taps, netgen LVS against the schematic with its widths), extracted with C and measured
   at tt -40/27/125 C (D-to-Q by setup bisection + clk-to-Q, hold, energy, scan-shift energy with
   the logic cone on Q, leakage, sleep leakage; objectives D-to-Q, energy, shift energy, leakage,
   area); a dirty or unroutable candidate is rejected, never scored. The front regenerated with the
-  shift energy: 12 of 24 sizings, D-to-Q 856-1052 ps, energy 157.2-166.4 fJ, shift energy
-  202.6-216.4 fJ (sdfxtp_1 on the same bench: 294.8), leakage 68-117 nW; mean evaluation 89 CPU-s. Search: the recipe + scrambled Sobol
+  shift energy and every pfet HVT: 17 of 24 sizings, D-to-Q 952-1157 ps, energy 158.7-183.6 fJ, shift
+  energy 212.0-238.4 fJ (sdfxtp_1 on the same bench: 294.8), leakage 1.23-1.38 nW (from 68-117 nW
+  with regular-VT pull-ups); mean evaluation 252 CPU-s (the grid router took up to 721 s on a
+  sizing it could not route). Search: the recipe + scrambled Sobol
   points, then seeded evolutionary front updates (Dirichlet weights pick a parent, move towards a
   front member, Gaussian step). Results are cached by sizing. Output: `reports/pareto.{md,csv,png}`.
   Cost of one evaluation (CPU, tools included): ngspice 27 s for the three temperatures (mean of the
@@ -199,7 +211,7 @@ list holds a row.
   diff that its must-fail test applies (`patch -p1`, no fuzz) to a copy of the sources in
   build/faults/<tag>/, and the cell, bench or characterizer is run from that copy (its own build/);
   the working tree is never patched and nothing in `zipret/` knows of a fault. `swap_d_si.patch` and
-  `shadow_on_vgnd.patch` (the flop schematic; the latter also its annealing seeds 5, 7) fail the
+  `shadow_on_vgnd.patch` (the flop schematic) fail the
   pre-layout bench and the proofs as above; `coarse_timestep.patch` (the characterizer's old 20 ps
   rule) fails the time-step convergence test (the 0.25 ps reference is itself a patch,
   `tests/cases/fine_timestep.patch`). `tests/test_planted.py`: every patch applies to a copy (the

@@ -10,8 +10,8 @@ levels, 2 fF a net) besides its 4 fF, 4 fF on SQ; every energy from every supply
 
 | cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | shift fJ/cycle | leak Q0/Q1 nW | sleep nW |
 |---|---|---|---|---|---|---|---|---|---|
-| zipret7t__bpsdrff_1 | 94.15 | 1238/936 | 449/625 | -137/-152 | 1687/1561 | 159 | 204 | 116.669/56.655 | 38.149 |
-| zipret7t__sdrff_1 | 60.21 | 634/577 | 443/857 | -125/-98 | 1075/1434 | 122 | 305 | 111.285/56.357 | 1.900 |
+| zipret7t__bpsdrff_1 | 94.15 | 1440/1168 | 443/691 | -137/-168 | 1883/1859 | 184 | 235 | 1.284/1.293 | 1.146 |
+| zipret7t__sdrff_1 | 63.50 | 675/764 | 449/604 | -109/-129 | 1125/1369 | 128 | 312 | 1.013/0.984 | 0.734 |
 | sky130_fd_sc_hd__sdfxtp_1 | 26.28 | 564/597 | 259/540 | -74/-70 | 820/1137 | 89 | 295 | 0.455/0.525 | - |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 564/600 | 150/265 | -31/-35 | 714/864 | 87 | - | 0.411/0.389 | - |
 
@@ -22,42 +22,42 @@ from VGND) on a source of its own, never counted. Per shift cycle of the four-fl
 
 | point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 | max Q swing in shift, bpsdrff_1 / sdrff_1 mV |
 |---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 628.5 | 329.7 | 274.6 | costs 90.6 % more | costs 128.9 % more | 41 / 1852 |
-| tt_027C_1v80 | 640.4 | 334.6 | 278.7 | costs 91.4 % more | costs 129.8 % more | 46 / 1829 |
-| tt_125C_1v80 | 660.7 | 346.4 | 284.9 | costs 90.7 % more | costs 131.9 % more | 50 / 1820 |
-| ss_n40C_1v60 | 499.8 | 262.5 | 215.8 | costs 90.4 % more | costs 131.5 % more | 27 / 1684 |
-| ss_027C_1v60 | 508.3 | 266.1 | 215.7 | costs 91.0 % more | costs 135.6 % more | 32 / 1653 |
-| ss_125C_1v60 | 520.9 | 271.3 | 217.8 | costs 92.0 % more | costs 139.1 % more | 40 / 1606 |
+| tt_n40C_1v80 | 705.8 | 361.9 | 274.6 | costs 95.0 % more | costs 157.1 % more | 53 / 1917 |
+| tt_027C_1v80 | 714.1 | 366.4 | 278.7 | costs 94.9 % more | costs 156.2 % more | 56 / 1869 |
+| tt_125C_1v80 | 732.3 | 373.7 | 284.9 | costs 96.0 % more | costs 157.1 % more | 60 / 1870 |
+| ss_n40C_1v60 | 550.9 | 289.4 | 215.8 | costs 90.4 % more | costs 155.3 % more | 40 / 1724 |
+| ss_027C_1v60 | 557.9 | 293.2 | 215.7 | costs 90.3 % more | costs 158.6 % more | 46 / 1638 |
+| ss_125C_1v60 | 572.6 | 294.4 | 217.8 | costs 94.5 % more | costs 162.9 % more | 51 / 1648 |
 
 ## The same chain with a logic cone on every Q (inv_1, fan-out 4, 2 levels: 20 inverters a Q, 2 fF a net), energy per shift cycle
 
 | point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 |
 |---|---|---|---|---|---|
-| tt_n40C_1v80 | 629.1 | 665.2 | 626.4 | saves 5.4 % | costs 0.4 % more |
-| tt_027C_1v80 | 640.8 | 686.2 | 627.8 | saves 6.6 % | costs 2.1 % more |
-| tt_125C_1v80 | 666.6 | 731.5 | 644.8 | saves 8.9 % | costs 3.4 % more |
-| ss_n40C_1v60 | 500.1 | 524.5 | 464.5 | saves 4.6 % | costs 7.7 % more |
-| ss_027C_1v60 | 508.5 | 519.5 | 462.3 | saves 2.1 % | costs 10.0 % more |
-| ss_125C_1v60 | 521.8 | 544.3 | 493.0 | saves 4.1 % | costs 5.8 % more |
+| tt_n40C_1v80 | 707.0 | 716.7 | 626.4 | saves 1.3 % | costs 12.9 % more |
+| tt_027C_1v80 | 715.4 | 736.0 | 627.8 | saves 2.8 % | costs 13.9 % more |
+| tt_125C_1v80 | 738.9 | 767.2 | 644.8 | saves 3.7 % | costs 14.6 % more |
+| ss_n40C_1v60 | 550.8 | 559.1 | 464.5 | saves 1.5 % | costs 18.6 % more |
+| ss_027C_1v60 | 557.6 | 541.3 | 462.3 | costs 3.0 % more | costs 20.6 % more |
+| ss_125C_1v60 | 573.1 | 562.4 | 493.0 | costs 1.9 % more | costs 16.3 % more |
 
-Against the chain's model with the cone on Q: bpsdrff_1 at ss_n40C_1v60: step 9: q3 = 0.819 V, model 1
+Against the chain's model with the cone on Q: bpsdrff_1 at ss_n40C_1v60: step 9: q2 = 0.974 V, model 1; step 11: q0 = 1.162 V, model 1; step 11: q1 = 1.163 V, model 1
 
 ## Each point
 
 | cell | point | clk-Q r/f | setup r/f | hold r/f | energy fJ | leak Q0/Q1 nW |
 |---|---|---|---|---|---|---|
-| bpsdrff_1 | tt_n40C_1v80 | 647/560 | 232/320 | -152/-164 | 151 | 0.040/0.032 |
-| bpsdrff_1 | tt_027C_1v80 | 598/564 | 232/309 | -148/-164 | 153 | 1.222/0.485 |
-| bpsdrff_1 | tt_125C_1v80 | 554/564 | 232/300 | -137/-152 | 159 | 116.669/56.655 |
-| bpsdrff_1 | ss_n40C_1v60 | 1238/936 | 449/625 | -254/-277 | 117 | 0.010/0.010 |
-| bpsdrff_1 | ss_027C_1v60 | 1069/907 | 438/581 | -238/-273 | 119 | 0.079/0.036 |
-| bpsdrff_1 | ss_125C_1v60 | 914/871 | 420/531 | -215/-262 | 122 | 20.244/9.454 |
-| sdrff_1 | tt_n40C_1v80 | 361/355 | 238/432 | -125/-98 | 115 | 0.029/0.024 |
-| sdrff_1 | tt_027C_1v80 | 353/358 | 238/408 | -137/-98 | 117 | 1.185/0.499 |
-| sdrff_1 | tt_125C_1v80 | 343/360 | 235/385 | -148/-98 | 122 | 111.285/56.357 |
-| sdrff_1 | ss_n40C_1v60 | 634/577 | 440/857 | -203/-182 | 89 | 0.006/0.007 |
-| sdrff_1 | ss_027C_1v60 | 581/558 | 443/774 | -199/-179 | 91 | 0.076/0.034 |
-| sdrff_1 | ss_125C_1v60 | 529/541 | 432/677 | -199/-175 | 95 | 19.393/9.273 |
+| bpsdrff_1 | tt_n40C_1v80 | 685/644 | 241/309 | -148/-168 | 177 | 0.045/0.043 |
+| bpsdrff_1 | tt_027C_1v80 | 638/635 | 247/273 | -145/-172 | 179 | 0.046/0.044 |
+| bpsdrff_1 | tt_125C_1v80 | 600/622 | 250/247 | -137/-180 | 184 | 1.284/1.293 |
+| bpsdrff_1 | ss_n40C_1v60 | 1440/1168 | 443/691 | -223/-281 | 125 | 0.010/0.010 |
+| bpsdrff_1 | ss_027C_1v60 | 1205/1075 | 432/550 | -227/-278 | 137 | 0.010/0.010 |
+| bpsdrff_1 | ss_125C_1v60 | 1007/984 | 417/438 | -203/-242 | 140 | 0.701/0.681 |
+| sdrff_1 | tt_n40C_1v80 | 361/432 | 241/273 | -109/-129 | 121 | 0.032/0.036 |
+| sdrff_1 | tt_027C_1v80 | 356/419 | 241/256 | -121/-137 | 124 | 0.033/0.033 |
+| sdrff_1 | tt_125C_1v80 | 350/409 | 238/241 | -129/-141 | 128 | 1.013/0.984 |
+| sdrff_1 | ss_n40C_1v60 | 675/764 | 449/604 | -164/-164 | 94 | 0.007/0.008 |
+| sdrff_1 | ss_027C_1v60 | 615/715 | 426/502 | -180/-168 | 96 | 0.007/0.008 |
+| sdrff_1 | ss_125C_1v60 | 561/664 | 402/420 | -184/-180 | 99 | 0.508/0.498 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_n40C_1v80 | 321/334 | 136/227 | -82/-70 | 86 | 0.016/0.015 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_027C_1v80 | 318/329 | 142/203 | -82/-78 | 87 | 0.017/0.015 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_125C_1v80 | 314/324 | 147/174 | -74/-90 | 89 | 0.455/0.525 |

@@ -8,53 +8,53 @@ schematic's), so a stage's figure is what it drew: the nodes it charges, a trans
 output counted at the stage that drives it. The rest of the flop's supply is the n-well's own
 current (pfet junctions charged through the bulk).
 
-## zipret7t__bpsdrff_1: 160.1 fJ a flop a shift cycle
+## zipret7t__bpsdrff_1: 178.5 fJ a flop a shift cycle
 
 | class | stages | fJ | % of the flop |
 |---|---|---|---|
-| clock buffers | ick1 29.0, ick2 40.5 | 69.5 | 43.4 |
-| C1/C2 generation, SE and RESTORE buffers | ise -0.0, c1 -0.0, c1i -0.0, c2 39.0, c2i 8.4, irs 0.0 | 47.5 | 29.7 |
-| scan mux output (iin) | iin 10.6 | 10.6 | 6.6 |
-| master latch | im 15.9, ifb 1.8 | 17.7 | 11.1 |
-| function latch and Q driver | if -0.0, kf 0.0, iq -0.0 | 0.0 | 0.0 |
-| shadow latch and SQ driver | is 6.0, ks 2.5, isq 6.6 | 15.1 | 9.4 |
-| n-well (junctions through the bulk) | - | -0.4 | -0.2 |
-| **the flop** (its pfets on VPB) | | **160.1** | 100 |
-| the inv_1 on Q (VPWR) | | -0.0 | |
+| clock buffers | ick1 38.2, ick2 42.8 | 81.0 | 45.4 |
+| C1/C2 generation, SE and RESTORE buffers | ise -0.0, c1 0.0, c1i 0.0, c2 36.0, c2i 11.1, irs 0.0 | 47.2 | 26.4 |
+| scan mux output (iin) | iin 15.6 | 15.6 | 8.8 |
+| master latch | im 18.5, ifb 2.1 | 20.7 | 11.6 |
+| function latch and Q driver | if 0.0, kf 0.0, iq 0.0 | 0.1 | 0.0 |
+| shadow latch and SQ driver | is 5.9, ks 1.9, isq 5.4 | 13.2 | 7.4 |
+| n-well (junctions through the bulk) | - | 0.8 | 0.4 |
+| **the flop** (its pfets on VPB) | | **178.5** | 100 |
+| the inv_1 on Q (VPWR) | | 0.0 | |
 
-## zipret7t__sdrff_1: 83.6 fJ a flop a shift cycle
+## zipret7t__sdrff_1: 91.6 fJ a flop a shift cycle
 
 | class | stages | fJ | % of the flop |
 |---|---|---|---|
-| clock buffers | ick1 28.1, ick2 14.6 | 42.7 | 51.8 |
-| SE, SAVE and RESTORE buffers | ise -0.0, isv -0.0, irs 0.0 | 0.0 | 0.0 |
-| scan mux output (iin) | iin 12.3 | 12.3 | 15.0 |
-| master latch | im 10.3, ifb 3.2 | 13.5 | 16.4 |
-| slave latch and Q driver | if 4.7, kf 1.2, iq 8.3 | 14.2 | 17.2 |
+| clock buffers | ick1 26.6, ick2 19.2 | 45.8 | 51.0 |
+| SE, SAVE and RESTORE buffers | ise -0.0, isv 0.0, irs 0.0 | 0.0 | 0.0 |
+| scan mux output (iin) | iin 14.2 | 14.2 | 15.8 |
+| master latch | im 10.5, ifb 2.4 | 13.0 | 14.4 |
+| slave latch and Q driver | if 5.4, kf 2.0, iq 9.6 | 17.0 | 18.9 |
 | balloon latch | ib 0.0, kb 0.0 | 0.0 | 0.0 |
-| n-well (junctions through the bulk) | - | -0.3 | -0.4 |
-| **the flop** (its pfets on VPWR, the wells on VPB) | | **82.4** | 100 |
-| the inv_1 on Q (VPWR less the flop) | | 1.3 | |
+| n-well (junctions through the bulk) | - | -0.2 | -0.3 |
+| **the flop** (its pfets on VPWR, the wells on VPB) | | **89.7** | 100 |
+| the inv_1 on Q (VPWR less the flop) | | 1.8 | |
 
-bpsdrff_1 / sdrff_1 in this chain, its inv_1 loads included: 1.91x (160.1 against 83.6 fJ a flop a cycle).
+bpsdrff_1 / sdrff_1 in this chain, its inv_1 loads included: 1.95x (178.5 against 91.6 fJ a flop a cycle).
 
 ## What sharing and gating would save (bpsdrff_1, a flop a shift cycle)
 
-- C1/C2 generation in the cell (c1, c1i, c2, c2i): 47.4 fJ. Shared by N flops (the 2- and
+- C1/C2 generation in the cell (c1, c1i, c2, c2i): 47.1 fJ. Shared by N flops (the 2- and
   4-bit cells of the release plan, or the stand-alone c12gen_1 for a whole bank), each flop keeps
   its own C1/C2 loads (T3, T6, the keepers' enables) and the wire to them, so the saving a flop
-  is at most 23.7 fJ for N = 2, 35.6 fJ for N = 4 and 47.4 fJ for a shared c12gen_1 (N large): upper bounds, this class x (1 - 1/N).
-- Clock buffers (ick1, ick2): 69.5 fJ. Of the gate width on nclk/bclk (T1 0.84, T2 1.04, Tfb 0.84, c2 1.17, kf 0.84 um), the function
+  is at most 23.6 fJ for N = 2, 35.4 fJ for N = 4 and 47.1 fJ for a shared c12gen_1 (N large): upper bounds, this class x (1 - 1/N).
+- Clock buffers (ick1, ick2): 81.0 fJ. Of the gate width on nclk/bclk (T1 1.17, T2 1.17, Tfb 0.84, c2 1.17, kf 0.84 um), the function
   latch's keeper kf (0.84 um) does nothing in shift (T3 is off, C1 = 1 holds it enabled):
-  gating its clock would save about 12.4 fJ (its share of the buffers' gate load; the wire and the buffers' own drains stay).
+  gating its clock would save about 13.1 fJ (its share of the buffers' gate load; the wire and the buffers' own drains stay).
 
 ## The shift path's devices (bpsdrff_1)
 
 A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability, sec. III-A, keeps
 the test-mode path to minimum-size HVT devices (the kit's HVT device is a pfet, pfet_01v8_hvt).
 bpsdrff_1's shift path (SI -> mux -> master latch -> T2 -> T6 -> shadow latch -> SQ, with their
-keepers) has 26 devices, 13 of them pfets: 5 HVT (T6_p, is_p, ks_pa, ks_pe, isq_p) and 8 regular-VT (mxs_p, iin_p, T1_p, im_p, ifb_p, Tfb_p, T4_p, T2_p);
-4 devices are wider than 0.42 um (im_n 0.52, im_p 0.79, T2_n 0.52, T2_p 0.52). The regular-VT
+keepers) has 26 devices, 13 of them pfets: 13 HVT (mxs_p, iin_p, T1_p, im_p, ifb_p, Tfb_p, T4_p, T2_p, T6_p, is_p, ks_pa, ks_pe, isq_p) and 0 regular-VT ();
+9 devices are wider than 0.42 um (mxs_p 0.65, iin_n 0.52, iin_p 0.65, T1_n 0.52, T1_p 0.65, im_n 1.04, im_p 1.3, T2_n 0.52, T2_p 0.65). The regular-VT
 and wider ones are the scan mux, the master latch and T2, which the functional path shares (D -> Q
 runs through them); only T6 and the shadow latch are the test path's own, and their pfets are
 minimum-size HVT.
