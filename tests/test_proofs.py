@@ -15,10 +15,9 @@ import pytest
 from conftest import JOBS, ROOT, make
 
 from zipret.sim.chain import LOAD, PROOF, SCAN_OUT, STIM, load
-from zipret.sim.levels import footer_off, still, toggles
+from zipret.sim.proofs import chain_faults
 
 pytestmark = pytest.mark.xdist_group("proofs")
-MIN_COMPARED = 100    # the chain stimulus visits every step: fewer compared values means a lost measurement
 CELL_BENCH = ("tt_027C_1v80", "ss_027C_1v60")     # the planted D/SI swap on the per-cell bench
 HOT = [c for c in PROOF if "125C" in c]            # where the shadow latch on VGND loses SQ in sleep
 
@@ -77,19 +76,17 @@ def sleep_step():
 
 @pytest.mark.parametrize("c", PROOF)
 def test_bpsdrff_chain_shifts_with_q_still_and_retains(res, c):
+    """proofs.chain_faults: every value compared, no mismatch, every Q still while shifting, and the
+    footer really off in sleep (the virtual ground near VPWR)."""
     r = res[f"chain|bpsdrff_1|{c}"]
-    assert r["compared"] > MIN_COMPARED
-    assert not r["mismatches"], r["mismatches"][:10]
-    assert all(still(s, r["vdd"]) for s in r["swing"].values()), r["swing"]
-    # the footer really was off: the virtual ground rose to near VPWR in the sleep window
-    assert footer_off(r["vgnd_sleep"], r["vdd"]), r["vgnd_sleep"]
+    assert not chain_faults(r, q_still=True), chain_faults(r, q_still=True)
 
 
 @pytest.mark.parametrize("c", PROOF)
 def test_reference_chain_works_and_its_q_toggles_during_shift(res, c):
+    """The same, with every Q (each on its own) toggling while shifting."""
     r = res[f"chain|sdrff_1|{c}"]
-    assert r["compared"] > MIN_COMPARED and not r["mismatches"], r["mismatches"][:10]
-    assert toggles(max(r["swing"].values()), r["vdd"]), r["swing"]
+    assert not chain_faults(r, q_still=False), chain_faults(r, q_still=False)
 
 
 @pytest.mark.parametrize("flop", ["bpsdrff_1", "sdrff_1"])

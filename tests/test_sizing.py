@@ -57,9 +57,16 @@ def test_committed_front_is_reported():
     assert "evaluations per hour" in md and (ROOT / "reports/pareto.png").stat().st_size > 10000
 
 
+def _rerun(rows, n):
+    """The first n committed rows as a rerun of them writes them: the front flagged among them."""
+    got = [dict(r) for r in rows[:n]]
+    front = {r["index"] for r in loop.nondominated([loop._objectives(g) for g in got])}
+    return [dict(g, front=str(int(int(g["index"]) in front))) for g in got]
+
+
 def test_the_rerun_check_catches_a_changed_row():
     rows = loop.read_csv()
-    got = [dict(r) for r in rows[:2]]
+    got = _rerun(rows, 2)
     assert not loop.check("bpsdrff_1", got, rows)
     got[1]["sleep_nW"] = f"{float(got[1]['sleep_nW']) * 1.02:.6g}"        # 2 % off: outside 1 %
     got[0]["mux.n"] = "0.50" if got[0]["mux.n"] != "0.50" else "0.51"     # another sizing
@@ -72,3 +79,23 @@ def test_small_budget_rerun_reproduces_the_committed_rows():
     r = make("size-check")
     assert r["evaluations"] >= 2 and not r["differences"], r["differences"]
     assert r["rows"][0]["status"] == "clean"
+
+
+def test_a_rerun_whose_front_differs_fails():
+    """A row's metrics moved past the tolerance, which takes it onto the front among
+    the rows rerun: the flag differs from the committed rows' and the check names it."""
+    rows = loop.read_csv()
+    got = _rerun(rows, 8)
+    assert not loop.check("bpsdrff_1", got, rows)
+    on = [g for g in got if g["front"] == "1"]
+    off = [g for g in got if g["front"] == "0" and g["status"] == "clean"]
+    assert on and off, "the first rows need a row on the front and one off it"
+    # the row off the front made better than every row in each objective: it alone is on the front
+    moved = dict(off[0])
+    for m in loop.OBJ:
+        col = f"{m}_{loop.UNIT[m][1]}"
+        moved[col] = f"{min(float(g[col]) for g in got) * 0.98:.6g}"
+    flipped = [dict(g, front="0") if g is not off[0] else dict(moved, front="1") for g in got]
+    bad = loop.check("bpsdrff_1", flipped, rows)
+    assert any(" front: " in b for b in bad), bad
+

@@ -82,6 +82,12 @@ DELAY_PAIRS = [("inv_1", "inv_1", "A", "Y", 1), ("inv_2", "inv_2", "A", "Y", 1),
                ("buf_4", "buf_4", "A", "X", 0), ("aobuf_2", "lpflow_clkbufkapwr_2", "A", "X", 0)]
 
 
+def vs_kit(mine: tuple, kit: tuple) -> float:
+    """The worse edge against the kit cell: the larger of rise / kit rise and fall / kit fall, less
+    one (+0.10 is 10 % slower)."""
+    return max(m / k for m, k in zip(mine, kit)) - 1
+
+
 def delay_report(load=4e-15):
     """reports/rowcells_delay.md: each row cell beside its kit equivalent, both Magic-extracted (C),
     on one bench per corner."""
@@ -107,7 +113,7 @@ def delay_report(load=4e-15):
         r = delays(cells, c, load, d / c)
         for i in range(0, len(cells), 2):
             (a, (ar, af)), (b, (br, bf)) = (cells[i][0], r[cells[i][0]]), (cells[i + 1][0], r[cells[i + 1][0]])
-            worst = max(ar / br, af / bf) - 1
+            worst = vs_kit((ar, af), (br, bf))
             L.append(f"| {c} | zipret7t__{a} | {ar * 1e12:.1f} | {af * 1e12:.1f} | {b} | {br * 1e12:.1f} | "
                      f"{bf * 1e12:.1f} | {worst * 100:+.1f} % |")
     Path("reports/rowcells_delay.md").write_text("\n".join(L) + "\n")

@@ -78,6 +78,15 @@ def _power(t, key, ind, related):
     return out + [f"{p}}}"]
 
 
+def leakage(states: list) -> tuple[list, float]:
+    """[(state, nW)] each clamped at zero (a tie cell's op current is at the femtoamp resolution of
+    the op and may print as -0.0) and printed to 6 digits, and the cell's figure: the mean of the
+    printed values (a mean of unrounded ones moved in its sixth digit between two hosts whose
+    printed states agreed: sdrff_1, ff_n40C)."""
+    leaks = [(st, float(f"{max(w, 0.0) * 1e9:.6g}")) for st, w in states]
+    return leaks, (sum(w for _, w in leaks) / len(leaks) if leaks else 0.0)
+
+
 def cell(key: str, res: dict) -> list[str]:
     r = RECIPES[key]
     v = build(key)
@@ -86,13 +95,9 @@ def cell(key: str, res: dict) -> list[str]:
     ao = A.ALWAYS_ON.get(key, set())
     gnd = lambda pin: "KAGND" if pin in ao else "VGND"
     L = [f'  cell ("{name}") {{', f"    area : {v.area:.4f};", f'    cell_footprint : "{key.rsplit("_", 1)[0]}";']
-    # a tie cell's op current is at the femtoamp resolution of the op and may print as -0.0:
-    # listed as zero
-    # the cell's figure is the mean of the printed state values: a mean of unrounded ones moved in
-    # its sixth digit between two hosts whose printed states agreed (sdrff_1, ff_n40C)
-    leaks = [(st, float(f"{max(w, 0.0) * 1e9:.6g}")) for st, w in res.get("leakage", [])]
+    leaks, mean = leakage(res.get("leakage", []))
     if leaks:
-        L.append(f"    cell_leakage_power : {sum(w for _, w in leaks) / len(leaks):.6g};")
+        L.append(f"    cell_leakage_power : {mean:.6g};")
     for st, w in leaks:
         when = _when(st) if key not in A.FLOP else _when({"CLK": 0, "Q": st["q"]})
         L += ["    leakage_power () {", f"      value : {w:.6g};"] + ([f'      when : "{when}";'] if when else []) + ["    }"]

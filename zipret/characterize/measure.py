@@ -22,7 +22,7 @@ from pathlib import Path
 from ..cells.recipes import RECIPES, cell_name
 from ..sim.bench import subckt_ports
 from ..sim.corners import corner
-from ..sim.flop import bracket, captured, pushout, settle
+from ..sim.flop import PUSHOUT, bracket, captured, pushout, settle
 from ..sim.leak import settled_op
 from ..sim.levels import holds
 from ..sim.seq import ramp_pwl as pwl
@@ -206,8 +206,8 @@ def constraints(b: Bench, step=3e-12):
         runs = {"setup": lambda x: run(ci, x, ho + max(0.0, -x), w), "hold": lambda x: run(ci, su + max(0.0, -x), x, w)}
         found = {}
         for kind, fn in runs.items():
-            lo, hi = bracket(fn, su if kind == "setup" else ho, 1.1 * nominal, f"{what}, {kind}", lo=-1.0e-9)
-            found[kind] = pushout(fn, lo, hi, step, 1.1 * nominal)
+            lo, hi = bracket(fn, su if kind == "setup" else ho, PUSHOUT * nominal, f"{what}, {kind}", lo=-1.0e-9)
+            found[kind] = pushout(fn, lo, hi, step, PUSHOUT * nominal)
         out.append({"pin": spec[ci][0], "v": spec[ci][1], "setup": found["setup"], "hold": found["hold"],
                     "related_output": spec[ci][4]})
     return out

@@ -16,11 +16,17 @@ def magic_drc(gds: Path, top: str, report: Path) -> tuple[int, str]:
     run(["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "libs.tech/magic/sky130A.magicrc"),
          str(TCL / "drc.tcl")], env=env, cwd=report.parent, log=report.with_suffix(".log"))
     text = report.read_text()
+    return magic_count(text, f"{top}: see {report}"), text
+
+
+def magic_count(text: str, where: str = "report") -> int:
+    """The larger of the report's total and the sum of its per-rule counts (either may undercount:
+    the total is Magic's tile count, a rule line its error count)."""
     m = re.search(r"^total (\d+)", text, re.M)
     if not m:
-        raise RuntimeError(f"Magic DRC wrote no total for {top}: see {report}")
+        raise RuntimeError(f"Magic DRC wrote no total for {where}")
     rules = sum(int(x) for x in re.findall(r"^rule: .*\((\d+)\)$", text, re.M))
-    return max(int(m.group(1)), rules), text
+    return max(int(m.group(1)), rules)
 
 
 def klayout_drc(gds: Path, top: str, report: Path) -> tuple[int, str]:

@@ -182,6 +182,9 @@ def captured(got: dict, want: int, vdd: float, edge: float):
     return got["t"] - edge if ok else None
 
 
+PUSHOUT = 1.10      # setup and hold: where clk-to-Q has grown by 10 % over its settled value
+
+
 def pushout(run, lo, hi, step, limit):
     """Bisection on [lo, hi] to `step`: the smallest x whose run(x) (an output time, None when the
     value is not captured) is no later than `limit`; returns the upper end of the last bracket.
@@ -245,8 +248,8 @@ def bisect_timing(job, step=5e-12):
             run = ((lambda x, v=value: b.clk_to_q(v, x, ho + max(0.0, -x), w)) if kind == "setup"
                    else (lambda x, v=value: b.clk_to_q(v, su + max(0.0, -x), x, w)))
             hi = su if kind == "setup" else ho
-            lo, hi = bracket(run, hi, 1.1 * nom, f"{name} at {c}, {kind} of D = {value}")
-            out[f"{kind}_{'r' if value else 'f'}"] = pushout(run, lo, hi, step, 1.1 * nom)
+            lo, hi = bracket(run, hi, PUSHOUT * nom, f"{name} at {c}, {kind} of D = {value}")
+            out[f"{kind}_{'r' if value else 'f'}"] = pushout(run, lo, hi, step, PUSHOUT * nom)
     finally:
         b.s.close()
     return job, out

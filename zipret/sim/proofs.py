@@ -22,8 +22,10 @@ from ..checks.extract import extract
 from .bench import simulate
 from .chain import PROOF, SCAN_OUT, run_chain
 from .corners import corner
+from .levels import STILL, TOGGLES, footer_off, still, toggles
 
 OUT = Path("build/proofs")
+CHAIN_MIN_COMPARED = 100    # the chain stimulus visits every step: fewer compared values means a lost measurement
 BENCHES = ("chain", "cell")
 DEFAULT = [f"chain:{f}:{c}" for f in ("bpsdrff_1", "sdrff_1") for c in PROOF]
 
@@ -87,3 +89,22 @@ def main(argv=None):
 
 if __name__ == "__main__":
     main()
+
+
+def chain_faults(r: dict, q_still: bool) -> list[str]:
+    """What one chain run fails, each term named: fewer than CHAIN_MIN_COMPARED values compared, a
+    mismatch against the model, every Q on its own (still in shift for BPS-DRFF, toggling for the
+    mux-scan reference), and the footer really off in sleep (the virtual ground near VPWR)."""
+    vdd, bad = r["vdd"], []
+    if r["compared"] < CHAIN_MIN_COMPARED:
+        bad.append(f"only {r['compared']} values compared (at least {CHAIN_MIN_COMPARED})")
+    bad += [f"mismatch: {m}" for m in r["mismatches"][:10]]
+    for q, s in sorted(r["swing"].items()):
+        if q_still and not still(s, vdd):
+            bad.append(f"{q} moved {s * 1e3:.0f} mV while shifting (still: under {STILL * vdd * 1e3:.0f})")
+        if not q_still and not toggles(s, vdd):
+            bad.append(f"{q} swung {s * 1e3:.0f} mV while shifting (toggles: over {TOGGLES * vdd * 1e3:.0f})")
+    if not footer_off(r["vgnd_sleep"], vdd):
+        bad.append(f"virtual ground {r['vgnd_sleep']:.2f} V in sleep: the footer was not off")
+    return bad
+

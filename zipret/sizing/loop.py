@@ -240,10 +240,24 @@ def read_csv(path=CSV):
 RERUN_TOL = 0.01     # a rerun reproduces a committed metric within 1 % of it
 
 
+def _objectives(r: dict) -> dict:
+    """A CSV row as nondominated() reads it (its metrics in the CSV's units: the order is the same)."""
+    out = dict(index=int(r["index"]), status=r["status"])
+    for m in OBJ:
+        v = r.get(f"{m}_{UNIT[m][1]}")
+        out[m] = float(v) if v else None
+    return out
+
+
 def check(key, got, committed):
-    """The rerun's rows against the committed rows of the same index: same sizing, status and
-    front flag, every metric within RERUN_TOL. Returns the differences (empty when reproduced)."""
+    """The rerun's rows against the committed rows of the same index: same sizing and status, every
+    metric within RERUN_TOL, and the front flag exact: a rerun of the first rows flags the front
+    among those rows, so the committed rows it covers are flagged the same way for the comparison.
+    Returns the differences (empty when reproduced)."""
     want = {int(r["index"]): r for r in committed if r["cell"] == key}
+    covered = [_objectives(want[int(g["index"])]) for g in got if int(g["index"]) in want]
+    front = {r["index"] for r in nondominated(covered)}
+    want = {i: dict(r, front=str(int(i in front))) for i, r in want.items()}
     bad = []
     for g in got:
         w = want.get(int(g["index"]))
@@ -255,7 +269,7 @@ def check(key, got, committed):
             if k.endswith(("_um2", "_ps", "_fJ", "_nW")) and a and b:
                 if abs(float(a) - float(b)) > RERUN_TOL * max(abs(float(b)), 1e-30):
                     bad.append(f"row {g['index']} {k}: {a} now, {b} committed")
-            elif k != "front" and a != b:
+            elif a != b:
                 bad.append(f"row {g['index']} {k}: {a!r} now, {b!r} committed")
     return bad
 

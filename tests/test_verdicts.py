@@ -1,0 +1,128 @@
+"""Verdicts item by item: a check over several items (Qs, terms, corners) fails when exactly one item
+fails while the rest pass, once for each side of its limit and for each term; and the gates that had
+no case just past their limit get one on each side. Fast: every case is fed values, no simulation.
+(Liberty corners one at a time: test_liberty.py; the sizing rerun's front flag: test_sizing.py.)"""
+import os
+
+import pytest
+
+from zipret import unmet
+from zipret.sim import flop
+from zipret.sim.levels import LOGIC, STATE, STILL, TOGGLES, VGND_OFF, holds
+from zipret.sim.proofs import CHAIN_MIN_COMPARED, chain_faults
+from zipret.sizing import space
+
+VDD = 1.8
+
+
+# -- the capture gate: Q read at 20 % of VDD from its rail, on every side -----------------------------
+
+@pytest.mark.parametrize("want,frac,ok", [(1, 0.81, True), (1, 0.79, False), (1, 1.19, True), (1, 1.21, False),
+                                          (0, 0.19, True), (0, 0.21, False), (0, -0.19, True), (0, -0.21, False)])
+def test_a_capture_is_read_within_the_logic_level_on_both_sides(want, frac, ok):
+    assert LOGIC == 0.20
+    got = flop.captured({"t": 1.5e-9, "e": frac * VDD}, want, VDD, 1e-9)
+    assert (got == pytest.approx(0.5e-9)) if ok else got is None
+
+
+def test_a_capture_without_a_crossing_is_none():
+    assert flop.captured({"t": None, "e": VDD}, 1, VDD, 1e-9) is None
+
+
+@pytest.mark.parametrize("value,frac,ok", [(0, -0.09, True), (0, -0.11, False), (1, 1.09, True), (1, 1.11, False)])
+def test_held_state_band_outer_sides(value, frac, ok):
+    """Inside sides: test_gates.py; a node below ground or above VDD by more than 10 % holds nothing."""
+    assert STATE == 0.10
+    assert holds(frac * VDD, value, VDD) is ok
+
+
+# -- the 10 % push-out of setup and hold ------------------------------------------------------------
+
+@pytest.mark.parametrize("over,want", [(-1e-6, 0.2), (1e-6, 0.3)])
+def test_setup_is_where_clk_to_q_grows_by_10_percent(over, want):
+    """clk-to-Q 1.0 from 0.3 on, PUSHOUT x (1 + over) between 0.2 and 0.3, later still below: just
+    inside the push-out the setup reaches 0.2, just past it stays at 0.3."""
+    assert flop.PUSHOUT == 1.10
+    run = lambda x: 1.0 if x >= 0.3 else flop.PUSHOUT * (1 + over) if x >= 0.2 else 2.0
+    got = flop.pushout(run, 0.0, 1.0, 1e-4, flop.PUSHOUT * 1.0)
+    assert want <= got < want + 1e-4
+
+
+# -- the chain verdict: each term, each Q, each side ------------------------------------------------
+
+def _chain(q_still: bool, **kw) -> dict:
+    swing = {f"q{k}": (0.05 if q_still else 0.95) * VDD for k in range(4)}
+    r = dict(compared=153, mismatches=[], swing=swing, vdd=VDD, vgnd_sleep=0.95 * VDD)
+    r.update(kw)
+    return r
+
+
+@pytest.mark.parametrize("q_still", [True, False])
+def test_a_good_chain_passes(q_still):
+    assert chain_faults(_chain(q_still), q_still) == []
+
+
+@pytest.mark.parametrize("q_still", [True, False])
+@pytest.mark.parametrize("n,ok", [(CHAIN_MIN_COMPARED, True), (CHAIN_MIN_COMPARED - 1, False)])
+def test_the_chain_compares_at_least_its_minimum(q_still, n, ok):
+    bad = chain_faults(_chain(q_still, compared=n), q_still)
+    assert (bad == []) if ok else (len(bad) == 1 and "compared" in bad[0]), bad
+
+
+@pytest.mark.parametrize("q_still", [True, False])
+def test_one_mismatch_alone_fails_the_chain(q_still):
+    bad = chain_faults(_chain(q_still, mismatches=["step 9: q2 = 0.97 V, model 1"]), q_still)
+    assert len(bad) == 1 and "step 9" in bad[0], bad
+
+
+@pytest.mark.parametrize("q", ["q0", "q1", "q2", "q3"])
+@pytest.mark.parametrize("frac,ok", [(STILL - 0.01, True), (STILL + 0.01, False)])
+def test_one_q_that_moves_alone_fails_the_bpsdrff_chain(q, frac, ok):
+    r = _chain(True)
+    r["swing"][q] = frac * VDD
+    bad = chain_faults(r, True)
+    assert (bad == []) if ok else (len(bad) == 1 and bad[0].startswith(q)), bad
+
+
+@pytest.mark.parametrize("q", ["q0", "q1", "q2", "q3"])
+@pytest.mark.parametrize("frac,ok", [(TOGGLES + 0.01, True), (TOGGLES - 0.01, False)])
+def test_one_q_that_does_not_toggle_alone_fails_the_reference_chain(q, frac, ok):
+    """The reference's verdict is every Q toggling, each on its own (it once passed when any did)."""
+    r = _chain(False)
+    r["swing"][q] = frac * VDD
+    bad = chain_faults(r, False)
+    assert (bad == []) if ok else (len(bad) == 1 and bad[0].startswith(q)), bad
+
+
+@pytest.mark.parametrize("q_still", [True, False])
+@pytest.mark.parametrize("frac,ok", [(VGND_OFF + 0.01, True), (VGND_OFF - 0.01, False)])
+def test_the_footer_term_alone_fails_the_chain(q_still, frac, ok):
+    bad = chain_faults(_chain(q_still, vgnd_sleep=frac * VDD), q_still)
+    assert (bad == []) if ok else (len(bad) == 1 and "footer" in bad[0]), bad
+
+
+# -- the sizing bounds: at the limit and just past it, at both ends ----------------------------------
+
+@pytest.mark.parametrize("group", ["q.p", "mdrv.n", "mdrv.p"])
+def test_a_width_at_its_bound_is_taken_and_one_step_past_is_refused(group):
+    s = space.default("bpsdrff_1")
+    lo, hi = space.bounds("bpsdrff_1")[group]
+    for w in (lo, hi):
+        space.check("bpsdrff_1", dict(s, **{group: round(w, 2)}))
+    for w in (lo - space.STEP, hi + space.STEP):
+        with pytest.raises(space.SizingError, match=f"{group} = "):
+            space.check("bpsdrff_1", dict(s, **{group: round(w, 2)}))
+
+
+# -- the unmet list counts only this run's files ------------------------------------------------------
+
+@pytest.mark.parametrize("age,ok", [(0, True), (-1, True), (1, False)])
+def test_a_file_older_than_the_run_is_not_this_runs(monkeypatch, tmp_path, age, ok):
+    """A file written at the run's stamp or after counts; one written a second before does not."""
+    stamp, f = tmp_path / ".session", tmp_path / "x.json"
+    stamp.write_text("")
+    f.write_text("{}")
+    t = stamp.stat().st_mtime
+    os.utime(f, (t - age, t - age))
+    monkeypatch.setattr(unmet, "STAMP", stamp)
+    assert unmet.this_run(f) is ok
