@@ -3,6 +3,8 @@ fails while the rest pass, once for each side of its limit and for each term; an
 no case just past their limit get one on each side. Fast: every case is fed values, no simulation.
 (Liberty corners one at a time: test_liberty.py; the sizing rerun's front flag: test_sizing.py.)"""
 import os
+import re
+from pathlib import Path
 
 import pytest
 
@@ -13,6 +15,7 @@ from zipret.sim.proofs import CHAIN_MIN_COMPARED, chain_faults
 from zipret.sizing import space
 
 VDD = 1.8
+ROOT = Path(__file__).resolve().parents[1]
 
 
 # -- the capture gate: Q read at 20 % of VDD from its rail, on every side -----------------------------
@@ -126,3 +129,80 @@ def test_a_file_older_than_the_run_is_not_this_runs(monkeypatch, tmp_path, age, 
     os.utime(f, (t - age, t - age))
     monkeypatch.setattr(unmet, "STAMP", stamp)
     assert unmet.this_run(f) is ok
+
+
+# -- the tool-read checks: each term alone ------------------------------------------------------------
+
+class _Proc:
+    def __init__(self, out="", err="", rc=0):
+        self.stdout, self.stderr, self.returncode = out, err, rc
+
+
+STA_GOOD = "cells 15\n"
+
+
+@pytest.mark.parametrize("proc,ok", [(_Proc(STA_GOOD), True),
+                                     (_Proc("no count printed\n"), False),                    # no cell count
+                                     (_Proc(STA_GOOD, "Error: lib.lib line 3, syntax\n"), False),  # an error line
+                                     (_Proc(STA_GOOD, rc=1), False)])                          # exit status
+def test_opensta_read_check_fails_on_each_term_alone(monkeypatch, tmp_path, proc, ok):
+    from zipret.characterize import check
+    monkeypatch.setattr(check, "run", lambda *a, **k: proc)
+    assert check.sta_reads(tmp_path / "x.lib", tmp_path)["ok"] is ok
+
+
+@pytest.mark.parametrize("rc,ok", [(0, True), (1, False)])
+def test_yosys_read_check_is_its_exit_status(monkeypatch, tmp_path, rc, ok):
+    from zipret.characterize import check
+    monkeypatch.setattr(check, "run", lambda *a, **k: _Proc("", "", rc))
+    assert check.yosys_reads(tmp_path / "x.lib", tmp_path)["ok"] is ok
+
+
+OR_GOOD = "ZIPRET_MASTER zipret7t__inv_1 1380 2380 zipret7t_site\n"
+
+
+@pytest.mark.parametrize("proc,ok", [(_Proc(OR_GOOD), True),
+                                     (_Proc("read\n"), False),                                 # no master listed
+                                     (_Proc(OR_GOOD + "[ERROR ODB-0001] lef\n"), False),       # an error line
+                                     (_Proc(OR_GOOD, rc=1), False)])                           # exit status
+def test_openroad_read_check_fails_on_each_term_alone(monkeypatch, tmp_path, proc, ok):
+    from zipret.checks import views
+    monkeypatch.setattr(views, "require", lambda tool: None)
+    monkeypatch.setattr(views, "run", lambda *a, **k: proc)
+    assert views.openroad_reads(tmp_path / "c.lef", tmp_path / "s.lef", tmp_path)["ok"] is ok
+
+
+# -- committed files against regenerated: one file of several alone -----------------------------------
+
+def _halve_first_delay(text: str) -> str:
+    """The first number of the first cell_rise table halved."""
+    i = text.index("cell_rise (")
+    j = text.index('values ("', i) + len('values ("')
+    k = j + re.match(r"[-0-9.eE+]+", text[j:]).end()
+    return text[:j] + f"{float(text[j:k]) / 2:g}" + text[k:]
+
+
+@pytest.mark.parametrize("bad", ["ss_100C_1v60", "ff_n40C_1v95"])
+def test_one_liberty_corner_alone_fails_its_comparison(bad):
+    """A delay halved in one corner's file: that corner's comparison fails, the other four pass."""
+    from zipret.characterize.run import CORNERS, lib_name
+    from zipret.checks.views import same
+    assert bad in CORNERS
+    for c in CORNERS:
+        committed = ROOT / "lib" / lib_name(c)
+        text = committed.read_text()
+        r = same(committed, _halve_first_delay(text) if c == bad else text)
+        assert r["ok"] is (c != bad), (c, r)
+        if c == bad:
+            assert lib_name(c) in r["result"], r
+
+
+@pytest.mark.parametrize("bad", ["zipret7t.lef", "zipret7t_site.lef", "zipret7t.tracks", "zipret7t.v", "zipret7t.spice"])
+def test_one_view_file_of_five_alone_fails_its_comparison(bad):
+    from zipret.checks.views import same
+    names = ["zipret7t.lef", "zipret7t_site.lef", "zipret7t.tracks", "zipret7t.v", "zipret7t.spice"]
+    for n in names:
+        committed = ROOT / "lib" / n
+        text = committed.read_text()
+        r = same(committed, text.replace("\n", "\n ", 1) if n == bad else text)
+        assert r["ok"] is (n != bad), (n, r)
