@@ -71,6 +71,20 @@ def test_logic_level_gate_on_the_cell_bench(lo, hi, ok):
         assert bad and all(f"Y={float(wrong) * vdd:.3f} V" in b for b in bad), bad
 
 
+@pytest.mark.parametrize("c,ok", [(TT, True), ("ss_100C_1v60", False)])
+def test_an_inverter_weak_at_ss_alone_fails_the_bench_at_ss_only(c, ok):
+    """Y high at VDD while VDD is above 1.7 V (tt), at 70 % of VDD below it (ss, 1.6 V): the sign-off
+    bench passes tt and fails ss alone (signoff.sim_faults names the item: test_verdicts.py)."""
+    src = "BY Y VGND V = (v(A,VGND) > v(VPWR,VGND) / 2 ? 0 : 1) * v(VPWR,VGND) * (v(VPWR,VGND) > 1.7 ? 1 : 0.7)"
+    tag = f"weak_at_ss_{c}"
+    net = _damaged("inv_1", tag, lambda x: damage.netlist_body_replaced(x, cell_name("inv_1"), [src]))
+    vf = OUT / tag / "zipret7t.v"
+    vf.write_text(library_verilog())
+    bad, rep = bench.simulate("inv_1", net, vf, c, OUT / tag / f"sim_{c}")
+    assert rep, "nothing measured"
+    assert (not bad) if ok else (bad and all("Y=1.120 V" in b for b in bad)), bad
+
+
 @pytest.mark.parametrize("v", [0.19, 0.21, 0.79, 0.81])
 def test_logic_level_function(v):
     want = {0.19: "0", 0.21: "x", 0.79: "x", 0.81: "1"}[v]
@@ -158,6 +172,22 @@ def test_resimulated_arc_error_gate(resim_inv, err, ok):
     assert want == pytest.approx(sim * (1 + err), rel=1e-5)
     assert e == pytest.approx(abs(err), rel=1e-3)
     assert passed is ok
+
+
+@pytest.mark.xdist_group("resim")
+def test_one_bad_cell_alone_fails_the_resimulation_verdict(resim_inv):
+    """Two cells re-simulated from one Liberty: inv_1's point 11 % high, buf_2's untouched. inv_1
+    alone fails and the corner's verdict fails with it; buf_2 passes."""
+    from zipret.characterize.check import resim_verdict
+    from zipret.characterize.run import netlist
+    good, cells, sim = resim_inv
+    netlist("buf_2", cells)
+    lib = damage.liberty_point_set(good, cell_name("inv_1"), resim.POINT, sim * 1.11 * 1e9, OUT / "resim_two")
+    r = resim.check(lib, TT, cells, OUT / "resim_two_run", keys={"inv_1", "buf_2"})
+    assert {k: v[3] for k, v in r.items()} == {"inv_1": False, "buf_2": True}, r
+    assert resim_verdict(r)["ok"] is False
+    assert resim_verdict({"buf_2": r["buf_2"]})["ok"] is True
+    assert resim_verdict({})["ok"] is False         # no arc re-simulated: nothing proven
 
 
 def test_resim_error_is_relative_to_the_simulation():

@@ -2,6 +2,7 @@
 from conftest import make
 
 from zipret.cells.recipes import RECIPES
+from zipret.signoff import sim_faults
 
 
 def test_drc_zero_between_taps_and_in_abutment_array():
@@ -19,14 +20,10 @@ def test_lvs_clean():
 
 
 def test_extracted_netlists_match_verilog_at_tt_and_ss():
+    """signoff.sim_faults: every cell ran at every sign-off corner (the always-on buffer also with
+    its footer-switched ground off), measured something, and matched its model."""
     res = make("sim")
-    cells = {k.split("@")[0] for k in res}
-    assert cells == set(RECIPES)
-    for k, r in res.items():
-        assert r["steps"] > 0, k
-    bad = {k: r["mismatches"] for k, r in res.items() if not r["ok"]}
-    assert not bad, bad
-    # the always-on buffer is also checked with its footer-switched ground off
+    assert not sim_faults(res, RECIPES), sim_faults(res, RECIPES)
     assert any(k.startswith("aobuf_2@") and k.endswith("vgnd_off") for k in res)
 
 

@@ -206,3 +206,31 @@ def test_one_view_file_of_five_alone_fails_its_comparison(bad):
         text = committed.read_text()
         r = same(committed, text.replace("\n", "\n ", 1) if n == bad else text)
         assert r["ok"] is (n != bad), (n, r)
+
+
+# -- the sign-off simulation: one cell at one corner alone, and every corner run ----------------------
+
+def _sim_results():
+    from zipret.signoff import sim_jobs
+    return {f"{k}@{c}" + ("/vgnd_off" if off else ""): {"ok": True, "steps": 12, "mismatches": []}
+            for k, c, off in sim_jobs(["inv_1", "aobuf_2"])}
+
+
+def test_a_clean_sign_off_simulation_passes():
+    from zipret.signoff import sim_faults
+    assert sim_faults(_sim_results(), ["inv_1", "aobuf_2"]) == []
+
+
+@pytest.mark.parametrize("tag", ["inv_1@ss_100C_1v60", "inv_1@tt_025C_1v80", "aobuf_2@ss_100C_1v60/vgnd_off"])
+@pytest.mark.parametrize("how", ["mismatch", "missing", "empty"])
+def test_one_cell_at_one_corner_alone_fails_the_sign_off_simulation(tag, how):
+    from zipret.signoff import sim_faults
+    res = _sim_results()
+    if how == "missing":
+        del res[tag]
+    elif how == "empty":
+        res[tag] = {"ok": True, "steps": 0, "mismatches": []}
+    else:
+        res[tag] = {"ok": False, "steps": 12, "mismatches": ["step 3: Y=1.120 V, model says 1"]}
+    bad = sim_faults(res, ["inv_1", "aobuf_2"])
+    assert len(bad) == 1 and bad[0].startswith(tag + ":"), bad

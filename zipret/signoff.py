@@ -119,6 +119,29 @@ def sim_one(job):
                                                                    "steps": len(rep), "report": rep}
 
 
+def sim_jobs(keys) -> list[tuple]:
+    """(cell, corner, footer off): every cell at every sign-off corner, and the always-on cells
+    again with their switched ground off."""
+    return ([(k, c, False) for k in keys for c in SIGNOFF] +
+            [(k, c, True) for k in keys if RECIPES[k].get("always_on") for c in SIGNOFF])
+
+
+def sim_faults(res: dict, keys) -> list[str]:
+    """What the sign-off simulation fails, item by item: a job that did not run (every cell at every
+    corner), one that measured nothing, one with a mismatch."""
+    bad = []
+    for k, c, off in sim_jobs(keys):
+        tag = f"{k}@{c}" + ("/vgnd_off" if off else "")
+        r = res.get(tag)
+        if r is None:
+            bad.append(f"{tag}: not run")
+        elif not r["steps"]:
+            bad.append(f"{tag}: nothing measured")
+        elif not r["ok"]:
+            bad.append(f"{tag}: {r['mismatches'][:3]}")
+    return bad
+
+
 def views_check():
     from .build import views_text
     views = {k: build(k) for k in RECIPES}
@@ -154,8 +177,7 @@ def main(argv=None):
     else:
         fn, jobs = {"drc": (drc_one, keys + (["__array__"] if not a.cells else [])),
                     "lvs": (lvs_one, keys),
-                    "sim": (sim_one, [(k, c, False) for k in keys for c in SIGNOFF] +
-                            [(k, c, True) for k in keys if RECIPES[k].get("always_on") for c in SIGNOFF])}[a.step]
+                    "sim": (sim_one, sim_jobs(keys))}[a.step]
         with ProcessPoolExecutor(a.j) as ex:
             res = dict(ex.map(fn, jobs))
     dt = time.time() - t0

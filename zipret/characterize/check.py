@@ -36,6 +36,14 @@ def yosys_reads(lib: Path, work: Path):
     return {"ok": p.returncode == 0, "errors": [l for l in (p.stdout + p.stderr).splitlines() if "ERROR" in l][:5]}
 
 
+def resim_verdict(r: dict) -> dict:
+    """One corner's re-simulation: ok only when there are arcs and every cell's arc is within the
+    tolerance (one bad cell fails the corner)."""
+    return {"ok": all(v[3] for v in r.values()) and len(r) > 0,
+            "arcs": {k: {"liberty_ps": round(v[0] * 1e12, 1), "sim_ps": round(v[1] * 1e12, 1),
+                         "error_pct": round(v[2] * 100, 2)} for k, v in r.items()}}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("-j", type=int, default=4)
@@ -57,10 +65,7 @@ def main(argv=None):
         if committed.exists():
             out[f"sta:{name}"] = sta_reads(committed, work)
             out[f"yosys:{name}"] = yosys_reads(committed, work)
-            r = resim.check(committed, c, OUT / "cells", work / c)
-            out[f"resim:{name}"] = {"ok": all(v[3] for v in r.values()) and len(r) > 0,
-                                    "arcs": {k: {"liberty_ps": round(v[0] * 1e12, 1), "sim_ps": round(v[1] * 1e12, 1),
-                                                 "error_pct": round(v[2] * 100, 2)} for k, v in r.items()}}
+            out[f"resim:{name}"] = resim_verdict(resim.check(committed, c, OUT / "cells", work / c))
     p = Path("build/signoff/liberty.json")
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps({"seconds": round(time.time() - t0, 1), "results": out}, indent=1))
