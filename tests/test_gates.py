@@ -125,6 +125,29 @@ def test_tap_and_fill_supply_current_limit(key, pa, ok):
         assert any(b.startswith((f"{hi}:", f"{lo}:")) for b in bad), bad
 
 
+@pytest.mark.parametrize("supply", ["VPB", "VGND", "VNB"])
+@pytest.mark.parametrize("pa,ok", [(9, True), (11, False)])
+def test_one_supply_of_a_tap_cell_alone(supply, pa, ok):
+    """A current source from one supply port of the extracted tap_1 (its ports: VPB, VGND, VNB; the
+    ties merge the rest) to the bench's ground node, no other port: that supply alone draws 9 or
+    11 pA; the others stay clean, and only it is named."""
+    tag = f"tap_one_{supply}_{pa}"
+    res = f"Ileak {supply} 0 DC {pa}e-12"
+    net = _damaged("tap_1", tag, lambda x: damage.netlist_element_added(x, cell_name("tap_1"), res))
+    bad, rep = bench.leakage("tap_1", net, TT, OUT / tag / "sim")
+    assert (not bad) if ok else (len(bad) == 1 and bad[0].startswith(f"{supply}:")), (bad, rep)
+
+
+@pytest.mark.parametrize("drop", ["VGND", "KAGND"])
+def test_a_supply_not_measured_fails_the_tap_bench(drop):
+    ports = ["KAGND", "VNB", "VPB", "VPWR", "VGND"]
+    cur = {p: 1e-13 for p in ports}
+    assert bench.supply_faults(cur, ports) == []
+    del cur[drop]
+    bad = bench.supply_faults(cur, ports)
+    assert len(bad) == 1 and "measured" in bad[0], bad
+
+
 # -- proof gates: Q still in shift, the reference toggles, the sleep ground, a held state --------------
 
 @pytest.mark.parametrize("frac,ok", [(0.09, True), (0.11, False)])

@@ -2,21 +2,20 @@
 from conftest import make
 
 from zipret.cells.recipes import RECIPES
-from zipret.signoff import sim_faults
+from zipret.signoff import drc_faults, lvs_faults, sim_faults
 
 
 def test_drc_zero_between_taps_and_in_abutment_array():
+    """signoff.drc_faults: every cell and the array, Magic and KLayout each zero."""
     res = make("drc")
     assert set(res) == set(RECIPES) | {"__array__"}
-    bad = {k: r for k, r in res.items() if r["magic"] != 0 or r["klayout"] != 0}
-    assert not bad, f"DRC errors: {bad}"
+    assert not drc_faults(res, RECIPES), f"DRC errors: {drc_faults(res, RECIPES)}"
 
 
 def test_lvs_clean():
     res = make("lvs")
     assert set(res) == set(RECIPES)
-    bad = {k: r["result"] for k, r in res.items() if not r["ok"]}
-    assert not bad, bad
+    assert not lvs_faults(res, RECIPES), lvs_faults(res, RECIPES)
 
 
 def test_extracted_netlists_match_verilog_at_tt_and_ss():

@@ -234,3 +234,45 @@ def test_one_cell_at_one_corner_alone_fails_the_sign_off_simulation(tag, how):
         res[tag] = {"ok": False, "steps": 12, "mismatches": ["step 3: Y=1.120 V, model says 1"]}
     bad = sim_faults(res, ["inv_1", "aobuf_2"])
     assert len(bad) == 1 and bad[0].startswith(tag + ":"), bad
+
+
+# -- DRC and LVS: one cell alone, the array alone, each tool alone -----------------------------------
+
+CELLS = ["inv_1", "bpsdrff_1"]
+
+
+def _drc_clean():
+    return {k: {"magic": 0, "klayout": 0} for k in CELLS + ["__array__"]}
+
+
+@pytest.mark.parametrize("item", CELLS + ["__array__"])
+@pytest.mark.parametrize("tool", ["magic", "klayout"])
+@pytest.mark.parametrize("count,ok", [(0, True), (1, False)])
+def test_one_drc_item_and_tool_alone(item, tool, count, ok):
+    from zipret.signoff import drc_faults
+    res = _drc_clean()
+    res[item][tool] = count
+    bad = drc_faults(res, CELLS)
+    assert (bad == []) if ok else bad == [f"{item}: {tool} 1"], bad
+
+
+@pytest.mark.parametrize("item", CELLS + ["__array__"])
+def test_a_drc_item_not_checked_fails(item):
+    from zipret.signoff import drc_faults
+    res = _drc_clean()
+    del res[item]
+    assert drc_faults(res, CELLS) == [f"{item}: not checked"]
+
+
+@pytest.mark.parametrize("item", CELLS)
+@pytest.mark.parametrize("how", ["mismatch", "missing"])
+def test_one_lvs_cell_alone(item, how):
+    from zipret.signoff import lvs_faults
+    res = {k: {"ok": True, "result": "Circuits match uniquely."} for k in CELLS}
+    assert lvs_faults(res, CELLS) == []
+    if how == "missing":
+        del res[item]
+    else:
+        res[item] = {"ok": False, "result": "Netlists do not match."}
+    bad = lvs_faults(res, CELLS)
+    assert len(bad) == 1 and bad[0].startswith(f"{item}:"), bad

@@ -119,6 +119,25 @@ def sim_one(job):
                                                                    "steps": len(rep), "report": rep}
 
 
+def drc_faults(res: dict, keys) -> list[str]:
+    """DRC item by item: every cell and the flipped abutment array checked, each by Magic and by
+    KLayout, every count zero."""
+    bad = []
+    for k in list(keys) + ["__array__"]:
+        r = res.get(k)
+        if r is None:
+            bad.append(f"{k}: not checked")
+            continue
+        bad += [f"{k}: {tool} {r[tool]}" for tool in ("magic", "klayout") if r.get(tool) != 0]
+    return bad
+
+
+def lvs_faults(res: dict, keys) -> list[str]:
+    """LVS item by item: every cell compared, each one matching."""
+    return [f"{k}: not compared" if k not in res else f"{k}: {res[k]['result']}"
+            for k in keys if k not in res or not res[k]["ok"]]
+
+
 def sim_jobs(keys) -> list[tuple]:
     """(cell, corner, footer off): every cell at every sign-off corner, and the always-on cells
     again with their switched ground off."""

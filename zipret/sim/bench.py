@@ -120,10 +120,16 @@ def leakage(key, netlist: Path, corner_name: str, work: Path):
     sp.write_text("\n".join(lines) + "\n")
     p = ngspice(sp)
     cur = {m[0].upper(): float(m[1]) for m in re.findall(r"i\(v(\w+)\)\s*=\s*([-+0-9.eE]+)", p.stdout, re.I)}
+    return supply_faults(cur, ports), [f"I({k}) = {v:.3e} A" for k, v in cur.items()]
+
+
+def supply_faults(cur: dict, ports: list) -> list[str]:
+    """Each supply on its own over LEAK_LIMIT, and every port measured (a supply not read proves
+    nothing)."""
     bad = [f"{k}: {v:.3e} A" for k, v in cur.items() if abs(v) > LEAK_LIMIT]
-    if len(cur) != len(ports):
+    if sorted(cur) != sorted(p.upper() for p in ports):
         bad.append(f"measured {sorted(cur)} of {ports}")
-    return bad, [f"I({k}) = {v:.3e} A" for k, v in cur.items()]
+    return bad
 
 
 STIMULI = Path(__file__).resolve().parents[2] / "tests" / "cases"
