@@ -151,3 +151,28 @@ def test_pushout_returns_the_least_passing_setup(lo, hi):
     run = lambda x: 1.0 if x >= 0.3 else None
     got = flop.pushout(run, lo, hi, 1e-3, 1.1)
     assert 0.3 <= got < 0.3 + 1e-3
+
+
+# -- the XOR: the smallest XOR / union over every whole-site offset, beyond one site ----------------
+
+def _xcell(ly, name, sites, shape_site):
+    """A cell `sites` wide (areaid.standardc box) with one met1 square in site `shape_site`."""
+    import klayout.db as kdb
+    from zipret.tech import layers as L
+    c = ly.create_cell(name)
+    s = xor.SITE
+    c.shapes(ly.layer(*L.STDC)).insert(kdb.Box(0, 0, sites * s, 2380))
+    c.shapes(ly.layer(*L.MET1)).insert(kdb.Box(shape_site * s + 50, 500, shape_site * s + 350, 800))
+    return c
+
+
+@pytest.mark.parametrize("mine,kit,dx", [(3, 1, 2), (1, 3, -2)])
+def test_xor_finds_the_closest_offset_two_sites_away(mine, kit, dx):
+    """The same square two sites apart, either way: the closest offset moves the kit cell by +-2
+    sites and the XOR there is zero (the largest would be a whole square's worth)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = xor.DBU
+    r, x, got_dx = xor.closest(_xcell(ly, "a", 5, mine), _xcell(ly, "b", 5, kit))
+    assert r == 0.0 and x == 0.0
+    assert got_dx == pytest.approx(dx * xor.SITE * xor.DBU)

@@ -276,3 +276,48 @@ def test_one_lvs_cell_alone(item, how):
         res[item] = {"ok": False, "result": "Netlists do not match."}
     bad = lvs_faults(res, CELLS)
     assert len(bad) == 1 and bad[0].startswith(f"{item}:"), bad
+
+
+# -- the flop bench's compared-count minimum and the block's slack ------------------------------------
+
+@pytest.mark.parametrize("n,ok", [(40, True), (39, False)])
+def test_the_flop_bench_compares_at_least_its_minimum(n, ok):
+    from zipret.sim.bench import MIN_COMPARED, count_faults
+    assert MIN_COMPARED == 40
+    assert (count_faults(n) == []) if ok else len(count_faults(n)) == 1
+
+
+@pytest.mark.parametrize("setup,hold,ok", [(0.0, 0.0, True), (2.4, 1.0, True), (-0.001, 1.0, False),
+                                           (2.4, -0.001, False), (None, 1.0, False), (2.4, None, False)])
+def test_the_block_timing_is_met_at_zero_slack_and_not_just_below(setup, hold, ok):
+    from zipret.block.flow import timing_met
+    assert timing_met({"worst_setup_slack_ns": setup, "worst_hold_slack_ns": hold}) is ok
+
+
+# -- the sizing loop: a candidate that is not clean is rejected, never scored -------------------------
+
+@pytest.mark.parametrize("magic,klay,lvs_ok,status", [(0, 0, True, "clean"), (1, 0, True, "drc"),
+                                                      (0, 1, True, "drc"), (0, 0, False, "lvs")])
+def test_a_sizing_candidate_not_clean_is_rejected(monkeypatch, tmp_path, magic, klay, lvs_ok, status):
+    """evaluate.layout on the recipe's sizing with the sign-off tools stubbed to report one DRC error
+    (Magic alone, KLayout alone) or an LVS mismatch: the candidate's status says so, it gets no
+    netlist, and the front never takes it."""
+    from zipret.sizing import evaluate, loop
+
+    def ext(gds, top, out, mode="lvs"):
+        out.write_text("* stub\n")
+        return out
+    monkeypatch.setattr(evaluate, "ROOT", tmp_path)
+    monkeypatch.setattr(evaluate, "between_taps_view", lambda v, g: v.name)
+    monkeypatch.setattr(evaluate, "write_gds", lambda v, p: None)
+    monkeypatch.setattr(evaluate, "magic_drc", lambda *a: (magic, ""))
+    monkeypatch.setattr(evaluate, "klayout_drc", lambda *a: (klay, ""))
+    monkeypatch.setattr(evaluate, "extract", ext)
+    monkeypatch.setattr(evaluate, "tied_reference", lambda *a: "* ref\n")
+    monkeypatch.setattr(evaluate, "lvs", lambda *a: (lvs_ok, "stub"))
+    s = space.default("bpsdrff_1")
+    _, _, out = evaluate.layout(("bpsdrff_1", s))
+    assert out["status"] == status and (("netlist" in out) is (status == "clean")), out
+    row = dict(index=1, status=out["status"], dq=0.1, energy=0.1, shift=0.1, leak=0.1, area=0.1)
+    base = dict(index=0, status="clean", dq=1.0, energy=1.0, shift=1.0, leak=1.0, area=1.0)
+    assert [r["index"] for r in loop.nondominated([base, row])] == ([1] if status == "clean" else [0])

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from zipret.block.flow import timing_met
 from zipret.cells.recipes import RECIPES, cell_name
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -72,7 +73,7 @@ def test_timing_met_at_10ns(block):
     s = _stage(block, "sta")
     assert s.get("ok"), s
     assert s["setup_endpoints"] > 0 and s["hold_endpoints"] > 0, s
-    assert s["worst_setup_slack_ns"] >= 0 and s["worst_hold_slack_ns"] >= 0, s
+    assert timing_met(s), s
 
 
 def test_picture(block):

@@ -195,6 +195,13 @@ def picture(gds: Path, png: Path, die):
     return {"ok": png.exists() and png.stat().st_size > 0, "png": str(png.relative_to(ROOT))}
 
 
+def timing_met(sta: dict) -> bool:
+    """Setup and hold both met: each worst slack measured and >= 0 (a slack of exactly 0.0 ns is met;
+    it once read as unmet, `0.0 or -1`)."""
+    return all(sta.get(f"worst_{k}_slack_ns") is not None and sta[f"worst_{k}_slack_ns"] >= 0
+               for k in ("setup", "hold"))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("-j", type=int, default=os.cpu_count() or 4)
@@ -251,7 +258,7 @@ def main(argv=None):
     ok = (p["ok"] and res["droute_violations"] == 0 and all(p["power_grid"].values())
           and res["magic_drc"].get("count") == 0 and res["klayout_drc"].get("count") == 0
           and res["lvs"].get("ok") and res["sta"].get("ok") and res["png"].get("ok")
-          and (res["sta"].get("worst_setup_slack_ns") or -1) >= 0 and (res["sta"].get("worst_hold_slack_ns") or -1) >= 0)
+          and timing_met(res["sta"]))
     print(json.dumps({k: res.get(k) for k in ("die_um", "cells", "utilisation", "droute_violations",
                                                 "stage_seconds")}, indent=1))
     for k in ("magic_drc", "klayout_drc", "lvs", "sta"):

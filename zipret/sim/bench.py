@@ -144,9 +144,12 @@ def sequential(key, netlist: Path, verilog: Path, corner_name: str, work: Path):
     steps = load_steps(STIMULI / r["stimulus"])
     bad, n, rep = compare(name, subckt_ports(netlist, name), netlist, verilog, r["inputs"], r["outputs"],
                           steps, corner_name, work)
-    if n < MIN_COMPARED:
-        bad.append(f"only {n} values compared: the stimulus is too short to prove the modes")
-    return bad, rep
+    return bad + count_faults(n), rep
+
+
+def count_faults(n: int) -> list[str]:
+    """A flop's bench compared fewer than MIN_COMPARED values: too short to prove the modes."""
+    return [f"only {n} values compared: the stimulus is too short to prove the modes"] if n < MIN_COMPARED else []
 
 
 def simulate(key, netlist: Path, verilog: Path, corner_name: str, work: Path, vgnd_off=False):
