@@ -55,7 +55,7 @@ def test_spacing_below_rule_is_caught_by_both_drcs(key, layer):
     assert nk > 0 and rule in tk, f"KLayout missed: {what}"
 
 
-@pytest.mark.parametrize("key,net", [("bpsdrff_1", "dib")])
+@pytest.mark.parametrize("key,net", [("bpsdrff_1", "fbk")])      # a two-ended inner net of the layout
 def test_only_contact_removed_is_caught_by_lvs_or_sim(key, net):
     """A removed contact opens a net, so LVS or the extracted simulation must catch it
     (on a flop LVS does; the floating end still simulates right on this bench; inv_1's case below

@@ -35,7 +35,7 @@ def test_a_patch_that_no_longer_applies_fails_naming_itself(tmp_path):
     the test that plants it, with the patch's name in the message."""
     text = (planted.FAULTS / "swap_d_si.patch").read_text()
     stale = tmp_path / "swap_d_si_stale.patch"
-    stale.write_text(text.replace(' lines += inv("iin", "mi", "dib", sw, *ONE)', ' lines += inv("iin", "mi", "dib", ao, *ONE)'))
+    stale.write_text(text.replace(' lines += inv("iin", "mi", "dib", sw, *TWO)', ' lines += inv("iin", "mi", "dib", ao, *TWO)'))
     assert stale.read_text() != text
     with pytest.raises(pytest.fail.Exception, match="swap_d_si_stale.patch no longer applies"):
         planted.copy_with(stale, "apply-stale")

@@ -94,7 +94,7 @@ def test_a_rerun_whose_front_differs_fails():
     moved = dict(off[0])
     for m in loop.OBJ:
         col = f"{m}_{loop.UNIT[m][1]}"
-        moved[col] = f"{min(float(g[col]) for g in got) * 0.98:.6g}"
+        moved[col] = f"{min(float(g[col]) for g in got if g[col]) * 0.98:.6g}"
     flipped = [dict(g, front="0") if g is not off[0] else dict(moved, front="1") for g in got]
     bad = loop.check("bpsdrff_1", flipped, rows)
     assert any(" front: " in b for b in bad), bad

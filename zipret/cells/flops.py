@@ -17,7 +17,8 @@ TWO = (1.04, 2 * HVT_WP)     # two full fingers (the layout folds them)
 # 0.79 um; pfet_01v8_hvt 12 pA at 0.42 um, 33 pA at 0.65 um. One regular-VT pfet that is off is
 # alone over a flop's 2 nW leakage limit (targets.toml: bpsdrff-leak, sdrff-leak), and in a static
 # stage some state always has it off; so speed comes from width: the stages on the D-to-Q path are
-# a full finger (ONE) and the master's and Q's drivers two where that pays (flops.md).
+# a full finger (ONE) and the drivers of bclk, the master input and output (and sdrff_1's Q) two,
+# where that pays (flops.md).
 
 
 def inv(name, a, y, gnd, wn=WN, wp=WP, p=PH):
@@ -89,12 +90,13 @@ def aoi(name, terms, y, gnd, wn=WN, wp=WP, p=PH):
     return lines
 
 
-def c12gen_body(gnd="KAGND"):
+def c12gen_body(gnd="KAGND", bclk=ONE):
     """C1 = SAVE + SE; C2 = SE*bclk + NSE*SAVE, bclk in phase with CLK (the secondary latches'
-    clock). Always-on: every pull-down to KAGND. The clock inverters are a full finger: inside the
-    flop nclk/bclk drive every transmission gate on the D-to-Q path."""
+    clock). Always-on: every pull-down to KAGND. The clock inverters are a full finger; inside the
+    flop bclk's is two (bclk: its (n, p) widths): bclk releases the function latch's keeper and
+    opens T2's nfet, so it sets the clock-to-Q of a falling Q."""
     return (inv("ise", "SE", "NSE", gnd) + inv("ick1", "CLK", "nclk", gnd, *ONE)
-            + inv("ick2", "nclk", "bclk", gnd, *ONE)
+            + inv("ick2", "nclk", "bclk", gnd, *bclk)
             + nor2("c1", "SAVE", "SE", "C1N", gnd) + inv("c1i", "C1N", "C1", gnd)
             + aoi22("c2", "SE", "bclk", "NSE", "SAVE", "C2N", gnd) + inv("c2i", "C2N", "C2", gnd))
 
@@ -102,10 +104,10 @@ def c12gen_body(gnd="KAGND"):
 def bpsdrff_body():
     sw, ao = "VGND", "KAGND"     # switched ground; always-on ground
     lines = ["* C1/C2 generator, clock and RESTORE buffers (always-on)"]
-    lines += c12gen_body(ao) + inv("irs", "RESTORE", "RN", ao)
+    lines += c12gen_body(ao, (2 * WN, 2 * HVT_WP)) + inv("irs", "RESTORE", "RN", ao)
     lines += ["* main latch: scan mux, T1 in, Tfb (clock) and T4 (RESTORE) in the feedback, T5 restore"]
     lines += tg("mxd", "D", "mi", "NSE", "SE", WN, HVT_WP) + tg("mxs", "SI", "mi", "SE", "NSE", WN, HVT_WP)
-    lines += inv("iin", "mi", "dib", sw, *ONE)
+    lines += inv("iin", "mi", "dib", sw, *TWO)               # two fingers: the earlier bclk closes T1
     lines += tg("T1", "dib", "m", "nclk", "bclk", *ONE)    # transparent while CLK = 0
     lines += inv("im", "m", "mo", sw, *TWO)
     lines += inv("ifb", "mo", "fbk", sw)
@@ -166,7 +168,7 @@ BODY = {"bpsdrff_1": bpsdrff_body, "sdrff_1": sdrff_body, "c12gen_1": c12gen_bod
 # Sizing groups: the stages whose n and p widths move together, by role. A sizing is
 # {"<group>.n"|"<group>.p": width}; a group's stages share one default width per polarity.
 GROUPS = {
-    "bpsdrff_1": {"clk": ["ick1", "ick2"], "mux": ["mxd", "mxs"], "min": ["iin"], "mdrv": ["im"],
+    "bpsdrff_1": {"clk": ["ick1"], "bclk": ["ick2"], "mux": ["mxd", "mxs"], "min": ["iin"], "mdrv": ["im"],
                   "t1": ["T1"], "t2": ["T2", "T3"], "func": ["if"], "q": ["iq"],
                   "shadow": ["T6", "is", "ks", "isq"]},
     "sdrff_1": {"clk": ["ick1", "ick2"], "mux": ["mxd", "mxs"], "min": ["iin"], "mdrv": ["im"],

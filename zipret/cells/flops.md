@@ -6,7 +6,7 @@ uniquely", extracted netlist with C against the latch-level model over every mod
 
 | cell | transistors | W um | area um2 | in-cell taps | placement (seed) | route |
 |---|---|---|---|---|---|---|
-| zipret7t__bpsdrff_1 | 66 (68 fingers) | 39.56 | 94.15 | 2 | 2 | grid router |
+| zipret7t__bpsdrff_1 | 66 (72 fingers) | 39.56 | 94.15 | 2 | 3 | grid router |
 | zipret7t__sdrff_1 | 46 (50 fingers) | 26.68 | 63.50 | 0 (narrower than the tap pitch) | 2 | grid router |
 | sky130_fd_sc_hd__sdfxtp_1 | 32 | 9.66 | 26.28 | - | - | - |
 | sky130_fd_sc_hd__dfxtp_1 | 24 | 7.36 | 20.02 | - | - | - |
@@ -159,10 +159,11 @@ setup, setup by bisection), worst point ss -40 C, D-to-Q rise/fall, against the 
 |---|---|---|---|
 | the regular-VT widths, 0.79 um pfets at 0.65 | 40.94 | 2873/2505 | 1062 |
 | + clock, master and Q drivers two fingers | 41.40 | 2052/2136 | 1058 |
-| one full finger (0.52/0.65) on mux p, iin, T1, T2, T3, if; im two, iq one (**chosen**) | 39.56 | 1883/1859 | 691 |
+| one full finger (0.52/0.65) on mux p, iin, T1, T2, T3, if; im two, iq one | 39.56 | 1883/1859 | 691 |
 | the same, placement seeds 3 / 5 | 40.02 / 40.94 | 1917/1821, 1939/1893 | 733 / 765 |
-| + bclk's inverter two fingers | 40.02 / 41.40 | 1830/1764, 1960/1766 | 833 / 810 |
+| + bclk's inverter two fingers (0.84/1.30) | 40.02 / 41.40 | 1830/1764, 1960/1766 | 833 / 810 |
 | + both clock inverters two fingers | - | no route (8 seeds) | - |
+| + bclk's inverter and iin two fingers (**chosen**, seed 3) | 39.56 | 1737/1373 | 484 |
 
 Where the time goes (ss -40 C, a capture of D = 1 / 0, times after the clock's 50 %, internal nets
 labelled for the extraction): regular VT nclk 70 / 68, bclk 255 / 266, t 531 / 435, f 791 / 561,
@@ -172,7 +173,9 @@ the loss on the fall (T2's nfet and the function keeper's release wait for it); 
 rest: f to fb alone is 290-300 ps with either VT. A two-finger bclk inverter takes the fall back to
 the regular-VT figure, but its earlier bclk closes T1 sooner and the fall setup grows to 810-833 ps,
 past the 750 ps that the 500 MHz energy bench leaves D before each edge (the flop would not run at
-500 MHz at ss -40 C), so it was not taken.
+500 MHz at ss -40 C). A two-finger iin (the master's input, the pull-up that writes m through T1)
+wins that back: fall setup 484 ps, D-to-Q at ss -40 C 1737/1373 ps (regular VT 1687/1561), and
+within 10 % of the regular-VT cell's at every point, faster at five of the six.
 
 sdrff_1 (all HVT): one full finger on the clock, mux p, iin, T1; im and iq two fingers: 26.68 um,
 D-to-Q ss -40 C 1125/1369 ps (+4.7 % / -4.5 %), within 10 % of the regular-VT cell's at every point.
