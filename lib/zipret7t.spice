@@ -93,8 +93,8 @@ Xise_n NSE SE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xise_p NSE SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 Xick1_n nclk CLK KAGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 Xick1_p nclk CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-Xick2_n bclk nclk KAGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-Xick2_p bclk nclk VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xick2_n bclk nclk KAGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xick2_p bclk nclk VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15
 Xc1_na C1N SAVE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xc1_nb C1N SE KAGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xc1_pa c1_m SAVE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
@@ -118,8 +118,8 @@ Xmxd_n D NSE mi VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xmxd_p D SE mi VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 Xmxs_n SI SE mi VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xmxs_p SI NSE mi VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-Xiin_n dib mi VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-Xiin_p dib mi VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+Xiin_n dib mi VGND VNB sky130_fd_pr__nfet_01v8 w=1.04 l=0.15
+Xiin_p dib mi VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15
 XT1_n dib nclk m VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XT1_p dib bclk m VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 Xim_n mo m VGND VNB sky130_fd_pr__nfet_01v8 w=1.04 l=0.15

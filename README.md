@@ -48,12 +48,13 @@ list holds a row.
   `zipret/cells/flops.md`): area is the next thing to win back.
 - Flop devices (issue 16): every pfet of the flops is pfet_01v8_hvt (one regular-VT pfet that is off
   leaks 5-35 nW at tt 125 C, alone over the 2 nW limit); the stages on the D-to-Q path are one full
-  finger (0.52 / 0.65 um), the master driver (and sdrff_1's Q driver) two; an hvt pfet folds at
-  0.65 um. Leakage at tt 125 C (compare bench, Q = 0 / 1): bpsdrff_1 1.28 / 1.29 nW (from 116.7 /
-  56.7), sdrff_1 1.01 / 0.98 nW (from 111.3 / 56.4); sleep 1.15 / 0.73 nW (from 38.1 / 1.9).
-  Worst D-to-Q (ss -40 C): sdrff_1 1125 / 1369 ps (regular VT: 1075 / 1434), bpsdrff_1 1883 / 1859
-  ps (regular VT: 1687 / 1561, +11.6 / +19.1 %; within 10 % at the other five points, at most
-  +9.2 %). The widths tried and where the time goes: `zipret/cells/flops.md`, Device choice.
+  finger (0.52 / 0.65 um); bclk's inverter, the master's input and output inverters (and sdrff_1's
+  Q driver) two; an hvt pfet folds at 0.65 um. Leakage at tt 125 C (compare bench, Q = 0 / 1):
+  bpsdrff_1 1.37 / 1.37 nW (from 116.7 / 56.7), sdrff_1 1.01 / 0.98 nW (from 111.3 / 56.4); sleep
+  1.17 / 0.73 nW (from 38.1 / 1.9). Worst D-to-Q (ss -40 C): bpsdrff_1 1737 / 1373 ps (regular VT:
+  1687 / 1561), sdrff_1 1125 / 1369 ps (1075 / 1434): within 10 % of the regular-VT cells' at all
+  six points. bpsdrff_1 keeps 39.56 um; sdrff_1 26.68 um (from 25.30). The widths tried and where
+  the time goes: `zipret/cells/flops.md`, Device choice.
 - Proofs (issue 4, `make proofs`, in `make test`): a four-flop chain of the Magic-extracted flops
   (SQ -> SI, each Q driving an inv_1 whose output is the flop's D) shifts 1100 in, captures with the
   sequence of *A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability*
@@ -118,10 +119,10 @@ list holds a row.
   at tt -40/27/125 C (D-to-Q by setup bisection + clk-to-Q, hold, energy, scan-shift energy with
   the logic cone on Q, leakage, sleep leakage; objectives D-to-Q, energy, shift energy, leakage,
   area); a dirty or unroutable candidate is rejected, never scored. The front regenerated with the
-  shift energy and every pfet HVT: 17 of 24 sizings, D-to-Q 952-1157 ps, energy 158.7-183.6 fJ, shift
-  energy 212.0-238.4 fJ (sdfxtp_1 on the same bench: 294.8), leakage 1.23-1.38 nW (from 68-117 nW
-  with regular-VT pull-ups); mean evaluation 252 CPU-s (the grid router took up to 721 s on a
-  sizing it could not route). Search: the recipe + scrambled Sobol
+  shift energy and every pfet HVT: 13 of 24 sizings, D-to-Q 830-1025 ps, energy 172.0-182.0 fJ, shift
+  energy 229.0-235.1 fJ (sdfxtp_1 on the same bench: 294.8), leakage 1.21-1.41 nW (from 68-117 nW
+  with regular-VT pull-ups); mean evaluation 205 CPU-s. Sizing #4 was rejected for DRC: the grid
+  router left a met1.2 spacing error (Magic 8, KLayout 2) that the recipe's sizing does not have. Search: the recipe + scrambled Sobol
   points, then seeded evolutionary front updates (Dirichlet weights pick a parent, move towards a
   front member, Gaussian step). Results are cached by sizing. Output: `reports/pareto.{md,csv,png}`.
   Cost of one evaluation (CPU, tools included): ngspice 27 s for the three temperatures (mean of the
@@ -229,6 +230,23 @@ list holds a row.
   pin matching" with the two pins marked **Mismatch**. That check found the flops' schematics listing
   Q/SQ after the supplies while the layouts list them after the inputs: `lib/zipret7t.spice` now
   gives every cell's ports in the layout's order (inputs, outputs, supplies).
+- Verdicts item by item (issue 28): every check over several items judges each item on its own and
+  names it, and a planted case fails exactly one item while the rest pass, on each side and for
+  each term (`tests/test_verdicts.py`, fed values; the real benches in `tests/test_gates.py`):
+  the chain (`proofs.chain_faults`: count, mismatch, each Q still / each Q toggling, footer off);
+  the sign-off simulation (`signoff.sim_faults`: every cell at every corner run, measured,
+  matched; an inverter weak at ss alone fails the real bench at ss only); DRC (each cell, the
+  array, Magic and KLayout each) and LVS (each cell); the Liberty comparison of one corner of five
+  (ss, ff) and one view file of five; the re-simulation verdict over two cells with one bad; one
+  tap supply alone through the real bench, and a supply not measured; each term of the OpenSTA,
+  Yosys and OpenROAD read checks. Every worst, least or greatest value is tested on unequal inputs
+  in both orders (`tests/test_extremes.py`: compare's worst over six points and its D-to-Q as one
+  point's sum, Magic's count, the row-cell delay's worse edge, Liberty leakage clamp and mean, the
+  unmet figures, the sizing summary, front and choice, the push-out search, the XOR's closest
+  offset two sites away). Just-past cases for the capture level, the held-state band's outer
+  sides, the 10 % push-out, the compared-count minimums, the sizing bounds at and past both ends, a
+  candidate rejected for DRC or LVS, a file older than the run, the block's 0.0 ns slack (it read
+  unmet: `0.0 or -1`). The sizing rerun compares the front flag among the rows it reruns.
 - CI damage catches (spacing cut, only contact removed, inner node cut, asymmetric inputs swapped,
   LEF pin moved, a Liberty delay halved) and the XOR against the kit (issue 7) run on row cells and
   flops. The XOR is KLayout's (`checks/xor.py`: klayout.db 0.30.8, the KLayout binary's version;

@@ -10,7 +10,7 @@ levels, 2 fF a net) besides its 4 fF, 4 fF on SQ; every energy from every supply
 
 | cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | shift fJ/cycle | leak Q0/Q1 nW | sleep nW |
 |---|---|---|---|---|---|---|---|---|---|
-| zipret7t__bpsdrff_1 | 94.15 | 1440/1168 | 443/691 | -137/-168 | 1883/1859 | 184 | 235 | 1.284/1.293 | 1.146 |
+| zipret7t__bpsdrff_1 | 94.15 | 1364/889 | 373/484 | -109/-133 | 1737/1373 | 182 | 231 | 1.367/1.370 | 1.167 |
 | zipret7t__sdrff_1 | 63.50 | 675/764 | 449/604 | -109/-129 | 1125/1369 | 128 | 312 | 1.013/0.984 | 0.734 |
 | sky130_fd_sc_hd__sdfxtp_1 | 26.28 | 564/597 | 259/540 | -74/-70 | 820/1137 | 89 | 295 | 0.455/0.525 | - |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 564/600 | 150/265 | -31/-35 | 714/864 | 87 | - | 0.411/0.389 | - |
@@ -22,36 +22,36 @@ from VGND) on a source of its own, never counted. Per shift cycle of the four-fl
 
 | point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 | max Q swing in shift, bpsdrff_1 / sdrff_1 mV |
 |---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 705.8 | 361.9 | 274.6 | costs 95.0 % more | costs 157.1 % more | 53 / 1917 |
-| tt_027C_1v80 | 714.1 | 366.4 | 278.7 | costs 94.9 % more | costs 156.2 % more | 56 / 1869 |
-| tt_125C_1v80 | 732.3 | 373.7 | 284.9 | costs 96.0 % more | costs 157.1 % more | 60 / 1870 |
-| ss_n40C_1v60 | 550.9 | 289.4 | 215.8 | costs 90.4 % more | costs 155.3 % more | 40 / 1724 |
-| ss_027C_1v60 | 557.9 | 293.2 | 215.7 | costs 90.3 % more | costs 158.6 % more | 46 / 1638 |
-| ss_125C_1v60 | 572.6 | 294.4 | 217.8 | costs 94.5 % more | costs 162.9 % more | 51 / 1648 |
+| tt_n40C_1v80 | 706.5 | 361.9 | 274.6 | costs 95.2 % more | costs 157.3 % more | 49 / 1917 |
+| tt_027C_1v80 | 716.6 | 366.4 | 278.7 | costs 95.6 % more | costs 157.1 % more | 57 / 1869 |
+| tt_125C_1v80 | 735.5 | 373.7 | 284.9 | costs 96.8 % more | costs 158.2 % more | 65 / 1870 |
+| ss_n40C_1v60 | 542.7 | 289.4 | 215.8 | costs 87.5 % more | costs 151.4 % more | 38 / 1724 |
+| ss_027C_1v60 | 556.9 | 293.2 | 215.7 | costs 90.0 % more | costs 158.2 % more | 41 / 1638 |
+| ss_125C_1v60 | 576.2 | 294.4 | 217.8 | costs 95.7 % more | costs 164.5 % more | 48 / 1648 |
 
 ## The same chain with a logic cone on every Q (inv_1, fan-out 4, 2 levels: 20 inverters a Q, 2 fF a net), energy per shift cycle
 
 | point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 |
 |---|---|---|---|---|---|
-| tt_n40C_1v80 | 707.0 | 716.7 | 626.4 | saves 1.3 % | costs 12.9 % more |
-| tt_027C_1v80 | 715.4 | 736.0 | 627.8 | saves 2.8 % | costs 13.9 % more |
-| tt_125C_1v80 | 738.9 | 767.2 | 644.8 | saves 3.7 % | costs 14.6 % more |
-| ss_n40C_1v60 | 550.8 | 559.1 | 464.5 | saves 1.5 % | costs 18.6 % more |
-| ss_027C_1v60 | 557.6 | 541.3 | 462.3 | costs 3.0 % more | costs 20.6 % more |
-| ss_125C_1v60 | 573.1 | 562.4 | 493.0 | costs 1.9 % more | costs 16.3 % more |
+| tt_n40C_1v80 | 708.0 | 716.7 | 626.4 | saves 1.2 % | costs 13.0 % more |
+| tt_027C_1v80 | 718.1 | 736.0 | 627.8 | saves 2.4 % | costs 14.4 % more |
+| tt_125C_1v80 | 741.7 | 767.2 | 644.8 | saves 3.3 % | costs 15.0 % more |
+| ss_n40C_1v60 | 542.2 | 559.1 | 464.5 | saves 3.0 % | costs 16.7 % more |
+| ss_027C_1v60 | 556.6 | 541.3 | 462.3 | costs 2.8 % more | costs 20.4 % more |
+| ss_125C_1v60 | 577.1 | 562.4 | 493.0 | costs 2.6 % more | costs 17.1 % more |
 
-Against the chain's model with the cone on Q: bpsdrff_1 at ss_n40C_1v60: step 9: q2 = 0.974 V, model 1; step 11: q0 = 1.162 V, model 1; step 11: q1 = 1.163 V, model 1
+Against the chain's model with the cone on Q: bpsdrff_1 at ss_n40C_1v60: step 9: q3 = 0.992 V, model 1
 
 ## Each point
 
 | cell | point | clk-Q r/f | setup r/f | hold r/f | energy fJ | leak Q0/Q1 nW |
 |---|---|---|---|---|---|---|
-| bpsdrff_1 | tt_n40C_1v80 | 685/644 | 241/309 | -148/-168 | 177 | 0.045/0.043 |
-| bpsdrff_1 | tt_027C_1v80 | 638/635 | 247/273 | -145/-172 | 179 | 0.046/0.044 |
-| bpsdrff_1 | tt_125C_1v80 | 600/622 | 250/247 | -137/-180 | 184 | 1.284/1.293 |
-| bpsdrff_1 | ss_n40C_1v60 | 1440/1168 | 443/691 | -223/-281 | 125 | 0.010/0.010 |
-| bpsdrff_1 | ss_027C_1v60 | 1205/1075 | 432/550 | -227/-278 | 137 | 0.010/0.010 |
-| bpsdrff_1 | ss_125C_1v60 | 1007/984 | 417/438 | -203/-242 | 140 | 0.701/0.681 |
+| bpsdrff_1 | tt_n40C_1v80 | 644/501 | 186/221 | -125/-133 | 174 | 0.048/0.048 |
+| bpsdrff_1 | tt_027C_1v80 | 599/506 | 188/203 | -121/-137 | 177 | 0.049/0.049 |
+| bpsdrff_1 | tt_125C_1v80 | 564/511 | 186/186 | -109/-137 | 182 | 1.367/1.370 |
+| bpsdrff_1 | ss_n40C_1v60 | 1364/889 | 373/484 | -234/-230 | 135 | 0.011/0.011 |
+| bpsdrff_1 | ss_027C_1v60 | 1141/843 | 355/405 | -207/-227 | 138 | 0.011/0.011 |
+| bpsdrff_1 | ss_125C_1v60 | 955/802 | 332/338 | -176/-215 | 141 | 0.708/0.664 |
 | sdrff_1 | tt_n40C_1v80 | 361/432 | 241/273 | -109/-129 | 121 | 0.032/0.036 |
 | sdrff_1 | tt_027C_1v80 | 356/419 | 241/256 | -121/-137 | 124 | 0.033/0.033 |
 | sdrff_1 | tt_125C_1v80 | 350/409 | 238/241 | -129/-141 | 128 | 1.013/0.984 |

@@ -8,19 +8,19 @@ schematic's), so a stage's figure is what it drew: the nodes it charges, a trans
 output counted at the stage that drives it. The rest of the flop's supply is the n-well's own
 current (pfet junctions charged through the bulk).
 
-## zipret7t__bpsdrff_1: 178.5 fJ a flop a shift cycle
+## zipret7t__bpsdrff_1: 179.2 fJ a flop a shift cycle
 
 | class | stages | fJ | % of the flop |
 |---|---|---|---|
-| clock buffers | ick1 38.2, ick2 42.8 | 81.0 | 45.4 |
-| C1/C2 generation, SE and RESTORE buffers | ise -0.0, c1 0.0, c1i 0.0, c2 36.0, c2i 11.1, irs 0.0 | 47.2 | 26.4 |
-| scan mux output (iin) | iin 15.6 | 15.6 | 8.8 |
-| master latch | im 18.5, ifb 2.1 | 20.7 | 11.6 |
-| function latch and Q driver | if 0.0, kf 0.0, iq 0.0 | 0.1 | 0.0 |
-| shadow latch and SQ driver | is 5.9, ks 1.9, isq 5.4 | 13.2 | 7.4 |
-| n-well (junctions through the bulk) | - | 0.8 | 0.4 |
-| **the flop** (its pfets on VPB) | | **178.5** | 100 |
-| the inv_1 on Q (VPWR) | | 0.0 | |
+| clock buffers | ick1 38.8, ick2 41.6 | 80.3 | 44.8 |
+| C1/C2 generation, SE and RESTORE buffers | ise -0.0, c1 0.0, c1i 0.0, c2 38.0, c2i 9.2, irs 0.1 | 47.3 | 26.4 |
+| scan mux output (iin) | iin 17.4 | 17.4 | 9.7 |
+| master latch | im 17.6, ifb 1.6 | 19.2 | 10.7 |
+| function latch and Q driver | if 0.0, kf 0.1, iq -0.0 | 0.1 | 0.1 |
+| shadow latch and SQ driver | is 5.7, ks 2.3, isq 6.3 | 14.3 | 8.0 |
+| n-well (junctions through the bulk) | - | 0.5 | 0.3 |
+| **the flop** (its pfets on VPB) | | **179.2** | 100 |
+| the inv_1 on Q (VPWR) | | -0.0 | |
 
 ## zipret7t__sdrff_1: 91.6 fJ a flop a shift cycle
 
@@ -36,17 +36,17 @@ current (pfet junctions charged through the bulk).
 | **the flop** (its pfets on VPWR, the wells on VPB) | | **89.7** | 100 |
 | the inv_1 on Q (VPWR less the flop) | | 1.8 | |
 
-bpsdrff_1 / sdrff_1 in this chain, its inv_1 loads included: 1.95x (178.5 against 91.6 fJ a flop a cycle).
+bpsdrff_1 / sdrff_1 in this chain, its inv_1 loads included: 1.96x (179.2 against 91.6 fJ a flop a cycle).
 
 ## What sharing and gating would save (bpsdrff_1, a flop a shift cycle)
 
-- C1/C2 generation in the cell (c1, c1i, c2, c2i): 47.1 fJ. Shared by N flops (the 2- and
+- C1/C2 generation in the cell (c1, c1i, c2, c2i): 47.2 fJ. Shared by N flops (the 2- and
   4-bit cells of the release plan, or the stand-alone c12gen_1 for a whole bank), each flop keeps
   its own C1/C2 loads (T3, T6, the keepers' enables) and the wire to them, so the saving a flop
-  is at most 23.6 fJ for N = 2, 35.4 fJ for N = 4 and 47.1 fJ for a shared c12gen_1 (N large): upper bounds, this class x (1 - 1/N).
-- Clock buffers (ick1, ick2): 81.0 fJ. Of the gate width on nclk/bclk (T1 1.17, T2 1.17, Tfb 0.84, c2 1.17, kf 0.84 um), the function
+  is at most 23.6 fJ for N = 2, 35.4 fJ for N = 4 and 47.2 fJ for a shared c12gen_1 (N large): upper bounds, this class x (1 - 1/N).
+- Clock buffers (ick1, ick2): 80.3 fJ. Of the gate width on nclk/bclk (T1 1.17, T2 1.17, Tfb 0.84, c2 1.17, kf 0.84 um), the function
   latch's keeper kf (0.84 um) does nothing in shift (T3 is off, C1 = 1 holds it enabled):
-  gating its clock would save about 13.1 fJ (its share of the buffers' gate load; the wire and the buffers' own drains stay).
+  gating its clock would save about 13.0 fJ (its share of the buffers' gate load; the wire and the buffers' own drains stay).
 
 ## The shift path's devices (bpsdrff_1)
 
@@ -54,7 +54,7 @@ A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability
 the test-mode path to minimum-size HVT devices (the kit's HVT device is a pfet, pfet_01v8_hvt).
 bpsdrff_1's shift path (SI -> mux -> master latch -> T2 -> T6 -> shadow latch -> SQ, with their
 keepers) has 26 devices, 13 of them pfets: 13 HVT (mxs_p, iin_p, T1_p, im_p, ifb_p, Tfb_p, T4_p, T2_p, T6_p, is_p, ks_pa, ks_pe, isq_p) and 0 regular-VT ();
-9 devices are wider than 0.42 um (mxs_p 0.65, iin_n 0.52, iin_p 0.65, T1_n 0.52, T1_p 0.65, im_n 1.04, im_p 1.3, T2_n 0.52, T2_p 0.65). The regular-VT
+9 devices are wider than 0.42 um (mxs_p 0.65, iin_n 1.04, iin_p 1.3, T1_n 0.52, T1_p 0.65, im_n 1.04, im_p 1.3, T2_n 0.52, T2_p 0.65). The regular-VT
 and wider ones are the scan mux, the master latch and T2, which the functional path shares (D -> Q
 runs through them); only T6 and the shadow latch are the test path's own, and their pfets are
 minimum-size HVT.

@@ -6,11 +6,9 @@ files only. No release while a row stands.
 | id | what | target | this run | why |
 |---|---|---|---|---|
 | bpsdrff-area | bpsdrff_1 area | <= 48 um2 | 94.15 um2 | over the limit |
-| sdrff-area | sdrff_1 area (under a published 46.35 um2 scan-retention flop) | <= 42 um2 | 60.21 um2 | over the limit |
+| sdrff-area | sdrff_1 area (under a published 46.35 um2 scan-retention flop) | <= 42 um2 | 63.5 um2 | over the limit |
 | c12gen-sites | c12gen_1 width | <= 19 sites | 33 sites | over the limit |
 | rowcell-area | row and logic cells: area over the hd cell of the same function and drive (worst cell) | <= 0.875 x | 1.75 x | over the limit |
-| bpsdrff-leak | bpsdrff_1 leakage at tt 125 C, every Liberty state (worst) | <= 2 nW | 116.7 nW | over the limit |
-| sdrff-leak | sdrff_1 leakage at tt 125 C, every Liberty state (worst) | <= 2 nW | 111.3 nW | over the limit |
 | bpsdrff-dq | bpsdrff_1 worst D-to-Q over tt/ss x -40/27/125 C, against sdfxtp_1 (1137 ps) | <= 1137 ps | - | not measured in this run: flops-compare is not in make test |
 | sdrff-dq | sdrff_1 worst D-to-Q over tt/ss x -40/27/125 C, against sdfxtp_1 (1137 ps) | <= 1137 ps | - | not measured in this run: flops-compare is not in make test |
 | bpsdrff-hold | bpsdrff_1 worst hold | <= 0 ps | - | not measured in this run: flops-compare is not in make test |
@@ -26,6 +24,6 @@ files only. No release while a row stands.
 | liberty-entries | an independent bench for every Liberty entry type (transitions, constraints, power, capacitance, leakage) and for every arc's edge and timing sense | in make test | - | not in make test |
 | implant-enclosure | nsdm/psdm enclosure of diffusion (nsd.5a/psd.5a) checked: neither DRC sees 0.120 for 0.125 (KLayout's deck has no such rule, Magic rebuilds implants) | in make test | - | not in make test |
 
-Met in this run: none.
+Met in this run: bpsdrff-leak (1.293 nW), sdrff-leak (1.013 nW).
 
-unmet: 20 rows, 0 figures met
+unmet: 18 rows, 2 figures met
