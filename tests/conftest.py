@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from zipret.meter import STAGES
 from zipret.unmet import STAMP, this_run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,7 +36,7 @@ def pytest_sessionstart(session):
 def pytest_terminal_summary(terminalreporter):
     """Each sign-off stage's wall time, from the JSON the Make targets wrote in this run."""
     rows = []
-    for step in ("drc", "lvs", "sim", "views", "proofs", "liberty", "size-check"):
+    for step in STAGES:
         f = ROOT / "build" / "signoff" / f"{step}.json"
         cost = ROOT / "build" / "signoff" / f"{step}.cost.json"
         if this_run(f):

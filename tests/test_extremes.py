@@ -176,3 +176,49 @@ def test_xor_finds_the_closest_offset_two_sites_away(mine, kit, dx):
     r, x, got_dx = xor.closest(_xcell(ly, "a", 5, mine), _xcell(ly, "b", 5, kit))
     assert r == 0.0 and x == 0.0
     assert got_dx == pytest.approx(dx * xor.SITE * xor.DBU)
+
+
+# -- the unmet list's figures from the compare bench, the row-cell delay and the run's wall time -----
+
+def _signoff(monkeypatch, tmp_path, files: dict):
+    import json
+    for name, res in files.items():
+        (tmp_path / name).write_text(json.dumps(res))
+    monkeypatch.setattr(unmet, "SIGNOFF", tmp_path)
+    monkeypatch.setattr(unmet, "this_run", lambda p: p.exists())
+
+
+def _flops_res(order):
+    """bpsdrff_1, sdrff_1 and sdfxtp_1 at the six points; each figure's worst at a different point."""
+    res = {}
+    for i, p in enumerate(PROOF[::order]):
+        f = 1 + i / 10
+        res[f"bpsdrff_1|{p}"] = dict(setup_r=2e-10 * f, tcq_r=5e-10, setup_f=1e-10, tcq_f=9e-10 / f,
+                                     hold_r=-1e-10 * f, hold_f=-2e-10, energy=1e-13 * f,
+                                     sleep_q0=1e-9 * f, sleep_q1=2e-9)
+        res[f"sdrff_1|{p}"] = dict(sleep_q0=0.5e-9, sleep_q1=1e-9 * f)
+        res[f"sky130_fd_sc_hd__sdfxtp_1|{p}"] = dict(energy=0.8e-13 * f)
+    return res
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unmet_flop_figures_are_the_worst_point_and_edge(monkeypatch, tmp_path, order):
+    _signoff(monkeypatch, tmp_path, {"flops-compare.json": {"results": _flops_res(order)}})
+    assert unmet._dq("bpsdrff_1") == pytest.approx(max(2e-10 * 1.5 + 5e-10, 1e-10 + 9e-10) * 1e12)
+    assert unmet._hold("bpsdrff_1") == pytest.approx(-100.0)
+    assert unmet._energy_ratio("bpsdrff_1") == pytest.approx(1.5 / 1.2)
+    assert unmet._sleep_ratio("bpsdrff_1") == pytest.approx(2e-9 / 1.5e-9)
+
+
+@pytest.mark.parametrize("worst", both(0.05, -0.1))
+def test_unmet_row_cell_delay_is_the_worst_pair(monkeypatch, tmp_path, worst):
+    res = {f"c{i}@x": {"ok": True, "worst": w} for i, w in enumerate(worst)}
+    _signoff(monkeypatch, tmp_path, {"compare.json": {"results": res}})
+    assert unmet._rowcell_delay(None) == pytest.approx(5.0)
+
+
+def test_unmet_figures_need_this_runs_files(monkeypatch, tmp_path):
+    _signoff(monkeypatch, tmp_path, {})
+    assert unmet._dq("bpsdrff_1") is None and unmet._rowcell_delay(None) is None and unmet._test_minutes(None) is None
+    _signoff(monkeypatch, tmp_path, {"test.cost.json": {"wall": 1800.0}})
+    assert unmet._test_minutes(None) == pytest.approx(30.0)

@@ -123,3 +123,21 @@ def test_shadow_latch_on_switched_ground_loses_retention_at_125c(shadow_on_vgnd,
     assert bad
     # it works until the footer goes off and fails from then on: retention is what broke
     assert min(_steps(bad)) >= sleep_step(), bad[:5]
+
+
+def test_flops_compare_has_every_figure_at_every_point_from_this_run(res):
+    """make flops-compare after this run's proofs: every flop and kit flop measured at all six
+    points (no missing figure), compare.md and shift_breakdown.md written by this run."""
+    from zipret.sim.compare import KIT
+    from zipret.sim.flop import OURS
+    from zipret.unmet import this_run
+    r = make("flops-compare")
+    keys = ("tcq_r", "tcq_f", "setup_r", "setup_f", "hold_r", "hold_f", "energy", "leak_q0", "leak_q1")
+    missing = [f"{cell}|{c}: {k}" for cell in OURS + KIT for c in PROOF for k in keys
+               if r.get(f"{cell}|{c}", {}).get(k) is None]
+    assert not missing, missing
+    for f in ("compare.md", "shift_breakdown.md"):
+        assert this_run(ROOT / "reports" / f), f
+    md = (ROOT / "reports" / "compare.md").read_text()
+    assert "not measured" not in md and "| fail" not in md
+

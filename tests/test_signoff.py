@@ -1,8 +1,14 @@
-"""Sign-off of every cell: each test drives one Make target and checks every result in it."""
+"""Sign-off of every cell: each test drives one Make target and checks every result in it; then the
+sign-off table (reports/rowcells.md) is written from this run's results. One worker runs them in
+this order."""
+import pytest
 from conftest import make
 
 from zipret.cells.recipes import RECIPES
 from zipret.signoff import drc_faults, lvs_faults, sim_faults
+from zipret.unmet import this_run
+
+pytestmark = pytest.mark.xdist_group("signoff")
 
 
 def test_drc_zero_between_taps_and_in_abutment_array():
@@ -31,3 +37,9 @@ def test_committed_views_equal_regenerated_and_lef_pins_on_shapes():
     assert len(res) == 5 + len(RECIPES)
     bad = {k: r["result"] for k, r in res.items() if not r["ok"]}
     assert not bad, bad
+
+
+def test_sign_off_table_is_written_from_this_run(root):
+    r = make("report")
+    assert r["rowcells.md"]["ok"] and this_run(root / "reports" / "rowcells.md"), r
+

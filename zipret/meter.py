@@ -18,7 +18,7 @@ from .checks.tools import cpu_seconds
 from .sim.spice import COUNT_ENV
 
 SIGNOFF = Path("build/signoff")
-STAGES = ("drc", "lvs", "sim", "views", "proofs", "liberty", "size-check")
+STAGES = ("drc", "lvs", "sim", "views", "proofs", "flops-compare", "compare", "report", "liberty", "size-check")
 
 
 def measure(step: str, cmd: list[str]) -> int:

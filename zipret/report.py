@@ -20,7 +20,13 @@ def hd_sizes():
 
 
 def main():
+    """reports/rowcells.md from this run's drc, lvs, sim and views results (a file of an earlier run
+    is refused by name); build/signoff/report.json says what was written."""
+    from .unmet import this_run
     sig = Path("build/signoff")
+    stale = [s for s in ("drc", "lvs", "sim", "views") if not this_run(sig / f"{s}.json")]
+    if stale:
+        raise SystemExit(f"report: build/signoff/{{{','.join(stale)}}}.json not from this run (make test first)")
     res = {s: json.loads((sig / f"{s}.json").read_text()) for s in ("drc", "lvs", "sim", "views")}
     hd = hd_sizes()
     L = ["# Cells: sign-off of this run", "",
@@ -45,6 +51,7 @@ def main():
           "Step wall times (s): " + ", ".join(f"{s} {r['seconds']}" for s, r in res.items()), ""]
     Path("reports").mkdir(exist_ok=True)
     Path("reports/rowcells.md").write_text("\n".join(L))
+    (sig / "report.json").write_text(json.dumps({"seconds": 0, "results": {"rowcells.md": {"ok": True, "rows": len(RECIPES)}}}))
     print("\n".join(L))
 
 
@@ -109,14 +116,18 @@ def delay_report(load=4e-15):
          f"60 ps (20-80 %) input ramp, {load * 1e15:.0f} fF load, 50 %-50 %; ps (output rise / fall); "
          "target: within 10 % of the kit cell.", "",
          "| corner | cell | rise | fall | kit cell | rise | fall | worst vs kit |", "|---|---|---|---|---|---|---|---|"]
+    out = {}
     for c in SIGNOFF:
         r = delays(cells, c, load, d / c)
         for i in range(0, len(cells), 2):
             (a, (ar, af)), (b, (br, bf)) = (cells[i][0], r[cells[i][0]]), (cells[i + 1][0], r[cells[i + 1][0]])
             worst = vs_kit((ar, af), (br, bf))
+            out[f"{a}@{c}"] = {"ok": True, "rise": ar, "fall": af, "kit": b, "kit_rise": br, "kit_fall": bf, "worst": worst}
             L.append(f"| {c} | zipret7t__{a} | {ar * 1e12:.1f} | {af * 1e12:.1f} | {b} | {br * 1e12:.1f} | "
                      f"{bf * 1e12:.1f} | {worst * 100:+.1f} % |")
     Path("reports/rowcells_delay.md").write_text("\n".join(L) + "\n")
+    Path("build/signoff").mkdir(parents=True, exist_ok=True)
+    Path("build/signoff/compare.json").write_text(json.dumps({"seconds": 0, "results": out}, indent=1))
     print("\n".join(L))
 
 

@@ -73,7 +73,66 @@ def _leak(key):
     return max(float(g.attrs["value"]) for g in cell.find("leakage_power"))
 
 
-MEASURES = {"area": _area, "sites": _sites, "area_ratio": _area_ratio, "leak": _leak}
+def _flops():
+    """This run's compare bench results (make flops-compare), or None."""
+    return json.loads((SIGNOFF / "flops-compare.json").read_text())["results"] if _stage_ok("flops-compare") else None
+
+
+def _worst(res, cell, *keys):
+    from .sim.compare import worst_of
+    v = [worst_of(res, cell, k) for k in keys]
+    return None if None in v else max(v)
+
+
+def _dq(key):
+    """Worst D-to-Q (ps) over the six points and both edges, each point's own setup + clk-to-Q."""
+    from .sim.compare import worst_dq
+    res = _flops()
+    v = None if res is None else [worst_dq(res, key, e) for e in "rf"]
+    return None if v is None or None in v else max(v) * 1e12
+
+
+def _hold(key):
+    res = _flops()
+    v = None if res is None else _worst(res, key, "hold_r", "hold_f")
+    return None if v is None else v * 1e12
+
+
+def _energy_ratio(key):
+    """Worst energy per cycle over sdfxtp_1's worst, both from this run's bench."""
+    res = _flops()
+    if res is None:
+        return None
+    a, b = _worst(res, key, "energy"), _worst(res, "sky130_fd_sc_hd__sdfxtp_1", "energy")
+    return None if a is None or b is None else a / b
+
+
+def _sleep_ratio(key):
+    """Worst sleep leakage (either stored value, any point) over sdrff_1's."""
+    res = _flops()
+    if res is None:
+        return None
+    a, b = _worst(res, key, "sleep_q0", "sleep_q1"), _worst(res, "sdrff_1", "sleep_q0", "sleep_q1")
+    return None if a is None or b is None else a / b
+
+
+def _rowcell_delay(_):
+    """Worst row-cell delay against its kit cell (%), over cells, corners and edges (make compare)."""
+    if not _stage_ok("compare"):
+        return None
+    res = json.loads((SIGNOFF / "compare.json").read_text())["results"]
+    return max(r["worst"] for r in res.values()) * 100 if res else None
+
+
+def _test_minutes(_):
+    """Wall minutes of this run's `make test` session (the meter's, written when pytest ends)."""
+    f = SIGNOFF / "test.cost.json"
+    return json.loads(f.read_text())["wall"] / 60 if this_run(f) else None
+
+
+MEASURES = {"area": _area, "sites": _sites, "area_ratio": _area_ratio, "leak": _leak, "dq": _dq,
+            "hold": _hold, "energy_ratio": _energy_ratio, "sleep_ratio": _sleep_ratio,
+            "rowcell_delay": _rowcell_delay, "test_minutes": _test_minutes}
 
 
 def rows(targets: dict | None = None) -> tuple[list, list]:

@@ -1,5 +1,5 @@
 """The flops beside sky130_fd_sc_hd__sdfxtp_1 and __dfxtp_1 on targets.toml's compare bench; writes
-reports/compare.md and build/signoff/compare.json.
+reports/compare.md and build/signoff/flops-compare.json.
 
   python -m zipret.sim.compare [-j N]
   python -m zipret.sim.compare report
@@ -25,6 +25,7 @@ from .spice import fresh_pool
 
 KIT = ("sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__dfxtp_1")
 OUT = Path("build/compare")
+RESULTS = "build/signoff/flops-compare.json"      # the make target's name (tests/conftest.make)
 
 
 def kit_chain(job):
@@ -76,7 +77,7 @@ def main(argv=None):
         for (k, c), r in pool.imap_unordered(bisect_timing, jobs):
             res[f"{k}|{c}"].update(r)
             print(f"compare timing {k} {c}: {r}", flush=True)
-    out = Path("build/signoff/compare.json")
+    out = Path(RESULTS)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"seconds": round(time.time() - t, 1), "results": res}, indent=1))
     print(f"compare: {len(jobs)} cell-corners in {time.time() - t:.1f} s")
@@ -97,8 +98,8 @@ def worst_dq(res: dict, cell: str, e: str):
 
 
 def report():
-    """reports/compare.md from build/signoff/compare.json and proofs.json of this run."""
-    res = json.loads(Path("build/signoff/compare.json").read_text())["results"]
+    """reports/compare.md from build/signoff/flops-compare.json and proofs.json of this run."""
+    res = json.loads(Path(RESULTS).read_text())["results"]
     proofs = json.loads(Path("build/signoff/proofs.json").read_text())["results"]
     ps, fj, nw = 1e12, 1e15, 1e9
 
