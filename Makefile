@@ -73,6 +73,7 @@ test: $(VENV)/.installed
 bench-ci: $(VENV)/.installed
 	rm -rf build/bench-ci && mkdir -p build/bench-ci && git clone -q . build/bench-ci/main
 	$(MAKE) -C build/bench-ci/main test; rc=$$?; \
+	(cd build/bench-ci/main && .venv/bin/python -m zipret.meter yardstick); \
 	$(METER) report --root build/bench-ci/main --out reports/ci-cost.md; exit $$rc
 
 # a release only with an empty unmet list (reports/unmet.md of the last `make test`)

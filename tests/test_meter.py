@@ -2,6 +2,7 @@
 stage inside the metered test session counts for both."""
 import json
 import sys
+from pathlib import Path
 
 from zipret import meter
 from zipret.sim.spice import COUNT_ENV
@@ -26,3 +27,18 @@ def test_a_failing_stage_passes_its_exit_code_on(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert meter.main(["drc", "--", sys.executable, "-c", "raise SystemExit(3)"]) == 3
     assert json.loads((tmp_path / "build/signoff/drc.cost.json").read_text())["rc"] == 3
+
+
+def test_the_yardstick_times_a_fixed_piece_of_work(monkeypatch, tmp_path):
+    """One round (monkeypatched from YARD_ROUNDS): a Magic extraction and a 5x5 table, both with CPU,
+    and the CI cost report gives the run in yardstick units beside its CPU minutes."""
+    import json
+    from zipret import meter
+    monkeypatch.setattr(meter, "YARD_ROUNDS", 1)
+    monkeypatch.setattr(meter, "SIGNOFF", tmp_path / "build" / "signoff")
+    y = meter.yardstick(tmp_path / "yard")
+    assert y["rounds"][0]["extraction"] > 0 and y["rounds"][0]["table"] > 0 and y["cpu"] > 0, y
+    assert json.loads((tmp_path / "build" / "signoff" / "yardstick.json").read_text())["cpu"] == y["cpu"]
+    monkeypatch.setattr(meter, "SIGNOFF", Path("build/signoff"))
+    line = meter._in_yardsticks(tmp_path, 100 * y["cpu"])
+    assert line and "the run is 100 yardsticks" in line[-1], line

@@ -64,8 +64,60 @@ def table(c: dict) -> list[str]:
     return L
 
 
+YARD_ROUNDS = 3      # the yardstick's rounds: a count, never a time
+YARD = Path("build/yardstick")
+
+
+def _yard_table(work: str) -> None:
+    """One inv_1 5 x 5 table (both edges) through libngspice, the characterizer's bench, in this
+    process (a fresh one: one libngspice circuit a process)."""
+    from .characterize import arcs as A
+    from .characterize import measure as M
+    from .characterize.run import netlist
+    net = netlist("inv_1", Path(work) / "cells")
+    b = M.Bench("inv_1", net, "tt_025C_1v80", Path(work) / "table")
+    try:
+        M.comb_table(b, A.comb_arcs("inv_1")[0])
+    finally:
+        b.s.close()
+
+
+def yardstick(work: Path = YARD) -> dict:
+    """A fixed piece of this project's work timed on this host: one Magic extraction of inv_1 and
+    one inv_1 5 x 5 table through libngspice, YARD_ROUNDS rounds; the CPU seconds of one round (the
+    least over the rounds: the host's speed, not its noise). CI's CPU divided by it compares
+    between hosts whose CPU minutes differ."""
+    from concurrent.futures import ProcessPoolExecutor
+    from .cells.generate import build, write_gds
+    from .checks.extract import extract
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    rounds = []
+    for k in range(YARD_ROUNDS):
+        c = cpu_seconds()
+        v = build("inv_1")
+        g = work / f"r{k}.gds"
+        write_gds(v, g)
+        extract(g, v.name, work / f"r{k}.spice", "rc")
+        ext = cpu_seconds() - c
+        c = cpu_seconds()
+        with ProcessPoolExecutor(1) as ex:         # reaped on exit: its CPU is counted as a child's
+            ex.submit(_yard_table, str(work / f"r{k}")).result()
+        rounds.append({"extraction": round(ext, 2), "table": round(cpu_seconds() - c, 2)})
+    one = min(r["extraction"] + r["table"] for r in rounds)
+    out = {"rounds": rounds, "cpu": round(one, 2)}
+    SIGNOFF.mkdir(parents=True, exist_ok=True)
+    (SIGNOFF / "yardstick.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["yardstick"]:
+        y = yardstick()
+        print(f"yardstick: one inv_1 extraction + one inv_1 5x5 table, {y['cpu']:.2f} CPU-s a round "
+              f"(least of {YARD_ROUNDS}: {y['rounds']})")
+        return 0
     if argv[:1] != ["report"]:
         if "--" not in argv or argv.index("--") != 1:
             raise SystemExit("usage: python -m zipret.meter STEP -- COMMAND ...")
@@ -95,7 +147,19 @@ def document(root: Path, c: dict, L: list[str]) -> list[str]:
             "tool it ran; an ngspice deck or session is one model load. The first Make step that builds "
             "the venv is not counted.", ""] + L + [
             "", f"Whole run: {cpu / 60:.1f} CPU minutes in {wall / 60:.1f} min of wall time. On two cores the "
-            f"same CPU takes at least {cpu / 120:.1f} min of wall time (CPU / 2), against CI's 120-minute limit."]
+            f"same CPU takes at least {cpu / 120:.1f} min of wall time (CPU / 2), against CI's 120-minute limit."
+            ] + _in_yardsticks(root, cpu)
+
+
+def _in_yardsticks(root: Path, cpu: float) -> list[str]:
+    """The run's CPU in yardstick units (`python -m zipret.meter yardstick`, on the same host)."""
+    f = Path(root) / SIGNOFF / "yardstick.json"
+    if not f.exists():
+        return []
+    y = json.loads(f.read_text())["cpu"]
+    return ["", f"Yardstick on the same host (one inv_1 Magic extraction + one inv_1 5x5 table through "
+            f"libngspice, least of {YARD_ROUNDS} rounds): {y:.2f} CPU-s; the run is {cpu / y:.0f} yardsticks, "
+            "a figure that carries between hosts where CPU minutes do not."]
 
 
 if __name__ == "__main__":
