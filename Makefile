@@ -50,11 +50,12 @@ bench-size: $(VENV)/.installed
 	$(PY) -m zipret.sizing.loop --bench -j $(JOBS)
 
 # Liberty by the project's characterizer (lib/zipret7t__<corner>.lib); `liberty` re-characterizes
-# into build/char/lib, compares, has OpenSTA and Yosys read each file and re-simulates one arc a cell
+# into build/char/lib, compares, has OpenSTA and Yosys read each file and re-simulates one arc a cell;
+# CORNER=<corner> does one corner on its own (make test runs the five side by side)
 characterize: $(VENV)/.installed
 	$(PY) -m zipret.characterize.run -j $(JOBS)
 liberty: $(VENV)/.installed
-	$(METER) $@ -- $(PY) -m zipret.characterize.check -j $(JOBS)
+	$(METER) $@$(if $(CORNER),-$(CORNER)) -- $(PY) -m zipret.characterize.check -j $(JOBS) $(if $(CORNER),--corners $(CORNER))
 
 # the block (OpenROAD place and route, merged GDS, DRC/LVS/STA) -> build/block/block.json. Not yet
 # in `make test`: the block does not route (cell pin access, rail contacts; see README)

@@ -13,11 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 JOBS = int(os.environ.get("JOBS") or os.cpu_count() or 1)
 
 
-def make(target: str) -> dict:
-    """Run a sign-off Make target and return its JSON results."""
-    p = subprocess.run(["make", "-s", target], cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode == 0, f"make {target} failed:\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
-    return json.loads((ROOT / "build" / "signoff" / f"{target}.json").read_text())["results"]
+def make(target: str, name: str | None = None, **variables) -> dict:
+    """Run a sign-off Make target (with Make variables) and return its JSON results
+    (build/signoff/<name or target>.json)."""
+    cmd = ["make", "-s", target] + [f"{k}={v}" for k, v in variables.items()]
+    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, f"{' '.join(cmd)} failed:\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
+    return json.loads((ROOT / "build" / "signoff" / f"{name or target}.json").read_text())["results"]
 
 
 @pytest.fixture(scope="session")

@@ -12,28 +12,37 @@ from zipret.characterize import resim
 from zipret.characterize.reader import parse, table, table_faults
 from zipret.characterize.run import CORNERS, lib_name
 
-pytestmark = pytest.mark.xdist_group("liberty")
+# each corner characterized and checked on its own (make liberty CORNER=<corner>), in an xdist group
+# of its own: the five run side by side on the workers instead of one after another on one
+BY_CORNER = [pytest.param(c, marks=pytest.mark.xdist_group(f"liberty-{c}")) for c in CORNERS]
+_RUNS = {}
 
 
-@pytest.fixture(scope="module")
-def res():
-    return make("liberty")
+def checked(c: str) -> dict:
+    """This corner's Liberty sign-off, run once in this worker."""
+    if c not in _RUNS:
+        _RUNS[c] = make("liberty", name=f"liberty-{c}", CORNER=c)
+    return _RUNS[c]
 
 
-@pytest.mark.parametrize("c", CORNERS)
-def test_committed_liberty_equals_regenerated(res, c):
+@pytest.mark.parametrize("c", BY_CORNER)
+def test_committed_liberty_equals_regenerated(c):
+    res = checked(c)
+    assert set(res) == {f"{k}:{lib_name(c)}" for k in ("equal", "sta", "yosys", "resim")}, set(res)
     assert res[f"equal:{lib_name(c)}"]["ok"], res[f"equal:{lib_name(c)}"]["result"]
 
 
-@pytest.mark.parametrize("c", CORNERS)
-def test_opensta_and_yosys_read_it(res, c):
+@pytest.mark.parametrize("c", BY_CORNER)
+def test_opensta_and_yosys_read_it(c):
+    res = checked(c)
     s = res[f"sta:{lib_name(c)}"]
     assert s["ok"] and s["cells"] == len(RECIPES), s
     assert res[f"yosys:{lib_name(c)}"]["ok"], res[f"yosys:{lib_name(c)}"]
 
 
-@pytest.mark.parametrize("c", CORNERS)
-def test_one_arc_a_cell_resimulates_within_10_percent(res, c):
+@pytest.mark.parametrize("c", BY_CORNER)
+def test_one_arc_a_cell_resimulates_within_10_percent(c):
+    res = checked(c)
     r = res[f"resim:{lib_name(c)}"]
     with_arcs = {k for k, v in RECIPES.items() if v.get("inputs")}
     assert set(r["arcs"]) == with_arcs, r["arcs"]
@@ -73,3 +82,10 @@ def test_content(libs, c):
             constrained = {p.name for p in cg.find("pin") for t in p.find("timing")
                            if t.attrs.get("timing_type") in ("setup_rising", "hold_rising")}
             assert constrained == {"D", "SI", "SE"}, constrained
+
+
+def test_an_unknown_corner_is_refused_by_name(capsys):
+    from zipret.characterize import check
+    with pytest.raises(SystemExit):
+        check.main(["--corners", "tt_025C_1v80,xx_999C_9v99"])
+    assert "unknown Liberty corner(s) ['xx_999C_9v99']" in capsys.readouterr().err

@@ -15,10 +15,12 @@ import time
 from pathlib import Path
 
 from .checks.tools import cpu_seconds
+from .sim.corners import LIBERTY
 from .sim.spice import COUNT_ENV
 
 SIGNOFF = Path("build/signoff")
-STAGES = ("drc", "lvs", "sim", "views", "proofs", "flops-compare", "compare", "report", "liberty", "size-check")
+STAGES = ("drc", "lvs", "sim", "views", "proofs", "flops-compare", "compare", "report") + \
+    tuple(f"liberty-{c}" for c in LIBERTY) + ("liberty", "size-check")
 
 
 def measure(step: str, cmd: list[str]) -> int:

@@ -14,7 +14,7 @@ from pathlib import Path
 from ..checks.tools import require, run
 from ..checks.views import same
 from . import resim
-from .run import CORNERS, OUT, characterize, lib_name
+from .run import CORNERS, OUT, cells_dir, characterize, lib_name
 from .liberty import library
 
 
@@ -47,16 +47,22 @@ def resim_verdict(r: dict) -> dict:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("-j", type=int, default=4)
+    ap.add_argument("--corners", default=",".join(CORNERS), help="a comma list (one: its own folders and "
+                    "build/signoff/liberty-<corner>.json, so that the corners can run side by side)")
     a = ap.parse_args(argv)
+    corners = a.corners.split(",")
+    bad = [c for c in corners if c not in CORNERS]
+    if bad:
+        ap.error(f"unknown Liberty corner(s) {bad}; known: {', '.join(CORNERS)}")
     require("sta")
     require("yosys")
     t0 = time.time()
-    res = characterize(CORNERS, a.j)
+    res = characterize(corners, a.j)
     gen = OUT / "lib"
     gen.mkdir(parents=True, exist_ok=True)
     out = {}
     work = (OUT / "check").resolve()
-    for c in CORNERS:
+    for c in corners:
         name = lib_name(c)
         text = library(c, res[c])
         (gen / name).write_text(text)
@@ -65,8 +71,8 @@ def main(argv=None):
         if committed.exists():
             out[f"sta:{name}"] = sta_reads(committed, work)
             out[f"yosys:{name}"] = yosys_reads(committed, work)
-            out[f"resim:{name}"] = resim_verdict(resim.check(committed, c, OUT / "cells", work / c))
-    p = Path("build/signoff/liberty.json")
+            out[f"resim:{name}"] = resim_verdict(resim.check(committed, c, cells_dir(corners), work / c))
+    p = Path("build/signoff") / ("liberty.json" if len(corners) != 1 else f"liberty-{corners[0]}.json")
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps({"seconds": round(time.time() - t0, 1), "results": out}, indent=1))
     bad = [k for k, v in out.items() if not v["ok"]]

@@ -14,13 +14,13 @@ from ..cells.recipes import RECIPES, cell_name
 from ..checks.extract import extract
 from ..checks.tools import require
 from ..sim.spice import fresh_pool
-from ..sim.corners import corner
+from ..sim.corners import LIBERTY, corner
 from ..tech.template import LIB
 from . import arcs as A
 from . import measure as M
 from .liberty import library
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_n40C_1v80", "tt_125C_1v80")
+CORNERS = LIBERTY
 OUT = Path("build/char")
 
 
@@ -39,9 +39,15 @@ def jobs_of(key, c):
 
 def run_job(job):
     """One cell at one corner: one libngspice session (a fresh worker process each, see Session)."""
-    key, c = job
-    net = (OUT / "cells").resolve() / f"{cell_name(key)}.spice"
-    return job, M.cell(key, net, c, (OUT / c / key).resolve())
+    key, c, cells = job
+    net = Path(cells) / f"{cell_name(key)}.spice"
+    return (key, c), M.cell(key, net, c, (OUT / c / key).resolve())
+
+
+def cells_dir(corners) -> Path:
+    """Where a characterization extracts its netlists: a run of one corner has a folder of its own,
+    so that the corners' runs can go side by side."""
+    return (OUT / ("cells" if len(corners) != 1 else f"cells-{corners[0]}")).resolve()
 
 
 def characterize(corners, jobs: int, log=print):
@@ -50,9 +56,10 @@ def characterize(corners, jobs: int, log=print):
     require("ngspice")
     require("magic")
     t0 = time.time()
+    cells = cells_dir(corners)
     with ProcessPoolExecutor(jobs) as ex:
-        list(ex.map(netlist, RECIPES))
-    todo = [j for c in corners for k in RECIPES for j in jobs_of(k, c)]
+        list(ex.map(netlist, RECIPES, [cells] * len(RECIPES)))
+    todo = [(k, c, str(cells)) for c in corners for k in RECIPES for _ in jobs_of(k, c)]
     # the long jobs first (the flops, then the largest cells), so that none is left running alone
     area = {k: build(k).area for k in RECIPES}
     todo.sort(key=lambda j: (j[0] not in A.FLOP, -area[j[0]]))

@@ -12,6 +12,8 @@ CORNERS = {
 }
 # functional sign-off of every cell after extraction: tt and ss
 SIGNOFF = ("tt_025C_1v80", "ss_100C_1v60")
+# the Liberty files (lib/zipret7t__<corner>.lib), each characterized and checked on its own
+LIBERTY = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_n40C_1v80", "tt_125C_1v80")
 
 
 def corner(name: str):
