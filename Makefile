@@ -38,7 +38,8 @@ proofs: $(VENV)/.installed
 flops-compare: $(VENV)/.installed
 	$(METER) $@ -- sh -c '$(PY) -m zipret.sim.compare -j $(JOBS) && $(PY) -m zipret.sim.compare report && $(PY) -m zipret.sim.breakdown -j $(JOBS)'
 
-# the sizing loop -> reports/pareto.{md,csv,png}; CI reruns its first SIZE_CHECK rows
+# the sizing loop -> reports/pareto.{md,csv,png}; CI reruns its first SIZE_CHECK rows and replays the
+# loop's proposals (its Sobol start and front updates) from the committed table
 SIZE_BUDGET ?= 24
 SIZE_BATCH  ?= 8
 SIZE_CHECK  ?= 2

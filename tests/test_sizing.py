@@ -99,3 +99,27 @@ def test_a_rerun_whose_front_differs_fails():
     bad = loop.check("bpsdrff_1", flipped, rows)
     assert any(" front: " in b for b in bad), bad
 
+
+def test_the_loop_replays_its_committed_proposals():
+    """The Sobol start and both front updates of the committed table are what the loop proposes
+    from the committed metrics with the same seed and batch (no evaluation: make size-check also
+    runs this)."""
+    rows = loop.read_csv()
+    assert len(rows) > 8 and loop.replay("bpsdrff_1", rows, 8, 1) == []
+
+
+def test_a_table_the_loop_would_not_have_written_fails_the_replay():
+    """A sizing of the front update changed (row 10), or a metric of the start that steers the
+    update (row 3 made the best in every objective): the replay names the rows that differ."""
+    rows = [dict(r) for r in loop.read_csv()]
+    moved = [dict(r) for r in rows]
+    moved[10]["mux.n"] = "0.50" if moved[10]["mux.n"] != "0.50" else "0.51"
+    bad = loop.replay("bpsdrff_1", moved, 8, 1)
+    assert bad and bad[0].startswith("row 10:"), bad
+    steer = [dict(r) for r in rows]
+    for m in loop.OBJ:
+        col = f"{m}_{loop.UNIT[m][1]}"
+        steer[3][col] = f"{min(float(r[col]) for r in rows if r[col]) * 0.5:.6g}"
+    bad = loop.replay("bpsdrff_1", steer, 8, 1)
+    assert bad and all(int(b.split()[1].rstrip(":")) >= 8 for b in bad), bad
+

@@ -274,6 +274,36 @@ def check(key, got, committed):
     return bad
 
 
+def _as_row(key, r: dict) -> dict:
+    """A committed CSV row as the loop holds it: its sizing, status and objectives (the CSV's units:
+    the loop only compares and normalizes them)."""
+    return dict(_objectives(r), sizing={k: float(r[k]) for k in space.dims(key)})
+
+
+def replay(key, committed, batch, seed):
+    """The loop's own decisions, re-made from the committed rows without evaluating them: the Sobol
+    start (the recipe and batch - 1 points) and every front update after it, from the same seed,
+    must propose the committed sizings in order. Returns the differences."""
+    warnings.filterwarnings("ignore", message="The balance properties")
+    rows = [_as_row(key, r) for r in committed if r["cell"] == key]
+    rows.sort(key=lambda r: r["index"])
+    d = len(space.dims(key))
+    sob = qmc.Sobol(d, scramble=True, seed=seed)
+    rng = np.random.default_rng(seed)
+    first = [space.default(key)] + [space.from_unit(key, u) for u in sob.random(max(batch - 1, 0))]
+    seen = {space.tag(s) for s in first}
+    want, at = first[:len(rows)], 0
+    bad = []
+    while at < len(rows):
+        for i, s in enumerate(want):
+            if at + i < len(rows) and rows[at + i]["sizing"] != s:
+                bad.append(f"row {at + i}: the loop proposes {s}, the table has {rows[at + i]['sizing']}")
+        at += len(want)
+        if at < len(rows):
+            want = propose(key, rows[:at], min(batch, len(rows) - at), rng, seen)
+    return bad
+
+
 def bench(key, jobs):
     """One evaluation of the recipe's sizing from nothing (layout, checks, extraction, the three
     temperatures in parallel), timed by stage; evaluations per hour at `jobs` workers."""
@@ -333,14 +363,14 @@ def main(argv=None):
     text = to_csv(a.cell, rows, a.seed, a.budget)
     if a.check:
         got = list(csv.DictReader(text.splitlines()))
-        bad = check(a.cell, got, read_csv())
+        bad = check(a.cell, got, read_csv()) + replay(a.cell, read_csv(), a.batch, a.seed)
         print(text)
         out = Path("build/signoff/size-check.json")
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps({"seconds": round(seconds, 1), "results": {
             "rows": got, "differences": bad, "evaluations": len(rows)}}, indent=1))
         if bad:
-            print("sizing front NOT reproduced (rows differ):\n  " + "\n  ".join(bad))
+            print("sizing front NOT reproduced (rows or the loop's proposals differ):\n  " + "\n  ".join(bad))
             sys.exit(1)
         print(f"sizing: {len(got)} rows reproduced within 1 % ({seconds:.0f} s)")
         return
