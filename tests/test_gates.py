@@ -5,6 +5,7 @@ damaged copies of extracted netlists in build/gates/ whose outputs are ideal sou
 each limit; the gates that only judge numbers (Q stillness, the sleep ground, the rerun tolerance,
 the Liberty tables) are fed values just past theirs. Layout and view gates: test_gates_layout.py,
 test_gates_views.py."""
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -30,7 +31,8 @@ TT = "tt_025C_1v80"
 
 
 def _extracted(key):
-    d = OUT / "cells"
+    """The cell extracted into a folder of this worker's own (xdist workers extract side by side)."""
+    d = OUT / f"cells-{os.getpid()}"
     d.mkdir(parents=True, exist_ok=True)
     v = build(key)
     g = d / f"{v.name}.gds"

@@ -29,6 +29,13 @@ def test_a_failing_stage_passes_its_exit_code_on(tmp_path, monkeypatch):
     assert json.loads((tmp_path / "build/signoff/drc.cost.json").read_text())["rc"] == 3
 
 
+def test_a_step_named_report_is_metered_not_read_as_the_report_command(tmp_path, monkeypatch):
+    """`make report` meters its step as "report": STEP -- COMMAND wins over the report subcommand."""
+    monkeypatch.chdir(tmp_path)
+    assert meter.main(["report", "--", sys.executable, "-c", "pass"]) == 0
+    assert json.loads((tmp_path / "build/signoff/report.cost.json").read_text())["rc"] == 0
+
+
 def test_the_yardstick_times_a_fixed_piece_of_work(monkeypatch, tmp_path):
     """One round (monkeypatched from YARD_ROUNDS): a Magic extraction and a 5x5 table, both with CPU,
     and the CI cost report gives the run in yardstick units beside its CPU minutes."""

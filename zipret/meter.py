@@ -115,6 +115,8 @@ def yardstick(work: Path = YARD) -> dict:
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1 and argv[1] == "--":       # STEP -- COMMAND (a step may be named "report")
+        return measure(argv[0], argv[2:])
     if argv[:1] == ["yardstick"]:
         y = yardstick()
         print(f"yardstick: one inv_1 extraction + one inv_1 5x5 table, {y['cpu']:.2f} CPU-s a round "
