@@ -49,3 +49,19 @@ def test_the_yardstick_times_a_fixed_piece_of_work(monkeypatch, tmp_path):
     monkeypatch.setattr(meter, "SIGNOFF", Path("build/signoff"))
     line = meter._in_yardsticks(tmp_path, 100 * y["cpu"])
     assert line and "the run is 100 yardsticks" in line[-1], line
+
+
+def test_a_stage_cost_of_an_earlier_run_is_left_out(tmp_path):
+    """A cost file written before the run's start stamp (a stage this run did not run) is not in
+    the table: it once counted a stale 1700 CPU-s stage into this run's."""
+    import os
+    sig = tmp_path / "build" / "signoff"
+    sig.mkdir(parents=True)
+    for step in ("drc", "liberty"):
+        (sig / f"{step}.cost.json").write_text(json.dumps({"cpu": 1.0, "wall": 1.0}))
+    (sig / ".session").write_text("")
+    t = (sig / ".session").stat().st_mtime
+    os.utime(sig / "liberty.cost.json", (t - 10, t - 10))
+    os.utime(sig / "drc.cost.json", (t, t))
+    assert set(meter.costs(tmp_path)) == {"drc"}
+

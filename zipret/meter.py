@@ -43,10 +43,14 @@ def measure(step: str, cmd: list[str]) -> int:
 
 
 def costs(root: Path = Path(".")) -> dict:
+    """Each stage's cost of this run: a cost file older than the run's start stamp (a stage of an
+    earlier run, left in build/) is not this run's and is left out."""
+    stamp = root / SIGNOFF / ".session"
+    since = stamp.stat().st_mtime if stamp.exists() else 0.0
     out = {}
     for step in STAGES + ("test",):
         f = root / SIGNOFF / f"{step}.cost.json"
-        if f.exists():
+        if f.exists() and f.stat().st_mtime >= since:
             out[step] = json.loads(f.read_text())
     return out
 
