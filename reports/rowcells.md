@@ -15,18 +15,18 @@
 | zipret7t__fill_2 | 0.92 | 2.190 | sky130_fd_sc_hd__fill_2 | 2.502 | 0.875 | 0 | 0 | 0 | match | 2/2 pass |
 | zipret7t__fill_4 | 1.84 | 4.379 | sky130_fd_sc_hd__fill_4 | 5.005 | 0.875 | 0 | 0 | 0 | match | 2/2 pass |
 | zipret7t__c12gen_1 | 15.18 | 36.128 | - | - | - | 22 | 0 | 0 | match | 4/4 pass |
-| zipret7t__bpsdrff_1 | 39.56 | 94.153 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 3.583 | 66 | 0 | 0 | match | 2/2 pass |
-| zipret7t__sdrff_1 | 34.04 | 81.015 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 3.083 | 58 | 0 | 0 | match | 2/2 pass |
+| zipret7t__bpsdrff_1 | 39.56 | 94.153 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 3.583 | 72 | 0 | 0 | match | 2/2 pass |
+| zipret7t__sdrff_1 | 26.68 | 63.498 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 2.417 | 50 | 0 | 0 | match | 2/2 pass |
 
 ## Flops beside the kit
 
 | cell | W um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | sim tt/ss |
 |---|---|---|---|---|---|---|---|
 | zipret7t__bpsdrff_1 | 39.56 | 94.153 | 66 | 0 | 0 | match | 2/2 pass |
-| zipret7t__sdrff_1 | 34.04 | 81.015 | 58 | 0 | 0 | match | 2/2 pass |
+| zipret7t__sdrff_1 | 26.68 | 63.498 | 46 | 0 | 0 | match | 2/2 pass |
 | sky130_fd_sc_hd__dfxtp_1 | 7.36 | 20.019 | 24 | - | - | - | - |
 | sky130_fd_sc_hd__sdfxtp_1 | 9.66 | 26.275 | 32 | - | - | - | - |
 
 Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): Magic 0, KLayout 0 errors.
 
-Step wall times (s): drc 29.6, lvs 3.8, sim 74.9, views 26.3
+Step wall times (s): drc 39.9, lvs 3.9, sim 29.1, views 2.2
