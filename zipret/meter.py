@@ -74,14 +74,12 @@ YARD_ROUNDS = 3      # the yardstick's rounds: a count, never a time
 YARD = Path("build/yardstick")
 
 
-def _yard_table(work: str) -> None:
-    """One inv_1 5 x 5 table (both edges) through libngspice, the characterizer's bench, in this
-    process (a fresh one: one libngspice circuit a process)."""
+def _yard_table(net: str, work: str) -> None:
+    """One inv_1 5 x 5 table (both edges) through libngspice, the characterizer's bench, on the
+    netlist the round extracted, in this process (a fresh one: one libngspice circuit a process)."""
     from .characterize import arcs as A
     from .characterize import measure as M
-    from .characterize.run import netlist
-    net = netlist("inv_1", Path(work) / "cells")
-    b = M.Bench("inv_1", net, "tt_025C_1v80", Path(work) / "table")
+    b = M.Bench("inv_1", Path(net), "tt_025C_1v80", Path(work) / "table")
     try:
         M.comb_table(b, A.comb_arcs("inv_1")[0])
     finally:
@@ -104,11 +102,11 @@ def yardstick(work: Path = YARD) -> dict:
         v = build("inv_1")
         g = work / f"r{k}.gds"
         write_gds(v, g)
-        extract(g, v.name, work / f"r{k}.spice", "rc")
+        net = extract(g, v.name, work / f"r{k}.spice", "rc")
         ext = cpu_seconds() - c
         c = cpu_seconds()
         with ProcessPoolExecutor(1) as ex:         # reaped on exit: its CPU is counted as a child's
-            ex.submit(_yard_table, str(work / f"r{k}")).result()
+            ex.submit(_yard_table, str(net), str(work / f"r{k}")).result()
         rounds.append({"extraction": round(ext, 2), "table": round(cpu_seconds() - c, 2)})
     one = min(r["extraction"] + r["table"] for r in rounds)
     out = {"rounds": rounds, "cpu": round(one, 2)}

@@ -23,7 +23,7 @@ from ..cells import flops
 from ..cells.pairing import parse
 from ..cells.verilog import library_verilog
 from ..cells.schematics import TIES
-from ..devices.mos import fold
+from ..devices.mos import MODELS, fold
 from .chain import STAGES, netlists, run_chain
 
 CORNER = "tt_027C_1v80"
@@ -50,7 +50,7 @@ def _devices(lines):
     return [dict(d, name="X" + d["name"]) for d in parse(lines)]
 
 
-KIND = {flops.N: "n", flops.P: "p", flops.PH: "phvt"}
+KIND = {model: kind for kind, model in MODELS.items()}     # sky130_fd_pr__... -> fold's kind
 
 
 def _fingers(devs):

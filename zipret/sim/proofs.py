@@ -87,9 +87,6 @@ def main(argv=None):
     print(f"proofs: {len(res)} jobs in {time.time() - t:.1f} s")
 
 
-if __name__ == "__main__":
-    main()
-
 
 def chain_faults(r: dict, q_still: bool) -> list[str]:
     """What one chain run fails, each term named: fewer than CHAIN_MIN_COMPARED values compared, a
@@ -108,3 +105,6 @@ def chain_faults(r: dict, q_still: bool) -> list[str]:
         bad.append(f"virtual ground {r['vgnd_sleep']:.2f} V in sleep: the footer was not off")
     return bad
 
+
+if __name__ == "__main__":
+    main()
