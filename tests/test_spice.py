@@ -168,3 +168,15 @@ def test_a_cached_deck_reruns_when_an_included_netlist_changes(tmp_path):
         got[r] = float(re.search(r"v\(b\) = ([-+0-9.eE]+)", cached(tmp_path, "div", deck)).group(1))
     assert got == {"1k": pytest.approx(0.5), "3k": pytest.approx(0.75)}, got
     assert float(re.search(r"v\(b\) = ([-+0-9.eE]+)", cached(tmp_path, "div", deck)).group(1)) == pytest.approx(0.75)
+
+
+def test_a_section_file_written_by_many_threads_at_once(tmp_path, monkeypatch):
+    """Threads of one process writing the same section file at once (test_energy's benches do):
+    each writes a temporary file of its own, so no rename finds its file gone."""
+    from concurrent.futures import ThreadPoolExecutor
+    target = tmp_path / "sky130_tt.lib.spice"
+    texts = [f"* writer {k}\n" * 2000 for k in range(16)]
+    with ThreadPoolExecutor(16) as ex:
+        list(ex.map(lambda t: models._write(target, t), texts))
+    assert target.read_text() in texts
+    assert not [p for p in tmp_path.iterdir() if p.name.startswith(".")]

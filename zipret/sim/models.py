@@ -10,6 +10,7 @@ they hold no model text, only the kit's own lines of that section with absolute 
 """
 import os
 import re
+import threading
 from functools import cache
 from pathlib import Path
 
@@ -23,10 +24,12 @@ def kit_library() -> Path:
 
 
 def _write(path: Path, text: str):
-    """Atomic, and only when the text changed: parallel workers may all ask for it at once."""
+    """Atomic, and only when the text changed: parallel workers, and threads of one worker, may all
+    ask for it at once (the temporary file is the thread's own: two threads of one process that
+    shared a pid-named one renamed it from under each other)."""
     if path.exists() and path.read_text() == text:
         return
-    tmp = path.with_name(f".{path.name}.{os.getpid()}")
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
     tmp.write_text(text)
     os.replace(tmp, path)
 
