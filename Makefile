@@ -65,18 +65,22 @@ block: $(VENV)/.installed
 block-accept: $(VENV)/.installed
 	$(PY) -m pytest -q zipret/block/acceptance_test.py
 
-# the cost of each stage, then the unmet list (targets.toml against this run's files) last, pass or fail
+# the cost of each stage, then the unmet list (targets.toml against this run's files) last, pass or
+# fail; its figures against the committed reports/unmet.md (git HEAD's; the other reports are
+# compared by the tests after the stage that writes them: zipret/figures.py)
 test: $(VENV)/.installed
 	JOBS=$(TEST_JOBS) $(METER) test -- $(PY) -m pytest -q -n $(WORKERS) --dist loadgroup --durations=0 tests; \
-	rc=$$?; $(METER) report; $(PY) -m zipret.unmet; exit $$rc
+	rc=$$?; $(METER) report; $(PY) -m zipret.unmet; $(PY) -m zipret.figures reports/unmet.md || rc=1; exit $$rc
 
 # benchmark: `make test` in a clean clone of HEAD (build/bench-ci), its CPU, wall time and ngspice
-# runs per stage into reports/ci-cost.md
+# runs per stage into reports/ci-cost.md; its figures against the committed file's, but for the CPU
+# and wall times and the commit (targets.toml, unrepeatable)
 bench-ci: $(VENV)/.installed
 	rm -rf build/bench-ci && mkdir -p build/bench-ci && git clone -q . build/bench-ci/main
 	$(MAKE) -C build/bench-ci/main test; rc=$$?; \
 	(cd build/bench-ci/main && .venv/bin/python -m zipret.meter yardstick); \
-	$(METER) report --root build/bench-ci/main --out reports/ci-cost.md; exit $$rc
+	$(METER) report --root build/bench-ci/main --out reports/ci-cost.md; \
+	$(PY) -m zipret.figures reports/ci-cost.md || rc=1; exit $$rc
 
 # a release only with an empty unmet list (reports/unmet.md of the last `make test`)
 release: $(VENV)/.installed

@@ -352,3 +352,115 @@ def tap_row(far: CellView, gap: float, path) -> tuple[str, float]:
     xc = (lic[0].x0 + lic[0].x1) / 2
     edge = max(s.x1 for s in far.shapes if s.layer in ("diff_n", "diff_p"))
     return top.name, round(t.width + gap + edge - xc, 3)
+
+
+def figure_changed(text: str, line: int, nth: int = 0) -> tuple[str, str, str]:
+    """A copy of a report's text with the nth figure of a line (numbered from 1) changed by one unit
+    in its last printed digit (830 -> 831, 0.875 -> 0.876, -0.1 -> 0.0); returns (text, the
+    figure as it was, as it is now)."""
+    from decimal import Decimal
+    from zipret.figures import FIGURE
+    rows = text.split("\n")
+    m = list(FIGURE.finditer(rows[line - 1]))[nth]
+    was = m.group(0)
+    d = Decimal(was)
+    now = f"{d + Decimal(1).scaleb(d.as_tuple().exponent):f}"
+    now = "+" + now if was.startswith("+") and not now.startswith("-") else now
+    rows[line - 1] = rows[line - 1][:m.start()] + now + rows[line - 1][m.end():]
+    return "\n".join(rows), was, now
+
+
+# -- damaged copies of a Liberty file for the re-simulation's catch tests --------------------------
+
+_OPEN = re.compile(r'(\w+)\s*\(([^)]*)\)\s*\{|\}')
+
+
+def _lib_groups(text: str, lo: int, hi: int):
+    """[(kind, name, start, end)] the groups directly inside text[lo:hi] (end: after its '}')."""
+    out, depth, cur = [], 0, None
+    for m in _OPEN.finditer(text, lo, hi):
+        if m.group(0) == "}":
+            depth -= 1
+            if depth == 0:
+                out.append((cur[0], cur[1], cur[2], m.end()))
+        else:
+            if depth == 0:
+                cur = (m.group(1), m.group(2).strip().strip('"'), m.start())
+            depth += 1
+    return out
+
+
+def _lib_find(text: str, path) -> tuple[int, int]:
+    """The span of the group at `path`: [(kind, name or None, {attribute: value} or None)], each
+    step among the groups of the one before (the attributes read from the group's own text; the
+    attribute "_has" names a table the group must hold)."""
+    lo, hi = 0, len(text)
+    top = _lib_groups(text, lo, hi)
+    lo, hi = top[0][2], top[0][3]
+    lo = text.index("{", lo) + 1
+    for kind, name, attrs in path:
+        hit = []
+        for k, n, a, b in _lib_groups(text, lo, hi - 1):
+            body = text[a:b]
+            if k == kind and (name is None or n == name) and all(
+                    re.search(rf"\b{re.escape(v)}\s*\(", body) if x == "_has" else
+                    re.search(rf'^\s*{re.escape(x)}\s*:\s*"?{re.escape(v)}"?\s*;', body, re.M) for x, v in (attrs or {}).items()):
+                hit.append((a, b))
+        if len(hit) != 1:
+            raise ValueError(f"{len(hit)} groups at {kind} {name} {attrs}")
+        lo, hi = hit[0]
+        lo = text.index("{", lo) + 1
+    return lo, hi
+
+
+def _values_span(text: str, path) -> tuple[int, int]:
+    lo, hi = _lib_find(text, path)
+    k = text.index("values", lo, hi)
+    return text.index("(", k) + 1, text.index(");", k)
+
+
+def _write(text: str, lib_path, out_dir) -> Path:
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    p = out / Path(lib_path).name
+    p.write_text(text)
+    return p
+
+
+def liberty_table_scaled(lib_path, path, factor: float, out_dir) -> Path:
+    """Every value of one table (path: see _lib_find) times `factor`."""
+    text = Path(lib_path).read_text()
+    a, b = _values_span(text, path)
+    scaled = re.sub(r"-?(?<![\w.])[0-9.]+(?:e-?\d+)?", lambda m: f"{float(m.group(0)) * factor:.6g}", text[a:b])
+    return _write(text[:a] + scaled + text[b:], lib_path, out_dir)
+
+
+def liberty_tables_swapped(lib_path, path_a, path_b, out_dir) -> Path:
+    """The values of two tables exchanged (a swapped edge: cell_rise <-> cell_fall, or a hold's
+    rise_constraint <-> fall_constraint)."""
+    text = Path(lib_path).read_text()
+    (a0, a1), (b0, b1) = _values_span(text, path_a), _values_span(text, path_b)
+    va, vb = text[a0:a1], text[b0:b1]
+    if a0 < b0:
+        text = text[:a0] + vb + text[a1:b0] + va + text[b1:]
+    else:
+        text = text[:b0] + va + text[b1:a0] + vb + text[a1:]
+    return _write(text, lib_path, out_dir)
+
+
+def liberty_table_copied(lib_path, src, dst, out_dir) -> Path:
+    """One table's values written over another's (setup written for hold)."""
+    text = Path(lib_path).read_text()
+    s0, s1 = _values_span(text, src)
+    d0, d1 = _values_span(text, dst)
+    return _write(text[:d0] + text[s0:s1] + text[d1:], lib_path, out_dir)
+
+
+def liberty_attr_set(lib_path, path, attr: str, value: float, out_dir) -> Path:
+    """One simple attribute of a group (a pin's capacitance) set to `value`."""
+    text = Path(lib_path).read_text()
+    lo, hi = _lib_find(text, path)
+    m = re.compile(rf"^(\s*{re.escape(attr)}\s*:\s*)[-0-9.e]+;", re.M).search(text, lo, hi)
+    if not m:
+        raise ValueError(f"no {attr} at {path}")
+    return _write(text[:m.start()] + f"{m.group(1)}{value:.6g};" + text[m.end():], lib_path, out_dir)

@@ -127,10 +127,11 @@ def test_footer_off_breaks_a_cell_that_is_not_always_on():
     assert bad
 
 
-@pytest.mark.parametrize("key", ["inv_1", "bpsdrff_1"])
-def test_liberty_delay_halved_is_caught_by_the_resimulated_arc(key):
-    """A copy of the committed Liberty with the re-simulated arc's cell_rise table halved: the same
-    re-simulation that signs off the Liberty must reject it (and accept the undamaged file)."""
+@pytest.mark.parametrize("key,pin,related", [("inv_1", "Y", "A"), ("bpsdrff_1", "Q", "CLK")])
+def test_liberty_delay_halved_is_caught_by_the_resimulation(key, pin, related):
+    """A copy of the committed Liberty with the cell's first cell_rise table halved (its first arc:
+    bpsdrff_1's from CLK, not its Q-from-SE arc): the same re-simulation that signs off the Liberty
+    must reject those entries (and accept the undamaged file's)."""
     from zipret.characterize import resim
     from zipret.characterize.run import lib_name, netlist
     cells = OUT / f"char_{key}"
@@ -138,8 +139,11 @@ def test_liberty_delay_halved_is_caught_by_the_resimulated_arc(key):
     c = "tt_025C_1v80"
     good = ROOT / "lib" / lib_name(c)
     bad = damage.liberty_delay_halved(good, cell_name(key), OUT / f"lib_halved_{key}")
-    ok_good = resim.check(good, c, cells, OUT / f"resim_good_{key}", keys={key})[key]
-    ok_bad = resim.check(bad, c, cells, OUT / f"resim_bad_{key}", keys={key})[key]
-    print(f"{key}: liberty {ok_good[0] * 1e12:.1f} ps, halved {ok_bad[0] * 1e12:.1f} ps, simulated {ok_bad[1] * 1e12:.1f} ps")
-    assert ok_good[3], ok_good
-    assert not ok_bad[3], f"a halved delay passed the re-simulation: {ok_bad}"
+    only = lambda e: e["type"] == "cell_rise" and e["pin"] == pin and e["related"] == related
+    ok_good = resim.check(good, c, cells, OUT / f"resim_good_{key}", cells={key}, only=only)["entries"]
+    ok_bad = resim.check(bad, c, cells, OUT / f"resim_bad_{key}", cells={key}, only=only)["entries"]
+    for k in ok_bad:
+        print(f"{k}: liberty {ok_good[k]['liberty']:.4f} ns, halved {ok_bad[k]['liberty']:.4f} ns, "
+              f"simulated {ok_bad[k]['simulated']:.4f} ns")
+    assert ok_good and all(v["ok"] for v in ok_good.values()), ok_good
+    assert not any(v["ok"] for v in ok_bad.values()), f"a halved delay passed the re-simulation: {ok_bad}"

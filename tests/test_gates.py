@@ -173,7 +173,10 @@ def test_held_state_gate(value, frac, ok):
     assert levels.holds(frac * 1.8, value, 1.8) is ok
 
 
-# -- the one-arc re-simulation: error relative to the simulation, both sides --------------------------
+# -- the re-simulation: error relative to the simulation, both sides -----------------------------------
+
+RESIM_ID = "inv_1/Y/cell_rise/A//1,1"      # inv_1's first cell_rise table at point (1, 1)
+
 
 @pytest.fixture(scope="module")
 def resim_inv():
@@ -181,38 +184,39 @@ def resim_inv():
     cells = OUT / "resim_cells"
     netlist("inv_1", cells)
     good = ROOT / "lib" / lib_name(TT)
-    want, got, err, ok = resim.check(good, TT, cells, OUT / "resim_good", keys={"inv_1"})["inv_1"]
-    assert ok, (want, got, err)
-    return good, cells, got
+    e = resim.check(good, TT, cells, OUT / "resim_good", cells={"inv_1"})["entries"][RESIM_ID]
+    assert e["ok"], e
+    return good, cells, e["simulated"]
 
 
 @pytest.mark.xdist_group("resim")      # one worker: the fixture extracts inv_1 into one folder
-@pytest.mark.parametrize("err,ok", [(0.09, True), (-0.09, True), (0.11, False), (-0.11, False)])
-def test_resimulated_arc_error_gate(resim_inv, err, ok):
-    """The table point set 9 % or 11 % above or below the simulated delay: the error is taken
-    relative to the simulation, so 11 % high reads 11 % (it read 9.9 % when divided by the table)."""
+@pytest.mark.parametrize("err,ok", [(0.04, True), (-0.04, True), (0.06, False), (-0.06, False)])
+def test_resimulated_entry_error_gate(resim_inv, err, ok):
+    """The table point set 4 % or 6 % above or below the simulated delay (the tolerance is 5 %):
+    the error is taken relative to the simulation, so 6 % high reads 6 % (not 5.7 %)."""
     good, cells, sim = resim_inv
-    lib = damage.liberty_point_set(good, cell_name("inv_1"), resim.POINT, sim * (1 + err) * 1e9, OUT / f"resim_{err}")
-    want, got, e, passed = resim.check(lib, TT, cells, OUT / f"resim_run_{err}", keys={"inv_1"})["inv_1"]
-    assert want == pytest.approx(sim * (1 + err), rel=1e-5)
-    assert e == pytest.approx(abs(err), rel=1e-3)
-    assert passed is ok
+    lib = damage.liberty_point_set(good, cell_name("inv_1"), (1, 1), sim * (1 + err), OUT / f"resim_{err}")
+    e = resim.check(lib, TT, cells, OUT / f"resim_run_{err}", cells={"inv_1"})["entries"][RESIM_ID]
+    assert e["liberty"] == pytest.approx(sim * (1 + err), rel=1e-5)
+    assert e["error"] == pytest.approx(abs(err), rel=1e-3)
+    assert e["ok"] is ok
 
 
 @pytest.mark.xdist_group("resim")
-def test_one_bad_cell_alone_fails_the_resimulation_verdict(resim_inv):
-    """Two cells re-simulated from one Liberty: inv_1's point 11 % high, buf_2's untouched. inv_1
-    alone fails and the corner's verdict fails with it; buf_2 passes."""
+def test_one_bad_entry_alone_fails_the_resimulation_verdict(resim_inv):
+    """Two cells re-simulated from one Liberty: one inv_1 point 6 % high, buf_2's untouched. That
+    entry alone fails, and the corner's verdict fails with it; a verdict of passing entries passes."""
     from zipret.characterize.check import resim_verdict
     from zipret.characterize.run import netlist
     good, cells, sim = resim_inv
     netlist("buf_2", cells)
-    lib = damage.liberty_point_set(good, cell_name("inv_1"), resim.POINT, sim * 1.11 * 1e9, OUT / "resim_two")
-    r = resim.check(lib, TT, cells, OUT / "resim_two_run", keys={"inv_1", "buf_2"})
-    assert {k: v[3] for k, v in r.items()} == {"inv_1": False, "buf_2": True}, r
+    lib = damage.liberty_point_set(good, cell_name("inv_1"), (1, 1), sim * 1.06, OUT / "resim_two")
+    r = resim.check(lib, TT, cells, OUT / "resim_two_run", cells={"inv_1", "buf_2"})
+    assert [k for k, v in r["entries"].items() if not v["ok"]] == [RESIM_ID], r["entries"]
     assert resim_verdict(r)["ok"] is False
-    assert resim_verdict({"buf_2": r["buf_2"]})["ok"] is True
-    assert resim_verdict({})["ok"] is False         # no arc re-simulated: nothing proven
+    passing = {k: v for k, v in r["entries"].items() if v["ok"]}
+    assert resim_verdict(dict(r, ok=True, entries=passing, count=len(passing)))["ok"] is True
+    assert resim_verdict(dict(r, ok=False, entries={}, count=0))["ok"] is False    # nothing proven
 
 
 def test_resim_error_is_relative_to_the_simulation():

@@ -1,6 +1,6 @@
 """The Liberty of every corner, made by the project's characterizer on the
 Magic-extracted netlists (`make liberty`): committed equals regenerated, OpenSTA and Yosys read
-it, one arc a cell re-simulates within 10 % of its table (targets.toml: liberty-entries); its content
+it, every entry type re-simulates within tolerance (targets.toml: liberty-entries); its content
 is complete: supply pins (KAGND as backup ground), each pin's related supplies, sound tables, leakage,
 the flops' ff groups, retention attributes and constrained pins."""
 import pytest
@@ -40,14 +40,27 @@ def test_opensta_and_yosys_read_it(c):
     assert res[f"yosys:{lib_name(c)}"]["ok"], res[f"yosys:{lib_name(c)}"]
 
 
+# every entry type the committed files hold (a type missing from the re-simulation is not checked)
+ENTRY_TYPES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+               "pin rise_power", "pin fall_power", "capacitance", "leakage_power", "cell_leakage_power",
+               "setup_rising rise_constraint", "setup_rising fall_constraint",
+               "hold_rising rise_constraint", "hold_rising fall_constraint"}
+
+
 @pytest.mark.parametrize("c", BY_CORNER)
-def test_one_arc_a_cell_resimulates_within_10_percent(c):
+def test_every_entry_type_resimulates_within_tolerance(c):
+    """An independent bench re-simulates every entry type of the committed file at two table
+    points an arc (resim.py): each entry within resim.TOLERANCE of its simulation (worst cases over
+    side states, the file's own edge and constraint conventions)."""
     res = checked(c)
     r = res[f"resim:{lib_name(c)}"]
-    with_arcs = {k for k, v in RECIPES.items() if v.get("inputs")}
-    assert set(r["arcs"]) == with_arcs, r["arcs"]
-    bad = {k: v for k, v in r["arcs"].items() if v["error_pct"] > 100 * resim.TOLERANCE}
-    assert r["ok"] and not bad, bad
+    print(f"{c}: {r['count']} entries re-simulated in {r['cpu_s']} CPU-s")
+    for t, v in sorted(r["types"].items()):
+        print(f"  {t:32s} {v['count']:4d} entries, largest error {100 * v['worst_error']:.1f} %, {v['failed']} failing")
+    assert ENTRY_TYPES <= set(r["types"]), ENTRY_TYPES - set(r["types"])
+    assert r["count"] > 300, r["count"]
+    bad = {k: (v["liberty"], v["simulated"], round(100 * v["error"], 1)) for k, v in r["failing"].items()}
+    assert r["ok"] and not bad, f"{len(bad)} entries off by more than {100 * resim.TOLERANCE:g} %: {bad}"
 
 
 @pytest.fixture(scope="module")
@@ -76,12 +89,25 @@ def test_content(libs, c):
                         assert not bad, (key, p.name, bad, vals)
         if RECIPES[key].get("inputs"):
             assert cg.find("leakage_power"), key
+        for p in cg.find("pin"):
+            if p.attrs["direction"] == "output":
+                assert p.attrs.get("power_down_function") == f"!VPWR + {p.attrs['related_ground_pin']}", (key, p.name)
         if key in A.FLOP:
             assert len(cg.find("ff")) == len(A.FLOP[key]["ff"])
             assert cg.attrs.get("retention_cell") == key
-            constrained = {p.name for p in cg.find("pin") for t in p.find("timing")
-                           if t.attrs.get("timing_type") in ("setup_rising", "hold_rising")}
-            assert constrained == {"D", "SI", "SE"}, constrained
+            pins = {p.name: p for p in cg.find("pin")}
+            types = lambda pin: {t.attrs.get("timing_type"): {g.kind for g in t.groups} for t in pins[pin].find("timing")}
+            both = {"rise_constraint", "fall_constraint"}
+            for pin in A.DATA:
+                assert types(pin) == {"setup_rising": both, "hold_rising": both}, (key, pin, types(pin))
+            assert types("CLK") == {"min_pulse_width": both}
+            assert types("SAVE") == {"hold_rising": {"fall_constraint"}}
+            assert types("RESTORE") == {"setup_falling": {"rise_constraint"}}
+            se_arc = [t for t in pins["Q"].find("timing") if t.attrs["related_pin"] == "SE"]
+            assert len(se_arc) == (key in A.SE_FALL) and all(t.attrs["when"] == A.SE_FALL_WHEN for t in se_arc)
+            for lk in cg.find("leakage_power"):
+                named = set(lk.attrs["when"].replace("!", "").replace(" ", "").split("&"))
+                assert named == set(RECIPES[key]["inputs"]) | {"Q"}, (key, named)
 
 
 def test_an_unknown_corner_is_refused_by_name(capsys):

@@ -141,3 +141,31 @@ def test_flops_compare_has_every_figure_at_every_point_from_this_run(res):
     md = (ROOT / "reports" / "compare.md").read_text()
     assert "not measured" not in md and "| fail" not in md
 
+
+
+def test_flops_compare_figures_equal_the_committed_reports():
+    """After make flops-compare (the test above, same worker): every figure of this run's
+    compare.md and shift_breakdown.md as committed (zipret/figures.py)."""
+    from zipret import figures
+    from zipret.unmet import this_run
+    for f in ("compare.md", "shift_breakdown.md"):
+        assert this_run(ROOT / "reports" / f), f
+    bad = figures.check("reports/compare.md") + figures.check("reports/shift_breakdown.md")
+    assert not bad, "figures changed against the committed text (commit the regenerated files):\n" + "\n".join(bad)
+
+
+def test_pareto_report_re_rendered_equals_the_committed():
+    """reports/pareto.md (make size) written again from the committed pareto.csv with this run's
+    kit flops (make flops-compare's bench at the loop's three corners) into build/reports/pareto.md:
+    every figure as committed but the make size run's CPU time and workers (targets.toml,
+    unrepeatable). pareto.csv's own rows: make size-check (test_sizing.py)."""
+    import json
+
+    from zipret import figures
+    from zipret.sizing import loop
+    from zipret.unmet import this_run
+    f = ROOT / "build" / "signoff" / "flops-compare.json"
+    assert this_run(f), "make flops-compare first (the test above)"
+    out = loop.rerender("bpsdrff_1", json.loads(f.read_text())["results"], ROOT / "build" / "reports" / "pareto.md")
+    bad = figures.check("reports/pareto.md", out)
+    assert not bad, "pareto.md's figures differ from the committed pareto.csv and this run's kit flops:\n" + "\n".join(bad)

@@ -1,9 +1,10 @@
 """Sign-off of every cell: each test drives one Make target and checks every result in it; then the
-sign-off table (reports/rowcells.md) is written from this run's results. One worker runs them in
-this order."""
+sign-off table (reports/rowcells.md, README.md's generated tables) is written from this run's results
+and its figures compared with the committed text. One worker runs them in this order."""
 import pytest
 from conftest import make
 
+from zipret import figures
 from zipret.cells.recipes import RECIPES
 from zipret.signoff import drc_faults, lvs_faults, sim_faults
 from zipret.unmet import this_run
@@ -43,3 +44,11 @@ def test_sign_off_table_is_written_from_this_run(root):
     r = make("report")
     assert r["rowcells.md"]["ok"] and this_run(root / "reports" / "rowcells.md"), r
 
+
+
+def test_sign_off_figures_equal_the_committed_reports(root):
+    """After make report: every figure of this run's reports/rowcells.md and README.md's generated
+    tables as committed (zipret/figures.py; the step wall times are unrepeatable)."""
+    assert this_run(root / "reports" / "rowcells.md") and this_run(root / "README.md")
+    bad = figures.check("reports/rowcells.md") + figures.check("README.md")
+    assert not bad, "figures changed against the committed text (commit the regenerated files):\n" + "\n".join(bad)

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 from conftest import JOBS
 
-from zipret.characterize import measure, resim
+from zipret.characterize import measure, resim_decks
 from zipret.checks.tools import PDK, ToolError
 from zipret.sim import bench, chain, flop, models, seq
 from zipret.sim.spice import THREADS, Session, SpiceError, check_deck, control, fresh_pool, lib, ngspice
@@ -47,7 +47,9 @@ def _decks(tmp):
                                    "tt_027C_1v80")[0]
     cell = flop.Netlist((str(net), "zipret7t__bpsdrff_1", str(tmp)))
     yield "flop._deck", flop._deck(cell, "tt_027C_1v80", [(0, 0)], [[(0, 0)]], 1e-9, [])[0]
-    yield "resim._deck", resim._deck("inv_1", net, "tt_025C_1v80", "Y", "A", 0.1e-9, 1e-15, "rise")
+    rd = resim_decks.Deck("tt_025C_1v80", "re-simulation")
+    rd.instance("inv_1", net, {"A": 0}, {}, 1e-15)
+    yield "resim_decks.Deck", rd.text(["op"])
     d = measure.Deck(net, "zipret7t__inv_1", "tt_025C_1v80")
     d.inst({"A": 0}, 1e-15)
     yield "measure.Deck", d.text(["op"])

@@ -19,9 +19,15 @@ def hd_sizes():
             re.findall(r"MACRO sky130_fd_sc_hd__(\S+).*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.S)}
 
 
+README = Path("README.md")
+
+
 def main():
     """reports/rowcells.md from this run's drc, lvs, sim and views results (a file of an earlier run
-    is refused by name); build/signoff/report.json says what was written."""
+    is refused by name), and the same tables into README.md's generated blocks `rowcells-cells` and
+    `rowcells-flops` (both left for the developer to commit; make test compares their figures with
+    the committed text, zipret/figures.py); build/signoff/report.json says what was written."""
+    from .figures import splice
     from .unmet import this_run
     sig = Path("build/signoff")
     stale = [s for s in ("drc", "lvs", "sim", "views") if not this_run(sig / f"{s}.json")]
@@ -29,8 +35,23 @@ def main():
         raise SystemExit(f"report: build/signoff/{{{','.join(stale)}}}.json not from this run (make test first)")
     res = {s: json.loads((sig / f"{s}.json").read_text()) for s in ("drc", "lvs", "sim", "views")}
     hd = hd_sizes()
-    L = ["# Cells: sign-off of this run", "",
-         "| cell | W um | area um2 | hd equivalent | hd area um2 | ratio | transistor fingers | Magic DRC | KLayout DRC | LVS | sim tt/ss |",
+    cells, flops = cell_table(res, hd), flop_table(res, hd)
+    a = res["drc"]["results"]["__array__"]
+    array = [f"Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): "
+             f"Magic {a['magic']}, KLayout {a['klayout']} errors."]
+    L = ["# Cells: sign-off of this run", ""] + cells + ["", "## Flops beside the kit", ""] + flops + [""] + array + \
+        ["", "Step wall times (s): " + ", ".join(f"{s} {r['seconds']}" for s, r in res.items()), ""]
+    Path("reports").mkdir(exist_ok=True)
+    Path("reports/rowcells.md").write_text("\n".join(L))
+    text = splice(README.read_text(), "rowcells-cells", "\n".join(cells))
+    README.write_text(splice(text, "rowcells-flops", "\n".join(flops + [""] + array)))
+    (sig / "report.json").write_text(json.dumps({"seconds": 0, "results": {"rowcells.md": {"ok": True, "rows": len(RECIPES)}}}))
+    print("\n".join(L))
+
+
+def cell_table(res, hd) -> list[str]:
+    """Every cell of this run: size, its kit equivalent, DRC, LVS and simulation."""
+    L = ["| cell | W um | area um2 | hd equivalent | hd area um2 | ratio | transistor fingers | Magic DRC | KLayout DRC | LVS | sim tt/ss |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for k in RECIPES:
         v = build(k)
@@ -44,15 +65,7 @@ def main():
                  f"{'sky130_fd_sc_hd__' + kit if kit else '-'} | {f'{ha:.3f}' if kit else '-'} | "
                  f"{f'{v.area / ha:.3f}' if kit else '-'} | {dev} | {d['magic']} | {d['klayout']} | "
                  f"{'match' if l['ok'] else 'FAIL'} | {ok}/{len(sims)} pass |")
-    L += flop_table(res, hd)
-    a = res["drc"]["results"]["__array__"]
-    L += ["", f"Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): "
-          f"Magic {a['magic']}, KLayout {a['klayout']} errors.", "",
-          "Step wall times (s): " + ", ".join(f"{s} {r['seconds']}" for s, r in res.items()), ""]
-    Path("reports").mkdir(exist_ok=True)
-    Path("reports/rowcells.md").write_text("\n".join(L))
-    (sig / "report.json").write_text(json.dumps({"seconds": 0, "results": {"rowcells.md": {"ok": True, "rows": len(RECIPES)}}}))
-    print("\n".join(L))
+    return L
 
 
 KIT_FLOPS = ("dfxtp_1", "sdfxtp_1")
@@ -68,8 +81,7 @@ def kit_devices(cell: str) -> int:
 def flop_table(res, hd):
     """The flops of this run beside the kit's scan and plain flops (area, transistors)."""
     from .cells.flops import device_count
-    L = ["", "## Flops beside the kit", "",
-         "| cell | W um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | sim tt/ss |",
+    L = ["| cell | W um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | sim tt/ss |",
          "|---|---|---|---|---|---|---|---|"]
     for k, r in RECIPES.items():
         if not r.get("kagnd") or "netlist" not in r:

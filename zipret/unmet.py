@@ -130,9 +130,25 @@ def _test_minutes(_):
     return json.loads(f.read_text())["wall"] / 60 if this_run(f) else None
 
 
+def _liberty_entries(_):
+    """Largest error (%) of the independent re-simulation over every entry of every Liberty corner
+    (build/signoff/liberty-<corner>.json of this run; a corner not run this time: not measured)."""
+    from .sim.corners import LIBERTY
+    worst = 0.0
+    for c in LIBERTY:
+        f = SIGNOFF / f"liberty-{c}.json"
+        if not this_run(f):
+            return None
+        r = [v for k, v in json.loads(f.read_text())["results"].items() if k.startswith("resim:")]
+        if not r or not r[0].get("types"):
+            return None
+        worst = max(worst, max(t["worst_error"] for t in r[0]["types"].values()))
+    return worst * 100
+
+
 MEASURES = {"area": _area, "sites": _sites, "area_ratio": _area_ratio, "leak": _leak, "dq": _dq,
             "hold": _hold, "energy_ratio": _energy_ratio, "sleep_ratio": _sleep_ratio,
-            "rowcell_delay": _rowcell_delay, "test_minutes": _test_minutes}
+            "rowcell_delay": _rowcell_delay, "test_minutes": _test_minutes, "liberty-entries": _liberty_entries}
 
 
 def rows(targets: dict | None = None) -> tuple[list, list]:

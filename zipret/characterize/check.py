@@ -2,7 +2,8 @@
 
 - every corner re-characterized into build/char/lib and compared with the committed lib/ file;
 - OpenSTA and Yosys read each committed file without an error;
-- one arc of every cell re-simulated at one table point (resim.py) within 10 % of the table.
+- every entry type of each committed file re-simulated at two table points an arc by an
+  independent bench (resim.py), each entry within resim.TOLERANCE of its simulation.
 """
 import argparse
 import json
@@ -37,11 +38,11 @@ def yosys_reads(lib: Path, work: Path):
 
 
 def resim_verdict(r: dict) -> dict:
-    """One corner's re-simulation: ok only when there are arcs and every cell's arc is within the
-    tolerance (one bad cell fails the corner)."""
-    return {"ok": all(v[3] for v in r.values()) and len(r) > 0,
-            "arcs": {k: {"liberty_ps": round(v[0] * 1e12, 1), "sim_ps": round(v[1] * 1e12, 1),
-                         "error_pct": round(v[2] * 100, 2)} for k, v in r.items()}}
+    """One corner's re-simulation (resim.check): ok only when entries were checked and every one
+    is within the tolerance (one bad entry fails the corner); the failing entries listed first."""
+    bad = {k: v for k, v in r["entries"].items() if not v["ok"]}
+    return {"ok": bool(r["ok"]) and r["count"] > 0 and not bad, "count": r["count"], "cpu_s": r["cpu_s"],
+            "tolerance": resim.TOLERANCE, "types": r["types"], "failing": bad, "entries": r["entries"]}
 
 
 def main(argv=None):

@@ -28,12 +28,36 @@ def header(c: str) -> list[str]:
     return [f"/* {LIB}: characterized by zipret.characterize with ngspice on Magic-extracted (C) netlists,",
             f"   sky130 combined models, section {proc}, {vdd} V, {temp} C. Delays 50 %-50 %, slews 20-80 %.",
             "   Internal energy = energy from VPWR+VPB over the event minus C_load VDD^2 / 2 (the kit's convention).",
-            "   Setup/hold: bisection to 3 ps with a 10 % clk-to-output push-out, clock and data slew 0.1 ns.",
+            "   Setup/hold: bisection to 3 ps with a 10 % clk-to-output push-out, clock and data slew 0.1 ns,",
+            "   4 fF on the outputs. Stimulus (the values move ~5 % with the history before the edge): a",
+            "   setting edge at 1 ns, the clock high 3 ns; side inputs and the pin's prior value from 3 ns;",
+            "   the measured edge at 8 ns; a setup's pin goes back 2 ns after the edge, a hold's pin takes",
+            "   its captured value 2 ns before it (each longer by a negative setup or hold).",
             "   Transients: one instance a point; ngspice trtol 0.1, reltol 3e-5, time step at most 50 ps",
             "   (checked on buf_2: delays and transitions within 1 % of a 0.25 ps step).",
-            "   Retention: SAVE/RESTORE are described with retention_pin; their sequencing with the clock",
-            "   stopped and the footer (VGND switched off, KAGND kept) is outside what Liberty can state: no",
-            "   timing arc or constraint is given for them, and Q's value in sleep is not modelled. */",
+            "   Setup/hold of D, SI and SE: the worst (largest) over their side cases, every combination of",
+            "   the other two (SAVE = RESTORE = 0) in which the pin decides an output that then changes; the",
+            "   case is named beside each value. rise_constraint / fall_constraint: the pin's own transition.",
+            "   An input with several sensitising states of the other inputs has an arc for each (`when`).",
+            "   A flop's CLK energy: the worst over its data vectors (D, SI, SE), every output still.",
+            "   Pin capacitance: the worst over the states of the other inputs in which the pin is used (a",
+            "   flop's: SAVE = RESTORE = 0; for SAVE and RESTORE, CLK = 1 and the other of the two 0), each",
+            "   from the operating point of that state; the state named beside it.",
+            "   Leakage: each state as its `when` (a flop's set by clock edges, then the clock low; its",
+            "   retained copy, which no pin names, at the worse of its two values);",
+            "   cell_leakage_power is the mean of the listed states.",
+            "   min_pulse_width (CLK): rise_constraint the shortest high pulse, fall_constraint the shortest",
+            "   low, with which every clock arc's output still captures within the 10 % push-out; 0.166667",
+            "   (the 0.1 ns slew / 0.6) is the shortest full-swing pulse at that slew: the cell captures with it.",
+            "   Retention sequence (flops with retention_cell): stop the clock high; pulse SAVE, falling no",
+            "   sooner than SAVE's hold_rising fall_constraint after the last CLK rise; switch VGND off and",
+            "   on (KAGND, the backup ground, stays); pulse RESTORE with the clock still high, rising no later",
+            "   than RESTORE's setup_falling rise_constraint before the clock resumes (CLK falls) and falling",
+            "   no later than CLK falls; SE = 0 throughout. Liberty cannot say that SAVE and RESTORE act only",
+            "   with the clock stopped, or that Q is not valid while VGND is off (power_down_function).",
+            "   Not modelled by the ff groups: bpsdrff_1's Q takes the main latch's value when SE falls with",
+            "   CLK high (given as the SE -> Q arc, when CLK; SE rising leaves Q), and its SQ follows the main",
+            "   latch's last value when SAVE rises with CLK low and SE = 0 (no arc). */",
             f"library ({LIB}__{c}) {{",
             '  delay_model : "table_lookup";', '  time_unit : "1ns";', '  voltage_unit : "1V";',
             '  current_unit : "1mA";', '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
@@ -59,6 +83,8 @@ def header(c: str) -> list[str]:
             '    index_2 ("1, 2, 3, 4, 5");', "  }",
             "  power_lut_template (power_5) {", "    variable_1 : input_transition_time;",
             '    index_1 ("1, 2, 3, 4, 5");', "  }",
+            "  lu_table_template (mpw_1) {", "    variable_1 : related_pin_transition;",
+            '    index_1 ("1");', "  }",
             "  lu_table_template (constraint_1x1) {", "    variable_1 : related_pin_transition;",
             "    variable_2 : constrained_pin_transition;", '    index_1 ("1");', '    index_2 ("1");', "  }"]
 
@@ -87,6 +113,33 @@ def leakage(states: list) -> tuple[list, float]:
     return leaks, (sum(w for _, w in leaks) / len(leaks) if leaks else 0.0)
 
 
+def _c1x1(edge, value, comment):
+    v = A.CONSTRAINT_SLEW * 1e9
+    return [f"        /* {comment} */", f'        {edge}_constraint ("constraint_1x1") {{',
+            f'          index_1 ("{v:g}");', f'          index_2 ("{v:g}");',
+            f'          values ("{value * 1e9:.6g}");', "        }"]
+
+
+def _case(w: dict) -> str:
+    side = ", ".join(f"{p}={v}" for p, v in sorted(w["side"].items()))
+    return f"worst of {w['of']} cases: {side} ({w['output']})"
+
+
+def constraint_groups(csts: list) -> list[str]:
+    """One setup_rising and one hold_rising group of a pin from its (pin, v) results. Liberty names a
+    constraint by the constrained pin's transition: a setup of v = 1 is the pin rising before the
+    edge (rise_constraint); a hold of v = 1 is the pin falling after it (fall_constraint)."""
+    L = []
+    for kind in ("setup", "hold"):
+        L += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind}_rising;"]
+        for edge in ("rise", "fall"):
+            v = int(edge == "rise") if kind == "setup" else int(edge == "fall")
+            w = next(c[kind] for c in csts if c["v"] == v)
+            L += _c1x1(edge, w["value"], _case(w))
+        L.append("      }")
+    return L
+
+
 def cell(key: str, res: dict) -> list[str]:
     r = RECIPES[key]
     v = build(key)
@@ -99,7 +152,7 @@ def cell(key: str, res: dict) -> list[str]:
     if leaks:
         L.append(f"    cell_leakage_power : {mean:.6g};")
     for st, w in leaks:
-        when = _when(st) if key not in A.FLOP else _when({"CLK": 0, "Q": st["q"]})
+        when = _when(st)
         L += ["    leakage_power () {", f"      value : {w:.6g};"] + ([f'      when : "{when}";'] if when else []) + ["    }"]
     if r["kind"] == "tap":
         L.append("    is_physical_only : true;")   # wells and ties only
@@ -121,40 +174,67 @@ def cell(key: str, res: dict) -> list[str]:
     cons = {}
     for cst in res.get("constraints", []):
         cons.setdefault(cst["pin"], []).append(cst)
+    ret = res.get("retention", {})
     for p in r.get("inputs", []):
-        L += [f'    pin ("{p}") {{', '      direction : "input";', f"      capacitance : {res['caps'][p] * 1e12:.6g};",
+        cap = res["caps"][p]
+        st = ", ".join(f"{k}={x}" for k, x in sorted(cap["state"].items())) or "none"
+        L += [f'    pin ("{p}") {{', '      direction : "input";',
+              f"      /* worst of {cap['of']} states of the other inputs: {st} */",
+              f"      capacitance : {cap['value'] * 1e12:.6g};",
               f'      related_power_pin : "VPWR";', f'      related_ground_pin : "{gnd(p)}";', "      max_transition : 1.5;"]
         if key in A.FLOP and p == "CLK":
             L.append("      clock : true;")
-            t = res["clock"][next(iter(res["clock"]))]
+            ce = res["clock_energy"]
             L += ["      internal_power () {"]
             for e in ("rise", "fall"):
-                vals = ", ".join(f"{x * 1e12:.6g}" for x in t[f"clk_{e}_power"])
+                vals = ", ".join(f"{x * 1e12:.6g}" for x in ce[e])
+                vec = ", ".join(f"{k}={v}" for k, v in sorted(ce["vector"][e].items()))
+                L.append(f"        /* the worst over the data vectors, outputs still; at the middle slew: {vec} */")
                 L += [f'        {e}_power ("power_5") {{', f'          index_1 ("{_l(A.SLEWS, 1e9)}");',
                       f'          values ("{vals}");', "        }"]
             L.append("      }")
-        if key == "bpsdrff_1" and p in ("SAVE", "RESTORE"):
+            pw = res["pulse"]
+            L += ["      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;"]
+            for e, kind in (("rise", "high"), ("fall", "low")):
+                w = pw[kind]
+                L += [f"        /* {kind} pulse; worst: {w['output']} = {w['want']} */",
+                      f'        {e}_constraint ("mpw_1") {{', f'          index_1 ("{A.CONSTRAINT_SLEW * 1e9:g}");',
+                      f'          values ("{w["value"] * 1e9:.6g}");', "        }"]
+            L.append("      }")
+        if key in A.FLOP and p in ("SAVE", "RESTORE"):
             L.append(f'      retention_pin ({p.lower()}, "1");')
-        if key == "sdrff_1" and p in ("SAVE", "RESTORE"):
-            L.append(f'      retention_pin ({p.lower()}, "1");')
-        for cst in cons.get(p, []):
-            edge = "rise" if cst["v"] else "fall"
-            for kind in ("setup", "hold"):
-                L += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind}_rising;",
-                      f'        {edge}_constraint ("constraint_1x1") {{',
-                      f'          index_1 ("{A.CONSTRAINT_SLEW * 1e9:g}");', f'          index_2 ("{A.CONSTRAINT_SLEW * 1e9:g}");',
-                      f'          values ("{cst[kind] * 1e9:.6g}");', "        }", "      }"]
+        if p == "SAVE" and ret:
+            L += ["      timing () {", '        related_pin : "CLK";', "        timing_type : hold_rising;"]
+            L += _c1x1("fall", ret["save_hold"], "SAVE falls this long after the last CLK rise (the value kept)")
+            L.append("      }")
+        if p == "RESTORE" and ret:
+            L += ["      timing () {", '        related_pin : "CLK";', "        timing_type : setup_falling;"]
+            L += _c1x1("rise", ret["restore_setup"], "RESTORE rises this long before CLK falls (Q keeps the restored value)")
+            L.append("      }")
+        if p in cons:
+            L += constraint_groups(cons[p])
         L.append("    }")
     for y in r.get("outputs", []):
         L += [f'    pin ("{y}") {{', '      direction : "output";', f'      related_power_pin : "VPWR";',
-              f'      related_ground_pin : "{gnd(y)}";', f"      max_capacitance : {A.loads(key)[-1] * 1e12:.6g};",
-              "      max_transition : 1.5;"]
+              f'      related_ground_pin : "{gnd(y)}";', f'      power_down_function : "!VPWR + {gnd(y)}";',
+              f"      max_capacitance : {A.loads(key)[-1] * 1e12:.6g};", "      max_transition : 1.5;"]
         if key in A.FLOP:
             L.append(f'      function : "{A.FLOP[key]["function"][y]}";')
             t = res["clock"][y]
             L += _power(t, key, 6, "CLK")
             L += ["      timing () {", '        related_pin : "CLK";', "        timing_type : rising_edge;",
                   "        timing_sense : non_unate;"] + _timing_tables(t, key, 8) + ["      }"]
+            if y == "Q" and "se_fall" in res:
+                # measured from SE falling with CLK high (SE rising leaves Q): see the header
+                L += ["      timing () {", '        related_pin : "SE";', "        timing_sense : non_unate;",
+                      f'        when : "{A.SE_FALL_WHEN}";', f'        sdf_cond : "{A.SE_FALL_WHEN}";']
+                t = res["se_fall"]
+                ld = [x * A.DRIVE.get(key, 1) for x in A.SE_FALL_LOADS]
+                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    vec = ", ".join(f"{k}={v}" for k, v in sorted(t["vector"][name].items()))
+                    L.append(f"        /* the worst over D and SI when SE falls; at (1, 1): {vec} */")
+                    L += _table(name, "delay_5x5", A.SE_FALL_SLEWS, ld, t[name], 1e9, 8)
+                L.append("      }")
         else:
             f = A.FUNCTION[key][y]
             L.append(f'      function : "{f}";')

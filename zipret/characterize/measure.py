@@ -17,14 +17,15 @@ default tolerances) overstated a light-load transition by 43 %. A fixed 2 ps ste
 / 5) also converges, at 14 times the time points; a step tied to each point's own input slew does
 not (a buffer's output edge at a slow input is as fast as at a fast one).
 """
+import itertools
 from pathlib import Path
 
 from ..cells.recipes import RECIPES, cell_name
 from ..sim.bench import subckt_ports
 from ..sim.corners import corner
-from ..sim.flop import PUSHOUT, bracket, captured, pushout, settle
+from ..sim.flop import PUSHOUT, bracket, captured, near, pushout, settle
 from ..sim.leak import settled_op
-from ..sim.levels import holds
+from ..sim.levels import LOGIC, holds
 from ..sim.seq import ramp_pwl as pwl
 from ..sim.seq import ramp_values
 from ..sim.spice import Session, control, lib
@@ -34,6 +35,29 @@ GROUNDS = ("VGND", "VNB", "KAGND")
 OTHER_LOAD = 1e-15      # on the outputs a point does not measure
 TOLERANCES = "trtol=0.1 reltol=3e-5"    # ngspice defaults: trtol=7, reltol=1e-3
 TMAX = 5 * A.SLEWS[0]                  # 50 ps
+
+
+# The supply's charge, integrated by the simulator: VP's current into a 1 pF capacitor (qint), whose
+# charge the time-step control keeps accurate, read at an event's two ends. An `integ` of i(VP) over
+# the time points was 3.4 % low on c12gen_1's light-load C1N fall energy at ff (a small difference
+# of larger charges; the spikes of supply current fall between points the node voltages do not
+# need); the meter's figure is within 0.6 % of a 2 ps, reltol 1e-7 run at no cost in time points.
+# .ic holds qint at 0 V for the operating point of each transient: through its resistor alone the
+# supply's leakage would stand on it (1 nA x 1e12 ohm = 1000 V at ss 100 C, where the reltol of the
+# node's voltage swallowed a whole event's charge). The resistor is its DC path for a plain
+# operating point (the leakage's, where .ic does not act), and bleeds it at a 1 s time constant.
+CHARGE_C = 1e-12
+CHARGE_METER = ["FQ 0 qint VP 1", f"CQ qint 0 {CHARGE_C:g}", "RQ qint 0 1e12", ".ic v(qint)=0"]
+
+
+def charge(name, t0, t1):
+    """Meas lines reading the supply charge meter at t0 and t1 (drawn() combines them)."""
+    return [f"{name}_a find v(qint) at={t0:.4e}", f"{name}_b find v(qint) at={t1:.4e}"]
+
+
+def drawn(got, name):
+    """The charge through VP between a charge()'s two times (the sign of `integ i(VP)`)."""
+    return (got[f"{name}_b"] - got[f"{name}_a"]) * CHARGE_C
 
 
 class Bench:
@@ -47,7 +71,7 @@ class Bench:
         self.inputs = [p for p in ports if p in RECIPES[key].get("inputs", [])]
         self.outputs = [p for p in ports if p in RECIPES[key].get("outputs", [])]
         L = [f"* {self.sub} at {c}", lib(self.proc), f".include {net}", f".temp {self.temp}",
-             f".option gmin=1e-15 {TOLERANCES}", f"VP vp 0 {self.vdd}"]
+             f".option gmin=1e-15 {TOLERANCES}", f"VP vp 0 {self.vdd}"] + CHARGE_METER
         conn = []
         for p in ports:
             if p in ("VPWR", "VPB"):
@@ -94,7 +118,7 @@ def _edges(b: Bench, inp, out, edge, inedge, t0, t_end, trig_td=None):
     lo, hi = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
     return [f"d_{edge} trig v({inp}) val={v / 2} {inedge}=1 td={t0 if trig_td is None else trig_td:.4e} targ v({out}) val={v / 2} {edge}=1 td={t0:.4e}",
             f"t_{edge} trig v({out}) val={lo * v} {edge}=1 td={t0:.4e} targ v({out}) val={hi * v} {edge}=1 td={t0:.4e}",
-            f"q_{edge} integ i(VP) from={t0:.4e} to={t_end:.4e}"]
+            *charge(f"q_{edge}", t0, t_end)]
 
 
 def _table_point(out: dict, got: dict, i, j, load, vdd):
@@ -102,7 +126,7 @@ def _table_point(out: dict, got: dict, i, j, load, vdd):
         out[f"cell_{edge}"][i][j] = got[f"d_{edge}"]
         out[f"{edge}_transition"][i][j] = got[f"t_{edge}"]
         # internal energy: the supply's energy over the event less the load's share
-        out[f"{edge}_power"][i][j] = -got[f"q_{edge}"] * vdd - 0.5 * load * vdd ** 2
+        out[f"{edge}_power"][i][j] = -drawn(got, f"q_{edge}") * vdd - 0.5 * load * vdd ** 2
 
 
 def _empty():
@@ -135,51 +159,82 @@ def comb_table(b: Bench, arc, points=None):
     return out
 
 
+CLOCK_LOW = 4e-9       # the clock tables' low phase: the data changes 3 ns before the next edge
+
+
+def _clock_frame(key):
+    """(rising edges, clock wave points, tstop) of the clock tables: the clock high for the cell's
+    settle time (arcs.SETTLE: bpsdrff_1's SQ at ss with the slowest clock into the largest load
+    takes 6.7 ns to its 50 % point and a 7.2 ns transition, past the 5 ns the tables once gave it,
+    which cut its rise energy short), low for CLOCK_LOW."""
+    high = A.SETTLE.get(key, A.SETTLE_DEFAULT)
+    period = high + CLOCK_LOW
+    T = [1e-9, 1e-9 + period, 1e-9 + 2 * period]
+    clk = [(0, 0)] + [p for t in T for p in ((t, 1), (t + high, 0))]
+    return T, high, clk, T[2] + high + 0.5e-9      # the charge meter is read at T[2] + high: inside
+
+
 def flop_clock_table(b: Bench, y):
     """CLK -> y at the rising edge: 5 clock slews x 5 loads, y rising at one edge and falling at
-    the next; plus the clock pin's energy (y still) per clock slew."""
+    the next; the delay, transition and energy of each edge over the clock's high phase."""
     data, side = A.FLOP[b.key]["clock_arcs"][y]
-    T = [1e-9, 11e-9, 21e-9]            # rising edges; falling 5 ns after each
-    clk = [(0, 0)] + [p for t in T for p in ((t, 1), (t + 5e-9, 0))]
-    tstop = 27e-9
+    T, high, clk, tstop = _clock_frame(b.key)
     loads = A.loads(b.key)
     out = _empty()
-    d = ([(0, 0), (8e-9, 1), (18e-9, 0)], 0.1e-9)
+    d = ([(0, 0), (T[1] - 3e-9, 1), (T[2] - 3e-9, 0)], 0.1e-9)
     for i, s in enumerate(A.SLEWS):
         for j, cl in enumerate(loads):
             b.set(dict(side, CLK=(clk, s), **{data: d}), cl, y)
             meas = []
             for edge, t0 in (("rise", T[1]), ("fall", T[2])):
-                meas += _edges(b, "i_CLK", f"o_{y}", edge, "rise", t0, t0 + 5e-9, trig_td=t0 - 0.1e-9)
+                meas += _edges(b, "i_CLK", f"o_{y}", edge, "rise", t0, t0 + high, trig_td=t0 - 0.1e-9)
             got = b.tran(tstop, meas)
             _need(got, f"{b.s.log}: CLK->{y} point {i},{j}")
             _table_point(out, got, i, j, cl, b.vdd)
-    for e in ("rise", "fall"):
-        out[f"clk_{e}_power"] = [None] * 5
-    for i, s in enumerate(A.SLEWS):       # clock only: data held at 0, y stays 0
-        b.set(dict(side, CLK=(clk, s), **{data: 0}), loads[0], y)
-        got = b.tran(tstop, [f"c_rise integ i(VP) from={T[1]:.4e} to={T[1] + 5e-9:.4e}",
-                             f"c_fall integ i(VP) from={T[1] + 5e-9:.4e} to={T[2]:.4e}"])
-        _need(got, f"{b.s.log}: clock energy {i}")
-        for e in ("rise", "fall"):
-            out[f"clk_{e}_power"][i] = -got[f"c_{e}"] * b.vdd
     return out
 
 
-def constraints(b: Bench, step=3e-12):
-    """Setup and hold of every FLOP constraint by bisection, one case at a time on the session's
-    instance: the smallest time the pin may change before (setup) / after (hold) the 50 % point of
-    the clock edge with the output still reaching its value no later than 10 % beyond its delay
-    with a settled setup and hold (sim.flop.settle: doubled until the delay moves < 1 %), the
-    bisection's failing end grown until it fails (sim.flop.bracket): the push-out criterion of the
-    comparison bench. A case that never captures is an error naming the cell, corner and pin."""
-    spec = A.FLOP[b.key]["constraints"]
+def clock_energy(b: Bench):
+    """The clock pin's energy per clock slew, rising and falling edge, with every output still: the
+    worst (largest) over the data vectors (every combination of arcs.DATA, SAVE = RESTORE = 0, held
+    from the start, so the first edge captures and the measured second one moves nothing).
+    bpsdrff_1 draws 40 % more with SE = 1 (C2 follows the clock) than with SE = 0.
+    {'rise': [5], 'fall': [5], 'vector': {edge: the worst's vector at the middle slew}}."""
+    T, high, clk, tstop = _clock_frame(b.key)
+    load = A.loads(b.key)[0]
+    vecs = [dict(A.Z, **dict(zip(A.DATA, v))) for v in itertools.product((0, 1), repeat=len(A.DATA))]
+    out = {"rise": [None] * 5, "fall": [None] * 5, "vector": {}}
+    for i, s in enumerate(A.SLEWS):
+        got = {"rise": [], "fall": []}
+        for vec in vecs:
+            b.set(dict(vec, CLK=(clk, s)), load)
+            q = b.tran(T[2] + 0.5e-9, charge("c_rise", T[1], T[1] + high) + charge("c_fall", T[1] + high, T[2]))
+            _need(q, f"{b.s.log}: clock energy {i} {vec}")
+            for e in got:
+                got[e].append((-drawn(q, f"c_{e}") * b.vdd, vec))
+        for e in got:
+            w, vec = max(got[e], key=lambda g: g[0])
+            out[e][i] = w
+            if i == 2:
+                out["vector"][e] = {k: v for k, v in vec.items() if k in A.DATA}
+    return out
+
+
+def constraints(b: Bench, step=3e-12, pins=A.DATA):
+    """Setup and hold of every (pin, value) of arcs.constraint_cases by bisection, each case on
+    the session's instance: the smallest time the pin may change before (setup) / after (hold) the
+    50 % point of the clock edge with the output still reaching its value no later than 10 % beyond
+    its delay with a settled setup and hold (sim.flop.settle: doubled until the delay moves < 1 %),
+    the bisection's failing end grown until it fails (sim.flop.bracket: no fixed window edge is
+    ever returned as a value): the push-out criterion of the comparison bench. The first case of a
+    pin brackets from far out, the next ones about its answer (sim.flop.near). A case that never
+    captures is an error naming the cell, corner and pin. Returns, per (pin, value), every case
+    and the worst (largest) setup and hold over them: what the Liberty writes."""
     vdd, s = b.vdd, A.CONSTRAINT_SLEW
     full = s / 0.6
     T0 = 1e-9
 
-    def run(ci, setup, hold, window=3e-9):
-        pin, v, side, init, y, want = spec[ci]
+    def run(pin, v, side, init, y, want, setup, hold, window=3e-9):
         # the measured edge at 8 ns, later when the setup or the window asks for it: the pin
         # settles at 3 ns, after the initialising edge, which gets the window too (>= 3 ns)
         t1 = max(8e-9, T0 + window + 1e-9 + full + setup)
@@ -198,30 +253,225 @@ def constraints(b: Bench, step=3e-12):
         return captured(got, want, vdd, edge)
 
     out = []
-    for ci in range(len(spec)):
-        what = f"{b.s.log}: {b.key} at {b.proc}/{b.vdd}V/{b.temp}C, {spec[ci][0]} = {spec[ci][1]}"
-        nominal, su, ho = settle(lambda x, y: run(ci, x, y, max(3e-9, x)), what, start=(2.0e-9, 2.0e-9))
-        w = max(3e-9, su)
-        # the pin's pulse keeps the settled length beside the edge being searched (as sim.flop does)
-        runs = {"setup": lambda x: run(ci, x, ho + max(0.0, -x), w), "hold": lambda x: run(ci, su + max(0.0, -x), x, w)}
-        found = {}
-        for kind, fn in runs.items():
-            lo, hi = bracket(fn, su if kind == "setup" else ho, PUSHOUT * nominal, f"{what}, {kind}", lo=-1.0e-9)
-            found[kind] = pushout(fn, lo, hi, step, PUSHOUT * nominal)
-        out.append({"pin": spec[ci][0], "v": spec[ci][1], "setup": found["setup"], "hold": found["hold"],
-                    "related_output": spec[ci][4]})
+    for (pin, v), cases in A.constraint_cases(b.key).items():
+        if pin not in pins:
+            continue
+        found, prev = [], {}
+        for side, init, y, want in cases:
+            case = (pin, v, side, init, y, want)
+            what = (f"{b.s.log}: {b.key} at {b.proc}/{b.vdd}V/{b.temp}C, {pin} = {v}, "
+                    f"{_when({k: x for k, x in side.items() if k in A.DATA})}")
+            nominal, su, ho = settle(lambda x, z: run(*case, x, z, max(3e-9, x)), what, start=(2.0e-9, 2.0e-9))
+            w = max(3e-9, su)
+            limit = PUSHOUT * nominal
+            # the pin's pulse keeps the settled length beside the edge being searched (as sim.flop does)
+            runs = {"setup": lambda x: run(*case, x, ho + max(0.0, -x), w),
+                    "hold": lambda x: run(*case, su + max(0.0, -x), x, w)}
+            got = {}
+            for kind, fn in runs.items():
+                if kind in prev:
+                    lo, hi = near(fn, prev[kind], limit, f"{what}, {kind}")
+                else:
+                    lo, hi = bracket(fn, su if kind == "setup" else ho, limit, f"{what}, {kind}", lo=-1.0e-9)
+                got[kind] = prev[kind] = pushout(fn, lo, hi, step, limit)
+            found.append({"side": {k: x for k, x in side.items() if k in A.DATA}, "output": y, **got})
+        out.append({"pin": pin, "v": v, "cases": found,
+                    "setup": worst_case(found, "setup"), "hold": worst_case(found, "hold")})
     return out
+
+
+def worst_case(cases: list, kind: str) -> dict:
+    """The case whose `kind` (setup or hold) is largest: the hardest on the design, what a
+    constraint must state; {'value', 'side', 'output', 'of'} (of: how many cases)."""
+    # to 0.1 fs: two cases whose bisections ended on one value differ in the 17th digit only
+    # (their brackets' arithmetic); the first of them is named
+    c = max(cases, key=lambda c: round(c[kind], 16))
+    return {"value": c[kind], "side": c["side"], "output": c["output"], "of": len(cases)}
+
+
+def _when(side):
+    return " & ".join(p if v else f"!{p}" for p, v in sorted(side.items()))
+
+
+def _search(fn, hi: float, lo: float, what: str, step=3e-12) -> float:
+    """The smallest x in (lo, hi] with fn(x) true, by bisection to `step`: hi must pass (doubled
+    out up to SEARCH_ROUNDS times, else an error naming `what`); a lo that passes is returned as it
+    is (the search's floor: the quantity cannot be smaller, e.g. a pulse as short as its ramps)."""
+    for _ in range(SEARCH_ROUNDS):
+        if fn(hi):
+            break
+        hi *= 2
+    else:
+        raise RuntimeError(f"{what}: fails up to {hi * 1e9:.2f} ns ({SEARCH_ROUNDS} doublings)")
+    if fn(lo):
+        return lo
+    while hi - lo > step:
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if fn(mid) else (mid, hi)
+    return hi
+
+
+SEARCH_ROUNDS = 5
+PULSE_START = 1e-9      # a pulse width's search starts at [full ramp, 1 ns] (doubled while 1 ns fails)
+
+
+def pulse_widths(b: Bench, step=3e-12):
+    """CLK min_pulse_width: the shortest high pulse (the capturing edge starts it) and the shortest
+    low pulse (the capturing edge ends it) with which each clock arc's output, set to the opposite
+    value by an earlier edge, still reaches the new value no later than 10 % beyond its clock-to-
+    output with long pulses and holds it 3 ns on (push-out, as the setup and hold); worst over
+    the clock arcs' outputs and both values. Clock slew 0.1 ns; a pulse is measured 50 % to 50 %,
+    so it is never shorter than one full ramp (0.1 / 0.6 ns), the search's floor.
+    {'high': {'value', 'output', 'want'}, 'low': ...}."""
+    vdd, s = b.vdd, A.CONSTRAINT_SLEW
+    full = s / 0.6
+    T0, t1, long_ = 1e-9, 8e-9, 3e-9
+
+    def run(y, data, side, want, high, low):
+        # init edge at T0 (data = !want), data = want from 3 ns; the measured edge at t1, CLK low
+        # for `low` before it, high for `high` after it, then low to the end (tstop = t1 + 4 ns)
+        edge = t1 + full / 2
+        clk = [(0, 0), (T0, 1), (t1 - low, 0), (t1, 1), (t1 + high, 0)]
+        b.set(dict(side, CLK=(clk, s), **{data: ([(0, 1 - want), (3e-9, want)], s)}), 4e-15)
+        got = b.tran(t1 + 4e-9, [f"t when v(o_{y})={vdd / 2} {'rise' if want else 'fall'}=1 td={t1 - 0.1e-9:.4e}",
+                                 f"e find v(o_{y}) at={t1 + 3.9e-9:.4e}"])
+        return captured(got, want, vdd, edge)
+
+    worst = {}
+    for y, (data, side) in A.FLOP[b.key]["clock_arcs"].items():
+        for want in (1, 0):
+            what = f"{b.s.log}: {b.key} at {b.proc}/{b.vdd}V/{b.temp}C, CLK pulse, {y} = {want}"
+            nominal = run(y, data, side, want, long_, long_)
+            if nominal is None:
+                raise RuntimeError(f"{what}: no capture with {long_ * 1e9:.0f} ns pulses")
+            ok = lambda t: t is not None and t <= PUSHOUT * nominal
+            for kind in ("high", "low"):
+                fn = (lambda w: ok(run(y, data, side, want, w, long_))) if kind == "high" else \
+                     (lambda w: ok(run(y, data, side, want, long_, w)))
+                w = _search(fn, PULSE_START, full, f"{what}, {kind} pulse", step)
+                if kind not in worst or w > worst[kind]["value"]:
+                    worst[kind] = {"value": w, "output": y, "want": want}
+    return worst
+
+
+def retention_checks(b: Bench, step=3e-12):
+    """SAVE and RESTORE against CLK, with the clock stopped high as the retention sequence has it
+    (SE = 0):
+    - save_hold: the shortest time from a CLK rising edge to SAVE falling (SAVE high from 1 ns
+      before the edge) for which the value kept is that edge's: the edge captures 1 over a 0, two
+      edges later a 0 is captured and the clock stops high, a 2 ns RESTORE pulse brings the kept
+      value back and Q must show 1;
+    - restore_setup: the shortest time RESTORE must rise before CLK falls (the clock resuming; the
+      pulse ends with the falling edge) for Q to keep the restored value after it: a 1 is saved,
+      a 0 captured, then RESTORE; Q must read 1 2 ns after the falling edge.
+    Each passes or fails on Q's value (within 20 % of its rail); searched as _search does."""
+    vdd, s = b.vdd, A.CONSTRAINT_SLEW
+    full = s / 0.6
+    end = lambda got: got["e"] is not None and holds(got["e"], 1, vdd, LOGIC)
+
+    def save_hold(x):
+        eb = 8e-9 + full / 2                         # 50 % of the edge whose value is kept
+        clk = [(0, 0), (1e-9, 1), (4e-9, 0), (8e-9, 1), (11e-9, 0), (13e-9, 1)]
+        d = [(0, 0), (3e-9, 1), (10e-9, 0)]
+        save = [(0, 0), (eb - 1e-9 - full / 2, 1), (eb + x - full / 2, 0)]
+        restore = [(0, 0), (16e-9, 1), (18e-9, 0)]
+        b.set({"CLK": (clk, s), "D": (d, s), "SAVE": (save, s), "RESTORE": (restore, s)}, 4e-15)
+        return end(b.tran(20e-9, ["e find v(o_Q) at=19.9e-9"]))
+
+    def restore_setup(x):
+        tf = 16e-9 + full / 2                        # 50 % of the falling edge that resumes the clock
+        clk = [(0, 0), (1e-9, 1), (4e-9, 0), (6e-9, 1), (16e-9, 0), (19e-9, 1)]
+        d = [(0, 1), (5e-9, 0)]
+        save = [(0, 0), (2e-9, 1), (3e-9, 0)]
+        restore = [(0, 0), (tf - x - full / 2, 1), (16e-9, 0)]
+        b.set({"CLK": (clk, s), "D": (d, s), "SAVE": (save, s), "RESTORE": (restore, s)}, 4e-15)
+        return end(b.tran(18.5e-9, ["e find v(o_Q) at=18.4e-9"]))
+
+    what = f"{b.s.log}: {b.key} at {b.proc}/{b.vdd}V/{b.temp}C"
+    return {"save_hold": _search(save_hold, 2e-9, -1e-9 + full, f"{what}, SAVE hold", step),
+            "restore_setup": _search(restore_setup, 4e-9, full, f"{what}, RESTORE setup", step)}
+
+
+def se_fall_table(b: Bench):
+    """bpsdrff_1's Q when SE falls while CLK is high (C1 falls, T3 conducts: the function latch
+    takes the main latch's value): arcs.SE_FALL_SLEWS x SE_FALL_LOADS (5 x 5), Q rising and falling
+    (cell_rise/fall and transitions from SE's 50 %), each entry the worst over the values of D and
+    SI when SE falls (the arc's `when` leaves them free; Q rises 9 % later with D = 1, SI = 0 than
+    with D = 0, SI = 1 at a light load). An edge in scan mode (SE = 1) gives the main latch the new
+    value and leaves Q alone (C1 = 1); D and SI take the vector's values 0.5 ns later, SE falls at
+    1 ns with the clock high for 7 ns more. Every SE ramp (up to 2.5 ns at the 1.5 ns slew) ends
+    before the next clock edge. {kind: 5 x 5 rows, 'vector': {kind: the worst's (D, SI) at (1, 1)}}."""
+    kinds = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    loads = [x * A.DRIVE.get(b.key, 1) for x in A.SE_FALL_LOADS]
+    out = {k: [[None] * len(loads) for _ in A.SE_FALL_SLEWS] for k in kinds}
+    out["vector"] = {}
+    fast = A.CONSTRAINT_SLEW
+    # Q = 0 (D, SE = 0) at 1 ns; SI = 1 into the main latch at 6 ns; D, SI to the vector at 6.5 ns;
+    # SE falls at 7 ns: Q rises. Q = 1 (D) at 15.5 ns; SI = 0 in at 20.5 ns; the vector at 21 ns;
+    # SE falls at 21.5 ns: Q falls
+    clk = [(0, 0), (1e-9, 1), (2.5e-9, 0), (6e-9, 1), (14e-9, 0), (15.5e-9, 1), (17e-9, 0), (20.5e-9, 1)]
+    for i, sl in enumerate(A.SE_FALL_SLEWS):
+        se = ([(0, 0), (3e-9, 1), (7e-9, 0), (17.5e-9, 1), (21.5e-9, 0)], sl)
+        for j, cl in enumerate(loads):
+            got = {k: [] for k in kinds}
+            for dv, sv in itertools.product((0, 1), repeat=2):
+                d = ([(0, 0), (6.5e-9, dv), (14e-9, 1), (21e-9, dv)], fast)
+                si = ([(0, 1), (6.5e-9, sv), (14e-9, 0), (21e-9, sv)], fast)
+                b.set({"CLK": (clk, fast), "D": d, "SI": si, "SE": se}, cl, "Q")
+                meas = (_edges(b, "i_SE", "o_Q", "rise", "fall", 7e-9, 14e-9)
+                        + _edges(b, "i_SE", "o_Q", "fall", "fall", 21.5e-9, 28.5e-9))
+                r = b.tran(28.5e-9, meas)
+                _need(r, f"{b.s.log}: SE->Q point {i},{j}, D = {dv}, SI = {sv}")
+                for k, m in zip(kinds, ("d_rise", "t_rise", "d_fall", "t_fall")):
+                    got[k].append((r[m], {"D": dv, "SI": sv}))
+            for k in kinds:
+                v, vec = max(got[k], key=lambda g: g[0])
+                out[k][i][j] = v
+                if (i, j) == (1, 1):
+                    out["vector"][k] = vec
+    return out
+
+
+def cap_states(key, pin):
+    """The states of the other inputs a pin's capacitance is measured in: the states in which the
+    pin is used. A cell's: every combination of the other inputs. A flop's: SAVE and RESTORE low
+    (they act only with the clock stopped) and every combination of the rest; for SAVE and RESTORE
+    themselves, the clock high (stopped), the other of the two low, every combination of D, SI and
+    SE. The data inputs' levels count too: sdrff_1's SE gates the scan mux's switches, whose
+    channels sit at D and SI, and its load is 16 % higher with them high than low."""
+    ins = RECIPES[key].get("inputs", [])
+    if key not in A.FLOP:
+        fixed = {}
+    elif pin in A.Z:
+        fixed = dict({k: v for k, v in A.Z.items() if k != pin}, CLK=1)
+    else:
+        fixed = dict(A.Z)
+    free = [p for p in ins if p != pin and p not in fixed]
+    return [dict(fixed, **dict(zip(free, v))) for v in itertools.product((0, 1), repeat=len(free))]
 
 
 def capacitance(b: Bench):
-    """Input capacitance: charge drawn by a 0.1 ns ramp on each input (up and down), others held."""
+    """Input capacitance: charge drawn by a 0.1 ns ramp on each input (up and down), the other
+    inputs held in each of cap_states; the worst (largest) over the states, which the Liberty
+    writes (a pin's load is what its driver sees when the pin is in use: bpsdrff_1's SI with SE = 1
+    drives the master through the scan mux, six times its load with SE = 0).
+    {pin: {'value', 'state', 'of'}}."""
     out = {}
     for p in b.inputs:
-        b.set({p: ([(0, 0), (1e-9, 1), (5e-9, 0)], 0.1e-9)}, 4e-15)
-        got = b.tran(9e-9, [f"qr integ i(V_{p}) from=0.9e-9 to=4.9e-9", f"qf integ i(V_{p}) from=4.9e-9 to=9e-9"])
-        _need(got, f"{b.s.log}: capacitance of {p}")
-        out[p] = (abs(got["qr"]) + abs(got["qf"])) / 2 / b.vdd
+        got = []
+        for st in cap_states(b.key, p):
+            b.set(dict(st, **{p: ([(0, 0), (1e-9, 1), (5e-9, 0)], 0.1e-9)}), 4e-15)
+            q = b.tran(9e-9, [f"qr integ i(V_{p}) from=0.9e-9 to=4.9e-9", f"qf integ i(V_{p}) from=4.9e-9 to=9e-9"])
+            _need(q, f"{b.s.log}: capacitance of {p} at {st}")
+            got.append(((abs(q["qr"]) + abs(q["qf"])) / 2 / b.vdd, st))
+        out[p] = worst_state(got)
     return out
+
+
+def worst_state(got: list) -> dict:
+    """[(capacitance, state)] -> the largest, with its state and how many were measured."""
+    value, state = max(got, key=lambda g: g[0])
+    return {"value": value, "state": state, "of": len(got)}
 
 
 def comb_leakage(b: Bench):
@@ -275,46 +525,84 @@ class Deck:
 
 
 def flop_leakage(key, net, c, work: Path):
-    """[(state dict, watts)]: the transient-then-op of sim.leak (Q captured at a clock edge, clock low)."""
+    """[(state dict, watts)]: the transient-then-op of sim.leak. Each state (arcs.leakage_states)
+    is set by a first clock edge capturing h, a SAVE pulse with the clock high (the retained copy,
+    the balloon or shadow latch, holds h), then an edge capturing the state's Q, the clock low and
+    every input at the state's value; h = 0 and 1, the larger leakage (the retained copy is a state
+    no pin names; sdrff_1 leaks ~10 % more with it opposite Q at tt)."""
     states = A.leakage_states(key)
     work.mkdir(parents=True, exist_ok=True)
-    data, side = A.FLOP[key]["clock_arcs"]["Q"]
-    clk = [(0, 0), (1e-9, 1), (3e-9, 0)]
+    ins = RECIPES[key]["inputs"]
+    data, _ = A.FLOP[key]["clock_arcs"]["Q"]
+    clk = [(0, 0), (1e-9, 1), (5e-9, 0), (7e-9, 1), (9e-9, 0)]
     tr, op = Deck(net, cell_name(key), c), Deck(net, cell_name(key), c)
     vdd = tr.vdd
+    insts = []
     for st in states:
-        tr.inst(dict(side, CLK=pwl(clk, 0.1e-9, vdd), **{data: st["q"]}), 4e-15)
-        op.inst(dict(side, CLK=0, **{data: st["q"]}), 4e-15)
-    prints = {f"i{k}": f"i(VP{k})" for k in range(len(states))}
-    prints.update({f"q{k}": f"v(o{k}_Q)" for k in range(len(states))})
+        for h in (0, 1):
+            drive = {p: st[p] for p in ins}
+            wave = dict(drive, CLK=pwl(clk, 0.1e-9, vdd), SAVE=pwl([(0, 0), (2e-9, 1), (3.5e-9, 0)], 0.1e-9, vdd),
+                        **{data: pwl([(0, h), (4.5e-9, st[data])], 0.1e-9, vdd)})
+            tr.inst(wave, 4e-15)
+            op.inst(drive, 4e-15)
+            insts.append(st)
+    prints = {f"i{k}": f"i(VP{k})" for k in range(len(insts))}
+    prints.update({f"q{k}": f"v(o{k}_Q)" for k in range(len(insts))})
     got = settled_op(work, "leak", tr.text(["tran 5p 20e-9 0 50p"]), op.text([]), prints)
     out = []
-    for k, st in enumerate(states):
-        if not holds(got[f"q{k}"], st["q"], vdd):
-            raise RuntimeError(f"{key} at {c}: leakage state Q={st['q']} not held ({got[f'q{k}']:.3f} V)")
-        out.append((st, -got[f"i{k}"] * vdd))
+    for n, st in enumerate(states):
+        ws = []
+        for k in (2 * n, 2 * n + 1):
+            if not holds(got[f"q{k}"], st["Q"], vdd):
+                raise RuntimeError(f"{key} at {c}: leakage state {st} not held (Q at {got[f'q{k}']:.3f} V)")
+            ws.append(-got[f"i{k}"] * vdd)
+        out.append((st, max(ws)))
     return out
 
 
-def cell(key, net: Path, c: str, work: Path) -> dict:
-    """Everything the Liberty lists of one cell at one corner, from one session (and, for a flop,
-    the leakage decks)."""
-    work = Path(work)
-    r = {"arcs": [], "caps": {}, "leakage": [], "tables": [], "clock": {}, "constraints": []}
-    if key in A.FLOP:
-        r["leakage"] = flop_leakage(key, net, c, work / "leak")
+def parts(key) -> list[str]:
+    """A cell's characterization jobs: one, or for a flop 'base' (leakage, capacitance, clock
+    tables, pulse widths, retention checks, SE -> Q) and one a constrained pin ('cons:<pin>'), so
+    that a corner's flop work spreads over the workers; cell() of each, then merge()."""
+    return ["base"] + [f"cons:{p}" for p in A.DATA] if key in A.FLOP else ["base"]
+
+
+def cell(key, net: Path, c: str, work: Path, part: str = "base") -> dict:
+    """One part (parts()) of what the Liberty lists of one cell at one corner, from one session
+    (and, for a flop's base, the leakage decks)."""
+    work = Path(work) / part.replace(":", "_")
+    r = {}
     b = Bench(key, net, c, work)
     try:
-        r["caps"] = capacitance(b)
-        if key in A.FLOP:
+        if part.startswith("cons:"):
+            r["constraints"] = constraints(b, pins=(part.split(":", 1)[1],))
+        elif key in A.FLOP:
+            r["leakage"] = flop_leakage(key, net, c, work / "leak")
+            r["caps"] = capacitance(b)
             r["clock"] = {y: flop_clock_table(b, y) for y in A.FLOP[key]["clock_arcs"]}
-            r["constraints"] = constraints(b)
+            r["clock_energy"] = clock_energy(b)
+            r["pulse"] = pulse_widths(b)
+            if A.FLOP[key].get("retention"):
+                r["retention"] = retention_checks(b)
+            if key in A.SE_FALL:
+                r["se_fall"] = se_fall_table(b)
         else:
+            r["caps"] = capacitance(b)
             r["leakage"] = comb_leakage(b)
             r["arcs"] = A.comb_arcs(key)
             r["tables"] = [comb_table(b, arc) for arc in r["arcs"]]
     finally:
         b.s.close()
+    return r
+
+
+def merge(key, got: dict) -> dict:
+    """One cell's result from its parts' ({part: result}); constraints in arcs.DATA order."""
+    r = {"arcs": [], "caps": {}, "leakage": [], "tables": [], "clock": {}, "constraints": []}
+    for part in parts(key):
+        g = dict(got[part])
+        r["constraints"] += g.pop("constraints", [])
+        r.update(g)
     return r
 
 

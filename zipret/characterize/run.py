@@ -34,14 +34,15 @@ def netlist(key, d: Path | None = None) -> Path:
 
 
 def jobs_of(key, c):
-    return [(key, c)] if RECIPES[key]["kind"] == "logic" else []
+    return M.parts(key) if RECIPES[key]["kind"] == "logic" else []
 
 
 def run_job(job):
-    """One cell at one corner: one libngspice session (a fresh worker process each, see Session)."""
-    key, c, cells = job
+    """One part of a cell at one corner: one libngspice session (a fresh worker process each, see
+    Session)."""
+    key, c, part, cells = job
     net = Path(cells) / f"{cell_name(key)}.spice"
-    return (key, c), M.cell(key, net, c, (OUT / c / key).resolve())
+    return (key, c, part), M.cell(key, net, c, (OUT / c / key).resolve(), part)
 
 
 def cells_dir(corners) -> Path:
@@ -59,15 +60,17 @@ def characterize(corners, jobs: int, log=print):
     cells = cells_dir(corners)
     with ProcessPoolExecutor(jobs) as ex:
         list(ex.map(netlist, RECIPES, [cells] * len(RECIPES)))
-    todo = [(k, c, str(cells)) for c in corners for k in RECIPES for _ in jobs_of(k, c)]
-    # the long jobs first (the flops, then the largest cells), so that none is left running alone
+    todo = [(k, c, part, str(cells)) for c in corners for k in RECIPES for part in jobs_of(k, c)]
+    # the long jobs first (the flops' parts, then the largest cells), so that none is left running alone
     area = {k: build(k).area for k in RECIPES}
-    todo.sort(key=lambda j: (j[0] not in A.FLOP, -area[j[0]]))
+    todo.sort(key=lambda j: (j[0] not in A.FLOP, -area[j[0]], j[2]))
     with fresh_pool(jobs) as pool:
         got = dict(pool.imap_unordered(run_job, todo))
     res = {c: {} for c in corners}
-    for (key, c), r in got.items():
-        res[c][key] = r
+    for c in corners:
+        for k in RECIPES:
+            if jobs_of(k, c):
+                res[c][k] = M.merge(k, {part: got[(k, c, part)] for part in jobs_of(k, c)})
     for c in corners:
         for k in RECIPES:
             res[c].setdefault(k, {"arcs": [], "tables": [], "clock": {}, "caps": {}, "leakage": [], "constraints": []})

@@ -171,6 +171,30 @@ def bracket(run, hi: float, limit: float, what: str, lo=-0.5e-9):
     raise NoCapture(f"{what}: still captured with {lo / 2 * 1e9:.1f} ns ({SEARCH_ROUNDS} doublings)")
 
 
+NEAR = 64e-12       # near(): the first bracket's half width about a guess
+
+
+def near(run, guess: float, limit: float, what: str):
+    """[lo, hi] for pushout about a guess (a neighbouring case's answer): hi = guess + NEAR must
+    pass and lo = guess - NEAR fail; an end that does not is moved out by doubling steps
+    (SEARCH_ROUNDS), else NoCapture naming `what`. Saves the runs of a bracket from far out when
+    the cases of one pin differ by tens of ps (the characterizer's side-input cases)."""
+    ok = lambda t: t is not None and t <= limit
+    hi, step = guess + NEAR, NEAR
+    for _ in range(SEARCH_ROUNDS):
+        if ok(run(hi)):
+            break
+        hi, step = hi + 2 * step, 2 * step
+    else:
+        raise NoCapture(f"{what}: not captured up to {hi * 1e9:.2f} ns ({SEARCH_ROUNDS} doublings)")
+    lo, step = guess - NEAR, NEAR
+    for _ in range(SEARCH_ROUNDS):
+        if lo < hi and not ok(run(lo)):
+            return lo, hi
+        lo, step = min(lo, hi) - 2 * step, 2 * step
+    raise NoCapture(f"{what}: still captured with {lo * 1e9:.2f} ns ({SEARCH_ROUNDS} doublings)")
+
+
 def tran(tstop):
     return f"tran 5p {tstop:.4e} 0 50p"
 

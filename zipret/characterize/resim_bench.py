@@ -1,0 +1,426 @@
+"""The re-simulation's benches: what each entry type is measured from (resim.py reads the entries
+and judges them; resim_decks.py writes the decks). Every value comes back in SI units.
+
+- Combinational arcs: an instance a (arc, side state, table point); the related input rises at T1
+  and falls at T2, both output edges measured (50 %-50 % delay, the file's slew thresholds,
+  supply energy over each event less C_load VDD^2 / 2, the file's convention); the worst (largest)
+  over the side states that the arc's `when` allows and in which the output follows the input.
+- Flop clock arcs: an instance a (output, table point) clocked once a CYCLE: a setting edge, then
+  for every data vector that makes the output rise (fall) at an edge, an edge that does; worst over
+  the vectors. The clock pin's own energy: the second of two edges with the same data vector (no
+  output moves), worst over every such vector.
+- A flop output's arc from a data pin (bpsdrff_1's Q from SE, the clock high): an instance a table
+  point, a measurement every SIDE_PERIOD: an edge sets the old value, an edge with the pin at 1
+  loads the first latch with the new one, the side pins take a side state, the pin falls; the
+  worst over the side states the `when` allows.
+- Pin capacitance: the pin's own source charge over a CAP_SLEW ramp up and down, in every state of
+  the other inputs in which the pin is used (cap_states): one instance a pin walking through the
+  states, and for a flop one instance a state started in it (capacitance_fresh); the largest.
+- Leakage: an operating point a `when` state (flops: the state set by a clock edge in a transient,
+  whose last point seeds the op's .nodeset).
+- Setup/hold: resim_constraints.py; the clock's pulse widths and the retention pins' constraints:
+  resim_searches.py.
+"""
+from pathlib import Path
+
+from . import resim_decks as D
+from .resim_logic import Flop, evaluate, names, sensitizing, states, worst
+
+T1 = 1e-9               # first input edge of the arc instances (the op at t = 0 has settled)
+# time each comb edge leaves its output to settle: the C1/C2 generator's hvt stacks at ss into the
+# (3, 3) point's 68 fF take ~3 ns delay and ~4 ns slew; SETTLED checks it is enough
+WINDOW = 12e-9
+SETTLED = 0.05          # an output is settled within 5 % of VDD of its rail at a window's end
+# flop benches: data changes at a cycle's start, the clock rises a quarter in and falls at three
+# quarters; bpsdrff_1's SQ (always-on hvt driver) at ss into the (3, 3) point's 68 fF takes 3.3 ns
+# to 50 % and 2.7 ns 20-80 %: the clock stays high 10 ns so that every output settles (SETTLED)
+CYCLE = 20e-9
+CAP_SLEW = 0.1e-9       # 20-80 %, the pins' capacitance ramp (the charge of a full swing hardly
+                        # depends on it: the kit's middle slew)
+CAP_PHASE = 2e-9        # each state: its side values, then the pin up, then down, each this long
+DATA_SLEW = 0.1e-9      # the flop data inputs' slew in the clock-arc bench (not a table variable)
+LEAK_HOLD = 30e-9       # the flop leakage transient: the state set (by 13 ns), then held
+
+
+def full(slew, th):
+    """Full-swing ramp time of a 20-80 % (the file's thresholds) slew."""
+    return slew / (th["slew_hi"] - th["slew_lo"])
+
+
+def _edge_meas(k, inp, out, in_edge, out_edge, t0, t_end, vdd, th, tag):
+    lo, hi = (th["slew_lo"], th["slew_hi"]) if out_edge == "rise" else (th["slew_hi"], th["slew_lo"])
+    return [f"meas tran d{tag} trig v({inp}) val={th['in'] * vdd} {in_edge}=1 td={t0:.5e} "
+            f"targ v({out}) val={th['out'] * vdd} {out_edge}=1 td={t0:.5e}",
+            f"meas tran t{tag} trig v({out}) val={lo * vdd} {out_edge}=1 td={t0:.5e} "
+            f"targ v({out}) val={hi * vdd} {out_edge}=1 td={t0:.5e}",
+            f"meas tran q{tag} integ i(VP{k}) from={t0:.5e} to={t_end:.5e}",
+            f"meas tran s{tag} find v({out}) at={t_end - 1e-12:.5e}"]
+
+
+def _read_edge(got, tag, load, vdd, want, where):
+    """(delay, transition, internal energy) of one measured edge; an unsettled output is an error."""
+    for x in ("d", "t", "q", "s"):
+        if f"{x}{tag}" not in got:
+            raise RuntimeError(f"{where}: ngspice gave no {x}{tag}")
+    if abs(got[f"s{tag}"] - want * vdd) > SETTLED * vdd:
+        raise RuntimeError(f"{where}: output at {got[f's{tag}']:.3f} V at the window's end, not settled")
+    return got[f"d{tag}"], got[f"t{tag}"], -got[f"q{tag}"] * vdd - 0.5 * load * vdd ** 2
+
+
+def moved(funcs, a, side) -> int:
+    """How many outputs follow input a in this side state."""
+    return sum(evaluate(f, dict(side, **{a: 0})) != evaluate(f, dict(side, **{a: 1})) for f in funcs.values())
+
+
+def comb(deck: D.Deck, key, net, cell_pins, arcs, th, other_load):
+    """arcs: {(y, a, when): {(slew, load)}}. Adds the instances; returns a reader: got -> {(y, a,
+    when, slew, load): {edge: (delay, transition, energy)}}: delay and transition the worst over
+    the side states; the energy the worst over the side states in which a moves the fewest
+    outputs (the arc's own event: where a also moves a neighbour output whose function does not
+    follow this one, that energy is the neighbour's arc's)."""
+    ins = [p for p, g in cell_pins.items() if g.attrs.get("direction") == "input"]
+    funcs = {p: g.attrs["function"] for p, g in cell_pins.items() if g.attrs.get("direction") == "output"}
+    vdd, t2, t3 = deck.vdd, T1 + WINDOW, T1 + 2 * WINDOW
+    todo = []
+    for (y, a, when), points in sorted(arcs.items(), key=str):
+        cases = sensitizing(funcs[y], a, [p for p in ins if p != a], when)
+        if not cases:
+            raise ValueError(f"{key}: {a} never moves {y} under {when!r}")
+        for slew, load in sorted(points):
+            f = full(slew, th)
+            for side, first in cases:
+                wave = D.ramp_points([(0, 0), (T1, 1), (t2, 0)], f, vdd)
+                k = deck.instance(key, net, dict(side, **{a: wave}), {y: load}, other_load)
+                second = "fall" if first == "rise" else "rise"
+                meas = (_edge_meas(k, f"i{k}_{a}", f"o{k}_{y}", "rise", first, T1, t2, vdd, th, f"{k}a")
+                        + _edge_meas(k, f"i{k}_{a}", f"o{k}_{y}", "fall", second, t2, t3, vdd, th, f"{k}b"))
+                todo.append(((y, a, when, slew, load), k, load, first, second, meas,
+                             moved(funcs, a, side) == min(moved(funcs, a, x) for x, _ in cases)))
+    for t in todo:
+        deck.add(t[1], t[5], t3)
+
+    def read(got):
+        rows = {}
+        for arc, k, load, first, second, _, own in todo:
+            where = f"{key} {arc}"
+            r = {first: _read_edge(got, f"{k}a", load, vdd, first == "rise", where),
+                 second: _read_edge(got, f"{k}b", load, vdd, second == "rise", where)}
+            rows.setdefault(arc, []).append((r, own))
+        return {arc: {e: (worst(r[e][0] for r, _ in rs), worst(r[e][1] for r, _ in rs),
+                          worst(r[e][2] for r, own in rs if own)) for e in ("rise", "fall")}
+                for arc, rs in rows.items()}
+    return read
+
+
+def cap_states(cell_pins, pin) -> list[dict]:
+    """The states of the other inputs a pin's capacitance is taken over: those in which the pin is
+    used. A flop's retention pins (retention_pin) act only with the clock (clock : true) stopped
+    high: for a retention pin, the clock 1 and the other retention pins at their inactive value;
+    for any other pin, the retention pins inactive; every combination of the rest."""
+    ins = [p for p, g in cell_pins.items() if g.attrs.get("direction") == "input"]
+    ret = {p: 1 - int(g.attrs["retention_pin"][1]) for p, g in cell_pins.items() if "retention_pin" in g.attrs}
+    clock = next((p for p, g in cell_pins.items() if g.attrs.get("clock") == "true"), None)
+    fixed = dict({k: v for k, v in ret.items() if k != pin}, **({clock: 1} if pin in ret and clock else {}))
+    free = [p for p in ins if p != pin and p not in fixed]
+    return [dict(fixed, **s) for s in states(free, None)]
+
+
+def capacitance(deck: D.Deck, key, net, cell_pins, th, other_load):
+    """Every input pin: its charge over a ramp up and down in every state of the other inputs.
+    Returns a reader: got -> {pin: (largest C over the states, {state text: C})}."""
+    ins = [p for p, g in cell_pins.items() if g.attrs.get("direction") == "input"]
+    vdd, f = deck.vdd, full(CAP_SLEW, th)
+    todo = []
+    for p in ins:
+        others = [x for x in ins if x != p]
+        sts = cap_states(cell_pins, p)
+        held = {x: [(0, 0)] for x in others}
+        pin = [(0, 0)]
+        meas = []
+        for n, s in enumerate(sts):
+            w = T1 + n * 3 * CAP_PHASE
+            for x in others:
+                held[x].append((w, s[x]))
+            pin += [(w + CAP_PHASE, 1), (w + 2 * CAP_PHASE, 0)]
+        drive = {x: D.ramp_points(h, f, vdd) for x, h in held.items()}
+        k = deck.instance(key, net, dict(drive, **{p: D.ramp_points(pin, f, vdd)}), {}, other_load)
+        for n in range(len(sts)):
+            w = T1 + n * 3 * CAP_PHASE
+            meas += [f"meas tran c{k}r{n} integ i(V{k}_{p}) from={w + CAP_PHASE:.5e} to={w + 2 * CAP_PHASE:.5e}",
+                     f"meas tran c{k}f{n} integ i(V{k}_{p}) from={w + 2 * CAP_PHASE:.5e} to={w + 3 * CAP_PHASE:.5e}"]
+        deck.add(k, meas, T1 + len(sts) * 3 * CAP_PHASE)
+        todo.append((p, k, sts))
+
+    def read(got):
+        out = {}
+        for p, k, sts in todo:
+            per = {}
+            for n, s in enumerate(sts):
+                c = (abs(got[f"c{k}r{n}"]) + abs(got[f"c{k}f{n}"])) / 2 / vdd
+                per[" & ".join(f"{x}={v}" for x, v in s.items()) or "-"] = c
+            out[p] = (worst(per.values()), per)
+        return out
+    return read
+
+
+def capacitance_fresh(decks: D.DeckSet, key, net, cell_pins, th, other_load):
+    """A flop's input pins again, each state of the other inputs on an instance of its own: the
+    other inputs constant, so the latches start where the operating point at t = 0 puts them,
+    then the pin up and down once. A latch the pin writes (SAVE's retained copy) draws more when
+    it flips; in capacitance()'s walk through the states it is left as the state before set it,
+    here as the operating point sets it: the entry is the larger of the two
+    (capacitance_worst). Returns a reader: got -> {pin: {state text: C}}."""
+    ins = [p for p, g in cell_pins.items() if g.attrs.get("direction") == "input"]
+    vdd, f = decks.vdd, full(CAP_SLEW, th)
+    todo = []
+    for p in ins:
+        for s in cap_states(cell_pins, p):
+            wave = D.ramp_points([(0, 0), (T1, 1), (T1 + CAP_PHASE, 0)], f, vdd)
+            k = decks.instance(key, net, dict(s, **{p: wave}), {}, other_load)
+            decks.add(k, [f"meas tran c{k}r integ i(V{k}_{p}) from={T1 - 0.1e-9:.5e} to={T1 + CAP_PHASE - 0.1e-9:.5e}",
+                          f"meas tran c{k}f integ i(V{k}_{p}) from={T1 + CAP_PHASE - 0.1e-9:.5e} to={T1 + 2 * CAP_PHASE:.5e}"],
+                      T1 + 2 * CAP_PHASE)
+            todo.append((p, " & ".join(f"{x}={v}" for x, v in s.items()) or "-", k))
+
+    def read(got):
+        out = {}
+        for p, st, k in todo:
+            out.setdefault(p, {})[st] = (abs(got[f"c{k}r"]) + abs(got[f"c{k}f"])) / 2 / vdd
+        return out
+    return read
+
+
+def capacitance_worst(walk: dict, fresh: dict) -> dict:
+    """{pin: (largest C, {state: C})} from capacitance()'s walk and capacitance_fresh()'s
+    instances: each state the larger of the two, the pin the largest state."""
+    out = {}
+    for p, (_, per) in walk.items():
+        both = {st: worst([c, fresh.get(p, {}).get(st, c)]) for st, c in per.items()}
+        out[p] = (worst(both.values()), both)
+    return out
+
+
+def _clock_wave(n_cycles, f, vdd):
+    held = [(0, 0)]
+    for c in range(n_cycles):
+        t = T1 + c * CYCLE
+        held += [(t + CYCLE / 4, 1), (t + 3 * CYCLE / 4, 0)]
+    return D.ramp_points(held, f, vdd)
+
+
+def flop_arcs(deck: D.Deck, key, net, cell, arcs, clock_slews, th, other_load):
+    """arcs: {(y, slew, load)}; clock_slews: the clock pin's energy table slews. Returns a reader:
+    got -> ({(y, slew, load): {edge: (delay, transition, energy)}}, {slew: {edge: energy}})."""
+    fl = Flop(cell)
+    vdd, fd = deck.vdd, full(DATA_SLEW, th)
+    todo, still_todo = [], []
+    plan = {a: None for a in sorted(arcs)}
+    for s in sorted(clock_slews):          # the clock-energy cycles ride on an instance of that slew
+        host = next((a for a in plan if a[1] == s and plan[a] is None), None)
+        if host is None:
+            host = (next(iter(fl.outputs)), s, other_load)
+            plan[host] = None
+        plan[host] = s
+    for (y, slew, load), energy_slew in plan.items():
+        cycles = [(fl.init(y, 0), None)]
+        if (y, slew, load) in arcs:
+            rise, fall = fl.edge_cases(y, 1), fl.edge_cases(y, 0)
+            for n in range(max(len(rise), len(fall))):
+                cycles += [(rise[n % len(rise)], "rise"), (fall[n % len(fall)], "fall")]
+        if energy_slew is not None:
+            for vec in fl.still():
+                cycles += [(vec, None), (vec, "still")]
+        held = {p: [(0, cycles[0][0][p])] for p in fl.data}
+        for c, (vec, _) in enumerate(cycles):
+            for p in fl.data:
+                held[p].append((T1 + c * CYCLE, vec[p]))
+        drive = {p: D.ramp_points(h, fd, vdd) for p, h in held.items()}
+        drive.update(fl.idle)
+        drive[fl.clock] = _clock_wave(len(cycles), full(slew, th), vdd)
+        k = deck.instance(key, net, drive, {y: load}, other_load)
+        for c, (vec, what) in enumerate(cycles):
+            t0 = T1 + c * CYCLE
+            rise_at, fall_at, end = t0 + CYCLE / 4, t0 + 3 * CYCLE / 4, t0 + CYCLE
+            if what in ("rise", "fall"):
+                deck.add(k, _edge_meas(k, f"i{k}_{fl.clock}", f"o{k}_{y}", "rise", what, rise_at, fall_at, vdd, th, f"{k}c{c}"), 0)
+                todo.append(((y, slew, load), k, c, what, load))
+            elif what == "still":
+                deck.add(k, [f"meas tran er{k}c{c} integ i(VP{k}) from={rise_at:.5e} to={fall_at:.5e}",
+                             f"meas tran ef{k}c{c} integ i(VP{k}) from={fall_at:.5e} to={end:.5e}"], 0)
+                for o in fl.outputs:
+                    deck.add(k, [f"meas tran sa{k}c{c}{o} find v(o{k}_{o}) at={rise_at:.5e}",
+                                 f"meas tran sb{k}c{c}{o} find v(o{k}_{o}) at={end - 1e-12:.5e}"], 0)
+                still_todo.append((energy_slew, k, c, list(fl.outputs)))
+        deck.add(k, [], T1 + len(cycles) * CYCLE)
+
+    def read(got):
+        out, clk = {}, {}
+        for arc, k, c, what, load in todo:
+            r = _read_edge(got, f"{k}c{c}", load, vdd, what == "rise", f"{key} {arc} cycle {c}")
+            out.setdefault(arc, {}).setdefault(what, []).append(r)
+        out = {arc: {e: tuple(worst(r[i] for r in rs) for i in range(3)) for e, rs in v.items()} for arc, v in out.items()}
+        for s, k, c, outs in still_todo:
+            for o in outs:
+                if abs(got[f"sa{k}c{c}{o}".lower()] - got[f"sb{k}c{c}{o}".lower()]) > SETTLED * vdd:
+                    raise RuntimeError(f"{key}: {o} moved in a clock-only cycle {c}")
+            e = clk.setdefault(s, {"rise": [], "fall": []})
+            e["rise"].append(-got[f"er{k}c{c}"] * vdd)
+            e["fall"].append(-got[f"ef{k}c{c}"] * vdd)
+        return out, {s: {e: worst(v) for e, v in d.items()} for s, d in clk.items()}
+    return read
+
+
+def leakage_states(cell, cell_pins):
+    """[(when text, inputs or None, flop output state or None)] from the leakage_power groups."""
+    ins = [p for p, g in cell_pins.items() if g.attrs.get("direction") == "input"]
+    outs = [p for p, g in cell_pins.items() if g.attrs.get("direction") == "output"]
+    out = []
+    for g in cell.find("leakage_power"):
+        when = g.attrs.get("when")
+        if when is None:
+            out.append((None, {p: 0 for p in ins}, {}))
+            continue
+        named = [p for p in ins + outs if p in names(when)]
+        sts = list(states(named, when))
+        if len(sts) != 1:
+            raise ValueError(f"{cell.name}: leakage when {when!r} is not one state of {named}")
+        s = sts[0]
+        out.append((when, {p: v for p, v in s.items() if p in ins}, {p: v for p, v in s.items() if p in outs}))
+    return out
+
+
+def leakage(tr: D.Deck, op: D.Deck, key, net, cell, cell_pins, other_load):
+    """Adds one instance a leakage state to the op deck (a flop's also to the transient deck, where
+    a clock edge sets its outputs). Returns a reader: got (op prints) -> [(when, watts)]."""
+    vdd = op.vdd
+    todo = []
+    flop = Flop(cell) if cell.find("ff") else None
+    for when, ins, outs in leakage_states(cell, cell_pins):
+        if flop and outs:
+            # the setting edges: a data vector that leaves every named output at its value from any
+            # state, held after; where none does (an output whose ff holds in the named state, as
+            # bpsdrff_1's SQ with SE = SAVE = 0), a first edge's vector that sets it, then the last
+            vec, pre = flop.setting(outs, ins)
+            final = dict(flop.idle, **vec)
+            final.update({p: v for p, v in ins.items() if p not in vec})
+            clk_end = final.get(flop.clock, 0)
+            f = full(DATA_SLEW, TH_DEFAULT)
+            kt = []
+            # a retained copy (the save pin's latch) that the `when` does not name is a state of its
+            # own: each value of it set by a save pulse with the clock stopped high, the larger
+            # leakage taken; a copy the ff groups model and the `when` names is set by the edges
+            for h in ((0, 1) if flop.save and not flop.names_retained(outs) else (None,)):
+                drive = dict(final)
+                clk = [(0, 0), (T1, 1), (T1 + 6e-9, 0), (T1 + 9e-9, 1)] + ([] if clk_end else [(T1 + 12e-9, 0)])
+                drive[flop.clock] = D.ramp_points(clk, f, vdd)
+                first = flop.setting({y: h for y in outs})[0] if h is not None else pre
+                for p in flop.data:
+                    drive[p] = D.ramp_points([(0, first[p]), (T1 + 7e-9, final[p])], f, vdd)
+                if h is not None:
+                    drive[flop.save] = D.ramp_points([(0, 0), (T1 + 2e-9, 1), (T1 + 4e-9, 0)], f, vdd)
+                kt.append(tr.instance(key, net, drive, {}, other_load))
+            ko = [op.instance(key, net, final, {}, other_load) for _ in kt]
+            if kt != ko:
+                raise RuntimeError("the transient and op decks must number their instances alike")
+            todo.append((when, ko, outs))
+        else:
+            # in the transient too, DC: the two decks number their instances (and nodes) alike
+            kt = tr.instance(key, net, ins, {}, other_load)
+            ko = op.instance(key, net, ins, {}, other_load)
+            if kt != ko:
+                raise RuntimeError("the transient and op decks must number their instances alike")
+            todo.append((when, [ko], outs))
+
+    def read(got):
+        res = []
+        for when, ks, outs in todo:
+            for k in ks:
+                for y, q in outs.items():
+                    v = got[f"l{k}{y.lower()}"]
+                    if abs(v - q * vdd) > 0.1 * vdd:
+                        raise RuntimeError(f"{key}: leakage state {when} not held ({y} at {v:.3f} V)")
+            res.append((when, worst(-got[f"l{k}i"] * vdd for k in ks)))
+        return res
+    op.prints += [(f"l{k}i", f"i(VP{k})") for _, ks, _ in todo for k in ks]
+    op.prints += [(f"l{k}{y.lower()}", f"v(o{k}_{y})") for _, ks, outs in todo for k in ks for y in outs]
+    return read
+
+
+# thresholds when a deck has no Liberty to read them from (the leakage transient's clock edge)
+TH_DEFAULT = {"in": 0.5, "out": 0.5, "slew_lo": 0.2, "slew_hi": 0.8}
+
+
+def run_leakage(tr: D.Deck, op: D.Deck, work: Path, tag: str) -> dict:
+    """The transient (when any instance needs a clock edge), its last point as .nodeset, the op."""
+    work = Path(work).resolve()
+    extra = []
+    if any("PWL" in l for l in tr.body):
+        raw = work / f"{tag}-tran.raw"
+        text = tr.text([D.tran(LEAK_HOLD), "set filetype=ascii", f"write {raw.name}"])
+        D.run(text, work, f"{tag}-tran")
+        extra = D.nodesets(raw, lambda n: True)
+    text = op.text(["op"] + [f"let {n} = {e}" for n, e in op.prints] + [f"print {n}" for n, _ in op.prints], extra)
+    return D.run(text, work, f"{tag}-op")
+
+
+SIDE_PERIOD = 30e-9     # a flop data-pin arc's measurement: two clock edges, then the pin's edge
+
+
+def flop_pin_arcs(deck: D.Deck, key, net, cell, arcs, th, other_load):
+    """A flop output's arc from a data pin a with the clock stopped high (bpsdrff_1's Q from SE,
+    `when` CLK): arcs {(y, a, when, slew, load)}. A measurement: an edge with a = 0 sets y to its
+    old value (the fewest 1s); an edge with a = 1 and the pins that its next states then read at
+    the new value gives the first latch the new value and leaves y alone; with the clock high the
+    other data pins take a side state (every one `when` allows), then a falls (the table's slew)
+    and y takes the new value. Returns a reader: got -> {arc: {edge: (delay, transition, energy)}},
+    each the worst over the side states."""
+    fl = Flop(cell)
+    vdd, fd = deck.vdd, full(DATA_SLEW, th)
+    todo = []
+    for (y, a, when, slew, load) in sorted(arcs, key=str):
+        others = [p for p in fl.data if p != a]
+        # the pins an edge with a = 1 writes into a state (a scan input): they carry the new value
+        feeds = [p for p in others if any(fl.next(s, dict(v, **{a: 1})) != fl.next(s, dict(v, **{a: 1, p: 1 - v[p]}))
+                                          for s in fl.all_states() for v in states(others, None))]
+        sides = [s for s in states(others, None) if _allowed(when, s)]
+        plan = []
+        for new in (1, 0):
+            old = 1 - new
+            first = fl.setting({y: old}, {a: 0})[0]
+            second = dict(first, **{a: 1}, **{p: new for p in feeds})
+            plan += [(first, second, side, "rise" if new else "fall") for side in sides]
+        held = {p: [(0, plan[0][0][p])] for p in fl.data}
+        clk = [(0, 0)]
+        meas = []
+        for m, (first, second, side, what) in enumerate(plan):
+            t0 = T1 + m * SIDE_PERIOD
+            clk += [(t0 + 2e-9, 1), (t0 + 8e-9, 0), (t0 + 12e-9, 1), (t0 + 28e-9, 0)]
+            for p in fl.data:
+                held[p] += [(t0, first[p]), (t0 + 9e-9, second[p])]
+                held[p].append((t0 + 15e-9, side[p]) if p != a else (t0 + 16e-9, 0))
+            meas.append((m, t0 + 16e-9, t0 + 28e-9, what))
+        drive = {p: D.ramp_points(h, full(slew, th) if p == a else fd, vdd) for p, h in held.items()}
+        drive.update(fl.idle)
+        drive[fl.clock] = D.ramp_points(clk, fd, vdd)
+        k = deck.instance(key, net, drive, {y: load}, other_load)
+        for m, t_a, t_end, what in meas:
+            deck.add(k, _edge_meas(k, f"i{k}_{a}", f"o{k}_{y}", "fall", what, t_a, t_end, vdd, th, f"{k}s{m}"), t_end)
+            todo.append(((y, a, when, slew, load), k, m, what, load))
+        deck.add(k, [], T1 + len(plan) * SIDE_PERIOD)
+
+    def read(got):
+        out = {}
+        for arc, k, m, what, load in todo:
+            r = _read_edge(got, f"{k}s{m}", load, vdd, what == "rise", f"{key} {arc} measurement {m}")
+            out.setdefault(arc, {}).setdefault(what, []).append(r)
+        return {arc: {e: tuple(worst(r[i] for r in rs) for i in range(3)) for e, rs in v.items()} for arc, v in out.items()}
+    return read
+
+
+def _allowed(when, side) -> bool:
+    """Whether a side state of data pins agrees with the `when` (its names outside the side free)."""
+    if not when:
+        return True
+    free = [n for n in names(when) if n not in side]
+    return any(evaluate(when, dict(side, **f)) for f in states(free, None))
+

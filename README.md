@@ -140,18 +140,41 @@ list holds a row.
   state (a candidate whose shadow latch held 1 for 20 ms of transient read 0 in the op). The old
   floating-VGND figure is why the rerun was out of CI (22366 nW against 26.4 nW on a clean clone).
   The rule that picks the recipe's sizing is in `reports/pareto.md`; it keeps the recipe's own sizing.
+- Liberty checked entry by entry (issue 17): an independent re-simulation (`characterize/resim*.py`,
+  its own decks and measurements, what to simulate read from the file) checks every entry type at
+  two table points an arc at all five corners, 454 entries a corner, within 5 % (targets.toml:
+  liberty-entries); the largest error per type over the corners: delays 0.65 %, transitions 2.0 %,
+  output energies 3.4 %, clock-pin energy 4.4 %, setup 2.0 %, hold 2.6 %, pulse widths and the
+  SAVE/RESTORE constraints 0.6 %, capacitance 2.6 %, leakage 2.4 %. Damaged copies (a factor 2,
+  swapped edges, setup for hold, a best state for the worst, swapped pulse widths) each fail alone.
 - Liberty (issue 6, `make characterize`; checked by `make liberty` in `make test`):
   `zipret/characterize/` characterizes every cell on its Magic-extracted netlist with ngspice at
   tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_n40C_1v80 and tt_125C_1v80 into
   `lib/zipret7t__<corner>.lib`: NLDM delay/transition 5 slews (0.01-1.5 ns) x 5 loads (0.5-181 fF x
   drive), internal energy tables, clock-pin energy, input capacitance, leakage per state (by
-  operating point), setup/hold (1 x 1 tables at 0.1 ns slews) for D, SI and SE against CLK, pg_pin
+  operating point; a flop's states name every input and Q, its retained copy taken at its worse
+  value; cell_leakage_power their mean), an arc for each sensitising state of the other inputs where
+  there are several (`when`; c12gen_1's differ by up to 27 %), a flop's clock-pin energy the worst over
+  its data vectors (bpsdrff_1's is 40 % higher with SE = 1),
+  setup/hold (1 x 1 tables at 0.1 ns slews) for D, SI and SE against CLK, each the worst over its
+  side cases (every combination of the other two in which the pin decides an output that changes,
+  `characterize/arcs.py: constraint_cases`; the case named beside the value) and named by the pin's
+  own transition (a hold of a captured 1 is the pin falling: fall_constraint), input capacitance the
+  worst over the states in which the pin is used, each from its own operating point (a flop's: SAVE
+  = RESTORE = 0; for those two, the clock high; bpsdrff_1's SI: 8.9 fF with SE = 1, 2.0 fF with SE =
+  0), energy read from a charge meter on the supply (an `integ` of its current was 3.4 % low on a
+  small light-load energy), min_pulse_width on CLK (high and low), SAVE's hold after the last CLK rise and RESTORE's setup
+  before CLK resumes (falls), bpsdrff_1's SE -> Q arc (Q takes the main latch's value when SE falls
+  with CLK high; the worst over D and SI), power_down_function on every output, pg_pin
   groups (KAGND as backup_ground) with related power/ground pins on every pin, ff groups (two for
   bpsdrff_1: Q and SQ have different capture conditions), `retention_cell`/`retention_pin`. What
-  Liberty cannot say (the SAVE/RESTORE sequence with the clock stopped and the footer off) is in
+  Liberty cannot say (the SAVE/RESTORE sequence with the clock stopped and the footer off, SQ
+  following the main latch when SAVE rises with CLK low) is in
   each file's header. `make liberty` re-characterizes into build/char/lib and requires equality with
-  the committed files, has OpenSTA and Yosys read each file, and re-simulates one arc of every cell
-  at the middle table point with a separate bench (`characterize/resim.py`), within 10 %.
+  the committed files, has OpenSTA and Yosys read each file, and re-simulates every entry type
+  (delays, transitions, internal energy, setup/hold, pin capacitance, leakage) at two table points
+  an arc with an independent bench that reads what to simulate from the file itself
+  (`characterize/resim.py`: worst cases over side states, within 5 % of the simulation).
   One cell at one corner is one libngspice session (`sim/spice.py: Session`, one circuit a worker
   process): one instance, loaded and expanded once, every table point a transient of its own with
   its sources and load changed by `alter`, setup/hold by bisection on the same circuit. The decks it
@@ -161,7 +184,9 @@ list holds a row.
   where the old 20 ps rule was 57 % off (a light-load transition; `tests/test_timestep.py` requires
   1 % and that the old rule fails it). A fixed 2 ps step also converges (0.58 %) at 14x the time
   points; a step tied to each point's own slew does not (672 %: a buffer's output edge is as fast at
-  a slow input). Five corners: 985 CPU-s (one corner 197 s, from 940 s with the decks).
+  a slow input). Five corners with the worst cases over side inputs, states and vectors, the
+  pulse widths, retention constraints and the SE arc: 81 CPU-min at -j 8 (10.9 min); in `make test` each
+  corner's check (re-characterization and the independent re-simulation) costs 1160-1280 CPU-s.
 - Block (issue 6, pending): `zipret/block/` (structural netlist of every cell, OpenROAD Tcl for
   floorplan, taps, PDN with KAGND met3 stripes over the cells' KAGND band and met4 straps, place,
   route, merge with Magic, DRC, LVS, OpenSTA, KLayout picture; `make block`). It does not route yet.
@@ -242,6 +267,21 @@ list holds a row.
   propose the committed sizings in order (no evaluation). `make bench-ci` times a yardstick on the
   same host (one inv_1 Magic extraction and one inv_1 5x5 table through libngspice) and gives the
   run in yardstick units.
+- Reports against the committed text: after the stage that writes it, every figure of a report and
+  of the generated tables below is compared with `git show HEAD:<file>` (`zipret/figures.py`):
+  rowcells.md and this README's tables after `make report`, rowcells_delay.md after `make compare`,
+  compare.md and shift_breakdown.md after `make flops-compare`, pareto.md written again from the
+  committed pareto.csv with this run's kit flops (the flops-compare bench at the loop's three
+  corners) into build/reports/pareto.md, the unmet list once it is written (Makefile); `make
+  bench-ci` compares ci-cost.md. A changed figure fails naming the file, line, table row and column
+  and both values; a changed word or an added or dropped line fails too. HEAD, not the working tree:
+  the stages write in place, so after one run the working tree holds that run's text. Commit what
+  the run leaves in reports/ and README.md. Not compared (targets.toml, `unrepeatable`, each with its
+  reason): CPU and wall seconds (ci-cost.md's "CPU s" and "wall s" and the minutes and yardsticks
+  under them, rowcells.md's step wall times, the unmet list's test-minutes), the commit and date
+  bench-ci cloned, and the make size run's CPU time an evaluation and worker count. pareto.csv's
+  rows: `make size-check` reruns the first two (same sizings, every metric within 1 %); the others
+  and pareto.png are written by `make size` alone.
 - Verdicts item by item (issue 28): every check over several items judges each item on its own and
   names it, and a planted case fails exactly one item while the rest pass, on each side and for
   each term (`tests/test_verdicts.py`, fed values; the real benches in `tests/test_gates.py`):
@@ -318,7 +358,14 @@ list holds a row.
 
 ## Cells and sign-off (measured, this run)
 
-See `reports/rowcells.md` (regenerated by `make test`, `make report`):
+The two tables and the abutment array's counts below are generated: `make report` (in `make test`)
+writes them from this run's drc, lvs, sim and views results into `reports/rowcells.md` and between
+the `generated` comments here, and `make test` compares every figure in them with the committed text
+(`zipret/figures.py`, against `git show HEAD:README.md`): a figure that changed fails, naming the
+table cell and both values. Commit what the run leaves. The figures in this README's prose are
+dated notes of the runs they name, not regenerated.
+
+<!-- generated: rowcells-cells (make report; make test compares it with the committed text) -->
 
 | cell | W um | area um2 | hd equivalent | hd area um2 | ratio | transistor fingers | Magic DRC | KLayout DRC | LVS | sim tt/ss |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -338,7 +385,11 @@ See `reports/rowcells.md` (regenerated by `make test`, `make report`):
 | zipret7t__bpsdrff_1 | 39.56 | 94.153 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 3.583 | 72 | 0 | 0 | match | 2/2 pass |
 | zipret7t__sdrff_1 | 26.68 | 63.498 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 2.417 | 50 | 0 | 0 | match | 2/2 pass |
 
+<!-- end generated: rowcells-cells -->
+
 ## Flops beside the kit
+
+<!-- generated: rowcells-flops (make report; make test compares it with the committed text) -->
 
 | cell | W um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | sim tt/ss |
 |---|---|---|---|---|---|---|---|
@@ -348,6 +399,8 @@ See `reports/rowcells.md` (regenerated by `make test`, `make report`):
 | sky130_fd_sc_hd__sdfxtp_1 | 9.66 | 26.275 | 32 | - | - | - | - |
 
 Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): Magic 0, KLayout 0 errors.
+
+<!-- end generated: rowcells-flops -->
 
 What each column means: Magic DRC is `drc(full)` on the cell placed between two tap cells (counts
 read from `drc listall`); KLayout DRC is `sky130A_mr.drc` with feol, beol and offgrid on (items in

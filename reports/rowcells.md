@@ -29,4 +29,4 @@
 
 Abutment array (3 flipped rows, every cell plain and mirrored, taps every <= 28 um): Magic 0, KLayout 0 errors.
 
-Step wall times (s): drc 39.9, lvs 3.9, sim 29.1, views 2.2
+Step wall times (s): drc 58.0, lvs 4.9, sim 38.8, views 2.0

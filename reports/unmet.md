@@ -15,15 +15,13 @@ files only. No release while a row stands.
 | bpsdrff-sleep | bpsdrff_1 sleep leakage over sdrff_1's (retained state, switched domain collapsed) | <= 1 x | 1.591 x | over the limit |
 | bpsdrff-shift-saving | scan-shift energy saved against sdrff_1, block level with combinational load (68.5 % in A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability, sec. III-B) | >= 68.5 % | - | not measured in this run: block is not in make test |
 | rowcell-delay | row and logic cells: delay against the hd cell of the same function and drive at the same load (worst) | <= 10 % | 11.91 % | over the limit |
-| liberty-entries | every Liberty entry type within 10 % of an independent simulation, edges and senses right (today: one cell_rise arc a cell) | <= 10 % | - | not measured in this run: liberty-entries is not in make test |
 | bpsdrff_2 | zipret7t__bpsdrff_2: a 2-bit BPS-DRFF sharing one clock buffer and one C1/C2 generator (release plan) | in make test | - | not in make test |
 | bpsdrff_4 | zipret7t__bpsdrff_4: a 4-bit BPS-DRFF sharing one clock buffer and one C1/C2 generator (release plan) | in make test | - | not in make test |
 | dual-edge-flop | a dual-edge flip-flop (release plan) | in make test | - | not in make test |
 | sck-scan-flop | the mux-free (SCK) scan flop (release plan) | in make test | - | not in make test |
 | block | block of every cell places, routes DRC/LVS clean (make block, make block-accept) | in make test | - | not in make test |
-| liberty-entries | an independent bench for every Liberty entry type (transitions, constraints, power, capacitance, leakage) and for every arc's edge and timing sense | in make test | - | not in make test |
 | implant-enclosure | nsdm/psdm enclosure of diffusion (nsd.5a/psd.5a) checked: neither DRC sees 0.120 for 0.125 (KLayout's deck has no such rule, Magic rebuilds implants) | in make test | - | not in make test |
 
-Met in this run: bpsdrff-leak (1.37 nW), sdrff-leak (1.013 nW), bpsdrff-hold (-109.4 ps), test-minutes (13.21 min).
+Met in this run: bpsdrff-leak (1.441 nW), sdrff-leak (1.082 nW), bpsdrff-hold (-109.4 ps), liberty-entries (4.383 %), test-minutes (23.6 min).
 
-unmet: 18 rows, 4 figures met
+unmet: 16 rows, 5 figures met
