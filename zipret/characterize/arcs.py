@@ -50,9 +50,6 @@ FLOP = {
 # latch's value): an SE -> Q arc, when "CLK"
 SE_FALL = {"bpsdrff_1"}
 SE_FALL_WHEN = "CLK & !SAVE & !RESTORE"
-# its table: the delay tables' 5 x 5 (four data vectors a point, the worst written)
-SE_FALL_SLEWS = SLEWS
-SE_FALL_LOADS = LOADS_X1
 # the inputs a setup/hold is searched for, and over which the other two are side inputs; SAVE and
 # RESTORE act with the clock stopped (their own checks: RETENTION_CHECKS)
 DATA = ("D", "SI", "SE")
@@ -99,6 +96,11 @@ def constraint_cases(key):
                             cases.append((side, _init(key, y, prev), y, want))
             out[(pin, v)] = cases
     return out
+
+
+def when(side: dict) -> str:
+    """A state as a Liberty `when`: its pins in order, a 0 negated."""
+    return " & ".join(p if v else f"!{p}" for p, v in sorted(side.items()))
 
 
 def evaluate(expr: str, values: dict) -> int:

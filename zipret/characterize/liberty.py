@@ -19,10 +19,6 @@ def _table(name, tmpl, i1, i2, vals, scale, ind):
             f"{p}  values ( \\\n{rows});", f"{p}}}"]
 
 
-def _when(side):
-    return " & ".join(p if v else f"!{p}" for p, v in sorted(side.items()))
-
-
 def header(c: str) -> list[str]:
     proc, vdd, temp = corner(c)
     return [f"/* {LIB}: characterized by zipret.characterize with ngspice on Magic-extracted (C) netlists,",
@@ -120,9 +116,13 @@ def _c1x1(edge, value, comment):
             f'          values ("{value * 1e9:.6g}");', "        }"]
 
 
+def _state(values: dict) -> str:
+    """A state for a comment: 'A=0, B=1' in pin order."""
+    return ", ".join(f"{p}={v}" for p, v in sorted(values.items()))
+
+
 def _case(w: dict) -> str:
-    side = ", ".join(f"{p}={v}" for p, v in sorted(w["side"].items()))
-    return f"worst of {w['of']} cases: {side} ({w['output']})"
+    return f"worst of {w['of']} cases: {_state(w['side'])} ({w['output']})"
 
 
 def constraint_groups(csts: list) -> list[str]:
@@ -152,7 +152,7 @@ def cell(key: str, res: dict) -> list[str]:
     if leaks:
         L.append(f"    cell_leakage_power : {mean:.6g};")
     for st, w in leaks:
-        when = _when(st)
+        when = A.when(st)
         L += ["    leakage_power () {", f"      value : {w:.6g};"] + ([f'      when : "{when}";'] if when else []) + ["    }"]
     if r["kind"] == "tap":
         L.append("    is_physical_only : true;")   # wells and ties only
@@ -177,7 +177,7 @@ def cell(key: str, res: dict) -> list[str]:
     ret = res.get("retention", {})
     for p in r.get("inputs", []):
         cap = res["caps"][p]
-        st = ", ".join(f"{k}={x}" for k, x in sorted(cap["state"].items())) or "none"
+        st = _state(cap["state"]) or "none"
         L += [f'    pin ("{p}") {{', '      direction : "input";',
               f"      /* worst of {cap['of']} states of the other inputs: {st} */",
               f"      capacitance : {cap['value'] * 1e12:.6g};",
@@ -188,8 +188,7 @@ def cell(key: str, res: dict) -> list[str]:
             L += ["      internal_power () {"]
             for e in ("rise", "fall"):
                 vals = ", ".join(f"{x * 1e12:.6g}" for x in ce[e])
-                vec = ", ".join(f"{k}={v}" for k, v in sorted(ce["vector"][e].items()))
-                L.append(f"        /* the worst over the data vectors, outputs still; at the middle slew: {vec} */")
+                L.append(f"        /* the worst over the data vectors, outputs still; at the middle slew: {_state(ce['vector'][e])} */")
                 L += [f'        {e}_power ("power_5") {{', f'          index_1 ("{_l(A.SLEWS, 1e9)}");',
                       f'          values ("{vals}");', "        }"]
             L.append("      }")
@@ -229,11 +228,9 @@ def cell(key: str, res: dict) -> list[str]:
                 L += ["      timing () {", '        related_pin : "SE";', "        timing_sense : non_unate;",
                       f'        when : "{A.SE_FALL_WHEN}";', f'        sdf_cond : "{A.SE_FALL_WHEN}";']
                 t = res["se_fall"]
-                ld = [x * A.DRIVE.get(key, 1) for x in A.SE_FALL_LOADS]
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    vec = ", ".join(f"{k}={v}" for k, v in sorted(t["vector"][name].items()))
-                    L.append(f"        /* the worst over D and SI when SE falls; at (1, 1): {vec} */")
-                    L += _table(name, "delay_5x5", A.SE_FALL_SLEWS, ld, t[name], 1e9, 8)
+                    L.append(f"        /* the worst over D and SI when SE falls; at (1, 1): {_state(t['vector'][name])} */")
+                    L += _table(name, "delay_5x5", A.SLEWS, A.loads(key), t[name], 1e9, 8)
                 L.append("      }")
         else:
             f = A.FUNCTION[key][y]
@@ -242,10 +239,10 @@ def cell(key: str, res: dict) -> list[str]:
                 a, yy, sense, side, split = arc
                 if yy != y:
                     continue
-                L += _power(t, key, 6, a)[:-1] + ([f'        when : "{_when(side)}";'] if split else []) + ["      }"]
+                L += _power(t, key, 6, a)[:-1] + ([f'        when : "{A.when(side)}";'] if split else []) + ["      }"]
                 L += ["      timing () {", f'        related_pin : "{a}";', f"        timing_sense : {sense};"]
                 if split:
-                    L += [f'        when : "{_when(side)}";', f'        sdf_cond : "{_when(side)}";']
+                    L += [f'        when : "{A.when(side)}";', f'        sdf_cond : "{A.when(side)}";']
                 L += _timing_tables(t, key, 8) + ["      }"]
         L.append("    }")
     return L + ["  }"]

@@ -23,7 +23,7 @@ from pathlib import Path
 from ..cells.recipes import RECIPES, cell_name
 from ..sim.bench import subckt_ports
 from ..sim.corners import corner
-from ..sim.flop import PUSHOUT, bracket, captured, near, pushout, settle
+from ..sim.flop import PUSHOUT, SEARCH_ROUNDS, bracket, captured, near, pushout, settle
 from ..sim.leak import settled_op
 from ..sim.levels import LOGIC, holds
 from ..sim.seq import ramp_pwl as pwl
@@ -259,8 +259,8 @@ def constraints(b: Bench, step=3e-12, pins=A.DATA):
         found, prev = [], {}
         for side, init, y, want in cases:
             case = (pin, v, side, init, y, want)
-            what = (f"{b.s.log}: {b.key} at {b.proc}/{b.vdd}V/{b.temp}C, {pin} = {v}, "
-                    f"{_when({k: x for k, x in side.items() if k in A.DATA})}")
+            shown = {k: x for k, x in side.items() if k in A.DATA}
+            what = f"{b.s.log}: {b.key} at {b.proc}/{b.vdd}V/{b.temp}C, {pin} = {v}, {A.when(shown)}"
             nominal, su, ho = settle(lambda x, z: run(*case, x, z, max(3e-9, x)), what, start=(2.0e-9, 2.0e-9))
             w = max(3e-9, su)
             limit = PUSHOUT * nominal
@@ -274,7 +274,7 @@ def constraints(b: Bench, step=3e-12, pins=A.DATA):
                 else:
                     lo, hi = bracket(fn, su if kind == "setup" else ho, limit, f"{what}, {kind}", lo=-1.0e-9)
                 got[kind] = prev[kind] = pushout(fn, lo, hi, step, limit)
-            found.append({"side": {k: x for k, x in side.items() if k in A.DATA}, "output": y, **got})
+            found.append({"side": shown, "output": y, **got})
         out.append({"pin": pin, "v": v, "cases": found,
                     "setup": worst_case(found, "setup"), "hold": worst_case(found, "hold")})
     return out
@@ -289,14 +289,11 @@ def worst_case(cases: list, kind: str) -> dict:
     return {"value": c[kind], "side": c["side"], "output": c["output"], "of": len(cases)}
 
 
-def _when(side):
-    return " & ".join(p if v else f"!{p}" for p, v in sorted(side.items()))
-
-
 def _search(fn, hi: float, lo: float, what: str, step=3e-12) -> float:
-    """The smallest x in (lo, hi] with fn(x) true, by bisection to `step`: hi must pass (doubled
-    out up to SEARCH_ROUNDS times, else an error naming `what`); a lo that passes is returned as it
-    is (the search's floor: the quantity cannot be smaller, e.g. a pulse as short as its ramps)."""
+    """The smallest x in (lo, hi] with fn(x) true, by sim.flop.pushout's bisection to `step`: hi
+    must pass (doubled out up to SEARCH_ROUNDS times, else an error naming `what`); a lo that
+    passes is returned as it is (the search's floor: the quantity cannot be smaller, e.g. a pulse
+    as short as its ramps)."""
     for _ in range(SEARCH_ROUNDS):
         if fn(hi):
             break
@@ -305,13 +302,9 @@ def _search(fn, hi: float, lo: float, what: str, step=3e-12) -> float:
         raise RuntimeError(f"{what}: fails up to {hi * 1e9:.2f} ns ({SEARCH_ROUNDS} doublings)")
     if fn(lo):
         return lo
-    while hi - lo > step:
-        mid = (lo + hi) / 2
-        lo, hi = (lo, mid) if fn(mid) else (mid, hi)
-    return hi
+    return pushout(lambda x: 0.0 if fn(x) else None, lo, hi, step, 0.0)
 
 
-SEARCH_ROUNDS = 5
 PULSE_START = 1e-9      # a pulse width's search starts at [full ramp, 1 ns] (doubled while 1 ns fails)
 
 
@@ -394,7 +387,7 @@ def retention_checks(b: Bench, step=3e-12):
 
 def se_fall_table(b: Bench):
     """bpsdrff_1's Q when SE falls while CLK is high (C1 falls, T3 conducts: the function latch
-    takes the main latch's value): arcs.SE_FALL_SLEWS x SE_FALL_LOADS (5 x 5), Q rising and falling
+    takes the main latch's value): the delay tables' slews x loads (5 x 5), Q rising and falling
     (cell_rise/fall and transitions from SE's 50 %), each entry the worst over the values of D and
     SI when SE falls (the arc's `when` leaves them free; Q rises 9 % later with D = 1, SI = 0 than
     with D = 0, SI = 1 at a light load). An edge in scan mode (SE = 1) gives the main latch the new
@@ -402,15 +395,15 @@ def se_fall_table(b: Bench):
     1 ns with the clock high for 7 ns more. Every SE ramp (up to 2.5 ns at the 1.5 ns slew) ends
     before the next clock edge. {kind: 5 x 5 rows, 'vector': {kind: the worst's (D, SI) at (1, 1)}}."""
     kinds = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-    loads = [x * A.DRIVE.get(b.key, 1) for x in A.SE_FALL_LOADS]
-    out = {k: [[None] * len(loads) for _ in A.SE_FALL_SLEWS] for k in kinds}
+    loads = A.loads(b.key)
+    out = {k: [[None] * len(loads) for _ in A.SLEWS] for k in kinds}
     out["vector"] = {}
     fast = A.CONSTRAINT_SLEW
     # Q = 0 (D, SE = 0) at 1 ns; SI = 1 into the main latch at 6 ns; D, SI to the vector at 6.5 ns;
     # SE falls at 7 ns: Q rises. Q = 1 (D) at 15.5 ns; SI = 0 in at 20.5 ns; the vector at 21 ns;
     # SE falls at 21.5 ns: Q falls
     clk = [(0, 0), (1e-9, 1), (2.5e-9, 0), (6e-9, 1), (14e-9, 0), (15.5e-9, 1), (17e-9, 0), (20.5e-9, 1)]
-    for i, sl in enumerate(A.SE_FALL_SLEWS):
+    for i, sl in enumerate(A.SLEWS):
         se = ([(0, 0), (3e-9, 1), (7e-9, 0), (17.5e-9, 1), (21.5e-9, 0)], sl)
         for j, cl in enumerate(loads):
             got = {k: [] for k in kinds}
@@ -596,9 +589,14 @@ def cell(key, net: Path, c: str, work: Path, part: str = "base") -> dict:
     return r
 
 
+def empty() -> dict:
+    """A cell's result with nothing measured (a cell without logic: taps, fills)."""
+    return {"arcs": [], "caps": {}, "leakage": [], "tables": [], "clock": {}, "constraints": []}
+
+
 def merge(key, got: dict) -> dict:
     """One cell's result from its parts' ({part: result}); constraints in arcs.DATA order."""
-    r = {"arcs": [], "caps": {}, "leakage": [], "tables": [], "clock": {}, "constraints": []}
+    r = empty()
     for part in parts(key):
         g = dict(got[part])
         r["constraints"] += g.pop("constraints", [])

@@ -73,7 +73,7 @@ def characterize(corners, jobs: int, log=print):
                 res[c][k] = M.merge(k, {part: got[(k, c, part)] for part in jobs_of(k, c)})
     for c in corners:
         for k in RECIPES:
-            res[c].setdefault(k, {"arcs": [], "tables": [], "clock": {}, "caps": {}, "leakage": [], "constraints": []})
+            res[c].setdefault(k, M.empty())
     log(f"characterize: {len(todo)} jobs over {len(corners)} corners in {time.time() - t0:.0f} s")
     return res
 

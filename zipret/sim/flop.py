@@ -189,9 +189,9 @@ def near(run, guess: float, limit: float, what: str):
         raise NoCapture(f"{what}: not captured up to {hi * 1e9:.2f} ns ({SEARCH_ROUNDS} doublings)")
     lo, step = guess - NEAR, NEAR
     for _ in range(SEARCH_ROUNDS):
-        if lo < hi and not ok(run(lo)):
+        if not ok(run(lo)):
             return lo, hi
-        lo, step = min(lo, hi) - 2 * step, 2 * step
+        lo, step = lo - 2 * step, 2 * step
     raise NoCapture(f"{what}: still captured with {lo * 1e9:.2f} ns ({SEARCH_ROUNDS} doublings)")
 
 
