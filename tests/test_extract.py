@@ -24,3 +24,15 @@ def test_two_extractions_of_one_cell_give_the_same_netlist(tmp_path):
     from zipret.characterize.run import netlist
     a, b = (netlist("buf_4", tmp_path / d).read_bytes() for d in ("a", "b"))
     assert a == b and a.count(b"\nC") > 10
+
+
+def test_two_extractions_of_a_kit_cell_give_the_same_netlist(tmp_path):
+    """The kit's sdfxtp_1 (the compare bench's and the four-flop chain's), extracted three times:
+    byte-identical and in canonical order. Its capacitors came in another order from run to run and
+    the kit chain's shift energy moved in its fourth digit (274.6 / 274.7 fJ at tt -40 C)."""
+    from zipret.sim.delay import extract_kit_cell
+    cell = "sky130_fd_sc_hd__sdfxtp_1"
+    runs = [extract_kit_cell(cell, tmp_path / d / f"{cell}.spice").read_text() for d in ("a", "b", "c")]
+    assert runs[0] == runs[1] == runs[2]
+    assert runs[0] == canonical(runs[0]) and runs[0].count("\nC") > 100
+    assert not list((tmp_path / "a").glob(f".{cell}.*")), "the extraction's own folder was left behind"
