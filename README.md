@@ -203,13 +203,16 @@ Each is also a row of the unmet list (`reports/unmet.md`, the end of `make test`
   areas, c12gen_1's width, the row cells' area and delay against the kit, bpsdrff_1's D-to-Q,
   energy and sleep leakage against the references).
 - The block of every cell is not routed clean, so it is not in `make test` (the unmet row `block`)
-  and nothing in CI routes a cell: with the cells as they are, TritonRoute finds no access point
-  for li1 pins that other nets' met1 boxes in (DRT-0073). Pin access for every cell
-  (`wip/block-pin-access.patch`, measured in `wip/README.md`) lets it place and route, but the router
-  still leaves violations at bpsdrff_1's RESTORE and SQ and sdrff_1's CLK, so the merged GDS fails
-  DRC and LVS; it changes five cells and waits for a block that routes clean. The clock period and
-  I/O delays of the block's constraints are the flow's own: targets.toml states no block
-  constraint yet.
+  and nothing in CI routes a cell. The cause, found: TritonRoute takes a pin's access points from
+  its lowest layer and lands an mcon among the flops' own met1 (a met2 pad above the pin is never
+  climbed); a flop's met3 leaves no room there for met3.6's area between via2 and via3; and the
+  block's KAGND met4 straps run over the flops' pins. `wip/block-routes.patch` (measured in
+  `wip/README.md`) mends all three (pin chimneys with room, a chimney pad as the PORT, no met4 over
+  the rows) and the block then routes clean, passes DRC in Magic and KLayout, LVS and timing at
+  every corner; it widens bpsdrff_1 and changes five cells, so it waits for the Liberty and the
+  sizing front to be regenerated with it (the sizing loop did not finish in the session that built
+  it). The clock period and I/O delays of the block's constraints are the flow's own: targets.toml
+  states no block constraint yet.
 - The release plan's bpsdrff_2, bpsdrff_4, the dual-edge flop and the SCK scan flop are not built.
 - A placement with unfilled gaps meeting at a corner across a shared rail is not clean (Abutment
   above).
