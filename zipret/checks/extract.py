@@ -19,9 +19,14 @@ def extract(gds: Path, top: str, out: Path, mode: str = "lvs") -> Path:
          str(TCL / "extract.tcl")], env=env, cwd=out.parent, log=out.with_suffix(".log"))
     if not out.exists():
         raise RuntimeError(f"Magic wrote no netlist for {top}: see {out.with_suffix('.log')}")
-    # Magic tags caps on nodes without a port "**FLOATING"; ngspice reads that as a parameter
-    out.write_text(canonical(out.read_text().replace(" **FLOATING", "")))
+    tidy(out)
     return out
+
+
+def tidy(net: Path):
+    """A Magic netlist as ngspice and every comparison read it, in place: Magic tags caps on nodes
+    without a port "**FLOATING" (ngspice reads that as a parameter), and the capacitors canonical."""
+    net.write_text(canonical(net.read_text().replace(" **FLOATING", "")))
 
 
 def canonical(text: str) -> str:

@@ -6,7 +6,7 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from ..checks.extract import canonical
+from ..checks.extract import tidy
 from ..checks.tools import PDK, require, run
 from .bench import subckt_ports
 from .corners import corner
@@ -16,8 +16,8 @@ RAMP = 60e-12
 
 
 def extract_kit_cell(name: str, out: Path) -> Path:
-    """A kit cell's Magic 'rc' netlist (comparison only), its parasitic capacitors in canonical order
-    (checks.extract.canonical: ext2spice writes them in another order from run to run, and the
+    """A kit cell's Magic 'rc' netlist (comparison only), tidied like our own (checks.extract.tidy:
+    the capacitors in canonical order; ext2spice writes them in another order from run to run, and the
     kit's four-flop chain energy moved in its fourth digit with it). Extracted in a folder of its
     own and moved into place whole: parallel workers may ask for the same file."""
     require("magic")
@@ -28,16 +28,12 @@ def extract_kit_cell(name: str, out: Path) -> Path:
         net = tmp / out.name
         env = dict(os.environ, GDS=str(PDK / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"), TOP=name,
                    OUT=str(net))
-        try:
-            run(["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "libs.tech/magic/sky130A.magicrc"),
-                 str(Path(__file__).parents[1] / "checks" / "tcl" / "extract_kit.tcl")], env=env, cwd=tmp,
-                log=net.with_suffix(".log"))
-        finally:
-            if net.with_suffix(".log").exists():
-                os.replace(net.with_suffix(".log"), out.with_suffix(".log"))
+        run(["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "libs.tech/magic/sky130A.magicrc"),
+             str(Path(__file__).parents[1] / "checks" / "tcl" / "extract_kit.tcl")], env=env, cwd=tmp,
+            log=out.with_suffix(".log"))
         if not net.exists():
             raise RuntimeError(f"Magic wrote no netlist for kit cell {name}: see {out.with_suffix('.log')}")
-        net.write_text(canonical(net.read_text().replace(" **FLOATING", "")))
+        tidy(net)
         os.replace(net, out)
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
