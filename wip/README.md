@@ -2,10 +2,10 @@
 
 `block-routes.patch` (against the commit that adds it; `git apply wip/block-routes.patch`): the
 routed block of issue 39, clean. Kept out of main because it changes the layout of buf_2, buf_4,
-aobuf_2, sdrff_1 and bpsdrff_1 (bpsdrff_1 from 86 to 108 sites), so it must land with the five
-Liberty corners re-characterized (`make characterize`, then `make` for the Verilog's specify blocks),
-the sizing front regenerated (`make size`) and `make test`'s reports committed; the session that
-built it had no time left for the sizing loop (below).
+aobuf_2, sdrff_1 and bpsdrff_1 (bpsdrff_1 from 86 to 108 sites), and because with it bpsdrff_1's
+in-cell grid route is marginal: a landing attempt (below) failed `make test` on it. It holds no
+lib/ or reports/ files; write `tests/fixtures/c-lef/base/zipret7t.lef` with
+`git show 9f96bfa:lib/zipret7t.lef`.
 
 ## Why the block did not route (measured 2026-12-18)
 1. TritonRoute takes a pin's access points from its lowest layer up and stops at the first layer
@@ -55,3 +55,51 @@ built it had no time left for the sizing loop (below).
   placement try six more seeds, each a full 300 rounds (about 4-5 min), so a batch of eight took
   over 20 minutes. Next: run `make size` alone on every core (budget 24) or give sized variants
   the recipe's seed with more spread first, then `make test`, commit its reports, and CI.
+
+## Landing attempt (second session of 2026-12-18): not landed, why
+The patch as it is now also has: sized candidates placed at the recipe's own placements only
+(`generate.build_sized`: no extra seeds; a failing try runs all 300 rounds, about 5 CPU min);
+`generate.route` checks the router's own `chimneys`; `views/lef.py` joins the PORT with
+`routing.access.touches` (its own `_touch` gone); `tests/test_sizing.py` picks clean and rejected
+rows by status (row 1 of the front is now rejected). Lib views, GDS and LEF were byte-identical
+before and after these edits.
+
+Measured on the landing branch (this host, 8 cores):
+- `make size` (budget 24, batch 8, -j 8): batches 349 / 347 / 354 s; 10 clean, 14 unroutable
+  (13 "no legal grid route after 300 rounds" with 2-16 nodes shared, 1 "pin SE: no chimney a
+  router can use"); front 9 sizings, best D-to-Q 893 ps, best energy 213.0 fJ, lowest leakage
+  1.42 nW, area 118.24 um2 (every clean one at the recipe's width). Before the chimneys: 23 clean
+  of 24, best energy 173.1 fJ, 94.15 um2.
+- The recipe (seed 8, spread 1) itself converges only at round 194 of 300.
+- `make test` (4 workers x 2): 826 passed, 17 failed, 10 errors in 66.9 min wall, 296.3 CPU-min
+  (test-minutes 67.24 against the limit 60). Block stage 230 s wall, 422 CPU-s: held.
+  What failed, by cause:
+  1. The fault copies `swap_d_si.patch` and `shadow_on_vgnd.patch` do not route bpsdrff_1 at the
+     recipe's placement (2 nodes shared: mo, sb): the 10 errors in test_proofs. A design change of
+     one gate's inputs is enough to lose the route.
+  2. Liberty: the files characterized on the `block` worktree were not what this source regenerates
+     at ff_n40C_1v95 (`make liberty CORNER=ff_n40C_1v95` differs; so re-characterize on the landing
+     branch itself); the independent re-simulation has bpsdrff_1/RESTORE capacitance 5.2 % (tt -40 C)
+     and 6.2 % (tt 125 C) off, and SAVE's hold_rising fall_constraint (bpsdrff_1, and sdrff_1 at
+     ss_100C_1v60) nan in the re-simulation (-0.833 in the Liberty).
+  3. Damage helpers that assumed the old routes: test_damage only-contact-removed bpsdrff_1-fbk
+     ("net fbk has 3 mcons, not a two-ended route"); LEF pin metal moved for sdrff_1-SE-met1 (the
+     chimney PORT has no met1: the damage is a no-op); test_gates_views LEF pin shifted for
+     bpsdrff_1-CLK (the check names the shifted met2 rect; the test's expectation is the old PORT);
+     test_gates_layout li.5 enclosure ("buf_4: no li1 shape of A alone over its licon on the
+     left").
+  4. test_gates: Make target `block` is neither seen in make test nor a row (tests/test_block.py
+     calls it through subprocess, not conftest.make).
+  5. Reports to commit: rowcells.md, compare.md, rowcells_delay.md, unmet.md (bpsdrff_1 49.68 um).
+- Router schedule tried on the recipe, six failing sized candidates and the swap_d_si copy (same
+  placement, 300 rounds): present-cost growth 1.1 (uncapped): all 8 fail, the recipe too; 1.3
+  capped at 100: all 8 fail; 1.5: 7 fail, the swap_d_si copy routes at round 109. So it is not the
+  negotiation schedule: the grid at seed 8 spread 1 has too little room for six chimneys with
+  their kept met3 lanes. Spread 1.5 / 2.0 on two candidates: one routes (2.0, round 131), one ends
+  in "a same-net notch cannot be filled" (1.5).
+
+Next: give the flop's grid room that does not depend on luck (fewer chimney pins with the block's
+router reaching the rest, a chimney that keeps one met3 lane rather than three, or a met3 row more
+for the chimneys), route the fault copies and the sized candidates at the recipe's placement, then
+characterize on the landing branch, mend the four test groups above, and get make test back under
+60 minutes before CI.
