@@ -98,7 +98,16 @@ Measured on the landing branch (this host, 8 cores):
   their kept met3 lanes. Spread 1.5 / 2.0 on two candidates: one routes (2.0, round 131), one ends
   in "a same-net notch cannot be filled" (1.5).
 
-Next: give the flop's grid room that does not depend on luck (fewer chimney pins with the block's
+- Chimney variants at seed 8 spread 1 (the recipe's sizing s0, sized candidates s1, s3, s4, the
+  swap_d_si and shadow_on_vgnd copies; 300 rounds): no met3 lanes kept beside the node (only the
+  node): 6/6 fail (1-36 nodes shared); chimneys on CLK and SQ only: 2/6 route (rounds 143, 295);
+  on CLK, RESTORE and SAVE: 1/6 (round 276); no chimney at all: the grid route itself converges for
+  4/6 (rounds 127-253) and fails for s4 and shadow_on_vgnd. So seed 8's placement is marginal for
+  the grid router even without chimneys (the old recipe placement routed 23 of 24 sizings at spread
+  0); the chimneys take it the rest of the way.
+
+Next: a placement search that scores routability with the chimneys over the sizing space and the
+fault copies (not one sizing), or give the flop's grid room that does not depend on luck (fewer chimney pins with the block's
 router reaching the rest, a chimney that keeps one met3 lane rather than three, or a met3 row more
 for the chimneys), route the fault copies and the sized candidates at the recipe's placement, then
 characterize on the landing branch, mend the four test groups above, and get make test back under
