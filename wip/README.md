@@ -53,15 +53,15 @@ lib/ or reports/ files; write `tests/fixtures/c-lef/base/zipret7t.lef` with
 - `make characterize` with it: 85 jobs over 5 corners in 1722 s (-j 5, the sizing loop beside it).
 - `make size` with it did not finish: sized bpsdrff_1 variants that do not route at the recipe's
   placement try six more seeds, each a full 300 rounds (about 4-5 min), so a batch of eight took
-  over 20 minutes. Next: run `make size` alone on every core (budget 24) or give sized variants
-  the recipe's seed with more spread first, then `make test`, commit its reports, and CI.
+  over 20 minutes. (Done in the landing attempt below, with the recipe's placements only.)
 
 ## Landing attempt (second session of 2026-12-18): not landed, why
 The patch as it is now also has: sized candidates placed at the recipe's own placements only
 (`generate.build_sized`: no extra seeds; a failing try runs all 300 rounds, about 5 CPU min);
 `generate.route` checks the router's own `chimneys`; `views/lef.py` joins the PORT with
 `routing.access.touches` (its own `_touch` gone); `tests/test_sizing.py` picks clean and rejected
-rows by status (row 1 of the front is now rejected). Lib views, GDS and LEF were byte-identical
+rows by status (row 1 of the table is now rejected). The patch also carries
+`tests/fixtures/c-lef/base/README.md`. Lib views, GDS and LEF were byte-identical
 before and after these edits.
 
 Measured on the landing branch (this host, 8 cores):
@@ -94,8 +94,7 @@ Measured on the landing branch (this host, 8 cores):
 - Router schedule tried on the recipe, six failing sized candidates and the swap_d_si copy (same
   placement, 300 rounds): present-cost growth 1.1 (uncapped): all 8 fail, the recipe too; 1.3
   capped at 100: all 8 fail; 1.5: 7 fail, the swap_d_si copy routes at round 109. So it is not the
-  negotiation schedule: the grid at seed 8 spread 1 has too little room for six chimneys with
-  their kept met3 lanes. Spread 1.5 / 2.0 on two candidates: one routes (2.0, round 131), one ends
+  negotiation schedule (what it is: the chimney variants below). Spread 1.5 / 2.0 on two candidates: one routes (2.0, round 131), one ends
   in "a same-net notch cannot be filled" (1.5).
 
 - Chimney variants at seed 8 spread 1 (the recipe's sizing s0, sized candidates s1, s3, s4, the
@@ -107,8 +106,7 @@ Measured on the landing branch (this host, 8 cores):
   0); the chimneys take it the rest of the way.
 
 Next: a placement search that scores routability with the chimneys over the sizing space and the
-fault copies (not one sizing), or give the flop's grid room that does not depend on luck (fewer chimney pins with the block's
-router reaching the rest, a chimney that keeps one met3 lane rather than three, or a met3 row more
-for the chimneys), route the fault copies and the sized candidates at the recipe's placement, then
-characterize on the landing branch, mend the four test groups above, and get make test back under
-60 minutes before CI.
+fault copies (not one sizing), or room in the flop's grid that does not depend on luck (a met3
+row more for the chimneys; fewer chimney pins or a chimney that keeps only its node did not help
+at seed 8, above); then characterize on the landing branch, mend the test groups above, and get
+make test back under 60 minutes before CI.
