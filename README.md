@@ -209,12 +209,14 @@ Each is also a row of the unmet list (`reports/unmet.md`, the end of `make test`
   block's KAGND met4 straps run over the flops' pins. `wip/block-routes.patch` (measured in
   `wip/README.md`) mends all three (pin chimneys with room, a chimney pad as the PORT, no met4 over
   the rows) and the block then routes clean, passes DRC in Magic and KLayout, LVS and timing at
-  every corner. It does not land: with its chimneys bpsdrff_1's own grid route is marginal (the
-  recipe's placement routes near the end of the router's rounds; most sized candidates and the
-  planted-fault copies that change one gate's inputs do not route there), the Liberty
-  re-simulation disagrees with two of its new entries, and `make test` with it runs past its time
-  limit. The clock period and I/O delays of the block's constraints are the flow's own:
-  targets.toml states no block constraint yet.
+  every corner. It does not land: bpsdrff_1's grid route with a chimney on every pin converges only at some annealing seeds, and which ones changes with any change of the router
+  or the netlist (the planted-fault copies and sized candidates need placements of their own; a
+  flop pin left on its li1 is reached by TritonRoute only where the flop's own metal happens to
+  leave room); the routers' notch fill leaves a same-net gap at two diagonal corners (m1.2) in
+  some sized candidates; the Liberty re-simulation disagrees with new entries of both flops
+  (RESTORE's capacitance, SAVE's hold, sdrff_1's clock-pin power); and `make test` with it has
+  not yet run inside its time limit. The clock period and I/O delays of the block's constraints
+  are the flow's own: targets.toml states no block constraint yet.
 - The release plan's bpsdrff_2, bpsdrff_4, the dual-edge flop and the SCK scan flop are not built.
 - A placement with unfilled gaps meeting at a corner across a shared rail is not clean (Abutment
   above).

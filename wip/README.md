@@ -25,10 +25,10 @@ lib/ or reports/ files; write `tests/fixtures/c-lef/base/zipret7t.lef` with
   chimney pin has no pad or too little room.
 - `views/lef.py`: a chimney pin's PORT is its pad and the met2 joined to it; its li1/met1 are OBS.
 - `placement/rows.py`: a grid recipe's spread = empty lanes added at every diffusion break without
-  a tap (fractional: every n-th break); `tap_plan` counts them. bpsdrff_1: seed 8, spread 1,
-  chimneys on CLK, RESTORE, SAVE, SE, SI, SQ (49.68 um; spread 0.5 left one grid node shared after
-  300 rounds; seeds 1-7, 9-11 failed at spread 0; 0.75 fails the tap plan's estimate). sdrff_1:
-  chimneys on every pin (seed 2, width unchanged 26.68 um).
+  a tap (fractional: every n-th break); `tap_plan` counts them. bpsdrff_1 (now): a chimney on
+  every pin, placements [(8, 1.0), (3, 1.0)] (third attempt below; earlier: seed 8 spread 1 with
+  chimneys on CLK, RESTORE, SAVE, SE, SI, SQ). sdrff_1: chimneys on every pin (seed 2, width
+  unchanged 26.68 um).
 - `block/tcl/pdn.tcl`: no met4 over the rows; each row's KAGND met3 stripe is fed from the ring at
   both ends. `block/flow.py`: `verdict` (each term by name; planted failing alone in
   `tests/test_block.py`), which also runs `make block` in `make test`.
@@ -105,8 +105,45 @@ Measured on the landing branch (this host, 8 cores):
   the grid router even without chimneys (the old recipe placement routed 23 of 24 sizings at spread
   0); the chimneys take it the rest of the way.
 
-Next: a placement search that scores routability with the chimneys over the sizing space and the
-fault copies (not one sizing), or room in the flop's grid that does not depend on luck (a met3
-row more for the chimneys; fewer chimney pins or a chimney that keeps only its node did not help
-at seed 8, above); then characterize on the landing branch, mend the test groups above, and get
-make test back under 60 minutes before CI.
+## Third attempt (2026-12-18, third session): not landed, why
+The patch now also has (all measured on this host, 8 cores):
+- `routing/grid.py`: a chimney's own net keeps its met3 off the chimney's lanes and one more each
+  side (`CHIMNEY_OWN`), and a path may not reach a chimney over it (`crosses_chimney`). Before, a
+  route could converge and still be refused ("pin SE: no chimney a router can use"): the net's own
+  via2/met3 had landed on its reserved node (seen at seed 7 spread 2.0 on the shadow_on_vgnd copy,
+  seed 11 spread 2.0 on the recipe).
+- `routing/channel.py`: `holes` fills a net's met1/met2 hole under m1.7/m2.7 (0.14 um2): with the
+  router change sdrff_1 (seed 2) had a 0.20 x 0.14 um met1 hole (KLayout m1.7, Magic 0). Test in
+  tests/test_generator.py (a hole just under and at the rule, an open ring).
+- bpsdrff_1: a chimney on every pin (no `chimneys` key), placements [(8, 1.0), (3, 1.0)].
+  With chimneys on six pins (Q and D on li1) the seed-14 placement routed the recipe, the swap copy
+  and 8 of 8 sized candidates, but the block then had 44 TritonRoute violations, all at Q of the
+  four flops (met1 shorts with the cell's own metal): a pin left on li1 is luck. With every pin a
+  chimney: seed 8 spread 1.0 routes in 95 rounds (49.68 um), the swap copy too (95), the
+  shadow_on_vgnd copy only at seed 3 spread 1.0 (81 rounds, 53.82 um); seeds 1-5 fail at 1.0.
+- `make block` with it: 0 TritonRoute violations, Magic 0, KLayout 0 (after the hole fill), LVS
+  "Circuits match uniquely", setup WNS +1.948 ns, hold +0.765 ns, 46 s wall at 2 threads.
+- Tests mended in the patch: test_gates sees `["make", "-s", "block"]` as run by a test;
+  `damage.enclosure_set` allows other cuts that stay inside the moved shape (buf_4's A pad has an
+  mcon over its licon); `damage.two_ended_net` picks the inner net with two mcons (fbk has three);
+  the LEF shift test expects the PORT's own layer and message (met2 chimney PORT: "off met2
+  connected to the pin shape"); sdrff_1's SE PORT damage on met2.
+- `make characterize` (-j 4): 13.8 min. `make size` (-j 4, beside it): 23.7 min; 14 clean,
+  8 unroutable, 2 DRC (m1.2: a same-net gap at two diagonal pad corners, 0.05 x 0.05 um, on net
+  mi at seed 3's width; `notch_fills`' closing does not bridge diagonal corners); front 10, best
+  D-to-Q 896 ps, best energy 187.2 fJ, lowest leakage 1.27 nW, area 118.24 / 107.29 um2.
+- `make liberty CORNER=tt_n40C_1v80`: resim fails 4 kinds of entry: bpsdrff_1/RESTORE capacitance
+  8.7 % (3.52 fF in the walk's first state SAVE=0 CLK=1 D=0 SE=0 SI=0, 3.23 in the seven others,
+  Liberty 3.22: the first state of the walk differs, so a history effect of one bench); SAVE
+  hold_rising fall_constraint nan in resim (Liberty -0.833); sdrff_1/CLK rise_power 9.2 % and
+  fall_power 6.1 % at !D & !SE & SI.
+- Placement search data (recipe, 300 rounds): with chimneys on six pins and the router before the
+  fix, 8 of 48 (seeds 1-16 x spread 1.0/1.5/2.0) routed; after the fix 6 of 30; the outcome of
+  one placement changes with any router change (chaotic), so a placement list is luck, not a cure.
+
+Next, in order: (1) a grid router that converges reliably on these flops (the present-cost growth
+of 1.3 a round saturates near round 100 and later rounds are a random search: a router that
+reroutes only the nets in conflict, or a placement scored by the router's own congestion);
+(2) diagonal same-net corner gaps filled; (3) the resim differences above (the capacitance walk's
+first state; SAVE's hold search; sdrff_1's clock power), each explained before any bench changes;
+(4) characterize and size on the landing branch, `make test` under 60 min, commit reports, CI.
