@@ -157,3 +157,48 @@ def test_the_clock_pin_gets_a_group_a_state_each_its_own_and_a_zero_default():
 def _row(group):
     from zipret.characterize.reader import table
     return table(group)[2][0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_clock_energy_takes_each_edges_worse_retained_copy(order):
+    """sdrff_1's clock energy moves between the edges with its retained copy (no `when` names it):
+    each edge and point is the larger of the copy at 0 and at 1, whichever run holds it."""
+    runs = [{"rise": [2.0, 1.0], "fall": [1.0, 5.0]}, {"rise": [1.0, 3.0], "fall": [4.0, 2.0]}]
+    got = M.retained_worst([runs[i] for i in order])
+    assert got == {"rise": [2.0, 3.0], "fall": [4.0, 5.0]}
+
+
+@pytest.mark.parametrize("big", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_a_retention_pins_capacitance_is_the_worst_setting_of_its_latches(monkeypatch, big):
+    """SAVE and RESTORE write a latch from another and draw more when it flips: each state is taken
+    with the retained copy and the latches at all four pairs of values, the largest whichever pair
+    holds it; another pin is taken once a state."""
+    class B:
+        key, inputs = "sdrff_1", ["RESTORE", "D"]
+    calls = []
+
+    def fake(b, p, st, prefix=None):
+        calls.append((p, prefix))
+        if prefix is None:
+            return 1.0
+        pre, _ = prefix
+        h, latch = pre["D"][0][1], pre["D"][1][1]
+        return 3.0 if (h, latch) == big and st == M.cap_states("sdrff_1", p)[-1] else 2.0
+    monkeypatch.setattr(M, "_cap", fake)
+    out = M.capacitance(B())
+    assert out["RESTORE"]["value"] == 3.0 and out["RESTORE"]["state"] == M.cap_states("sdrff_1", "RESTORE")[-1]
+    assert out["D"]["value"] == 1.0
+    n = len(M.cap_states("sdrff_1", "RESTORE"))
+    assert sum(1 for p, pre in calls if p == "RESTORE" and pre is not None) == 4 * n
+    assert all(pre is None for p, pre in calls if p == "D")
+
+
+def test_the_retained_copy_setting_sequence_fits_the_slowest_clock():
+    """The copy's setting edge, at the slowest table slew (a full ramp of slew / 0.6), is over
+    before the save pulse starts and the clock is low before the state's values follow."""
+    pre, t0 = M.retain_prefix(1)
+    full = A.SLEWS[-1] / 0.6
+    (_, _), (up, _), (down, _) = pre["CLK"]
+    assert up + full <= pre["SAVE"][1][0] and pre["SAVE"][2][0] <= down and down + full <= t0 - 0.5e-9
+    pre, t0 = M.retain_prefix(0, 1)
+    assert [v for _, v in pre["D"]] == [0, 1] and pre["CLK"][-1] == (11e-9, 1) and t0 > 11e-9

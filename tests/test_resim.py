@@ -488,3 +488,74 @@ def test_clock_energy_states_resimulate_and_swapped_whens_fail_alone():
     damaged = {k for k in good if f"/{func}/" in k or f"/{scan}/" in k}
     assert len(damaged) == 8, damaged
     _damaged_fails_alone(good, bad, "clock_whens", damaged, {"bpsdrff_1"}, CLOCK_PINS["only"])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_clock_energy_takes_each_edges_worse_retained_copy(tmp_path, order):
+    """Each still vector's clock energy is simulated with the retained copy at 0 and at 1 (a save
+    pulse after an edge setting it): the reader must give each edge's larger energy whichever
+    run draws it (the rise in one, the fall in the other)."""
+    lib = parse(LIB.read_text())
+    cg = next(c for c in lib.find("cell") if c.name == cell_name("sdrff_1"))
+    net = tmp_path / "x.spice"
+    net.write_text(".subckt zipret7t__sdrff_1 CLK D RESTORE SAVE SE SI Q KAGND VGND VNB VPB VPWR\n.ends\n")
+    deck = resim_decks.Deck(TT, "fake")
+    read = resim_bench.flop_arcs(deck, "sdrff_1", net, cg, set(), {1e-10}, resim.thresholds(lib), 1e-15)
+    assert any(l.startswith("V") and "_SAVE " in l and "PWL" in l.upper() for l in deck.body)
+    names = [line.split()[2] for line in deck.meas]
+    cyc = sorted({re.match(r"e[rf](\d+c\d+)$", n).group(1) for n in names if re.match(r"e[rf]\d+c\d+$", n)},
+                 key=lambda s: int(s.split("c")[1]))
+    fl = Flop(cg)
+    assert len(cyc) == 2 * len(fl.still())       # two runs a still vector: the copy at 0 and at 1
+    got = {n.lower(): 0.9 for n in names if n.startswith(("sa", "sb"))}
+    for i, kc in enumerate(cyc):
+        first = (i % 2 == order)
+        got[f"er{kc}"] = -(3e-14 if first else 1e-14)
+        got[f"ef{kc}"] = -(1e-14 if first else 4e-14)
+    _, clk = read(got)
+    vdd = deck.vdd
+    (vecs,) = clk.values()
+    assert [v for v, _ in vecs] == fl.still()
+    for _, e in vecs:
+        assert e == {"rise": pytest.approx(3e-14 * vdd), "fall": pytest.approx(4e-14 * vdd)}
+
+
+@pytest.mark.parametrize("big", [0, 1, 2, 3, 4])
+def test_a_retention_pins_fresh_capacitance_takes_its_worst_instance(tmp_path, big):
+    """sdrff_1's RESTORE in each state on five instances (from the operating point, and the
+    retained copy and the latches set at each pair of values): the reader gives the largest
+    whichever instance draws it; D, not a retention pin, one instance a state."""
+    lib = parse(LIB.read_text())
+    cg = next(c for c in lib.find("cell") if c.name == cell_name("sdrff_1"))
+    pins = {p.name: p for p in cg.find("pin")}
+    net = tmp_path / "x.spice"
+    net.write_text(".subckt zipret7t__sdrff_1 CLK D RESTORE SAVE SE SI Q KAGND VGND VNB VPB VPWR\n.ends\n")
+    decks = resim_decks.DeckSet(TT, "fake", 4)
+    read = resim_bench.capacitance_fresh(decks, "sdrff_1", net, pins, resim.thresholds(lib), 1e-15, Flop(cg))
+    meas = [line.split()[2] for d in decks.decks for line in d.meas]
+    ks = {}
+    for n in meas:
+        k = re.match(r"c(\d+)[rf]$", n).group(1)
+        ks.setdefault(k, None)
+    order = list(ks)
+    n_restore = len(resim_bench.cap_states(pins, "RESTORE"))
+    n_d = len(resim_bench.cap_states(pins, "D"))
+    assert len(order) == sum(5 * len(resim_bench.cap_states(pins, p)) if p in ("SAVE", "RESTORE")
+                             else len(resim_bench.cap_states(pins, p)) for p in pins
+                             if pins[p].attrs.get("direction") == "input")
+    got = {}
+    for k in order:
+        got[f"c{k}r"], got[f"c{k}f"] = -2e-15, -2e-15
+    # the instances in the bench's order: input pins as the file lists them, states, then sets
+    at = 0
+    for p in [p for p, g in pins.items() if g.attrs.get("direction") == "input"]:
+        n = len(resim_bench.cap_states(pins, p)) * (5 if p in ("SAVE", "RESTORE") else 1)
+        if p == "RESTORE":
+            for i in range(at, at + n, 5):
+                k = order[i + big]
+                got[f"c{k}r"], got[f"c{k}f"] = -7e-15, -7e-15
+        at += n
+    assert n_restore and n_d
+    out = read(got)
+    assert all(v == pytest.approx(7e-15 / decks.vdd) for v in out["RESTORE"].values()), out["RESTORE"]
+    assert all(v == pytest.approx(2e-15 / decks.vdd) for v in out["D"].values())

@@ -194,25 +194,66 @@ def flop_clock_table(b: Bench, y):
     return out
 
 
+# A flop's retained copy (the balloon or shadow latch: what SAVE last took) is a state no `when`
+# names, and it moves entries that the states name: sdrff_1's clock energy splits ~9 % differently
+# between the edges with it at 0 and at 1 (a clock wire beside the balloon latch couples to it:
+# the charge returns to VP at the rising edge with the latch's node high, at the falling edge with
+# it low; the cycle's total is the same). Such an entry is measured with the copy at each value,
+# set before the measurement (retain_prefix), and the larger taken (retained_worst). The sequence
+# is timed for the slowest clock table slew (1.5 ns: a 2.5 ns ramp): the clock is high before the
+# save pulse starts and low before the state's values are set.
+RETAIN = 10e-9          # the setting sequence's end: the state's own values follow from here
+RETAIN_LATCH = 13e-9    # ... with the second edge (the latches set apart from the copy)
+
+
+def retain_prefix(h: int, latch: int | None = None) -> tuple[dict, float]:
+    """The setting sequence of the retained copy: an edge at 1 ns capturing h (D = SI = h, SE = 0),
+    a SAVE pulse (4 - 5.5 ns) with the clock high (the copy takes h), the clock low from 7 ns. With
+    `latch`, a second edge at 11 ns captures it (the copy h, the latches `latch`) and the clock stays
+    high, as a retention pin's capacitance states have it. Returns ({pin: [(t, 0/1)]} for CLK, SAVE,
+    D, SI and SE, the time from which the state's own values follow)."""
+    clk = [(0, 0), (1e-9, 1), (7e-9, 0)]
+    d = [(0, h)]
+    if latch is not None:
+        clk.append((11e-9, 1))
+        d.append((9.5e-9, latch))
+    return ({"CLK": clk, "SAVE": [(0, 0), (4e-9, 1), (5.5e-9, 0)], "D": d, "SI": list(d), "SE": [(0, 0)]},
+            RETAIN if latch is None else RETAIN_LATCH)
+
+
+def retained_worst(runs: list) -> dict:
+    """[{'rise': [..], 'fall': [..]}] of one state, one a value of the retained copy -> each edge's
+    and point's largest (the worst: the figure must hold whatever the copy holds)."""
+    return {e: [max(r[e][i] for r in runs) for i in range(len(runs[0][e]))] for e in runs[0]}
+
+
 def clock_energy(b: Bench):
     """The clock pin's energy per clock slew, rising and falling edge, with every output still, in
-    each of arcs.clock_states on its own (held from the start, so the first edge captures and the
-    measured second one moves nothing). The states differ: bpsdrff_1 draws ~60 % more with SE = 1
-    (C2 follows the clock) than with SE = 0, so one figure for every state (the worst, as the
-    Liberty once had it) charges a flop in functional mode its scan-shift energy.
+    each of arcs.clock_states on its own (held through the clock frame, so the first edge captures
+    and the measured second one moves nothing). The states differ: bpsdrff_1 draws ~60 % more with
+    SE = 1 (C2 follows the clock) than with SE = 0, so one figure for every state (the worst, as the
+    Liberty once had it) charges a flop in functional mode its scan-shift energy. The retained copy
+    is set to 0 and to 1 before the frame (retain_prefix), each edge the larger (retained_worst).
     [(state, {'rise': [5], 'fall': [5]})] in arcs.clock_states order."""
     T, high, clk, tstop = _clock_frame(b.key)
     load = A.loads(b.key)[0]
     out = []
     for st in A.clock_states(b.key):
-        got = {"rise": [None] * 5, "fall": [None] * 5}
-        for i, s in enumerate(A.SLEWS):
-            b.set(dict(A.Z, **st, CLK=(clk, s)), load)
-            q = b.tran(T[2] + 0.5e-9, charge("c_rise", T[1], T[1] + high) + charge("c_fall", T[1] + high, T[2]))
-            _need(q, f"{b.s.log}: clock energy {i} {st}")
-            for e in got:
-                got[e][i] = -drawn(q, f"c_{e}") * b.vdd
-        out.append((st, got))
+        runs = []
+        for h in (0, 1):
+            pre, t0 = retain_prefix(h)
+            got = {"rise": [None] * 5, "fall": [None] * 5}
+            for i, s in enumerate(A.SLEWS):
+                drive = {p: (pre[p] + [(t0 - 0.5e-9, st[p])], 0.1e-9) for p in st}
+                drive.update(A.Z, SAVE=(pre["SAVE"], 0.1e-9), CLK=(pre["CLK"] + [(t + t0, v) for t, v in clk[1:]], s))
+                b.set(drive, load)
+                q = b.tran(t0 + T[2] + 0.5e-9,
+                           charge("c_rise", t0 + T[1], t0 + T[1] + high) + charge("c_fall", t0 + T[1] + high, t0 + T[2]))
+                _need(q, f"{b.s.log}: clock energy {i} {st}, retained copy {h}")
+                for e in got:
+                    got[e][i] = -drawn(q, f"c_{e}") * b.vdd
+            runs.append(got)
+        out.append((st, retained_worst(runs)))
     return out
 
 
@@ -347,9 +388,11 @@ def retention_checks(b: Bench, step=3e-12):
     """SAVE and RESTORE against CLK, with the clock stopped high as the retention sequence has it
     (SE = 0):
     - save_hold: the shortest time from a CLK rising edge to SAVE falling (SAVE high from 1 ns
-      before the edge) for which the value kept is that edge's: the edge captures 1 over a 0, two
-      edges later a 0 is captured and the clock stops high, a 2 ns RESTORE pulse brings the kept
-      value back and Q must show 1;
+      before the edge) for which the value kept is that edge's: a first edge captures 0 and a save
+      pulse with the clock high keeps it (the retained copy starts at 0, not where the operating
+      point leaves it: bpsdrff_1's shadow latch settles at 1 in one layout, and every SAVE fall then
+      passed), the measured edge captures 1 over it, the next edge a 0 and the clock stops high, a
+      2 ns RESTORE pulse brings the kept value back and Q must show 1;
     - restore_setup: the shortest time RESTORE must rise before CLK falls (the clock resuming; the
       pulse ends with the falling edge) for Q to keep the restored value after it: a 1 is saved,
       a 0 captured, then RESTORE; Q must read 1 2 ns after the falling edge.
@@ -362,7 +405,7 @@ def retention_checks(b: Bench, step=3e-12):
         eb = 8e-9 + full / 2                         # 50 % of the edge whose value is kept
         clk = [(0, 0), (1e-9, 1), (4e-9, 0), (8e-9, 1), (11e-9, 0), (13e-9, 1)]
         d = [(0, 0), (3e-9, 1), (10e-9, 0)]
-        save = [(0, 0), (eb - 1e-9 - full / 2, 1), (eb + x - full / 2, 0)]
+        save = [(0, 0), (2e-9, 1), (3e-9, 0), (eb - 1e-9 - full / 2, 1), (eb + x - full / 2, 0)]
         restore = [(0, 0), (16e-9, 1), (18e-9, 0)]
         b.set({"CLK": (clk, s), "D": (d, s), "SAVE": (save, s), "RESTORE": (restore, s)}, A.CONSTRAINT_LOAD)
         return end(b.tran(20e-9, ["e find v(o_Q) at=19.9e-9"]))
@@ -443,18 +486,35 @@ def capacitance(b: Bench):
     """Input capacitance: charge drawn by a 0.1 ns ramp on each input (up and down), the other
     inputs held in each of cap_states; the worst (largest) over the states, which the Liberty
     writes (a pin's load is what its driver sees when the pin is in use: bpsdrff_1's SI with SE = 1
-    drives the master through the scan mux, six times its load with SE = 0).
+    drives the master through the scan mux, six times its load with SE = 0). A flop's SAVE and
+    RESTORE each write a latch (the retained copy, the master) from another, and draw more when it
+    flips (bpsdrff_1's RESTORE ~9 % at tt -40 C): their states are each taken with the copy and the
+    latches set apart, at all four pairs of values (retain_prefix), the largest.
     {pin: {'value', 'state', 'of'}}."""
     out = {}
     for p in b.inputs:
         got = []
         for st in cap_states(b.key, p):
-            b.set(dict(st, **{p: ([(0, 0), (1e-9, 1), (5e-9, 0)], 0.1e-9)}), 4e-15)
-            q = b.tran(9e-9, [f"qr integ i(V_{p}) from=0.9e-9 to=4.9e-9", f"qf integ i(V_{p}) from=4.9e-9 to=9e-9"])
-            _need(q, f"{b.s.log}: capacitance of {p} at {st}")
-            got.append(((abs(q["qr"]) + abs(q["qf"])) / 2 / b.vdd, st))
+            if b.key in A.FLOP and p in A.Z:
+                c = max(_cap(b, p, st, retain_prefix(h, latch)) for h in (0, 1) for latch in (0, 1))
+            else:
+                c = _cap(b, p, st)
+            got.append((c, st))
         out[p] = worst_state(got)
     return out
+
+
+def _cap(b: Bench, p, st, prefix=None):
+    """One state's capacitance of pin p: its ramp up at 1 ns and down at 5 ns (after the prefix's
+    setting sequence, when given), the charge of each edge over 4 ns, the mean of the two / VDD."""
+    pre, t0 = prefix or ({}, 0.0)
+    drive = {x: (pre.get(x, []) + [(max(t0 - 0.5e-9, 0), v)], 0.1e-9) for x, v in st.items()}
+    drive[p] = (pre.get(p, [(0, 0)]) + [(t0 + 1e-9, 1), (t0 + 5e-9, 0)], 0.1e-9)
+    b.set(drive, 4e-15)
+    q = b.tran(t0 + 9e-9, [f"qr integ i(V_{p}) from={t0 + 0.9e-9:.5e} to={t0 + 4.9e-9:.5e}",
+                           f"qf integ i(V_{p}) from={t0 + 4.9e-9:.5e} to={t0 + 9e-9:.5e}"])
+    _need(q, f"{b.s.log}: capacitance of {p} at {st}" + (f" after {pre}" if pre else ""))
+    return (abs(q["qr"]) + abs(q["qf"])) / 2 / b.vdd
 
 
 def worst_state(got: list) -> dict:

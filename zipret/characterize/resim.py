@@ -69,7 +69,9 @@ Worst cases (every max goes through resim_logic.worst, over these, never a first
   next value of some output, that output set to the opposite value by an earlier edge;
 - pin capacitance: every state of the other inputs in which the pin is used (resim_bench.cap_states:
   a flop's retention pins with the clock high, the other pins with the retention pins inactive),
-  each the larger of a walk through the states and an instance started in the state;
+  each the larger of a walk through the states and an instance started in the state (a retention
+  pin's also on instances whose retained copy and latches are set first, at each pair of values:
+  the latch it writes draws more when it flips);
 - a flop's leakage state: the inputs its `when` names, the data pins that set the named outputs
   with the fewest at 1 (the rest 0; two edges where an output's ff holds in the named state, as
   bpsdrff_1's SQ with SE = SAVE = 0); the retained copy (what the save pin's latch holds, a state
@@ -77,7 +79,8 @@ Worst cases (every max goes through resim_logic.worst, over these, never a first
   (a copy that the ff groups model and the `when` names, bpsdrff_1's SQ, is set by the edges).
 State-dependent energy (a flop clock pin's own, one internal_power group a `when`): each data
 vector whose second clock edge in a row moves no output is simulated on its own (SAVE = RESTORE
-at their inactive values), and a group's value must hold in every such state it covers (clock_states:
+at their inactive values), after a save pulse has set the retained copy to 0 and, apart, to 1
+(no `when` names it; each edge the larger: resim_bench.still_worst), and a group's value must hold in every such state it covers (clock_states:
 its `when`; a group without one, Liberty's default, covers the states no other group's `when`
 does): it is judged against the covered state farthest from it, not the worst (one figure for
 states that differ is wrong in all but one of them: bpsdrff_1's SE = 0 and 1 differ by ~60 %).
@@ -267,7 +270,7 @@ def simulate(lib, es: list[dict], c: str, netlists: Path, work: Path, jobs: int 
             if is_flop:
                 fd = fresh_caps.setdefault(key, D.DeckSet(c, f"{key} pin capacitances, a state an instance",
                                                           FRESH_LIMIT, D.CHARGE_TOLERANCES, tags, D.CHARGE_TMAX))
-                fresh = RB.capacitance_fresh(fd, key, net(key), pins, th, OTHER_LOAD)
+                fresh = RB.capacitance_fresh(fd, key, net(key), pins, th, OTHER_LOAD, Flop(cg))
                 readers.append((capdeck, key, "cap", lambda got, w=walk, f=fresh: RB.capacitance_worst(w(got), f(got))))
             else:
                 readers.append((capdeck, key, "cap", walk))

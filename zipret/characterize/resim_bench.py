@@ -163,31 +163,73 @@ def capacitance(deck: D.Deck, key, net, cell_pins, th, other_load):
     return read
 
 
-def capacitance_fresh(decks: D.DeckSet, key, net, cell_pins, th, other_load):
+def capacitance_fresh(decks: D.DeckSet, key, net, cell_pins, th, other_load, flop=None):
     """A flop's input pins again, each state of the other inputs on an instance of its own: the
     other inputs constant, so the latches start where the operating point at t = 0 puts them,
-    then the pin up and down once. A latch the pin writes (SAVE's retained copy) draws more when
-    it flips; in capacitance()'s walk through the states it is left as the state before set it,
-    here as the operating point sets it: the entry is the larger of the two
-    (capacitance_worst). Returns a reader: got -> {pin: {state text: C}}."""
+    then the pin up and down once. A latch the pin writes (SAVE's retained copy, RESTORE's master)
+    draws more when it flips; in capacitance()'s walk through the states it is left as the state
+    before set it, here as the operating point sets it, and for the save and restore pins (flop:
+    the cell's Flop) also as retained_setting sets it, the copy and the latches at each pair of
+    values: the entry is the largest (capacitance_worst). Returns a reader: got -> {pin: {state
+    text: C}}."""
     ins = [p for p, g in cell_pins.items() if g.attrs.get("direction") == "input"]
     vdd, f = decks.vdd, full(CAP_SLEW, th)
     todo = []
     for p in ins:
         for s in cap_states(cell_pins, p):
-            wave = D.ramp_points([(0, 0), (T1, 1), (T1 + CAP_PHASE, 0)], f, vdd)
-            k = decks.instance(key, net, dict(s, **{p: wave}), {}, other_load)
-            decks.add(k, [f"meas tran c{k}r integ i(V{k}_{p}) from={T1 - 0.1e-9:.5e} to={T1 + CAP_PHASE - 0.1e-9:.5e}",
-                          f"meas tran c{k}f integ i(V{k}_{p}) from={T1 + CAP_PHASE - 0.1e-9:.5e} to={T1 + 2 * CAP_PHASE:.5e}"],
-                      T1 + 2 * CAP_PHASE)
-            todo.append((p, " & ".join(f"{x}={v}" for x, v in s.items()) or "-", k))
+            st = " & ".join(f"{x}={v}" for x, v in s.items()) or "-"
+            sets = [None]
+            if flop is not None and flop.save and p in flop.idle:
+                sets += [(h, l) for h in (0, 1) for l in (0, 1)]
+            for hl in sets:
+                if hl is None:
+                    t0, drive, pin = 0.0, dict(s), [(0, 0)]
+                else:
+                    t0, drive = RETAIN_SET, retained_setting(flop, s, *hl, f, vdd)
+                    pin = list(SAVE_SET) if p == flop.save else [(0, flop.idle[p])]
+                drive[p] = D.ramp_points(pin + [(t0 + T1, 1), (t0 + T1 + CAP_PHASE, 0)], f, vdd)
+                k = decks.instance(key, net, drive, {}, other_load)
+                decks.add(k, [f"meas tran c{k}r integ i(V{k}_{p}) from={t0 + T1 - 0.1e-9:.5e} to={t0 + T1 + CAP_PHASE - 0.1e-9:.5e}",
+                              f"meas tran c{k}f integ i(V{k}_{p}) from={t0 + T1 + CAP_PHASE - 0.1e-9:.5e} to={t0 + T1 + 2 * CAP_PHASE:.5e}"],
+                          t0 + T1 + 2 * CAP_PHASE)
+                todo.append((p, st, k))
 
     def read(got):
         out = {}
         for p, st, k in todo:
-            out.setdefault(p, {})[st] = (abs(got[f"c{k}r"]) + abs(got[f"c{k}f"])) / 2 / vdd
+            c = (abs(got[f"c{k}r"]) + abs(got[f"c{k}f"])) / 2 / vdd
+            out.setdefault(p, {})[st] = worst([c, out[p][st]]) if st in out.get(p, {}) else c
         return out
     return read
+
+
+# the retained-copy setting of a save or restore pin's capacitance instance (retained_setting): a
+# clock edge at 1 ns, a save pulse 3 - 5 ns with the clock high, the clock low from 7 ns, a second
+# edge at 10 ns with the data of the latches' value, the state's own inputs from 12 ns; the pin's
+# measurement ramp RETAIN_SET later than an unset instance's
+RETAIN_SET = 12e-9
+# the output whose value the latches are set by: the data output both flops' files name Q (the
+# save pin's latch takes the captured value in both: sdrff_1's balloon the slave's, bpsdrff_1's
+# shadow the master's)
+SETTING_OUTPUT = "Q"
+SAVE_SET = [(0, 0), (3e-9, 1), (5e-9, 0)]
+
+
+def retained_setting(flop, state: dict, h: int, latch: int, f, vdd) -> dict:
+    """PWL drives of an instance whose retained copy holds h and whose latches hold `latch` (data
+    vectors that leave Q at the value, Flop.setting), then the inputs of `state` (the clock high,
+    the save and restore pins inactive): the copy taken by a save pulse after an edge capturing h,
+    the latches by the next edge."""
+    vh, vl = flop.setting({SETTING_OUTPUT: h})[0], flop.setting({SETTING_OUTPUT: latch})[0]
+    drive = {}
+    for x in flop.data:
+        drive[x] = D.ramp_points([(0, vh[x]), (8e-9, vl[x]), (RETAIN_SET, state.get(x, vl[x]))], f, vdd)
+    drive[flop.clock] = D.ramp_points([(0, 0), (1e-9, 1), (7e-9, 0), (10e-9, 1), (RETAIN_SET, state.get(flop.clock, 1))], f, vdd)
+    drive[flop.save] = D.ramp_points(SAVE_SET + [(RETAIN_SET, state.get(flop.save, flop.idle[flop.save]))], f, vdd)
+    for x in flop.idle:
+        if x != flop.save:
+            drive[x] = D.ramp_points([(0, flop.idle[x]), (RETAIN_SET, state.get(x, flop.idle[x]))], f, vdd)
+    return drive
 
 
 def capacitance_worst(walk: dict, fresh: dict) -> dict:
@@ -198,6 +240,17 @@ def capacitance_worst(walk: dict, fresh: dict) -> dict:
         both = {st: worst([c, fresh.get(p, {}).get(st, c)]) for st, c in per.items()}
         out[p] = (worst(both.values()), both)
     return out
+
+
+# a save pulse in a setting cycle (flop_arcs): from 3 to 6 ns after the clock's rise starts, the
+# clock high 10 ns (CYCLE / 2) and its slowest ramp (2.5 ns) over before it
+SAVE_AT = (3e-9, 6e-9)
+
+
+def still_worst(runs: list) -> dict:
+    """[{'rise': J, 'fall': J}] of one still vector, one a value of the retained copy -> each
+    edge's larger (the figure must hold whatever the copy holds)."""
+    return {e: worst(r[e] for r in runs) for e in ("rise", "fall")}
 
 
 def _clock_wave(n_cycles, f, vdd):
@@ -229,15 +282,31 @@ def flop_arcs(deck: D.Deck, key, net, cell, arcs, clock_slews, th, other_load):
             rise, fall = fl.edge_cases(y, 1), fl.edge_cases(y, 0)
             for n in range(max(len(rise), len(fall))):
                 cycles += [(rise[n % len(rise)], "rise"), (fall[n % len(fall)], "fall")]
+        saves = []          # the cycles whose clock-high phase carries a save pulse
         if energy_slew is not None:
+            # the retained copy (no `when` names it) set to 0 and to 1 before each still vector's
+            # pair: an edge capturing the value, a save pulse while the clock is high; the reader
+            # takes each edge's larger energy of the two (still_worst)
             for vec in fl.still():
-                cycles += [(vec, None), (vec, "still")]
+                for h in ((0, 1) if fl.save else (None,)):
+                    if h is not None:
+                        last, first = fl.setting({SETTING_OUTPUT: h})
+                        cycles += ([(first, None)] if first != last else []) + [(last, None)]
+                        saves.append(len(cycles) - 1)
+                    cycles += [(vec, None), (vec, ("still", h))]
         held = {p: [(0, cycles[0][0][p])] for p in fl.data}
         for c, (vec, _) in enumerate(cycles):
             for p in fl.data:
                 held[p].append((T1 + c * CYCLE, vec[p]))
         drive = {p: D.ramp_points(h, fd, vdd) for p, h in held.items()}
         drive.update(fl.idle)
+        if saves:
+            on = 1 - fl.idle[fl.save]
+            pulse = [(0, fl.idle[fl.save])]
+            for c in saves:
+                rise_at = T1 + c * CYCLE + CYCLE / 4
+                pulse += [(rise_at + SAVE_AT[0], on), (rise_at + SAVE_AT[1], fl.idle[fl.save])]
+            drive[fl.save] = D.ramp_points(pulse, fd, vdd)
         drive[fl.clock] = _clock_wave(len(cycles), full(slew, th), vdd)
         k = deck.instance(key, net, drive, {y: load}, other_load)
         for c, (vec, what) in enumerate(cycles):
@@ -246,13 +315,13 @@ def flop_arcs(deck: D.Deck, key, net, cell, arcs, clock_slews, th, other_load):
             if what in ("rise", "fall"):
                 deck.add(k, _edge_meas(k, f"i{k}_{fl.clock}", f"o{k}_{y}", "rise", what, rise_at, fall_at, vdd, th, f"{k}c{c}"), 0)
                 todo.append(((y, slew, load), k, c, what, load))
-            elif what == "still":
+            elif isinstance(what, tuple):
                 deck.add(k, [f"meas tran er{k}c{c} integ i(VP{k}) from={rise_at:.5e} to={fall_at:.5e}",
                              f"meas tran ef{k}c{c} integ i(VP{k}) from={fall_at:.5e} to={end:.5e}"], 0)
                 for o in fl.outputs:
                     deck.add(k, [f"meas tran sa{k}c{c}{o} find v(o{k}_{o}) at={rise_at:.5e}",
                                  f"meas tran sb{k}c{c}{o} find v(o{k}_{o}) at={end - 1e-12:.5e}"], 0)
-                still_todo.append((energy_slew, k, c, list(fl.outputs), vec))
+                still_todo.append((energy_slew, k, c, list(fl.outputs), vec, what[1]))
         deck.add(k, [], T1 + len(cycles) * CYCLE)
 
     def read(got):
@@ -261,11 +330,15 @@ def flop_arcs(deck: D.Deck, key, net, cell, arcs, clock_slews, th, other_load):
             r = _read_edge(got, f"{k}c{c}", load, vdd, what == "rise", f"{key} {arc} cycle {c}")
             out.setdefault(arc, {}).setdefault(what, []).append(r)
         out = {arc: {e: tuple(worst(r[i] for r in rs) for i in range(3)) for e, rs in v.items()} for arc, v in out.items()}
-        for s, k, c, outs, vec in still_todo:
+        runs = {}
+        for s, k, c, outs, vec, h in still_todo:
             for o in outs:
                 if abs(got[f"sa{k}c{c}{o}".lower()] - got[f"sb{k}c{c}{o}".lower()]) > SETTLED * vdd:
                     raise RuntimeError(f"{key}: {o} moved in a clock-only cycle {c}")
-            clk.setdefault(s, []).append((vec, {"rise": -got[f"er{k}c{c}"] * vdd, "fall": -got[f"ef{k}c{c}"] * vdd}))
+            runs.setdefault(s, {}).setdefault(tuple(sorted(vec.items())), []).append(
+                {"rise": -got[f"er{k}c{c}"] * vdd, "fall": -got[f"ef{k}c{c}"] * vdd})
+        for s, by in runs.items():
+            clk[s] = [(dict(v), still_worst(rs)) for v, rs in by.items()]
         return out, clk
     return read
 

@@ -117,8 +117,13 @@ issues.
   max_capacitance, the switched ground on the always-on buffer), each failing by name.
   A flop's clock-pin energy (issue 41) is one internal_power group a state of D, SI and SE (a
   `when` each; SAVE = RESTORE = 0, not named, so the states cover every input state), each measured
-  in that state alone (`arcs.clock_states`, `measure.clock_energy`), and the re-simulation judges
-  every group in every state it covers. The state-less group after them is 0: no state falls to
+  in that state alone (`arcs.clock_states`, `measure.clock_energy`) with the retained copy, which
+  no `when` names, set by a save pulse to 0 and to 1 first and each edge the larger (a clock wire
+  beside sdrff_1's balloon latch moves energy between the edges with it), and the re-simulation
+  judges every group in every state it covers. SAVE's and RESTORE's capacitance likewise: each
+  state after the retained copy and the latches are set, at all four pairs of values (the latch a
+  pin writes draws more when it flips), the largest; SAVE's hold starts from a saved 0, not from
+  where the operating point leaves the shadow latch. The state-less group after them is 0: no state falls to
   it, and OpenSTA adds a state-less group on top of the conditional ones (`liberty.DEFAULT_CLOCK_ENERGY`).
   `tests/test_clock_energy.py` runs the c-clkenergy case: an independent bench (`tests/indep_energy.py`:
   the idle flop clocked at 500 MHz on the characterizer's extraction, every other input static)
@@ -244,7 +249,7 @@ at -40, 27 and 125 C):
 - One flop shifting (SI toggling every cycle, the cone on Q), worst point: bpsdrff_1 233, sdrff_1 312, sdfxtp_1 295 fJ. BPS-DRFF against sdrff_1 saves 25.5 %; against sdfxtp_1 saves 21.2 %.
 - Worst D-to-Q r/f: bpsdrff_1 1747/1384, sdrff_1 1134/1381, sdfxtp_1 820/1137, dfxtp_1 714/864 ps.
 - Energy a cycle at 500 MHz, D toggling: bpsdrff_1 183, sdrff_1 129, sdfxtp_1 89, dfxtp_1 87 fJ; leakage, worst point, Q = 0/1: bpsdrff_1 1.367/1.370, sdrff_1 1.013/0.984, sdfxtp_1 0.455/0.525, dfxtp_1 0.411/0.389 nW; sleep, worst point: bpsdrff_1 1.167, sdrff_1 0.734 nW.
-- The Liberty's clock-pin energy a cycle by mode (tt_025C_1v80, the bench's ramp, D and SI static, SAVE = RESTORE = 0): bpsdrff_1 SE = 0 81.8, SE = 1 131.2-131.3 fJ (1.60 x); sdrff_1 SE = 0 48.1-48.5, SE = 1 48.1-48.5 fJ (1.00 x).
+- The Liberty's clock-pin energy a cycle by mode (tt_025C_1v80, the bench's ramp, D and SI static, SAVE = RESTORE = 0): bpsdrff_1 SE = 0 81.9-82.0, SE = 1 131.7-131.8 fJ (1.61 x); sdrff_1 SE = 0 49.1-49.4, SE = 1 49.1-49.4 fJ (1.00 x).
 
 <!-- end generated: flops-summary -->
 

@@ -29,4 +29,4 @@
 
 Abutment array (6 flipped rows, the cells in another order in each row, every other cell mirrored, taps every <= 28 um): Magic 0, KLayout 0 errors. Every ordered pair of the 15 cells sharing a VPWR and a VGND rail, the upper one plain and mirrored: Magic 0, KLayout 0 errors.
 
-Step wall times (s): drc 145.4, lvs 4.6, sim 34.8, views 1.0
+Step wall times (s): drc 83.2, lvs 2.9, sim 22.5, views 0.5

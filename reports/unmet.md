@@ -22,6 +22,6 @@ files only. No release while a row stands.
 | block | block of every cell places, routes DRC/LVS clean (make block, make block-accept) | in make test | - | not in make test |
 | implant-enclosure | nsdm/psdm enclosure of diffusion (nsd.5a/psd.5a) checked: neither DRC sees 0.120 for 0.125 (KLayout's deck has no such rule, Magic rebuilds implants) | in make test | - | not in make test |
 
-Met in this run: bpsdrff-leak (1.441 nW), sdrff-leak (1.082 nW), bpsdrff-hold (-109.4 ps), liberty-entries (4.815 %), test-minutes (30.94 min).
+Met in this run: bpsdrff-leak (1.441 nW), sdrff-leak (1.082 nW), bpsdrff-hold (-109.4 ps), liberty-entries (3.313 %), test-minutes (20.33 min).
 
 unmet: 16 rows, 5 figures met
