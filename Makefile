@@ -12,7 +12,7 @@ METER   = $(PY) -m zipret.meter
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: release all lib drc lvs sim views proofs flops-compare size size-check bench-size bench-ci characterize liberty block block-accept test clean report compare
+.PHONY: release all lib drc lvs sim views proofs flops-compare size size-check bench-size bench-ci characterize liberty block test clean report compare
 all: lib
 
 $(VENV)/.installed: pyproject.toml
@@ -60,12 +60,10 @@ characterize: $(VENV)/.installed
 liberty: $(VENV)/.installed
 	$(METER) $@$(if $(CORNER),-$(CORNER)) -- $(PY) -m zipret.characterize.check -j $(JOBS) $(if $(CORNER),--corners $(CORNER))
 
-# the block (OpenROAD place and route, merged GDS, DRC/LVS/STA) -> build/block/block.json. Not yet
-# in `make test`: the block does not route (cell pin access, rail contacts; see README)
+# the block (OpenROAD place and route, merged GDS, DRC/LVS/STA) -> build/block/block.json
+# (tests/test_block.py runs it in make test)
 block: $(VENV)/.installed
-	$(PY) -m zipret.block -j $(JOBS)
-block-accept: $(VENV)/.installed
-	$(PY) -m pytest -q zipret/block/acceptance_test.py
+	$(METER) $@ -- $(PY) -m zipret.block -j $(JOBS)
 
 # the cost of each stage, then the unmet list (targets.toml against this run's files) last, pass or
 # fail; its figures against the committed reports/unmet.md (git HEAD's; the other reports are

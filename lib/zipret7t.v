@@ -116,7 +116,7 @@ module zipret7t__buf_2 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.093, 0.110);
+        (A +=> X) = (0.094, 0.112);
     endspecify
 endmodule
 
@@ -145,7 +145,7 @@ module zipret7t__buf_4 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.109, 0.136);
+        (A +=> X) = (0.110, 0.138);
     endspecify
 endmodule
 
@@ -177,7 +177,7 @@ module zipret7t__aobuf_2 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.093, 0.111);
+        (A +=> X) = (0.095, 0.113);
     endspecify
 endmodule
 
@@ -376,19 +376,19 @@ module zipret7t__bpsdrff_1 (
     assign Q = on ? f : 1'bx;
     assign SQ = s;
     specify
-        (posedge CLK => (Q : CLK)) = (0.616, 0.523);
-        if (CLK & !SAVE & !RESTORE) (SE => Q) = (0.769, 0.630);
-        (posedge CLK => (SQ : CLK)) = (0.801, 0.749);
-        $width(posedge CLK, 0.388);
-        $width(negedge CLK, 0.355);
-        $setuphold(posedge CLK, posedge D, 0.192, -0.139);
-        $setuphold(posedge CLK, negedge D, 0.207, -0.124);
-        $setup(posedge RESTORE, negedge CLK, 0.330);
-        $hold(posedge CLK, negedge SAVE, 0.345);
-        $setuphold(posedge CLK, posedge SE, 0.236, 0.382);
-        $setuphold(posedge CLK, negedge SE, 0.356, 0.481);
-        $setuphold(posedge CLK, posedge SI, 0.187, -0.159);
-        $setuphold(posedge CLK, negedge SI, 0.184, -0.145);
+        (posedge CLK => (Q : CLK)) = (0.632, 0.549);
+        if (CLK & !SAVE & !RESTORE) (SE => Q) = (0.677, 0.556);
+        (posedge CLK => (SQ : CLK)) = (0.938, 0.920);
+        $width(posedge CLK, 0.465);
+        $width(negedge CLK, 0.396);
+        $setuphold(posedge CLK, posedge D, 0.242, -0.165);
+        $setuphold(posedge CLK, negedge D, 0.271, -0.159);
+        $setup(posedge RESTORE, negedge CLK, 0.369);
+        $hold(posedge CLK, negedge SAVE, 0.307);
+        $setuphold(posedge CLK, posedge SE, 0.275, 0.374);
+        $setuphold(posedge CLK, negedge SE, 0.443, 0.550);
+        $setuphold(posedge CLK, posedge SI, 0.222, -0.197);
+        $setuphold(posedge CLK, negedge SI, 0.242, -0.209);
     endspecify
 endmodule
 
@@ -411,17 +411,17 @@ module zipret7t__sdrff_1 (
     always @* if (SAVE) b = f;
     assign Q = on ? f : 1'bx;
     specify
-        (posedge CLK => (Q : CLK)) = (0.369, 0.433);
+        (posedge CLK => (Q : CLK)) = (0.376, 0.441);
         $width(posedge CLK, 0.191);
-        $width(negedge CLK, 0.342);
-        $setuphold(posedge CLK, posedge D, 0.242, -0.147);
-        $setuphold(posedge CLK, negedge D, 0.266, -0.133);
-        $setup(posedge RESTORE, negedge CLK, 0.236);
-        $hold(posedge CLK, negedge SAVE, 0.431);
-        $setuphold(posedge CLK, posedge SE, 0.283, -0.131);
-        $setuphold(posedge CLK, negedge SE, 0.371, -0.189);
-        $setuphold(posedge CLK, posedge SI, 0.248, -0.156);
-        $setuphold(posedge CLK, negedge SI, 0.260, -0.130);
+        $width(negedge CLK, 0.346);
+        $setuphold(posedge CLK, posedge D, 0.228, -0.147);
+        $setuphold(posedge CLK, negedge D, 0.271, -0.136);
+        $setup(posedge RESTORE, negedge CLK, 0.255);
+        $hold(posedge CLK, negedge SAVE, 0.439);
+        $setuphold(posedge CLK, posedge SE, 0.269, -0.134);
+        $setuphold(posedge CLK, negedge SE, 0.374, -0.190);
+        $setuphold(posedge CLK, posedge SI, 0.236, -0.156);
+        $setuphold(posedge CLK, negedge SI, 0.266, -0.130);
     endspecify
 endmodule
 `default_nettype wire

@@ -7,6 +7,7 @@ from pathlib import Path
 import gdstk
 
 from zipret.cells.generate import CellView, build, tap_shapes, to_gds
+from zipret.cells.recipes import ports as recipe_ports
 from zipret.checks.assemble import place_rows
 from zipret.routing.channel import SPACE, rect
 from zipret.tech import layers as L
@@ -56,6 +57,20 @@ def spacing_to(key: str, layer: str, gap: float, wider: bool = False) -> tuple[C
     shift = round(d - gap, 3)
     a.x1 = round(a.x1 + shift, 3)       # grow the left shape's facing edge: nothing else changes
     return v, f"{layer} {a.net}|{b.net} gap {d:.3f} -> {d - shift:.3f} um (rule {rule})"
+
+
+def two_ended_net(key: str) -> str:
+    """The first inner net (not a port), by name, that a grid-routed cell joins with exactly two
+    mcons: the net contact_removed can open at one end (which nets these are follows the route)."""
+    v = build(key)
+    count = {}
+    for s in v.shapes:
+        if s.layer == "mcon" and s.net:
+            count[s.net] = count.get(s.net, 0) + 1
+    inner = sorted(n for n, k in count.items() if k == 2 and n not in recipe_ports(key))
+    if not inner:
+        raise ValueError(f"{key}: no inner net with exactly two mcons")
+    return inner[0]
 
 
 def contact_removed(key: str, net: str) -> tuple[CellView, str]:
@@ -339,7 +354,8 @@ def enclosure_set(key: str, layer: str, cut: str, net: str, side: str, enc: floa
     """Move one edge (side: left/right/bottom/top) of the first `layer` shape of `net` that holds
     `cut` shapes, so that its enclosure of them on that side becomes `enc`. The shape must be the
     layer's only cover of the band between the cuts and that edge (no other shape still encloses
-    them there) and hold no other cut the layer encloses."""
+    them there); other cuts it holds (a pin pad's mcon over its licon) must stay inside it, so
+    that only the rule of `cut` can see the move."""
     v = copy.deepcopy(build(key))
     same = [s for s in v.shapes if s.layer == layer]
     for s in same:
@@ -347,7 +363,7 @@ def enclosure_set(key: str, layer: str, cut: str, net: str, side: str, enc: floa
             continue
         inner = [c for c in v.shapes if c.layer in CUTS_IN[layer] and _inside(c, s)]
         cuts = [c for c in inner if c.layer == cut]
-        if not cuts or len(cuts) != len(inner):
+        if not cuts:
             continue
         if side in ("left", "right"):
             lo, hi = min(c.y0 for c in cuts), max(c.y1 for c in cuts)
@@ -363,7 +379,12 @@ def enclosure_set(key: str, layer: str, cut: str, net: str, side: str, enc: floa
                and o.y1 > band[1] + 1e-9 for o in same):
             continue
         new = round(edge - enc, 3) if side in ("left", "bottom") else round(edge + enc, 3)
-        setattr(s, {"left": "x0", "right": "x1", "bottom": "y0", "top": "y1"}[side], new)
+        attr = {"left": "x0", "right": "x1", "bottom": "y0", "top": "y1"}[side]
+        was = getattr(s, attr)
+        setattr(s, attr, new)
+        if not all(_inside(c, s) for c in inner if c.layer != cut):
+            setattr(s, attr, was)
+            continue
         return v, f"{layer} {net} {side} enclosure of {len(cuts)} {cut} {old:.3f} -> {enc:.3f} um"
     raise ValueError(f"{key}: no {layer} shape of {net} alone over its {cut} on the {side}")
 

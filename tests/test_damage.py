@@ -55,11 +55,12 @@ def test_spacing_below_rule_is_caught_by_both_drcs(key, layer):
     assert nk > 0 and rule in tk, f"KLayout missed: {what}"
 
 
-@pytest.mark.parametrize("key,net", [("bpsdrff_1", "fbk")])      # a two-ended inner net of the layout
-def test_only_contact_removed_is_caught_by_lvs_or_sim(key, net):
-    """A removed contact opens a net, so LVS or the extracted simulation must catch it
-    (on a flop LVS does; the floating end still simulates right on this bench; inv_1's case below
-    must be caught by both)."""
+@pytest.mark.parametrize("key", ["bpsdrff_1"])
+def test_only_contact_removed_is_caught_by_lvs_or_sim(key):
+    """A removed contact opens a net (a two-ended inner net of the layout, damage.two_ended_net), so
+    LVS or the extracted simulation must catch it (on a flop LVS does; the floating end may still
+    simulate right on this bench; inv_1's case below must be caught by both)."""
+    net = damage.two_ended_net(key)
     v, what = damage.contact_removed(key, net)
     ok, final, bad = _lvs_and_sim(key, v, f"contact_{key}_{net}")
     print(f"{key}: {what}: LVS {final}; sim mismatches {len(bad)}")
@@ -102,9 +103,10 @@ def test_lef_pin_moved_off_its_shape_is_caught(key, pin):
     assert any(f"/{pin}:" in b for b in bad)
 
 
-@pytest.mark.parametrize("key,pin,layer", [("buf_4", "X", "met1"), ("c12gen_1", "SE", "met2"), ("sdrff_1", "SE", "met1")])
+@pytest.mark.parametrize("key,pin,layer", [("buf_4", "X", "met1"), ("c12gen_1", "SE", "met2"), ("sdrff_1", "SE", "met2")])
 def test_lef_pin_metal_moved_off_its_net_is_caught(key, pin, layer):
-    """A PORT's own-net metal (above its labelled li1) moved sideways, its li1 left in place."""
+    """A PORT's own-net metal (above its labelled li1) moved sideways, its li1 left in place; a
+    flop pin's chimney PORT (met2 only) moved off its met2."""
     lef, g = _lef_and_gds(key)
     moved = damage.lef_pin_moved(lef, cell_name(key), pin, layer=layer)
     assert moved != lef

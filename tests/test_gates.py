@@ -303,7 +303,10 @@ def test_every_make_target_is_in_make_test_or_a_row_of_the_unmet_list():
     """Nothing is left out quietly: a Make target is run by a test, is a generator whose output a
     test re-makes and compares, a benchmark that prints figures, plumbing, or a stage row."""
     phony = set(re.search(r"^\.PHONY: (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split())
-    tested = {m for f in (ROOT / "tests").glob("*.py") for m in re.findall(r'\bmake\("([\w-]+)"[,)]', f.read_text())}
+    # conftest.make("x", ...), or a test that runs make itself (["make", "-s", "x"]: test_block
+    # reads the block's own JSON and exit code)
+    calls = r'\bmake\("([\w-]+)"[,)]|\["make", "-s", "([\w-]+)"\]'
+    tested = {a or b for f in (ROOT / "tests").glob("*.py") for a, b in re.findall(calls, f.read_text())}
     regenerated = {"all": "views", "lib": "views", "characterize": "liberty", "size": "size-check"}
     benchmarks, plumbing = {"bench-size", "bench-ci"}, {"test", "clean", "release"}
     rows = {m for s in tomllib.loads((ROOT / "targets.toml").read_text())["stage"] for m in s.get("make", [])}

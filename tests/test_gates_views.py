@@ -86,11 +86,13 @@ def test_lef_as_written_and_shifted_by_0_passes(key, pin):
 @pytest.mark.parametrize("key,pin", [(ROW, "A"), (ROW, "Y"), (FLOP, "Q"), (FLOP, "CLK")])
 def test_lef_pin_shifted_off_its_shape_by_nm_is_caught(key, pin, dx):
     """Just outside: 5 nm (and the LEF's 1 nm step, either way) off the pin shape; the pin's li1
-    rect is named as off the layout pin shape."""
+    rect is named as off the layout pin shape (li1), or a flop pin's chimney PORT (met2) as off the
+    met2 connected to it."""
     lef, _ = _lef_and_gds(key)
+    layer = re.search(r"LAYER (\w+) ;", damage._lef_pin_block(lef, cell_name(key), pin).group(0)).group(1)
+    end = "is off the layout pin shape" if layer == "li1" else f"is off {layer} connected to the pin shape"
     bad = _lef_problems(key, damage.lef_pin_moved(lef, cell_name(key), pin, dx=dx), f"{pin}_dx{dx}")
-    assert any(b.startswith(f"{cell_name(key)}/{pin}: LEF li1 rect ") and b.endswith("is off the layout pin shape")
-               for b in bad), bad
+    assert any(b.startswith(f"{cell_name(key)}/{pin}: LEF {layer} rect ") and b.endswith(end) for b in bad), bad
 
 
 @pytest.mark.parametrize("key,pin", [(ROW, "Y"), (ROW, "VPB"), (FLOP, "SQ"), (FLOP, "KAGND")])

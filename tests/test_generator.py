@@ -92,3 +92,23 @@ def test_anneal_only_reorders_and_repairs():
     def devs(ps, row):
         return sorted((p.gate, tuple(sorted(getattr(p, row)))) for p in ps)
     assert devs(seq, "n") == devs(pairs, "n") and devs(seq, "p") == devs(pairs, "p")
+
+
+def test_a_hole_a_net_rings_is_filled_below_the_area_rule():
+    """A net's met1 ringing a 0.20 x 0.14 um hole (0.028 um2, under m1.7's 0.14) gets it filled;
+    a hole of 0.14 um2 exactly, 5 nm x 0.14 less, and an open ring are left alone or filled as m1.7
+    says (routing.channel.holes)."""
+    import gdstk
+    from zipret.routing.channel import holes
+    from zipret.tech import rules as R
+
+    def ring(w, h, t=0.14, closed=True):
+        sides = [gdstk.rectangle((0, 0), (w + 2 * t, t)), gdstk.rectangle((0, 0), (t, h + 2 * t)),
+                 gdstk.rectangle((w + t, 0), (w + 2 * t, h + 2 * t))]
+        return sides + ([gdstk.rectangle((0, h + t), (w + 2 * t, h + 2 * t))] if closed else [])
+    got = holes(ring(0.2, 0.14), R.M1_HOLE, "met1", "n")
+    assert [(g.layer, g.net, round(g.x0, 3), round(g.y0, 3), round(g.x1, 3), round(g.y1, 3)) for g in got] == \
+        [("met1", "n", 0.14, 0.14, 0.34, 0.28)]
+    assert holes(ring(1.0, 0.14), R.M1_HOLE, "met1", "n") == []                 # 0.14 um2: legal
+    assert len(holes(ring(0.995, 0.14), R.M1_HOLE, "met1", "n")) == 1           # just under
+    assert holes(ring(0.2, 0.14, closed=False), R.M1_HOLE, "met1", "n") == []   # not a hole

@@ -61,16 +61,36 @@ def _failed(lef: str) -> dict[str, str]:
     return {k: r["result"] for k, r in res.items() if not r["ok"]}
 
 
+BASE = CASES / "base" / LEF.name       # the LEF the c-lef diffs were applied to when they came
+# each case's damage, made on a MACRO the project has rewritten since (the case's README says which)
+PORT = {"size": lambda lef, cell: damage.lef_size_changed(lef, cell, dw=-T.SITE_W),
+        "obs": lambda lef, cell: damage.lef_obs_layer_dropped(lef, cell, "met2")}
+
+
 def _patched(case: str) -> str:
-    """The committed LEF with tests/fixtures/c-lef/<case>.diff applied, in a copy under build/."""
+    """tests/fixtures/c-lef/<case>.diff applied to the LEF it was written against (base/), in a copy
+    under build/, then carried to the committed LEF: a MACRO the base and the committed file agree
+    on takes the damaged block as it is; one the project has rewritten since (the flops' pin
+    chimneys) takes the same damage (PORT) if the diff damaged it."""
     d = OUT / f"{case}_{os.getpid()}"
     shutil.rmtree(d, ignore_errors=True)
     (d / "lib").mkdir(parents=True)
-    shutil.copy(LEF, d / "lib" / LEF.name)
+    shutil.copy(BASE, d / "lib" / LEF.name)
     p = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(CASES / f"{case}.diff")], cwd=d,
                        capture_output=True, text=True)
-    assert p.returncode == 0, f"{case}.diff does not apply to the committed LEF:\n{p.stdout}{p.stderr}"
-    return (d / "lib" / LEF.name).read_text()
+    assert p.returncode == 0, f"{case}.diff does not apply to {BASE}:\n{p.stdout}{p.stderr}"
+    base, hit, lef = BASE.read_text(), (d / "lib" / LEF.name).read_text(), _committed()
+    for k in _macros_changed(base, hit):
+        name = cell_name(k)
+        if _block(base, name) == _block(lef, name):
+            lef = lef.replace(_block(lef, name), _block(hit, name))
+        else:
+            lef = PORT[case](lef, name)
+    return lef
+
+
+def _block(t: str, name: str) -> str:
+    return t[t.index(f"MACRO {name}\n"):t.index(f"END {name}\n")]
 
 
 def _macros_changed(a: str, b: str) -> set[str]:
@@ -98,7 +118,9 @@ def test_c_lef_size_case_fails_every_narrowed_macro_by_name():
     print(json.dumps(bad, indent=1))
     assert set(bad) == {f"lefmacro:{k}" for k in changed}
     assert bad[f"lefmacro:{TAP}"] == f"{cell_name(TAP)}: LEF SIZE width 0.460, the layout's prBoundary is 0.920 wide"
-    assert bad[f"lefmacro:{FLOP}"] == f"{cell_name(FLOP)}: LEF SIZE width 39.100, the layout's prBoundary is 39.560 wide"
+    w, _ = damage.lef_size(_committed(), cell_name(FLOP))
+    assert bad[f"lefmacro:{FLOP}"] == (f"{cell_name(FLOP)}: LEF SIZE width {w - T.SITE_W:.3f}, the layout's "
+                                       f"prBoundary is {w:.3f} wide")
     for k in changed:
         w, _ = damage.lef_size(_committed(), cell_name(k))
         assert bad[f"lefmacro:{k}"] == (f"{cell_name(k)}: LEF SIZE width {w - T.SITE_W:.3f}, "

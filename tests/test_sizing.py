@@ -65,13 +65,19 @@ def _rerun(rows, n):
 
 
 def test_the_rerun_check_catches_a_changed_row():
+    """A metric of a clean row 2 % off, another sizing, or a rejected row that now routes (its
+    status): each named."""
     rows = loop.read_csv()
-    got = _rerun(rows, 2)
+    k = next(i for i in range(1, len(rows)) if rows[i]["status"] == "clean")
+    no = next(i for i in range(len(rows)) if rows[i]["status"] != "clean")
+    got = _rerun(rows, max(k, no) + 1)
     assert not loop.check("bpsdrff_1", got, rows)
-    got[1]["sleep_nW"] = f"{float(got[1]['sleep_nW']) * 1.02:.6g}"        # 2 % off: outside 1 %
+    got[k]["sleep_nW"] = f"{float(got[k]['sleep_nW']) * 1.02:.6g}"        # 2 % off: outside 1 %
     got[0]["mux.n"] = "0.50" if got[0]["mux.n"] != "0.50" else "0.51"     # another sizing
+    got[no]["status"] = "clean"
     bad = loop.check("bpsdrff_1", got, rows)
     assert any("sleep_nW" in b for b in bad) and any("mux.n" in b for b in bad), bad
+    assert any(b.startswith(f"row {no} status") for b in bad), bad
 
 
 @pytest.mark.xdist_group("sizing")
@@ -85,11 +91,11 @@ def test_a_rerun_whose_front_differs_fails():
     """A row's metrics moved past the tolerance, which takes it onto the front among
     the rows rerun: the flag differs from the committed rows' and the check names it."""
     rows = loop.read_csv()
-    got = _rerun(rows, 8)
+    got = _rerun(rows, len(rows))
     assert not loop.check("bpsdrff_1", got, rows)
     on = [g for g in got if g["front"] == "1"]
     off = [g for g in got if g["front"] == "0" and g["status"] == "clean"]
-    assert on and off, "the first rows need a row on the front and one off it"
+    assert on and off, "the table needs a clean row on the front and one off it"
     # the row off the front made better than every row in each objective: it alone is on the front
     moved = dict(off[0])
     for m in loop.OBJ:
@@ -110,16 +116,18 @@ def test_the_loop_replays_its_committed_proposals():
 
 def test_a_table_the_loop_would_not_have_written_fails_the_replay():
     """A sizing of the front update changed (row 10), or a metric of the start that steers the
-    update (row 3 made the best in every objective): the replay names the rows that differ."""
+    update (the first clean row after the recipe's made the best in every objective; a row that
+    is not clean steers nothing): the replay names the rows that differ."""
     rows = [dict(r) for r in loop.read_csv()]
     moved = [dict(r) for r in rows]
     moved[10]["mux.n"] = "0.50" if moved[10]["mux.n"] != "0.50" else "0.51"
     bad = loop.replay("bpsdrff_1", moved, 8, 1)
     assert bad and bad[0].startswith("row 10:"), bad
     steer = [dict(r) for r in rows]
+    k = next(i for i in range(1, 8) if rows[i]["status"] == "clean")
     for m in loop.OBJ:
         col = f"{m}_{loop.UNIT[m][1]}"
-        steer[3][col] = f"{min(float(r[col]) for r in rows if r[col]) * 0.5:.6g}"
+        steer[k][col] = f"{min(float(r[col]) for r in rows if r[col]) * 0.5:.6g}"
     bad = loop.replay("bpsdrff_1", steer, 8, 1)
     assert bad and all(int(b.split()[1].rstrip(":")) >= 8 for b in bad), bad
 

@@ -20,7 +20,7 @@ from .sim.spice import COUNT_ENV
 
 SIGNOFF = Path("build/signoff")
 STAGES = ("drc", "lvs", "sim", "views", "proofs", "flops-compare", "compare", "report") + \
-    tuple(f"liberty-{c}" for c in LIBERTY) + ("liberty", "size-check")
+    tuple(f"liberty-{c}" for c in LIBERTY) + ("liberty", "size-check", "block")
 
 
 def measure(step: str, cmd: list[str]) -> int:

@@ -18,6 +18,7 @@ from pathlib import Path
 from ..checks.drc import klayout_drc, magic_drc
 from ..checks.extract import extract
 from ..checks.lvs import lvs
+from ..cells.recipes import RECIPES, cell_name
 from ..checks.tools import PDK, require, run
 from ..tech import template as T
 from ..tech.template import LIB
@@ -48,9 +49,8 @@ DENSITY = 0.6
 # tapcell -distance d puts a tap every 2d in a row, rows offset by d (checkerboard): 2d is the
 # tap pitch the cells were signed off with
 TAP_DIST = T.TAP_PITCH_MAX / 2
-# PDN: ring on met3 (horizontal) / met2 (vertical); met4 straps for KAGND
+# PDN: ring on met3 (horizontal) / met2 (vertical); KAGND on met3 in every row, no met4 (pdn.tcl)
 RING_W, RING_S, RING_OFF = 1.0, 0.5, 0.6
-STRAP_W, KAG_PITCH = 1.6, 20.0
 RAIL_W = T.RAIL_W
 # TritonRoute's iteration cap: a routable block converges in a few; unfixable violations (a pin
 # without access) would otherwise run the default 64 iterations for many minutes. Counted, never waived.
@@ -89,7 +89,7 @@ def pnr(d: Path, verilog: Path, cell_lef: Path, liberty: Path, threads: int) -> 
                CORE_W=round(CORE_SITES * site_w, 3), CORE_ROWS=CORE_ROWS,
                MARGIN_X=round(MARGIN_SITES * site_w, 3), MARGIN_Y=round(MARGIN_ROWS * T.ROW_H, 3),
                ROW_H=T.ROW_H, TAP_DIST=TAP_DIST, KAGND_Y=T.KAGND_Y, KAGND_W=T.KAGND_W,
-               KAG_PITCH=KAG_PITCH, STRAP_W=STRAP_W, RING_W=RING_W, RING_S=RING_S, RING_OFF=RING_OFF,
+               RING_W=RING_W, RING_S=RING_S, RING_OFF=RING_OFF,
                RAIL_W=RAIL_W, THREADS=threads, FLOPS=flops, PDN_TCL=TCL / "pdn.tcl", DENSITY=DENSITY,
                DRT_ITERS=DRT_ITERS, DRT_SEED=DRT_SEED, RCX_RULES=RCX_RULES)
     text, rc = openroad(TCL / "pnr.tcl", d / "openroad.log", env)
@@ -218,6 +218,43 @@ def timing_met(sta: dict) -> bool:
             and all(sta.get(f"max_{k}_violations") == 0 for k in ("slew", "capacitance")))
 
 
+def verdict(res: dict) -> list[str]:
+    """Each term of the block's sign-off that fails, by name (empty: the block holds): placed and
+    routed with every pin reached, no TritonRoute violation (its count and its report's), every
+    supply net connected, every cell of the library placed, the merged GDS clean in Magic and in KLayout, LVS matching, OpenSTA run
+    and timing met (timing_met), the picture written. A stage that did not run fails its term."""
+    p = res.get("pnr", {})
+    bad = []
+    if p.get("unreachable"):
+        bad.append(f"pins without access: {', '.join(p['unreachable'])}")
+    if not p.get("ok"):
+        bad.append(f"place and route failed: {p.get('error')}")
+    if res.get("droute_violations") != 0:
+        bad.append(f"router violations: {res.get('droute_violations')}")
+    if p.get("droute_report_violations", 0) != 0:
+        bad.append(f"router report violations: {p.get('droute_report_violations')}")
+    missing = sorted({cell_name(k) for k in RECIPES} - set(res.get("cells") or {}))
+    if missing:
+        bad.append(f"cells not in the block: {', '.join(missing)}")
+    grid = p.get("power_grid") or {}
+    if not grid or not all(grid.values()):
+        bad.append(f"supply nets not connected: {grid}")
+    for k in ("magic_drc", "klayout_drc"):
+        if res.get(k, {}).get("count") != 0:
+            bad.append(f"{k}: {res.get(k, {}).get('count', 'not run')}")
+    if not res.get("lvs", {}).get("ok"):
+        bad.append(f"lvs: {res.get('lvs', {}).get('result', 'not run')}")
+    s = res.get("sta", {})
+    if not s.get("ok"):
+        bad.append(f"sta: {s.get('error', 'not run')}")
+    elif not timing_met(s):
+        bad.append("timing not met: " + ", ".join(f"{k} {s.get(k)}" for k in (
+            "worst_setup_slack_ns", "worst_hold_slack_ns", "max_slew_violations", "max_capacitance_violations")))
+    if not res.get("png", {}).get("ok"):
+        bad.append("no picture")
+    return bad
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("-j", type=int, default=os.cpu_count() or 4)
@@ -269,11 +306,9 @@ def main(argv=None):
                 res[name] = r
     times["total"] = round(time.time() - t0, 1)
     res["stage_seconds"] = times
+    res["failed"] = verdict(res)
     (OUT / "block.json").write_text(json.dumps(res, indent=1) + "\n")
-    ok = (p["ok"] and res["droute_violations"] == 0 and all(p["power_grid"].values())
-          and res["magic_drc"].get("count") == 0 and res["klayout_drc"].get("count") == 0
-          and res["lvs"].get("ok") and res["sta"].get("ok") and res["png"].get("ok")
-          and timing_met(res["sta"]))
+    ok = not res["failed"]
     print(json.dumps({k: res.get(k) for k in ("die_um", "cells", "utilisation", "droute_violations",
                                                 "stage_seconds")}, indent=1))
     for k in ("magic_drc", "klayout_drc", "lvs", "sta"):
@@ -281,4 +316,6 @@ def main(argv=None):
             print(k, {x: y for x, y in res[k].items() if x not in ("rules", "warnings")})
     if not p["ok"]:
         print("place and route failed:", p.get("error"), "unreachable pins:", p["unreachable"], file=sys.stderr)
+    if not ok:
+        print("block fails:", "; ".join(res["failed"]), file=sys.stderr)
     return 0 if ok else 1

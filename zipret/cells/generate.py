@@ -8,6 +8,7 @@ import gdstk
 
 from ..devices.mos import DeviceError, Rect, licon_stack
 from ..placement.rows import anneal, columns, expand, orderings, tap_plan
+from ..routing.access import chimney_pads, chimney_short
 from ..routing.channel import Router, RouteError, rect
 from ..routing.grid import GridRouter
 from ..tech import layers as L
@@ -154,10 +155,11 @@ def _implants(w, shapes, cols, taps=()):
 
 def place(r, seed, spread):
     """A schematic-driven recipe placed: pairs annealed with `seed`, columns spaced by `spread`
-    (channel router) or on the grid router's lanes with in-cell taps where the cell is wide.
+    (channel router) or on the grid router's lanes with in-cell taps where the cell is wide and
+    `spread` empty lanes more at every diffusion break without a tap (grid router).
     Returns (sequence, columns, width, tap centres)."""
     seq = anneal(expand(units(r["netlist"], r.get("sizing"))), seed)
-    cols, taps = tap_plan(seq) if r.get("router") == "grid" else (columns(seq, True, spread), [])
+    cols, taps = tap_plan(seq, spread) if r.get("router") == "grid" else (columns(seq, True, spread), [])
     return seq, cols, round(T.width_in_sites(cols[-1].x + T.EDGE_TO_CONTACT) * T.SITE_W, 3), taps
 
 
@@ -165,7 +167,14 @@ def route(r, cols, w, taps=()):
     """The placed columns routed (RouteError when they do not route)."""
     kw = dict(kagnd=bool(r.get("always_on") or r.get("kagnd")), pins=r.get("inputs", []) + r.get("outputs", []))
     if r.get("router") == "grid":
-        return GridRouter(cols, w, extra=[s for x in taps for s in tap_shapes(x)], **kw).route()
+        router = GridRouter(cols, w, extra=[s for x in taps for s in tap_shapes(x)],
+                            chimneys=r.get("chimneys", True), **kw)
+        shapes = router.route()
+        for pin in sorted(router.chimneys):
+            pads = chimney_pads(shapes, pin)
+            if not pads or chimney_short(shapes, pads):
+                raise RouteError(f"pin {pin}: no chimney a router can use (a pad with met3.6's room above)")
+        return shapes
     return Router(cols, w, **kw).route()
 
 
@@ -296,13 +305,12 @@ def build(key) -> CellView:
     return copy.deepcopy(view)
 
 
-SIZED_SEEDS = range(1, 7)
-
-
 def build_sized(key, sizing: dict) -> CellView:
     """The cell with the widths of `sizing` (flops.GROUPS) in place of the recipe's: placed and
-    routed like the cell (its own placements first, then SIZED_SEEDS); RouteError when none routes.
-    Same cell name; cached by source digest and sizing."""
+    routed at the recipe's own placements (seed, spread) only; RouteError when none routes. Other
+    seeds are not tried: with the chimneys a failing try runs the grid router's every round (about
+    five CPU minutes for bpsdrff_1), and a sizing that routes only elsewhere is another cell's
+    layout. Same cell name; cached by source digest and sizing."""
     import hashlib
     import json
     import pickle
@@ -312,7 +320,6 @@ def build_sized(key, sizing: dict) -> CellView:
     cache = Path("build/cache") / f"{key}-sized-{tag}-{_source_digest()}.pkl"
     if cache.exists():
         return pickle.loads(cache.read_bytes())
-    r["placement"] = r["placement"] + [(s, 0.0) for s in SIZED_SEEDS if s not in dict(r["placement"])]
     view = _from_netlist(key, r)
     cache.parent.mkdir(parents=True, exist_ok=True)
     tmp = cache.with_suffix(f".{os.getpid()}.tmp")

@@ -53,7 +53,7 @@ RECIPES["c12gen_1"] = dict(
 FLOPS = {
     "bpsdrff_1": dict(kind="logic", netlist="bpsdrff_1", inputs=["CLK", "D", "RESTORE", "SAVE", "SE", "SI"],
                       outputs=["Q", "SQ"], kagnd=True, model="flops.v", stimulus="bpsdrff_modes.stim",
-                      router="grid", placement=[(3, 0.0)]),
+                      router="grid", placement=[(8, 1.0), (3, 1.0)]),
     "sdrff_1": dict(kind="logic", netlist="sdrff_1", inputs=["CLK", "D", "RESTORE", "SAVE", "SE", "SI"],
                     outputs=["Q"], kagnd=True, model="flops.v", stimulus="sdrff_modes.stim", router="grid",
                     placement=[(2, 0.0), (3, 0.0)]),

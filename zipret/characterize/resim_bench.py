@@ -40,6 +40,14 @@ CAP_SLEW = 0.1e-9       # 20-80 %, the pins' capacitance ramp (the charge of a f
 CAP_PHASE = 2e-9        # each state: its side values, then the pin up, then down, each this long
 DATA_SLEW = 0.1e-9      # the flop data inputs' slew in the clock-arc bench (not a table variable)
 LEAK_HOLD = 30e-9       # the flop leakage transient: the state set (by 13 ns), then held
+# ... and held on to LEAK_SETTLE (Gear, steps of at most LEAK_SETTLE / SETTLE_STEPS) before its last
+# point seeds the op: nodes only leakage sets (a stack's middle; on bpsdrff_1 at ff -40 C a node an
+# edge pushed to -0.14 V, still there at 30 ns, +0.04 V settled) take far longer than the events
+# when cold, and the op seeded at 30 ns converged to the latch's other state (Q 0 in a state that
+# held Q = 1 all through the transient; seeded after 1 s it holds, its current within 0.01 % of
+# the 30 ns-seeded op where that one holds)
+LEAK_SETTLE = 1.0
+SETTLE_STEPS = 1000
 
 
 def full(slew, th):
@@ -424,12 +432,16 @@ TH_DEFAULT = {"in": 0.5, "out": 0.5, "slew_lo": 0.2, "slew_hi": 0.8}
 
 
 def run_leakage(tr: D.Deck, op: D.Deck, work: Path, tag: str) -> dict:
-    """The transient (when any instance needs a clock edge), its last point as .nodeset, the op."""
+    """The transient (when any instance needs a clock edge) held on to LEAK_SETTLE, its last point
+    as .nodeset, the op."""
     work = Path(work).resolve()
     extra = []
     if any("PWL" in l for l in tr.body):
         raw = work / f"{tag}-tran.raw"
-        text = tr.text([D.tran(LEAK_HOLD), "set filetype=ascii", f"write {raw.name}"])
+        hold = (f"tran {D.TMAX / 10:.4e} {LEAK_SETTLE:.4e} {LEAK_SETTLE * 0.99:.4e} "
+                f"{LEAK_SETTLE / SETTLE_STEPS:.4e}")
+        # Gear: trapezoidal integration rings on long steps
+        text = tr.text([hold, "set filetype=ascii", f"write {raw.name}"], [".option method=gear"])
         D.run(text, work, f"{tag}-tran")
         extra = D.nodesets(raw, lambda n: True)
     text = op.text(["op"] + [f"let {n} = {e}" for n, e in op.prints] + [f"print {n}" for n, _ in op.prints], extra)

@@ -160,13 +160,15 @@ def columns(seq: list[Pair], wide: bool = False, spread: float = 0.0) -> list[Co
 TAP_LANES = 5     # an in-cell tap between two contact columns: 0.26 + 0.92 (a tap cell) + 0.26 <= 5 x 0.34
 
 
-def lane_columns(seq: list[Pair], taps_before=()) -> tuple[list[Column], list[float]]:
+def lane_columns(seq: list[Pair], taps_before=(), extra: float = 0) -> tuple[list[Column], list[float]]:
     """Columns on the grid router's lanes: every contact and gate column one met1 pitch (0.34 um)
     from the next, a diffusion break two (0.68 >= BREAK_PITCH), so each column owns a vertical
     met1 lane and an li1 column of its own (li1 0.17 wide at 0.34 pitch holds li.3).
-    taps_before: pair indices whose break gets an in-cell tap; returns the taps' centres too."""
+    taps_before: pair indices whose break gets an in-cell tap; returns the taps' centres too.
+    extra: empty lanes added per diffusion break without a tap, on average (0.5: one at every
+    second break), room for the router (pin chimneys)."""
     cols = columns(seq)
-    x, gates, taps = T.EDGE_TO_CONTACT, 0, []
+    x, gates, taps, breaks = T.EDGE_TO_CONTACT, 0, [], 0
     for i, c in enumerate(cols):
         if i:
             if cols[i - 1].kind == c.kind == "c":
@@ -176,7 +178,8 @@ def lane_columns(seq: list[Pair], taps_before=()) -> tuple[list[Column], list[fl
                     taps.append(round(x + TAP_LANES * T.M1_PITCH / 2, 3))
                     x += TAP_LANES * T.M1_PITCH
                 else:
-                    x += 2 * T.M1_PITCH
+                    breaks += 1
+                    x += (2 + int(breaks * extra + 1e-9) - int((breaks - 1) * extra + 1e-9)) * T.M1_PITCH
             else:
                 x += T.M1_PITCH
         gates += c.kind == "g"
@@ -184,11 +187,11 @@ def lane_columns(seq: list[Pair], taps_before=()) -> tuple[list[Column], list[fl
     return cols, taps
 
 
-def tap_plan(seq: list[Pair]) -> tuple[list[Column], list[float]]:
+def tap_plan(seq: list[Pair], extra: float = 0) -> tuple[list[Column], list[float]]:
     """Lane columns with as few in-cell taps as keep every diffusion within reach of a tie on its
     own: no more than TAP_EDGE from a cell edge to the nearest tap, TAP_PITCH_MAX between taps.
     A cell narrower than TAP_PITCH_MAX stays tapless (the row's tap cells serve it)."""
-    cols, _ = lane_columns(seq)
+    cols, _ = lane_columns(seq, extra=extra)
     w = cols[-1].x + T.EDGE_TO_CONTACT
     if w <= T.TAP_PITCH_MAX:
         return cols, []
@@ -199,8 +202,8 @@ def tap_plan(seq: list[Pair]) -> tuple[list[Column], list[float]]:
             cands[gates] = (cols[i - 1].x + c.x) / 2
         gates += c.kind == "g"
     # greedy from the left: each tap at the last break still in reach of the previous tie
-    # (a tap moves what follows it right by TAP_LANES - 2 lanes)
-    shift = (TAP_LANES - 2) * T.M1_PITCH
+    # (a tap moves what follows it right by TAP_LANES - 2 - extra lanes)
+    shift = (TAP_LANES - 2 - extra) * T.M1_PITCH
     order = sorted(cands, key=cands.get)
     pick, last = [], None
     for j, p in enumerate(order):
@@ -215,7 +218,7 @@ def tap_plan(seq: list[Pair]) -> tuple[list[Column], list[float]]:
                 if rest <= T.TAP_EDGE:
                     break
     if pick:
-        cols, taps = lane_columns(seq, set(pick))
+        cols, taps = lane_columns(seq, set(pick), extra)
         wk = cols[-1].x + T.EDGE_TO_CONTACT
         inner = [b - a for a, b in zip(taps, taps[1:])]
         if taps[0] <= T.TAP_EDGE and wk - taps[-1] <= T.TAP_EDGE and all(d <= T.TAP_PITCH_MAX for d in inner):

@@ -12,9 +12,32 @@ import numpy as np
 from ..devices.mos import Rect, draw_row
 from ..tech import rules as R
 from ..tech import template as T
-from .maze import reserve, route_net
+from .access import unreachable
+from .maze import LEVELS, access, reserve, route_net
 
 RAILS = {"VGND": "n", "KAGND": "n", "VPWR": "p"}
+HOLE = {"met1": R.M1_HOLE, "met2": R.M2_HOLE}
+
+
+def holes(polys, least, layer, net):
+    """Fills (the bounding box) for the holes of the union of polys with less area than `least`: the
+    parts of the union's bounding box outside it that do not reach the box's edge."""
+    import gdstk
+    union = gdstk.boolean(polys, [], "or")
+    if not union:
+        return []
+    boxes = [p.bounding_box() for p in union]
+    bx0, by0 = min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)
+    bx1, by1 = max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
+    out = []
+    for g in gdstk.boolean(gdstk.rectangle((bx0, by0), (bx1, by1)), union, "not"):
+        (x0, y0), (x1, y1) = g.bounding_box()
+        inside = x0 > bx0 + 1e-6 and y0 > by0 + 1e-6 and x1 < bx1 - 1e-6 and y1 < by1 - 1e-6
+        if inside and abs(g.area()) < least - 1e-9:
+            out.append(rect(layer, x0, y0, x1, y1, net))
+    return out
+
+
 SPACE = {"poly": R.POLY_SPACE, "li1": R.LI_SPACE, "met1": R.M1_SPACE, "met2": R.M2_SPACE,
          "met3": R.M3_SPACE, "via2": R.VIA2_SPACE,
          "via": 0.17, "mcon": R.MCON_SPACE}     # via.2
@@ -294,7 +317,9 @@ class Router:
 
     def notch_fills(self):
         """Same-net metal closer than the spacing without touching leaves a notch (li.3, m1.2 and
-        m2.2 hold within a net too): a morphological closing of each net finds the gaps to fill."""
+        m2.2 hold within a net too): a morphological closing of each net finds the gaps to fill.
+        A net's met1 or met2 that closes a ring round a hole smaller than m1.7/m2.7 allow (a grid
+        route meeting itself round one grid cell) gets the hole filled: nothing else fits in it."""
         import gdstk
         out = []
         for layer in ("li1", "met1", "met2"):
@@ -306,11 +331,15 @@ class Router:
             for net, polys in by.items():
                 grown = gdstk.offset(polys, d, join="miter", use_union=True)
                 closed = gdstk.offset(grown, -d, join="miter")
+                fill = []
                 for g in gdstk.boolean(closed, polys, "not"):
                     if abs(g.area()) < 1e-4:
                         continue
                     (x0, y0), (x1, y1) = g.bounding_box()
-                    out.append(rect(layer, x0, y0, x1, y1, net))
+                    fill.append(rect(layer, x0, y0, x1, y1, net))
+                if layer in HOLE:
+                    fill += holes(polys + [gdstk.rectangle((f.x0, f.y0), (f.x1, f.y1)) for f in fill], HOLE[layer], layer, net)
+                out += fill
         return out
 
     def negotiate(self, nets, rounds=NEGOTIATE_ROUNDS) -> bool:
@@ -412,7 +441,7 @@ class Router:
                 return False
             if k == len(order):
                 budget[0] -= 1
-                return self.join_all(nets)
+                return self.join_reachable(nets)
             for o in opts[order[k]]:
                 if self.clash(o):
                     continue
@@ -427,6 +456,58 @@ class Router:
             return self.filled()
         raise RouteError(self.why())
 
+    def unreachable_pins(self):
+        """Signal pins with no place for an outside router's contact (zipret.routing.access)."""
+        pins = [p for p in sorted(self.pins) if p not in RAILS and p not in ("VPWR", "VNB", "VPB")]
+        return unreachable(self.shapes, pins, self.width)
+
+    def join_reachable(self, nets) -> bool:
+        """join_all, and every pin left reachable from outside. A pin the joins box in (other nets'
+        met1 over its only li1) gets its own landing first, an mcon and its met1 pad on the pin's
+        li1 at a maze grid point, and the joins route around it."""
+        mark = len(self.shapes)
+        ids = set(self.maze_ids)
+        if not self.join_all(nets):
+            return False
+        lack = self.unreachable_pins()
+        if not lack:
+            return True
+        del self.shapes[mark:]
+        self.maze_ids = ids
+        return self._land(lack, nets)
+
+    @staticmethod
+    def landing(x, y, net):
+        """A pin's own landing: mcon with a square met1 pad (0.29: m1.4/m1.5 both ways, m1.6 area)."""
+        h = R.snap(max(0.145, (R.M1_AREA ** 0.5) / 2 + 0.0025))
+        return [rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085, net),
+                rect("met1", x - h, y - h, x + h, y + h, net)]
+
+    def _land(self, lack, nets, depth=0) -> bool:
+        p = lack[0]
+        for comp in self.islands(p):
+            pts, grow = access(comp, rect)
+            for x, li in pts:
+                c = grow.get((x, li), []) + self.landing(x, LEVELS[li], p)
+                if self.clash(c):
+                    continue
+                mark = len(self.shapes)
+                ids = set(self.maze_ids)
+                self.add(c)
+                m2 = len(self.shapes)
+                if self.join_all(nets):
+                    left = self.unreachable_pins()
+                    if not left:
+                        return True
+                    del self.shapes[m2:]
+                    self.maze_ids = set(ids)
+                    if p not in left and depth < 3 and self._land(left, nets, depth + 1):
+                        return True
+                del self.shapes[mark:]
+                self.maze_ids = ids
+        self.failed[f"{p} (pin access)"] = self.failed.get(f"{p} (pin access)", 0) + 1
+        return False
+
     def why(self):
         worst = sorted(self.failed, key=self.failed.get, reverse=True)[:6]
         return "no legal channel route; nets that failed most: " + ", ".join(worst)
@@ -436,4 +517,7 @@ class Router:
         fills = self.notch_fills()
         if self.clash(fills):
             raise RouteError("a same-net notch cannot be filled without touching another net")
+        lack = self.unreachable_pins()
+        if lack:
+            raise RouteError(f"pins boxed in (no contact for an outside router): {', '.join(lack)}")
         return self.shapes + fills

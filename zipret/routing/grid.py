@@ -38,15 +38,30 @@ PAD = {True: (PAD_L, PAD_S), False: (PAD_S, PAD_L),
        "X": (R.VIA2 / 2 + R.M2_ENC_VIA2_END, R.VIA2 / 2 + R.M2_ENC_VIA2),
        "3": (R.VIA2 / 2 + R.M3_ENC_VIA2, R.VIA2 / 2 + R.M3_ENC_VIA2)}
 VIA2_COST = 1.5
-M3_AREA = 0.24          # met3.6
+# a chimney keeps the met3 lanes beside its node for the outside router too: its via2 and via3
+# land on met3 that must reach met3.6's area (0.24 um2), 0.33 um wide at least 0.73 um long; with
+# other nets' met3 no nearer than three lanes the outside router has 1.1 um of met3 there
+CHIMNEY_M3 = (-1, 1)
+# the pin's own in-cell met3 stays off those lanes and the next (met3.2 from the outside router's
+# landing: a chimney under its own net's met3 is no chimney, routing.access.chimney_pads)
+CHIMNEY_OWN = (-2, -1, 0, 1, 2)
+
+
+def own_lanes(x, r):
+    """The met3 nodes a chimney at lane x, row r keeps from its own net (CHIMNEY_OWN)."""
+    return {(3, x + d, r) for d in CHIMNEY_OWN}
+M3_AREA = R.M3_AREA
 LNAME = {1: "met1", 2: "met2", 3: "met3"}
 ROUNDS = 300
 INF = float("inf")
 
 
 class GridRouter(Router):
-    def __init__(self, cols, width, kagnd=False, pins=(), extra=()):
+    def __init__(self, cols, width, kagnd=False, pins=(), extra=(), chimneys=True):
         super().__init__(cols, width, kagnd, pins)
+        # the pins that get a via stack up to a reserved met3 node (route_net): every pin (True),
+        # none (False) or those named
+        self.chimneys = set(pins) if chimneys is True else set(chimneys or ())
         self.extra = list(extra)      # fixed shapes drawn before routing (in-cell taps)
         self.m3_rows = M3_ROWS_KAGND if kagnd else M3_ROWS
         self._free = {}
@@ -190,7 +205,9 @@ class GridRouter(Router):
                 for i in what:
                     opts += self.terminal_options(MID - 0.165, MID + 0.165, self.cols[i].x, M1_ROWS, net)
             isl.setdefault(net, {}).setdefault(find(k), []).extend(opts)
-        return {n: list(v.values()) for n, v in isl.items() if len(v) > 1}
+        # a pin with one island still gets its landing (an mcon and a pad on the grid) so that
+        # no other net's metal boxes it in: the outside router connects there
+        return {n: list(v.values()) for n, v in isl.items() if len(v) > 1 or n in self.pins}
 
     # ---- PathFinder ----------------------------------------------------------------------
     def route(self):
@@ -219,7 +236,7 @@ class GridRouter(Router):
             for net in order:
                 if net in routes:
                     put(net, self.footprint(routes[net]), -1)
-                r = self.route_net(net, nets[net], occ, halo, zone, hist, pres)
+                r = self.route_net(net, nets[net], occ, halo, zone, hist, pres, chimney=net in self.chimneys)
                 if r is None:
                     raise RouteError(f"net {net} has no path on the grid (blocked terminals)")
                 routes[net] = r
@@ -239,14 +256,15 @@ class GridRouter(Router):
 
     def footprint(self, r):
         halo, zone = set(), set()
-        for p in r["pads"]:
+        for p in r["pads"] | r.get("rpads", set()):
             h, z = self.pad_halo(p)
             halo |= set(h[1:])
             zone |= set(z)
-        for (lay, x, row) in r["wire"]:        # met3 wires keep the lanes beside them
+        wire = set(r["wire"]) | r.get("rwire", set())
+        for (lay, x, row) in wire:        # met3 wires keep the lanes beside them
             if lay == 3:
                 halo |= {(3, x - 1, row), (3, x + 1, row)}
-        return set(r["wire"]), halo - set(r["wire"]), zone
+        return wire, halo - wire, zone
 
     def conflicts(self, routes, occ, halo, zone):
         bad = {}
@@ -258,18 +276,23 @@ class GridRouter(Router):
             if len(near) > 1:
                 bad[n] = near
         for net, r in routes.items():
-            for p in r["pads"]:
+            for p in r["pads"] | r.get("rpads", set()):
                 others = {k for k, v in zone.get(p[:3], {}).items() if v > 0 and k != net}
                 if others:
                     bad[p[:3]] = others | {net}
         return bad
 
-    def route_net(self, net, isl, occ, halo, zone, hist, pres):
+    def route_net(self, net, isl, occ, halo, zone, hist, pres, chimney=False):
+        """chimney (a pin): the tree also reaches one met1 node on a met3 row (the cheapest, as if
+        it were one more island) and climbs there by a via to a met2 pad (drawn); the met3 node
+        above and its neighbours on the row (CHIMNEY_M3) are kept free for the outside router's
+        via2, via3 and the met3 between them (reserved, not drawn), so a router
+        outside the cell reaches the pin from met3/met4 over the cell's own metal."""
         def others(d, n):
             return sum(1 for k, v in d.get(n, {}).items() if v > 0 and k != net)
 
         def node_cost(n):
-            if not self.free(n):
+            if not self.free(n) or n in keep:
                 return None
             c = others(occ, n) + others(halo, n)
             if n[0] == 3:
@@ -291,7 +314,34 @@ class GridRouter(Router):
                     best = (c, o)
             return best
 
+        def chim_cost(n):
+            lay, x, r = n
+            n2, n3 = (2, x, r), (3, x, r)
+            side = [(3, x + d, r) for d in CHIMNEY_M3]
+            if not (self.valid(n3) and self.free(n2) and self.free(n3) and self.free(n2, "X") and self.free(n3, "3")
+                    and all(self.valid(m) and self.free(m) for m in side)):
+                return None
+            if own_lanes(x, r) & wire:
+                return None
+            parts = [node_cost(n2), node_cost(n3), pad_cost(n2, 2), pad_cost(n3, 2)] + [node_cost(m) for m in side]
+            if any(p is None for p in parts):
+                return None
+            return (parts[0] + parts[1] + parts[2][0] + parts[3][0] + sum(parts[4:]) + VIA_COST + VIA2_COST)
+
+        def crosses_chimney(n, prev):
+            """The path to a chimney's met1 node n runs over its own chimney (the met2 above n, or
+            met3 on the lanes it keeps): that chimney would be covered."""
+            _, x, r = n
+            near = {(2, x, r)} | own_lanes(x, r)
+            while n is not None:
+                if n in near:
+                    return True
+                n = prev[n]
+            return False
+
         wire, edges, pads, vias, terms = set(), set(), set(), set(), []
+        rwire, rpads = set(), set()
+        keep = set()           # the chimney's met3 and met3.2 beside it: not even for the net's own met3
         # start: the cheapest terminal of the first island
         best = None
         for node, g in isl[0]:
@@ -304,13 +354,25 @@ class GridRouter(Router):
         pads.add(best[1] + (best[3],))
         terms.append((best[1], best[2]))
         left = list(range(1, len(isl)))
+        CH = len(isl)          # a pin's chimney: one more "island", any met1 node on a met3 row
+        if chimney:
+            left.append(CH)
         while left:
             goal = {}
             for k in left:
-                for node, g in isl[k]:
+                if k == CH:
+                    opts = [((1, x, r), None) for r in self.m3_rows for x in range(self.nx)]
+                else:
+                    opts = isl[k]
+                for node, g in opts:
                     c = pad_cost(node)
+                    if c is not None and k == CH:
+                        ch = chim_cost(node)
+                        c = None if ch is None else (c[0] + ch, c[1])
                     if c is not None and (node not in goal or c[0] < goal[node][0]):
                         goal[node] = (c[0], k, g, c[1])
+            if not goal and left == [CH]:
+                break          # no chimney anywhere: the pin keeps its met1 landings only
             if not goal:
                 return None
             dist = {n: 0.0 for n in wire}
@@ -328,7 +390,7 @@ class GridRouter(Router):
                 if n[0] == 11:
                     found = n
                     break
-                if n in goal:
+                if n in goal and not (goal[n][1] == CH and crosses_chimney(n, prev)):
                     gc = c + goal[n][0]
                     gn = (11,) + n[1:]
                     if gc < dist.get(gn, INF):
@@ -376,9 +438,18 @@ class GridRouter(Router):
                     edges.add((min(a, b), max(a, b)))
             wire |= set(path)
             pads.add(end + (o_end,))
-            terms.append((end, g))
+            if k == CH:
+                _, x, r = end
+                wire.add((2, x, r))
+                pads.add((2, x, r, "X"))
+                vias.add((x, r, 1))
+                rwire |= {(3, x + d, r) for d in (0,) + CHIMNEY_M3}
+                keep |= own_lanes(x, r)
+                rpads.add((3, x, r, "3"))
+            else:
+                terms.append((end, g))
             left.remove(k)
-        return dict(wire=wire, edges=edges, pads=pads, vias=vias, terms=terms)
+        return dict(wire=wire, edges=edges, pads=pads, vias=vias, terms=terms, rwire=rwire, rpads=rpads)
 
     @staticmethod
     def check_m3_area(out):

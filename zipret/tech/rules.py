@@ -46,6 +46,7 @@ M1_SPACE = 0.14         # m1.2
 M1_ENC_MCON = 0.03      # m1.4
 M1_ENC_MCON_END = 0.06  # m1.5 (two opposite edges)
 M1_AREA = 0.083         # m1.6
+M1_HOLE = 0.14          # m1.7 (area of a hole the layer encloses)
 
 VIA = 0.15              # via.1a
 M1_ENC_VIA = 0.055      # via.4a
@@ -54,6 +55,7 @@ M2_WIDTH = 0.14         # m2.1
 M2_SPACE = 0.14         # m2.2
 M2_ENC_VIA = 0.055      # m2.4
 M2_ENC_VIA_END = 0.085  # m2.5
+M2_HOLE = 0.14          # m2.7
 
 VIA2 = 0.2              # via2.1a
 VIA2_SPACE = 0.2        # via2.2
@@ -62,6 +64,7 @@ M2_ENC_VIA2_END = 0.085  # via2.4a
 M3_WIDTH = 0.3          # met3.1
 M3_SPACE = 0.3          # met3.2
 M3_ENC_VIA2 = 0.065     # met3.4
+M3_AREA = 0.24          # met3.6
 
 HVTP_ENC_PFET = 0.18    # hvtp.2 (hvtp enclosure of pfet gate)
 NWELL_WIDTH = 0.84      # nwell.1

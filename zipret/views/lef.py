@@ -3,9 +3,15 @@
 A signal pin's PORT is its li1 (the labelled pin shape) and every met1-met3 shape of the pin's own
 net: that metal is the pin, and a router that saw it as obstruction would find the pin boxed in by
 "foreign" metal it may not touch. Everything else on li1-met3, and every cut (mcon, via, via2, all
-nets), is OBS, so the router keeps its own cuts clear of the cells' (mcon.2, via.2, via2 spacing)."""
+nets), is OBS, so the router keeps its own cuts clear of the cells' (mcon.2, via.2, via2 spacing).
+
+A pin with a chimney (zipret.routing.grid: a via up to a met2 pad for via2, the met3 above kept
+free) shows the pad (with the met2 that touches it) as its PORT, the rest of its metal as OBS: TritonRoute's pin access
+looks for access points from the pin's lowest layer up and stops at the first that has enough, so
+with the li1 in the PORT it drops an mcon among the flop's own met1 and never climbs the chimney."""
 from ..cells.generate import CellView
 from ..cells.recipes import RECIPES
+from ..routing.access import box, chimney_pads, touches
 from ..tech import template as T
 
 USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND", "KAGND": "GROUND"}
@@ -30,6 +36,19 @@ def _rects(rs):
     return sorted(out)
 
 
+def chimney_metal(v: CellView, pin: str, pads: list) -> list:
+    """The chimney pads and the pin's met2 joined to them on met2: the PORT. The pin's other met2
+    (reached through met1 or met3) stays OBS."""
+    own = [s for s in v.shapes if s.layer == "met2" and s.net == pin]
+    port = [s for s in own if any(touches(box(s), box(c)) for c in pads)]
+    grew = True
+    while grew:
+        more = [s for s in own if s not in port and any(touches(box(s), box(c)) for c in port)]
+        port += more
+        grew = bool(more)
+    return port
+
+
 def macro(key: str, v: CellView) -> str:
     r = RECIPES[key]
     cls = CLASS.get(r["kind"], "CORE")
@@ -49,12 +68,15 @@ def macro(key: str, v: CellView) -> str:
         L += [f"  PIN {p}", f"    DIRECTION {d} ;", f"    USE {use} ;"]
         if p in ("VPWR", "VGND", "KAGND"):
             L.append("    SHAPE ABUTMENT ;")
+        chim = chimney_pads(v.shapes, p) if use == "SIGNAL" else []
+        if chim:
+            layer, rs = "met2", chimney_metal(v, p, chim)
         L += ["    PORT", f"      LAYER {layer} ;"]
         for k in _rects(rs):
             L.append(f"        RECT {' '.join(k)} ;")
             pin_shapes.add((layer, k))
         if use == "SIGNAL":
-            for ml in OWN_METAL:
+            for ml in () if chim else OWN_METAL:
                 own = _rects([s for s in v.shapes if s.layer == ml and s.net == p])
                 if own:
                     L.append(f"      LAYER {ml} ;")

@@ -1,8 +1,9 @@
 # Power grid. A met2/met3 ring around the core carries VPWR, VGND and KAGND; its met2 sides are the
 # block's supply pins. VPWR/VGND: met1 followpin rails ended on the ring (no via stack is dropped
 # into the rows: the flops' met2/met3 and the KAGND band sit near the rails). KAGND: a met3 stripe
-# on the cells' KAGND band in every row, ended on the ring, and met4 straps across the rows.
-# Env: KAGND_Y KAGND_W (band centre/width in an R0 row), KAG_PITCH (met4 straps), ROW_H.
+# on the cells' KAGND band in every row, ended on the ring at both ends. No met4 over the rows: the
+# flops' pins climb to met3 (pin chimneys) and the block router reaches them from met4.
+# Env: KAGND_Y KAGND_W (band centre/width in an R0 row), ROW_H.
 set_voltage_domain -name CORE -power VPWR -ground VGND -secondary_power KAGND
 define_pdn_grid -name core -voltage_domains CORE -pins {met2}
 add_pdn_ring -grid core -layers {met3 met2} -widths $env(RING_W) -spacings $env(RING_S) \
@@ -15,9 +16,6 @@ foreach y [list $env(KAGND_Y) [expr {2 * $h - $env(KAGND_Y)}]] {
     add_pdn_stripe -grid core -layer met3 -width $env(KAGND_W) -pitch [expr {2 * $h}] -offset $y \
         -nets KAGND -extend_to_core_ring
 }
-add_pdn_stripe -grid core -layer met4 -width $env(STRAP_W) -pitch $env(KAG_PITCH) \
-    -offset [expr {$env(KAG_PITCH) / 2}] -nets KAGND -extend_to_core_ring
 add_pdn_connect -grid core -layers {met1 met2}
 add_pdn_connect -grid core -layers {met2 met3}
-add_pdn_connect -grid core -layers {met3 met4}
 pdngen

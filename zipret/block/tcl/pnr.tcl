@@ -1,6 +1,6 @@
 # OpenROAD: floorplan, power, place, route and write the block. Env (set by zipret.block.flow):
 # TECH_LEF SITE_LEF CELL_LEF TRACKS LIBERTY (may be empty) VERILOG TOP OUT SITE
-# CORE_W CORE_ROWS MARGIN_X MARGIN_Y TAP_DIST KAGND_Y KAGND_W KAG_PITCH THREADS FLOPS
+# CORE_W CORE_ROWS MARGIN_X MARGIN_Y TAP_DIST KAGND_Y KAGND_W THREADS FLOPS
 proc stage {name} {
     global t_stage
     set now [clock milliseconds]

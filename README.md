@@ -30,7 +30,7 @@ tech LEF); the Python packages come through the Makefile's venv, pinned in `pypr
 `make test` ends with the unmet list (`reports/unmet.md`, written by `python -m zipret.unmet` from
 `targets.toml`, the specification, which gives every limit its reason, and this run's files only):
 every figure of the targets not yet met, every figure this run did not measure, and every stage not
-yet in `make test` (the block, the kit comparison, the delay and sign-off reports, an independent
+yet in `make test` (the kit comparison, the delay and sign-off reports, an independent
 bench for every Liberty entry type). A test fails if a Make target is neither run by `make test`,
 re-made and compared by it, a benchmark, nor a row of the list. `make release` refuses while the
 list holds a row.
@@ -94,8 +94,9 @@ issues.
   bisection to the push-out of targets.toml's header, a flop that never captures reported as such.
 - Sizing loop (issue 5, `make size`): `zipret/sizing/` varies the widths of the flop's role groups
   (`flops.GROUPS`) within the template's bounds, regenerates, checks (DRC, LVS), extracts and
-  measures each candidate; a dirty or unroutable candidate is rejected, never scored; the front is
-  `reports/pareto.{md,csv,png}`. `make size-check` (in `make test`) reruns the first rows and
+  measures each candidate, placed at the recipe's own placements only (a sizing that routes only at
+  another seed would be another layout); a dirty or unroutable candidate is rejected, never scored;
+  the front is `reports/pareto.{md,csv,png}`. `make size-check` (in `make test`) reruns the first rows and
   replays the loop's proposals from the committed table.
 - Liberty (issues 6, 17, 37, 41; `make characterize`, checked by `make liberty` a corner at a time):
   every cell characterized on its Magic-extracted netlist at the five corners of
@@ -155,14 +156,20 @@ issues.
   delays only with `-gspecify` and does not enforce the timing checks, and the sign-off benches run
   without it.
 - Block (issues 6, 39): `zipret/block/` (structural netlist of every cell, OpenROAD Tcl for
-  floorplan, taps, PDN with KAGND met3 stripes and met4 straps, place, route, merge with Magic,
-  DRC, LVS, OpenSTA at the five Liberty corners, a KLayout picture; `make block`). Its constraints
+  floorplan, taps, PDN with a KAGND met3 stripe on every row's band ended on the ring at both ends,
+  place, route, merge with Magic, DRC, LVS, OpenSTA at the five Liberty corners, a KLayout picture;
+  `make block`, run in `make test` by `tests/test_block.py`). The block holds when every term of
+  `flow.verdict` holds: every pin reached, no TritonRoute violation (its count and its report),
+  every supply net connected, every library cell placed, the merged GDS clean in Magic and KLayout,
+  netgen matching, setup and hold met with no slew or capacitance violation at every corner, the
+  picture written; each term is planted failing alone. Its constraints
   are data (`zipret/block/sdc.py`, each value with its source: the characterization's slew and load,
   targets.toml's liberty-entries limit as the cell derate, the Liberty's largest slew, the five
   corners each with the one RC model the rules file holds); the flow writes `block.sdc` and
   `corners.tcl` from it and checks them, and OpenSTA's own `write_sdc`, on the signal ports by name;
   `tests/test_block_sdc.py` compares them with their sources, each value just off either way, dropped
-  or doubled failing by name. The block is not built: see What does not hold.
+  or doubled failing by name. How the flops' pins are reached: Notes on the generators (pin
+  chimneys).
 - Gates (issue 14): every limit that passes or fails has a case just inside and just past it, on
   each side, in `make test`, on damaged copies in build/ checked by the functions that sign off the
   real cells: `tests/test_gates_layout.py` (DRC spacing, width, enclosure, implant, latch-up, LVS
@@ -207,21 +214,25 @@ Each is also a row of the unmet list (`reports/unmet.md`, the end of `make test`
 - The targets of `targets.toml` not met, with this run's figures: `reports/unmet.md` (the flops'
   areas, c12gen_1's width, the row cells' area and delay against the kit, bpsdrff_1's D-to-Q,
   energy and sleep leakage against the references).
-- The block of every cell is not routed clean, so it is not in `make test` (the unmet row `block`)
-  and nothing in CI routes a cell. The cause, found: TritonRoute takes a pin's access points from
-  its lowest layer and lands an mcon among the flops' own met1 (a met2 pad above the pin is never
-  climbed); a flop's met3 leaves no room there for met3.6's area between via2 and via3; and the
-  block's KAGND met4 straps run over the flops' pins. `wip/block-routes.patch` (measured in
-  `wip/README.md`) mends all three (pin chimneys with room, a chimney pad as the PORT, no met4 over
-  the rows) and the block then routes clean, passes DRC in Magic and KLayout, LVS and timing at
-  every corner. It does not land: bpsdrff_1's grid route with a chimney on every pin converges only at some annealing seeds, and which ones changes with any change of the router
-  or the netlist (the planted-fault copies and sized candidates need placements of their own; a
-  flop pin left on its li1 is reached by TritonRoute only where the flop's own metal happens to
-  leave room); the routers' notch fill leaves a same-net gap at two diagonal corners (m1.2) in
-  some sized candidates; the Liberty re-simulation disagrees with new entries of both flops
-  (RESTORE's capacitance, SAVE's hold, sdrff_1's clock-pin power); and `make test` with it has
-  not yet run inside its time limit. The clock period and I/O delays of the block's constraints
-  are the flow's own: targets.toml states no block constraint yet.
+- The block is one netlist (every cell once or more, a four-bit scan chain): a block of other
+  shape or density is not tried, and no met4 may run over the rows (the flops' pin chimneys are
+  reached from it, so the block's KAGND has no met4 straps: each row's met3 stripe is fed from the
+  ring at its two ends). Its scan-shift energy is not simulated (the unmet row
+  block-shift-energy). The clock period and I/O delays of the block's constraints are the flow's
+  own: targets.toml states no block constraint yet.
+- With a chimney on every pin, bpsdrff_1's grid route converges only at some placements (annealing
+  seed and spread), and which ones changes with any change of the router or of the netlist: the
+  recipe lists two, the recipe itself routes at the first and one planted-fault copy
+  (shadow_on_vgnd) only at the second. The router's present-cost growth saturates within its count
+  of rounds, after which it searches at random; a router that converges on these flops whatever
+  the placement is not built. Sized candidates are placed at the recipe's own placements only, and
+  the grid router does not route every sizing there: those are rejected as unroutable
+  (`reports/pareto.md` names them) and the front is drawn from the rest. The routers' notch fill closes gaps along an edge, not a same-net gap at two diagonal
+  corners: a candidate whose route leaves one is rejected by DRC (m1.2).
+- The flops pay for their pin chimneys: bpsdrff_1's placement keeps an empty lane at every
+  diffusion break (the recipe's spread), so it is wider, and both flops' routes are longer, so
+  their D-to-Q, energy and leakage moved away from the targets; the unmet list has the figures
+  (git history has them before the chimneys).
 - The release plan's bpsdrff_2, bpsdrff_4, the dual-edge flop and the SCK scan flop are not built.
 - A placement with unfilled gaps meeting at a corner across a shared rail is not clean (Abutment
   above).
@@ -244,12 +255,12 @@ Each is also a row of the unmet list (`reports/unmet.md`, the end of `make test`
 Flop figures of this run (`make flops-compare`: reports/compare.md, worst or range over tt and ss
 at -40, 27 and 125 C):
 
-- Four-flop scan chain, energy a shift cycle, Q on inv_1: bpsdrff_1 tt 712.0-741.1, ss 546.5-580.2; sdrff_1 tt 364.7-376.9, ss 291.5-296.9; sdfxtp_1 tt 274.7-284.9, ss 215.8-217.9 fJ. BPS-DRFF against sdrff_1 costs 87.5-96.6 % more; against sdfxtp_1 costs 153.1-166.3 % more.
-- The same chain with a logic cone on every Q: bpsdrff_1 tt 713.6-747.5, ss 546.1-581.1; sdrff_1 tt 719.2-772.2, ss 545.1-563.5; sdfxtp_1 tt 627.6-646.9, ss 463.4-494.2 fJ. BPS-DRFF against sdrff_1 saves 0.8-3.2 % at tt_n40C_1v80, tt_027C_1v80, tt_125C_1v80, ss_n40C_1v60 and costs 2.7-3.1 % more at ss_027C_1v60, ss_125C_1v60; against sdfxtp_1 costs 13.7-20.8 % more.
-- One flop shifting (SI toggling every cycle, the cone on Q), worst point: bpsdrff_1 233, sdrff_1 312, sdfxtp_1 295 fJ. BPS-DRFF against sdrff_1 saves 25.5 %; against sdfxtp_1 saves 21.2 %.
-- Worst D-to-Q r/f: bpsdrff_1 1747/1384, sdrff_1 1134/1381, sdfxtp_1 820/1137, dfxtp_1 714/864 ps.
-- Energy a cycle at 500 MHz, D toggling: bpsdrff_1 183, sdrff_1 129, sdfxtp_1 89, dfxtp_1 87 fJ; leakage, worst point, Q = 0/1: bpsdrff_1 1.367/1.370, sdrff_1 1.013/0.984, sdfxtp_1 0.455/0.525, dfxtp_1 0.411/0.389 nW; sleep, worst point: bpsdrff_1 1.167, sdrff_1 0.734 nW.
-- The Liberty's clock-pin energy a cycle by mode (tt_025C_1v80, the bench's ramp, D and SI static, SAVE = RESTORE = 0): bpsdrff_1 SE = 0 81.9-82.0, SE = 1 131.7-131.8 fJ (1.61 x); sdrff_1 SE = 0 49.1-49.4, SE = 1 49.1-49.4 fJ (1.00 x).
+- Four-flop scan chain, energy a shift cycle, Q on inv_1: bpsdrff_1 tt 843.2-874.7, ss 649.6-676.8; sdrff_1 tt 366.3-378.6, ss 292.0-298.2; sdfxtp_1 tt 274.7-284.9, ss 215.8-217.9 fJ. BPS-DRFF against sdrff_1 costs 122.5-131.1 % more; against sdfxtp_1 costs 200.9-210.6 % more.
+- The same chain with a logic cone on every Q: bpsdrff_1 tt 843.3-880.0, ss 650.1-677.8; sdrff_1 tt 727.7-777.4, ss 544.4-563.5; sdfxtp_1 tt 627.6-646.9, ss 463.4-494.2 fJ. BPS-DRFF against sdrff_1 costs 13.2-21.6 % more; against sdfxtp_1 costs 34.4-42.8 % more.
+- One flop shifting (SI toggling every cycle, the cone on Q), worst point: bpsdrff_1 277, sdrff_1 311, sdfxtp_1 295 fJ. BPS-DRFF against sdrff_1 saves 11.0 %; against sdfxtp_1 saves 6.1 %.
+- Worst D-to-Q r/f: bpsdrff_1 1796/1600, sdrff_1 1114/1441, sdfxtp_1 820/1137, dfxtp_1 714/864 ps.
+- Energy a cycle at 500 MHz, D toggling: bpsdrff_1 208, sdrff_1 129, sdfxtp_1 89, dfxtp_1 87 fJ; leakage, worst point, Q = 0/1: bpsdrff_1 1.525/1.405, sdrff_1 1.013/0.984, sdfxtp_1 0.455/0.525, dfxtp_1 0.411/0.389 nW; sleep, worst point: bpsdrff_1 1.199, sdrff_1 0.734 nW.
+- The Liberty's clock-pin energy a cycle by mode (tt_025C_1v80, the bench's ramp, D and SI static, SAVE = RESTORE = 0): bpsdrff_1 SE = 0 89.0-89.1, SE = 1 154.7-154.8 fJ (1.74 x); sdrff_1 SE = 0 50.1-50.4, SE = 1 50.1-50.4 fJ (1.00 x).
 
 <!-- end generated: flops-summary -->
 
@@ -257,9 +268,9 @@ at -40, 27 and 125 C):
 
 Where the shift energy goes (`make flops-compare`: reports/shift_breakdown.md, the chain at tt_027C_1v80, a flop a shift cycle, its classes by the pfets' own supplies):
 
-- bpsdrff_1: 180.4 fJ, chain and its inv_1 loads; clock buffers 80.9, C1/C2 generation, SE and RESTORE buffers 47.6, master latch 19.3, scan mux output (iin) 17.5, shadow latch and SQ driver 14.4, function latch and Q driver 0.1 fJ.
-- sdrff_1: 92.3 fJ, chain and its inv_1 loads; clock buffers 46.1, slave latch and Q driver 17.0, scan mux output (iin) 14.3, master latch 13.1 fJ.
-- bpsdrff_1 / sdrff_1: 1.95x.
+- bpsdrff_1: 213.0 fJ, chain and its inv_1 loads; clock buffers 87.9, C1/C2 generation, SE and RESTORE buffers 63.3, scan mux output (iin) 21.4, master latch 19.1, shadow latch and SQ driver 19.0, function latch and Q driver 0.3 fJ.
+- sdrff_1: 92.8 fJ, chain and its inv_1 loads; clock buffers 46.3, slave latch and Q driver 16.9, scan mux output (iin) 14.4, master latch 12.7 fJ.
+- bpsdrff_1 / sdrff_1: 2.30x.
 
 <!-- end generated: shift-breakdown -->
 ## Layout of the repository
@@ -275,7 +286,7 @@ Where the shift energy goes (`make flops-compare`: reports/shift_breakdown.md, t
 | `zipret/sim` | ngspice runner and libngspice sessions (`spice.py`), the kit's model library a section at a time (`models.py`), extracted-netlist benches, corners, proof chain, the flop bench (`flop.py`, shared with sizing) and the kit comparison (`compare.py`), leakage by operating point |
 | `zipret/sizing` | the sizing loop: sizing vector and bounds, one candidate's evaluation, the search and its reports |
 | `zipret/characterize` | Liberty: arcs as data, ngspice measurements (one session a cell and corner), the writer, a reader, the re-simulation check |
-| `zipret/block` | OpenROAD block: netlist, Tcl for place/route/PDN/merge/STA (pending, see Status) |
+| `zipret/block` | OpenROAD block: netlist, Tcl for place/route/PDN/merge/STA, its verdict (`make block`) |
 | `zipret/views` | LEF (cells, SITE fragment) and OpenROAD tracks |
 | `tests/` | pytest sign-off; test-only code: `damage.py` (damaged copies of built files), `planted.py` and `faults/*.patch` (planted faults on a copy of the sources), bench scripts a copy runs (`prelayout.py`, `timestep_table.py`); own inputs in `cases/` |
 | `lib/` | committed views: `zipret7t.lef`, `zipret7t_site.lef`, `zipret7t.tracks`, `zipret7t.v`, `zipret7t.spice`, `zipret7t__<corner>.lib` |
@@ -344,7 +355,7 @@ dated notes of the runs they name, not regenerated.
 | zipret7t__fill_2 | 0.92 | 2.190 | sky130_fd_sc_hd__fill_2 | 2.502 | 0.875 | 0 | 0 | 0 | match | 2/2 pass |
 | zipret7t__fill_4 | 1.84 | 4.379 | sky130_fd_sc_hd__fill_4 | 5.005 | 0.875 | 0 | 0 | 0 | match | 2/2 pass |
 | zipret7t__c12gen_1 | 15.18 | 36.128 | - | - | - | 22 | 0 | 0 | match | 4/4 pass |
-| zipret7t__bpsdrff_1 | 39.56 | 94.153 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 3.583 | 72 | 0 | 0 | match | 2/2 pass |
+| zipret7t__bpsdrff_1 | 49.68 | 118.238 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 4.500 | 72 | 0 | 0 | match | 2/2 pass |
 | zipret7t__sdrff_1 | 26.68 | 63.498 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 2.417 | 50 | 0 | 0 | match | 2/2 pass |
 
 <!-- end generated: rowcells-cells -->
@@ -355,7 +366,7 @@ dated notes of the runs they name, not regenerated.
 
 | cell | W um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | sim tt/ss |
 |---|---|---|---|---|---|---|---|
-| zipret7t__bpsdrff_1 | 39.56 | 94.153 | 66 | 0 | 0 | match | 2/2 pass |
+| zipret7t__bpsdrff_1 | 49.68 | 118.238 | 66 | 0 | 0 | match | 2/2 pass |
 | zipret7t__sdrff_1 | 26.68 | 63.498 | 46 | 0 | 0 | match | 2/2 pass |
 | sky130_fd_sc_hd__dfxtp_1 | 7.36 | 20.019 | 24 | - | - | - | - |
 | sky130_fd_sc_hd__sdfxtp_1 | 9.66 | 26.275 | 32 | - | - | - | - |
@@ -401,5 +412,21 @@ tracks (met3 clear of KAGND) form a grid whose spacing holds by construction (a 
 the two nodes along its long axis and any other pad around it; a via2 pad all four neighbours; a
 met3 wire the lanes beside it). PathFinder negotiated congestion reroutes every net each round
 until no grid node is shared, within a count of rounds, and a geometric check with the channel
-router's spacing test guards the model. Not every annealing seed routes: the recipe lists the
-placements it tries in order.
+router's spacing test guards the model. Both routers fill a net's notches narrower than the
+spacing rule and the holes its met1 or met2 rings round that are smaller than m1.7/m2.7 allow
+(a grid route may meet itself round one grid cell). Not every annealing seed routes: the recipe
+lists the placements it tries in order (What does not hold).
+
+Pin chimneys (issue 39): the flops' own met1-met3 leave a block router no way down to most of
+their pins, so every signal pin of a flop gets one (a recipe may name fewer in `chimneys`; a pin
+left on its li1 is reached only where the flop's own metal happens to leave room): its net also
+reaches a met1 node on a met3 row and climbs by a via to a met2 pad sized for via2, and the met3
+node above and the lanes beside it stay empty (reserved, not drawn) so that a router coming down
+from met4 has room for via2, via3 and met3 of met3.6's area between them. The pin's own met3 keeps off those
+lanes too (and one more each side, met3.2 from the outside router's landing), and the path that
+reaches a chimney may not run over it: a pin whose chimney its own metal covers has none, and the
+cell is refused. The LEF shows that pad (and the met2 touching it) as the pin's PORT and the rest
+of the pin's metal as OBS: TritonRoute takes access points from a pin's lowest layer and would
+otherwise land on the li1 among the flop's own met1.
+A grid recipe's spread is the number of empty lanes added at every diffusion break without a tap
+(room for the chimneys' reservations).

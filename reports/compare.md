@@ -10,8 +10,8 @@ levels, 2 fF a net) besides its 4 fF, 4 fF on SQ; every energy from every supply
 
 | cell | area um2 | clk-Q r/f ps | setup r/f ps | hold r/f ps | D-to-Q r/f ps | energy fJ/cycle | shift fJ/cycle | leak Q0/Q1 nW | sleep nW |
 |---|---|---|---|---|---|---|---|---|---|
-| zipret7t__bpsdrff_1 | 94.15 | 1374/894 | 373/490 | -109/-137 | 1747/1384 | 183 | 233 | 1.367/1.370 | 1.167 |
-| zipret7t__sdrff_1 | 63.50 | 682/770 | 452/610 | -113/-129 | 1134/1381 | 129 | 312 | 1.013/0.984 | 0.734 |
+| zipret7t__bpsdrff_1 | 118.24 | 1341/949 | 455/651 | -148/-152 | 1796/1600 | 208 | 277 | 1.525/1.405 | 1.199 |
+| zipret7t__sdrff_1 | 63.50 | 694/784 | 420/657 | -121/-129 | 1114/1441 | 129 | 311 | 1.013/0.984 | 0.734 |
 | sky130_fd_sc_hd__sdfxtp_1 | 26.28 | 564/597 | 259/540 | -74/-70 | 820/1137 | 89 | 295 | 0.455/0.525 | - |
 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 564/600 | 150/265 | -31/-35 | 714/864 | 87 | - | 0.411/0.389 | - |
 
@@ -22,42 +22,42 @@ from VGND) on a source of its own, never counted. Per shift cycle of the four-fl
 
 | point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 | max Q swing in shift, bpsdrff_1 / sdrff_1 mV |
 |---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 712.0 | 364.7 | 274.7 | costs 95.2 % more | costs 159.2 % more | 49 / 1912 |
-| tt_027C_1v80 | 721.7 | 369.4 | 278.7 | costs 95.4 % more | costs 158.9 % more | 57 / 1866 |
-| tt_125C_1v80 | 741.1 | 376.9 | 284.9 | costs 96.6 % more | costs 160.1 % more | 65 / 1858 |
-| ss_n40C_1v60 | 546.5 | 291.5 | 215.9 | costs 87.5 % more | costs 153.1 % more | 39 / 1723 |
-| ss_027C_1v60 | 560.1 | 295.2 | 215.8 | costs 89.7 % more | costs 159.5 % more | 41 / 1636 |
-| ss_125C_1v60 | 580.2 | 296.9 | 217.9 | costs 95.5 % more | costs 166.3 % more | 49 / 1648 |
+| tt_n40C_1v80 | 843.2 | 366.3 | 274.7 | costs 130.2 % more | costs 207.0 % more | 58 / 1889 |
+| tt_027C_1v80 | 851.9 | 371.1 | 278.7 | costs 129.6 % more | costs 205.6 % more | 60 / 1878 |
+| tt_125C_1v80 | 874.7 | 378.6 | 284.9 | costs 131.1 % more | costs 207.0 % more | 70 / 1841 |
+| ss_n40C_1v60 | 649.6 | 292.0 | 215.9 | costs 122.5 % more | costs 200.9 % more | 47 / 1711 |
+| ss_027C_1v60 | 661.7 | 295.7 | 215.8 | costs 123.8 % more | costs 206.6 % more | 51 / 1631 |
+| ss_125C_1v60 | 676.8 | 298.2 | 217.9 | costs 127.0 % more | costs 210.6 % more | 54 / 1637 |
 
 ## The same chain with a logic cone on every Q (inv_1, fan-out 4, 2 levels: 20 inverters a Q, 2 fF a net), energy per shift cycle
 
 | point | zipret7t__bpsdrff_1 fJ | zipret7t__sdrff_1 fJ | sky130_fd_sc_hd__sdfxtp_1 fJ | BPS-DRFF vs sdrff_1 | vs sdfxtp_1 |
 |---|---|---|---|---|---|
-| tt_n40C_1v80 | 713.6 | 719.2 | 627.6 | saves 0.8 % | costs 13.7 % more |
-| tt_027C_1v80 | 723.0 | 739.6 | 629.8 | saves 2.2 % | costs 14.8 % more |
-| tt_125C_1v80 | 747.5 | 772.2 | 646.9 | saves 3.2 % | costs 15.5 % more |
-| ss_n40C_1v60 | 546.1 | 561.1 | 466.3 | saves 2.7 % | costs 17.1 % more |
-| ss_027C_1v60 | 559.6 | 545.1 | 463.4 | costs 2.7 % more | costs 20.8 % more |
-| ss_125C_1v60 | 581.1 | 563.5 | 494.2 | costs 3.1 % more | costs 17.6 % more |
+| tt_n40C_1v80 | 843.3 | 727.7 | 627.6 | costs 15.9 % more | costs 34.4 % more |
+| tt_027C_1v80 | 851.7 | 744.8 | 629.8 | costs 14.4 % more | costs 35.2 % more |
+| tt_125C_1v80 | 880.0 | 777.4 | 646.9 | costs 13.2 % more | costs 36.0 % more |
+| ss_n40C_1v60 | 650.1 | 561.4 | 466.3 | costs 15.8 % more | costs 39.4 % more |
+| ss_027C_1v60 | 661.7 | 544.4 | 463.4 | costs 21.6 % more | costs 42.8 % more |
+| ss_125C_1v60 | 677.8 | 563.5 | 494.2 | costs 20.3 % more | costs 37.1 % more |
 
-Against the chain's model with the cone on Q: bpsdrff_1 at ss_n40C_1v60: step 9: q3 = 0.957 V, model 1; step 11: q0 = 1.270 V, model 1; step 11: q1 = 1.272 V, model 1
+Every Q of our chains matched the chain's model with the cone on Q.
 
 ## Each point
 
 | cell | point | clk-Q r/f | setup r/f | hold r/f | energy fJ | leak Q0/Q1 nW |
 |---|---|---|---|---|---|---|
-| bpsdrff_1 | tt_n40C_1v80 | 649/503 | 188/224 | -129/-137 | 176 | 0.048/0.048 |
-| bpsdrff_1 | tt_027C_1v80 | 603/508 | 188/206 | -121/-137 | 178 | 0.049/0.049 |
-| bpsdrff_1 | tt_125C_1v80 | 567/514 | 188/188 | -109/-137 | 183 | 1.367/1.370 |
-| bpsdrff_1 | ss_n40C_1v60 | 1374/894 | 373/490 | -238/-234 | 136 | 0.011/0.011 |
-| bpsdrff_1 | ss_027C_1v60 | 1149/848 | 358/411 | -207/-227 | 139 | 0.011/0.011 |
-| bpsdrff_1 | ss_125C_1v60 | 961/806 | 335/344 | -180/-215 | 142 | 0.708/0.664 |
-| sdrff_1 | tt_n40C_1v80 | 364/435 | 244/273 | -113/-129 | 122 | 0.032/0.036 |
-| sdrff_1 | tt_027C_1v80 | 357/423 | 244/259 | -121/-137 | 125 | 0.033/0.033 |
-| sdrff_1 | tt_125C_1v80 | 352/412 | 244/244 | -129/-141 | 129 | 1.013/0.984 |
-| sdrff_1 | ss_n40C_1v60 | 682/770 | 452/610 | -168/-164 | 95 | 0.007/0.008 |
-| sdrff_1 | ss_027C_1v60 | 620/721 | 432/505 | -184/-168 | 96 | 0.007/0.008 |
-| sdrff_1 | ss_125C_1v60 | 566/669 | 405/426 | -184/-184 | 100 | 0.508/0.498 |
+| bpsdrff_1 | tt_n40C_1v80 | 655/536 | 241/297 | -164/-152 | 200 | 0.048/0.048 |
+| bpsdrff_1 | tt_027C_1v80 | 618/539 | 241/271 | -156/-160 | 203 | 0.049/0.049 |
+| bpsdrff_1 | tt_125C_1v80 | 588/543 | 241/247 | -148/-164 | 208 | 1.525/1.405 |
+| bpsdrff_1 | ss_n40C_1v60 | 1341/949 | 455/651 | -258/-227 | 153 | 0.011/0.011 |
+| bpsdrff_1 | ss_027C_1v60 | 1143/897 | 438/534 | -254/-230 | 157 | 0.011/0.011 |
+| bpsdrff_1 | ss_125C_1v60 | 977/850 | 414/438 | -227/-234 | 161 | 0.770/0.740 |
+| sdrff_1 | tt_n40C_1v80 | 371/441 | 224/288 | -121/-129 | 122 | 0.032/0.036 |
+| sdrff_1 | tt_027C_1v80 | 362/434 | 229/265 | -121/-137 | 125 | 0.033/0.033 |
+| sdrff_1 | tt_125C_1v80 | 357/423 | 232/244 | -125/-141 | 129 | 1.013/0.984 |
+| sdrff_1 | ss_n40C_1v60 | 694/784 | 420/657 | -176/-164 | 95 | 0.007/0.008 |
+| sdrff_1 | ss_027C_1v60 | 632/736 | 405/537 | -184/-176 | 97 | 0.007/0.008 |
+| sdrff_1 | ss_125C_1v60 | 576/684 | 385/438 | -184/-191 | 100 | 0.508/0.498 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_n40C_1v80 | 321/334 | 136/227 | -82/-70 | 86 | 0.016/0.015 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_027C_1v80 | 318/329 | 142/203 | -82/-78 | 87 | 0.017/0.015 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_125C_1v80 | 314/324 | 147/174 | -74/-90 | 89 | 0.455/0.525 |

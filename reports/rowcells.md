@@ -15,18 +15,18 @@
 | zipret7t__fill_2 | 0.92 | 2.190 | sky130_fd_sc_hd__fill_2 | 2.502 | 0.875 | 0 | 0 | 0 | match | 2/2 pass |
 | zipret7t__fill_4 | 1.84 | 4.379 | sky130_fd_sc_hd__fill_4 | 5.005 | 0.875 | 0 | 0 | 0 | match | 2/2 pass |
 | zipret7t__c12gen_1 | 15.18 | 36.128 | - | - | - | 22 | 0 | 0 | match | 4/4 pass |
-| zipret7t__bpsdrff_1 | 39.56 | 94.153 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 3.583 | 72 | 0 | 0 | match | 2/2 pass |
+| zipret7t__bpsdrff_1 | 49.68 | 118.238 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 4.500 | 72 | 0 | 0 | match | 2/2 pass |
 | zipret7t__sdrff_1 | 26.68 | 63.498 | sky130_fd_sc_hd__sdfxtp_1 | 26.275 | 2.417 | 50 | 0 | 0 | match | 2/2 pass |
 
 ## Flops beside the kit
 
 | cell | W um | area um2 | transistors | Magic DRC | KLayout DRC | LVS | sim tt/ss |
 |---|---|---|---|---|---|---|---|
-| zipret7t__bpsdrff_1 | 39.56 | 94.153 | 66 | 0 | 0 | match | 2/2 pass |
+| zipret7t__bpsdrff_1 | 49.68 | 118.238 | 66 | 0 | 0 | match | 2/2 pass |
 | zipret7t__sdrff_1 | 26.68 | 63.498 | 46 | 0 | 0 | match | 2/2 pass |
 | sky130_fd_sc_hd__dfxtp_1 | 7.36 | 20.019 | 24 | - | - | - | - |
 | sky130_fd_sc_hd__sdfxtp_1 | 9.66 | 26.275 | 32 | - | - | - | - |
 
 Abutment array (6 flipped rows, the cells in another order in each row, every other cell mirrored, taps every <= 28 um): Magic 0, KLayout 0 errors. Every ordered pair of the 15 cells sharing a VPWR and a VGND rail, the upper one plain and mirrored: Magic 0, KLayout 0 errors.
 
-Step wall times (s): drc 83.2, lvs 2.9, sim 22.5, views 0.5
+Step wall times (s): drc 115.0, lvs 3.2, sim 26.5, views 0.8

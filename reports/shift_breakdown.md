@@ -8,45 +8,45 @@ schematic's), so a stage's figure is what it drew: the nodes it charges, a trans
 output counted at the stage that drives it. The rest of the flop's supply is the n-well's own
 current (pfet junctions charged through the bulk).
 
-## zipret7t__bpsdrff_1: 180.4 fJ a flop a shift cycle
+## zipret7t__bpsdrff_1: 213.0 fJ a flop a shift cycle
 
 | class | stages | fJ | % of the flop |
 |---|---|---|---|
-| clock buffers | ick1 39.0, ick2 41.8 | 80.9 | 44.8 |
-| C1/C2 generation, SE and RESTORE buffers | ise -0.0, c1 0.0, c1i 0.1, c2 38.3, c2i 9.2, irs 0.1 | 47.6 | 26.4 |
-| scan mux output (iin) | iin 17.5 | 17.5 | 9.7 |
-| master latch | im 17.7, ifb 1.6 | 19.3 | 10.7 |
-| function latch and Q driver | if 0.0, kf 0.1, iq 0.0 | 0.1 | 0.1 |
-| shadow latch and SQ driver | is 5.8, ks 2.3, isq 6.3 | 14.4 | 8.0 |
-| n-well (junctions through the bulk) | - | 0.6 | 0.3 |
-| **the flop** (its pfets on VPB) | | **180.4** | 100 |
-| the inv_1 on Q (VPWR) | | -0.0 | |
+| clock buffers | ick1 41.3, ick2 46.6 | 87.9 | 41.3 |
+| C1/C2 generation, SE and RESTORE buffers | ise 0.0, c1 0.0, c1i 0.1, c2 53.2, c2i 10.0, irs 0.0 | 63.3 | 29.7 |
+| scan mux output (iin) | iin 21.4 | 21.4 | 10.0 |
+| master latch | im 16.2, ifb 2.9 | 19.1 | 9.0 |
+| function latch and Q driver | if 0.0, kf 0.2, iq 0.0 | 0.3 | 0.1 |
+| shadow latch and SQ driver | is 9.3, ks 2.8, isq 6.9 | 19.0 | 8.9 |
+| n-well (junctions through the bulk) | - | 2.0 | 0.9 |
+| **the flop** (its pfets on VPB) | | **212.9** | 100 |
+| the inv_1 on Q (VPWR) | | 0.0 | |
 
-## zipret7t__sdrff_1: 92.3 fJ a flop a shift cycle
+## zipret7t__sdrff_1: 92.8 fJ a flop a shift cycle
 
 | class | stages | fJ | % of the flop |
 |---|---|---|---|
-| clock buffers | ick1 26.8, ick2 19.3 | 46.1 | 51.0 |
-| SE, SAVE and RESTORE buffers | ise -0.0, isv 0.0, irs 0.0 | 0.0 | 0.0 |
-| scan mux output (iin) | iin 14.3 | 14.3 | 15.9 |
-| master latch | im 10.6, ifb 2.5 | 13.1 | 14.5 |
-| slave latch and Q driver | if 5.4, kf 2.1, iq 9.6 | 17.0 | 18.9 |
-| balloon latch | ib 0.0, kb 0.0 | 0.0 | 0.0 |
-| n-well (junctions through the bulk) | - | -0.3 | -0.3 |
-| **the flop** (its pfets on VPWR, the wells on VPB) | | **90.4** | 100 |
-| the inv_1 on Q (VPWR less the flop) | | 1.9 | |
+| clock buffers | ick1 26.7, ick2 19.5 | 46.3 | 51.4 |
+| SE, SAVE and RESTORE buffers | ise -0.0, isv 0.0, irs 0.0 | 0.0 | 0.1 |
+| scan mux output (iin) | iin 14.4 | 14.4 | 16.0 |
+| master latch | im 10.5, ifb 2.2 | 12.7 | 14.1 |
+| slave latch and Q driver | if 5.6, kf 2.2, iq 9.2 | 16.9 | 18.8 |
+| balloon latch | ib 0.0, kb 0.0 | 0.0 | 0.1 |
+| n-well (junctions through the bulk) | - | -0.3 | -0.4 |
+| **the flop** (its pfets on VPWR, the wells on VPB) | | **90.0** | 100 |
+| the inv_1 on Q (VPWR less the flop) | | 2.8 | |
 
-bpsdrff_1 / sdrff_1 in this chain, its inv_1 loads included: 1.95x (180.4 against 92.3 fJ a flop a cycle).
+bpsdrff_1 / sdrff_1 in this chain, its inv_1 loads included: 2.30x (213.0 against 92.8 fJ a flop a cycle).
 
 ## What sharing and gating would save (bpsdrff_1, a flop a shift cycle)
 
-- C1/C2 generation in the cell (c1, c1i, c2, c2i): 47.5 fJ. Shared by N flops (the 2- and
+- C1/C2 generation in the cell (c1, c1i, c2, c2i): 63.3 fJ. Shared by N flops (the 2- and
   4-bit cells of the release plan, or the stand-alone c12gen_1 for a whole bank), each flop keeps
   its own C1/C2 loads (T3, T6, the keepers' enables) and the wire to them, so the saving a flop
-  is at most 23.8 fJ for N = 2, 35.7 fJ for N = 4 and 47.5 fJ for a shared c12gen_1 (N large): upper bounds, this class x (1 - 1/N).
-- Clock buffers (ick1, ick2): 80.9 fJ. Of the gate width on nclk/bclk (T1 1.17, T2 1.17, Tfb 0.84, c2 1.17, kf 0.84 um), the function
+  is at most 31.6 fJ for N = 2, 47.5 fJ for N = 4 and 63.3 fJ for a shared c12gen_1 (N large): upper bounds, this class x (1 - 1/N).
+- Clock buffers (ick1, ick2): 87.9 fJ. Of the gate width on nclk/bclk (T1 1.17, T2 1.17, Tfb 0.84, c2 1.17, kf 0.84 um), the function
   latch's keeper kf (0.84 um) does nothing in shift (T3 is off, C1 = 1 holds it enabled):
-  gating its clock would save about 13.1 fJ (its share of the buffers' gate load; the wire and the buffers' own drains stay).
+  gating its clock would save about 14.2 fJ (its share of the buffers' gate load; the wire and the buffers' own drains stay).
 
 ## The shift path's devices (bpsdrff_1)
 
