@@ -31,7 +31,7 @@ DAMAGE = [
     ("reports/pareto.md", "| 0 |", 22, "table row '0', column 'D-to-Q ps'"),
     ("reports/pareto.md", "| sky130_fd_sc_hd__dfxtp_1 | 20.0 |", 4, "table row 'sky130_fd_sc_hd__dfxtp_1', column 'leak nW'"),
     ("reports/ci-cost.md", "| sim |", 2, "table row 'sim', column 'ngspice decks'"),
-    ("README.md", "| zipret7t__bpsdrff_1 | 39.56 | 94.153 | 66 |", 2, "table row 'zipret7t__bpsdrff_1', column 'transistors'"),
+    ("README.md", "| zipret7t__bpsdrff_1 | 49.68 | 118.238 | 66 |", 2, "table row 'zipret7t__bpsdrff_1', column 'transistors'"),
     ("README.md", "| zipret7t__aobuf_2 |", 3, "table row 'zipret7t__aobuf_2', column 'ratio'"),
 ]
 

@@ -18,6 +18,7 @@ from pathlib import Path
 from ..checks.drc import klayout_drc, magic_drc
 from ..checks.extract import extract
 from ..checks.lvs import lvs
+from ..cells.generate import build, write_gds
 from ..cells.recipes import RECIPES, cell_name
 from ..checks.tools import PDK, require, run
 from ..tech import template as T
@@ -32,7 +33,6 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 TECH_LEF = FLOW_HOME / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"   # the kit's, read where it lies
 RCX_RULES = FLOW_HOME / "platforms/sky130hd/rcx_patterns.rules"        # sky130hd RC patterns (same stack)
 LIB_DIR = ROOT / "lib"
-GDS_DIR = ROOT / "build" / "gds"
 CORNER = "tt_025C_1v80"
 LIBERTY = LIB_DIR / f"{LIB}__{CORNER}.lib"
 LYP = PDK / "libs.tech/klayout/tech/sky130A.lyp"
@@ -120,13 +120,25 @@ def pnr(d: Path, verilog: Path, cell_lef: Path, liberty: Path, threads: int) -> 
     return res
 
 
+def cell_gds(d: Path) -> list[str]:
+    """Every cell's GDS, generated here into d (the layouts the committed LEF is checked against):
+    the block reads no other stage's files, which in a clean tree may not exist yet or be written
+    beside it (make test runs the stages side by side)."""
+    d.mkdir(parents=True, exist_ok=True)
+    out = []
+    for k in RECIPES:
+        v = build(k)
+        p = d / f"{v.name}.gds"
+        write_gds(v, p)
+        out.append(str(p.resolve()))
+    return sorted(out)
+
+
 def merge(d: Path) -> Path:
-    """Magic: DEF + the cells' GDS -> one GDS."""
+    """Magic: DEF + the cells' GDS (cell_gds) -> one GDS."""
     require("magic")
     gds = d / f"{netlist.TOP}.gds"
-    cells = sorted(str(p.resolve()) for p in GDS_DIR.glob(f"{LIB}__*.gds"))
-    if not cells:
-        raise FileNotFoundError(f"no cell GDS in {GDS_DIR}: run `make lib`")
+    cells = cell_gds(d / "gds")
     env = _env(CELLS_GDS=" ".join(cells), TECH_LEF=TECH_LEF, DEF=(d / "pnr" / f"{netlist.TOP}.def").resolve(),
                TOP=netlist.TOP, OUT=gds.resolve())
     run(["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "libs.tech/magic/sky130A.magicrc"),
@@ -264,7 +276,7 @@ def main(argv=None):
     t0 = time.time()
     OUT.mkdir(parents=True, exist_ok=True)
     # no result of an earlier run may survive a failed stage of this one
-    for old in ("pnr", "drc", "lvs", "sta"):
+    for old in ("pnr", "drc", "lvs", "sta", "gds"):
         shutil.rmtree(OUT / old, ignore_errors=True)
     for old in OUT.glob(f"{netlist.TOP}.*"):
         old.unlink()
