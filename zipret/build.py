@@ -26,6 +26,17 @@ def views_text(views, lib_dir="lib") -> dict[str, str]:
             f"{LIB}.tracks": tracks(), f"{LIB}.v": verilog_text(lib_dir), f"{LIB}.spice": library_spice()}
 
 
+def write_cells(gds: Path) -> dict:
+    """Every cell generated and its GDS written into gds: {recipe key: view}."""
+    gds.mkdir(parents=True, exist_ok=True)
+    views = {}
+    for k in RECIPES:
+        v = build(k)
+        write_gds(v, gds / f"{v.name}.gds")
+        views[k] = v
+    return views
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--gds", default="build/gds")
@@ -37,13 +48,9 @@ def main(argv=None):
         verilog_text(lib)           # before the layouts: a missing Liberty stops the build at once
     except SpecifyError as e:
         sys.exit(f"zipret.build: {e}")
-    gds.mkdir(parents=True, exist_ok=True)
     lib.mkdir(parents=True, exist_ok=True)
-    views = {}
-    for k in RECIPES:
-        v = build(k)
-        write_gds(v, gds / f"{v.name}.gds")
-        views[k] = v
+    views = write_cells(gds)
+    for v in views.values():
         print(f"{v.name:24s} {v.width:5.2f} x 2.38 um = {v.area:6.3f} um2")
     for name, text in views_text(views, lib).items():
         (lib / name).write_text(text)

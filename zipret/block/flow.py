@@ -18,7 +18,7 @@ from pathlib import Path
 from ..checks.drc import klayout_drc, magic_drc
 from ..checks.extract import extract
 from ..checks.lvs import lvs
-from ..cells.generate import build, write_gds
+from ..build import write_cells
 from ..cells.recipes import RECIPES, cell_name
 from ..checks.tools import PDK, require, run
 from ..tech import template as T
@@ -124,14 +124,7 @@ def cell_gds(d: Path) -> list[str]:
     """Every cell's GDS, generated here into d (the layouts the committed LEF is checked against):
     the block reads no other stage's files, which in a clean tree may not exist yet or be written
     beside it (make test runs the stages side by side)."""
-    d.mkdir(parents=True, exist_ok=True)
-    out = []
-    for k in RECIPES:
-        v = build(k)
-        p = d / f"{v.name}.gds"
-        write_gds(v, p)
-        out.append(str(p.resolve()))
-    return sorted(out)
+    return sorted(str((d / f"{v.name}.gds").resolve()) for v in write_cells(d).values())
 
 
 def merge(d: Path) -> Path:

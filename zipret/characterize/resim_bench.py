@@ -39,9 +39,8 @@ CAP_SLEW = 0.1e-9       # 20-80 %, the pins' capacitance ramp (the charge of a f
                         # depends on it: the kit's middle slew)
 CAP_PHASE = 2e-9        # each state: its side values, then the pin up, then down, each this long
 DATA_SLEW = 0.1e-9      # the flop data inputs' slew in the clock-arc bench (not a table variable)
-LEAK_HOLD = 30e-9       # the flop leakage transient: the state set (by 13 ns), then held
-# ... and held on to LEAK_SETTLE (Gear, steps of at most LEAK_SETTLE / SETTLE_STEPS) before its last
-# point seeds the op: nodes only leakage sets (a stack's middle; on bpsdrff_1 at ff -40 C a node an
+# the flop leakage transient: the state set (by 13 ns), then held on to LEAK_SETTLE (Gear, steps of
+# at most LEAK_SETTLE / SETTLE_STEPS) before its last point seeds the op: nodes only leakage sets (a stack's middle; on bpsdrff_1 at ff -40 C a node an
 # edge pushed to -0.14 V, still there at 30 ns, +0.04 V settled) take far longer than the events
 # when cold, and the op seeded at 30 ns converged to the latch's other state (Q 0 in a state that
 # held Q = 1 all through the transient; seeded after 1 s it holds, its current within 0.01 % of
