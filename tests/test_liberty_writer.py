@@ -202,3 +202,24 @@ def test_the_retained_copy_setting_sequence_fits_the_slowest_clock():
     assert up + full <= pre["SAVE"][1][0] and pre["SAVE"][2][0] <= down and down + full <= t0 - 0.5e-9
     pre, t0 = M.retain_prefix(0, 1)
     assert [v for _, v in pre["D"]] == [0, 1] and pre["CLK"][-1] == (11e-9, 1) and t0 > 11e-9
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("short,fails", [(0.019, False), (0.021, True)])
+def test_a_table_point_whose_output_has_not_settled_stops_the_characterizer(edge, short, fails):
+    """An edge's window must leave the output within measure.SETTLED of its rail (its energy is the
+    charge over the window): a hair inside passes, a hair outside stops the run, naming the point,
+    on either edge (the other edge settled)."""
+    vdd = 1.8
+    got = {f"d_{e}": 1e-10 for e in ("rise", "fall")} | {f"t_{e}": 1e-10 for e in ("rise", "fall")}
+    got |= {f"q_{e}_{x}": 0.0 for e in ("rise", "fall") for x in "ab"}
+    got |= {"s_rise": vdd, "s_fall": 0.0}
+    off = short * M.SETTLED / 0.02 * vdd
+    got[f"s_{edge}"] = vdd - off if edge == "rise" else off
+    out = M._empty()
+    if fails:
+        with pytest.raises(RuntimeError, match=rf"point 2,3: the output's {edge}"):
+            M._table_point(out, got, 2, 3, 1e-15, vdd)
+    else:
+        M._table_point(out, got, 2, 3, 1e-15, vdd)
+        assert out["cell_rise"][2][3] == 1e-10

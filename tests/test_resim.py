@@ -86,7 +86,8 @@ def test_comb_arc_takes_the_worst_side_state(tmp_path, order):
         big = (n == order)
         for tag, want in (("a", vdd), ("b", 0.0)):
             got.update({f"d{k}{tag}": 2e-10 if big else 1e-10, f"t{k}{tag}": 4e-11 if big else 3e-11,
-                        f"q{k}{tag}": -3e-14 if big else -1e-14, f"s{k}{tag}": want})
+                        f"q{k}{tag}0": 0.0, f"q{k}{tag}1": (3e-14 if big else 1e-14) / resim_decks.QCAP,
+                        f"s{k}{tag}": want})
     r = read(got)[("C2", "CLK", None, 1e-10, 1e-14)]
     assert r["rise"][0] == 2e-10 and r["rise"][1] == 4e-11
     assert r["rise"][2] == pytest.approx(3e-14 * vdd - 0.5 * 1e-14 * vdd ** 2)
@@ -143,15 +144,15 @@ def test_factor_two_on_one_table_fails_it_alone(inv_good):
     bad = damage.liberty_table_scaled(LIB, _path("inv_1", "Y", "cell_fall", related_pin="A"), 2.0, OUT / "lib_x2")
     got, _ = _verdicts(bad, "inv_x2", cells={"inv_1"})
     assert all(inv_good.values()), inv_good
-    assert _newly_failing(inv_good, got) == {"inv_1/Y/cell_fall/A//1,1", "inv_1/Y/cell_fall/A//3,3"}
+    assert _newly_failing(inv_good, got) == {f"inv_1/Y/cell_fall/A//{i},{j}" for i in range(5) for j in range(5)}
 
 
 def test_cell_rise_and_cell_fall_swapped_fail_alone(inv_good):
     bad = damage.liberty_tables_swapped(LIB, _path("inv_1", "Y", "cell_rise", related_pin="A"),
                                         _path("inv_1", "Y", "cell_fall", related_pin="A"), OUT / "lib_swap")
     got, _ = _verdicts(bad, "inv_swap", cells={"inv_1"})
-    assert _newly_failing(inv_good, got) == {f"inv_1/Y/{t}/A//{p}" for t in ("cell_rise", "cell_fall")
-                                             for p in ("1,1", "3,3")}
+    assert _newly_failing(inv_good, got) == {f"inv_1/Y/{t}/A//{i},{j}" for t in ("cell_rise", "cell_fall")
+                                             for i in range(5) for j in range(5)}
 
 
 D_CONSTRAINTS = dict(cells={"sdrff_1"}, only=lambda e: e["pin"] == "D" and e["type"].endswith("_constraint"))
@@ -368,7 +369,7 @@ def test_flop_pin_arc_takes_the_worst_side_state(tmp_path, big, edge):
     for m in ms:
         hit = m == mine[big]
         got.update({f"d{k}s{m}": 2e-10 if hit else 1e-10, f"t{k}s{m}": 4e-11 if hit else 3e-11,
-                    f"q{k}s{m}": -1e-14, f"s{k}s{m}": vdd if m < 4 else 0.0})
+                    f"q{k}s{m}0": 0.0, f"q{k}s{m}1": 1e-14 / resim_decks.QCAP, f"s{k}s{m}": vdd if m < 4 else 0.0})
     r = read(got)[arc]
     assert r[edge][0] == 2e-10 and r[edge][1] == 4e-11
     other = "fall" if edge == "rise" else "rise"
@@ -478,7 +479,7 @@ CLOCK_PINS = dict(cells={"bpsdrff_1"}, only=lambda e: e["type"].startswith("pin 
 def test_clock_energy_states_resimulate_and_swapped_whens_fail_alone():
     """bpsdrff_1's CLK energy groups, each state re-simulated on its own: all within the tolerance;
     the SE = 0 and SE = 1 groups (D = SI = 0) with their `when`s exchanged: those two groups' entries
-    fail (both edges, both points), every other entry keeps its verdict."""
+    fail (both edges, every slew), every other entry keeps its verdict."""
     r = _check(LIB, TT, "clock_good", **CLOCK_PINS)
     good = {k: v["ok"] for k, v in r["entries"].items()}
     print({k: (v["liberty"], round(v["simulated"], 5), round(v["error"], 4)) for k, v in r["entries"].items()})
@@ -486,7 +487,7 @@ def test_clock_energy_states_resimulate_and_swapped_whens_fail_alone():
     func, scan = "!D & !SE & !SI", "!D & SE & !SI"
     bad = damage.liberty_whens_swapped(LIB, cell_name("bpsdrff_1"), "CLK", func, scan, OUT / "lib_clock_whens")
     damaged = {k for k in good if f"/{func}/" in k or f"/{scan}/" in k}
-    assert len(damaged) == 8, damaged
+    assert len(damaged) == 2 * 2 * 5, damaged      # two groups, both edges, the table's five slews
     _damaged_fails_alone(good, bad, "clock_whens", damaged, {"bpsdrff_1"}, CLOCK_PINS["only"])
 
 
@@ -503,15 +504,15 @@ def test_clock_energy_takes_each_edges_worse_retained_copy(tmp_path, order):
     read = resim_bench.flop_arcs(deck, "sdrff_1", net, cg, set(), {1e-10}, resim.thresholds(lib), 1e-15)
     assert any(l.startswith("V") and "_SAVE " in l and "PWL" in l.upper() for l in deck.body)
     names = [line.split()[2] for line in deck.meas]
-    cyc = sorted({re.match(r"e[rf](\d+c\d+)$", n).group(1) for n in names if re.match(r"e[rf]\d+c\d+$", n)},
+    cyc = sorted({re.match(r"e[rf](\d+c\d+)[01]$", n).group(1) for n in names if re.match(r"e[rf]\d+c\d+[01]$", n)},
                  key=lambda s: int(s.split("c")[1]))
     fl = Flop(cg)
     assert len(cyc) == 2 * len(fl.still())       # two runs a still vector: the copy at 0 and at 1
     got = {n.lower(): 0.9 for n in names if n.startswith(("sa", "sb"))}
     for i, kc in enumerate(cyc):
         first = (i % 2 == order)
-        got[f"er{kc}"] = -(3e-14 if first else 1e-14)
-        got[f"ef{kc}"] = -(1e-14 if first else 4e-14)
+        for e, q in (("er", 3e-14 if first else 1e-14), ("ef", 1e-14 if first else 4e-14)):
+            got[f"{e}{kc}0"], got[f"{e}{kc}1"] = 1.0, 1.0 + q / resim_decks.QCAP
     _, clk = read(got)
     vdd = deck.vdd
     (vecs,) = clk.values()
@@ -559,3 +560,40 @@ def test_a_retention_pins_fresh_capacitance_takes_its_worst_instance(tmp_path, b
     out = read(got)
     assert all(v == pytest.approx(7e-15 / decks.vdd) for v in out["RESTORE"].values()), out["RESTORE"]
     assert all(v == pytest.approx(2e-15 / decks.vdd) for v in out["D"].values())
+
+
+# -- every table point: the flops' cases at CASE_POINTS, their worst at the others ------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("energies,want", [((1.0, 1.5, 0.5), {"a", "b"}), ((1.0, 0.5, 2.0), {"a", "b", "c"})])
+def test_worst_cases_are_each_quantitys_largest_in_any_order(order, energies, want):
+    """The cases kept for a table's other points: the one of the largest delay, of the largest
+    transition and of the largest energy (a smallest taken would keep another)."""
+    rows = [(n, (d, t, e)) for n, d, t, e in zip("abc", (2.0, 1.0, 1.2), (1.0, 3.0, 0.9), energies)]
+    assert resim_bench.worst_cases(rows[::-1] if order else rows) == want
+
+
+def test_the_case_points_are_simulated_in_every_case_the_rest_in_the_worst():
+    pts = {("Q", s, l): (i, j) for i, s in enumerate("abcde") for j, l in enumerate("vwxyz")}
+    first, rest = resim.case_split(pts)
+    assert {pts[a] for a in first} == set(resim.CASE_POINTS) and len(rest) == 23
+    assert resim.case_split({a: p for a, p in pts.items() if p == (0, 4)}) == ({("Q", "a", "z")}, set())
+
+
+def test_a_flops_other_points_run_only_the_chosen_cases(tmp_path):
+    """flop_arcs given `only` clocks each (output, edge) in those data vectors alone; without it
+    in every edge case; the reader names the worst cases it saw (chosen)."""
+    lib = parse(LIB.read_text())
+    cg = next(c for c in lib.find("cell") if c.name == cell_name("sdrff_1"))
+    net = tmp_path / "x.spice"
+    net.write_text(".subckt zipret7t__sdrff_1 CLK D RESTORE SAVE SE SI Q KAGND VGND VNB VPB VPWR\n.ends\n")
+    fl = Flop(cg)
+    arc = ("Q", 1e-10, 1e-14)
+    edges = lambda d: [l.split()[2] for l in d.meas if re.match(r"d\d+c\d+$", l.split()[2])]
+    every = resim_decks.Deck(TT, "fake")
+    resim_bench.flop_arcs(every, "sdrff_1", net, cg, {arc}, set(), resim.thresholds(lib), 1e-15)
+    assert len(edges(every)) == 2 * max(len(fl.edge_cases("Q", 1)), len(fl.edge_cases("Q", 0))) > 2
+    one = resim_decks.Deck(TT, "fake")
+    only = {("Q", "rise"): fl.edge_cases("Q", 1)[-1:], ("Q", "fall"): fl.edge_cases("Q", 0)[:1]}
+    resim_bench.flop_arcs(one, "sdrff_1", net, cg, {arc}, set(), resim.thresholds(lib), 1e-15, only=only)
+    assert len(edges(one)) == 2

@@ -14,10 +14,12 @@ CONSTRAINT_SLEW = 0.1e-9      # clock and data slew of the (1 x 1) setup/hold ta
 # independent re-simulation, resim.py, keeps its own copy of that statement)
 CONSTRAINT_LOAD = 4e-15
 # time an input edge leaves the output to settle in the arc decks (a flop's: the clock's high
-# phase in its clock tables): the C1/C2 generator's hvt stacks into 181 fF at ss need more than
-# the default (measured: 7.2 ns delay, 8.8 ns slew), and so does bpsdrff_1's SQ driver (6.7 ns,
-# 7.2 ns)
-SETTLE = {"c12gen_1": 16e-9, "bpsdrff_1": 16e-9}
+# phase in its clock tables), within measure.SETTLED of its rail at every point (the
+# characterizer stops where one does not): the C1/C2 generator's hvt stacks into 181 fF at ss need
+# more than the default (measured: 7.2 ns delay, 8.8 ns slew; with 16 ns C1N's rise energy at ss
+# 100 C into 0.18 pF read 14 % under the re-simulation's), and so does bpsdrff_1's SQ driver (6.7
+# ns, 7.2 ns; with 16 ns its rise at point (0, 4) stood at 1.542 V of 1.6 V when the window ended)
+SETTLE = {"c12gen_1": 30e-9, "bpsdrff_1": 24e-9}
 SETTLE_DEFAULT = 11e-9
 
 # combinational functions in Liberty syntax

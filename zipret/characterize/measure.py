@@ -118,11 +118,23 @@ def _edges(b: Bench, inp, out, edge, inedge, t0, t_end, trig_td=None):
     lo, hi = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
     return [f"d_{edge} trig v({inp}) val={v / 2} {inedge}=1 td={t0 if trig_td is None else trig_td:.4e} targ v({out}) val={v / 2} {edge}=1 td={t0:.4e}",
             f"t_{edge} trig v({out}) val={lo * v} {edge}=1 td={t0:.4e} targ v({out}) val={hi * v} {edge}=1 td={t0:.4e}",
-            *charge(f"q_{edge}", t0, t_end)]
+            *charge(f"q_{edge}", t0, t_end),
+            f"s_{edge} find v({out}) at={t_end - 1e-12:.4e}"]
+
+
+# an output must be within this share of VDD of its rail when an edge's window ends: the energy is
+# the supply's charge over the window, and an edge still moving is cut short (c12gen_1's C1N at ss
+# 100 C into 0.18 pF, in the 16 ns it once had, read its rise energy 14 % low and, the next edge
+# starting from below the rail, its fall delay 11 % early)
+SETTLED = 0.02
 
 
 def _table_point(out: dict, got: dict, i, j, load, vdd):
     for edge in ("rise", "fall"):
+        rail = vdd if edge == "rise" else 0.0
+        if abs(got[f"s_{edge}"] - rail) > SETTLED * vdd:
+            raise RuntimeError(f"point {i},{j}: the output's {edge} at {got[f's_{edge}']:.3f} V when its window "
+                               f"ends, not within {100 * SETTLED:g} % of the rail (arcs.SETTLE)")
         out[f"cell_{edge}"][i][j] = got[f"d_{edge}"]
         out[f"{edge}_transition"][i][j] = got[f"t_{edge}"]
         # internal energy: the supply's energy over the event less the load's share

@@ -1,4 +1,4 @@
-"""An independent re-simulation of every entry type of a Liberty file, at two table points an arc.
+"""An independent re-simulation of every entry of a Liberty file, at every point of every table.
 
 Independent of the characterizer: its own decks (resim_decks.py), benches (resim_bench.py,
 resim_constraints.py, resim_searches.py) and logic (resim_logic.py); what to simulate (arcs, related pins, timing
@@ -38,8 +38,11 @@ Every other attribute the file states (senses, limits, related supplies, power-d
 pg_pin groups, directions, functions, ...) is checked against the cell itself, without a
 simulation, by resim_attrs.py (attributes()).
 
-Points: (1, 1) and (3, 3) of a 5 x 5 table (POINTS, clipped to the table: a 1 x 1 constraint has
-one); 1-D tables (1) and (3).
+Points: every point of every table (_points): 25 of a 5 x 5 table, 5 of a 1-D one, one of a 1 x 1
+constraint. A sample checks nothing between its points: a table transposed (its slew and load axes
+exchanged) agrees with itself on the diagonal, a table wrong everywhere but at the sampled points
+passes the sample. Each point is an instance of its own (a flop's clock-arc and data-pin-arc
+points in decks of FLOP_LIMIT, a clock-energy slew alone in its deck).
 
 Reference and verdict: error = |liberty - simulated| / max(|simulated|, floor), the simulation being
 the reference; an entry passes at error <= TOLERANCE. The floors, for entries that may sit near
@@ -59,9 +62,12 @@ Worst cases (every max goes through resim_logic.worst, over these, never a first
 - a combinational arc's delay and transition: the side states allowed by its `when` in which the
   output follows the input; its energy: of those, the states in which the input moves the fewest
   outputs (the arc's own event; a neighbour output that also moves is that neighbour's arc);
-- a flop clock arc: every data vector (D, SI, SE; SAVE = RESTORE = 0) making the output rise (fall);
+- a flop clock arc: every data vector (D, SI, SE; SAVE = RESTORE = 0) making the output rise (fall)
+  at CASE_POINTS, and at the table's other points the vectors worst there (resim_bench.worst_cases:
+  the worst of any of delay, transition and energy at any of them);
 - a flop arc from a data pin: every side state of the other data pins its `when` allows, set with
-  the clock high before the pin moves;
+  the clock high before the pin moves (at the other points, likewise, the states worst at
+  CASE_POINTS);
 - the clock's min_pulse_width: every output and both new values, every data vector making the
   output take that value at an edge (the flop clock arcs' cases);
 - the save/restore pins' constraints: one sequence each (SE = 0, the data vectors of fewest 1s);
@@ -125,7 +131,6 @@ FRESH_LIMIT = 4
 # the searches' output load: the file's header states 4 fF (a push-out-limited hold moves with the
 # clock-to-output the load sets)
 CONSTRAINT_LOAD = 4e-15
-POINTS = ((1, 1), (3, 3))       # the two table points an arc: an inner light and an inner heavy one
 # 5 %: the benches agree with the committed tables within ~2 % where both are right (different
 # time steps, tolerances, windows, 3 ps bisections); the faults to catch move an entry by far more:
 # a factor 2 (50-100 %), a swapped edge or sense (rise vs fall: 10-40 % on these cells), setup
@@ -140,6 +145,13 @@ ENERGY_UNIT = 1e-12             # Liberty has no energy unit; the kit's internal
 # tables were made with 1 fF; 0.5 fF moves c12gen_1's C1 light-load fall 7 %, C1 being C1N inverted)
 OTHER_LOAD = 1e-15
 COMB_LIMIT = 8                  # instances a combinational deck (see resim_decks.DeckSet)
+# flop instances a clock-arc or data-pin-arc deck (an instance a table point: 25 an output)
+FLOP_LIMIT = 4
+# the table points at which a flop's clock arcs and data-pin arcs are simulated in every case (data
+# vector, side state); every other point is simulated in the cases worst at any of these for any of
+# delay, transition and energy (resim_bench.worst_cases): bpsdrff_1's Q has 11 rising cases an
+# edge, and all 25 points in all of them would cost ~8 times its clock arcs' simulation
+CASE_POINTS = ((1, 1), (3, 3))
 
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -174,23 +186,25 @@ def _templates(lib) -> dict:
 
 
 def _points(g, tmpl, u):
-    """[(point indices, {variable: SI value}, liberty value)] at POINTS of a table group."""
+    """[(point indices, {variable: SI value}, liberty value)] at every point of a table group: a
+    value at a point not simulated would be checked by nothing (a table transposed, its slew and
+    load axes exchanged, agrees with itself on the diagonal; a table wrong everywhere but at the
+    points simulated passes any sample of them)."""
     i1, i2, vals = table(g)
     var = tmpl[g.name] if g.name in tmpl else [None, None]
     scale = {"input_net_transition": u["time"], "input_transition_time": u["time"], "related_pin_transition": u["time"],
              "constrained_pin_transition": u["time"], "total_output_net_capacitance": u["cap"]}
-    out, seen = [], set()
-    for i, j in POINTS:
-        i, j = min(i, len(i1) - 1), min(j, max(len(i2), 1) - 1)
-        if (i, j) in seen:
-            continue
-        seen.add((i, j))
-        ax = {var[0]: i1[i] * scale[var[0]]}
-        if i2:
-            ax[var[1]] = i2[j] * scale[var[1]]
-        flat = [v for r in vals for v in r]
-        v = vals[i][j] if i2 else (flat[i] if len(vals) == 1 else vals[i][0])
-        out.append(((i, j) if i2 else (i,), ax, v))
+    flat = [v for r in vals for v in r]
+    if len(flat) != len(i1) * max(len(i2), 1):
+        raise ValueError(f"{g.kind}: {len(flat)} values for a {len(i1)} x {max(len(i2), 1)} table")
+    out = []
+    for i in range(len(i1)):
+        for j in range(max(len(i2), 1)):
+            ax = {var[0]: i1[i] * scale[var[0]]}
+            if i2:
+                ax[var[1]] = i2[j] * scale[var[1]]
+            v = vals[i][j] if i2 else (flat[i] if len(vals) == 1 else vals[i][0])
+            out.append(((i, j) if i2 else (i,), ax, v))
     return out
 
 
@@ -251,8 +265,9 @@ def simulate(lib, es: list[dict], c: str, netlists: Path, work: Path, jobs: int 
     net = lambda k: Path(netlists).resolve() / f"{cell_name(k)}.spice"
     tags = itertools.count()        # one numbering for every deck whose results are merged
     comb = D.DeckSet(c, "combinational arcs and pin capacitances", COMB_LIMIT, tags=tags)
-    flop_arcs, flop_caps, leaks, clocks, pin_arcs, fresh_caps, idles = {}, {}, {}, {}, {}, {}, {}
+    flop_arcs, flop_energy, flop_caps, leaks, clocks, pin_arcs, fresh_caps, idles = {}, {}, {}, {}, {}, {}, {}, {}
     readers = []
+    later = []          # (cell, kind, bench on a deck set): a flop's points beyond CASE_POINTS
     for key, cg in cells.items():
         mine = [e for e in es if e["cell"] == key]
         if not mine:
@@ -260,7 +275,8 @@ def simulate(lib, es: list[dict], c: str, netlists: Path, work: Path, jobs: int 
         pins = {p.name: p for p in cg.find("pin")}
         is_flop = bool(cg.find("ff"))
         if any("leakage" in e["type"] for e in mine):
-            tr, op = leaks[key] = (D.Deck(c, f"{key} leakage: states set"), D.Deck(c, f"{key} leakage: operating points"))
+            tr, op = leaks[key] = (D.Deck(c, f"{key} leakage: states set", RB.LEAK_TOLERANCES),
+                                   D.Deck(c, f"{key} leakage: operating points", RB.LEAK_TOLERANCES))
             readers.append(("leak", key, RB.leakage(tr, op, key, net(key), cg, pins, OTHER_LOAD)))
         if not any(p.attrs.get("direction") == "input" for p in pins.values()):
             continue
@@ -286,26 +302,37 @@ def simulate(lib, es: list[dict], c: str, netlists: Path, work: Path, jobs: int 
             continue
         if is_flop:
             clock = Flop(cg).clock
-            side = {(e["pin"], e["related"], e["when"], _slew(e), e["axes"][LOAD_VAR]) for e in mine
-                    if e.get("timing_type") == "combinational" and e["related"] != clock}
-            if side:
-                sd = pin_arcs.setdefault(key, D.Deck(c, f"{key} arcs from data pins", tags=tags))
-                readers.append((sd, key, "pinarc", RB.flop_pin_arcs(sd, key, net(key), cg, side, th, OTHER_LOAD)))
-            arcs = {(e["pin"], _slew(e), e["axes"][LOAD_VAR]) for e in mine
-                    if e.get("timing_type") in ("rising_edge",) or e["type"] in ("rise_power", "fall_power")}
+            side = case_split({(e["pin"], e["related"], e["when"], _slew(e), e["axes"][LOAD_VAR]): e["point"] for e in mine
+                               if e.get("timing_type") == "combinational" and e["related"] != clock})
+            if side[0]:
+                sd = pin_arcs.setdefault(key, D.DeckSet(c, f"{key} arcs from data pins", FLOP_LIMIT, tags=tags))
+                chosen = {}
+                readers.append((sd, key, "pinarc", RB.flop_pin_arcs(sd, key, net(key), cg, side[0], th, OTHER_LOAD, chosen=chosen)))
+                if side[1]:
+                    later.append((key, "pinarc", lambda d, key=key, cg=cg, rest=side[1], ch=chosen: RB.flop_pin_arcs(
+                        d, key, net(key), cg, rest, th, OTHER_LOAD, only=_only(ch))))
+            arcs = case_split({(e["pin"], _slew(e), e["axes"][LOAD_VAR]): e["point"] for e in mine
+                               if e.get("timing_type") in ("rising_edge",) or e["type"] in ("rise_power", "fall_power")})
             clk = {_slew(e) for e in mine if e["type"].startswith("pin ")}
-            deck = flop_arcs.setdefault(key, D.Deck(c, f"{key} clock arcs and clock energy", tags=tags))
+            deck = flop_arcs.setdefault(key, D.DeckSet(c, f"{key} clock arcs", FLOP_LIMIT, tags=tags))
+            energy = flop_energy.setdefault(key, D.DeckSet(c, f"{key} clock energy", 1, tags=tags))
             clocks[key] = Flop(cg).clock
             idles[key] = Flop(cg).idle
-            readers.append((deck, key, "flop", RB.flop_arcs(deck, key, net(key), cg, arcs, clk, th, OTHER_LOAD)))
+            chosen = {}
+            readers.append((deck, key, "flop", RB.flop_arcs(deck, key, net(key), cg, arcs[0], clk, th, OTHER_LOAD, energy,
+                                                            chosen=chosen)))
+            if arcs[1]:
+                later.append((key, "flop", lambda d, key=key, cg=cg, rest=arcs[1], ch=chosen: RB.flop_arcs(
+                    d, key, net(key), cg, rest, set(), th, OTHER_LOAD, only=_only(ch))))
         else:
             arcs = {}
             for e in mine:
                 if e.get("timing_type") == "combinational" or e["type"] in ("rise_power", "fall_power"):
                     arcs.setdefault((e["pin"], e["related"], e["when"]), set()).add((_slew(e), e["axes"][LOAD_VAR]))
             readers.append((comb, key, "comb", RB.comb(comb, key, net(key), pins, arcs, th, OTHER_LOAD)))
-    decks = (comb.decks + list(flop_arcs.values()) + list(pin_arcs.values()) + list(flop_caps.values())
-             + [d for ds in fresh_caps.values() for d in ds.decks])
+    sets = list(flop_energy.values()) + list(flop_arcs.values()) + list(pin_arcs.values()) + list(fresh_caps.values())
+    # the longest first (a clock-energy host runs ~50 cycles), so that none is left running alone
+    decks = [d for ds in sets for d in ds.decks] + list(flop_caps.values()) + comb.decks
     names = {id(d): f"d{i}" for i, d in enumerate(decks)}
 
     def go(d):
@@ -320,6 +347,11 @@ def simulate(lib, es: list[dict], c: str, netlists: Path, work: Path, jobs: int 
         leak_got = {k: f.result() for k, f in lf.items()}
     res = {}
     sim = {(k, "clock"): v for k, v in clocks.items()}
+    stage2 = []
+    for key, kind, bench in later:
+        ds = D.DeckSet(c, f"{key} {'clock arcs' if kind == 'flop' else 'arcs from data pins'}, their worst cases",
+                       FLOP_LIMIT, tags=tags)
+        stage2.append((ds, key, kind, bench))
     sim.update({(k, "idle"): v for k, v in idles.items()})
     for r in readers:
         if r[0] == "leak":
@@ -327,6 +359,20 @@ def simulate(lib, es: list[dict], c: str, netlists: Path, work: Path, jobs: int 
         else:
             _, key, kind, read = r
             sim[(key, kind)] = read(got)
+    # the flops' other points, each in the cases worst at CASE_POINTS (their readers filled `chosen`)
+    stage2 = [(ds, key, kind, bench(ds)) for ds, key, kind, bench in stage2]
+    decks2 = [d for ds, *_ in stage2 for d in ds.decks]
+    names.update({id(d): f"e{i}" for i, d in enumerate(decks2)})
+    with ThreadPoolExecutor(jobs) as ex:
+        got = {}
+        for f in [ex.submit(go, d) for d in decks2 if d.n]:
+            got.update(f.result())
+    for ds, key, kind, read in stage2:
+        more = read(got)
+        if kind == "flop":
+            sim[(key, kind)][0].update(more[0])
+        else:
+            sim[(key, kind)].update(more)
     vdd = comb.vdd
     # constraints, sized by the flops' own simulated clock-to-output
     cons = [e for e in es if e["type"].endswith("_constraint")]
@@ -391,6 +437,18 @@ def simulate(lib, es: list[dict], c: str, netlists: Path, work: Path, jobs: int 
             res[e["id"]] = v
     cases = {e["id"]: sim[(e["cell"], "cap")][e["pin"]][1] for e in es if e["type"] == "capacitance"}
     return res, cases
+
+
+def case_split(arcs: dict) -> tuple[set, set]:
+    """{arc point: table point} -> (the arc points at CASE_POINTS, simulated in every case; the
+    rest, simulated in the cases worst there). Where none is at CASE_POINTS (a filtered run),
+    every point is simulated in every case."""
+    first = {a for a, pt in arcs.items() if tuple(pt) in CASE_POINTS}
+    return (first, set(arcs) - first) if first else (set(arcs), set())
+
+
+def _only(chosen: dict) -> dict:
+    return {k: [dict(v) for v in sorted(vs)] for k, vs in chosen.items()}
 
 
 def _worst_or_nan(values) -> float:

@@ -30,6 +30,11 @@ T1 = 1e-9               # first input edge of the arc instances (the op at t = 0
 # time each comb edge leaves its output to settle: the C1/C2 generator's hvt stacks at ss into the
 # (3, 3) point's 68 fF take ~3 ns delay and ~4 ns slew; SETTLED checks it is enough
 WINDOW = 12e-9
+# and more at heavier loads, in proportion to the load (the table's heaviest gets all of it): at
+# every point of the tables the heaviest column's slowest outputs (c12gen_1's C1N/C2N, bpsdrff_1's
+# SQ into 0.18 pF: 5 ns to 50 % and 6 ns 20-80 % at tt, a time constant of ~4 ns, twice that at
+# ss -40 C) need ~30 ns after the input's edge to come within SETTLED of the rail
+HEAVY_WINDOW = 36e-9
 SETTLED = 0.05          # an output is settled within 5 % of VDD of its rail at a window's end
 # flop benches: data changes at a cycle's start, the clock rises a quarter in and falls at three
 # quarters; bpsdrff_1's SQ (always-on hvt driver) at ss into the (3, 3) point's 68 fF takes 3.3 ns
@@ -47,11 +52,20 @@ DATA_SLEW = 0.1e-9      # the flop data inputs' slew in the clock-arc bench (not
 # the 30 ns-seeded op where that one holds)
 LEAK_SETTLE = 1.0
 SETTLE_STEPS = 1000
+# the leakage decks' truncation-error control: the edges' tighter one (resim_decks.TOLERANCES)
+# left c12gen_1 at tt -40 C in a state drawing 0.4 uW and bpsdrff_1 at ff -40 C with Q lost in
+# the hold; no edge is timed here, and at this one every state held at every corner
+LEAK_TOLERANCES = "trtol=1 reltol=1e-4"
 
 
 def full(slew, th):
     """Full-swing ramp time of a 20-80 % (the file's thresholds) slew."""
     return slew / (th["slew_hi"] - th["slew_lo"])
+
+
+def window(load, heaviest) -> float:
+    """The time an edge leaves its output to settle at this load (WINDOW, HEAVY_WINDOW)."""
+    return WINDOW + HEAVY_WINDOW * load / heaviest
 
 
 def _edge_meas(k, inp, out, in_edge, out_edge, t0, t_end, vdd, th, tag):
@@ -60,18 +74,19 @@ def _edge_meas(k, inp, out, in_edge, out_edge, t0, t_end, vdd, th, tag):
             f"targ v({out}) val={th['out'] * vdd} {out_edge}=1 td={t0:.5e}",
             f"meas tran t{tag} trig v({out}) val={lo * vdd} {out_edge}=1 td={t0:.5e} "
             f"targ v({out}) val={hi * vdd} {out_edge}=1 td={t0:.5e}",
-            f"meas tran q{tag} integ i(VP{k}) from={t0:.5e} to={t_end:.5e}",
+            *D.charge_meas(f"q{tag}", k, t0, t_end - 1e-12),
             f"meas tran s{tag} find v({out}) at={t_end - 1e-12:.5e}"]
 
 
 def _read_edge(got, tag, load, vdd, want, where):
     """(delay, transition, internal energy) of one measured edge; an unsettled output is an error."""
     for x in ("d", "t", "q", "s"):
-        if f"{x}{tag}" not in got:
-            raise RuntimeError(f"{where}: ngspice gave no {x}{tag}")
+        name = f"{x}{tag}" + ("1" if x == "q" else "")
+        if name.lower() not in got:
+            raise RuntimeError(f"{where}: ngspice gave no {name}")
     if abs(got[f"s{tag}"] - want * vdd) > SETTLED * vdd:
         raise RuntimeError(f"{where}: output at {got[f's{tag}']:.3f} V at the window's end, not settled")
-    return got[f"d{tag}"], got[f"t{tag}"], -got[f"q{tag}"] * vdd - 0.5 * load * vdd ** 2
+    return got[f"d{tag}"], got[f"t{tag}"], D.charge_read(got, f"q{tag}") * vdd - 0.5 * load * vdd ** 2
 
 
 def moved(funcs, a, side) -> int:
@@ -87,28 +102,33 @@ def comb(deck: D.Deck, key, net, cell_pins, arcs, th, other_load):
     follow this one, that energy is the neighbour's arc's)."""
     ins = [p for p, g in cell_pins.items() if g.attrs.get("direction") == "input"]
     funcs = {p: g.attrs["function"] for p, g in cell_pins.items() if g.attrs.get("direction") == "output"}
-    vdd, t2, t3 = deck.vdd, T1 + WINDOW, T1 + 2 * WINDOW
+    vdd = deck.vdd
     todo = []
     for (y, a, when), points in sorted(arcs.items(), key=str):
         cases = sensitizing(funcs[y], a, [p for p in ins if p != a], when)
         if not cases:
             raise ValueError(f"{key}: {a} never moves {y} under {when!r}")
+        heaviest = max(load for _, load in points)
         for slew, load in sorted(points):
             f = full(slew, th)
+            t2 = T1 + window(load, heaviest)
+            t3 = t2 + window(load, heaviest)
             for side, first in cases:
                 wave = D.ramp_points([(0, 0), (T1, 1), (t2, 0)], f, vdd)
-                k = deck.instance(key, net, dict(side, **{a: wave}), {y: load}, other_load)
+                # instances of one window length share decks (a deck runs as long as its longest)
+                k = deck.instance(key, net, dict(side, **{a: wave}), {y: load}, other_load, group=round(t3 * 1e9),
+                                  charge=True)
                 second = "fall" if first == "rise" else "rise"
                 meas = (_edge_meas(k, f"i{k}_{a}", f"o{k}_{y}", "rise", first, T1, t2, vdd, th, f"{k}a")
                         + _edge_meas(k, f"i{k}_{a}", f"o{k}_{y}", "fall", second, t2, t3, vdd, th, f"{k}b"))
                 todo.append(((y, a, when, slew, load), k, load, first, second, meas,
-                             moved(funcs, a, side) == min(moved(funcs, a, x) for x, _ in cases)))
+                             moved(funcs, a, side) == min(moved(funcs, a, x) for x, _ in cases), t3))
     for t in todo:
-        deck.add(t[1], t[5], t3)
+        deck.add(t[1], t[5], t[7])
 
     def read(got):
         rows = {}
-        for arc, k, load, first, second, _, own in todo:
+        for arc, k, load, first, second, _, own, _ in todo:
             where = f"{key} {arc}"
             r = {first: _read_edge(got, f"{k}a", load, vdd, first == "rise", where),
                  second: _read_edge(got, f"{k}b", load, vdd, second == "rise", where)}
@@ -260,33 +280,47 @@ def still_worst(runs: list) -> dict:
     return {e: worst(r[e] for r in runs) for e in ("rise", "fall")}
 
 
-def _clock_wave(n_cycles, f, vdd):
+def _clock_wave(n_cycles, f, vdd, cycle=CYCLE):
     held = [(0, 0)]
     for c in range(n_cycles):
-        t = T1 + c * CYCLE
-        held += [(t + CYCLE / 4, 1), (t + 3 * CYCLE / 4, 0)]
+        t = T1 + c * cycle
+        held += [(t + cycle / 4, 1), (t + 3 * cycle / 4, 0)]
     return D.ramp_points(held, f, vdd)
 
 
-def flop_arcs(deck: D.Deck, key, net, cell, arcs, clock_slews, th, other_load):
-    """arcs: {(y, slew, load)}; clock_slews: the clock pin's energy table slews. Returns a reader:
+def worst_cases(rows) -> set:
+    """rows: [(case, (delay, transition, energy))] of one arc point and edge -> the cases that
+    give the worst (resim_logic.worst) of any of the three: the cases the other points of the
+    table need (resim.CASE_POINTS)."""
+    rows = list(rows)
+    return {rows[[r[1][i] for r in rows].index(worst(r[1][i] for r in rows))][0] for i in range(3)}
+
+
+def flop_arcs(deck: D.Deck, key, net, cell, arcs, clock_slews, th, other_load, energy: D.Deck | None = None,
+              only: dict | None = None, chosen: dict | None = None):
+    """arcs: {(y, slew, load)}; clock_slews: the clock pin's energy table slews; energy: the deck
+    (set) of the clock-energy instances (deck's when not given); only: {(y, edge): [data vector]}
+    the edge cases simulated (every one, Flop.edge_cases, when not given); chosen: filled by the
+    reader, {(y, edge): {data vector as a sorted tuple}} the worst cases (worst_cases) at any arc
+    point. Returns a reader:
     got -> ({(y, slew, load): {edge: (delay, transition, energy)}}, {slew: [(data vector, {edge:
     energy})]}): the clock pin's energy in each still vector on its own (resim.clock_states
     judges each `when` against the vectors it covers)."""
     fl = Flop(cell)
     vdd, fd = deck.vdd, full(DATA_SLEW, th)
     todo, still_todo = [], []
-    plan = {a: None for a in sorted(arcs)}
-    for s in sorted(clock_slews):          # the clock-energy cycles ride on an instance of that slew
-        host = next((a for a in plan if a[1] == s and plan[a] is None), None)
-        if host is None:
-            host = (next(iter(fl.outputs)), s, other_load)
-            plan[host] = None
-        plan[host] = s
-    for (y, slew, load), energy_slew in plan.items():
+    # an instance an arc point (its edge cycles) and one a clock-energy slew (its still cycles, on
+    # the first output at other_load): a deck runs as long as its longest instance, so the short
+    # arc instances are not made to wait through the energy hosts' cycles
+    y0 = next(iter(fl.outputs))
+    plan = [(a, None) for a in sorted(arcs)] + [((y0, s, other_load), s) for s in sorted(clock_slews)]
+    heaviest = max([load for _, _, load in arcs] + [other_load])
+    for (y, slew, load), energy_slew in plan:
+        # each phase of an arc point's cycle longer by its load's share of HEAVY_WINDOW (window())
+        cyc = CYCLE + 2 * (window(load, heaviest) - WINDOW) if energy_slew is None else CYCLE
         cycles = [(fl.init(y, 0), None)]
-        if (y, slew, load) in arcs:
-            rise, fall = fl.edge_cases(y, 1), fl.edge_cases(y, 0)
+        if energy_slew is None:
+            rise, fall = [(only or {}).get((y, e)) or fl.edge_cases(y, v) for e, v in (("rise", 1), ("fall", 0))]
             for n in range(max(len(rise), len(fall))):
                 cycles += [(rise[n % len(rise)], "rise"), (fall[n % len(fall)], "fall")]
         saves = []          # the cycles whose clock-high phase carries a save pulse
@@ -304,46 +338,50 @@ def flop_arcs(deck: D.Deck, key, net, cell, arcs, clock_slews, th, other_load):
         held = {p: [(0, cycles[0][0][p])] for p in fl.data}
         for c, (vec, _) in enumerate(cycles):
             for p in fl.data:
-                held[p].append((T1 + c * CYCLE, vec[p]))
+                held[p].append((T1 + c * cyc, vec[p]))
         drive = {p: D.ramp_points(h, fd, vdd) for p, h in held.items()}
         drive.update(fl.idle)
         if saves:
             on = 1 - fl.idle[fl.save]
             pulse = [(0, fl.idle[fl.save])]
             for c in saves:
-                rise_at = T1 + c * CYCLE + CYCLE / 4
+                rise_at = T1 + c * cyc + cyc / 4
                 pulse += [(rise_at + SAVE_AT[0], on), (rise_at + SAVE_AT[1], fl.idle[fl.save])]
             drive[fl.save] = D.ramp_points(pulse, fd, vdd)
-        drive[fl.clock] = _clock_wave(len(cycles), full(slew, th), vdd)
-        k = deck.instance(key, net, drive, {y: load}, other_load)
+        drive[fl.clock] = _clock_wave(len(cycles), full(slew, th), vdd, cyc)
+        dk = deck if energy_slew is None or energy is None else energy
+        k = dk.instance(key, net, drive, {y: load}, other_load, group=round(cyc * 1e9), charge=True)
         for c, (vec, what) in enumerate(cycles):
-            t0 = T1 + c * CYCLE
-            rise_at, fall_at, end = t0 + CYCLE / 4, t0 + 3 * CYCLE / 4, t0 + CYCLE
+            t0 = T1 + c * cyc
+            rise_at, fall_at, end = t0 + cyc / 4, t0 + 3 * cyc / 4, t0 + cyc
             if what in ("rise", "fall"):
-                deck.add(k, _edge_meas(k, f"i{k}_{fl.clock}", f"o{k}_{y}", "rise", what, rise_at, fall_at, vdd, th, f"{k}c{c}"), 0)
-                todo.append(((y, slew, load), k, c, what, load))
+                dk.add(k, _edge_meas(k, f"i{k}_{fl.clock}", f"o{k}_{y}", "rise", what, rise_at, fall_at, vdd, th, f"{k}c{c}"), 0)
+                todo.append(((y, slew, load), k, c, what, load, tuple(sorted(vec.items()))))
             elif isinstance(what, tuple):
-                deck.add(k, [f"meas tran er{k}c{c} integ i(VP{k}) from={rise_at:.5e} to={fall_at:.5e}",
-                             f"meas tran ef{k}c{c} integ i(VP{k}) from={fall_at:.5e} to={end:.5e}"], 0)
+                dk.add(k, D.charge_meas(f"er{k}c{c}", k, rise_at, fall_at) + D.charge_meas(f"ef{k}c{c}", k, fall_at, end - 1e-12), 0)
                 for o in fl.outputs:
-                    deck.add(k, [f"meas tran sa{k}c{c}{o} find v(o{k}_{o}) at={rise_at:.5e}",
+                    dk.add(k, [f"meas tran sa{k}c{c}{o} find v(o{k}_{o}) at={rise_at:.5e}",
                                  f"meas tran sb{k}c{c}{o} find v(o{k}_{o}) at={end - 1e-12:.5e}"], 0)
                 still_todo.append((energy_slew, k, c, list(fl.outputs), vec, what[1]))
-        deck.add(k, [], T1 + len(cycles) * CYCLE)
+        dk.add(k, [], T1 + len(cycles) * cyc)
 
     def read(got):
         out, clk = {}, {}
-        for arc, k, c, what, load in todo:
+        for arc, k, c, what, load, vec in todo:
             r = _read_edge(got, f"{k}c{c}", load, vdd, what == "rise", f"{key} {arc} cycle {c}")
-            out.setdefault(arc, {}).setdefault(what, []).append(r)
-        out = {arc: {e: tuple(worst(r[i] for r in rs) for i in range(3)) for e, rs in v.items()} for arc, v in out.items()}
+            out.setdefault(arc, {}).setdefault(what, []).append((vec, r))
+        if chosen is not None:
+            for arc, v in out.items():
+                for e, rs in v.items():
+                    chosen.setdefault((arc[0], e), set()).update(worst_cases(rs))
+        out = {arc: {e: tuple(worst(r[i] for _, r in rs) for i in range(3)) for e, rs in v.items()} for arc, v in out.items()}
         runs = {}
         for s, k, c, outs, vec, h in still_todo:
             for o in outs:
                 if abs(got[f"sa{k}c{c}{o}".lower()] - got[f"sb{k}c{c}{o}".lower()]) > SETTLED * vdd:
                     raise RuntimeError(f"{key}: {o} moved in a clock-only cycle {c}")
             runs.setdefault(s, {}).setdefault(tuple(sorted(vec.items())), []).append(
-                {"rise": -got[f"er{k}c{c}"] * vdd, "fall": -got[f"ef{k}c{c}"] * vdd})
+                {"rise": D.charge_read(got, f"er{k}c{c}") * vdd, "fall": D.charge_read(got, f"ef{k}c{c}") * vdd})
         for s, by in runs.items():
             clk[s] = [(dict(v), still_worst(rs)) for v, rs in by.items()]
         return out, clk
@@ -450,18 +488,23 @@ def run_leakage(tr: D.Deck, op: D.Deck, work: Path, tag: str) -> dict:
 SIDE_PERIOD = 30e-9     # a flop data-pin arc's measurement: two clock edges, then the pin's edge
 
 
-def flop_pin_arcs(deck: D.Deck, key, net, cell, arcs, th, other_load):
+def flop_pin_arcs(deck: D.Deck, key, net, cell, arcs, th, other_load, only: dict | None = None,
+                  chosen: dict | None = None):
     """A flop output's arc from a data pin a with the clock stopped high (bpsdrff_1's Q from SE,
     `when` CLK): arcs {(y, a, when, slew, load)}. A measurement: an edge with a = 0 sets y to its
     old value (the fewest 1s); an edge with a = 1 and the pins that its next states then read at
     the new value gives the first latch the new value and leaves y alone; with the clock high the
     other data pins take a side state (every one `when` allows), then a falls (the table's slew)
-    and y takes the new value. Returns a reader: got -> {arc: {edge: (delay, transition, energy)}},
-    each the worst over the side states."""
+    and y takes the new value. only: {(y, a, when, edge): [side state]} the side states simulated
+    (every one `when` allows, when not given); chosen: filled by the reader, {(y, a, when, edge):
+    {side state as a sorted tuple}} the worst (worst_cases) at any point. Returns a reader: got ->
+    {arc: {edge: (delay, transition, energy)}}, each the worst over the side states."""
     fl = Flop(cell)
     vdd, fd = deck.vdd, full(DATA_SLEW, th)
     todo = []
+    heaviest = max(load for *_, load in arcs)
     for (y, a, when, slew, load) in sorted(arcs, key=str):
+        period = SIDE_PERIOD + window(load, heaviest) - WINDOW     # the pin's edge has window() to the clock's fall
         others = [p for p in fl.data if p != a]
         # the pins an edge with a = 1 writes into a state (a scan input): they carry the new value
         feeds = [p for p in others if any(fl.next(s, dict(v, **{a: 1})) != fl.next(s, dict(v, **{a: 1, p: 1 - v[p]}))
@@ -472,32 +515,37 @@ def flop_pin_arcs(deck: D.Deck, key, net, cell, arcs, th, other_load):
             old = 1 - new
             first = fl.setting({y: old}, {a: 0})[0]
             second = dict(first, **{a: 1}, **{p: new for p in feeds})
-            plan += [(first, second, side, "rise" if new else "fall") for side in sides]
+            edge = "rise" if new else "fall"
+            plan += [(first, second, side, edge) for side in ((only or {}).get((y, a, when, edge)) or sides)]
         held = {p: [(0, plan[0][0][p])] for p in fl.data}
         clk = [(0, 0)]
         meas = []
         for m, (first, second, side, what) in enumerate(plan):
-            t0 = T1 + m * SIDE_PERIOD
-            clk += [(t0 + 2e-9, 1), (t0 + 8e-9, 0), (t0 + 12e-9, 1), (t0 + 28e-9, 0)]
+            t0 = T1 + m * period
+            clk += [(t0 + 2e-9, 1), (t0 + 8e-9, 0), (t0 + 12e-9, 1), (t0 + period - 2e-9, 0)]
             for p in fl.data:
                 held[p] += [(t0, first[p]), (t0 + 9e-9, second[p])]
                 held[p].append((t0 + 15e-9, side[p]) if p != a else (t0 + 16e-9, 0))
-            meas.append((m, t0 + 16e-9, t0 + 28e-9, what))
+            meas.append((m, t0 + 16e-9, t0 + period - 2e-9, what, tuple(sorted(side.items()))))
         drive = {p: D.ramp_points(h, full(slew, th) if p == a else fd, vdd) for p, h in held.items()}
         drive.update(fl.idle)
         drive[fl.clock] = D.ramp_points(clk, fd, vdd)
-        k = deck.instance(key, net, drive, {y: load}, other_load)
-        for m, t_a, t_end, what in meas:
+        k = deck.instance(key, net, drive, {y: load}, other_load, group=round(period * 1e9), charge=True)
+        for m, t_a, t_end, what, side in meas:
             deck.add(k, _edge_meas(k, f"i{k}_{a}", f"o{k}_{y}", "fall", what, t_a, t_end, vdd, th, f"{k}s{m}"), t_end)
-            todo.append(((y, a, when, slew, load), k, m, what, load))
-        deck.add(k, [], T1 + len(plan) * SIDE_PERIOD)
+            todo.append(((y, a, when, slew, load), k, m, what, load, side))
+        deck.add(k, [], T1 + len(plan) * period)
 
     def read(got):
         out = {}
-        for arc, k, m, what, load in todo:
+        for arc, k, m, what, load, side in todo:
             r = _read_edge(got, f"{k}s{m}", load, vdd, what == "rise", f"{key} {arc} measurement {m}")
-            out.setdefault(arc, {}).setdefault(what, []).append(r)
-        return {arc: {e: tuple(worst(r[i] for r in rs) for i in range(3)) for e, rs in v.items()} for arc, v in out.items()}
+            out.setdefault(arc, {}).setdefault(what, []).append((side, r))
+        if chosen is not None:
+            for arc, v in out.items():
+                for e, rs in v.items():
+                    chosen.setdefault(arc[:3] + (e,), set()).update(worst_cases(rs))
+        return {arc: {e: tuple(worst(r[i] for _, r in rs) for i in range(3)) for e, rs in v.items()} for arc, v in out.items()}
     return read
 
 

@@ -25,10 +25,13 @@ BISECTIONS = 6
 # a seeded bracket, 4 x the tolerance band wide, to 1/16 of it (1.25 % of the value); a search
 # whose lower (upper) end never moved lies below (above) the band's outer eighth: out of tolerance
 SEEDED_BISECTIONS = 4
-# the searches' truncation-error control: the decks' own (resim_decks.TOLERANCES). A step looser
-# (trtol 3 / reltol 3e-4) moved a clock-to-output by < 0.5 %, but a hold limited by push-out moves
-# with it along a shallow curve: sdrff_1's holds at ss and ff read 4-6 % off, within 2 % at these
-SEARCH_TOLERANCES = D.TOLERANCES
+# the searches' truncation-error control. A step looser (trtol 3 / reltol 3e-4) moved a
+# clock-to-output by < 0.5 %, but a hold limited by push-out moves with it along a shallow curve:
+# sdrff_1's holds at ss and ff read 4-6 % off, within 2 % at trtol 1 / reltol 1e-4. The tables'
+# tighter control (resim_decks.TOLERANCES, for their lightest loads' 30-50 ps edges) is not needed
+# here: the searches' output carries 4 fF, where trtol 1 / 1e-4 reads a transition within 1.2 % of
+# trtol 0.1 / 3e-5, and the tighter one doubles the searches' CPU (393 -> 755 s at tt)
+SEARCH_TOLERANCES = "trtol=1 reltol=1e-4"
 INSTANCES = 8           # flops a deck: expansion grows faster than the count (30 flops: 31 s)
 HELD = 0.2              # the output's final value within 20 % of VDD of its rail (the logic margin)
 # The stimulus, as the file's header states it (the constraints of these flops move by 10-13 ps,

@@ -26,8 +26,13 @@ GROUNDS = ("VGND", "VNB", "KAGND")
 GMIN = 1e-15
 # truncation-error control tightened from ngspice's defaults (trtol 7, reltol 1e-3) for decks that
 # time edges: at the defaults sdrff_1's light-load Q rise transition read 62 ps, at trtol 3 /
-# reltol 3e-4 54 ps, at trtol 1 / reltol 1e-4 50 ps (within 1 % of the characterizer's)
-TOLERANCES = "trtol=1 reltol=1e-4"
+# reltol 3e-4 54 ps, at trtol 1 / reltol 1e-4 50 ps. That held at the inner points (1, 1) and
+# (3, 3); at the tables' lightest load it does not: bpsdrff_1's Q rise (0.5 fF) read 47.2 ps at
+# trtol 1 / reltol 1e-4, 45.2 at trtol 0.3 / 1e-4, 44.4 at trtol 0.3 / 3e-5, 43.9 at trtol 0.1 /
+# 3e-5 / 50 ps steps; inv_1's rise at 0.6 ns and 0.5 fF 97.5, 94.6, 94.6 and, at a 1 ps step and
+# reltol 1e-6, 93.6 ps. trtol 0.3 / reltol 3e-5 keeps every point within ~1 % of the fine steps
+# at 1.8 times the CPU of trtol 1 / 1e-4
+TOLERANCES = "trtol=0.3 reltol=3e-5"
 # decks that integrate charge (pin capacitance): ngspice's default reltol and a 100 ps largest step
 # read bpsdrff_1's six pins within 2 % of trtol 1 / reltol 1e-4 / 50 ps at 40 % of its CPU (at 200 ps
 # RESTORE read 4.7 % low)
@@ -78,9 +83,12 @@ class Deck:
         self.tstop = 0.0
         self.prints: list[tuple[str, str]] = []     # (name, expression) printed after an op
 
-    def instance(self, key: str, net: Path, drive: dict, loads: dict, other_load: float) -> str:
+    def instance(self, key: str, net: Path, drive: dict, loads: dict, other_load: float, group=None,
+                 charge: bool = False) -> str:
         """drive: input pin -> a constant 0/1 or a list of PWL (t, volts) corners; loads: output
-        pin -> F (an output not named gets other_load). Returns the instance tag k: supply VP<k>,
+        pin -> F (an output not named gets other_load); group: DeckSet's (one deck: no meaning);
+        charge: the supply's charge integrated by the simulator on node q<k> (charge_node()).
+        Returns the instance tag k: supply VP<k>,
         input nodes i<k>_<pin> (sources V<k>_<pin>), output nodes o<k>_<pin>."""
         sub = cell_name(key)
         net = Path(net).resolve()
@@ -88,6 +96,8 @@ class Deck:
         k = f"{next(self.tags)}"
         self.n += 1
         self.body.append(f"VP{k} vp{k} 0 {self.vdd}")
+        if charge:
+            self.body += charge_node(k)
         conn = []
         for p in subckt_ports(net, sub):
             if p in SUPPLIES:
@@ -115,6 +125,35 @@ class Deck:
         return "\n".join(self.head + inc + list(extra) + self.body + control(commands)) + "\n"
 
 
+# The charge an instance's supply delivers, integrated by the simulator: VP<k>'s current into a
+# QCAP capacitor, read as QCAP x (v(q<k>) at an event's end - at its start). A `meas integ` of
+# i(VP<k>) sums the time points the waveforms' own error control chose, and a fast edge's current
+# spike falls between them: c12gen_1's C2 at a 10 ps input into 25 fF read 20.57 fC at trtol 1 /
+# reltol 1e-4 and 21.34 at a 1 ps step with reltol 1e-6; the charge node, whose own error control
+# adds the time points its integral needs, read 21.337 at both. The node starts at 0 V (.ic: the
+# operating point holds it there) and integrates everything the supply gives, leakage included, as
+# the `integ` did (the characterizer's convention: a cell's leakage over the event is in its
+# energy). QLEAK is only its DC path: a resistor small enough to bleed the operating point's current
+# (1e9: a leaky cell's op current at 125 C put the node at 1.6 kV, and seven printed digits of that
+# left 1 fC steps) is not used.
+QCAP = 1e-12
+QLEAK = 1e15
+
+
+def charge_node(k: str) -> list[str]:
+    return [f"Fq{k} q{k} 0 VP{k} 1", f"Cq{k} q{k} 0 {QCAP:g}", f"Rq{k} q{k} 0 {QLEAK:g}", f".ic v(q{k})=0"]
+
+
+def charge_meas(name: str, k: str, t0: float, t1: float) -> list[str]:
+    """Meas lines of the charge instance k's supply delivers from t0 to t1 (charge_read)."""
+    return [f"meas tran {name}0 find v(q{k}) at={t0:.5e}", f"meas tran {name}1 find v(q{k}) at={t1:.5e}"]
+
+
+def charge_read(got: dict, name: str) -> float:
+    """The charge (C, positive when the supply delivers it) of charge_meas's lines."""
+    return QCAP * (got[f"{name}1".lower()] - got[f"{name}0".lower()])
+
+
 class DeckSet:
     """Instances spread over decks of at most `limit` each: ngspice's subcircuit expansion grows
     faster than the instance count (61 small cells in one deck: 16 s before the first time step),
@@ -126,13 +165,18 @@ class DeckSet:
         self.tags = tags if tags is not None else itertools.count()
         self.decks: list[Deck] = []
         self.of: dict[str, Deck] = {}
+        self.open: dict = {}
         self.vdd = corner(c)[1]
 
-    def instance(self, *a, **kw) -> str:
-        if not self.decks or self.decks[-1].n >= self.limit:
-            self.decks.append(Deck(self.c, f"{self.title} {len(self.decks)}", self.tol, self.tags, self.tmax))
-        k = self.decks[-1].instance(*a, **kw)
-        self.of[k] = self.decks[-1]
+    def instance(self, *a, group=None, **kw) -> str:
+        """An instance in the open deck of its group (a deck runs as long as its longest
+        instance: instances of one length share decks)."""
+        d = self.open.get(group)
+        if d is None or d.n >= self.limit:
+            d = self.open[group] = Deck(self.c, f"{self.title} {len(self.decks)}", self.tol, self.tags, self.tmax)
+            self.decks.append(d)
+        k = d.instance(*a, **kw)
+        self.of[k] = d
         return k
 
     def add(self, k, meas, tstop):

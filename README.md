@@ -103,8 +103,17 @@ issues.
   `lib/zipret7t__<corner>.lib` (NLDM delay and transition, internal energy, pin capacitance,
   leakage per state, setup/hold, pulse widths, the retention constraints and arcs; what Liberty
   cannot say is in each file's header). `make liberty` re-characterizes and requires equality with
-  the committed files, has OpenSTA and Yosys read each, and re-simulates every entry type with an
-  independent bench (`characterize/resim*.py`) within targets.toml's liberty-entries limit.
+  the committed files, has OpenSTA and Yosys read each, and re-simulates every entry with an
+  independent bench (`characterize/resim*.py`) within targets.toml's liberty-entries limit, at
+  every point of every table (issue 48: two diagonal points an arc let a transposed table, or one
+  wrong everywhere but there, pass; 4720 entries a corner). A flop's clock arcs and data-pin arcs
+  run every case (data vector, side state) at points (1, 1) and (3, 3) and, at the other points,
+  the cases worst there for any of delay, transition and energy (`resim.CASE_POINTS`). The benches'
+  time-step control was tightened for the lightest loads' 30-50 ps edges (trtol 0.3, reltol 3e-5:
+  at trtol 1 / 1e-4 those transitions read 5-9 % high) and a supply's charge is integrated by the
+  simulator on a node of its own (a `meas integ` missed a 10 ps edge's current spike by 0.7 fJ).
+  `tests/test_libtable.py` runs the c-libtable case: buf_2's cell_rise transposed and its
+  cell_fall halved off the diagonal each fail by cell, pin, table and point, and only there.
   Every attribute a file states besides its tables is checked against the cell itself (issue 37,
   `characterize/resim_attrs.py`, no simulation; `resim.check` and `make liberty` fail on any, by
   cell, pin and attribute): timing senses from a switch-level evaluation of the schematic under each
