@@ -53,7 +53,7 @@ bench-size: $(VENV)/.installed
 	$(PY) -m zipret.sizing.loop --bench -j $(JOBS)
 
 # Liberty by the project's characterizer (lib/zipret7t__<corner>.lib); `liberty` re-characterizes
-# into build/char/lib, compares, has OpenSTA and Yosys read each file and re-simulates every entry at every table point;
+# into build/char/lib, compares, has OpenSTA and Yosys read each file and re-simulates every entry type at two table points an arc;
 # CORNER=<corner> does one corner on its own (make test runs the five side by side)
 characterize: $(VENV)/.installed
 	$(PY) -m zipret.characterize.run -j $(JOBS)

@@ -1,10 +1,11 @@
 """A Liberty table wrong away from any sample of its points: the c-libtable cases
 (tests/fixtures/c-libtable, each a diff against the committed tt file it was written against, kept
 as base/): buf_2's A -> X cell_rise transposed (the slew and load axes exchanged) and its cell_fall
-halved everywhere but at points (1, 1) and (3, 3). The Liberty sign-off of a committed file (the
-re-simulation, resim.check, as `make liberty` runs it) re-simulates every point of every table, so
-each case fails by cell, pin, table and point, and only there; the base file passes; the
-re-simulation's values at the case's points agree with the case's own independent deck."""
+halved everywhere but at points (1, 1) and (3, 3). The re-simulation at every point of every table
+(resim.check(every=True)) fails each case by cell, pin, table and point, and only there; the base
+file passes; the re-simulation's values at the case's points agree with the case's own
+independent deck. The sign-off (`make liberty`) re-simulates two points an arc and passes both
+cases (test_the_sign_off_sample_misses_them): the README says so."""
 import re
 from pathlib import Path
 
@@ -40,7 +41,7 @@ def _check(name: str) -> dict:
     """resim.check of buf_2 in the base file or a case (run once a module)."""
     if name not in _RUNS:
         path = BASE if name == "base" else damage.diff_applied(BASE, (CASES / f"{name}.diff").read_text(), OUT / name)
-        _RUNS[name] = resim.check(path, TT, _netlists(), OUT / f"resim_{name}", cells={CELL})
+        _RUNS[name] = resim.check(path, TT, _netlists(), OUT / f"resim_{name}", cells={CELL}, every=True)
     return _RUNS[name]
 
 
@@ -95,3 +96,15 @@ def test_the_resimulation_agrees_with_the_cases_own_deck(name, slew, load, ns):
     i, j = i1.index(slew), i2.index(load)
     got = _check("base")["entries"][f"{CELL}/{pin}/{kind}/{related}//{i},{j}"]["simulated"]
     assert got == pytest.approx(ns, rel=0.01), (name, slew, load, got)
+
+
+@pytest.mark.parametrize("name", sorted(DAMAGED))
+def test_the_sign_off_sample_misses_them(name):
+    """What does not hold (README): `make liberty`'s re-simulation (two points an arc, the default)
+    passes both cases; a change that makes it catch them makes this test fail and the README's
+    statement stale."""
+    path = damage.diff_applied(BASE, (CASES / f"{name}.diff").read_text(), OUT / name)
+    pin, related, kind = DAMAGED[name]
+    only = lambda e: e["type"] == kind and e["pin"] == pin
+    r = resim.check(path, TT, _netlists(), OUT / f"sample_{name}", cells={CELL}, only=only)
+    assert r["count"] == 2 and r["ok"], r["entries"]

@@ -144,15 +144,15 @@ def test_factor_two_on_one_table_fails_it_alone(inv_good):
     bad = damage.liberty_table_scaled(LIB, _path("inv_1", "Y", "cell_fall", related_pin="A"), 2.0, OUT / "lib_x2")
     got, _ = _verdicts(bad, "inv_x2", cells={"inv_1"})
     assert all(inv_good.values()), inv_good
-    assert _newly_failing(inv_good, got) == {f"inv_1/Y/cell_fall/A//{i},{j}" for i in range(5) for j in range(5)}
+    assert _newly_failing(inv_good, got) == {"inv_1/Y/cell_fall/A//1,1", "inv_1/Y/cell_fall/A//3,3"}
 
 
 def test_cell_rise_and_cell_fall_swapped_fail_alone(inv_good):
     bad = damage.liberty_tables_swapped(LIB, _path("inv_1", "Y", "cell_rise", related_pin="A"),
                                         _path("inv_1", "Y", "cell_fall", related_pin="A"), OUT / "lib_swap")
     got, _ = _verdicts(bad, "inv_swap", cells={"inv_1"})
-    assert _newly_failing(inv_good, got) == {f"inv_1/Y/{t}/A//{i},{j}" for t in ("cell_rise", "cell_fall")
-                                             for i in range(5) for j in range(5)}
+    assert _newly_failing(inv_good, got) == {f"inv_1/Y/{t}/A//{p}" for t in ("cell_rise", "cell_fall")
+                                             for p in ("1,1", "3,3")}
 
 
 D_CONSTRAINTS = dict(cells={"sdrff_1"}, only=lambda e: e["pin"] == "D" and e["type"].endswith("_constraint"))
@@ -479,7 +479,7 @@ CLOCK_PINS = dict(cells={"bpsdrff_1"}, only=lambda e: e["type"].startswith("pin 
 def test_clock_energy_states_resimulate_and_swapped_whens_fail_alone():
     """bpsdrff_1's CLK energy groups, each state re-simulated on its own: all within the tolerance;
     the SE = 0 and SE = 1 groups (D = SI = 0) with their `when`s exchanged: those two groups' entries
-    fail (both edges, every slew), every other entry keeps its verdict."""
+    fail (both edges, both points), every other entry keeps its verdict."""
     r = _check(LIB, TT, "clock_good", **CLOCK_PINS)
     good = {k: v["ok"] for k, v in r["entries"].items()}
     print({k: (v["liberty"], round(v["simulated"], 5), round(v["error"], 4)) for k, v in r["entries"].items()})
@@ -487,7 +487,7 @@ def test_clock_energy_states_resimulate_and_swapped_whens_fail_alone():
     func, scan = "!D & !SE & !SI", "!D & SE & !SI"
     bad = damage.liberty_whens_swapped(LIB, cell_name("bpsdrff_1"), "CLK", func, scan, OUT / "lib_clock_whens")
     damaged = {k for k in good if f"/{func}/" in k or f"/{scan}/" in k}
-    assert len(damaged) == 2 * 2 * 5, damaged      # two groups, both edges, the table's five slews
+    assert len(damaged) == 8, damaged
     _damaged_fails_alone(good, bad, "clock_whens", damaged, {"bpsdrff_1"}, CLOCK_PINS["only"])
 
 

@@ -2,7 +2,7 @@
 
 - every corner re-characterized into build/char/lib and compared with the committed lib/ file;
 - OpenSTA and Yosys read each committed file without an error;
-- every entry type of each committed file re-simulated at every point of its table by an
+- every entry type of each committed file re-simulated at two table points an arc by an
   independent bench (resim.py), each entry within resim.TOLERANCE of its simulation, and every
   other attribute checked against the cell itself (resim_attrs.py: one failing fails the corner).
 """

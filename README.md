@@ -103,17 +103,22 @@ issues.
   `lib/zipret7t__<corner>.lib` (NLDM delay and transition, internal energy, pin capacitance,
   leakage per state, setup/hold, pulse widths, the retention constraints and arcs; what Liberty
   cannot say is in each file's header). `make liberty` re-characterizes and requires equality with
-  the committed files, has OpenSTA and Yosys read each, and re-simulates every entry with an
-  independent bench (`characterize/resim*.py`) within targets.toml's liberty-entries limit, at
-  every point of every table (issue 48: two diagonal points an arc let a transposed table, or one
-  wrong everywhere but there, pass; 4720 entries a corner). A flop's clock arcs and data-pin arcs
-  run every case (data vector, side state) at points (1, 1) and (3, 3) and, at the other points,
-  the cases worst there for any of delay, transition and energy (`resim.CASE_POINTS`). The benches'
-  time-step control was tightened for the lightest loads' 30-50 ps edges (trtol 0.3, reltol 3e-5:
-  at trtol 1 / 1e-4 those transitions read 5-9 % high) and a supply's charge is integrated by the
-  simulator on a node of its own (a `meas integ` missed a 10 ps edge's current spike by 0.7 fJ).
-  `tests/test_libtable.py` runs the c-libtable case: buf_2's cell_rise transposed and its
-  cell_fall halved off the diagonal each fail by cell, pin, table and point, and only there.
+  the committed files, has OpenSTA and Yosys read each, and re-simulates every entry type with an
+  independent bench (`characterize/resim*.py`) within targets.toml's liberty-entries limit, at two
+  table points an arc, (1, 1) and (3, 3). Issue 48: that sample passes a transposed table, or one
+  wrong everywhere but there (see What does not hold). `resim.check(every=True)` re-simulates every
+  point of every table (4720 entries a corner; a flop's clock and data-pin arcs run every case at
+  (1, 1) and (3, 3) and the cases worst there at the other points), and `tests/test_libtable.py`
+  runs the c-libtable case with it: buf_2's cell_rise transposed and its cell_fall halved off the
+  diagonal each fail by cell, pin, table and point, and only there, the base file passes, and the
+  two-point sign-off is shown to miss both. Building it tightened the benches' time-step control
+  for the lightest loads' fast edges (trtol 0.3, reltol 3e-5: at trtol 1 / 1e-4 those transitions
+  read 5-9 % high), integrates a supply's charge on a node of its own (a `meas integ` missed a fast
+  input's current spike) and grows each edge's window with its load. It found the characterizer's
+  windows too short for c12gen_1 and bpsdrff_1 at ss 100 C's heaviest loads (energy cut short, the
+  next edge starting early): the characterizer now stops where an output is not within 2 % of its
+  rail when a window ends (`measure.SETTLED`), their windows are longer, and the five corners were
+  re-characterized.
   Every attribute a file states besides its tables is checked against the cell itself (issue 37,
   `characterize/resim_attrs.py`, no simulation; `resim.check` and `make liberty` fail on any, by
   cell, pin and attribute): timing senses from a switch-level evaluation of the schematic under each
@@ -249,6 +254,14 @@ Each is also a row of the unmet list (`reports/unmet.md`, the end of `make test`
   implant-enclosure).
 - The flops' setup, hold and pulse-width tables are characterized at one slew (1 x 1 tables) while
   their pins state the library's largest max_transition: a tool reads the one value at any slew.
+- The Liberty sign-off re-simulates two points an arc (issue 48): a table transposed, or wrong off
+  its diagonal, passes `make liberty`. The re-simulation of every point (`resim.check(every=True)`)
+  catches both, but is not the sign-off: at ff -40 C and ss 100 C it finds bpsdrff_1's SQ fall
+  energy, where it crosses zero off the diagonal, 6-10 % of its floor from the characterizer's
+  (the re-simulation's value holds at a ten times finer step). The cause is not traced: the
+  characterizer's clock tables leave the clock low briefly before the measured edge while the
+  data settle, and the re-simulation runs off its case points only the cases worst at them.
+  Its CPU is two to three times the two-point check's.
 - The Verilog view carries the typical corner's timing only, and no SDF is written.
 - The LEF check does not find OBS larger than the metal beneath it (it blocks a router more than
   needed, never a short).
@@ -269,7 +282,7 @@ at -40, 27 and 125 C):
 - One flop shifting (SI toggling every cycle, the cone on Q), worst point: bpsdrff_1 277, sdrff_1 311, sdfxtp_1 295 fJ. BPS-DRFF against sdrff_1 saves 11.0 %; against sdfxtp_1 saves 6.1 %.
 - Worst D-to-Q r/f: bpsdrff_1 1796/1600, sdrff_1 1114/1441, sdfxtp_1 820/1137, dfxtp_1 714/864 ps.
 - Energy a cycle at 500 MHz, D toggling: bpsdrff_1 208, sdrff_1 129, sdfxtp_1 89, dfxtp_1 87 fJ; leakage, worst point, Q = 0/1: bpsdrff_1 1.525/1.405, sdrff_1 1.013/0.984, sdfxtp_1 0.455/0.525, dfxtp_1 0.411/0.389 nW; sleep, worst point: bpsdrff_1 1.199, sdrff_1 0.734 nW.
-- The Liberty's clock-pin energy a cycle by mode (tt_025C_1v80, the bench's ramp, D and SI static, SAVE = RESTORE = 0): bpsdrff_1 SE = 0 89.0-89.1, SE = 1 154.7-154.8 fJ (1.74 x); sdrff_1 SE = 0 50.1-50.4, SE = 1 50.1-50.4 fJ (1.00 x).
+- The Liberty's clock-pin energy a cycle by mode (tt_025C_1v80, the bench's ramp, D and SI static, SAVE = RESTORE = 0): bpsdrff_1 SE = 0 89.0-89.1, SE = 1 154.8-154.9 fJ (1.74 x); sdrff_1 SE = 0 50.1-50.4, SE = 1 50.1-50.4 fJ (1.00 x).
 
 <!-- end generated: flops-summary -->
 
