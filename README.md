@@ -90,6 +90,14 @@ issues.
   come from this run's figures point by point. Energy is taken from every supply the cells draw
   on, over whole clock periods, the gated block's stand-in never counted; `tests/indep_energy.py`,
   a bench of its own, checks every energy figure within targets.toml's energy-independent limit.
+  The timing, leakage and sleep figures (issue 49) have a bench of their own too,
+  `tests/indep_flop.py` (sharing no code with `zipret.sim`: its own stimulus, deck, search and
+  measurement, a finer time step): `tests/test_flop_figures.py` checks that compare.md's summary
+  is the worst of its own per-point table and the README's block states it, then measures, at the
+  point where each worst lies, clk-to-Q, setup and D-to-Q of both edges (within 2 %), both holds
+  (within the test's HOLD_PS limit, see below), leakage in both states and sleep (within 0.5 %). Copies of compare.md
+  with D-to-Q written fall/rise, a figure doubled, the two leakage states exchanged or a best point
+  for the worst each fail by cell and figure.
   Timing on that bench and in the characterizer: a settled reference clk-to-Q, setup/hold by
   bisection to the push-out of targets.toml's header, a flop that never captures reported as such.
 - Sizing loop (issue 5, `make size`): `zipret/sizing/` varies the widths of the flop's role groups
@@ -263,6 +271,14 @@ Each is also a row of the unmet list (`reports/unmet.md`, the end of `make test`
   data settle, and the re-simulation runs off its case points only the cases worst at them.
   Its CPU is two to three times the two-point check's.
 - The Verilog view carries the typical corner's timing only, and no SDF is written.
+- The flop bench (`sim/flop.py`, which the sizing loop shares) lets its transients step five times
+  farther than the independent bench and bisects setup and hold to a coarse bracket, reporting its
+  passing end: its holds stand up to a sixth of their value from the independent bench's converged
+  ones (sdfxtp_1's hold r; `tests/test_flop_figures.py` says by how much), its clk-to-Q within 1 %.
+  So the holds are checked within a wider limit (HOLD_PS) than the gap between a flop's two hold
+  edges: an exchange of those two is not caught. A finer step moves the sizing loop's committed
+  figures and was not made. The energy ranges over tt and ss are checked by the independent
+  energy bench at tt 27 C only.
 - The LEF check does not find OBS larger than the metal beneath it (it blocks a router more than
   needed, never a short).
 - `make test` grew with the Liberty's clock states and the pair survey: its CPU time
