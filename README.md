@@ -62,9 +62,20 @@ issues.
   instance) and checks it in both DRCs, and shows what the assemblies see that a cell alone does
   not: rail contacts 5 nm off the site grid (KLayout ct.1_b; Magic reads overlapping cuts as one
   contact and passes them, so KLayout alone catches that one), a tap whose swapped implants reach
-  the row edges, fill cells without implants. What does not hold: a placement that leaves gaps
-  where two gaps meet at a corner across a shared rail (the two cells diagonal to each other then
-  touch implants at a point). Close a placement with fill cells.
+  the row edges, fill cells without implants. What does not hold, and a placer must keep (issue
+  50): a row must start and end with a tap or fill cell, and every empty site inside a row must be
+  filled (fill_1, fill_2, fill_4). A cell's n-well stops at its edges while its p-diffusion starts
+  0.135 um inside them, so a logic cell with nothing beyond it (a row's first or last cell, a cell
+  beside an empty site) fails Magic's diff/tap.8, which the KLayout deck does not have; an empty
+  site also leaves the row's n-well a gap narrower than nwell.2a, as it does between the kit's
+  cells. The LEF gives a placer the means: tap_1 as the rows' end cap (the block's flow places it
+  with `tapcell -endcap_master zipret7t__tap_1`) and the fill cells for the gaps. A placement must
+  also not leave two gaps meeting at a corner across a shared rail (the two cells diagonal to each
+  other then touch implants at a point). `tests/test_rowend.py` runs the c-rowend case (its DEFs
+  read from `shared/cases/` like c-abut's): the rows ending and starting bare fail diff/tap.8 in
+  Magic and pass KLayout, the same rows ending in fill_1 are clean, one empty site fails nwell.2a
+  and is clean once it holds fill_1. Cells whose well ran past their edges, as the kit's do, are
+  not built: every cell's layout, extraction and Liberty would change.
 - Flops (issues 3, 16): `zipret7t__bpsdrff_1` (BPS-DRFF, the flop of *A Bypassable Scan Flip-Flop
   for Low Power Testing With Data Retention Capability*, sec. II), `zipret7t__sdrff_1` (mux-scan
   retention reference: transmission-gate mux, master and slave, a balloon latch) and
@@ -256,8 +267,9 @@ Each is also a row of the unmet list (`reports/unmet.md`, the end of `make test`
   their D-to-Q, energy and leakage moved away from the targets; the unmet list has the figures
   (git history has them before the chimneys).
 - The release plan's bpsdrff_2, bpsdrff_4, the dual-edge flop and the SCK scan flop are not built.
-- A placement with unfilled gaps meeting at a corner across a shared rail is not clean (Abutment
-  above).
+- A placement is clean only with a tap or fill cell at each row's two ends and every empty site
+  filled (Magic diff/tap.8, nwell.2a; Abutment above), and without gaps meeting at a corner across
+  a shared rail.
 - nsdm/psdm enclosure of diffusion (nsd.5a/psd.5a) is seen by neither DRC (the unmet row
   implant-enclosure).
 - The flops' setup, hold and pulse-width tables are characterized at one slew (1 x 1 tables) while
