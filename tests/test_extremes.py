@@ -220,5 +220,22 @@ def test_unmet_row_cell_delay_is_the_worst_pair(monkeypatch, tmp_path, worst):
 def test_unmet_figures_need_this_runs_files(monkeypatch, tmp_path):
     _signoff(monkeypatch, tmp_path, {})
     assert unmet._dq("bpsdrff_1") is None and unmet._rowcell_delay(None) is None and unmet._test_minutes(None) is None
-    _signoff(monkeypatch, tmp_path, {"test.cost.json": {"wall": 1800.0}})
+    _signoff(monkeypatch, tmp_path, {"test.cost.json": {"wall": 1800.0, "cpu": 3000.0, "cores": 2}})
     assert unmet._test_minutes(None) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("cores,wall,cpu,want", [
+    (2, 59.9 * 60, 100.0, 59.9), (2, 60.1 * 60, 100.0, 60.1),       # two cores: the wall time, either side
+    (1, 61.0 * 60, 100.0, 61.0),
+    (8, 10 * 60, 2 * 60.1 * 60, 60.1),                                # more: CPU / 2, past the limit
+    (8, 10 * 60, 2 * 59.9 * 60, None)])                               # under it: nothing measured
+def test_the_test_minutes_are_two_cores_minutes(monkeypatch, tmp_path, cores, wall, cpu, want):
+    """targets.toml's test-minutes is the whole check on two cores: a run on two cores (or one) is
+    judged by its wall time; on more, by its CPU minutes halved where that bound is already past
+    the limit, and not at all where it is not (its own wall time says nothing of two cores)."""
+    _signoff(monkeypatch, tmp_path, {"test.cost.json": {"wall": wall, "cpu": cpu, "cores": cores}})
+    got = unmet._test_minutes(None)
+    assert (got is None) if want is None else got == pytest.approx(want)
+    if want is not None:
+        row = next(r for r in sum(unmet.rows(), []) if r["id"] == "test-minutes")
+        assert (row["why"] == "over the limit") == (want > 60.0), row

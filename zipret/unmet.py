@@ -125,10 +125,27 @@ def _rowcell_delay(_):
     return max(r["worst"] for r in res.values()) * 100 if res else None
 
 
+TWO_CORES = 2        # the specification's CI machine
+
+
 def _test_minutes(_):
-    """Wall minutes of this run's `make test` session (the meter's, written when pytest ends)."""
+    """The whole check's minutes on the specification's CI machine (two cores): this run's `make
+    test` wall time where it ran on two cores or fewer; on more, its CPU minutes / 2, the least two
+    cores can do that work in (cores: what the run could use, the meter's `nproc`). That bound is a
+    figure only when it is already past the limit: under it, the run on more cores measured
+    nothing about two (None: not measured)."""
     f = SIGNOFF / "test.cost.json"
-    return json.loads(f.read_text())["wall"] / 60 if this_run(f) else None
+    if not this_run(f):
+        return None
+    c = json.loads(f.read_text())
+    if (c.get("cores") or TWO_CORES + 1) <= TWO_CORES:
+        return c["wall"] / 60
+    bound = c["cpu"] / TWO_CORES / 60
+    return bound if bound > _limit("test-minutes") else None
+
+
+def _limit(figure: str) -> float:
+    return next(f["limit"] for f in tomllib.loads(TARGETS.read_text())["figure"] if f["id"] == figure)
 
 
 def _liberty_entries(_):

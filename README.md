@@ -238,7 +238,10 @@ issues.
   fails naming file, line, row and column with both values. Commit what the run leaves in reports/
   and README.md. Not compared (targets.toml, `unrepeatable`, each with its reason): CPU and wall
   times, the commit and date a benchmark cloned, the sizing run's own settings. What a run costs:
-  `make bench-ci` writes `reports/ci-cost.md`.
+  every `make test` prints its stages' CPU, wall time and ngspice runs last but one (the meter's
+  table, from build/signoff/*.cost.json); `make bench-ci` writes the same of a clean clone of HEAD
+  into `reports/ci-cost.md`, naming the commit it measured, which is not the commit it sits in
+  (the committed one measured a7f0d47, before the clock states, the chimneys and issue 48).
 
 ## What does not hold
 
@@ -293,10 +296,17 @@ Each is also a row of the unmet list (`reports/unmet.md`, the end of `make test`
   energy bench at tt 27 C only.
 - The LEF check does not find OBS larger than the metal beneath it (it blocks a router more than
   needed, never a short).
-- `make test` grew with the Liberty's clock states and the pair survey: its CPU time
-  (`reports/ci-cost.md`, `make bench-ci`) is written for this host's cores; on a two-core host the
-  run may not finish within CI's time limit, and the unmet list's test-minutes is measured on the
-  host that ran it, not on two cores.
+- The whole check does not meet its limit on two cores (targets.toml: test-minutes, issue 51).
+  Its CPU (the meter's table at the end of `make test`) is one and a half to two times what two
+  of this host's cores do in the limit's 60 minutes, and three times on the two-core 2.0 GHz host
+  of issue 51, which ran it in about three hours, past CI's own limit of 120 minutes too. It ends
+  within the limit on this host's 8 cores. Most of it is the Liberty's five corners, each
+  re-characterized (the committed files must equal the regenerated ones) and re-simulated; then
+  the flop comparison, the proofs, the sizing check and the block. Nothing here makes it smaller:
+  it is what the checks cost. The unmet list judges test-minutes on two cores alone: a run on two
+  cores by its wall time, a run on more by its CPU minutes halved, the least two cores could take,
+  written where that is already past the limit and left unmeasured where it is not (a run on more
+  cores says nothing of two).
 
 ## Flop figures (measured, this run)
 

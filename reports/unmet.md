@@ -15,6 +15,7 @@ files only. No release while a row stands.
 | bpsdrff-sleep | bpsdrff_1 sleep leakage over sdrff_1's (retained state, switched domain collapsed) | <= 1 x | 1.634 x | over the limit |
 | bpsdrff-shift-saving | scan-shift energy saved against sdrff_1, block level with combinational load (68.5 % in A Bypassable Scan Flip-Flop for Low Power Testing With Data Retention Capability, sec. III-B) | >= 68.5 % | - | not measured in this run: block-shift-energy is not in make test |
 | rowcell-delay | row and logic cells: delay against the hd cell of the same function and drive at the same load (worst) | <= 10 % | 12.06 % | over the limit |
+| test-minutes | make test, the whole check, on two cores: the wall time of a run on two cores, or on more at least its CPU minutes / 2 (a bound past the limit is unmet; one under it measured nothing about two cores) | <= 60 min | 100 min | over the limit |
 | bpsdrff_2 | zipret7t__bpsdrff_2: a 2-bit BPS-DRFF sharing one clock buffer and one C1/C2 generator (release plan) | in make test | - | not in make test |
 | bpsdrff_4 | zipret7t__bpsdrff_4: a 4-bit BPS-DRFF sharing one clock buffer and one C1/C2 generator (release plan) | in make test | - | not in make test |
 | dual-edge-flop | a dual-edge flip-flop (release plan) | in make test | - | not in make test |
@@ -22,6 +23,6 @@ files only. No release while a row stands.
 | block-shift-energy | the routed block's scan-shift energy simulated with its combinational logic (the block's netlist with its extracted wires, bpsdrff_1 against sdrff_1 chains) | in make test | - | not in make test |
 | implant-enclosure | nsdm/psdm enclosure of diffusion (nsd.5a/psd.5a) checked: neither DRC sees 0.120 for 0.125 (KLayout's deck has no such rule, Magic rebuilds implants) | in make test | - | not in make test |
 
-Met in this run: bpsdrff-leak (1.525 nW), sdrff-leak (1.082 nW), bpsdrff-hold (-148.4 ps), liberty-entries (3.313 %), test-minutes (20.49 min).
+Met in this run: bpsdrff-leak (1.525 nW), sdrff-leak (1.082 nW), bpsdrff-hold (-148.4 ps), liberty-entries (4.012 %).
 
-unmet: 16 rows, 5 figures met
+unmet: 17 rows, 4 figures met
