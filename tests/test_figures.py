@@ -162,11 +162,14 @@ def test_unmet_list_differs_in_the_session_minutes_alone(tmp_path):
 
 def test_every_unrepeatable_row_names_a_figure_of_its_file_and_is_in_the_docstring(clone):
     """No row of targets.toml's [[unrepeatable]] is dead: each leaves out a figure of the committed
-    file (ci-cost.md: of the text the meter writes today, which has the yardstick's line), each
-    gives its reason, and zipret/figures.py's docstring names its file."""
+    file (ci-cost.md: of the text the meter writes today, which has the yardstick's line; unmet.md's
+    test-minutes: of the list as unmet.py writes it with that figure unmet, for its row, and met, for
+    the met line, since a two-core run under the limit puts it there), each gives its reason, and
+    zipret/figures.py's docstring names its file."""
     for u in tomllib.loads(F.TARGETS.read_text())["unrepeatable"]:
         text = (_meter_document(clone, 100.0, 50.0) if u["file"] == "reports/ci-cost.md" else
-                _unmet_list(61.2, met=False) if u.get("row") == "test-minutes" else F.committed(u["file"]))
+                _unmet_list(61.2, met=False) if u.get("row") == "test-minutes" else
+                _unmet_list(13.2, met=True) if "test-minutes" in u.get("text", "") else F.committed(u["file"]))
         every = sum(len(F.FIGURE.findall(x)) for x in text.split("\n"))
         kept = sum(len(x.figures) for x in F.lines(text, [u]))
         assert kept < every, f"unrepeatable row leaves nothing out of {u['file']}: {u}"
