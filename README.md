@@ -297,12 +297,13 @@ Each is also a row of the unmet list (`reports/unmet.md`, the end of `make test`
 - The LEF check does not find OBS larger than the metal beneath it (it blocks a router more than
   needed, never a short).
 - The whole check does not meet its limit on two cores (targets.toml: test-minutes, issue 51).
-  Its CPU (the meter's table at the end of `make test`) is one and a half to two times what two
-  of this host's cores do in the limit's 60 minutes, and three times on the two-core 2.0 GHz host
-  of issue 51, which ran it in about three hours, past CI's own limit of 120 minutes too. It ends
-  within the limit on this host's 8 cores. Most of it is the Liberty's five corners, each
+  Its CPU (the meter's table at the end of `make test`) is nearly three times what two of this
+  host's cores do in the limit's 60 minutes (the CI run of issue 51's landing); the two-core
+  2.0 GHz host of issue 51 ran it in about three hours, past CI's own limit of 120 minutes too,
+  before issue 48's longer characterization windows about doubled the Liberty stages. On this
+  host's 8 cores it ends just within the limit. Most of it is the Liberty's five corners, each
   re-characterized (the committed files must equal the regenerated ones) and re-simulated; then
-  the flop comparison, the proofs, the sizing check and the block. Nothing here makes it smaller:
+  the flop comparison, the sizing check, the proofs and the block. Nothing here makes it smaller:
   it is what the checks cost. The unmet list judges test-minutes on two cores alone: a run on two
   cores by its wall time, a run on more by its CPU minutes halved, the least two cores could take,
   written where that is already past the limit and left unmeasured where it is not (a run on more
