@@ -153,8 +153,8 @@ COMB_LIMIT = 8                  # instances a combinational deck (see resim_deck
 FLOP_LIMIT = 4
 # the table points at which a flop's clock arcs and data-pin arcs are simulated in every case (data
 # vector, side state); every other point is simulated in the cases worst at any of these for any of
-# delay, transition and energy (resim_bench.worst_cases): bpsdrff_1's Q has 11 rising cases an
-# edge, and all 25 points in all of them would cost ~8 times its clock arcs' simulation
+# delay, transition and energy (resim_bench.worst_cases): sdrff_1's Q has four data vectors an
+# edge, bpsdrff_1's Q and SQ two, and bpsdrff_1's Q from SE four side states an edge
 CASE_POINTS = ((1, 1), (3, 3))
 
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
